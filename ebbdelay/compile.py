@@ -1,0 +1,429 @@
+"""Stick compiler: a Sticks model (ebbdelay.sticks) to klayout.db polygons, every value from the kit's rule
+table (ebbdelay.rules) and the row template (ebbdelay.row). Nothing is written for a refused cell.
+
+    python -m ebbdelay.compile cells/ebd_inv_1/sticks.toml ... --out build/gds --reports build/reports
+"""
+
+import argparse
+import dataclasses
+import os
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import klayout.db as db
+
+from . import row as row_mod
+from . import rules as rules_mod
+from . import sticks as sticks_mod
+from .sticks import Gate, Node, SticksError, Tie
+
+# GDS layers by the kit's names (layer map of sg13g2.map and the kit's layer definitions)
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
+          "Metal1.text": (8, 25), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "prBoundary": (189, 4)}
+MIN_W = 300  # nm: the hv models' least W (architecture, section 2)
+
+
+class CompileError(SticksError):
+    pass
+
+
+@dataclasses.dataclass
+class Compiled:
+    cell: str
+    width: int
+    height: int
+    shapes: dict            # layer name: db.Region
+    metal: dict             # net: db.Region (Metal1)
+    labels: list            # (net, x, y)
+    ports: list
+    report: list            # lines of the cell report
+
+
+def _box(x0, y0, x1, y1):
+    return db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+class Compiler:
+    def __init__(self, rules=None, template=None):
+        self.r = rules or rules_mod.load()
+        self.t = template or row_mod.Template(row_mod.derive(self.r))
+
+    # widths of diffusion nodes ------------------------------------------------
+    def end_width(self, contacted):
+        r = self.r
+        return max(r.nm("Act.c"), r.nm("Cnt.c") + r.nm("Cnt.a") + r.nm("Cnt.f")) if contacted else r.nm("Act.c")
+
+    def shared_width(self, contacted, unequal_widths):
+        r = self.r
+        w = 2 * r.nm("Cnt.f") + r.nm("Cnt.a") if contacted else max(r.nm("Gat.b"), r.nm("Gat.b1"), r.nm("Act.c"))
+        return max(w, r.nm("Act.c") + r.nm("Gat.d")) if unequal_widths else w
+
+    def shares(self, left_net, right_net):
+        """Whether two neighbouring devices may share one diffusion node: only on equal nets."""
+        return left_net == right_net
+
+    def side_plan(self, s, i, side):
+        """How node i is drawn on side 'n' or 'p': (case, width needed)."""
+        node = s.columns[i]
+        nets, contacted = (node.n, node.contact_n) if side == "n" else (node.p, node.contact_p)
+        left = s.columns[i - 1] if i > 0 else None
+        right = s.columns[i + 1] if i + 1 < len(s.columns) else None
+        wl = getattr(left, "w" + side, 0) if isinstance(left, Gate) else 0
+        wr = getattr(right, "w" + side, 0) if isinstance(right, Gate) else 0
+        if not wl and not wr:
+            return "none", 0
+        if wl and wr:
+            if self.shares(nets[0], nets[1]):
+                return "shared", self.shared_width(contacted, wl != wr)
+            return "broken", 2 * self.end_width(contacted) + self.r.nm("Act.b")
+        return ("left" if wl else "right"), self.end_width(contacted)
+
+    # the cell ------------------------------------------------------------------
+    def compile(self, s):
+        r, t = self.r, self.t
+        report = [f"cell {s.cell}: compiled from {s.source or 'a generated description'}",
+                  f"row template: height {t.height / 1000:g} um ({t.tracks} tracks), site {t.site_width / 1000:g} um"]
+        ties = [c for c in s.columns if isinstance(c, Tie)]
+        if ties and len(s.columns) > 1:
+            raise CompileError(f"{s.where(ties[0].index)}: a tie column stands alone in its cell (a tap)")
+        self._check_devices(s)
+        xs, plans, x = {}, {}, t.activ_side
+        for i, column in enumerate(s.columns):
+            if isinstance(column, Node):
+                plans[i] = {side: self.side_plan(s, i, side) for side in "np"}
+                width = max(w for _, w in plans[i].values())
+            elif isinstance(column, Gate):
+                width = column.l
+            else:
+                width = column.sites * t.site_width - 2 * t.activ_side
+            xs[i] = [x, x + width]
+            x += width
+        used = x + t.activ_side
+        sites = max(-(-used // t.site_width), s.sites)
+        width = sites * t.site_width
+        shift = (width - used) // 2 // 5 * 5
+        for i in xs:
+            xs[i] = [xs[i][0] + shift, xs[i][1] + shift]
+        report.append(f"width {width / 1000:g} um ({sites} sites); columns from x = {(t.activ_side + shift) / 1000:g} um")
+        self.shapes = defaultdict(db.Region)
+        self.metal = defaultdict(db.Region)
+        self.s, self.xs, self.width = s, xs, width
+        anchors = defaultdict(list)  # net: [(x, y0, y1, key)] metal stacks that straps may reach
+        if ties:
+            self._tie(ties[0], report, anchors)
+        else:
+            self._devices(s, xs, plans, report, anchors)
+        self._straps(s, anchors, report)
+        self._rails_and_wells(s, bool(ties))
+        self._check_metal(s)
+        labels = self._labels(s)
+        return Compiled(s.cell, width, t.height, dict(self.shapes), dict(self.metal), labels, s.ports, report)
+
+    def _check_devices(self, s):
+        r, t = self.r, self.t
+        band_n, band_p = t.nactiv_top - t.nactiv_bottom, t.pactiv_top - t.pactiv_bottom
+        for c in s.columns:
+            if not isinstance(c, Gate):
+                continue
+            where = s.where(c.index)
+            if c.wn and c.l < r.nm("Gat.a3"):
+                raise CompileError(f"{where}: L {c.l / 1000:g} um is below Gat.a3 ({r.um('Gat.a3'):g} um) for sg13_hv_nmos")
+            if c.wp and c.l < r.nm("Gat.a4"):
+                raise CompileError(f"{where}: L {c.l / 1000:g} um is below Gat.a4 ({r.um('Gat.a4'):g} um) for sg13_hv_pmos")
+            for w, band, what in ((c.wn, band_n, "wn"), (c.wp, band_p, "wp")):
+                if w and w < MIN_W:
+                    raise CompileError(f"{where}: {what} {w / 1000:g} um is below the models' least W 0.3 um")
+                if w > band:
+                    raise CompileError(f"{where}: {what} {w / 1000:g} um does not fit the row template's band "
+                                       f"({band / 1000:g} um; NW.c1, NW.d1, pSD.i1)")
+            if not (t.gate_track_low <= c.contact <= t.gate_track_high):
+                raise CompileError(f"{where}: gate contact on track {c.contact}; Cnt.e allows tracks "
+                                   f"{t.gate_track_low} to {t.gate_track_high}")
+
+    def _band(self, side, w):
+        t = self.t
+        return (t.nactiv_bottom, t.nactiv_bottom + w) if side == "n" else (t.pactiv_top - w, t.pactiv_top)
+
+    def _contacts(self, cx, y0, y1, where, net=None):
+        """A column of contacts centred in [y0, y1] of Activ; returns the Metal1 stack's (y0, y1).
+        A stack of a signal net keeps M1.b from the rails."""
+        r, t = self.r, self.t
+        a, b, c, end = r.nm("Cnt.a"), r.nm("Cnt.b"), r.nm("Cnt.c"), r.nm("M1.c1")
+        lo, hi = y0 + c, y1 - c
+        if net is not None and net != "VSS":
+            lo = max(lo, t.rail_width // 2 + r.nm("M1.b") + end)
+        if net is not None and net != "VDD":
+            hi = min(hi, t.height - t.rail_width // 2 - r.nm("M1.b") - end)
+        room = hi - lo
+        count = (room + b) // (a + b)
+        if count < 1:
+            raise CompileError(f"{where}: Activ {(y1 - y0) / 1000:g} um tall holds no contact (Cnt.a, Cnt.c, M1.b to the rail)")
+        span = count * a + (count - 1) * b
+        start = lo + (room - span) // 2 // 5 * 5
+        for k in range(count):
+            yy = start + k * (a + b)
+            self.shapes["Cont"].insert(_box(cx - a // 2, yy, cx + a // 2, yy + a))
+        return start - end, start + span + end
+
+    def _devices(self, s, xs, plans, report, anchors):
+        r, t = self.r, self.t
+        gd = r.nm("Gat.d")
+        for i, c in enumerate(s.columns):
+            if not isinstance(c, Gate):
+                continue
+            x0, x1 = xs[i]
+            ys = []
+            for side, w, name in (("n", c.wn, c.name_n), ("p", c.wp, c.name_p)):
+                if not w:
+                    continue
+                y0, y1 = self._band(side, w)
+                ys += [y0, y1]
+                ext = []
+                for j, toward in ((i - 1, "left"), (i + 1, "right")):
+                    case, _ = plans[j][side]
+                    nx0, nx1 = xs[j]
+                    other = s.columns[j - 1] if toward == "left" else s.columns[j + 1] if j + 1 < len(s.columns) else None
+                    node = s.columns[j]
+                    contacted = node.contact_n if side == "n" else node.contact_p
+                    if case == "shared":
+                        ow = getattr(other, "w" + side)
+                        reach = (nx1 - nx0) - (gd if ow < w else 0)
+                    else:
+                        reach = self.end_width(contacted)
+                    ext.append(reach)
+                self.shapes["Activ"].insert(_box(x0 - ext[0], y0, x1 + ext[1], y1))
+                report.append(f"column {i}: {name} sg13_hv_{'nmos' if side == 'n' else 'pmos'} "
+                              f"w={w / 1000:g}u l={c.l / 1000:g}u gate {c.net}, x {x0 / 1000:g}..{x1 / 1000:g} um")
+            # GatPoly: one line through both bands, past each Activ by Gat.c, and over the contact.
+            cy = c.contact * t.track
+            half = r.nm("Cnt.a") // 2 + r.nm("Cnt.d")
+            lo, hi = min(ys + [cy - half]) , max(ys + [cy + half])
+            lo = min(lo, min(ys) - r.nm("Gat.c"))
+            hi = max(hi, max(ys) + r.nm("Gat.c"))
+            self.shapes["GatPoly"].insert(_box(x0, lo, x1, hi))
+            cx = (x0 + x1) // 2 // 5 * 5
+            a = r.nm("Cnt.a") // 2
+            self.shapes["Cont"].insert(_box(cx - a, cy - a, cx + a, cy + a))
+            pad = a + r.nm("M1.c1")
+            self.metal[c.net].insert(_box(cx - pad, cy - pad, cx + pad, cy + pad))
+            anchors[c.net].append((cx, cy - pad, cy + pad, ("gate", i)))
+        for i, c in enumerate(s.columns):
+            if not isinstance(c, Node):
+                continue
+            nx0, nx1 = xs[i]
+            stacks = {}
+            for side in "np":
+                case, _ = plans[i][side]
+                if case == "none":
+                    continue
+                nets = c.n if side == "n" else c.p
+                contacted = c.contact_n if side == "n" else c.contact_p
+                left, right = s.columns[i - 1] if i > 0 else None, s.columns[i + 1] if i + 1 < len(s.columns) else None
+                wl = getattr(left, "w" + side, 0) if isinstance(left, Gate) else 0
+                wr = getattr(right, "w" + side, 0) if isinstance(right, Gate) else 0
+                a2, f = self.r.nm("Cnt.a") // 2, self.r.nm("Cnt.f")
+                parts = []  # (net, contact x, Activ width under the contacts)
+                if case == "shared":
+                    parts.append((nets[0], (nx0 + nx1) // 2 // 5 * 5, min(wl, wr)))
+                elif case == "broken":
+                    parts.append((nets[0], nx0 + f + a2, wl))
+                    parts.append((nets[1], nx1 - f - a2, wr))
+                    report.append(f"column {i}: {side.upper()} diffusion broken between {nets[0]} and {nets[1]} "
+                                  f"(unequal nets; Act.b {self.r.um('Act.b'):g} um apart) at x {nx0 / 1000:g}..{nx1 / 1000:g} um")
+                elif case == "left":
+                    parts.append((nets[0], nx0 + f + a2, wl))
+                else:
+                    parts.append((nets[1], nx1 - f - a2, wr))
+                if case == "shared":
+                    report.append(f"column {i}: {side.upper()} diffusion shared on {nets[0]}")
+                if not contacted:
+                    continue
+                for net, cx, w in parts:
+                    y0, y1 = self._band(side, w)
+                    m0, m1 = self._contacts(cx, y0, y1, s.where(i), net)
+                    if net == "VSS" and side == "n":
+                        m0 = 0
+                    if net == "VDD" and side == "p":
+                        m1 = t.height
+                    if net in sticks_mod.SUPPLIES and (net == "VSS") != (side == "n"):
+                        raise CompileError(f"{s.where(i)}: {net} on the {side.upper()} diffusion: no rail on that side")
+                    self.metal[net].insert(_box(cx - a2, m0, cx + a2, m1))
+                    stacks.setdefault(side, []).append((net, cx, m0, m1))
+                    anchors[net].append((cx, m0, m1, ("node", i, side)))
+            # Join an N and a P stack of one net that stand one above the other.
+            for net_n, cxn, n0, n1 in stacks.get("n", []):
+                for net_p, cxp, p0, p1 in stacks.get("p", []):
+                    if net_n == net_p and cxn == cxp:
+                        a2 = self.r.nm("Cnt.a") // 2
+                        self.metal[net_n].insert(_box(cxn - a2, n1, cxn + a2, p0))
+                        anchors[net_n].append((cxn, n0, p1, ("node", i, "np")))
+
+    def _tie(self, tie, report, anchors):
+        r, t, w = self.r, self.t, self.width
+        a, b = r.nm("Cnt.a"), r.nm("Cnt.b")
+        for net, x0, band, implant in (("VSS", t.ptap_activ_side, (t.nactiv_bottom, t.nactiv_top), True),
+                                       ("VDD", t.ntap_activ_side, (t.pactiv_bottom, t.pactiv_top), False)):
+            x1 = w - x0
+            self.shapes["Activ"].insert(_box(x0, band[0], x1, band[1]))
+            if implant:
+                e = r.nm("pSD.c1")
+                self.shapes["pSD"].insert(_box(t.ptap_psd_side, band[0] - e, w - t.ptap_psd_side, band[1] + e))
+            cols = (x1 - x0 - 2 * r.nm("Cnt.c") + b) // (a + b)
+            span = cols * a + (cols - 1) * b
+            first = (x0 + x1 - span) // 2 // 5 * 5 + a // 2
+            lo = hi = None
+            for k in range(cols):
+                m0, m1 = self._contacts(first + k * (a + b), band[0], band[1], self.s.where(tie.index), net)
+                lo, hi = m0, m1
+            left, right = first - a // 2, first + (cols - 1) * (a + b) + a // 2
+            m0, m1 = (0, hi) if net == "VSS" else (lo, t.height)
+            self.metal[net].insert(_box(left, m0, right, m1))
+            report.append(f"column {tie.index}: {'ptap1 (P+Activ in pSD) to VSS' if implant else 'ntap1 (N+Activ in NWell) to VDD'}, "
+                          f"{(x1 - x0) / 1000:g} x {(band[1] - band[0]) / 1000:g} um, {cols} contact column(s)")
+
+    def _straps(self, s, anchors, report):
+        r, t = self.r, self.t
+        half = r.nm("M1.a") // 2
+        laid = defaultdict(list)  # track: [(x0, x1, net, line)]
+        wanted = [(st.net, st.track, st.columns, st.sites, st.line, "strap") for st in s.straps]
+        for pin in s.pins:
+            wanted.append((pin.net, pin.track, None, [pin.site], pin.line, "pin"))
+        for net, track, columns, sites, line, what in wanted:
+            y = track * t.track
+            where = f"cell {s.cell}, {what} at line {line}"
+            if net in sticks_mod.SUPPLIES:
+                raise CompileError(f"{where}: {net} is a rail; the rails are its pins")
+            if not (1 <= track < t.tracks):
+                raise CompileError(f"{where}: track {track} is not inside the cell")
+            for site in sites:
+                if not (1 <= site < self.width // t.site_width):
+                    raise CompileError(f"{where}: site {site} is on or past the cell's side")
+            stacks = anchors.get(net, [])
+            if columns is None:  # a pin reaches the nearest stack of its net
+                if not stacks:
+                    raise CompileError(f"{where}: net {net} has no metal in the cell to pin")
+                px = sites[0] * t.site_width
+                chosen = [min(stacks, key=lambda one: (abs(one[0] - px) + max(0, one[1] - y, y - one[2]), one[0]))]
+            else:
+                chosen = []
+                for index in columns:
+                    found = [one for one in stacks if one[3][1] == index]
+                    if not found:
+                        raise CompileError(f"{where}: column {index} has no contacted {net} to strap")
+                    chosen.append(min(found, key=lambda one: max(0, one[1] - y, y - one[2])))
+            points = [one[0] for one in chosen] + [site * t.site_width for site in sites]
+            x0, x1 = min(points) - half, max(points) + half
+            for lx0, lx1, other, other_line in laid[track]:
+                if other != net and x0 < lx1 + r.nm("M1.b") and lx0 < x1 + r.nm("M1.b"):
+                    raise CompileError(f"{where}: nets {other} (line {other_line}) and {net} on one strap track {track} "
+                                       f"(M1.b {r.um('M1.b'):g} um)")
+            laid[track].append((x0, x1, net, line))
+            self.metal[net].insert(_box(x0, y - half, x1, y + half))
+            for cx, m0, m1, key in chosen:
+                if y - half < m0 or y + half > m1:  # reach the stack to the track
+                    self.metal[net].insert(_box(cx - half, min(m0, y - half), cx + half, max(m1, y + half)))
+            report.append(f"{what} {net} on track {track} (y {y / 1000:g} um), x {x0 / 1000:g}..{x1 / 1000:g} um")
+
+    def _rails_and_wells(self, s, is_tap):
+        t, w, h = self.t, self.width, self.t.height
+        rail = t.rail_width // 2
+        self.metal["VSS"].insert(_box(0, -rail, w, rail))
+        self.metal["VDD"].insert(_box(0, h - rail, w, h + rail))
+        self.shapes["NWell"].insert(_box(-t.nwell_side, t.nwell_bottom, w + t.nwell_side, h + t.nwell_top))
+        g = t.tgo_past_edge
+        self.shapes["ThickGateOx"].insert(_box(-g, -g, w + g, h + g))
+        if not is_tap and any(isinstance(c, Gate) and c.wp for c in s.columns):
+            self.shapes["pSD"].insert(_box(-t.psd_side, t.psd_bottom, w + t.psd_side, t.psd_top))
+        self.shapes["prBoundary"].insert(_box(0, 0, w, h))
+
+    def _check_metal(self, s):
+        r, t = self.r, self.t
+        space, area = r.nm("M1.b"), round(r.um("M1.d") * 1e6)  # M1.d is an area in um2; nm2 here
+        nets = sorted(self.metal)
+        for net in nets:
+            if net not in ("VDD", "VSS") and not s.known(net):
+                raise CompileError(f"cell {s.cell}: unknown net {net!r}")
+            merged = self.metal[net].merged()
+            self.metal[net] = merged
+            for poly in merged.each():
+                if poly.area() < area:
+                    raise CompileError(f"cell {s.cell}: a Metal1 piece of {net} at {poly.bbox().center()} has "
+                                       f"{poly.area() / 1e6:g} um2, below M1.d {r.um('M1.d'):g} um2")
+            if net not in sticks_mod.SUPPLIES:
+                box = merged.bbox()
+                if box.left < space // 2 or box.right > self.width - space // 2:
+                    raise CompileError(f"cell {s.cell}: Metal1 of {net} comes within M1.b/2 of the cell's side")
+        for i, a in enumerate(nets):
+            for b in nets[i + 1:]:
+                touching = self.metal[a] & self.metal[b]
+                close = self.metal[a].separation_check(self.metal[b], space)
+                if not touching.is_empty() or not close.is_empty():
+                    where = (touching.bbox() if not touching.is_empty() else close.bbox()).center()
+                    raise CompileError(f"cell {s.cell}: Metal1 of nets {a} and {b} "
+                                       f"{'short' if not touching.is_empty() else 'closer than M1.b ' + format(r.um('M1.b'), 'g') + ' um'}"
+                                       f" at ({where.x / 1000:g}, {where.y / 1000:g}) um")
+
+    def _labels(self, s):
+        t = self.t
+        labels = []
+        for pin in s.pins:
+            labels.append((pin.net, pin.site * t.site_width, pin.track * t.track))
+        labels.append(("VDD", self.width // 2, t.height))
+        labels.append(("VSS", self.width // 2, 0))
+        if missing := [p for p in s.ports if p not in {name for name, _, _ in labels}]:
+            raise CompileError(f"cell {s.cell}: port {missing[0]} has no [[pin]]")
+        return labels
+
+
+def write_gds(compiled, path):
+    """Write one cell, its pins on Metal1.pin with labels on Metal1.text. Written whole, then renamed."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(compiled.cell)
+    for name, region in compiled.shapes.items():
+        top.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
+    metal = db.Region()
+    for net, region in compiled.metal.items():
+        metal += region
+    top.shapes(layout.layer(*LAYERS["Metal1"])).insert(metal.merged())
+    pins = layout.layer(*LAYERS["Metal1.pin"])
+    for net in compiled.ports:
+        if net in compiled.metal:
+            top.shapes(pins).insert(compiled.metal[net])
+    text = layout.layer(*LAYERS["Metal1.text"])
+    for net, x, y in compiled.labels:
+        top.shapes(text).insert(db.Text(net, db.Trans(x, y)))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.stem + ".partial.gds")
+    layout.write(str(partial))
+    os.replace(partial, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("sticks", nargs="+")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--reports", default="build/reports")
+    args = parser.parse_args(argv)
+    try:
+        compiler = Compiler()
+        done = []
+        for path in args.sticks:
+            s = sticks_mod.load(path)
+            done.append(compiler.compile(s))
+    except (SticksError, rules_mod.RuleError, row_mod.TemplateError) as error:
+        print(f"ebbdelay.compile: refused: {error}", file=sys.stderr)
+        return 1
+    for compiled in done:
+        write_gds(compiled, Path(args.out) / f"{compiled.cell}.gds")
+        report = Path(args.reports) / f"{compiled.cell}.txt"
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text("# generated by ebbdelay.compile; do not edit\n" + "\n".join(compiled.report) + "\n")
+        print(f"ebbdelay.compile: {compiled.cell} {compiled.width / 1000:g} x {compiled.height / 1000:g} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

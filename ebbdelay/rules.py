@@ -1,0 +1,65 @@
+"""The kit's design-rule table, read at run time from $PDK_ROOT, never copied.
+
+The table is the one the kit's KLayout deck reads (sg13g2_tech_default.json, key "drc_rules").
+Keys are the kit's rule names with '.' written as '_' (NW.c1 -> NW_c1). Values are in um.
+"""
+
+import json
+import os
+from pathlib import Path
+
+TABLE = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+GRID_NM = 5
+
+
+class RuleError(Exception):
+    """A rule table that is missing, garbled or lacks a key. The message names the file and the key."""
+
+
+def table_path(pdk_root=None):
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuleError("PDK_ROOT is not set: the kit's rule table can't be found")
+    return Path(root) / TABLE
+
+
+class Rules:
+    """Rule values in nm (integers on the 5 nm grid), looked up by the kit's rule name."""
+
+    def __init__(self, values, source):
+        self.values, self.source = values, source
+
+    def nm(self, name):
+        key = name.replace(".", "_")
+        if key not in self.values:
+            raise RuleError(f"{self.source}: rule {name} (key {key}) is not in the table")
+        value = self.values[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise RuleError(f"{self.source}: rule {name} (key {key}) is not a number: {value!r}")
+        nm = round(value * 1000)
+        if abs(nm - value * 1000) > 1e-6 or nm % GRID_NM:
+            raise RuleError(f"{self.source}: rule {name} (key {key}) = {value} um is off the {GRID_NM} nm grid")
+        return nm
+
+    def um(self, name):
+        return self.nm(name) / 1000
+
+
+def load(path=None):
+    """Read the table. A missing file, text that is no JSON, or a table without "drc_rules" is refused."""
+    path = Path(path) if path is not None else table_path()
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RuleError(f"{path}: the kit's rule table can't be read ({error.strerror})") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise RuleError(f"{path}: garbled rule table, line {error.lineno}: {error.msg}") from None
+    values = data.get("drc_rules") if isinstance(data, dict) else None
+    if not isinstance(values, dict):
+        raise RuleError(f"{path}: the rule table has no \"drc_rules\" object")
+    grid = values.get("grid")
+    if grid is not None and round(grid * 1000) != GRID_NM:
+        raise RuleError(f"{path}: grid is {grid} um, the generator draws on {GRID_NM} nm")
+    return Rules(values, str(path))
