@@ -7,7 +7,6 @@ SHELL := /bin/bash
 VENV ?= .venv
 PY := PYTHONPATH=. $(VENV)/bin/python
 JOBS ?= $(shell nproc)
-export PDK ?= ihp-sg13g2
 
 CELLS := ebd_inv_1 ebd_tap_1
 CASES := ebd_case_break_1

@@ -110,11 +110,13 @@ class Compiler:
         self.metal = defaultdict(db.Region)
         self.s, self.xs, self.width = s, xs, width
         anchors = defaultdict(list)  # net: [(x, y0, y1, key)] metal stacks that straps may reach
+        self.pads = []
         if ties:
             self._tie(ties[0], report, anchors)
         else:
             self._devices(s, xs, plans, report, anchors)
         self._straps(s, anchors, report)
+        self._grow_gate_pads(s, report)
         self._rails_and_wells(s, bool(ties))
         self._check_metal(s)
         labels = self._labels(s)
@@ -208,6 +210,7 @@ class Compiler:
             pad = a + r.nm("M1.c1")
             self.metal[c.net].insert(_box(cx - pad, cy - pad, cx + pad, cy + pad))
             anchors[c.net].append((cx, cy - pad, cy + pad, ("gate", i)))
+            self.pads.append((c, cx, cy, pad))
         for i, c in enumerate(s.columns):
             if not isinstance(c, Node):
                 continue
@@ -324,6 +327,23 @@ class Compiler:
                 if y - half < m0 or y + half > m1:  # reach the stack to the track
                     self.metal[net].insert(_box(cx - half, min(m0, y - half), cx + half, max(m1, y + half)))
             report.append(f"{what} {net} on track {track} (y {y / 1000:g} um), x {x0 / 1000:g}..{x1 / 1000:g} um")
+
+    def _grow_gate_pads(self, s, report):
+        """A gate's Metal1 piece below M1.d grows a least-width bar along its own gate, into the band on the
+        contact's side (down from the lower gate track, up from the higher): node stacks keep M1.b from it."""
+        r, t = self.r, self.t
+        need, bar = round(r.um("M1.d") * 1e6), r.nm("M1.a")
+        for c, cx, cy, pad in self.pads:
+            piece = next(p for p in self.metal[c.net].merged().each() if p.inside(db.Point(cx, cy)))
+            short = need - piece.area()
+            if short <= 0:
+                continue
+            grow = -(-short // bar // 5) * 5 + 5
+            if cy == t.gate_track_low * t.track:
+                self.metal[c.net].insert(_box(cx - bar // 2, cy - pad - grow, cx + bar // 2, cy))
+            else:
+                self.metal[c.net].insert(_box(cx - bar // 2, cy, cx + bar // 2, cy + pad + grow))
+            report.append(f"column {c.index}: gate {c.net}'s Metal1 grown {grow / 1000:g} um along the gate (M1.d)")
 
     def _rails_and_wells(self, s, is_tap):
         t, w, h = self.t, self.width, self.t.height

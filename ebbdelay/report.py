@@ -43,6 +43,11 @@ def render(entries):
         f"({e['tap_pitch_sites'].value * e['site_width'].value / 1000:g} um) apart, from LU.a and LU.b "
         "(every device within 20 um of a tie of its well).",
         "",
+        f"Sign-off's figure `ebd_inv_1.height_um` (rows row_height and row_height_13_tracks) is the drawn bounding box,",
+        f"not the site: NWell reaches {e['nwell_top'].value / 1000:g} um past the top edge and ThickGateOx "
+        f"{e['tgo_past_edge'].value / 1000:g} um past the bottom, so it reads "
+        f"{(h + e['nwell_top'].value + e['tgo_past_edge'].value) / 1000:g} um for a {h / 1000:g} um site.",
+        "",
     ]
     return "\n".join(lines)
 

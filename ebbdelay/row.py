@@ -93,7 +93,7 @@ def derive(r, pitches=None):
     put("height", height, p0 + WP_MAX + top_room, "pSD.i1 (band ends at the top edge); Gat.c, Gat.b",
         f"a whole number of tracks holding Wp up to {WP_MAX / 1000:g} um")
     put("tracks", height // track, -(-(p0 + WP_MAX + top_room) // track), "height / track", "the height in tracks")
-    p1 = put("pactiv_top", height - top_room, p0 + WP_MAX, "pSD.i1",
+    p1 = put("pactiv_top", height - top_room, p0 + WP_MAX, "template; pSD.i1 (see psd_top)",
              "PMOS band upper edge: pSD.i1 below the top edge, where the pSD band ends")
     put("psd_top", height, p1 + r.nm("pSD.i1"), "pSD.i1", "pSD band upper edge: the top edge, never past it, "
         "so a tie of the flipped row above keeps pSD.d1")

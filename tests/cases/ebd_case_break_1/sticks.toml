@@ -3,6 +3,7 @@
 # so the compiler must break the diffusion there and say so in the cell report.
 cell = "ebd_case_break_1"
 ports = ["A", "B", "Y", "Z", "VDD", "VSS"]
+sites = 6                      # fixed, so that the pins stay on their sites whatever the compiler shares
 
 [[column]]
 kind = "diff"

@@ -1,0 +1,21 @@
+import os
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="session")
+def kit_rules():
+    """The kit's rule table. Without PDK_ROOT the tests that need it fail (never skip)."""
+    from ebbdelay import rules
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the folder that holds ihp-sg13g2"
+    return rules.load()
+
+
+@pytest.fixture(scope="session")
+def compiler(kit_rules):
+    from ebbdelay import compile
+    return compile.Compiler(kit_rules)

@@ -24,7 +24,7 @@ bottom edge, the VDD rail on the top edge. 'least' is the value the binding rule
 | pactiv_bottom | 2.51 | 2.51 | NW.c1, pSD.i1 | PMOS band lower edge: NW.c1 inside NWell |
 | height | 5.04 | 4.91 | pSD.i1 (band ends at the top edge); Gat.c, Gat.b | a whole number of tracks holding Wp up to 2 um |
 | tracks | 12 | 12 | height / track | the height in tracks |
-| pactiv_top | 4.64 | 4.51 | pSD.i1 | PMOS band upper edge: pSD.i1 below the top edge, where the pSD band ends |
+| pactiv_top | 4.64 | 4.51 | template; pSD.i1 (see psd_top) | PMOS band upper edge: pSD.i1 below the top edge, where the pSD band ends |
 | psd_top | 5.04 | 5.04 | pSD.i1 | pSD band upper edge: the top edge, never past it, so a tie of the flipped row above keeps pSD.d1 |
 | psd_side | 0.075 | 0.075 | pSD.c | pSD band reaches past the left and right edges, so P+Activ beside a tap keeps pSD.c |
 | nwell_side | 0.515 | 0.515 | NW.c1, NW.e1 | NWell reaches past the left and right edges, so P+Activ and ties at a row's end keep NW.c1 |
@@ -40,3 +40,6 @@ bottom edge, the VDD rail on the top edge. 'least' is the value the binding rule
 Bands: NMOS Activ from nactiv_bottom to nactiv_top (bottom-aligned), PMOS Activ from pactiv_bottom to
 pactiv_top (top-aligned); gate contacts on the tracks between gate_track_low and gate_track_high.
 Tap pitch: taps at most 83 sites (39.84 um) apart, from LU.a and LU.b (every device within 20 um of a tie of its well).
+
+Sign-off's figure `ebd_inv_1.height_um` (rows row_height and row_height_13_tracks) is the drawn bounding box,
+not the site: NWell reaches 0.22 um past the top edge and ThickGateOx 0.165 um past the bottom, so it reads 5.425 um for a 5.04 um site.
