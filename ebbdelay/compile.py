@@ -317,12 +317,17 @@ class Compiler:
                     chosen.append(min(found, key=lambda one: max(0, one[1] - y, y - one[2])))
             points = [one[0] for one in chosen] + [site * t.site_width for site in sites]
             x0, x1 = min(points) - half, max(points) + half
+            width = 2 * half
+            if what == "pin":  # a Via1 lands on the pin at its track crossing (V1.a, V1.c, V1.c1)
+                width = max(width, r.nm("V1.a") + 2 * r.nm("V1.c"))
+                reach = r.nm("V1.a") // 2 + r.nm("V1.c1")
+                x0, x1 = min(x0, points[-1] - reach), max(x1, points[-1] + reach)
             for lx0, lx1, other, other_line in laid[track]:
                 if other != net and x0 < lx1 + r.nm("M1.b") and lx0 < x1 + r.nm("M1.b"):
                     raise CompileError(f"{where}: nets {other} (line {other_line}) and {net} on one strap track {track} "
                                        f"(M1.b {r.um('M1.b'):g} um)")
             laid[track].append((x0, x1, net, line))
-            self.metal[net].insert(_box(x0, y - half, x1, y + half))
+            self.metal[net].insert(_box(x0, y - width // 2, x1, y + width // 2))
             for cx, m0, m1, key in chosen:
                 if y - half < m0 or y + half > m1:  # reach the stack to the track
                     self.metal[net].insert(_box(cx - half, min(m0, y - half), cx + half, max(m1, y + half)))

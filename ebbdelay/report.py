@@ -4,11 +4,10 @@
 """
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 from . import row, rules
+from .files import write_whole
 
 
 def render(entries):
@@ -61,11 +60,7 @@ def main(argv=None):
     except (rules.RuleError, row.TemplateError) as error:
         print(f"ebbdelay.report: {error}", file=sys.stderr)
         return 1
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    partial = out.with_name(out.name + ".partial")
-    partial.write_text(render(entries))
-    os.replace(partial, out)
+    write_whole(args.out, render(entries))
     return 0
 
 

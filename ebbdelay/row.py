@@ -7,7 +7,6 @@ Units: nm, cell origin at the lower left, VSS rail on the bottom edge, VDD rail 
 """
 
 import dataclasses
-import math
 import os
 import re
 from pathlib import Path

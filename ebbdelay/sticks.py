@@ -203,7 +203,10 @@ def parse(text, source="<sticks>"):
         if not isinstance(entry.get("net"), str) or not all(isinstance(entry.get(k), int) for k in ("track", "site")):
             raise SticksError(f"{where}: a pin needs net, track and site")
         pins.append(Pin(line, entry["net"], entry["track"], entry["site"]))
-    sticks = Sticks(cell, ports, nets, columns, straps, pins, int(data.get("sites", 0)), source)
+    sites = data.get("sites", 0)
+    if not isinstance(sites, int) or isinstance(sites, bool) or sites < 0:
+        raise SticksError(f"{source}: cell {cell}: sites must be a whole number of sites")
+    sticks = Sticks(cell, ports, nets, columns, straps, pins, sites, source)
     validate(sticks)
     return sticks
 

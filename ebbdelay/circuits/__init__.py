@@ -5,7 +5,6 @@
 
 import argparse
 import io
-import os
 import sys
 from decimal import Decimal
 from pathlib import Path
@@ -14,6 +13,8 @@ import hdl21 as h
 import ihp_hdl21 as ihp
 from hdl21.prefix import MICRO
 from ihp_hdl21 import primitives as prim
+
+from ..files import write_whole
 
 GENERATOR = "ebbdelay.circuits (hdl21 7.0.0, ihp-hdl21 7.0.0)"
 
@@ -67,8 +68,8 @@ class ebd_case_break_1:
     VSS = h.Inout()
     MNA = hv_nmos(1.0)(d=Y, g=A, s=VSS, b=VSS)
     MPA = hv_pmos(2.0)(d=Y, g=A, s=VDD, b=VDD)
-    MNB = hv_nmos(1.0)(d=Z, g=B, s=VSS, b=VSS)
-    MPB = hv_pmos(2.0)(d=Z, g=B, s=VDD, b=VDD)
+    MNB = hv_nmos(1.0, l=0.6)(d=Z, g=B, s=VSS, b=VSS)
+    MPB = hv_pmos(2.0, l=0.6)(d=Z, g=B, s=VDD, b=VDD)
 
 
 CELLS = {"ebd_inv_1": ebd_inv_1, "ebd_tap_1": ebd_tap_1, "ebd_case_break_1": ebd_case_break_1}
@@ -97,16 +98,11 @@ def main(argv=None):
     parser.add_argument("--out", default="build/cdl")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
     for name in args.cells or CELLS:
         if name not in CELLS:
             print(f"ebbdelay.circuits: no schematic for {name}", file=sys.stderr)
             return 1
-        path = out / f"{name}.cdl"
-        partial = path.with_suffix(".partial")
-        partial.write_text(netlist(name))
-        os.replace(partial, path)
+        write_whole(Path(args.out) / f"{name}.cdl", netlist(name))
     return 0
 
 

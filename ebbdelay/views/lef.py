@@ -7,7 +7,6 @@ on Metal1.text; Metal1 of no port is OBS. Pins follow the schematic's port order
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ import klayout.db as db
 
 from .. import circuits, row
 from ..compile import LAYERS
+from ..files import write_whole
 
 GENERATOR = "ebbdelay.views.lef"
 SITE = "ebd_hv_site"
@@ -96,13 +96,6 @@ def cell_lef(gds, name, ports, template, lef_class="CORE"):
     return "\n".join(lines)
 
 
-def _write(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds", nargs="+")
@@ -115,9 +108,9 @@ def main(argv=None):
             name = gds.stem
             if name not in circuits.CELLS:
                 raise LefError(f"{gds}: no schematic for {name}, so no port order")
-            _write(out / f"{name}.lef", cell_lef(gds, name, circuits.ports(circuits.CELLS[name]), template,
+            write_whole(out / f"{name}.lef", cell_lef(gds, name, circuits.ports(circuits.CELLS[name]), template,
                                                        circuits.LEF_CLASS.get(name, "CORE")))
-        _write(out / f"{SITE}.lef", site_lef(template))
+        write_whole(out / f"{SITE}.lef", site_lef(template))
     except LefError as error:
         print(f"ebbdelay.views.lef: {error}", file=sys.stderr)
         return 1

@@ -5,12 +5,12 @@ Specify blocks come with the Liberty (characterisation), not yet.
 """
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 from .. import circuits
+from ..files import write_whole
 
 GENERATOR = "ebbdelay.views.verilog"
 SUPPLIES = {"VDD", "VSS"}
@@ -41,13 +41,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/verilog")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
     for name in args.cells or circuits.CELLS:
-        path = out / f"{name}.v"
-        partial = path.with_name(path.name + ".partial")
-        partial.write_text(module(name))
-        os.replace(partial, path)
+        write_whole(Path(args.out) / f"{name}.v", module(name))
     return 0
 
 

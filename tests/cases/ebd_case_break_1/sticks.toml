@@ -1,6 +1,8 @@
 # ebd_case_break_1: test fixture of the stick compiler. Y = !A beside Z = !B. The node between the A and B
 # gates carries Y (the A inverter's drain) on its left and the rails (the B inverter's sources) on its right,
-# so the compiler must break the diffusion there and say so in the cell report.
+# so the compiler must break the diffusion there and say so in the cell report. The B gate is 0.6 um long so
+# that its Via1-wide pin keeps M1.b from both neighbouring contact stacks, whether the diffusion is broken or
+# (under the fault share_unequal_diffusion) shared, and the fault's build still compiles.
 cell = "ebd_case_break_1"
 ports = ["A", "B", "Y", "Z", "VDD", "VSS"]
 sites = 6                      # fixed, so that the pins stay on their sites whatever the compiler shares
@@ -28,7 +30,7 @@ p = ["Y", "VDD"]
 [[column]]
 kind = "gate"
 net = "B"
-l = 0.45
+l = 0.6
 wn = 1.0
 wp = 2.0
 name_n = "MNB"
