@@ -200,7 +200,7 @@ class Compiler:
             # GatPoly: one line through both bands, past each Activ by Gat.c, and over the contact.
             cy = c.contact * t.track
             half = r.nm("Cnt.a") // 2 + r.nm("Cnt.d")
-            lo, hi = min(ys + [cy - half]) , max(ys + [cy + half])
+            lo, hi = min(ys + [cy - half]), max(ys + [cy + half])
             lo = min(lo, min(ys) - r.nm("Gat.c"))
             hi = max(hi, max(ys) + r.nm("Gat.c"))
             self.shapes["GatPoly"].insert(_box(x0, lo, x1, hi))
@@ -273,6 +273,9 @@ class Compiler:
                 e = r.nm("pSD.c1")
                 self.shapes["pSD"].insert(_box(t.ptap_psd_side, band[0] - e, w - t.ptap_psd_side, band[1] + e))
             cols = (x1 - x0 - 2 * r.nm("Cnt.c") + b) // (a + b)
+            if cols < 1:
+                raise CompileError(f"{self.s.where(tie.index)}: the tie is {(x1 - x0) / 1000:g} um wide and holds no contact "
+                                   f"(Cnt.a, Cnt.c, pSD.c1); give it more sites")
             span = cols * a + (cols - 1) * b
             first = (x0 + x1 - span) // 2 // 5 * 5 + a // 2
             lo = hi = None

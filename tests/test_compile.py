@@ -182,3 +182,23 @@ def test_lone_gate_pad_grows_to_m1d(compiler, kit_rules):
     c = compiled(compiler, CASES / "ebd_case_break_1" / "sticks.toml")
     for piece in c.metal["B"].each():
         assert piece.area() >= round(kit_rules.um("M1.d") * 1e6)
+
+
+def test_tie_one_site_is_refused(compiler):
+    s = sticks.parse('cell = "case_tap"\nports = ["VDD", "VSS"]\n[[column]]\nkind = "tie"\nsites = 1\n', "case_tap")
+    with pytest.raises(compile.CompileError, match=r"column 0 \(line 3\): the tie is 0.11 um wide and holds no contact"):
+        compiler.compile(s)
+
+
+def test_no_rule_relaxing_marker_is_drawn(tmp_path, compiler):
+    # DigiBnd (layer 16) would turn NW.d1 from 0.62 into 0.31 um; no layer outside the compiler's list is drawn.
+    for path in (ROOT / "cells").glob("*/sticks.toml"):
+        c = compiled(compiler, path)
+        assert set(c.shapes) <= set(compile.LAYERS) - {"Metal1.pin", "Metal1.text"}
+        gds = tmp_path / f"{c.cell}.gds"
+        compile.write_gds(c, gds)
+        layout = db.Layout()
+        layout.read(str(gds))
+        drawn = {(layout.get_info(i).layer, layout.get_info(i).datatype) for i in layout.layer_indexes()
+                 if not layout.top_cell().bbox_per_layer(i).empty()}
+        assert drawn <= set(compile.LAYERS.values()) and (16, 0) not in drawn

@@ -45,5 +45,9 @@ open items, `signoff/pending`, which CI prints; no release is cut while that lis
 | `ebd_tap_1` | ntap1 to VDD, ptap1 to VSS | 0.96 x 5.04 | ties only; the logic cells are tapless |
 | `ebd_case_break_1` | test fixture: Y = !A, Z = !B with a broken diffusion node | 2.88 x 5.04 | 2 + 2 |
 
+Area beside the kit: `ebd_inv_1` is 7.26 um2 (sign-off's `lvs` figure `ebd_inv_1.area_um2`), the kit's 1.2 V
+`sg13g2_inv_1` 5.44 um2 (1.44 x 3.78 um, its LEF); the kit has no 3.3 V core inverter. Taps: at most 83 sites
+(39.84 um) apart (`docs/row-template.md`).
+
 `ebd_case_break_1` is a fixture of the stick compiler's tests and of sign-off's fault
 `share_unequal_diffusion`, listed in sign-off like any cell so that its LVS is run.
