@@ -346,7 +346,7 @@ class Compiler:
             short = need - piece.area()
             if short <= 0:
                 continue
-            grow = -(-short // bar // 5) * 5 + 5
+            grow = -(-short // (bar * 5)) * 5  # ceil(short / bar), on the 5 nm grid
             if cy == t.gate_track_low * t.track:
                 self.metal[c.net].insert(_box(cx - bar // 2, cy - pad - grow, cx + bar // 2, cy))
             else:

@@ -108,8 +108,8 @@ def main(argv=None):
             name = gds.stem
             if name not in circuits.CELLS:
                 raise LefError(f"{gds}: no schematic for {name}, so no port order")
-            write_whole(out / f"{name}.lef", cell_lef(gds, name, circuits.ports(circuits.CELLS[name]), template,
-                                                       circuits.LEF_CLASS.get(name, "CORE")))
+            ports = circuits.ports(circuits.CELLS[name])
+            write_whole(out / f"{name}.lef", cell_lef(gds, name, ports, template, circuits.LEF_CLASS.get(name, "CORE")))
         write_whole(out / f"{SITE}.lef", site_lef(template))
     except LefError as error:
         print(f"ebbdelay.views.lef: {error}", file=sys.stderr)
