@@ -1,55 +1,81 @@
 # ebbdelay: thick-oxide (3.3 V) cells for IHP SG13G2.
 #   make              every view of every cell, built under build/ (the project's main job)
 #   make check        unit tests, then sign-off (signoff run signoff/ebbdelay.toml -j N)
-#   make views-commit refresh the committed views (cdl/ lef/ verilog/) from build/
-# Python runs from the project's root with a relative PYTHONPATH; the venv holds third-party packages only.
+#   make views-commit refresh the committed views from build/
+# Cells are found from their manifests: cells/<cell>/cell.toml (library cells) and tests/cases/<cell>/cell.toml
+# (test fixtures, whose views stay in their own folder). Python runs from the project's root with a relative
+# PYTHONPATH; the venv holds third-party packages only. Every view is a file target: a second make with
+# nothing changed does nothing.
 SHELL := /bin/bash
 VENV ?= .venv
 PY := PYTHONPATH=. $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-CELLS := ebd_inv_1 ebd_tap_1
-CASES := ebd_case_break_1
-STICKS := $(foreach c,$(CELLS),cells/$(c)/sticks.toml) $(foreach c,$(CASES),tests/cases/$(c)/sticks.toml)
-ALL := $(CELLS) $(CASES)
+CELLS := $(sort $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml)))
+CASES := $(sort $(patsubst tests/cases/%/cell.toml,%,$(wildcard tests/cases/*/cell.toml)))
+LIB_DIRS := $(CELLS:%=cells/%)
+CASE_DIRS := $(CASES:%=tests/cases/%)
+INPUTS := $(foreach d,$(LIB_DIRS) $(CASE_DIRS),$(wildcard $(d)/*.toml $(d)/*.py))
 SOURCES := $(wildcard ebbdelay/*.py ebbdelay/*/*.py)
+DONE := $(VENV)/.done
 
-.PHONY: all views layouts schematics lefs verilogs views-commit test check signoff venv clean
+# Built views: library cells under build/<view>/, each fixture under build/cases/<cell>/.
+lib = $(CELLS:%=build/$(1)/%.$(2))
+case = $(foreach c,$(CASES),build/cases/$(c)/$(c).$(1))
+GDS := $(call lib,gds,gds) $(call case,gds)
+CDL := $(call lib,cdl,cdl) $(call case,cdl)
+LEF := $(call lib,lef,lef) $(call case,lef) build/lef/ebd_hv_site.lef
+VLOG := $(call lib,verilog,v) $(call case,v)
+DOCS := build/docs/row-template.md build/docs/cells.md build/config/ebbdelay.cells.toml
+
+.PHONY: all views layouts schematics lefs verilogs docs views-commit test check signoff venv clean
 
 all: views
 
-venv: $(VENV)/.done
-$(VENV)/.done: requirements.txt
+venv: $(DONE)
+$(DONE): requirements.txt
 	python3.11 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-deps -r requirements.txt
 	touch $@
 
-layouts: $(ALL:%=build/gds/%.gds)
-$(ALL:%=build/gds/%.gds) &: $(STICKS) $(SOURCES) | $(VENV)/.done
-	$(PY) -m ebbdelay.compile $(STICKS) --out build/gds --reports build/reports
+layouts: $(GDS)
+$(GDS) &: $(INPUTS) $(SOURCES) | $(DONE)
+	$(PY) -m ebbdelay.compile $(LIB_DIRS) --out build/gds --reports build/reports
+	$(PY) -m ebbdelay.compile $(CASE_DIRS) --out 'build/cases/{cell}' --reports 'build/cases/{cell}'
 
-schematics: $(ALL:%=build/cdl/%.cdl)
-$(ALL:%=build/cdl/%.cdl) &: $(SOURCES) | $(VENV)/.done
-	$(PY) -m ebbdelay.circuits --out build/cdl
+schematics: $(CDL)
+$(CDL) &: $(INPUTS) $(SOURCES) | $(DONE)
+	$(PY) -m ebbdelay.circuits $(LIB_DIRS) --out build/cdl
+	$(PY) -m ebbdelay.circuits $(CASE_DIRS) --out 'build/cases/{cell}'
 
-lefs: layouts
-	$(PY) -m ebbdelay.views.lef $(ALL:%=build/gds/%.gds) --out build/lef
+lefs: $(LEF)
+$(LEF) &: $(GDS) $(INPUTS) $(SOURCES) | $(DONE)
+	$(PY) -m ebbdelay.views.lef $(LIB_DIRS) --gds build/gds --out build/lef --site build/lef/ebd_hv_site.lef
+	$(PY) -m ebbdelay.views.lef $(CASE_DIRS) --gds 'build/cases/{cell}' --out 'build/cases/{cell}'
 
-verilogs: $(SOURCES) | $(VENV)/.done
-	$(PY) -m ebbdelay.views.verilog --out build/verilog
+verilogs: $(VLOG)
+$(VLOG) &: $(INPUTS) $(SOURCES) | $(DONE)
+	$(PY) -m ebbdelay.views.verilog $(LIB_DIRS) --out build/verilog
+	$(PY) -m ebbdelay.views.verilog $(CASE_DIRS) --out 'build/cases/{cell}'
 
-build/docs/row-template.md: $(SOURCES) | $(VENV)/.done
+docs: $(DOCS)
+build/docs/row-template.md: $(SOURCES) | $(DONE)
 	$(PY) -m ebbdelay.report --out $@
 
-views: layouts schematics lefs verilogs build/docs/row-template.md
+build/docs/cells.md build/config/ebbdelay.cells.toml &: $(LEF) $(CDL) $(INPUTS) $(SOURCES) | $(DONE)
+	$(PY) -m ebbdelay.views.catalog --table build/docs/cells.md --signoff build/config/ebbdelay.cells.toml
+
+views: layouts schematics lefs verilogs docs
 
 views-commit: views
-	cp build/cdl/*.cdl cdl/
-	cp build/lef/*.lef lef/
-	cp build/verilog/*.v verilog/
-	cp build/docs/row-template.md docs/
+	cp $(call lib,cdl,cdl) cdl/
+	cp $(call lib,lef,lef) build/lef/ebd_hv_site.lef lef/
+	cp $(call lib,verilog,v) verilog/
+	$(foreach c,$(CASES),cp build/cases/$(c)/$(c).cdl build/cases/$(c)/$(c).lef build/cases/$(c)/$(c).v tests/cases/$(c)/;)
+	cp build/docs/row-template.md build/docs/cells.md docs/
+	cp build/config/ebbdelay.cells.toml signoff/
 
-test: | $(VENV)/.done
+test: | $(DONE)
 	$(PY) -m pytest -q tests
 
 signoff: views

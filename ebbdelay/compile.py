@@ -1,7 +1,11 @@
 """Stick compiler: a Sticks model (ebbdelay.sticks) to klayout.db polygons, every value from the kit's rule
-table (ebbdelay.rules) and the row template (ebbdelay.row). Nothing is written for a refused cell.
+table (ebbdelay.rules) and the row template (ebbdelay.row), every GDS layer number from the kit's layer
+properties (ebbdelay.layers). Nothing is written for a refused cell.
 
-    python -m ebbdelay.compile cells/ebd_inv_1/sticks.toml ... --out build/gds --reports build/reports
+    python -m ebbdelay.compile cells/ebd_inv_1 ... --out build/gds --reports build/reports
+
+Each argument is a cell's folder (its manifest cell.toml and its stick file sticks.toml). --out and
+--reports may hold {cell}, for cells that keep their built views in a folder of their own.
 """
 
 import argparse
@@ -13,15 +17,16 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import cells as cells_mod
+from . import layers as layers_mod
 from . import row as row_mod
 from . import rules as rules_mod
 from . import sticks as sticks_mod
-from .sticks import Gate, Node, SticksError, Tie
+from .files import write_whole
+from .rules import snap
+from .sticks import Gate, Node, SticksError, Tie, neighbour_widths
 
-# GDS layers by the kit's names (layer map of sg13g2.map and the kit's layer definitions)
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
-          "Metal1.text": (8, 25), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "prBoundary": (189, 4)}
-MIN_W = 300  # nm: the hv models' least W (architecture, section 2)
+MIN_W = 300  # nm: the hv models' least W (sg13_hv_nmos and sg13_hv_pmos model range, W 0.30-10 um)
 
 
 class CompileError(SticksError):
@@ -67,10 +72,7 @@ class Compiler:
         """How node i is drawn on side 'n' or 'p': (case, width needed)."""
         node = s.columns[i]
         nets, contacted = (node.n, node.contact_n) if side == "n" else (node.p, node.contact_p)
-        left = s.columns[i - 1] if i > 0 else None
-        right = s.columns[i + 1] if i + 1 < len(s.columns) else None
-        wl = getattr(left, "w" + side, 0) if isinstance(left, Gate) else 0
-        wr = getattr(right, "w" + side, 0) if isinstance(right, Gate) else 0
+        wl, wr = neighbour_widths(s, i, side)
         if not wl and not wr:
             return "none", 0
         if wl and wr:
@@ -82,42 +84,48 @@ class Compiler:
     # the cell ------------------------------------------------------------------
     def compile(self, s):
         r, t = self.r, self.t
-        report = [f"cell {s.cell}: compiled from {s.source or 'a generated description'}",
+        report = [f"cell {s.cell}: compiled from {s.source}",
                   f"row template: height {t.height / 1000:g} um ({t.tracks} tracks), site {t.site_width / 1000:g} um"]
-        ties = [c for c in s.columns if isinstance(c, Tie)]
-        if ties and len(s.columns) > 1:
-            raise CompileError(f"{s.where(ties[0].index)}: a tie column stands alone in its cell (a tap)")
         self._check_devices(s)
+        # Tie columns stand at the cell's ends, each drawn as a tap of its own sites; the devices between.
+        ties = {i: c for i, c in enumerate(s.columns) if isinstance(c, Tie)}
+        tie_sites = sum(c.sites for c in ties.values())
+        devices = [i for i in range(len(s.columns)) if i not in ties]
         xs, plans, x = {}, {}, t.activ_side
-        for i, column in enumerate(s.columns):
+        for i in devices:
+            column = s.columns[i]
             if isinstance(column, Node):
                 plans[i] = {side: self.side_plan(s, i, side) for side in "np"}
                 width = max(w for _, w in plans[i].values())
-            elif isinstance(column, Gate):
-                width = column.l
             else:
-                width = column.sites * t.site_width - 2 * t.activ_side
+                width = column.l
             xs[i] = [x, x + width]
             x += width
-        used = x + t.activ_side
-        sites = max(-(-used // t.site_width), s.sites)
-        width = sites * t.site_width
-        shift = (width - used) // 2 // 5 * 5
+        used = x + t.activ_side if devices else 0
+        device_sites = max(-(-used // t.site_width), s.sites - tie_sites) if devices else 0
+        origin = ties[0].sites * t.site_width if 0 in ties else 0
+        self.device_span = (origin, origin + device_sites * t.site_width)
+        shift = origin + snap((device_sites * t.site_width - used) // 2)
         for i in xs:
             xs[i] = [xs[i][0] + shift, xs[i][1] + shift]
-        report.append(f"width {width / 1000:g} um ({sites} sites); columns from x = {(t.activ_side + shift) / 1000:g} um")
+        sites = device_sites + tie_sites
+        width = sites * t.site_width
+        if devices:
+            report.append(f"width {width / 1000:g} um ({sites} sites); columns from x = {(t.activ_side + shift) / 1000:g} um")
+        else:
+            report.append(f"width {width / 1000:g} um ({sites} sites)")
         self.shapes = defaultdict(db.Region)
         self.metal = defaultdict(db.Region)
         self.s, self.xs, self.width = s, xs, width
         anchors = defaultdict(list)  # net: [(x, y0, y1, key)] metal stacks that straps may reach
         self.pads = []
-        if ties:
-            self._tie(ties[0], report, anchors)
-        else:
-            self._devices(s, xs, plans, report, anchors)
+        for i, tie in ties.items():
+            left = 0 if i == 0 else self.device_span[1]
+            self._tie(tie, left, left + tie.sites * t.site_width, report)
+        self._devices(s, xs, plans, report, anchors)
         self._straps(s, anchors, report)
         self._grow_gate_pads(s, report)
-        self._rails_and_wells(s, bool(ties))
+        self._rails_and_wells(s)
         self._check_metal(s)
         labels = self._labels(s)
         return Compiled(s.cell, width, t.height, dict(self.shapes), dict(self.metal), labels, s.ports, report)
@@ -162,7 +170,7 @@ class Compiler:
         if count < 1:
             raise CompileError(f"{where}: Activ {(y1 - y0) / 1000:g} um tall holds no contact (Cnt.a, Cnt.c, M1.b to the rail)")
         span = count * a + (count - 1) * b
-        start = lo + (room - span) // 2 // 5 * 5
+        start = lo + snap((room - span) // 2)
         for k in range(count):
             yy = start + k * (a + b)
             self.shapes["Cont"].insert(_box(cx - a // 2, yy, cx + a // 2, yy + a))
@@ -204,7 +212,7 @@ class Compiler:
             lo = min(lo, min(ys) - r.nm("Gat.c"))
             hi = max(hi, max(ys) + r.nm("Gat.c"))
             self.shapes["GatPoly"].insert(_box(x0, lo, x1, hi))
-            cx = (x0 + x1) // 2 // 5 * 5
+            cx = snap((x0 + x1) // 2)
             a = r.nm("Cnt.a") // 2
             self.shapes["Cont"].insert(_box(cx - a, cy - a, cx + a, cy + a))
             pad = a + r.nm("M1.c1")
@@ -222,13 +230,11 @@ class Compiler:
                     continue
                 nets = c.n if side == "n" else c.p
                 contacted = c.contact_n if side == "n" else c.contact_p
-                left, right = s.columns[i - 1] if i > 0 else None, s.columns[i + 1] if i + 1 < len(s.columns) else None
-                wl = getattr(left, "w" + side, 0) if isinstance(left, Gate) else 0
-                wr = getattr(right, "w" + side, 0) if isinstance(right, Gate) else 0
+                wl, wr = neighbour_widths(s, i, side)
                 a2, f = self.r.nm("Cnt.a") // 2, self.r.nm("Cnt.f")
                 parts = []  # (net, contact x, Activ width under the contacts)
                 if case == "shared":
-                    parts.append((nets[0], (nx0 + nx1) // 2 // 5 * 5, min(wl, wr)))
+                    parts.append((nets[0], snap((nx0 + nx1) // 2), min(wl, wr)))
                 elif case == "broken":
                     parts.append((nets[0], nx0 + f + a2, wl))
                     parts.append((nets[1], nx1 - f - a2, wr))
@@ -262,22 +268,23 @@ class Compiler:
                         self.metal[net_n].insert(_box(cxn - a2, n1, cxn + a2, p0))
                         anchors[net_n].append((cxn, n0, p1, ("node", i, "np")))
 
-    def _tie(self, tie, report, anchors):
-        r, t, w = self.r, self.t, self.width
+    def _tie(self, tie, side0, side1, report):
+        """A tie column from x = side0 to side1: ptap1 in the NMOS band, ntap1 in the PMOS band, as the tap is."""
+        r, t = self.r, self.t
         a, b = r.nm("Cnt.a"), r.nm("Cnt.b")
-        for net, x0, band, implant in (("VSS", t.ptap_activ_side, (t.nactiv_bottom, t.nactiv_top), True),
-                                       ("VDD", t.ntap_activ_side, (t.pactiv_bottom, t.pactiv_top), False)):
-            x1 = w - x0
+        for net, inset, band, implant in (("VSS", t.ptap_activ_side, (t.nactiv_bottom, t.nactiv_top), True),
+                                          ("VDD", t.ntap_activ_side, (t.pactiv_bottom, t.pactiv_top), False)):
+            x0, x1 = side0 + inset, side1 - inset
             self.shapes["Activ"].insert(_box(x0, band[0], x1, band[1]))
             if implant:
                 e = r.nm("pSD.c1")
-                self.shapes["pSD"].insert(_box(t.ptap_psd_side, band[0] - e, w - t.ptap_psd_side, band[1] + e))
+                self.shapes["pSD"].insert(_box(side0 + t.ptap_psd_side, band[0] - e, side1 - t.ptap_psd_side, band[1] + e))
             cols = (x1 - x0 - 2 * r.nm("Cnt.c") + b) // (a + b)
             if cols < 1:
                 raise CompileError(f"{self.s.where(tie.index)}: the tie is {(x1 - x0) / 1000:g} um wide and holds no contact "
                                    f"(Cnt.a, Cnt.c, pSD.c1); give it more sites")
             span = cols * a + (cols - 1) * b
-            first = (x0 + x1 - span) // 2 // 5 * 5 + a // 2
+            first = snap((x0 + x1 - span) // 2) + a // 2
             lo = hi = None
             for k in range(cols):
                 m0, m1 = self._contacts(first + k * (a + b), band[0], band[1], self.s.where(tie.index), net)
@@ -297,7 +304,7 @@ class Compiler:
             wanted.append((pin.net, pin.track, None, [pin.site], pin.line, "pin"))
         for net, track, columns, sites, line, what in wanted:
             y = track * t.track
-            where = f"cell {s.cell}, {what} at line {line}"
+            where = f"{s.at(line)}, {what}"
             if net in sticks_mod.SUPPLIES:
                 raise CompileError(f"{where}: {net} is a rail; the rails are its pins")
             if not (1 <= track < t.tracks):
@@ -346,14 +353,14 @@ class Compiler:
             short = need - piece.area()
             if short <= 0:
                 continue
-            grow = -(-short // (bar * 5)) * 5  # ceil(short / bar), on the 5 nm grid
+            grow = rules_mod.snap_up(-(-short // bar))  # ceil(short / bar), on the 5 nm grid
             if cy == t.gate_track_low * t.track:
                 self.metal[c.net].insert(_box(cx - bar // 2, cy - pad - grow, cx + bar // 2, cy))
             else:
                 self.metal[c.net].insert(_box(cx - bar // 2, cy, cx + bar // 2, cy + pad + grow))
             report.append(f"column {c.index}: gate {c.net}'s Metal1 grown {grow / 1000:g} um along the gate (M1.d)")
 
-    def _rails_and_wells(self, s, is_tap):
+    def _rails_and_wells(self, s):
         t, w, h = self.t, self.width, self.t.height
         rail = t.rail_width // 2
         self.metal["VSS"].insert(_box(0, -rail, w, rail))
@@ -361,8 +368,9 @@ class Compiler:
         self.shapes["NWell"].insert(_box(-t.nwell_side, t.nwell_bottom, w + t.nwell_side, h + t.nwell_top))
         g = t.tgo_past_edge
         self.shapes["ThickGateOx"].insert(_box(-g, -g, w + g, h + g))
-        if not is_tap and any(isinstance(c, Gate) and c.wp for c in s.columns):
-            self.shapes["pSD"].insert(_box(-t.psd_side, t.psd_bottom, w + t.psd_side, t.psd_top))
+        if any(isinstance(c, Gate) and c.wp for c in s.columns):  # the pSD band over the devices, not the ties
+            x0, x1 = self.device_span
+            self.shapes["pSD"].insert(_box(x0 - t.psd_side, t.psd_bottom, x1 + t.psd_side, t.psd_top))
         self.shapes["prBoundary"].insert(_box(0, 0, w, h))
 
     def _check_metal(self, s):
@@ -371,24 +379,24 @@ class Compiler:
         nets = sorted(self.metal)
         for net in nets:
             if net not in ("VDD", "VSS") and not s.known(net):
-                raise CompileError(f"cell {s.cell}: unknown net {net!r}")
+                raise CompileError(f"{s.at()}: unknown net {net!r}")
             merged = self.metal[net].merged()
             self.metal[net] = merged
             for poly in merged.each():
                 if poly.area() < area:
-                    raise CompileError(f"cell {s.cell}: a Metal1 piece of {net} at {poly.bbox().center()} has "
+                    raise CompileError(f"{s.at()}: a Metal1 piece of {net} at {poly.bbox().center()} has "
                                        f"{poly.area() / 1e6:g} um2, below M1.d {r.um('M1.d'):g} um2")
             if net not in sticks_mod.SUPPLIES:
                 box = merged.bbox()
                 if box.left < space // 2 or box.right > self.width - space // 2:
-                    raise CompileError(f"cell {s.cell}: Metal1 of {net} comes within M1.b/2 of the cell's side")
+                    raise CompileError(f"{s.at()}: Metal1 of {net} comes within M1.b/2 of the cell's side")
         for i, a in enumerate(nets):
             for b in nets[i + 1:]:
                 touching = self.metal[a] & self.metal[b]
                 close = self.metal[a].separation_check(self.metal[b], space)
                 if not touching.is_empty() or not close.is_empty():
                     where = (touching.bbox() if not touching.is_empty() else close.bbox()).center()
-                    raise CompileError(f"cell {s.cell}: Metal1 of nets {a} and {b} "
+                    raise CompileError(f"{s.at()}: Metal1 of nets {a} and {b} "
                                        f"{'short' if not touching.is_empty() else 'closer than M1.b ' + format(r.um('M1.b'), 'g') + ' um'}"
                                        f" at ({where.x / 1000:g}, {where.y / 1000:g}) um")
 
@@ -400,55 +408,65 @@ class Compiler:
         labels.append(("VDD", self.width // 2, t.height))
         labels.append(("VSS", self.width // 2, 0))
         if missing := [p for p in s.ports if p not in {name for name, _, _ in labels}]:
-            raise CompileError(f"cell {s.cell}: port {missing[0]} has no [[pin]]")
+            raise CompileError(f"{s.at()}: port {missing[0]} has no [[pin]]")
         return labels
 
 
-def write_gds(compiled, path):
+def write_gds(compiled, path, layers):
     """Write one cell, its pins on Metal1.pin with labels on Metal1.text. Written whole, then renamed."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(compiled.cell)
     for name, region in compiled.shapes.items():
-        top.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
+        top.shapes(layout.layer(*layers.gds(name))).insert(region.merged())
     metal = db.Region()
     for net, region in compiled.metal.items():
         metal += region
-    top.shapes(layout.layer(*LAYERS["Metal1"])).insert(metal.merged())
-    pins = layout.layer(*LAYERS["Metal1.pin"])
+    top.shapes(layout.layer(*layers.gds("Metal1"))).insert(metal.merged())
+    pins = layout.layer(*layers.gds("Metal1.pin"))
     for net in compiled.ports:
         if net in compiled.metal:
             top.shapes(pins).insert(compiled.metal[net])
-    text = layout.layer(*LAYERS["Metal1.text"])
+    text = layout.layer(*layers.gds("Metal1.text"))
     for net, x, y in compiled.labels:
         top.shapes(text).insert(db.Text(net, db.Trans(x, y)))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.stem + ".partial.gds")
+    partial = path.with_name(path.stem + ".partial.gds")  # KLayout writes the file itself: renamed when whole
     layout.write(str(partial))
     os.replace(partial, path)
 
 
+def load_cell(folder):
+    """The stick model of a cell's folder, held to its manifest: the same cell name and the same ports."""
+    manifest = cells_mod.load(folder)
+    s = sticks_mod.load(manifest.sticks)
+    if s.cell != manifest.name:
+        raise CompileError(f"{s.at()}: the manifest {manifest.source} names the cell {manifest.name}")
+    if sorted(s.ports) != sorted(manifest.ports):
+        raise CompileError(f"{s.at()}: ports {' '.join(s.ports)} differ from the manifest's "
+                           f"({manifest.source}: {' '.join(manifest.ports)})")
+    return s
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("sticks", nargs="+")
+    parser.add_argument("cells", nargs="+", help="cell folders, each with cell.toml and sticks.toml")
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--reports", default="build/reports")
     args = parser.parse_args(argv)
     try:
         compiler = Compiler()
-        done = []
-        for path in args.sticks:
-            s = sticks_mod.load(path)
-            done.append(compiler.compile(s))
-    except (SticksError, rules_mod.RuleError, row_mod.TemplateError) as error:
+        layers = layers_mod.load()
+        done = [compiler.compile(load_cell(folder)) for folder in args.cells]
+    except (SticksError, cells_mod.ManifestError, rules_mod.RuleError, row_mod.TemplateError,
+            layers_mod.LayerError) as error:
         print(f"ebbdelay.compile: refused: {error}", file=sys.stderr)
         return 1
     for compiled in done:
-        write_gds(compiled, Path(args.out) / f"{compiled.cell}.gds")
-        report = Path(args.reports) / f"{compiled.cell}.txt"
-        report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text("# generated by ebbdelay.compile; do not edit\n" + "\n".join(compiled.report) + "\n")
+        write_gds(compiled, Path(args.out.format(cell=compiled.cell)) / f"{compiled.cell}.gds", layers)
+        write_whole(Path(args.reports.format(cell=compiled.cell)) / f"{compiled.cell}.txt",
+                    "# generated by ebbdelay.compile; do not edit\n" + "\n".join(compiled.report) + "\n")
         print(f"ebbdelay.compile: {compiled.cell} {compiled.width / 1000:g} x {compiled.height / 1000:g} um")
     return 0
 

@@ -54,8 +54,8 @@ class Entry:
     count: bool = False  # a whole count (tracks, sites), not a length
 
 
-def _ceil(value, step):
-    return -(-value // step) * step
+def _whole_tracks(value, track):
+    return -(-value // track) * track
 
 
 def derive(r, pitches=None):
@@ -76,9 +76,9 @@ def derive(r, pitches=None):
         "Metal1 rail centred on the edge; rail/2 + M1.b + M1.a/2 = one track")
     put("rail_track_room", track - rail // 2 - r.nm("M1.a") // 2, r.nm("M1.b"), "M1.b",
         "space from a rail to a least-width wire on the first inner track")
-    side = put("activ_side", _ceil(r.nm("Act.b") // 2, 5), (r.nm("Act.b") + 1) // 2, "Act.b",
+    side = put("activ_side", rules_mod.snap_up(r.nm("Act.b") // 2), (r.nm("Act.b") + 1) // 2, "Act.b",
                "Activ inset from the left and right edges: half of Act.b, so abutted cells keep Act.b")
-    n0 = put("nactiv_bottom", r.nm("Gat.c") + _ceil(r.nm("Gat.b") // 2, 5), r.nm("Gat.c") + (r.nm("Gat.b") + 1) // 2,
+    n0 = put("nactiv_bottom", r.nm("Gat.c") + rules_mod.snap_up(r.nm("Gat.b") // 2), r.nm("Gat.c") + (r.nm("Gat.b") + 1) // 2,
              "Gat.c, Gat.b", "NMOS Activ above the bottom edge: end cap plus half the poly space to the flipped row below")
     n1 = put("nactiv_top", n0 + WN_MAX, n0 + WN_MAX, "template", f"NMOS band holds Wn up to {WN_MAX / 1000:g} um")
     nw0 = put("nwell_bottom", n1 + r.nm("NW.d1"), n1 + r.nm("NW.d1"), "NW.d1",
@@ -88,7 +88,7 @@ def derive(r, pitches=None):
     p0 = put("pactiv_bottom", nw0 + max(r.nm("NW.c1"), r.nm("pSD.i1")), nw0 + max(r.nm("NW.c1"), r.nm("pSD.i1")),
              "NW.c1, pSD.i1", "PMOS band lower edge: NW.c1 inside NWell")
     top_room = max(r.nm("pSD.i1"), r.nm("Gat.c") + (r.nm("Gat.b") + 1) // 2)
-    height = _ceil(p0 + WP_MAX + top_room, track)
+    height = _whole_tracks(p0 + WP_MAX + top_room, track)
     put("height", height, p0 + WP_MAX + top_room, "pSD.i1 (band ends at the top edge); Gat.c, Gat.b",
         f"a whole number of tracks holding Wp up to {WP_MAX / 1000:g} um")
     put("tracks", height // track, -(-(p0 + WP_MAX + top_room) // track), "height / track", "the height in tracks")
@@ -113,7 +113,7 @@ def derive(r, pitches=None):
     put("gate_track_low", rows[0], rows[0], "Cnt.e", "lowest track between the bands whose poly contact keeps Cnt.e")
     put("gate_track_high", rows[-1], rows[-1], "Cnt.e", "highest such track", upper=True)
     # The tap's ties.
-    psd_in = max(_ceil((r.nm("pSD.b") + 1) // 2, 5), r.nm("pSD.d") - side)
+    psd_in = max(rules_mod.snap_up((r.nm("pSD.b") + 1) // 2), r.nm("pSD.d") - side)
     put("ptap_psd_side", psd_in, max((r.nm("pSD.b") + 1) // 2, r.nm("pSD.d") - side), "pSD.b, pSD.d",
         "the tap's pSD inset from its sides: two taps abut at pSD.b, a neighbour's N+Activ keeps pSD.d")
     put("ptap_activ_side", psd_in + r.nm("pSD.c1"), psd_in + r.nm("pSD.c1"), "pSD.c1", "ptap Activ inside its pSD")

@@ -12,6 +12,24 @@ TABLE = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_defau
 GRID_NM = 5
 
 
+def on_grid(um):
+    """A length in um as whole nm on the drawing grid, or None where it is off the grid (or no number)."""
+    if isinstance(um, bool) or not isinstance(um, (int, float)):
+        return None
+    nm = round(um * 1000)
+    return nm if abs(nm - um * 1000) <= 1e-6 and nm % GRID_NM == 0 else None
+
+
+def snap(nm):
+    """nm down to the drawing grid (centres and halves are snapped so; a whole rule value never is)."""
+    return nm // GRID_NM * GRID_NM
+
+
+def snap_up(nm):
+    """nm up to the drawing grid."""
+    return -(-nm // GRID_NM) * GRID_NM
+
+
 class RuleError(Exception):
     """A rule table that is missing, garbled or lacks a key. The message names the file and the key."""
 
@@ -36,8 +54,8 @@ class Rules:
         value = self.values[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise RuleError(f"{self.source}: rule {name} (key {key}) is not a number: {value!r}")
-        nm = round(value * 1000)
-        if abs(nm - value * 1000) > 1e-6 or nm % GRID_NM:
+        nm = on_grid(value)
+        if nm is None:
             raise RuleError(f"{self.source}: rule {name} (key {key}) = {value} um is off the {GRID_NM} nm grid")
         return nm
 

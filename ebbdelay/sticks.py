@@ -34,9 +34,10 @@ on a track crossing (x = site * site width, y = track * track pitch).
 """
 
 import dataclasses
-import re
-import tomllib
 from pathlib import Path
+
+from . import rules as rules_mod
+from . import tomlfile
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -101,38 +102,42 @@ class Sticks:
     straps: list
     pins: list
     sites: int = 0      # 0: the least that holds the columns
-    source: str = ""
+    source: str = "<sticks>"
 
     def known(self, net):
         return net in self.ports or net in self.nets
 
+    def at(self, line=None):
+        """The start of a message: "FILE:LINE: cell NAME" (no line: "FILE: cell NAME")."""
+        return f"{self.source}:{line}: cell {self.cell}" if line else f"{self.source}: cell {self.cell}"
+
     def where(self, column):
-        one = self.columns[column]
-        return f"cell {self.cell}, column {column} (line {one.line})"
+        return f"{self.at(self.columns[column].line)}, column {column}"
 
 
-def _lines_of(text, header):
-    """Line numbers of each [[header]] table, in order."""
-    return [n for n, line in enumerate(text.splitlines(), 1) if re.match(rf"\s*\[\[\s*{header}\s*\]\]", line)]
-
-
-def _um(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SticksError(f"{what}: {value!r} is not a length in um")
-    nm = round(value * 1000)
-    if abs(nm - value * 1000) > 1e-6 or nm % 5:
-        raise SticksError(f"{what}: {value} um is off the 5 nm grid")
+def _length(table, key, required=False, positive=True):
+    """A length in um from the table, as nm on the drawing grid; 0 where absent and not required."""
+    value = table.number(key, required=required)
+    if value is None:
+        return 0
+    nm = rules_mod.on_grid(value)
+    if nm is None:
+        table.fail(key, f"{value} um is off the {rules_mod.GRID_NM} nm grid")
+    if positive and nm <= 0:
+        table.fail(key, f"must be a length above 0 um, not {value}")
     return nm
 
 
-def _pair(value, what):
-    if value is None or value == "":
+def _pair(table, key):
+    """A node's nets on one side: a net, or [left, right] where the diffusion is broken; () where absent."""
+    value = table.data.get(key)
+    if value is None:
         return ()
-    if isinstance(value, str):
+    if isinstance(value, str) and tomlfile.NAME.fullmatch(value):
         return (value, value)
-    if isinstance(value, list) and len(value) == 2 and all(isinstance(v, str) and v for v in value):
+    if isinstance(value, list) and len(value) == 2 and all(isinstance(v, str) and tomlfile.NAME.fullmatch(v) for v in value):
         return tuple(value)
-    raise SticksError(f"{what}: a net or a [left, right] pair of nets, not {value!r}")
+    table.fail(key, f"must be a net or a [left, right] pair of nets, not {value!r}")
 
 
 COLUMN_KEYS = {"diff": {"kind", "n", "p", "contact_n", "contact_p"},
@@ -141,119 +146,112 @@ COLUMN_KEYS = {"diff": {"kind", "n", "p", "contact_n", "contact_p"},
 
 
 def parse(text, source="<sticks>"):
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SticksError(f"{source}: garbled sticks file: {error}") from None
-    cell = data.get("cell")
-    if not isinstance(cell, str) or not re.fullmatch(r"[A-Za-z_]\w*", cell):
-        raise SticksError(f"{source}: 'cell' must name the cell")
-    unknown = set(data) - {"cell", "ports", "nets", "column", "strap", "pin", "sites"}
-    if unknown:
-        raise SticksError(f"{source}: cell {cell}: unknown key {sorted(unknown)[0]!r}")
-    ports, nets = data.get("ports", []), data.get("nets", [])
-    for key, value in (("ports", ports), ("nets", nets)):
-        if not isinstance(value, list) or not all(isinstance(v, str) and re.fullmatch(r"[A-Za-z_]\w*", v) for v in value):
-            raise SticksError(f"{source}: cell {cell}: '{key}' must be a list of net names")
+    """A Sticks model from the text of a stick file. Every refusal names the file, the line and the key."""
+    return _model(tomlfile.Document(text, source, SticksError))
+
+
+def load(path):
+    """A Sticks model from a stick file; a file that can't be read is refused naming it."""
+    return _model(tomlfile.read(path, SticksError))
+
+
+def _model(doc):
+    source = doc.source
+    top = doc.top("the stick file")
+    cell = top.name("cell", required=True)
+    top = doc.top(f"cell {cell}")
+    top.only({"cell", "ports", "nets", "column", "strap", "pin", "sites"})
+    ports, nets = top.names("ports", required=True), top.names("nets")
     if twice := sorted({n for n in ports + nets if (ports + nets).count(n) > 1}):
-        raise SticksError(f"{source}: cell {cell}: net {twice[0]} is named twice")
-    column_lines, strap_lines, pin_lines = (_lines_of(text, h) for h in ("column", "strap", "pin"))
+        top.fail("ports" if ports.count(twice[0]) > 1 else "nets", f"names net {twice[0]} twice")
+    sites = top.whole("sites", 0, least=0)
     columns = []
-    for index, (entry, line) in enumerate(zip(data.get("column", []), column_lines)):
-        where = f"{source}: cell {cell}, column {index} (line {line})"
-        kind = entry.get("kind")
+    for entry in doc.array(top, "column", lambda i, line: f"cell {cell}, column {i}"):
+        index, line = len(columns), entry.line
+        kind = entry.string("kind", required=True)
         if kind not in COLUMN_KEYS:
-            raise SticksError(f"{where}: kind must be diff, gate or tie, not {kind!r}")
-        if extra := set(entry) - COLUMN_KEYS[kind]:
-            raise SticksError(f"{where}: unknown key {sorted(extra)[0]!r} for a {kind} column")
+            entry.fail("kind", f"must be diff, gate or tie, not {kind!r}")
+        entry.only(COLUMN_KEYS[kind])
         if kind == "diff":
-            columns.append(Node(index, line, _pair(entry.get("n"), where), _pair(entry.get("p"), where),
-                                bool(entry.get("contact_n", True)), bool(entry.get("contact_p", True))))
+            columns.append(Node(index, line, _pair(entry, "n"), _pair(entry, "p"),
+                                entry.boolean("contact_n", True), entry.boolean("contact_p", True)))
         elif kind == "gate":
-            net = entry.get("net")
-            if not isinstance(net, str):
-                raise SticksError(f"{where}: a gate column needs its net")
-            wn = _um(entry.get("wn", 0), f"{where}: wn")
-            wp = _um(entry.get("wp", 0), f"{where}: wp")
+            wn, wp = _length(entry, "wn"), _length(entry, "wp")
             if not wn and not wp:
-                raise SticksError(f"{where}: a gate column needs wn or wp")
-            contact = entry.get("contact")
-            if not isinstance(contact, int) or isinstance(contact, bool):
-                raise SticksError(f"{where}: contact must be the track number of the gate's poly contact")
-            columns.append(Gate(index, line, net, _um(entry.get("l", 0), f"{where}: l"), wn, wp,
-                                str(entry.get("name_n", f"MN{index}")), str(entry.get("name_p", f"MP{index}")), contact))
+                entry.fail(None, "a gate column needs wn or wp")
+            columns.append(Gate(index, line, entry.name("net", required=True), _length(entry, "l", required=True),
+                                wn, wp, entry.name("name_n", f"MN{index}"), entry.name("name_p", f"MP{index}"),
+                                entry.whole("contact", required=True)))
         else:
-            sites = entry.get("sites", 2)
-            if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
-                raise SticksError(f"{where}: sites must be a whole number of sites")
-            columns.append(Tie(index, line, sites))
+            columns.append(Tie(index, line, entry.whole("sites", 2, least=1)))
+    if not columns:
+        top.fail(None, "has no [[column]]: a cell needs at least one device or tie column")
     straps = []
-    for entry, line in zip(data.get("strap", []), strap_lines):
-        where = f"{source}: cell {cell}, strap at line {line}"
-        if extra := set(entry) - {"net", "track", "columns", "sites"}:
-            raise SticksError(f"{where}: unknown key {sorted(extra)[0]!r}")
-        if not isinstance(entry.get("net"), str) or not isinstance(entry.get("track"), int):
-            raise SticksError(f"{where}: a strap needs net and track")
-        straps.append(Strap(line, entry["net"], entry["track"], list(entry.get("columns", [])), list(entry.get("sites", []))))
+    for entry in doc.array(top, "strap", lambda i, line: f"cell {cell}, strap {i}"):
+        entry.only({"net", "track", "columns", "sites"})
+        strap = Strap(entry.line, entry.name("net", required=True), entry.whole("track", required=True),
+                      entry.wholes("columns", least=0), entry.wholes("sites", least=0))
+        if not strap.columns and not strap.sites:
+            entry.fail(None, "a strap needs columns or sites to join")
+        straps.append(strap)
     pins = []
-    for entry, line in zip(data.get("pin", []), pin_lines):
-        where = f"{source}: cell {cell}, pin at line {line}"
-        if extra := set(entry) - {"net", "track", "site"}:
-            raise SticksError(f"{where}: unknown key {sorted(extra)[0]!r}")
-        if not isinstance(entry.get("net"), str) or not all(isinstance(entry.get(k), int) for k in ("track", "site")):
-            raise SticksError(f"{where}: a pin needs net, track and site")
-        pins.append(Pin(line, entry["net"], entry["track"], entry["site"]))
-    sites = data.get("sites", 0)
-    if not isinstance(sites, int) or isinstance(sites, bool) or sites < 0:
-        raise SticksError(f"{source}: cell {cell}: sites must be a whole number of sites")
+    for entry in doc.array(top, "pin", lambda i, line: f"cell {cell}, pin {i}"):
+        entry.only({"net", "track", "site"})
+        pins.append(Pin(entry.line, entry.name("net", required=True), entry.whole("track", required=True),
+                        entry.whole("site", required=True)))
     sticks = Sticks(cell, ports, nets, columns, straps, pins, sites, source)
     validate(sticks)
     return sticks
 
 
-def load(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SticksError(f"{path}: can't be read ({error.strerror})") from None
-    return parse(text, str(path))
-
-
 def validate(s):
-    """Structure and nets: every net known, gates and nodes alternating, a strap's track free of other nets."""
-    pre = f"{s.source}: " if s.source else ""
+    """Structure and nets: every net known, gates and nodes alternating, ties only at the cell's ends."""
     for column in s.columns:
         nets = [column.net] if isinstance(column, Gate) else [*column.n, *column.p] if isinstance(column, Node) else []
         for net in nets:
             if not s.known(net):
-                raise SticksError(f"{pre}{s.where(column.index)}: unknown net {net!r} (not in ports or nets)")
+                raise SticksError(f"{s.where(column.index)}: unknown net {net!r} (not in ports or nets)")
+    inner = [c for c in s.columns if not isinstance(c, Tie)]
+    if not inner and len(s.columns) > 1:
+        raise SticksError(f"{s.where(1)}: a cell of ties alone (a tap) holds one tie column")
+    for column in s.columns[1:-1]:
+        if isinstance(column, Tie):
+            raise SticksError(f"{s.where(column.index)}: a tie column stands at an end of its cell, never between devices")
     previous = None
-    for column in s.columns:
+    for column in inner:
         if isinstance(column, Gate) and not isinstance(previous, Node):
-            raise SticksError(f"{pre}{s.where(column.index)}: a gate column needs a diffusion node on its left")
+            raise SticksError(f"{s.where(column.index)}: a gate column needs a diffusion node on its left")
         if isinstance(column, Node) and isinstance(previous, Node):
-            raise SticksError(f"{pre}{s.where(column.index)}: two diffusion nodes side by side")
+            raise SticksError(f"{s.where(column.index)}: two diffusion nodes side by side")
         previous = column
     if isinstance(previous, Gate):
-        raise SticksError(f"{pre}{s.where(previous.index)}: a gate column needs a diffusion node on its right")
+        raise SticksError(f"{s.where(previous.index)}: a gate column needs a diffusion node on its right")
     for i, column in enumerate(s.columns):
         if isinstance(column, Node):
-            left = s.columns[i - 1] if i > 0 and isinstance(s.columns[i - 1], Gate) else None
-            right = s.columns[i + 1] if i + 1 < len(s.columns) and isinstance(s.columns[i + 1], Gate) else None
             for side, nets in (("n", column.n), ("p", column.p)):
-                needs = any(g and (g.wn if side == "n" else g.wp) for g in (left, right))
-                if needs and not nets:
-                    raise SticksError(f"{pre}{s.where(i)}: a device beside this node needs its {side.upper()} net")
+                if any(neighbour_widths(s, i, side)) and not nets:
+                    raise SticksError(f"{s.where(i)}: a device beside this node needs its {side.upper()} net")
     for strap in [*s.straps, *s.pins]:
         if not s.known(strap.net):
-            raise SticksError(f"{pre}cell {s.cell}, line {strap.line}: unknown net {strap.net!r}")
+            raise SticksError(f"{s.at(strap.line)}: unknown net {strap.net!r}")
     for strap in s.straps:
         for index in strap.columns:
             if not (0 <= index < len(s.columns)) or isinstance(s.columns[index], Tie):
-                raise SticksError(f"{pre}cell {s.cell}, strap at line {strap.line}: column {index} is no node or gate")
+                raise SticksError(f"{s.at(strap.line)}, strap: column {index} is no node or gate")
             column = s.columns[index]
             nets = {column.net} if isinstance(column, Gate) else {*column.n, *column.p}
             if strap.net not in nets:
-                raise SticksError(f"{pre}cell {s.cell}, strap at line {strap.line}: column {index} carries no {strap.net}")
+                raise SticksError(f"{s.at(strap.line)}, strap: column {index} carries no {strap.net}")
     return s
+
+
+def neighbours(s, i):
+    """The gate columns left and right of node i (None where there is none)."""
+    left = s.columns[i - 1] if i > 0 and isinstance(s.columns[i - 1], Gate) else None
+    right = s.columns[i + 1] if i + 1 < len(s.columns) and isinstance(s.columns[i + 1], Gate) else None
+    return left, right
+
+
+def neighbour_widths(s, i, side):
+    """Widths (nm) of the devices left and right of node i on side 'n' or 'p'; 0 where there is none."""
+    return tuple(getattr(g, "w" + side) if g else 0 for g in neighbours(s, i))

@@ -16,6 +16,20 @@ def kit_rules():
 
 
 @pytest.fixture(scope="session")
+def kit_layers():
+    """The kit's layer properties (GDS numbers by layer name)."""
+    from ebbdelay import layers
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the folder that holds ihp-sg13g2"
+    return layers.load()
+
+
+@pytest.fixture(scope="session")
+def template(kit_rules):
+    from ebbdelay import row
+    return row.template(kit_rules)
+
+
+@pytest.fixture(scope="session")
 def compiler(kit_rules):
     from ebbdelay import compile
     return compile.Compiler(kit_rules)

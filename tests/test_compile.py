@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT
-from ebbdelay import compile, sticks
+from ebbdelay import compile, layers, sticks
 
 STICKS = CASES / "sticks"
 
@@ -15,42 +15,42 @@ def compiled(compiler, path):
     return compiler.compile(sticks.load(path))
 
 
-def activ_pieces(c, band):
-    """Activ polygons whose centre lies in the N (band 'n') or P band, left to right."""
-    mid = 1890
+def activ_pieces(c, band, template):
+    """Activ polygons whose centre lies in the N (band 'n') or P band, left to right (ties included)."""
+    mid = template.nwell_bottom
     pieces = [p.bbox() for p in c.shapes["Activ"].merged().each()]
     return sorted((b for b in pieces if (b.center().y < mid) == (band == "n")), key=lambda b: b.left)
 
 
-def test_equal_nets_share(compiler):
+def test_equal_nets_share(compiler, template):
     c = compiled(compiler, STICKS / "inv2_shared.toml")
-    assert len(activ_pieces(c, "n")) == 1 and len(activ_pieces(c, "p")) == 1
+    assert len(activ_pieces(c, "n", template)) == 1 and len(activ_pieces(c, "p", template)) == 1
     assert "column 2: N diffusion shared on VSS" in c.report
     assert "column 2: P diffusion shared on VDD" in c.report
     assert not any("broken" in line for line in c.report)
 
 
-def test_unequal_nets_break(compiler, kit_rules):
+def test_unequal_nets_break(compiler, kit_rules, template):
     c = compiled(compiler, CASES / "ebd_case_break_1" / "sticks.toml")
     for band in "np":
-        left, right = activ_pieces(c, band)
+        left, right, tie = activ_pieces(c, band, template)  # the fixture's own tie column stands at the right
         assert right.left - left.right == kit_rules.nm("Act.b")
     assert any(re.match(r"column 2: N diffusion broken between Y and VSS", line) for line in c.report)
     assert any(re.match(r"column 2: P diffusion broken between Y and VDD", line) for line in c.report)
 
 
-def test_inverter_width_by_hand(compiler):
+def test_inverter_width_by_hand(compiler, template):
     # By hand: Act.b/2 0.105 + end node (Cnt.c 0.07 + Cnt.a 0.16 + Cnt.f 0.11 = 0.34) + L 0.45 + 0.34 + 0.105
     # = 1.34 um, so 3 sites of 0.48 um = 1.44 um; the broken node of the fixture adds 0.34 + 0.21 + 0.34.
     c = compiled(compiler, ROOT / "cells" / "ebd_inv_1" / "sticks.toml")
     assert (c.width, c.height) == (1440, 5040)
-    (n,) = activ_pieces(c, "n")
-    (p,) = activ_pieces(c, "p")
+    (n,) = activ_pieces(c, "n", template)
+    (p,) = activ_pieces(c, "p", template)
     assert (n.width(), n.height(), p.width(), p.height()) == (1130, 1000, 1130, 2000)
 
 
 def test_unknown_net(compiler):
-    with pytest.raises(sticks.SticksError, match=r"case_unknown_net, column 1 \(line \d+\): unknown net 'AX'"):
+    with pytest.raises(sticks.SticksError, match=r"unknown_net.toml:10: cell case_unknown_net, column 1: unknown net 'AX'"):
         sticks.load(STICKS / "unknown_net.toml")
 
 
@@ -60,7 +60,7 @@ def test_two_nets_on_one_strap_track(compiler):
 
 
 def test_garbled_sticks_names_the_line():
-    with pytest.raises(sticks.SticksError, match=r"garbled sticks file: .*line 6"):
+    with pytest.raises(sticks.SticksError, match=r"garbled.toml:6: garbled TOML: .*line 6"):
         sticks.load(STICKS / "garbled.toml")
 
 
@@ -70,7 +70,7 @@ def test_missing_sticks_file(tmp_path):
 
 
 def test_gate_just_short_of_gat_a3(compiler):
-    with pytest.raises(compile.CompileError, match=r"column 1 \(line \d+\): L 0.445 um is below Gat.a3"):
+    with pytest.raises(compile.CompileError, match=r"short_gate.toml:\d+: cell case_short_gate, column 1: L 0.445 um is below Gat.a3"):
         compiled(compiler, STICKS / "short_gate.toml")
 
 
@@ -81,22 +81,29 @@ def test_device_wider_than_its_band(compiler):
         compiler.compile(s)
 
 
-def test_refused_cell_writes_nothing(tmp_path):
+def test_refused_cell_writes_nothing(tmp_path, capsys):
+    # A good cell before a refused one: nothing is written for either.
+    cell = tmp_path / "case_two_nets"
+    cell.mkdir()
+    (cell / "sticks.toml").write_text((STICKS / "two_nets_one_track.toml").read_text())
+    (cell / "cell.toml").write_text('cell = "case_two_nets"\nuse = "library"\nlef_class = "CORE"\nabout = "a case"\n'
+                                    'inputs = ["A", "B"]\noutputs = ["Y", "Z"]\n[function]\nY = "!A"\nZ = "!B"\n')
     out = tmp_path / "gds"
-    assert compile.main([str(STICKS / "two_nets_one_track.toml"), "--out", str(out), "--reports", str(tmp_path)]) == 1
+    assert compile.main([str(ROOT / "cells" / "ebd_inv_1"), str(cell), "--out", str(out), "--reports", str(tmp_path)]) == 1
     assert not out.exists() or not any(out.iterdir())
+    assert f"{cell / 'sticks.toml'}:" in capsys.readouterr().err
 
 
-def test_written_gds_has_labelled_pins(tmp_path, compiler):
+def test_written_gds_has_labelled_pins(tmp_path, compiler, kit_layers):
     c = compiled(compiler, ROOT / "cells" / "ebd_inv_1" / "sticks.toml")
     path = tmp_path / "ebd_inv_1.gds"
-    compile.write_gds(c, path)
+    compile.write_gds(c, path, kit_layers)
     layout = db.Layout()
     layout.read(str(path))
     top = layout.cell("ebd_inv_1")
-    texts = {t.string for t in db.Texts(top.begin_shapes_rec(layout.layer(8, 25))).each()}
+    texts = {t.string for t in db.Texts(top.begin_shapes_rec(layout.layer(*kit_layers.gds("Metal1.text")))).each()}
     assert texts == {"A", "Y", "VDD", "VSS"}
-    assert not db.Region(top.begin_shapes_rec(layout.layer(189, 4))).is_empty()
+    assert not db.Region(top.begin_shapes_rec(layout.layer(*kit_layers.gds("prBoundary")))).is_empty()
 
 
 def _series(widths):
@@ -156,7 +163,7 @@ def test_unequal_widths_share_without_widening_the_narrow_gate(compiler, kit_rul
 
 def _metal_case(compiler, gap_nm, area_nm2):
     """Two nets' Metal1 gap_nm apart, and a lone piece of area_nm2, judged by the compiler's own metal check."""
-    s = sticks.parse('cell = "case_metal"\nports = ["A", "B", "VDD", "VSS"]\n', "case_metal")
+    s = sticks.Sticks("case_metal", ["A", "B", "VDD", "VSS"], [], [], [], [], source="case_metal")
     compiler.s, compiler.width = s, 10_000
     side = 300
     compiler.metal = {"A": db.Region(db.Box(1000, 1000, 1000 + side, 1600)),
@@ -186,19 +193,49 @@ def test_lone_gate_pad_grows_to_m1d(compiler, kit_rules):
 
 def test_tie_one_site_is_refused(compiler):
     s = sticks.parse('cell = "case_tap"\nports = ["VDD", "VSS"]\n[[column]]\nkind = "tie"\nsites = 1\n', "case_tap")
-    with pytest.raises(compile.CompileError, match=r"column 0 \(line 3\): the tie is 0.11 um wide and holds no contact"):
+    with pytest.raises(compile.CompileError, match=r"case_tap:3: cell case_tap, column 0: the tie is 0.11 um wide and holds no contact"):
         compiler.compile(s)
 
 
-def test_no_rule_relaxing_marker_is_drawn(tmp_path, compiler):
-    # DigiBnd (layer 16) would turn NW.d1 from 0.62 into 0.31 um; no layer outside the compiler's list is drawn.
-    for path in (ROOT / "cells").glob("*/sticks.toml"):
+def test_no_rule_relaxing_marker_is_drawn(tmp_path, compiler, kit_layers):
+    # DigiBnd would turn NW.d1 from 0.62 into 0.31 um; no layer outside the project's list is drawn.
+    for path in [*(ROOT / "cells").glob("*/sticks.toml"), *CASES.glob("*/sticks.toml")]:
         c = compiled(compiler, path)
-        assert set(c.shapes) <= set(compile.LAYERS) - {"Metal1.pin", "Metal1.text"}
+        assert set(c.shapes) <= set(layers.DRAWN) - {"Metal1.pin", "Metal1.text"}
         gds = tmp_path / f"{c.cell}.gds"
-        compile.write_gds(c, gds)
+        compile.write_gds(c, gds, kit_layers)
         layout = db.Layout()
         layout.read(str(gds))
         drawn = {(layout.get_info(i).layer, layout.get_info(i).datatype) for i in layout.layer_indexes()
                  if not layout.top_cell().bbox_per_layer(i).empty()}
-        assert drawn <= set(compile.LAYERS.values()) and (16, 0) not in drawn
+        assert drawn <= set(kit_layers.drawn().values()) and kit_layers.gds("DigiBnd.drawing") not in drawn
+
+
+def test_tie_column_at_a_cells_end_is_drawn_as_the_tap(compiler, template):
+    # The fixture's last two sites hold a tie column: the same Activ and contacts as ebd_tap_1, six sites on.
+    c = compiled(compiler, CASES / "ebd_case_break_1" / "sticks.toml")
+    tap = compiled(compiler, ROOT / "cells" / "ebd_tap_1" / "sticks.toml")
+    assert c.width == 8 * template.site_width
+    offset = 6 * template.site_width
+    ties = db.Region(db.Box(offset, -template.height, c.width, 2 * template.height))
+    for layer in ("Activ", "Cont"):
+        assert ((c.shapes[layer] & ties) ^ tap.shapes[layer].moved(offset, 0)).is_empty(), layer
+    # The ntap's N+ Activ (the PMOS band of the tie) lies in no pSD; the ptap's P+ Activ lies inside pSD.
+    ntap = c.shapes["Activ"] & ties & db.Region(db.Box(offset, template.nwell_bottom, c.width, template.height))
+    ptap = c.shapes["Activ"] & ties & db.Region(db.Box(offset, 0, c.width, template.nwell_bottom))
+    assert not ntap.is_empty() and (ntap & c.shapes["pSD"]).is_empty()
+    assert not ptap.is_empty() and (ptap - c.shapes["pSD"]).is_empty()
+    # The devices' pSD band ends psd_side past their six sites.
+    band = c.shapes["pSD"] & db.Region(db.Box(-1000, template.nwell_bottom, 2 * c.width, template.height))
+    assert band.bbox().right == offset + template.psd_side
+
+
+def test_ties_at_both_ends(compiler, template):
+    text = (CASES / "ebd_case_break_1" / "sticks.toml").read_text()
+    text = text.replace("sites = 8 ", "sites = 10").replace('[[column]]\nkind = "diff"\nn = "VSS"',
+                                                           '[[column]]\nkind = "tie"\nsites = 2\n\n[[column]]\nkind = "diff"\nn = "VSS"', 1)
+    s = sticks.parse(text, "case_two_ties")
+    s.pins = [sticks.Pin(p.line, p.net, p.track, p.site + 2) for p in s.pins]
+    c = compiler.compile(s)
+    assert c.width == 10 * template.site_width
+    assert sum(1 for line in c.report if "ntap1" in line) == 2

@@ -1,42 +1,71 @@
-"""LEF and Verilog writers: pins from the drawn polygons, and refusals on missing input."""
+"""LEF and Verilog writers: pins from the drawn polygons and the manifests, and refusals on missing input."""
 
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
-from ebbdelay import circuits, compile, row, sticks
+from conftest import CASES, ROOT
+from ebbdelay import cells, circuits, compile, sticks
 from ebbdelay.views import lef, verilog
+
+INV = ROOT / "cells" / "ebd_inv_1"
 
 
 @pytest.fixture(scope="module")
-def inv_gds(tmp_path_factory, compiler):
+def inv_gds(tmp_path_factory, compiler, kit_layers):
     path = tmp_path_factory.mktemp("gds") / "ebd_inv_1.gds"
-    compile.write_gds(compiler.compile(sticks.load(ROOT / "cells" / "ebd_inv_1" / "sticks.toml")), path)
+    compile.write_gds(compiler.compile(sticks.load(INV / "sticks.toml")), path, kit_layers)
     return path
 
 
-def test_lef_pins_in_schematic_order(inv_gds, kit_rules):
-    text = lef.cell_lef(inv_gds, "ebd_inv_1", circuits.ports(circuits.ebd_inv_1), row.template(kit_rules))
+def test_lef_pins_in_manifest_order(inv_gds, template, kit_layers):
+    text = lef.cell_lef(inv_gds, cells.load(INV), template, kit_layers)
     assert [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")] == ["A", "Y", "VDD", "VSS"]
-    assert "SIZE 1.44 BY 5.04 ;" in text and "SITE ebd_hv_site ;" in text
+    assert "SIZE 1.44 BY 5.04 ;" in text and "SITE ebd_hv_site ;" in text and "CLASS CORE ;" in text
 
 
-def test_lef_refuses_a_missing_label(tmp_path, inv_gds, kit_rules):
+def test_fixture_lef_is_a_block_with_no_site(tmp_path, compiler, template, kit_layers):
+    path = tmp_path / "ebd_case_break_1.gds"
+    compile.write_gds(compiler.compile(sticks.load(CASES / "ebd_case_break_1" / "sticks.toml")), path, kit_layers)
+    text = lef.cell_lef(path, cells.load(CASES / "ebd_case_break_1"), template, kit_layers)
+    assert "CLASS BLOCK ;" in text and "SITE" not in text
+
+
+def test_lef_refuses_a_missing_label(tmp_path, inv_gds, template, kit_layers):
     layout = db.Layout()
     layout.read(str(inv_gds))
-    layout.cell("ebd_inv_1").shapes(layout.layer(8, 25)).clear()
+    layout.cell("ebd_inv_1").shapes(layout.layer(*kit_layers.gds("Metal1.text"))).clear()
     path = tmp_path / "ebd_inv_1.gds"
     layout.write(str(path))
     with pytest.raises(lef.LefError, match="no label A on Metal1.text"):
-        lef.cell_lef(path, "ebd_inv_1", circuits.ports(circuits.ebd_inv_1), row.template(kit_rules))
+        lef.cell_lef(path, cells.load(INV), template, kit_layers)
 
 
-def test_site_lef(kit_rules):
-    assert "SIZE 0.48 BY 5.04 ;" in lef.site_lef(row.template(kit_rules))
+def test_lef_refuses_a_missing_layout(tmp_path, template, kit_layers):
+    with pytest.raises(lef.LefError, match=r"ebd_inv_1.gds: the layout can't be read"):
+        lef.cell_lef(tmp_path / "ebd_inv_1.gds", cells.load(INV), template, kit_layers)
+
+
+def test_lef_without_pdk_root_says_one_line(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert lef.main([str(INV), "--gds", str(tmp_path), "--out", str(tmp_path)]) == 1
+    err = capsys.readouterr().err
+    assert err == "ebbdelay.views.lef: PDK_ROOT is not set: the kit's rule table can't be found\n"
+
+
+def test_site_lef(template):
+    assert "SIZE 0.48 BY 5.04 ;" in lef.site_lef(template)
 
 
 def test_verilog_function():
-    assert "assign Y = ~A;" in verilog.module("ebd_inv_1")
+    assert "assign Y = ~A;" in verilog.module(cells.load(INV))
+
+
+def test_verilog_of_an_unknown_cell_says_one_line(tmp_path, capsys):
+    assert verilog.main([str(ROOT / "cells" / "nocell"), "--out", str(tmp_path)]) == 1
+    err = capsys.readouterr().err
+    assert err == "ebbdelay.views.verilog: cells/nocell/cell.toml: can't be read (No such file or directory)\n".replace(
+        "cells/nocell", str(ROOT / "cells" / "nocell"))
+    assert not any(tmp_path.iterdir())
 
 
 def test_verilog_refuses_a_garbled_function():
@@ -45,6 +74,6 @@ def test_verilog_refuses_a_garbled_function():
 
 
 def test_cdl_port_order():
-    text = circuits.netlist("ebd_inv_1")
+    text = circuits.netlist(cells.load(INV))
     assert ".SUBCKT ebd_inv_1\n+ A Y VDD VSS" in text
     assert "sg13_hv_nmos" in text and "w='1u' l='0.45u'" in text

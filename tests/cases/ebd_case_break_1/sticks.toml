@@ -2,10 +2,12 @@
 # gates carries Y (the A inverter's drain) on its left and the rails (the B inverter's sources) on its right,
 # so the compiler must break the diffusion there and say so in the cell report. The B gate is 0.6 um long so
 # that its Via1-wide pin keeps M1.b from both neighbouring contact stacks, whether the diffusion is broken or
-# (under the fault share_unequal_diffusion) shared, and the fault's build still compiles.
+# (under the fault share_unequal_diffusion) shared, and the fault's build still compiles. The fixture is no
+# row cell: a tie column at its right end (ptap1 to VSS, ntap1 to VDD) ties its wells.
 cell = "ebd_case_break_1"
 ports = ["A", "B", "Y", "Z", "VDD", "VSS"]
-sites = 6                      # fixed, so that the pins stay on their sites whatever the compiler shares
+sites = 8                      # fixed (6 for the devices, 2 for the ties), so that the pins stay on their sites
+                               # whatever the compiler shares
 
 [[column]]
 kind = "diff"
@@ -41,6 +43,10 @@ contact = 4
 kind = "diff"
 n = "Z"
 p = "Z"
+
+[[column]]
+kind = "tie"
+sites = 2
 
 [[pin]]
 net = "A"

@@ -1,0 +1,134 @@
+"""Cell manifests: one cell.toml for each fixed cell, which every view follows.
+
+A library cell lives in cells/<cell>/, a test fixture in tests/cases/<cell>/; the folder holds the
+manifest cell.toml, the stick diagram sticks.toml and the schematic schematic.py. The manifest says
+what the cell is:
+
+    cell = "ebd_inv_1"
+    use = "library"          # "library": a cell of ebbdelay_sg13g2_hv; "fixture": a test input, never shipped
+    lef_class = "CORE"       # library: CORE, CORE WELLTAP or CORE SPACER; a fixture is BLOCK (wells tied inside)
+    about = "inverter"       # what it is for, one line
+    inputs = ["A"]
+    outputs = ["Y"]
+    [function]               # each output's function, in Liberty's form (! & | ^ and parentheses)
+    Y = "!A"
+
+Every cell's supplies are VDD and VSS; its ports are the inputs, the outputs, then VDD and VSS, in that
+order (the schematic's .subckt order, the LEF's and the Verilog's).
+"""
+
+import dataclasses
+import re
+from pathlib import Path
+
+from . import tomlfile
+
+SUPPLIES = ("VDD", "VSS")
+LIBRARY_CLASSES = ("CORE", "CORE WELLTAP", "CORE SPACER")
+FIXTURE_CLASS = "BLOCK"
+LIBRARY_ROOT, FIXTURE_ROOT = Path("cells"), Path("tests/cases")
+
+
+class ManifestError(Exception):
+    """A refused manifest: the message names the file, the line and the key."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Manifest:
+    name: str
+    folder: Path
+    source: str
+    use: str
+    lef_class: str
+    about: str
+    inputs: tuple
+    outputs: tuple
+    functions: dict
+
+    @property
+    def fixture(self):
+        return self.use == "fixture"
+
+    @property
+    def ports(self):
+        return [*self.inputs, *self.outputs, *SUPPLIES]
+
+    @property
+    def directions(self):
+        """[(port, LEF/Verilog direction)] in port order."""
+        return ([(p, "INPUT") for p in self.inputs] + [(p, "OUTPUT") for p in self.outputs]
+                + [(p, "INOUT") for p in SUPPLIES])
+
+    @property
+    def sticks(self):
+        return self.folder / "sticks.toml"
+
+    @property
+    def schematic(self):
+        return self.folder / "schematic.py"
+
+    def built(self, view):
+        """Where the build puts this cell's view (gds, cdl, lef, v): a fixture's under build/cases/<cell>/."""
+        folder = {"gds": "gds", "cdl": "cdl", "lef": "lef", "v": "verilog"}[view]
+        base = Path("build/cases") / self.name if self.fixture else Path("build") / folder
+        return base / f"{self.name}.{view}"
+
+    def committed(self, view):
+        """Where the committed copy of a view (cdl, lef, v) stands, from the project's root: a fixture's in its own
+        folder."""
+        folder = {"cdl": "cdl", "lef": "lef", "v": "verilog"}[view]
+        return (FIXTURE_ROOT / self.name if self.fixture else Path(folder)) / f"{self.name}.{view}"
+
+
+_FUNCTION = re.compile(r"[\w!&|^() ]+")
+
+
+def load(folder):
+    """The manifest of a cell's folder. Everything it can't read is refused naming the file, line and key."""
+    folder = Path(folder)
+    doc = tomlfile.read(folder / "cell.toml", ManifestError)
+    top = doc.top("manifest")
+    name = top.name("cell", required=True)
+    top = doc.top(f"manifest of {name}")
+    top.only({"cell", "use", "lef_class", "about", "inputs", "outputs", "function"})
+    if folder.name != name:
+        top.fail("cell", f"names {name}, but the folder is {folder.name}")
+    use = top.string("use", required=True)
+    if use not in ("library", "fixture"):
+        top.fail("use", f"must be library or fixture, not {use!r}")
+    lef_class = top.string("lef_class", required=True)
+    allowed = (FIXTURE_CLASS,) if use == "fixture" else LIBRARY_CLASSES
+    if lef_class not in allowed:
+        top.fail("lef_class", f"must be {' or '.join(allowed)} for a {use} cell, not {lef_class!r}")
+    about = top.string("about", required=True)
+    inputs, outputs = top.names("inputs"), top.names("outputs")
+    ports = [*inputs, *outputs, *SUPPLIES]
+    if twice := sorted({p for p in ports if ports.count(p) > 1}):
+        top.fail("inputs" if twice[0] in inputs else "outputs", f"names {twice[0]} twice (VDD and VSS are every cell's)")
+    table = top.table("function", f"manifest of {name}, [function]")
+    functions = dict(table.data) if table else {}
+    for output in outputs:
+        if output not in functions:
+            top.fail("outputs", f"names {output}, which has no entry in [function]")
+    for output, function in functions.items():
+        if output not in outputs:
+            table.fail(output, "is no output of the cell")
+        text = table.string(output)
+        names = set(re.findall(r"\w+", text)) - {"0", "1"}
+        if not _FUNCTION.fullmatch(text) or not names <= set(inputs):
+            table.fail(output, f"must be a function of the inputs ({' '.join(inputs) or 'none'}) in ! & | ^ ( ), "
+                               f"not {text!r}")
+    return Manifest(name, folder, doc.source, use, lef_class, about, tuple(inputs), tuple(outputs), functions)
+
+
+def find(root="."):
+    """(library manifests, fixture manifests), each sorted by name, from every cell.toml under the roots."""
+    root = Path(root)
+    found = []
+    for base in (LIBRARY_ROOT, FIXTURE_ROOT):
+        found.append(sorted((load(p.parent) for p in (root / base).glob("*/cell.toml")), key=lambda m: m.name))
+    library, fixtures = found
+    if misplaced := [m for m in library if m.fixture] + [m for m in fixtures if not m.fixture]:
+        raise ManifestError(f"{misplaced[0].source}: a {misplaced[0].use} cell under the wrong folder "
+                            f"(library cells in {LIBRARY_ROOT}/, fixtures in {FIXTURE_ROOT}/)")
+    return library, fixtures

@@ -1,0 +1,76 @@
+"""GDS layer numbers by the kit's layer names, read at run time from the kit's KLayout layer properties
+(sg13g2.lyp under $PDK_ROOT), never written into the code.
+
+The kit names each layer and purpose as "Layer.purpose" (Activ.drawing 1/0, Metal1.pin 8/2,
+prBoundary.boundary 189/4). The project draws on the layers of DRAWN, by its own short names.
+"""
+
+import os
+import re
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+PROPERTIES = Path("ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+# The project's name of a layer: the kit's "Layer.purpose".
+DRAWN = {"Activ": "Activ.drawing", "GatPoly": "GatPoly.drawing", "Cont": "Cont.drawing",
+         "Metal1": "Metal1.drawing", "Metal1.pin": "Metal1.pin", "Metal1.text": "Metal1.text",
+         "pSD": "pSD.drawing", "NWell": "NWell.drawing", "ThickGateOx": "ThickGateOx.drawing",
+         "prBoundary": "prBoundary.boundary"}
+
+
+class LayerError(Exception):
+    """A layer map that is missing or garbled, or lacks a layer. The message names the file and the layer."""
+
+
+def properties_path(pdk_root=None):
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayerError("PDK_ROOT is not set: the kit's layer properties can't be found")
+    return Path(root) / PROPERTIES
+
+
+class Layers:
+    """(layer, datatype) by the project's name (DRAWN) or the kit's own "Layer.purpose" name."""
+
+    def __init__(self, numbers, source):
+        self.numbers, self.source = numbers, source
+        for name in DRAWN:
+            self.gds(name)
+
+    def gds(self, name):
+        kit = DRAWN.get(name, name)
+        if kit not in self.numbers:
+            raise LayerError(f"{self.source}: no layer {kit} in the kit's layer properties")
+        return self.numbers[kit]
+
+    def drawn(self):
+        """{project name: (layer, datatype)} of every layer the project draws."""
+        return {name: self.gds(name) for name in DRAWN}
+
+
+def load(path=None):
+    """Read the kit's .lyp: each <properties> entry's <name> and <source> "layer/datatype"."""
+    path = Path(path) if path is not None else properties_path()
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LayerError(f"{path}: the kit's layer properties can't be read ({error.strerror})") from None
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise LayerError(f"{path}: garbled layer properties, line {error.position[0]}") from None
+    numbers = {}
+    for entry in root.iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if not name or not source:
+            continue  # groups and unnamed entries carry no layer of their own
+        found = re.fullmatch(r"\s*(\d+)/(\d+)(@\d+)?\s*", source)
+        if not found:
+            raise LayerError(f"{path}: layer {name} has the source {source!r}, not layer/datatype")
+        number = (int(found[1]), int(found[2]))
+        if numbers.get(name, number) != number:
+            raise LayerError(f"{path}: layer {name} stands twice, as {numbers[name][0]}/{numbers[name][1]} "
+                             f"and {source.strip()}")
+        numbers[name] = number
+    return Layers(numbers, str(path))

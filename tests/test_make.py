@@ -1,0 +1,28 @@
+"""Make: every view is a file target, so a second make with nothing changed does nothing, and a changed stick
+file remakes the views. Run in a copy of the project (its own build/), with this project's venv."""
+
+import os
+import shutil
+import subprocess
+
+from conftest import ROOT
+
+SKIP = shutil.ignore_patterns("build", ".venv", ".git", "__pycache__", ".pytest_cache")
+
+
+def make(copy, *args):
+    return subprocess.run(["make", "--no-print-directory", f"VENV={ROOT / '.venv'}", *args], cwd=copy,
+                          capture_output=True, text=True, env={**os.environ, "MAKEFLAGS": ""})
+
+
+def test_second_make_does_nothing(tmp_path):
+    copy = tmp_path / "ebbdelay"
+    shutil.copytree(ROOT, copy, ignore=SKIP)  # copy2: file times kept, so the venv is not remade
+    first = make(copy, "views")
+    assert first.returncode == 0, first.stderr
+    again = make(copy, "-q", "views")
+    assert again.returncode == 0, make(copy, "-n", "views").stdout  # 0: every target is up to date
+    assert make(copy, "views").stdout.strip() == "make: Nothing to be done for 'views'."
+    os.utime(copy / "cells" / "ebd_inv_1" / "sticks.toml")
+    assert make(copy, "-q", "views").returncode == 1  # 1: something to remake
+    assert "ebbdelay.compile" in make(copy, "-n", "views").stdout
