@@ -7,6 +7,8 @@
 # PYTHONPATH; the venv holds third-party packages only. Every view is a file target: a second make with
 # nothing changed does nothing.
 SHELL := /bin/bash
+# The kit's ngspice start-up file loads its models from $PDK_ROOT/$PDK; this machine's default PDK is another kit.
+export PDK := ihp-sg13g2
 VENV ?= .venv
 PY := PYTHONPATH=. $(VENV)/bin/python
 JOBS ?= $(shell nproc)

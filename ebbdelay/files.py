@@ -1,4 +1,4 @@
-"""Outputs are written whole: to a temporary name beside the target, then renamed (architecture, section 12)."""
+"""Outputs are written whole: to a temporary name beside the target, then renamed ("The design of ebbdelay", Errors)."""
 
 import os
 from pathlib import Path

@@ -5,10 +5,11 @@ The kit names each layer and purpose as "Layer.purpose" (Activ.drawing 1/0, Meta
 prBoundary.boundary 189/4). The project draws on the layers of DRAWN, by its own short names.
 """
 
-import os
 import re
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+
+from . import kit
 
 PROPERTIES = Path("ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
@@ -23,11 +24,8 @@ class LayerError(Exception):
     """A layer map that is missing or garbled, or lacks a layer. The message names the file and the layer."""
 
 
-def properties_path(pdk_root=None):
-    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
-    if not root:
-        raise LayerError("PDK_ROOT is not set: the kit's layer properties can't be found")
-    return Path(root) / PROPERTIES
+def properties_path():
+    return kit.path(PROPERTIES, "layer properties", LayerError)
 
 
 class Layers:

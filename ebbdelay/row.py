@@ -7,15 +7,15 @@ Units: nm, cell origin at the lower left, VSS rail on the bottom edge, VDD rail 
 """
 
 import dataclasses
-import os
 import re
 from pathlib import Path
 
+from . import kit
 from . import rules as rules_mod
 
 TECH_LEF = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
 COUNTS = {"tracks", "gate_track_low", "gate_track_high", "tap_pitch_sites"}
-WN_MAX, WP_MAX = 1000, 2000  # the widest devices the template must hold (architecture, section 4)
+WN_MAX, WP_MAX = 1000, 2000  # the widest devices the template must hold ("The design of ebbdelay", Stages)
 
 
 class TemplateError(Exception):
@@ -25,10 +25,7 @@ class TemplateError(Exception):
 def tech_pitches(path=None):
     """(Metal2 pitch, Metal1 pitch) in nm from the kit's technology LEF: the site width and the track."""
     if path is None:
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise TemplateError("PDK_ROOT is not set: the kit's technology LEF can't be found")
-        path = Path(root) / TECH_LEF
+        path = kit.path(TECH_LEF, "technology LEF", TemplateError)
     try:
         text = Path(path).read_text()
     except OSError as error:

@@ -5,8 +5,9 @@ Keys are the kit's rule names with '.' written as '_' (NW.c1 -> NW_c1). Values a
 """
 
 import json
-import os
 from pathlib import Path
+
+from . import kit
 
 TABLE = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 GRID_NM = 5
@@ -34,11 +35,8 @@ class RuleError(Exception):
     """A rule table that is missing, garbled or lacks a key. The message names the file and the key."""
 
 
-def table_path(pdk_root=None):
-    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuleError("PDK_ROOT is not set: the kit's rule table can't be found")
-    return Path(root) / TABLE
+def table_path():
+    return kit.path(TABLE, "rule table", RuleError)
 
 
 class Rules:

@@ -11,8 +11,10 @@ SKIP = shutil.ignore_patterns("build", ".venv", ".git", "__pycache__", ".pytest_
 
 
 def make(copy, *args):
+    # A make of its own, not a sub-make of the make that may run these tests.
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     return subprocess.run(["make", "--no-print-directory", f"VENV={ROOT / '.venv'}", *args], cwd=copy,
-                          capture_output=True, text=True, env={**os.environ, "MAKEFLAGS": ""})
+                          capture_output=True, text=True, env=env)
 
 
 def test_second_make_does_nothing(tmp_path):

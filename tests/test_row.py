@@ -66,3 +66,9 @@ def test_tech_lef_without_pitch(tmp_path):
 def test_tech_lef_missing(tmp_path):
     with pytest.raises(row.TemplateError, match="can't be read"):
         row.tech_pitches(tmp_path / "nokit.lef")
+
+
+def test_tech_lef_without_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(row.TemplateError, match="PDK_ROOT is not set: the kit's technology LEF can't be found"):
+        row.tech_pitches()

@@ -3,51 +3,66 @@
 Thick-oxide (3.3 V) delay, hold-fix and programmable-delay cells for IHP SG13G2
 (`ebbdelay_sg13g2_hv`), and the Python 3.11 generator that makes them: `sg13_hv_nmos` and
 `sg13_hv_pmos` devices, drawn from stick diagrams by the project's own compiler on a 12-track
-(5.04 um) row of 0.48 um sites. The plan and its corrections are in the architecture and its design review;
-the project's copy of the review table is `docs/design-review.md`.
+(5.04 um) row of 0.48 um sites. How the code is built is in "The design of ebbdelay"; how to add a cell
+in "Adding a cell to ebbdelay"; the findings of the plan's design reviews, with what shows each fix, in
+"Design review: the project's table" (all under `docs/`).
 
 ## Set-up
 
 ```
-make          # every view of every cell, built under build/ (layouts, schematics, LEF, Verilog, row template)
+make          # every view of every cell, built under build/ (layouts, schematics, LEF, Verilog, cell table, row template)
 make check    # the unit tests, then sign-off: signoff run signoff/ebbdelay.toml -j $(nproc)
 ```
 
 `make` creates `.venv` (Python 3.11, third-party packages only, pinned in `requirements.txt`) on first
 use; the project itself is never installed: Make runs `python -m ebbdelay...` from this folder with
-`PYTHONPATH=.`. `make views-commit` refreshes the committed views (`cdl/`, `lef/`, `verilog/`,
-`docs/row-template.md`) from `build/`. `.ci/run` installs everything it uses and runs `make check`.
+`PYTHONPATH=.`. Every view is a file target, so a second `make` with nothing changed does nothing.
+`make views-commit` refreshes the committed views (`cdl/`, `lef/`, `verilog/`, `docs/cells.md`,
+`docs/row-template.md`, `signoff/ebbdelay.cells.toml`, and each test fixture's in its own folder) from
+`build/`. `.ci/run` installs everything it uses and runs `make check`.
 
 The machine needs the kit under `$PDK_ROOT` (`ihp-sg13g2`), KLayout, Magic, Netgen and ngspice, and the
 sign-off command **`signoff`**, a tool this project needs and does not ship. Sign-off is its last line:
 only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the list of
 open items, `signoff/pending`, which CI prints; no release is cut while that list holds a row.
 
+- **PDK.** The Makefile and `.ci/run` set `PDK=ihp-sg13g2`: this machine's default `PDK` names another
+  kit, and the kit's ngspice start-up file (`libs.tech/ngspice/.spiceinit`) loads the OSDI models
+  (`psp103.osdi`) and the model folder from `$PDK_ROOT/$PDK/`, so ngspice then fails to load the
+  `sg13_hv` models.
+- **The lock.** Sign-off's check `lock` compares `signoff/ebbdelay.limits.toml` and `signoff/pending`
+  with the locked specification in `../shared/lock/` beside the project. In a clone with no such folder
+  beside it, `make check` still runs every other check, and `lock` is N/A with the note "there is no
+  ../shared/lock, so nothing was compared": nothing was compared, so such a run shows nothing about the
+  lock.
+
 ## Layout
 
 | path | what |
 |---|---|
-| `ebbdelay/rules.py` | the kit's rule table, read at run time |
-| `ebbdelay/row.py` | the row template, each number with its binding rule (`docs/row-template.md`) |
+| `cells/<cell>/` | a library cell: `cell.toml` (the manifest), `sticks.toml` (the stick diagram), `schematic.py` |
+| `ebbdelay/rules.py`, `ebbdelay/layers.py`, `ebbdelay/kit.py` | the kit's rule table and layer numbers, read at run time |
+| `ebbdelay/row.py` | the row template, each number with its binding rule |
+| `ebbdelay/cells.py`, `ebbdelay/tomlfile.py` | the manifests, and the strict reader of the project's TOML files |
 | `ebbdelay/sticks.py`, `ebbdelay/compile.py` | stick diagrams and their compiler (klayout.db) |
-| `ebbdelay/circuits/` | schematics (hdl21 + ihp-hdl21) |
-| `ebbdelay/views/` | LEF and Verilog writers |
-| `cells/<cell>/sticks.toml` | the stick diagram of each fixed cell |
-| `cdl/ lef/ verilog/` | committed views, each generated (its header names the generator) |
-| `signoff/` | `ebbdelay.toml` (configuration), `ebbdelay.limits.toml` (locked specification), `pending` |
-| `tests/` | unit tests; `tests/cases/` own inputs; `tests/faults/` planted bugs for sign-off's faults check |
+| `ebbdelay/circuits/` | the devices the schematics share (hdl21 + ihp-hdl21) and the CDL netlister |
+| `ebbdelay/views/` | LEF and Verilog writers; the cell table and sign-off's cell list (`catalog.py`) |
+| `cdl/ lef/ verilog/` | committed views of the library cells, each generated (its header names the generator) |
+| `signoff/` | `ebbdelay.toml` (configuration), `ebbdelay.cells.toml` (generated cell list), `ebbdelay.limits.toml` (locked specification), `pending` |
+| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the review table, CI times |
+| `tests/` | unit tests; `tests/cases/` own inputs, among them the test fixture `ebd_case_break_1` with its views; `tests/faults/` planted bugs for sign-off's faults check |
 
 ## Cells
 
-| cell | function | size (um) | devices |
-|---|---|---|---|
-| `ebd_inv_1` | Y = !A | 1.44 x 5.04 | sg13_hv_nmos 1.0/0.45, sg13_hv_pmos 2.0/0.45 |
-| `ebd_tap_1` | ntap1 to VDD, ptap1 to VSS | 0.96 x 5.04 | ties only; the logic cells are tapless |
-| `ebd_case_break_1` | test fixture: Y = !A, Z = !B with a broken diffusion node | 2.88 x 5.04 | 2 + 2 |
+The cell table, generated from the manifests with sizes from the LEF and devices from the schematics,
+is "Cells of ebbdelay_sg13g2_hv". Built so far: `ebd_inv_1` (Y = !A) and the tap
+`ebd_tap_1`; every other cell of the brief is a `todo:cell:` row of `signoff/pending`.
 
 Area beside the kit: `ebd_inv_1` is 7.26 um2 (sign-off's `lvs` figure `ebd_inv_1.area_um2`), the kit's 1.2 V
 `sg13g2_inv_1` 5.44 um2 (1.44 x 3.78 um, its LEF); the kit has no 3.3 V core inverter. Taps: at most 83 sites
-(39.84 um) apart (`docs/row-template.md`).
+(39.84 um) apart ("Row template of ebbdelay_sg13g2_hv").
 
-`ebd_case_break_1` is a fixture of the stick compiler's tests and of sign-off's fault
-`share_unequal_diffusion`, listed in sign-off like any cell so that its LVS is run.
+The test fixture `ebd_case_break_1` (Y = !A beside Z = !B on a diffusion node the compiler must break, with
+its own tie column) is no library cell: its manifest says `use = "fixture"`, its views stay in
+`tests/cases/ebd_case_break_1/`, and sign-off lists it as a cell of its own (`row = false`) for its LVS,
+which the fault `share_unequal_diffusion` must fail.

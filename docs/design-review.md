@@ -12,7 +12,7 @@ as run by `make check` on 2026-12-20 (SIGNOFF OPEN, every failure on `signoff/pe
 | R3 | a D0/D1 swap hides inside Liberty's 5 % | lands with ebd_pdly2_1 | not yet: `ebbdelay:spec:pdly_monotonic`, `todo:fault:swap_d0_d1` |
 | R4 | the widest code latches at corners no check runs | lands with ebd_stbuf_1 (`stbuf_margin` over `at`) and ebd_pdly2_1 (`pdly_margin`, sf/fs run); see also second review, case 1 | not yet: `ebbdelay:spec:stbuf_margin`, `ebbdelay:spec:pdly_margin` |
 | R5 | generated cells sit where sign-off never looks | lands with the generator | not yet: `todo:generator:cell_from_parameters` |
-| R6 | views rebuilt over their committed copies | fixed | every view is built under `build/`; `make views-commit` alone writes `cdl/`, `lef/`, `verilog/`, `docs/row-template.md`; four `[[rebuilt]]` pairs. Run once on 2026-12-20: `lef/ebd_inv_1.lef` with one pin rectangle moved 10 nm, `signoff run ... --only rebuilt` gave FAIL "lef/ebd_inv_1.lef: differs from build/lef/ebd_inv_1.lef"; the file was then restored |
+| R6 | views rebuilt over their committed copies | fixed | every view is built under `build/`; `make views-commit` alone writes the committed copies (`cdl/`, `lef/`, `verilog/`, `docs/row-template.md`, `docs/cells.md`, `signoff/ebbdelay.cells.toml`, and the fixture's views in `tests/cases/ebd_case_break_1/`); nine `[[rebuilt]]` pairs (four at the first landing). Run once on 2026-12-20: `lef/ebd_inv_1.lef` with one pin rectangle moved 10 nm, `signoff run ... --only rebuilt` gave FAIL "lef/ebd_inv_1.lef: differs from build/lef/ebd_inv_1.lef"; the file was then restored |
 | R7 | peak supply current has no second check | lands with the supply study | not yet: `todo:study:supply_noise`, `ebbdelay:spec:supply_peak` |
 | R8 | CI timed on 8 cores, machine may have 2 | partly: timing recorded | `docs/ci-times.md` (`make check` on 8 cores and under `taskset -c 0,1`); `signoff run -j $(nproc)`; the count bound on planned transients lands with characterisation (issue "Characterisation") |
 | R9 | 0.4 s per transient only at a step too coarse for 2 ps | lands with characterisation | not yet: `ebbdelay:liberty`, `ebbdelay:arcs` |

@@ -1,0 +1,113 @@
+# Adding a cell to ebbdelay
+
+A fixed cell is a folder `cells/<cell>/` of three files: a manifest, a stick diagram and a schematic.
+Nothing else is edited by hand: the Makefile, the views, the cell table and sign-off's cell list follow the
+manifests. The example is `ebd_inv_1`, as committed.
+
+## 1. The manifest: `cells/ebd_inv_1/cell.toml`
+
+```toml
+cell = "ebd_inv_1"      # the folder's name
+use = "library"         # or "fixture" (a test input, in tests/cases/<cell>/, never shipped)
+lef_class = "CORE"      # library: CORE, CORE WELLTAP (the tap) or CORE SPACER (fills); a fixture: BLOCK
+about = "inverter"      # one line for the cell table
+inputs = ["A"]
+outputs = ["Y"]
+
+[function]              # each output, in Liberty's form: ! & | ^ ( ) over the inputs
+Y = "!A"
+```
+
+Ports are the inputs, the outputs, then VDD and VSS, in that order, everywhere. Unknown keys, wrong types,
+a function of a pin that is no input, or an output with no function are refused with `FILE:LINE: ... key`.
+
+## 2. The stick diagram: `cells/ebd_inv_1/sticks.toml`
+
+Columns run left to right: diffusion nodes (`diff`) alternate with gates (`gate`); a `tie` column (ptap1
+and ntap1, as in the tap) may stand at either end. Lengths are in um on the 5 nm grid; tracks are the
+0.42 um horizontal tracks from the bottom edge (the rails are tracks 0 and 12), sites the 0.48 um vertical
+tracks from the left edge.
+
+```toml
+cell = "ebd_inv_1"
+ports = ["A", "Y", "VDD", "VSS"]   # as the manifest's; inner nets go in nets = [...]
+
+[[column]]
+kind = "diff"        # a diffusion node: its N net and its P net
+n = "VSS"            # a source on a rail is strapped to it
+p = "VDD"
+
+[[column]]
+kind = "gate"
+net = "A"
+l = 0.45             # sg13_hv_nmos needs 0.45 um at least (Gat.a3)
+wn = 1.0             # leave out for no NMOS; at most 1.0 (the template's NMOS band)
+wp = 2.0             # leave out for no PMOS; at most 2.13
+name_n = "MN"        # the schematic's device names
+name_p = "MP"
+contact = 4          # the track of the gate's poly contact (tracks 4 and 5 lie between the bands)
+
+[[column]]
+kind = "diff"
+n = "Y"              # a node between two unequal nets takes a pair, n = ["Y", "VSS"]: the diffusion
+p = "Y"              # is then broken there (Act.b), and the cell report says so
+
+[[pin]]              # a Metal1 pin on a track crossing, reached by one Via1 from Metal2
+net = "A"
+track = 4
+site = 1
+
+[[pin]]
+net = "Y"
+track = 5
+site = 2
+```
+
+Other keys: `contact_n = false` / `contact_p = false` on a node with no contact (a series node); a
+`[[strap]]` with `net`, `track`, `columns = [...]` and `sites = [...]` joins nodes and gates of one net on
+a Metal1 track; a top-level `sites = N` fixes the cell's least width. Each table is written as
+`[[column]]`, `[[strap]]` or `[[pin]]`, one key a line, so that every refusal can name its line.
+
+## 3. The schematic: `cells/ebd_inv_1/schematic.py`
+
+```python
+import hdl21 as h
+
+from ebbdelay.circuits import hv_nmos, hv_pmos
+
+
+@h.module
+class ebd_inv_1:                          # named as the cell
+    A = h.Input()                         # ports in the manifest's order and directions
+    Y = h.Output()
+    VDD = h.Inout()
+    VSS = h.Inout()
+    MN = hv_nmos(1.0)(d=Y, g=A, s=VSS, b=VSS)      # W in um; L 0.45 um unless given
+    MP = hv_pmos(2.0)(d=Y, g=A, s=VDD, b=VDD)
+```
+
+Write it from the circuit, not from the stick file: sign-off's LVS compares the two. `ntap1` and `ptap1`
+are there too for ties.
+
+## 4. Build, commit the views, sign off
+
+```
+make                 # compiles every cell, writes build/gds, build/cdl, build/lef, build/verilog, build/docs
+make views-commit    # copies the views that are committed: cdl/, lef/, verilog/, docs/, signoff/ebbdelay.cells.toml
+make check           # unit tests, then signoff run signoff/ebbdelay.toml
+```
+
+Sign-off reads the committed views (CDL, LEF, Verilog, its cell list) and the built layout. Its check
+`rebuilt` compares each committed view with the one just built from source: a new cell whose views were
+not committed, or a changed cell whose old views stand, fails `rebuilt` (and a new cell missing from the
+committed `signoff/ebbdelay.cells.toml` is not judged at all until it is). So run `make views-commit`
+after every change to a cell and commit what it wrote.
+
+The compiler's report for each cell (width, devices, shared and broken diffusion, pins) is
+`build/reports/<cell>.txt`. Sign-off writes `build/signoff/ebbdelay/report.json` (verdict, figures, every
+item) and, under the same folder, each tool's script, command line and log (`drc/`, `spice/`, `netlists/`,
+`faults/`, ...); the last line of its output is the verdict, and only SIGNOFF PASS is signed off. While
+working, `signoff run signoff/ebbdelay.toml --only drc,lvs -v` runs some checks and prints the passing items.
+
+When a cell of the brief is built and signed off, its `todo:cell:` row leaves `signoff/pending`; the cell
+list itself needs no edit.

@@ -1,0 +1,87 @@
+# The design of ebbdelay
+
+ebbdelay is a library of thick-oxide (3.3 V) delay, hold-fix and programmable-delay cells for IHP
+SG13G2 (`ebbdelay_sg13g2_hv`), and the Python 3.11 code that draws and describes them. This page says
+how the code is built and where each part lives, in the project's own words; code comments cite it by
+its section names. The cells themselves are in the cell table ("Cells of ebbdelay_sg13g2_hv").
+
+## 1. Stages
+
+```
+kit rule table ─┐
+kit tech LEF ───┴─> row template ─┐
+                                  ├─> stick compiler ─> layout (GDS) ─> LEF, cell table
+cell folder: cell.toml ───────────┤
+             sticks.toml ─────────┘
+             schematic.py ──────────> schematic (CDL) ─> cell table
+             cell.toml ─────────────> Verilog, sign-off's cell list
+kit layer properties ─────────────> GDS layer numbers for the compiler and the LEF writer
+```
+
+| stage | what it does | code |
+|---|---|---|
+| rules | the kit's rule table, read at run time from `$PDK_ROOT` (keys such as `NW_d1`), in nm on the 5 nm grid | `ebbdelay/rules.py` |
+| layers | GDS numbers by the kit's layer names (`Activ.drawing` 1/0, `Metal1.pin` 8/2), from the kit's KLayout layer properties | `ebbdelay/layers.py` |
+| row template | site 0.48 x 5.04 um (12 tracks of 0.42 um), rails, NWell, pSD and ThickGateOx bands, tap pitch; the NMOS band holds W up to 1.0 um, the PMOS band up to 2.0 um (2.13 um as drawn); each number from its binding rule, refused if short of it | `ebbdelay/row.py`, report "Row template of ebbdelay_sg13g2_hv" |
+| manifest | what a cell is: library cell or test fixture, LEF class, inputs, outputs, functions | `ebbdelay/cells.py` |
+| sticks | the stick diagram of a cell, read strictly: each refusal names file, line and key | `ebbdelay/sticks.py`, `ebbdelay/tomlfile.py` |
+| compiler | sticks to polygons with klayout.db: diffusion shared on equal nets and broken (Act.b) on unequal ones, contacts, gate pads, straps, pins on track crossings, ties at a cell's ends | `ebbdelay/compile.py` |
+| schematic | each cell's hdl21 module on ihp-hdl21's `sg13_hv_nmos`/`sg13_hv_pmos`, written apart from the layout, netlisted to CDL | `cells/<cell>/schematic.py`, `ebbdelay/circuits/` |
+| views | LEF from the drawn polygons; behavioural Verilog from the manifest; the cell table and sign-off's cell list from the manifests | `ebbdelay/views/` |
+
+## 2. Cells
+
+A fixed cell is one folder holding three files: the manifest `cell.toml`, the stick diagram `sticks.toml`
+and the schematic `schematic.py`. Library cells stand in `cells/<cell>/`; test fixtures (cells that exist
+for a test or a planted fault, never shipped) in `tests/cases/<cell>/`. The Makefile, the schematic
+netlister, the LEF and Verilog writers, the cell table and sign-off's cell list all find cells from the
+manifests; none holds a list of its own. "Adding a cell to ebbdelay" walks through one.
+
+Every cell's supplies are VDD and VSS. Its ports are, in order, the manifest's inputs, its outputs, VDD
+and VSS: the order of the schematic's `.subckt`, of the LEF's pins and of the Verilog module. The
+netlister refuses a schematic whose ports differ from the manifest's, and the compiler a stick file whose
+cell name or ports differ.
+
+Library cells are row cells: LEF CLASS CORE (the tap CORE WELLTAP, fills CORE SPACER), SITE
+`ebd_hv_site`, tapless but for the tap. A test fixture is no row cell: LEF CLASS BLOCK with no site, its
+wells tied by its own tie column, listed in sign-off as a cell of its own (`row = false`) so that it is
+judged (DRC, LVS, LEF, logic) but never abutted, placed in a block, or characterised into the library.
+
+## 3. Views
+
+Every view is built under `build/`; a committed view is a copy that `make views-commit` refreshes, and
+sign-off's `[[rebuilt]]` compares each committed copy with the one just built, so a stale commit fails.
+
+| view | built | committed |
+|---|---|---|
+| layout | `build/gds/<cell>.gds` | never |
+| schematic (CDL) | `build/cdl/<cell>.cdl` | `cdl/` |
+| LEF, site LEF | `build/lef/` | `lef/` |
+| Verilog | `build/verilog/<cell>.v` | `verilog/` |
+| row template report | `build/docs/row-template.md` | `docs/` |
+| cell table | `build/docs/cells.md` | `docs/` |
+| sign-off's cell list | `build/config/ebbdelay.cells.toml` | `signoff/` |
+| a fixture's views | `build/cases/<cell>/` | `tests/cases/<cell>/` |
+
+Each generated file's first line names its generator. Liberty (characterisation), the extracted
+netlists (`signoff extract`) and the datasheets are not written yet.
+
+## 4. Characterisation
+
+Not written yet: the characteriser will run ngspice on the netlists that sign-off extracts, at the
+corners tt (3.3 V, 25 C) and ss (3.0 V, 125 C), one thread each, with a 5 ps maximum step.
+
+## 5. Sign-off
+
+`signoff run signoff/ebbdelay.toml` judges the built views: DRC, abutment, LVS, extraction, LEF,
+originality, logic, the specification's rows and the planted faults. The configuration includes the
+locked specification (`signoff/ebbdelay.limits.toml`) and the generated cell list; `signoff/pending`
+lists every item not met yet. A fault is a patch in `tests/faults/` that sign-off applies to a copy of the
+project, rebuilds with `make`, and expects a named check to fail.
+
+## 6. Errors
+
+A missing `PDK_ROOT`, kit file, manifest, stick file or schematic, a garbled input, or a cell that breaks
+a rule stops the step with one line that names the file (and the line and key, for the project's TOML
+files); nothing is written for a refused cell. Outputs are written whole: to a temporary name beside the
+target, then renamed. Every limit is a count, never a time.
