@@ -24,10 +24,6 @@ class LayerError(Exception):
     """A layer map that is missing or garbled, or lacks a layer. The message names the file and the layer."""
 
 
-def properties_path():
-    return kit.path(PROPERTIES, "layer properties", LayerError)
-
-
 class Layers:
     """(layer, datatype) by the project's name (DRAWN) or the kit's own "Layer.purpose" name."""
 
@@ -37,10 +33,10 @@ class Layers:
             self.gds(name)
 
     def gds(self, name):
-        kit = DRAWN.get(name, name)
-        if kit not in self.numbers:
-            raise LayerError(f"{self.source}: no layer {kit} in the kit's layer properties")
-        return self.numbers[kit]
+        full = DRAWN.get(name, name)
+        if full not in self.numbers:
+            raise LayerError(f"{self.source}: no layer {full} in the kit's layer properties")
+        return self.numbers[full]
 
     def drawn(self):
         """{project name: (layer, datatype)} of every layer the project draws."""
@@ -49,11 +45,7 @@ class Layers:
 
 def load(path=None):
     """Read the kit's .lyp: each <properties> entry's <name> and <source> "layer/datatype"."""
-    path = Path(path) if path is not None else properties_path()
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LayerError(f"{path}: the kit's layer properties can't be read ({error.strerror})") from None
+    path, text = kit.read(path, PROPERTIES, "layer properties", LayerError)
     try:
         root = ElementTree.fromstring(text)
     except ElementTree.ParseError as error:

@@ -24,12 +24,7 @@ class TemplateError(Exception):
 
 def tech_pitches(path=None):
     """(Metal2 pitch, Metal1 pitch) in nm from the kit's technology LEF: the site width and the track."""
-    if path is None:
-        path = kit.path(TECH_LEF, "technology LEF", TemplateError)
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise TemplateError(f"{path}: the kit's technology LEF can't be read ({error.strerror})") from None
+    path, text = kit.read(path, TECH_LEF, "technology LEF", TemplateError)
     found = {}
     for layer in ("Metal1", "Metal2"):
         block = re.search(rf"^LAYER {layer}\s*$(.*?)^END {layer}", text, re.M | re.S)

@@ -35,10 +35,6 @@ class RuleError(Exception):
     """A rule table that is missing, garbled or lacks a key. The message names the file and the key."""
 
 
-def table_path():
-    return kit.path(TABLE, "rule table", RuleError)
-
-
 class Rules:
     """Rule values in nm (integers on the 5 nm grid), looked up by the kit's rule name."""
 
@@ -63,11 +59,7 @@ class Rules:
 
 def load(path=None):
     """Read the table. A missing file, text that is no JSON, or a table without "drc_rules" is refused."""
-    path = Path(path) if path is not None else table_path()
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RuleError(f"{path}: the kit's rule table can't be read ({error.strerror})") from None
+    path, text = kit.read(path, TABLE, "rule table", RuleError)
     try:
         data = json.loads(text)
     except json.JSONDecodeError as error:

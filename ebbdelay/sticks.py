@@ -34,7 +34,6 @@ on a track crossing (x = site * site width, y = track * track pitch).
 """
 
 import dataclasses
-from pathlib import Path
 
 from . import rules as rules_mod
 from . import tomlfile

@@ -22,7 +22,7 @@ def test_missing_map_is_named(tmp_path):
 def test_no_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(layers.LayerError, match="PDK_ROOT is not set"):
-        layers.properties_path()
+        layers.load()
 
 
 def _lyp(entries):

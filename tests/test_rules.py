@@ -20,7 +20,7 @@ def test_missing_table(tmp_path):
 def test_no_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(rules.RuleError, match="PDK_ROOT is not set"):
-        rules.table_path()
+        rules.load()
 
 
 def test_garbled_table(tmp_path):
