@@ -102,6 +102,8 @@ class Compiler:
             xs[i] = [x, x + width]
             x += width
         used = x + t.activ_side if devices else 0
+        if not devices and s.sites > tie_sites:
+            raise CompileError(f"{s.at()}: sites = {s.sites}, but a tap is as wide as its tie column ({tie_sites} sites)")
         device_sites = max(-(-used // t.site_width), s.sites - tie_sites) if devices else 0
         origin = ties[0].sites * t.site_width if 0 in ties else 0
         self.device_span = (origin, origin + device_sites * t.site_width)

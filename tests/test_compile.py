@@ -239,3 +239,9 @@ def test_ties_at_both_ends(compiler, template):
     c = compiler.compile(s)
     assert c.width == 10 * template.site_width
     assert sum(1 for line in c.report if "ntap1" in line) == 2
+
+
+def test_tap_wider_than_its_tie_is_refused(compiler):
+    s = sticks.parse('cell = "case_tap"\nports = ["VDD", "VSS"]\nsites = 3\n[[column]]\nkind = "tie"\nsites = 2\n', "case_tap")
+    with pytest.raises(compile.CompileError, match=r"^case_tap: cell case_tap: sites = 3, but a tap is as wide as its tie"):
+        compiler.compile(s)
