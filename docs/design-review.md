@@ -49,5 +49,5 @@ Rows S1-S4 land with the first routed block (issue "The first routed block"); th
 
 | # | finding | where it stands | shown by |
 |---|---|---|---|
-| S5 | a test fixture ships as a library cell | fixed | The manifest of `ebd_case_break_1` says `use = "fixture"` and LEF CLASS BLOCK; its views are built under `build/cases/ebd_case_break_1/` and committed in `tests/cases/ebd_case_break_1/` (`[[rebuilt]]` pairs), none in `cdl/`, `lef/`, `verilog/` (`tests/test_cells.py::test_fixture_views_stay_in_its_folder`); the generated sign-off cell list holds only library cells in `[library] cells` and the fixture as a `[[cell]]` with `row = false` and its own paths (`tests/test_cells.py::test_signoff_cell_list_follows_the_manifests`); the cell table lists library cells only. Its wells are tied by its own tie column (`tests/test_compile.py::test_tie_column_at_a_cells_end_is_drawn_as_the_tap`). `make check` at 15a6cab on 2026-12-20: `drc`, `lvs`, `lef` and `logic` pass on `ebd_case_break_1` as a cell of its own, the abutment array holds `ebd_inv_1` and `ebd_tap_1` only, and `faults` gives "share_unequal_diffusion: caught by lvs:ebd_case_break_1" |
+| S5 | a test fixture ships as a library cell | fixed | The manifest of `ebd_case_break_1` says `use = "fixture"` and LEF CLASS BLOCK; its views are built under `build/cases/ebd_case_break_1/` and committed in `tests/cases/ebd_case_break_1/` (`[[rebuilt]]` pairs), none in `cdl/`, `lef/`, `verilog/` (`tests/test_cells.py::test_fixture_views_stay_in_its_folder`); the generated sign-off cell list holds only library cells in `[library] cells` and the fixture as a `[[cell]]` with `row = false` and its own paths (`tests/test_cells.py::test_signoff_cell_list_follows_the_manifests`); the cell table lists library cells only. Its wells are tied by its own tie column (`tests/test_compile.py::test_tie_column_at_a_cells_end_is_drawn_as_the_tap`). `make check` at 15a6cab on 2026-12-20: `drc`, `lvs`, `lef` and `logic` pass on `ebd_case_break_1` as a cell of its own, the abutment array holds `ebd_inv_1` and `ebd_tap_1` only (its `placed.gds` has 14 gates of L 0.45 um and none of the fixture's 0.6 um B gate; the same check at 916b967 placed 12 of them), and `faults` gives "share_unequal_diffusion: caught by lvs:ebd_case_break_1" |
 
