@@ -5,7 +5,7 @@ header and key. Each value is taken through a typed getter; a wrong type, an unk
 or an entry written in a form whose line can't be found (an inline table or array of tables, a
 single-bracket table where [[...]] belongs) is refused with a message "FILE:LINE: CONTEXT: key 'K' ...".
 Accepted forms: top-level keys, [table] and [[array]] headers, one key a line (a value may run on over
-lines, as a list does).
+lines, as a list or a multi-line string does).
 """
 
 import re
@@ -22,8 +22,16 @@ def _index(text):
     found = {"": [(1, {})]}
     current = found[""][0][1]
     depth = 0  # open brackets and braces of a value running on over lines
+    within = None  # the delimiter of a multi-line string that runs on over this line
     for number, line in enumerate(text.splitlines(), 1):
-        bare = re.sub(r"""("([^"\\]|\\.)*"|'[^']*')""", '""', line).split("#", 1)[0]
+        started_within = within
+        for delimiter in ('"""', "'''"):
+            if within in (None, delimiter) and line.count(delimiter) % 2:
+                within = None if within else delimiter
+        if started_within:
+            continue  # inside a multi-line string: no header, key or bracket of the file's own
+        opened = line[:line.rindex(within)] if within else line  # a string opened here: what stands before it
+        bare = re.sub(r"""("([^"\\]|\\.)*"|'[^']*')""", '""', opened).split("#", 1)[0]
         if depth == 0:
             header = _HEADER.match(line)
             if header and header[1] in ("[", "[[") and len(header[1]) == len(header[3]):

@@ -21,6 +21,7 @@ GARBLED = [
     ("case_folder_mismatch", 2, "cell", "but the folder is case_folder_mismatch"),
     ("case_supply_as_output", 7, "outputs", "names VDD twice"),
     ("case_inputs_string", 6, "inputs", "must be a list of names"),
+    ("case_multiline_about", 15, "Y", "must be a function of the inputs (A)"),
 ]
 
 
