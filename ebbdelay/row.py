@@ -122,7 +122,7 @@ def derive(r, pitches=None):
 def check(e, r=None):
     """Refuse a template in which any entry falls short of its bound (or past it, for upper bounds)."""
     for entry in e.values():
-        if not entry.count and entry.value % 5:
+        if not entry.count and entry.value % rules_mod.GRID_NM:
             raise TemplateError(f"row template: {entry.name} = {entry.value} nm is off the 5 nm grid")
         if (entry.value > entry.bound) if entry.upper else (entry.value < entry.bound):
             show = (lambda v: f"{v}") if entry.count else (lambda v: f"{v / 1000:g} um")
