@@ -80,7 +80,7 @@ class Manifest:
         return (FIXTURE_ROOT / self.name if self.fixture else Path(folder)) / f"{self.name}.{view}"
 
 
-_FUNCTION = re.compile(r"[\w!&|^() ]+")
+FUNCTION = re.compile(r"[\w!&|^() ]+")
 
 
 def load(folder):
@@ -115,7 +115,7 @@ def load(folder):
             table.fail(output, "is no output of the cell")
         text = table.string(output)
         names = set(re.findall(r"\w+", text)) - {"0", "1"}
-        if not _FUNCTION.fullmatch(text) or not names <= set(inputs):
+        if not FUNCTION.fullmatch(text) or not names <= set(inputs):
             table.fail(output, f"must be a function of the inputs ({' '.join(inputs) or 'none'}) in ! & | ^ ( ), "
                                f"not {text!r}")
     return Manifest(name, folder, doc.source, use, lef_class, about, tuple(inputs), tuple(outputs), functions)

@@ -10,3 +10,8 @@ def write_whole(path, text):
     partial = path.with_name(path.name + ".partial")
     partial.write_text(text)
     os.replace(partial, path)
+
+
+def cell_file(folder, cell, suffix):
+    """folder/<cell><suffix>, where folder may hold {cell} (a test fixture's views stay in a folder of its own)."""
+    return Path(folder.format(cell=cell)) / f"{cell}{suffix}"

@@ -244,13 +244,7 @@ def validate(s):
     return s
 
 
-def neighbours(s, i):
-    """The gate columns left and right of node i (None where there is none)."""
-    left = s.columns[i - 1] if i > 0 and isinstance(s.columns[i - 1], Gate) else None
-    right = s.columns[i + 1] if i + 1 < len(s.columns) and isinstance(s.columns[i + 1], Gate) else None
-    return left, right
-
-
 def neighbour_widths(s, i, side):
-    """Widths (nm) of the devices left and right of node i on side 'n' or 'p'; 0 where there is none."""
-    return tuple(getattr(g, "w" + side) if g else 0 for g in neighbours(s, i))
+    """Widths (nm) of the devices left and right of node i on side 'n' or 'p'; 0 where there is no gate."""
+    return tuple(getattr(s.columns[j], "w" + side) if 0 <= j < len(s.columns) and isinstance(s.columns[j], Gate) else 0
+                 for j in (i - 1, i + 1))

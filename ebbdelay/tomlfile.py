@@ -45,6 +45,10 @@ def _index(text):
     return found
 
 
+def _whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
 class Table:
     """One table of a file: its values, the line of each key, and typed getters that refuse with the line."""
 
@@ -57,9 +61,6 @@ class Table:
         what = f"key '{key}' " if key else ""
         raise self.doc.error(f"{self.doc.source}:{line}: {self.where}: {what}{message}")
 
-    def has(self, key):
-        return key in self.data
-
     def only(self, allowed):
         """Refuse the first key (in file order) that is not allowed."""
         extra = [k for k in self.data if k not in allowed]
@@ -67,18 +68,19 @@ class Table:
             extra.sort(key=lambda k: self.keys.get(k, 0))
             self.fail(extra[0], f"is unknown here (known: {', '.join(sorted(allowed))})")
 
-    def _get(self, key, default, required):
+    def _get(self, key, default, required, fits, kind):
+        """The key's value, refused unless fits(value); default where it is absent and not required."""
         if key not in self.data:
             if required:
                 self.fail(None, f"needs the key '{key}'")
-            return default, False
-        return self.data[key], True
+            return default
+        value = self.data[key]
+        if not fits(value):
+            self.fail(key, f"must be {kind}, not {value!r}")
+        return value
 
     def string(self, key, default=None, required=False):
-        value, given = self._get(key, default, required)
-        if given and not isinstance(value, str):
-            self.fail(key, f"must be a string, not {value!r}")
-        return value
+        return self._get(key, default, required, lambda v: isinstance(v, str), "a string")
 
     def name(self, key, default=None, required=False):
         value = self.string(key, default, required)
@@ -87,46 +89,34 @@ class Table:
         return value
 
     def names(self, key, default=(), required=False):
-        value, given = self._get(key, list(default), required)
-        if given and (not isinstance(value, list) or not all(isinstance(v, str) and NAME.fullmatch(v) for v in value)):
-            self.fail(key, f"must be a list of names, not {value!r}")
-        return list(value)
+        return list(self._get(key, default, required,
+                              lambda v: isinstance(v, list) and all(isinstance(n, str) and NAME.fullmatch(n) for n in v),
+                              "a list of names"))
 
     def whole(self, key, default=None, required=False, least=None):
-        value, given = self._get(key, default, required)
-        if given and (isinstance(value, bool) or not isinstance(value, int)):
-            self.fail(key, f"must be a whole number, not {value!r}")
-        if given and least is not None and value < least:
+        value = self._get(key, default, required, _whole, "a whole number")
+        if key in self.data and least is not None and value < least:
             self.fail(key, f"must be at least {least}, not {value}")
         return value
 
     def wholes(self, key, default=(), required=False, least=None):
-        value, given = self._get(key, list(default), required)
-        if given and (not isinstance(value, list) or not all(isinstance(v, int) and not isinstance(v, bool) for v in value)):
-            self.fail(key, f"must be a list of whole numbers, not {value!r}")
-        if given and least is not None and any(v < least for v in value):
+        value = list(self._get(key, default, required, lambda v: isinstance(v, list) and all(map(_whole, v)),
+                               "a list of whole numbers"))
+        if least is not None and any(v < least for v in value):
             self.fail(key, f"must hold numbers of at least {least}, not {value!r}")
-        return list(value)
+        return value
 
     def boolean(self, key, default=None, required=False):
-        value, given = self._get(key, default, required)
-        if given and not isinstance(value, bool):
-            self.fail(key, f"must be true or false, not {value!r}")
-        return value
+        return self._get(key, default, required, lambda v: isinstance(v, bool), "true or false")
 
     def number(self, key, default=None, required=False):
-        value, given = self._get(key, default, required)
-        if given and (isinstance(value, bool) or not isinstance(value, (int, float))):
-            self.fail(key, f"must be a number, not {value!r}")
-        return value
+        return self._get(key, default, required, lambda v: _whole(v) or isinstance(v, float), "a number")
 
     def table(self, key, where=None, required=False):
         """A sub-table ([key] or key = {...}) as a Table; None where it is absent and not required."""
-        value, given = self._get(key, None, required)
-        if not given:
+        value = self._get(key, None, required, lambda v: isinstance(v, dict), "a table")
+        if value is None:
             return None
-        if not isinstance(value, dict):
-            self.fail(key, f"must be a table, not {value!r}")
         path = f"{self.path}.{key}" if self.path else key
         headers = self.doc.index.get(path, [])
         if headers:

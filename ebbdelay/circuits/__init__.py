@@ -9,7 +9,6 @@ import importlib.util
 import io
 import sys
 from decimal import Decimal
-from pathlib import Path
 
 import hdl21 as h
 import ihp_hdl21 as ihp
@@ -17,7 +16,7 @@ from hdl21.prefix import MICRO
 from ihp_hdl21 import primitives as prim
 
 from .. import cells
-from ..files import write_whole
+from ..files import cell_file, write_whole
 
 GENERATOR = "ebbdelay.circuits (hdl21 7.0.0, ihp-hdl21 7.0.0)"
 
@@ -52,9 +51,9 @@ def ports(module):
 def schematic(manifest):
     """The hdl21 module of a cell: the object named as the cell in its schematic.py, held to the manifest."""
     path = manifest.schematic
-    spec = importlib.util.spec_from_file_location(f"ebbdelay_schematic_{manifest.name}", path)
-    if spec is None or not path.is_file():
+    if not path.is_file():
         raise SchematicError(f"{path}: no schematic for {manifest.name}")
+    spec = importlib.util.spec_from_file_location(f"ebbdelay_schematic_{manifest.name}", path)
     code = importlib.util.module_from_spec(spec)
     try:
         spec.loader.exec_module(code)
@@ -88,5 +87,5 @@ def main(argv=None):
         print(f"ebbdelay.circuits: {error}", file=sys.stderr)
         return 1
     for manifest, text in done:
-        write_whole(Path(args.out.format(cell=manifest.name)) / f"{manifest.name}.cdl", text)
+        write_whole(cell_file(args.out, manifest.name, ".cdl"), text)
     return 0

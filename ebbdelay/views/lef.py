@@ -10,12 +10,11 @@ a BLOCK (a test fixture, its wells tied inside) names no site.
 
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from .. import cells, layers as layers_mod, row, rules
-from ..files import write_whole
+from ..files import cell_file, write_whole
 
 GENERATOR = "ebbdelay.views.lef"
 SITE = "ebd_hv_site"
@@ -115,8 +114,8 @@ def main(argv=None):
         layers = layers_mod.load() if args.cells else None
         done = []
         for manifest in map(cells.load, args.cells):
-            gds = Path(args.gds.format(cell=manifest.name)) / f"{manifest.name}.gds"
-            done.append((Path(args.out.format(cell=manifest.name)) / f"{manifest.name}.lef",
+            gds = cell_file(args.gds, manifest.name, ".gds")
+            done.append((cell_file(args.out, manifest.name, ".lef"),
                          cell_lef(gds, manifest, template, layers)))
     except (LefError, cells.ManifestError, rules.RuleError, row.TemplateError, layers_mod.LayerError) as error:
         print(f"ebbdelay.views.lef: {error}", file=sys.stderr)

@@ -6,17 +6,16 @@ Specify blocks come with the Liberty (characterisation), not yet.
 
 import argparse
 import sys
-from pathlib import Path
 
 from .. import cells
-from ..files import write_whole
+from ..files import cell_file, write_whole
 
 GENERATOR = "ebbdelay.views.verilog"
 
 
 def expression(function):
     """A Liberty-style function (!, &, |, ^, parentheses, 0 and 1) as a Verilog expression."""
-    if not cells._FUNCTION.fullmatch(function):
+    if not cells.FUNCTION.fullmatch(function):
         raise ValueError(f"function {function!r} holds characters other than names and ! & | ^ ( )")
     return function.replace("!", "~")
 
@@ -43,7 +42,7 @@ def main(argv=None):
         print(f"ebbdelay.views.verilog: {error}", file=sys.stderr)
         return 1
     for manifest in manifests:
-        write_whole(Path(args.out.format(cell=manifest.name)) / f"{manifest.name}.v", module(manifest))
+        write_whole(cell_file(args.out, manifest.name, ".v"), module(manifest))
     return 0
 
 
