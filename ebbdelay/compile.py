@@ -24,7 +24,7 @@ from . import rules as rules_mod
 from . import sticks as sticks_mod
 from .files import cell_file, write_whole
 from .rules import snap
-from .sticks import Gate, Node, SticksError, Tie, neighbour_widths
+from .sticks import Fill, Gate, Node, SticksError, Tie, neighbour_widths
 
 MIN_W = 300  # nm: the hv models' least W (sg13_hv_nmos and sg13_hv_pmos model range, W 0.30-10 um)
 
@@ -90,7 +90,10 @@ class Compiler:
         # Tie columns stand at the cell's ends, each drawn as a tap of its own sites; the devices between.
         ties = {i: c for i, c in enumerate(s.columns) if isinstance(c, Tie)}
         tie_sites = sum(c.sites for c in ties.values())
-        devices = [i for i in range(len(s.columns)) if i not in ties]
+        fill = next((c for c in s.columns if isinstance(c, Fill)), None)  # a fill is a cell of its own
+        if fill and s.sites not in (0, fill.sites):
+            raise CompileError(f"{s.at()}: sites = {s.sites}, but its fill column has {fill.sites}")
+        devices = [i for i in range(len(s.columns)) if i not in ties and not fill]
         xs, plans, x = {}, {}, t.activ_side
         for i in devices:
             column = s.columns[i]
@@ -102,9 +105,9 @@ class Compiler:
             xs[i] = [x, x + width]
             x += width
         used = x + t.activ_side if devices else 0
-        if not devices and s.sites > tie_sites:
+        if not devices and not fill and s.sites > tie_sites:
             raise CompileError(f"{s.at()}: sites = {s.sites}, but a tap is as wide as its tie column ({tie_sites} sites)")
-        device_sites = max(-(-used // t.site_width), s.sites - tie_sites) if devices else 0
+        device_sites = max(-(-used // t.site_width), s.sites - tie_sites) if devices else fill.sites if fill else 0
         origin = ties[0].sites * t.site_width if 0 in ties else 0
         self.device_span = (origin, origin + device_sites * t.site_width)
         shift = origin + snap((device_sites * t.site_width - used) // 2)
@@ -114,6 +117,9 @@ class Compiler:
         width = sites * t.site_width
         if devices:
             report.append(f"width {width / 1000:g} um ({sites} sites); columns from x = {(t.activ_side + shift) / 1000:g} um")
+        elif fill:
+            report.append(f"width {width / 1000:g} um ({sites} sites): a fill, the rails and the NWell, pSD and "
+                          f"ThickGateOx bands only")
         else:
             report.append(f"width {width / 1000:g} um ({sites} sites)")
         self.shapes = defaultdict(db.Region)
@@ -281,6 +287,8 @@ class Compiler:
             if implant:
                 e = r.nm("pSD.c1")
                 self.shapes["pSD"].insert(_box(side0 + t.ptap_psd_side, band[0] - e, side1 - t.ptap_psd_side, band[1] + e))
+            else:  # the strip above the ntap1 that joins the neighbours' pSD bands along the top edge
+                self.shapes["pSD"].insert(_box(side0, t.tie_psd_strip_bottom, side1, t.height))
             cols = (x1 - x0 - 2 * r.nm("Cnt.c") + b) // (a + b)
             if cols < 1:
                 raise CompileError(f"{self.s.where(tie.index)}: the tie is {(x1 - x0) / 1000:g} um wide and holds no contact "
@@ -315,7 +323,7 @@ class Compiler:
                 if not (1 <= site < self.width // t.site_width):
                     raise CompileError(f"{where}: site {site} is on or past the cell's side")
             stacks = anchors.get(net, [])
-            if columns is None:  # a pin reaches the nearest stack of its net
+            if columns is None:  # a pin reaches the nearest stack of its net, or a pin of its net laid before it
                 if not stacks:
                     raise CompileError(f"{where}: net {net} has no metal in the cell to pin")
                 px = sites[0] * t.site_width
@@ -330,9 +338,9 @@ class Compiler:
             points = [one[0] for one in chosen] + [site * t.site_width for site in sites]
             x0, x1 = min(points) - half, max(points) + half
             width = 2 * half
+            reach = r.nm("V1.a") // 2 + r.nm("V1.c1")
             if what == "pin":  # a Via1 lands on the pin at its track crossing (V1.a, V1.c, V1.c1)
                 width = max(width, r.nm("V1.a") + 2 * r.nm("V1.c"))
-                reach = r.nm("V1.a") // 2 + r.nm("V1.c1")
                 x0, x1 = min(x0, points[-1] - reach), max(x1, points[-1] + reach)
             for lx0, lx1, other, other_line in laid[track]:
                 if other != net and x0 < lx1 + r.nm("M1.b") and lx0 < x1 + r.nm("M1.b"):
@@ -340,9 +348,12 @@ class Compiler:
                                        f"(M1.b {r.um('M1.b'):g} um)")
             laid[track].append((x0, x1, net, line))
             self.metal[net].insert(_box(x0, y - width // 2, x1, y + width // 2))
+            if what == "pin":  # a second pin of the net may join this one (a second Via1 site)
+                anchors[net].append((points[-1], y - width // 2, y + width // 2, ("pin", None)))
             for cx, m0, m1, key in chosen:
-                if y - half < m0 or y + half > m1:  # reach the stack to the track
-                    self.metal[net].insert(_box(cx - half, min(m0, y - half), cx + half, max(m1, y + half)))
+                if y - half < m0 or y + half > m1:  # reach the stack to the track; from a pin, as wide as its Via1 landing
+                    w = reach if key[0] == "pin" else half
+                    self.metal[net].insert(_box(cx - w, min(m0, y - half), cx + w, max(m1, y + half)))
             report.append(f"{what} {net} on track {track} (y {y / 1000:g} um), x {x0 / 1000:g}..{x1 / 1000:g} um")
 
     def _grow_gate_pads(self, s, report):
@@ -370,7 +381,7 @@ class Compiler:
         self.shapes["NWell"].insert(_box(-t.nwell_side, t.nwell_bottom, w + t.nwell_side, h + t.nwell_top))
         g = t.tgo_past_edge
         self.shapes["ThickGateOx"].insert(_box(-g, -g, w + g, h + g))
-        if any(isinstance(c, Gate) and c.wp for c in s.columns):  # the pSD band over the devices, not the ties
+        if any(isinstance(c, Fill) or isinstance(c, Gate) and c.wp for c in s.columns):  # pSD over devices or a fill, not ties
             x0, x1 = self.device_span
             self.shapes["pSD"].insert(_box(x0 - t.psd_side, t.psd_bottom, x1 + t.psd_side, t.psd_top))
         self.shapes["prBoundary"].insert(_box(0, 0, w, h))
@@ -384,6 +395,10 @@ class Compiler:
                 raise CompileError(f"{s.at()}: unknown net {net!r}")
             merged = self.metal[net].merged()
             self.metal[net] = merged
+            if not (notch := merged.space_check(space)).is_empty():  # within one net: a notch (M1.b)
+                where = notch.bbox().center()
+                raise CompileError(f"{s.at()}: Metal1 of {net} has a notch below M1.b {r.um('M1.b'):g} um "
+                                   f"at ({where.x / 1000:g}, {where.y / 1000:g}) um")
             for poly in merged.each():
                 if poly.area() < area:
                     raise CompileError(f"{s.at()}: a Metal1 piece of {net} at {poly.bbox().center()} has "

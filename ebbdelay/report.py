@@ -40,7 +40,13 @@ def render(entries):
         "pactiv_top (top-aligned); gate contacts on the tracks between gate_track_low and gate_track_high.",
         f"Tap pitch: taps at most {e['tap_pitch_sites'].value} sites "
         f"({e['tap_pitch_sites'].value * e['site_width'].value / 1000:g} um) apart, from LU.a and LU.b "
-        "(every device within 20 um of a tie of its well).",
+        "(every device within 20 um of a tie of its well). In OpenROAD, `tapcell -distance` is half of this",
+        f"({e['tap_pitch_sites'].value * e['site_width'].value / 2000:g} um): its checkerboard puts taps twice -distance apart in a row.",
+        "",
+        "Tap corner: a tie draws pSD from tie_psd_strip_bottom to the top edge, so every row's pSD reaches the",
+        "top edge at every x. Two rows that share an NWell then join in one pSD band along the whole edge, and",
+        "taps at any diagonal offset leave no neck between their neighbours' bands (the first template, whose",
+        "taps had no strip, left a 0.15 um neck, pSD.a, at one tap width).",
         "",
         f"Sign-off's figure `ebd_inv_1.height_um` (rows row_height and row_height_13_tracks) is the drawn bounding box,",
         f"not the site: NWell reaches {e['nwell_top'].value / 1000:g} um past the top edge and ThickGateOx "

@@ -112,6 +112,13 @@ def derive(r, pitches=None):
     put("ntap_activ_side", max(side, e["psd_side"].value + r.nm("pSD.d1")),
         max(side, e["psd_side"].value + r.nm("pSD.d1")), "pSD.d1, Act.b",
         "ntap Activ inset: a neighbour's pSD band reaches psd_side into the tap")
+    # A tie carries pSD along the top edge, above its ntap1, so that every row's pSD reaches the top edge at
+    # every x: two rows that share an NWell then join along the whole edge, and taps one tap width apart
+    # diagonally leave no neck between their neighbours' bands (pSD.a; "The first routed block", tap corner).
+    strip = put("tie_psd_strip_bottom", p1 + r.nm("pSD.d1"), p1 + r.nm("pSD.d1"), "pSD.d1",
+                "a tie's pSD strip runs from here to the top edge: pSD.d1 above the ntap1 Activ")
+    put("tie_psd_strip_height", height - strip, r.nm("pSD.a"), "pSD.a",
+        "the strip alone keeps pSD.a, so a tap corner in flipped rows leaves no pSD neck")
     lu = min(r.nm("LU.a"), r.nm("LU.b"))
     put("tap_pitch_sites", (2 * lu) // site_w, (2 * lu) // site_w, "LU.a, LU.b",
         "taps at most this many sites apart: every cell within LU.a/LU.b of a tie", upper=True)

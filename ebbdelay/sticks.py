@@ -1,7 +1,8 @@
 """Stick diagrams: the text form (cells/<cell>/sticks.toml) and the one model that the compiler reads.
 
 A cell is a row of columns, left to right. Diffusion nodes ("diff") stand between gate columns ("gate");
-a tie column ("tie") holds the well and substrate ties of a tap. A node names its N and P nets; a node
+a tie column ("tie") holds the well and substrate ties of a tap; a fill column ("fill") holds no device,
+only the rails and the template's NWell, pSD and ThickGateOx bands, and is a cell of its own. A node names its N and P nets; a node
 whose two neighbours need unequal nets gives a pair [left, right], and the compiler breaks the diffusion
 there. Straps are horizontal Metal1 tracks joining nodes and gates of one net; pins put a net's Metal1
 on a track crossing (x = site * site width, y = track * track pitch).
@@ -76,6 +77,13 @@ class Tie:
 
 
 @dataclasses.dataclass
+class Fill:
+    index: int
+    line: int
+    sites: int
+
+
+@dataclasses.dataclass
 class Strap:
     line: int
     net: str
@@ -141,7 +149,8 @@ def _pair(table, key):
 
 COLUMN_KEYS = {"diff": {"kind", "n", "p", "contact_n", "contact_p"},
                "gate": {"kind", "net", "l", "wn", "wp", "name_n", "name_p", "contact"},
-               "tie": {"kind", "sites"}}
+               "tie": {"kind", "sites"},
+               "fill": {"kind", "sites"}}
 
 
 def parse(text, source="<sticks>"):
@@ -169,7 +178,7 @@ def _model(doc):
         index, line = len(columns), entry.line
         kind = entry.string("kind", required=True)
         if kind not in COLUMN_KEYS:
-            entry.fail("kind", f"must be diff, gate or tie, not {kind!r}")
+            entry.fail("kind", f"must be diff, gate, tie or fill, not {kind!r}")
         entry.only(COLUMN_KEYS[kind])
         if kind == "diff":
             columns.append(Node(index, line, _pair(entry, "n"), _pair(entry, "p"),
@@ -181,10 +190,12 @@ def _model(doc):
             columns.append(Gate(index, line, entry.name("net", required=True), _length(entry, "l", required=True),
                                 wn, wp, entry.name("name_n", f"MN{index}"), entry.name("name_p", f"MP{index}"),
                                 entry.whole("contact", required=True)))
-        else:
+        elif kind == "tie":
             columns.append(Tie(index, line, entry.whole("sites", 2, least=1)))
+        else:
+            columns.append(Fill(index, line, entry.whole("sites", 1, least=1)))
     if not columns:
-        top.fail(None, "has no [[column]]: a cell needs at least one device or tie column")
+        top.fail(None, "has no [[column]]: a cell needs at least one device, tie or fill column")
     straps = []
     for entry in doc.array(top, "strap", lambda i, line: f"cell {cell}, strap {i}"):
         entry.only({"net", "track", "columns", "sites"})
@@ -210,7 +221,12 @@ def validate(s):
         for net in nets:
             if not s.known(net):
                 raise SticksError(f"{s.where(column.index)}: unknown net {net!r} (not in ports or nets)")
-    inner = [c for c in s.columns if not isinstance(c, Tie)]
+    fills = [c for c in s.columns if isinstance(c, Fill)]
+    if fills and len(s.columns) > 1:
+        raise SticksError(f"{s.where(fills[0].index)}: a fill column is a cell of its own (a fill holds no device or tie)")
+    if fills and (s.pins or s.straps):
+        raise SticksError(f"{s.at((s.pins or s.straps)[0].line)}: a fill has no metal but its rails")
+    inner = [c for c in s.columns if not isinstance(c, (Tie, Fill))]
     if not inner and len(s.columns) > 1:
         raise SticksError(f"{s.where(1)}: a cell of ties alone (a tap) holds one tie column")
     for column in s.columns[1:-1]:

@@ -225,9 +225,11 @@ def test_tie_column_at_a_cells_end_is_drawn_as_the_tap(compiler, template):
     ptap = c.shapes["Activ"] & ties & db.Region(db.Box(offset, 0, c.width, template.nwell_bottom))
     assert not ntap.is_empty() and (ntap & c.shapes["pSD"]).is_empty()
     assert not ptap.is_empty() and (ptap - c.shapes["pSD"]).is_empty()
-    # The devices' pSD band ends psd_side past their six sites.
-    band = c.shapes["pSD"] & db.Region(db.Box(-1000, template.nwell_bottom, 2 * c.width, template.height))
+    # The devices' pSD band ends psd_side past their six sites; above the ntap, the tie's strip takes it on.
+    band = c.shapes["pSD"] & db.Region(db.Box(-1000, template.nwell_bottom, 2 * c.width, template.tie_psd_strip_bottom))
     assert band.bbox().right == offset + template.psd_side
+    strip = c.shapes["pSD"] & ties & db.Region(db.Box(offset, template.tie_psd_strip_bottom, c.width, template.height))
+    assert strip.merged().bbox() == db.Box(offset, template.tie_psd_strip_bottom, c.width, template.height)
 
 
 def test_ties_at_both_ends(compiler, template):
@@ -245,3 +247,73 @@ def test_tap_wider_than_its_tie_is_refused(compiler):
     s = sticks.parse('cell = "case_tap"\nports = ["VDD", "VSS"]\nsites = 3\n[[column]]\nkind = "tie"\nsites = 2\n', "case_tap")
     with pytest.raises(compile.CompileError, match=r"^case_tap: cell case_tap: sites = 3, but a tap is as wide as its tie"):
         compiler.compile(s)
+
+
+def test_metal_notch_within_one_net_just_past_m1b(compiler):
+    # One net's Metal1 bent round a slot 0.175 um wide (the second pin of ebd_inv_1 once left a 0.03 um one
+    # beside its gate pad, which the kit's DRC found as M1.b): refused; at 0.18 um, passed.
+    s = sticks.Sticks("case_notch", ["A", "VDD", "VSS"], [], [], [], [], source="case_notch")
+    for slot, refused in ((180, False), (175, True)):
+        compiler.s, compiler.width = s, 10_000
+        compiler.metal = {"A": db.Region([db.Box(1000, 1000, 1300, 2000), db.Box(1300 + slot, 1000, 1600 + slot, 2000),
+                                          db.Box(1000, 1700, 1600 + slot, 2000)])}
+        if refused:
+            with pytest.raises(compile.CompileError, match=r"Metal1 of A has a notch below M1.b 0.18 um"):
+                compiler._check_metal(s)
+        else:
+            compiler._check_metal(s)
+
+
+def test_fill_carries_bands_and_rails_only(compiler, template):
+    for sites in (1, 2):
+        c = compiled(compiler, ROOT / "cells" / f"ebd_fill_{sites}" / "sticks.toml")
+        w = sites * template.site_width
+        assert (c.width, c.height) == (w, template.height)
+        assert not any(c.shapes.get(layer) for layer in ("Activ", "GatPoly", "Cont"))
+        assert c.shapes["pSD"].merged().bbox() == db.Box(-template.psd_side, template.psd_bottom, w + template.psd_side,
+                                                           template.psd_top)
+        assert c.shapes["NWell"].merged().bbox() == db.Box(-template.nwell_side, template.nwell_bottom,
+                                                             w + template.nwell_side, template.height + template.nwell_top)
+        g = template.tgo_past_edge
+        assert c.shapes["ThickGateOx"].merged().bbox() == db.Box(-g, -g, w + g, template.height + g)
+        assert sorted(c.metal) == ["VDD", "VSS"]
+
+
+def _rows_sharing_nwell(compiler, template, offset_sites, strip=True):
+    """pSD of two rows that share an NWell: below, inv inv | tap | inv inv from x = 0; above (mirrored), the same row
+    offset_sites to the right. strip=False takes the tie's strip out (the first template's tap)."""
+    inv = compiled(compiler, ROOT / "cells" / "ebd_inv_1" / "sticks.toml")
+    tap = compiled(compiler, ROOT / "cells" / "ebd_tap_1" / "sticks.toml")
+    tap_psd = tap.shapes["pSD"]
+    if not strip:
+        tap_psd = tap_psd - db.Region(db.Box(-1000, template.tie_psd_strip_bottom, 2000, template.height))
+    row = db.Region()
+    for x in (0, inv.width, 2 * inv.width + tap.width, 3 * inv.width + tap.width):
+        row += inv.shapes["pSD"].moved(x, 0)
+    row += tap_psd.moved(2 * inv.width, 0)
+    mirror = db.Trans(db.Trans.M0, db.Vector(offset_sites * template.site_width, 2 * template.height))
+    return (row + row.transformed(mirror)).merged()
+
+
+@pytest.mark.parametrize("offset", range(-4, 5))
+def test_tap_corner_keeps_psd_width_at_every_diagonal_offset(compiler, template, kit_rules, offset):
+    # The project's own stand-in for the block's ladder of diagonal taps, which sign-off's routed DRC judges.
+    psd = _rows_sharing_nwell(compiler, template, offset)
+    assert psd.width_check(kit_rules.nm("pSD.a")).is_empty()
+    assert psd.space_check(kit_rules.nm("pSD.b")).is_empty()
+
+
+def test_without_the_strip_the_neck_is_at_one_tap_width(compiler, template, kit_rules):
+    # By hand: the neighbours' bands overlap by d - (tap width - 2 psd_side) = d - 0.81 um across the edge; at
+    # d = 0.96 um (two sites) that is a 0.15 um neck below pSD.a 0.31; at 0.48 a 0.33 um gap, at 1.44 0.63 um.
+    necks = [d for d in range(-4, 5)
+             if not _rows_sharing_nwell(compiler, template, d, strip=False).width_check(kit_rules.nm("pSD.a")).is_empty()]
+    assert necks == [-2, 2]
+
+
+def test_a_second_pin_joins_the_first_as_wide_as_its_landing(compiler, kit_rules):
+    c = compiled(compiler, ROOT / "cells" / "ebd_inv_1" / "sticks.toml")
+    (a,) = list(c.metal["A"].each())
+    reach = kit_rules.nm("V1.a") // 2 + kit_rules.nm("V1.c1")
+    assert a.inside(db.Point(480, 1680)) and a.inside(db.Point(480, 2100))
+    assert (c.metal["A"] & db.Region(db.Box(480 - reach, 1785, 480 + reach, 1995))).area() == 2 * reach * 210

@@ -28,6 +28,9 @@ GARBLED = [
     ("gate_without_contact", 10, None, "needs the key 'contact'"),
     ("tie_between", 23, None, "a tie column stands at an end of its cell"),
     ("garbled", 6, None, "garbled TOML"),
+    ("fill_beside_device", 22, None, "a fill column is a cell of its own"),
+    ("fill_with_pin", 9, None, "a fill has no metal but its rails"),
+    ("fill_sites_zero", 6, "sites", "must be at least 1, not 0"),
 ]
 
 
@@ -65,3 +68,8 @@ def test_a_good_file_reads_with_lines():
     assert [type(c).__name__ for c in s.columns] == ["Node", "Gate", "Node"]
     assert all(re.fullmatch(r"\d+", str(c.line)) for c in s.columns)
     assert (s.columns[1].wn, s.columns[1].wp, s.columns[1].l) == (1000, 2000, 450)
+
+
+def test_a_fill_reads_as_one_fill_column():
+    s = sticks.load(CASES.parent.parent / "cells" / "ebd_fill_2" / "sticks.toml")
+    assert [(type(c).__name__, c.sites) for c in s.columns] == [("Fill", 2)]

@@ -77,3 +77,37 @@ def test_cdl_port_order():
     text = circuits.netlist(cells.load(INV))
     assert ".SUBCKT ebd_inv_1\n+ A Y VDD VSS" in text
     assert "sg13_hv_nmos" in text and "w='1u' l='0.45u'" in text
+
+
+def _pin_block(text, pin):
+    return text.split(f"  PIN {pin}\n")[1].split(f"  END {pin}\n")[0]
+
+
+def test_antenna_areas_by_hand_on_a_cell_whose_inputs_differ(tmp_path, compiler, template, kit_layers, kit_rules):
+    # By hand: A's gates W 1.0 + 2.0 um at L 0.45 um = 1.35 um2; B's at L 0.6 um = 1.80 um2 (a whole-cell sum would
+    # give 3.15 on both). Y's and Z's drains are end nodes Cnt.c + Cnt.a + Cnt.f = 0.34 um long on W 1.0 + 2.0 um
+    # = 1.02 um2; neither reaches a gate.
+    path = tmp_path / "ebd_case_break_1.gds"
+    compile.write_gds(compiler.compile(sticks.load(CASES / "ebd_case_break_1" / "sticks.toml")), path, kit_layers)
+    text = lef.cell_lef(path, cells.load(CASES / "ebd_case_break_1"), template, kit_layers)
+    end = (kit_rules.nm("Cnt.c") + kit_rules.nm("Cnt.a") + kit_rules.nm("Cnt.f")) / 1000
+    assert end == 0.34
+    for pin, gate in (("A", 1.35), ("B", 1.8)):
+        block = _pin_block(text, pin)
+        assert f"    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA {gate:g} LAYER Metal1 ;\n" in block
+        assert "ANTENNADIFFAREA" not in block
+    for pin in ("Y", "Z"):
+        block = _pin_block(text, pin)
+        assert f"    ANTENNADIFFAREA {end * 3:g} LAYER Metal1 ;\n" in block
+        assert "ANTENNAGATEAREA" not in block and "ANTENNAMODEL" not in block
+    assert "ANTENNA" not in _pin_block(text, "VDD") + _pin_block(text, "VSS")
+
+
+def test_lef_refuses_a_pin_that_reaches_nothing(tmp_path, inv_gds, template, kit_layers):
+    layout = db.Layout()
+    layout.read(str(inv_gds))
+    layout.cell("ebd_inv_1").shapes(layout.layer(*kit_layers.gds("Cont"))).clear()
+    path = tmp_path / "ebd_inv_1.gds"
+    layout.write(str(path))
+    with pytest.raises(lef.LefError, match="pin A reaches no gate and no diffusion"):
+        lef.cell_lef(path, cells.load(INV), template, kit_layers)

@@ -6,6 +6,12 @@
 SIZE comes from the prBoundary shape; each port's PIN is all the Metal1 of its net, found by the labels
 on Metal1.text; Metal1 of no port is OBS. Pins, their directions and the CLASS follow the cell's manifest;
 a BLOCK (a test fixture, its wells tied inside) names no site.
+
+Antenna data of each signal pin, from the drawn polygons: ANTENNAGATEAREA is the area of GatPoly over
+Activ on the poly that the pin's own Metal1 reaches through Cont; ANTENNADIFFAREA the area of the Activ
+pieces outside GatPoly that it reaches (an output's drains). Gate area is written under ANTENNAMODEL
+OXIDE1, the one model that the kit's technology LEF defines (OpenROAD reads a pin under another model as
+no gate area).
 """
 
 import argparse
@@ -31,6 +37,27 @@ def _um(v):
 def _rects(region):
     return sorted((b.left, b.bottom, b.right, b.top) for b in
                   (p.bbox() for p in region.merged().decompose_trapezoids_to_region(db.Polygon.TD_simple).each()))
+
+
+def _area(nm2):
+    return f"{nm2 / 1e6:.6f}".rstrip("0").rstrip(".")
+
+
+def antenna(metal, cont, poly, activ, shapes):
+    """(gate area, diffusion area) in nm2 that a pin's Metal1 shapes reach: Metal1 joins poly and diffusion
+    through Cont, and poly (a gate's whole line) and diffusion join Metal1 back, until nothing more is reached."""
+    poly, activ = poly.merged(), activ.merged()
+    diffusion = activ - poly
+    reached_metal, reached_poly, reached_diff = shapes.merged(), db.Region(), db.Region()
+    while True:
+        cuts = cont.overlapping(reached_metal)
+        new_poly, new_diff = poly.overlapping(cuts), diffusion.overlapping(cuts)
+        cuts = cont.overlapping(new_poly) + cont.overlapping(new_diff)
+        new_metal = metal.overlapping(cuts) + reached_metal
+        grown = (new_metal.merged().area(), new_poly.area(), new_diff.area())
+        if grown == (reached_metal.area(), reached_poly.area(), reached_diff.area()):
+            return (reached_poly & activ).area(), reached_diff.area()
+        reached_metal, reached_poly, reached_diff = new_metal.merged(), new_poly.merged(), new_diff.merged()
 
 
 def site_lef(template):
@@ -66,6 +93,7 @@ def cell_lef(gds, manifest, template, layers):
                        f"{SITE} sites")
     metal = region(layers.gds("Metal1")).merged()
     texts = db.Texts(cell.begin_shapes_rec(layout.layer(*layers.gds("Metal1.text"))))
+    cont, poly, activ = (region(layers.gds(name)) for name in ("Cont", "GatPoly", "Activ"))
     pins, used = {}, db.Region()
     for port, direction in ports:
         points = [t.position() * scale if scale != 1 else t.position() for t in texts.each() if t.string == port]
@@ -91,6 +119,13 @@ def cell_lef(gds, manifest, template, layers):
             lines += ["    USE GROUND ;", "    SHAPE ABUTMENT ;"]
         else:
             lines += ["    USE SIGNAL ;"]
+            gate, diff = antenna(metal, cont, poly, activ, shapes)
+            if not gate and not diff:
+                raise LefError(f"{gds}: {name}: pin {port} reaches no gate and no diffusion")
+            if diff:
+                lines += [f"    ANTENNADIFFAREA {_area(diff)} LAYER Metal1 ;"]
+            if gate:
+                lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {_area(gate)} LAYER Metal1 ;"]
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {_um(a)} {_um(b)} {_um(c)} {_um(d)} ;" for a, b, c, d in _rects(shapes)]
         lines += ["    END", f"  END {port}"]

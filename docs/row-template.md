@@ -35,11 +35,19 @@ bottom edge, the VDD rail on the top edge. 'least' is the value the binding rule
 | ptap_psd_side | 0.155 | 0.155 | pSD.b, pSD.d | the tap's pSD inset from its sides: two taps abut at pSD.b, a neighbour's N+Activ keeps pSD.d |
 | ptap_activ_side | 0.185 | 0.185 | pSD.c1 | ptap Activ inside its pSD |
 | ntap_activ_side | 0.105 | 0.105 | pSD.d1, Act.b | ntap Activ inset: a neighbour's pSD band reaches psd_side into the tap |
+| tie_psd_strip_bottom | 4.67 | 4.67 | pSD.d1 | a tie's pSD strip runs from here to the top edge: pSD.d1 above the ntap1 Activ |
+| tie_psd_strip_height | 0.37 | 0.31 | pSD.a | the strip alone keeps pSD.a, so a tap corner in flipped rows leaves no pSD neck |
 | tap_pitch_sites | 83 | at most 83 | LU.a, LU.b | taps at most this many sites apart: every cell within LU.a/LU.b of a tie |
 
 Bands: NMOS Activ from nactiv_bottom to nactiv_top (bottom-aligned), PMOS Activ from pactiv_bottom to
 pactiv_top (top-aligned); gate contacts on the tracks between gate_track_low and gate_track_high.
-Tap pitch: taps at most 83 sites (39.84 um) apart, from LU.a and LU.b (every device within 20 um of a tie of its well).
+Tap pitch: taps at most 83 sites (39.84 um) apart, from LU.a and LU.b (every device within 20 um of a tie of its well). In OpenROAD, `tapcell -distance` is half of this
+(19.92 um): its checkerboard puts taps twice -distance apart in a row.
+
+Tap corner: a tie draws pSD from tie_psd_strip_bottom to the top edge, so every row's pSD reaches the
+top edge at every x. Two rows that share an NWell then join in one pSD band along the whole edge, and
+taps at any diagonal offset leave no neck between their neighbours' bands (the first template, whose
+taps had no strip, left a 0.15 um neck, pSD.a, at one tap width).
 
 Sign-off's figure `ebd_inv_1.height_um` (rows row_height and row_height_13_tracks) is the drawn bounding box,
 not the site: NWell reaches 0.22 um past the top edge and ThickGateOx 0.165 um past the bottom, so it reads 5.425 um for a 5.04 um site.
