@@ -24,7 +24,8 @@ a function of a pin that is no input, or an output with no function are refused 
 ## 2. The stick diagram: `cells/ebd_inv_1/sticks.toml`
 
 Columns run left to right: diffusion nodes (`diff`) alternate with gates (`gate`); a `tie` column (ptap1
-and ntap1, as in the tap) may stand at either end. Lengths are in um on the 5 nm grid; tracks are the
+and ntap1, as in the tap) may stand at either end. A fill is one `fill` column of `sites = N` and nothing
+else: rails and the template's bands, no device and no pin. Lengths are in um on the 5 nm grid; tracks are the
 0.42 um horizontal tracks from the bottom edge (the rails are tracks 0 and 12), sites the 0.48 um vertical
 tracks from the left edge.
 
@@ -57,11 +58,27 @@ net = "A"
 track = 4
 site = 1
 
+[[pin]]              # a second [[pin]] of a net joins the nearest metal of that net, its first pin too:
+net = "A"            # every signal pin offers two on-grid Via1 sites, on two Metal2 tracks where
+track = 5            # the cell has room (a three-site cell has one inner track a pin)
+site = 1
+
 [[pin]]
 net = "Y"
 track = 5
 site = 2
+
+[[pin]]
+net = "Y"
+track = 6
+site = 2
 ```
+
+`python -m ebbdelay.views.access lef/<cell>.lef` lists each signal pin's Via1 sites, and
+`tests/test_access.py` fails a committed library LEF with a pin of fewer than two; the cell table
+(`docs/cells.md`) names every pin whose sites share one Metal2 track. The LEF writer adds each signal
+pin's antenna data from the drawn polygons (gate area under `ANTENNAMODEL OXIDE1`, drain area) and
+refuses a pin that reaches no gate and no diffusion.
 
 Other keys: `contact_n = false` / `contact_p = false` on a node with no contact (a series node); a
 `[[strap]]` with `net`, `track`, `columns = [...]` and `sites = [...]` joins nodes and gates of one net on

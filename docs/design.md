@@ -25,9 +25,9 @@ kit layer properties ─────────────> GDS layer numbers 
 | row template | site 0.48 x 5.04 um (12 tracks of 0.42 um), rails, NWell, pSD and ThickGateOx bands, tap pitch; the NMOS band holds W up to 1.0 um, the PMOS band up to 2.0 um (2.13 um as drawn); each number from its binding rule, refused if short of it | `ebbdelay/row.py`, report "Row template of ebbdelay_sg13g2_hv" |
 | manifest | what a cell is: library cell or test fixture, LEF class, inputs, outputs, functions | `ebbdelay/cells.py` |
 | sticks | the stick diagram of a cell, read strictly: each refusal names file, line and key | `ebbdelay/sticks.py`, `ebbdelay/tomlfile.py` |
-| compiler | sticks to polygons with klayout.db: diffusion shared on equal nets and broken (Act.b) on unequal ones, contacts, gate pads, straps, pins on track crossings, ties at a cell's ends | `ebbdelay/compile.py` |
+| compiler | sticks to polygons with klayout.db: diffusion shared on equal nets and broken (Act.b) on unequal ones, contacts, gate pads, straps, pins on track crossings (two Via1 sites a pin), ties at a cell's ends, fills; refuses Metal1 closer than M1.b (a notch within one net too) or smaller than M1.d | `ebbdelay/compile.py` |
 | schematic | each cell's hdl21 module on ihp-hdl21's `sg13_hv_nmos`/`sg13_hv_pmos`, written apart from the layout, netlisted to CDL | `cells/<cell>/schematic.py`, `ebbdelay/circuits/` |
-| views | LEF from the drawn polygons; behavioural Verilog from the manifest; the cell table and sign-off's cell list from the manifests | `ebbdelay/views/` |
+| views | LEF from the drawn polygons, with each signal pin's antenna data and its on-grid Via1 sites counted; behavioural Verilog from the manifest; the cell table and sign-off's cell list from the manifests | `ebbdelay/views/` |
 
 ## 2. Cells
 
