@@ -80,10 +80,52 @@ views-commit: views
 test: | $(DONE)
 	$(PY) -m pytest -q tests
 
-signoff: views
+signoff: views block
 	signoff run signoff/ebbdelay.toml -j $(JOBS)
 
 check: test signoff
 
 clean:
 	rm -rf build
+
+# ---- The routed block ebd_block: python -m ebbdelay.block.* and block/flow.tcl (OpenROAD) ----
+#   make block         netlist and flow settings from the manifests, then place, route and merge, under build/block/:
+#                      ebd_block.odb, .def, .gds, report.txt (the flow's figures), block.md (the report)
+#   make block-2core   the same under taskset -c 0,1, in build/block-2core/ (the 2-core row of block.md)
+#   make block-commit  refresh block/ebd_block.v, block/settings/*.tcl and docs/block.md from build/block/
+BLOCK ?= build/block
+BLOCK_SRC := $(BLOCK)/src
+BLOCK_SETTINGS := $(addprefix $(BLOCK_SRC)/,library.tcl tracks.tcl tapcell.tcl pdn.tcl fills.tcl)
+BLOCK_RUNS = $(BLOCK)/report.txt $(filter-out $(BLOCK)/report.txt,$(wildcard build/block-2core/report.txt))
+MANIFESTS := $(wildcard cells/*/cell.toml)
+
+.PHONY: block block-2core block-commit
+
+block: $(BLOCK)/ebd_block.gds $(BLOCK)/block.md
+
+$(BLOCK_SRC)/ebd_block.v: $(MANIFESTS) $(SOURCES) | $(DONE)
+	$(PY) -m ebbdelay.block.netlist --out $@
+
+$(BLOCK_SETTINGS) &: $(MANIFESTS) $(SOURCES) | $(DONE)
+	$(PY) -m ebbdelay.block.settings --out $(BLOCK_SRC)
+
+# The router's threads: JOBS (nproc unless given). git describe names the run's commit (-dirty: with edits).
+$(BLOCK)/ebd_block.odb $(BLOCK)/ebd_block.def $(BLOCK)/report.txt &: block/flow.tcl $(BLOCK_SRC)/ebd_block.v $(BLOCK_SETTINGS) $(LEF)
+	@mkdir -p $(BLOCK)
+	EBD_SRC=$(BLOCK_SRC) EBD_LEF=build/lef EBD_OUT=$(BLOCK) EBD_THREADS=$(JOBS) EBD_COMMIT="$$(git describe --always --dirty)" \
+	  openroad -no_init -exit block/flow.tcl > $(BLOCK)/flow.log 2>&1 || { tail -n 5 $(BLOCK)/flow.log; echo "make block: OpenROAD failed; see $(BLOCK)/flow.log" >&2; exit 1; }
+
+$(BLOCK)/ebd_block.gds: $(BLOCK)/ebd_block.def $(GDS) $(LEF) $(SOURCES) | $(DONE)
+	$(PY) -m ebbdelay.block.merge $< --lef-dir build/lef --gds-dir build/gds --out $@
+
+$(BLOCK)/block.md: $(BLOCK_RUNS) $(BLOCK)/ebd_block.def $(LEF) $(SOURCES) | $(DONE)
+	$(PY) -m ebbdelay.block.report $(addprefix --run ,$(BLOCK_RUNS)) --def $(BLOCK)/ebd_block.def --lef-dir build/lef --out $@
+
+block-2core: views
+	taskset -c 0,1 $(MAKE) --no-print-directory block BLOCK=build/block-2core JOBS=2
+
+block-commit: block
+	mkdir -p block/settings
+	cp $(BLOCK_SRC)/ebd_block.v block/
+	cp $(BLOCK_SETTINGS) block/settings/
+	cp $(BLOCK)/block.md docs/block.md
