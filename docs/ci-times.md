@@ -12,6 +12,8 @@ on 2 cores. Each run started from an empty `build/` in a fresh clone beside the 
 | 2026-12-20 | 15a6cab | `make check` (122 unit tests, one of them a `make views` in a copy; views; `signoff run -j 8`) | 8 | 24 s | SIGNOFF OPEN |
 | 2026-12-20 | 15a6cab | `taskset -c 0,1 make check` (`signoff run -j 2`) | 2 | 39 s | SIGNOFF OPEN |
 | 2026-12-20 | 15a6cab | `.ci/run` with HOME unset, `CI=true` (venv from PyPI included) | 8 | 59 s | SIGNOFF OPEN, exit 0 |
+| 2026-12-20 | 3141276 | `make check` (166 unit tests; views; `make block`; `signoff run -j 8`, two faults) | 8 | 52 s | SIGNOFF OPEN |
+| 2026-12-20 | 3141276 | `taskset -c 0,1 make check JOBS=2` (`make block` with 2 router threads; `signoff run -j 2`) | 2 | 88 s | SIGNOFF OPEN |
 
 Contents at 4e437aa: cells `ebd_inv_1`, `ebd_tap_1` and the fixture `ebd_case_break_1`; no characterisation
 yet (no transients). The longest checks were drc and abutment (10 to 15 s each on 8 cores) and the one fault.
@@ -19,3 +21,10 @@ yet (no transients). The longest checks were drc and abutment (10 to 15 s each o
 Contents at 15a6cab: the same cells; the fixture `ebd_case_break_1` is now a cell of its own (`row = false`, with
 its own tie column) and no longer a row cell, so the abutment array holds the library cells only. No
 characterisation yet (no transients).
+
+Contents at 3141276: cells `ebd_inv_1`, `ebd_tap_1`, `ebd_fill_1`, `ebd_fill_2` and the fixture; the routed block
+`ebd_block` (480 `ebd_inv_1`, 66 taps, 376 fills; its flow times on 8 and 2 cores are in
+"The routed block ebd_block"); sign-off's `routed` check (13 s on 8 cores, 29 s on 2) and a
+second fault, `drop_tie_psd_strip`, which re-runs the block in a copy (21 s for both faults on 8 cores, 37 s
+on 2). Each run from a fresh clone beside the shared folder, with a copy of the project's venv. `.ci/run` at
+this commit is not timed here; its clean-clone run is in the landing's closing note.
