@@ -52,8 +52,8 @@ and spec open on `signoff/pending`).
 | # | finding | where it stands | shown by |
 |---|---|---|---|
 | S1 | extra inputs can be left open in the block | fixed | `ebbdelay.block.netlist` drives the first input from the chain, other inputs of the output's function from a tie (or the chain), code and bias pins from block ports, and refuses any other pin naming cell and pin: `tests/test_block.py::test_a_new_two_input_cell_joins_the_chain_with_both_inputs_driven` (an extra `Y = !(A & B)` manifest: every instance has A and B on nets), `::test_code_and_bias_pins_come_from_block_ports`, `::test_a_pin_the_generator_cannot_drive_is_refused_by_name`. `block/flow.tcl` stops when any cell input of the linked netlist is on no net. With today's cells the chain is 480 `ebd_inv_1`, which have no second input |
-| S2 | antenna data on the wrong pins or under an unread model | fixed | each pin's own gates and drains, from the drawn polygons, under `ANTENNAMODEL OXIDE1`: `tests/test_views.py::test_antenna_areas_by_hand_on_a_cell_whose_inputs_differ` (`ebd_case_break_1`: A 1.35 um2, B 1.80 um2, Y and Z drain 1.02 um2 and no gate area, each by hand). Block run at 3141276 ("The routed block ebd_block"): `check_antennas` found 0 violating nets; the gate area that check_antennas -verbose used on net `c097` (pin `s098/A`) is 1.351 um2 (its Metal3 area 5.608 um2 over the printed ratio 4.15; OpenROAD 26Q2 prints ratios, not the area), the LEF's 1.35 um2 |
-| S3 | two access sites on one Metal2 track | fixed as far as the cells allow | every signal pin of every committed library LEF offers two on-grid Via1 sites (`tests/test_access.py::test_every_committed_library_lef_offers_two_sites_a_pin`; a pin of one site fails, `::test_a_pin_of_one_site_fails`; the landing is exact to 5 nm, `::test_landing_at_and_just_inside_the_enclosure`). The cell table names `ebd_inv_1` A and Y, whose two sites each share one track: a three-site cell has one inner track a pin. Block at 3141276: 70 % utilisation after placement; 13 of 960 signal Via1s off the track grid, all on `ebd_inv_1` Y, whose drain bar (x 1.055-1.215 um) no Metal2 track crosses |
+| S2 | antenna data on the wrong pins or under an unread model | fixed | each pin's own gates and drains, from the drawn polygons, under `ANTENNAMODEL OXIDE1`: `tests/test_views.py::test_antenna_areas_by_hand_on_a_cell_whose_inputs_differ` (`ebd_case_break_1`: A 1.35 um2, B 1.80 um2, Y and Z drain 1.02 um2 and no gate area, each by hand). Block run at 36e5726 ("The routed block ebd_block"): `check_antennas` found 0 violating nets; the gate area that check_antennas -verbose used on net `c097` (pin `s098/A`) is 1.351 um2 (its Metal3 area 5.608 um2 over the printed ratio 4.15; OpenROAD 26Q2 prints ratios, not the area), the LEF's 1.35 um2 |
+| S3 | two access sites on one Metal2 track | fixed as far as the cells allow | every signal pin of every committed library LEF offers two on-grid Via1 sites (`tests/test_access.py::test_every_committed_library_lef_offers_two_sites_a_pin`; a pin of one site fails, `::test_a_pin_of_one_site_fails`; the landing is exact to 5 nm, `::test_landing_at_and_just_inside_the_enclosure`). The cell table names `ebd_inv_1` A and Y, whose two sites each share one track: a three-site cell has one inner track a pin. Block run at 36e5726: 70 % utilisation after placement; 13 of 960 signal Via1s off the track grid, all on `ebd_inv_1` Y, whose drain bar (x 1.055-1.215 um) no Metal2 track crosses |
 | S4 | the tap corner proven at one offset, and a test wrong by 2 | fixed | the tap corner mended by a pSD strip in each tie, from pSD.d1 above its ntap1 to the top edge (`tie_psd_strip_bottom`, `tie_psd_strip_height` in "Row template of ebbdelay_sg13g2_hv"). `tapcell -distance` 19.92 um, half the pitch: `tests/test_block.py::test_tapcell_distance_is_half_the_template_pitch`. The block holds a fixed ladder of taps at diagonal offsets -4 to +4 sites in an NWell-sharing and a substrate-sharing row pair (offsets found in the DEF: "The routed block ebd_block"); `routed` at 3141276: "drc/KLayout: no violation", "lvs: 960 devices match". Sign-off's fault `drop_tie_psd_strip` (the strip left out) is caught by routed:drc/KLayout, 3 pSD.a markers. The project's own stand-in: `tests/test_compile.py::test_tap_corner_keeps_psd_width_at_every_diagonal_offset` (pSD.a and pSD.b at each of -4..+4) and `::test_without_the_strip_the_neck_is_at_one_tap_width` (necks at -2 and +2 sites only, as the hand calculation gives) |
 | S5 | a test fixture ships as a library cell | fixed | The manifest of `ebd_case_break_1` says `use = "fixture"` and LEF CLASS BLOCK; its views are built under `build/cases/ebd_case_break_1/` and committed in `tests/cases/ebd_case_break_1/` (`[[rebuilt]]` pairs), none in `cdl/`, `lef/`, `verilog/` (`tests/test_cells.py::test_fixture_views_stay_in_its_folder`); the generated sign-off cell list holds only library cells in `[library] cells` and the fixture as a `[[cell]]` with `row = false` and its own paths (`tests/test_cells.py::test_signoff_cell_list_follows_the_manifests`); the cell table lists library cells only. Its wells are tied by its own tie column (`tests/test_compile.py::test_tie_column_at_a_cells_end_is_drawn_as_the_tap`). `make check` at 15a6cab on 2026-12-20: `drc`, `lvs`, `lef` and `logic` pass on `ebd_case_break_1` as a cell of its own, the abutment array holds `ebd_inv_1` and `ebd_tap_1` only (its `placed.gds` has 14 gates of L 0.45 um and none of the fixture's 0.6 um B gate; the same check at 916b967 placed 12 of them), and `faults` gives "share_unequal_diffusion: caught by lvs:ebd_case_break_1" |
 
