@@ -28,6 +28,7 @@ import klayout.db as db
 
 from .. import cells, kit, row
 from ..files import write_whole
+from ..views import catalog
 from . import TOP, BlockError, merge, settings
 
 GENERATOR = "ebbdelay.block.report"
@@ -136,15 +137,12 @@ def tech(path=None):
 
 
 def lef_size(path, cell):
-    """(width, height) in nm of a cell's LEF SIZE."""
+    """(width, height) in nm of a cell's LEF SIZE (read as the cell table reads it)."""
     try:
-        text = Path(path).read_text()
-    except OSError as failure:
-        raise BlockError(f"{path}: {cell}'s LEF can't be read ({failure.strerror}): run make views") from None
-    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
-    if not size:
-        raise BlockError(f"{path}: MACRO {cell} has no SIZE")
-    return round(float(size[1]) * 1000), round(float(size[2]) * 1000)
+        width, height = catalog.lef_size(path)
+    except catalog.CatalogError as error:
+        raise BlockError(f"{error} ({cell})") from None
+    return round(width * 1000), round(height * 1000)
 
 
 def lef_size_sites(path, cell, site_width):
