@@ -30,12 +30,18 @@ def test_fixture_lef_is_a_block_with_no_site(tmp_path, compiler, template, kit_l
     assert "CLASS BLOCK ;" in text and "SITE" not in text
 
 
-def test_lef_refuses_a_missing_label(tmp_path, inv_gds, template, kit_layers):
+def _without(tmp_path, inv_gds, kit_layers, layer):
+    """A copy of the inverter's layout with every shape of one layer taken out."""
     layout = db.Layout()
     layout.read(str(inv_gds))
-    layout.cell("ebd_inv_1").shapes(layout.layer(*kit_layers.gds("Metal1.text"))).clear()
+    layout.cell("ebd_inv_1").shapes(layout.layer(*kit_layers.gds(layer))).clear()
     path = tmp_path / "ebd_inv_1.gds"
     layout.write(str(path))
+    return path
+
+
+def test_lef_refuses_a_missing_label(tmp_path, inv_gds, template, kit_layers):
+    path = _without(tmp_path, inv_gds, kit_layers, "Metal1.text")
     with pytest.raises(lef.LefError, match="no label A on Metal1.text"):
         lef.cell_lef(path, cells.load(INV), template, kit_layers)
 
@@ -104,10 +110,6 @@ def test_antenna_areas_by_hand_on_a_cell_whose_inputs_differ(tmp_path, compiler,
 
 
 def test_lef_refuses_a_pin_that_reaches_nothing(tmp_path, inv_gds, template, kit_layers):
-    layout = db.Layout()
-    layout.read(str(inv_gds))
-    layout.cell("ebd_inv_1").shapes(layout.layer(*kit_layers.gds("Cont"))).clear()
-    path = tmp_path / "ebd_inv_1.gds"
-    layout.write(str(path))
+    path = _without(tmp_path, inv_gds, kit_layers, "Cont")
     with pytest.raises(lef.LefError, match="pin A reaches no gate and no diffusion"):
         lef.cell_lef(path, cells.load(INV), template, kit_layers)
