@@ -7,13 +7,10 @@ Units: nm, cell origin at the lower left, VSS rail on the bottom edge, VDD rail 
 """
 
 import dataclasses
-import re
-from pathlib import Path
 
-from . import kit
 from . import rules as rules_mod
+from . import techlef
 
-TECH_LEF = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
 COUNTS = {"tracks", "gate_track_low", "gate_track_high", "tap_pitch_sites"}
 WN_MAX, WP_MAX = 1000, 2000  # the widest devices the template must hold ("The design of ebbdelay", Stages)
 
@@ -24,16 +21,9 @@ class TemplateError(Exception):
 
 def tech_pitches(path=None):
     """(Metal2 pitch, Metal1 pitch) in nm from the kit's technology LEF: the site width and the track."""
-    path, text = kit.read(path, TECH_LEF, "technology LEF", TemplateError)
-    found = {}
-    for layer in ("Metal1", "Metal2"):
-        block = re.search(rf"^LAYER {layer}\s*$(.*?)^END {layer}", text, re.M | re.S)
-        pitch = block and re.search(r"^\s*PITCH\s+([\d.]+)\s*;", block[1], re.M)
-        if not pitch:
-            raise TemplateError(f"{path}: LAYER {layer} has no PITCH")
-        found[layer] = round(float(pitch[1]) * 1000)
-    return found["Metal2"], found["Metal1"]
-
+    tech = techlef.Tech(path, TemplateError)
+    metal1, metal2 = (tech.length(layer, "PITCH") for layer in ("Metal1", "Metal2"))
+    return metal2, metal1
 
 @dataclasses.dataclass(frozen=True)
 class Entry:

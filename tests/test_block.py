@@ -153,7 +153,7 @@ def test_missing_or_garbled_inputs_stop_each_step(tmp_path):
         report.read_run(tmp_path / "absent.txt")
     lef = tmp_path / "tech.lef"
     lef.write_text("LAYER Metal1\n  TYPE ROUTING ;\n  DIRECTION HORIZONTAL ;\n  PITCH 0.42 ;\nEND Metal1\n")
-    with pytest.raises(BlockError, match=r"tech.lef: LAYER Metal1 has no single-valued OFFSET"):
+    with pytest.raises(BlockError, match=r"tech.lef: LAYER Metal1 has no OFFSET"):
         settings.routing_layers(lef)
     with pytest.raises(BlockError, match=r"gone.lef: the kit's technology LEF can't be read"):
         settings.routing_layers(tmp_path / "gone.lef")

@@ -20,7 +20,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import kit, row
+from .. import kit, techlef
 from . import BlockError
 
 GENERATOR = "ebbdelay.block.merge"
@@ -128,7 +128,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/block/ebd_block.gds")
     args = parser.parse_args(argv)
     try:
-        tech = Path(args.tech_lef) if args.tech_lef else kit.path(row.TECH_LEF, "technology LEF", BlockError)
+        tech = Path(args.tech_lef) if args.tech_lef else kit.path(techlef.TECH_LEF, "technology LEF", BlockError)
         lefs = [tech, *sorted(Path(args.lef_dir).glob("*.lef"))]
         design, sources, labels = merge(args.def_file, lefs, args.gds_dir, args.out)
     except BlockError as error:

@@ -26,7 +26,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import cells, kit, row
+from .. import cells, techlef
 from ..files import write_whole
 from ..views import catalog
 from . import TOP, BlockError, merge, settings
@@ -113,28 +113,9 @@ def antenna_ratios(run):
 
 def tech(path=None):
     """({routing layer: default width nm}, {via: {layer: [(x0, y0, x1, y1) nm]}}) of the technology LEF."""
-    path, text = kit.read(path, row.TECH_LEF, "technology LEF", BlockError)
-    widths = {}
-    for name, body in re.findall(r"^LAYER\s+(\S+)\s*$(.*?)^END\s+\1\s*$", text, re.M | re.S):
-        if re.search(r"^\s*TYPE\s+ROUTING\s*;", body, re.M):
-            width = re.search(r"^\s*WIDTH\s+([\d.]+)\s*;", body, re.M)
-            if not width:
-                raise BlockError(f"{path}: LAYER {name} has no WIDTH")
-            widths[name] = round(float(width[1]) * 1000)
-    vias = {}
-    for name, body in re.findall(r"^VIA\s+(\S+)[^\n]*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S | re.I):
-        shapes = collections.defaultdict(list)
-        current = None
-        for line in body.splitlines():
-            if found := re.match(r"\s*LAYER\s+(\S+)\s*;", line, re.I):
-                current = found[1]
-            elif found := re.match(r"\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", line, re.I):
-                if current is None:
-                    raise BlockError(f"{path}: VIA {name} has a RECT under no LAYER")
-                shapes[current].append(tuple(round(float(v) * 1000) for v in found.groups()))
-        vias[name] = dict(shapes)
-    return widths, vias
-
+    tech = techlef.Tech(path, BlockError)
+    widths = {name: tech.length(name, "WIDTH") for name, values in tech.layers.items() if values.get("TYPE") == "ROUTING"}
+    return widths, tech.vias()
 
 def lef_size(path, cell):
     """(width, height) in nm of a cell's LEF SIZE (read as the cell table reads it)."""

@@ -42,7 +42,7 @@ open items, `signoff/pending`, which CI prints; no release is cut while that lis
 | path | what |
 |---|---|
 | `cells/<cell>/` | a library cell: `cell.toml` (the manifest), `sticks.toml` (the stick diagram), `schematic.py` |
-| `ebbdelay/rules.py`, `ebbdelay/layers.py`, `ebbdelay/kit.py` | the kit's rule table and layer numbers, read at run time |
+| `ebbdelay/rules.py`, `ebbdelay/layers.py`, `ebbdelay/techlef.py`, `ebbdelay/kit.py` | the kit's rule table, layer numbers and technology LEF, read at run time |
 | `ebbdelay/row.py` | the row template, each number with its binding rule |
 | `ebbdelay/cells.py`, `ebbdelay/tomlfile.py` | the manifests, and the strict reader of the project's TOML files |
 | `ebbdelay/sticks.py`, `ebbdelay/compile.py` | stick diagrams and their compiler (klayout.db) |
