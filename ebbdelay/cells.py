@@ -132,3 +132,60 @@ def find(root="."):
         raise ManifestError(f"{misplaced[0].source}: a {misplaced[0].use} cell under the wrong folder "
                             f"(library cells in {LIBRARY_ROOT}/, fixtures in {FIXTURE_ROOT}/)")
     return library, fixtures
+
+
+# Functions: ! & ^ | with parentheses, names, 0 and 1; ! before &, & before ^, ^ before | (as Verilog reads them).
+
+def _tokens(text):
+    found = re.findall(r"\s*(\w+|[!&|^()])", text)
+    if "".join(found) != re.sub(r"\s+", "", text):
+        raise ValueError(f"function {text!r} holds characters other than names and ! & | ^ ( )")
+    return found
+
+
+def evaluator(text):
+    """A function of a dict {input: 0 or 1} from a Liberty-style function text."""
+    tokens, at = _tokens(text), [0]
+
+    def peek():
+        return tokens[at[0]] if at[0] < len(tokens) else None
+
+    def take(expected=None):
+        token = peek()
+        if token is None or (expected and token != expected):
+            raise ValueError(f"function {text!r}: expected {expected or 'more'} at token {at[0] + 1}")
+        at[0] += 1
+        return token
+
+    def binary(operator, lower, combine):
+        def parse():
+            left = lower()
+            while peek() == operator:
+                take()
+                right = lower()
+                left = (lambda a, b: lambda v: combine(a(v), b(v)))(left, right)
+            return left
+        return parse
+
+    def unary():
+        token = take()
+        if token == "!":
+            inner = unary()
+            return lambda v: 1 - inner(v)
+        if token == "(":
+            inner = either()
+            take(")")
+            return inner
+        if token in ("0", "1"):
+            return lambda v, c=int(token): c
+        if re.fullmatch(r"[A-Za-z_]\w*", token):
+            return lambda v, name=token: v[name]
+        raise ValueError(f"function {text!r}: unexpected {token!r}")
+
+    both = binary("&", unary, lambda a, b: a & b)
+    differ = binary("^", both, lambda a, b: a ^ b)
+    either = binary("|", differ, lambda a, b: a | b)
+    result = either()
+    if peek() is not None:
+        raise ValueError(f"function {text!r}: unexpected {peek()!r} at token {at[0] + 1}")
+    return result

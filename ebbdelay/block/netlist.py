@@ -16,7 +16,7 @@ naming the cell and the pin: LVS passes a pin left open in both netlists, so an 
 that far. Tie cells (CORE cells with no input, whose outputs are constants) are placed once in each group
 and drive that group's tied pins. Taps and fills are not in the netlist: the flow places them.
 
-Functions are read as the cells' Verilog models read them (ebbdelay.views.verilog): ! before &, & before ^,
+Functions are read by ebbdelay.cells.evaluator, as the cells' Verilog models read them: ! before &, & before ^,
 ^ before |.
 """
 
@@ -27,6 +27,7 @@ import sys
 from pathlib import Path
 
 from .. import cells
+from ..cells import evaluator
 from ..files import write_whole
 from . import TOP, BlockError
 
@@ -34,63 +35,6 @@ GENERATOR = "ebbdelay.block.netlist"
 STAGES = 480   # logic stages: with the row cells of today, 0.7 utilisation on a core of at least 4 rows
 GROUP = 24     # stages between two tap ports
 MAX_CHOICES = 6  # other function inputs of one cell that the generator will search over (3 ** 6 settings)
-
-
-# Functions: ! & ^ | with parentheses, names, 0 and 1.
-
-def _tokens(text):
-    found = re.findall(r"\s*(\w+|[!&|^()])", text)
-    if "".join(found) != re.sub(r"\s+", "", text):
-        raise ValueError(f"function {text!r} holds characters other than names and ! & | ^ ( )")
-    return found
-
-
-def evaluator(text):
-    """A function of a dict {input: 0 or 1} from a Liberty-style function text."""
-    tokens, at = _tokens(text), [0]
-
-    def peek():
-        return tokens[at[0]] if at[0] < len(tokens) else None
-
-    def take(expected=None):
-        token = peek()
-        if token is None or (expected and token != expected):
-            raise ValueError(f"function {text!r}: expected {expected or 'more'} at token {at[0] + 1}")
-        at[0] += 1
-        return token
-
-    def binary(operator, lower, combine):
-        def parse():
-            left = lower()
-            while peek() == operator:
-                take()
-                right = lower()
-                left = (lambda a, b: lambda v: combine(a(v), b(v)))(left, right)
-            return left
-        return parse
-
-    def unary():
-        token = take()
-        if token == "!":
-            inner = unary()
-            return lambda v: 1 - inner(v)
-        if token == "(":
-            inner = either()
-            take(")")
-            return inner
-        if token in ("0", "1"):
-            return lambda v, c=int(token): c
-        if re.fullmatch(r"[A-Za-z_]\w*", token):
-            return lambda v, name=token: v[name]
-        raise ValueError(f"function {text!r}: unexpected {token!r}")
-
-    both = binary("&", unary, lambda a, b: a & b)
-    differ = binary("^", both, lambda a, b: a ^ b)
-    either = binary("|", differ, lambda a, b: a | b)
-    result = either()
-    if peek() is not None:
-        raise ValueError(f"function {text!r}: unexpected {peek()!r} at token {at[0] + 1}")
-    return result
 
 
 def chain_net(stage, stages=STAGES):
