@@ -1,7 +1,8 @@
 # ebbdelay: thick-oxide (3.3 V) cells for IHP SG13G2.
-#   make              every view of every cell, built under build/ (the project's main job)
+#   make              every view of every cell, built under build/ (the project's main job), the Liberty too
+#   make libs         characterise: signoff extract, then python -m ebbdelay.char, into build/lib/
 #   make check        unit tests, then sign-off (signoff run signoff/ebbdelay.toml -j N)
-#   make views-commit refresh the committed views from build/
+#   make views-commit refresh the committed views (and lib/) from build/
 # Cells are found from their manifests: cells/<cell>/cell.toml (library cells) and tests/cases/<cell>/cell.toml
 # (test fixtures, whose views stay in their own folder). Python runs from the project's root with a relative
 # PYTHONPATH; the venv holds third-party packages only. Every view is a file target: a second make with
@@ -29,8 +30,14 @@ CDL := $(call lib,cdl,cdl) $(call case,cdl)
 LEF := $(call lib,lef,lef) $(call case,lef) build/lef/ebd_hv_site.lef
 VLOG := $(call lib,verilog,v) $(call case,v)
 DOCS := build/docs/row-template.md build/docs/cells.md build/config/ebbdelay.cells.toml
+# Characterisation: the extracted netlists that sign-off re-simulates, and one Liberty per corner of the
+# specification (names as ebbdelay.char.settings.Corner.library gives them; tests/test_char.py compares).
+EXTRACTED := $(call lib,extracted,spice)
+LIBS := build/lib/ebbdelay_tt_3p3V_25C.lib build/lib/ebbdelay_ss_3p0V_125C.lib
+TT_LIB := build/lib/ebbdelay_tt_3p3V_25C.lib
+CHAR_INPUTS := char/ebbdelay.char.toml char/header.lib signoff/ebbdelay.limits.toml
 
-.PHONY: all views layouts schematics lefs verilogs docs views-commit test check signoff venv clean
+.PHONY: all views layouts schematics lefs verilogs docs libs extracted views-commit test check signoff venv clean
 
 all: views
 
@@ -55,10 +62,20 @@ $(LEF) &: $(GDS) $(INPUTS) $(SOURCES) | $(DONE)
 	$(PY) -m ebbdelay.views.lef $(LIB_DIRS) --gds build/gds --out build/lef --site build/lef/ebd_hv_site.lef
 	$(PY) -m ebbdelay.views.lef $(CASE_DIRS) --gds 'build/cases/{cell}' --out 'build/cases/{cell}'
 
+# The library cells' specify delays come from the tt Liberty; fixtures have none.
 verilogs: $(VLOG)
-$(VLOG) &: $(INPUTS) $(SOURCES) | $(DONE)
-	$(PY) -m ebbdelay.views.verilog $(LIB_DIRS) --out build/verilog
+$(VLOG) &: $(INPUTS) $(SOURCES) $(TT_LIB) $(CHAR_INPUTS) | $(DONE)
+	$(PY) -m ebbdelay.views.verilog $(LIB_DIRS) --out build/verilog --liberty $(TT_LIB)
 	$(PY) -m ebbdelay.views.verilog $(CASE_DIRS) --out 'build/cases/{cell}'
+
+# signoff extract matches each layout with its committed schematic (cdl/) and writes build/extracted/<cell>.spice.
+extracted: $(EXTRACTED)
+$(EXTRACTED) &: $(call lib,gds,gds) $(CELLS:%=cdl/%.cdl) signoff/ebbdelay.toml signoff/ebbdelay.cells.toml
+	signoff extract signoff/ebbdelay.toml $(CELLS)
+
+libs: $(LIBS)
+$(LIBS) &: $(EXTRACTED) $(LEF) $(CHAR_INPUTS) $(INPUTS) $(SOURCES) | $(DONE)
+	$(PY) -m ebbdelay.char --out build/lib --work build/char -j $(JOBS)
 
 docs: $(DOCS)
 build/docs/row-template.md: $(SOURCES) | $(DONE)
@@ -67,9 +84,10 @@ build/docs/row-template.md: $(SOURCES) | $(DONE)
 build/docs/cells.md build/config/ebbdelay.cells.toml &: $(LEF) $(CDL) $(INPUTS) $(SOURCES) | $(DONE)
 	$(PY) -m ebbdelay.views.catalog --table build/docs/cells.md --signoff build/config/ebbdelay.cells.toml
 
-views: layouts schematics lefs verilogs docs
+views: layouts schematics lefs libs verilogs docs
 
 views-commit: views
+	cp $(LIBS) lib/
 	cp $(call lib,cdl,cdl) cdl/
 	cp $(call lib,lef,lef) build/lef/ebd_hv_site.lef lef/
 	cp $(call lib,verilog,v) verilog/

@@ -1,0 +1,253 @@
+"""Characterise the library: python -m ebbdelay.char --out build/lib --work build/char [-j N] [--plan]
+
+Two rounds of ngspice runs, each over a pool of -j workers (default: nproc):
+1. probes and leakage: for each cell, corner, arc and side state, a transient at the fastest slew for each load
+   of the ladder, and two at the largest load (fastest and slowest slew); a DC run of every input state;
+2. the grid: for each arc, its slowest side state for each output edge, at every slew and load of its index.
+Then one Liberty per corner, <out>/<library>.lib, written whole. --plan prints the planned count and stops.
+"""
+
+import argparse
+import os
+import statistics
+import sys
+from pathlib import Path
+
+from .. import cells
+from ..files import write_whole
+from ..views.catalog import CatalogError, lef_size
+from . import POINTS, CharError, arcs, deck, liberty, run, settings as settings_mod
+
+
+def planned(manifests, settings):
+    """(probes, grid points at most, leakage runs) over every corner: a multi-state arc may need two side
+    states on the grid, one for each output edge."""
+    probes = grid = 0
+    for manifest in manifests:
+        for arc in arcs.arcs(manifest):
+            probes += len(arc.states) * (len(settings.ladder_ff) + 2)
+            grid += POINTS * POINTS * min(2, len(arc.states))
+    corners = len(settings.corners)
+    return probes * corners, grid * corners, len(manifests) * corners
+
+
+def netlist_of(manifest, folder):
+    """The extracted netlist's path, refused if missing or if its .subckt has other ports or order."""
+    path = Path(folder) / f"{manifest.name}.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharError(f"{manifest.name}: the extracted netlist {path} can't be read ({error.strerror}); "
+                        f"run make extracted") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == manifest.name:
+            ports = [w for w in words[2:] if "=" not in w]
+            if [p.upper() for p in ports] != [p.upper() for p in manifest.ports]:
+                raise CharError(f"{path}: ports {' '.join(ports)}, not the manifest's {' '.join(manifest.ports)}")
+            return path.resolve()
+    raise CharError(f"{path}: no .subckt {manifest.name}")
+
+
+def _key(*parts):
+    return ".".join(str(p).replace("/", "_") for p in parts)
+
+
+def _state_key(state):
+    return "".join(f"{p}{v}" for p, v in state) or "none"
+
+
+class Cell:
+    """One cell at one corner: its jobs and, once run, its figures."""
+
+    def __init__(self, manifest, corner, netlist, settings):
+        self.m, self.corner, self.netlist, self.s = manifest, corner, netlist, settings
+        self.arcs = arcs.arcs(manifest)
+        self.states = arcs.input_states(manifest)
+        self.where = f"{manifest.name} at {corner.name}"
+
+    # Round 1.
+    def probe_points(self, arc, state):
+        fast, slow, top = self.s.slews_ns[0], self.s.slews_ns[-1], self.s.max_load_ff
+        return [(fast, load) for load in self.s.ladder_ff] + [(fast, top), (slow, top)]
+
+    def round_one(self):
+        jobs = []
+        for arc in self.arcs:
+            for state in arc.states:
+                for slew, load in self.probe_points(arc, state):
+                    jobs.append(self._transient("probe", arc, state, slew, load, self.s.probe_window_ns))
+        title = f"{self.m.name} leakage at {self.corner.name} ({self.s.library} characterisation)"
+        jobs.append(run.Job(_key(self.m.name, self.corner.name, "leakage"),
+                            deck.leakage(self.m, self.netlist, self.s, self.corner, self.states, title),
+                            tuple(deck.leakage_figures(self.states)), f"{self.where}, leakage"))
+        return jobs
+
+    def _transient(self, kind, arc, state, slew, load, window):
+        where = (f"{self.where}, {kind} {arc.input} -> {arc.output}"
+                 f"{f' ({arcs.when(state)})' if state else ''}, slew {slew:g} ns, load {load:g} fF")
+        key = _key(self.m.name, self.corner.name, kind, arc.name, _state_key(state), f"s{slew:g}", f"c{load:g}")
+        title = f"{where} ({self.s.library} characterisation)"
+        return run.Job(key, deck.transient(self.m, self.netlist, self.s, self.corner, arc, state, slew, load,
+                                           window, title), tuple(deck.TRANSIENT_FIGURES), where)
+
+    def edges(self, arc, figures):
+        """{"rise": (delay ps, transition ps), "fall": ...} of the output, from a transient's figures."""
+        first, second = ("rise", "fall") if arc.rises_first() else ("fall", "rise")
+        return {first: (figures["d1"] * 1e12, figures["s1"] * 1e12),
+                second: (figures["d2"] * 1e12, figures["s2"] * 1e12)}
+
+    def leakage(self, results):
+        figures = results[_key(self.m.name, self.corner.name, "leakage")]
+        found = []
+        for number, state in enumerate(self.states):
+            power = -self.corner.vdd * figures[f"i{number}_vdd"]
+            power += sum(-(self.corner.vdd if v else 0.0) * figures[f"i{number}_{p}"] for p, v in state)
+            if not power > 0:
+                raise CharError(f"{self.where}, leakage of {arcs.when(state)}: {power:.3g} W is not above zero")
+            found.append((arcs.when(state), power * 1e12))
+        return found
+
+    def round_two(self, results):
+        """Picks from the probes (window, slowest side states, least loads), then the grid's jobs."""
+        self.leak = self.leakage(results)
+        self.plan = {}
+        settles = []
+        for arc in self.arcs:
+            for state in arc.states:
+                for slew, load in self.probe_points(arc, state):
+                    figures = results[self._transient("probe", arc, state, slew, load, 0).key]
+                    h = deck.half_period(self.s, slew, self.s.probe_window_ns)
+                    ramp_end = deck.T0_NS + slew / self.s.slew_share
+                    settles += [figures["e1"] * 1e9 - ramp_end, figures["e2"] * 1e9 - h - ramp_end]
+        self.window = arcs.window(settles, self.s.settle_factor, self.s.min_window_ns)
+        jobs = []
+        fast, top = self.s.slews_ns[0], self.s.max_load_ff
+        for arc in self.arcs:
+            delays, ladders = {}, {}
+            for state in arc.states:
+                at_top = self.edges(arc, results[self._transient("probe", arc, state, fast, top, 0).key])
+                delays[state] = {edge: at_top[edge][0] for edge in ("rise", "fall")}
+                ladder = []
+                for load in self.s.ladder_ff:
+                    e = self.edges(arc, results[self._transient("probe", arc, state, fast, load, 0).key])
+                    ladder.append((load, e["rise"][1], e["fall"][1]))
+                ladders[state] = ladder
+            chosen = {edge: arcs.slowest(delays, edge) for edge in ("rise", "fall")}
+            where = f"{self.where}, {arc.input} -> {arc.output}"
+            least = max(arcs.least_load(ladders[s], self.s.least_transition_ps, where) for s in set(chosen.values()))
+            index = arcs.loads(least, self.s.max_load_ff)
+            self.plan[arc] = (chosen, index)
+            for state in sorted(set(chosen.values())):
+                for slew in self.s.slews_ns:
+                    for load in index:
+                        jobs.append(self._transient("grid", arc, state, slew, load, self.window))
+        return jobs
+
+    def data(self, results, area):
+        """The cell's Liberty data from the grid's results."""
+        vdd = self.corner.vdd
+        leak_w = statistics.fmean(p for _, p in self.leak) * 1e-12
+        caps = {pin: ([], []) for pin in self.m.inputs}
+        tables = []
+        for arc in self.arcs:
+            chosen, index = self.plan[arc]
+            found = {kind: [[None] * POINTS for _ in range(POINTS)] for kind in liberty.TABLES + liberty.ENERGIES}
+            for i, slew in enumerate(self.s.slews_ns):
+                h = deck.half_period(self.s, slew, self.window)
+                for j, load in enumerate(index):
+                    for state in sorted(set(chosen.values())):
+                        job = self._transient("grid", arc, state, slew, load, self.window)
+                        figures = results[job.key]
+                        self._settled(arc, figures, job.where)
+                        caps[arc.input][0].append(-figures["a1"] / vdd)
+                        caps[arc.input][1].append(figures["a2"] / vdd)
+                        edges = self.edges(arc, figures)
+                        rises_in = 1 if arc.rises_first() else 2
+                        for edge in ("rise", "fall"):
+                            if chosen[edge] != state:
+                                continue
+                            half = rises_in if edge == "rise" else 3 - rises_in
+                            energy = -vdd * figures[f"q{half}"] - leak_w * h * 1e-9
+                            if edge == "rise":
+                                energy -= load * 1e-15 * vdd * vdd
+                            delay, slew_out = edges[edge]
+                            found[f"cell_{edge}"][i][j] = delay / 1000
+                            found[f"{edge}_transition"][i][j] = slew_out / 1000
+                            found[f"{edge}_power"][i][j] = energy * 1e12
+            tables.append(liberty.ArcTables(arc.input, arc.output, arc.sense, "", [x / 1000 for x in index], found))
+        capacitance = {}
+        for pin, (rise, fall) in caps.items():
+            if not rise:
+                raise CharError(f"{self.where}: input {pin} switches no output, so its capacitance is not measured")
+            capacitance[pin] = (statistics.fmean(rise) * 1e12, statistics.fmean(fall) * 1e12)
+        return liberty.CellData(self.m.name, area, dict(self.m.functions), list(self.m.inputs), self.leak,
+                                capacitance, tables)
+
+    def _settled(self, arc, figures, where):
+        vdd, share = self.corner.vdd, self.s.settled_pct / 100
+        first_high = arc.rises_first()
+        for half, high in ((1, first_high), (2, not first_high)):
+            value = figures[f"v{half}"]
+            if abs(value - (vdd if high else 0.0)) > share * vdd:
+                raise CharError(f"{where}: the output is {value:.3g} V at the end of half period {half}, not settled "
+                                f"within {self.s.settled_pct:g} % of its rail (window {self.window:.3g} ns)")
+
+
+def area_of(manifest, lef_dir):
+    try:
+        width, height = lef_size(Path(lef_dir) / f"{manifest.name}.lef")
+    except CatalogError as error:
+        raise CharError(str(error)) from None
+    return round(width * height, 6)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--settings", default=str(settings_mod.SETTINGS))
+    parser.add_argument("--limits", default=str(settings_mod.LIMITS))
+    parser.add_argument("--header", default=str(liberty.HEADER))
+    parser.add_argument("--ngspice", default="ngspice")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--plan", action="store_true", help="print the planned count and stop")
+    args = parser.parse_args(argv)
+    try:
+        s = settings_mod.load(args.settings, args.limits)
+        library, _ = cells.find()
+        logic = [m for m in library if m.outputs]
+        physical = [m for m in library if not m.outputs]
+        probes, grid, leak = planned(logic, s)
+        print(f"ebbdelay.char: planned {probes + grid} transients at most ({probes} probes, {grid} grid points) and "
+              f"{leak} leakage runs: {len(logic)} logic cells at {len(s.corners)} corners, {args.jobs} workers")
+        if args.plan:
+            return 0
+        liberty.header_template(args.header)
+        areas = {m.name: area_of(m, args.lef) for m in library}
+        todo = [Cell(m, c, netlist_of(m, args.extracted), s) for c in s.corners for m in logic]
+        folders = run.prepare(args.work, max(1, args.jobs))
+        first = run.run([job for cell in todo for job in cell.round_one()], folders, args.ngspice)
+        second = run.run([job for cell in todo for job in cell.round_two(first)], folders, args.ngspice)
+        print(f"ebbdelay.char: ran {len(first) + len(second)} ngspice runs "
+              f"({len(second)} grid points, {len(first) - len(todo)} probes, {len(todo)} leakage)")
+        texts = {}
+        for corner in s.corners:
+            data = [cell.data(second, areas[cell.m.name]) for cell in todo if cell.corner is corner]
+            for m in physical:
+                kind = "tap" if "WELLTAP" in m.lef_class else "fill"
+                data.append(liberty.CellData(m.name, areas[m.name], {}, [], [], {}, [], physical=kind))
+            texts[corner] = liberty.library_text(s, corner, data, args.header)
+    except (CharError, cells.ManifestError) as error:
+        print(f"ebbdelay.char: {error}", file=sys.stderr)
+        return 1
+    for corner, text in texts.items():
+        write_whole(Path(args.out) / f"{corner.library}.lib", text)
+        print(f"ebbdelay.char: wrote {Path(args.out) / f'{corner.library}.lib'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

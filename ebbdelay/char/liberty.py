@@ -1,0 +1,266 @@
+"""Liberty: the writer of the characterised library (the header from char/header.lib) and a reader of Liberty
+groups and attributes, which the Verilog models' specify delays and the tests use.
+
+The header template is Liberty text with $names (Python's string.Template): an unknown $name, a $name the writer
+gives that the template lacks, or braces that do not pair is refused, naming the template.
+"""
+
+import dataclasses
+import re
+import string
+from pathlib import Path
+
+from . import GENERATOR, CharError
+from .arcs import loads
+
+HEADER = Path("char/header.lib")
+FIELDS = {"library", "corner", "generator", "models", "section", "vdd", "temp", "max_step_ps", "slew_low_pct",
+          "slew_high_pct", "delay_pct", "slews", "least_transition_ps", "max_load_ff", "max_slew", "template_loads",
+          "cells"}
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+ENERGIES = ("rise_power", "fall_power")
+
+
+@dataclasses.dataclass
+class ArcTables:
+    input: str
+    output: str
+    sense: str
+    when: str           # "" for none
+    loads_pf: list
+    tables: dict        # TABLES and ENERGIES: 7 rows (slews) of 7 values (loads); ns and pJ
+
+
+@dataclasses.dataclass
+class CellData:
+    name: str
+    area: float
+    functions: dict     # output: function
+    inputs: list
+    leakage: list       # [(when, pW)]
+    capacitance: dict   # input: (rise pF, fall pF)
+    arcs: list          # [ArcTables]
+    physical: str = ""  # "fill" or "tap": no pins, dont_use
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def _row(values):
+    return ", ".join(_number(v) for v in values)
+
+
+def _table(kind, template, slews, loads, rows, indent):
+    pad = " " * indent
+    lines = [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 (\"{_row(slews)}\");",
+             f"{pad}  index_2 (\"{_row(loads)}\");", f"{pad}  values ( \\"]
+    lines += [f"{pad}    \"{_row(row)}\"{',' if k < len(rows) - 1 else ''} \\" for k, row in enumerate(rows)]
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def cell_text(cell, settings):
+    """A cell group of the Liberty."""
+    lines = [f"  cell ({cell.name}) {{", f"    area : {_number(cell.area)};"]
+    if cell.physical:
+        lines += ["    dont_touch : true;", "    dont_use : true;"]
+        if cell.physical == "fill":
+            lines.append("    is_filler_cell : true;")
+        return lines + ["  }"]
+    mean = sum(v for _, v in cell.leakage) / len(cell.leakage)
+    lines.append(f"    cell_leakage_power : {_number(mean)};")
+    for condition, value in cell.leakage:
+        lines += ["    leakage_power () {", f"      when : \"{condition}\";", f"      value : {_number(value)};",
+                  "    }"]
+    slews = settings.slews_ns
+    for pin in cell.inputs:
+        rise, fall = cell.capacitance[pin]
+        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {_number((rise + fall) / 2)};",
+                  f"      rise_capacitance : {_number(rise)};", f"      fall_capacitance : {_number(fall)};",
+                  f"      max_transition : {_number(slews[-1])};", "    }"]
+    for output, function in cell.functions.items():
+        lines += [f"    pin ({output}) {{", "      direction : output;", f"      function : \"{function}\";",
+                  f"      max_capacitance : {_number(settings.max_load_ff / 1000)};"]
+        for arc in (a for a in cell.arcs if a.output == output):
+            lines += ["      timing () {", f"        related_pin : \"{arc.input}\";",
+                      f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+            if arc.when:
+                lines += [f"        when : \"{arc.when}\";", f"        sdf_cond : \"{arc.when}\";"]
+            for kind in TABLES:
+                lines += _table(kind, "ebd_delay_7x7", slews, arc.loads_pf, arc.tables[kind], 8)
+            lines += ["      }", "      internal_power () {", f"        related_pin : \"{arc.input}\";"]
+            if arc.when:
+                lines.append(f"        when : \"{arc.when}\";")
+            for kind in ENERGIES:
+                lines += _table(kind, "ebd_energy_7x7", slews, arc.loads_pf, arc.tables[kind], 8)
+            lines += ["      }"]
+        lines.append("    }")
+    return lines + ["  }"]
+
+
+def header_template(path=HEADER):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharError(f"{path}: the Liberty header template can't be read ({error.strerror})") from None
+    template = string.Template(text)
+    if not template.is_valid():
+        raise CharError(f"{path}: a $ that names nothing (write $name or $$)")
+    names = set(template.get_identifiers())
+    if unknown := sorted(names - FIELDS):
+        raise CharError(f"{path}: ${unknown[0]} is no field of the writer (fields: {', '.join(sorted(FIELDS))})")
+    if missing := sorted(FIELDS - names):
+        raise CharError(f"{path}: the template has no ${missing[0]}")
+    _balanced(text, path)
+    return template
+
+
+def _balanced(text, where):
+    depth = 0
+    for number, line in enumerate(_strip_comments(text).splitlines(), 1):
+        for char in line:
+            depth += {"{": 1, "}": -1}.get(char, 0)
+            if depth < 0:
+                raise CharError(f"{where}:{number}: a }} that closes nothing")
+    if depth:
+        raise CharError(f"{where}: {depth} {{ left open")
+
+
+def _strip_comments(text):
+    return re.sub(r"/\*.*?\*/", lambda m: "\n" * m[0].count("\n"), text, flags=re.S)
+
+
+def library_text(settings, corner, cells, template_path=HEADER):
+    """The whole Liberty of one corner."""
+    template = header_template(template_path)
+    body = []
+    for cell in sorted(cells, key=lambda c: c.name):
+        body += cell_text(cell, settings)
+    template_loads = [f / 1000 for f in loads(settings.ladder_ff[0], settings.max_load_ff)]  # each table has its own
+    text = template.substitute(
+        library=corner.library, corner=corner.name, generator=GENERATOR,
+        models=Path(settings.models).name, section=corner.section, vdd=_number(corner.vdd), temp=_number(corner.temp),
+        max_step_ps=_number(settings.max_step_ps), slew_low_pct=_number(settings.slew_low_pct),
+        slew_high_pct=_number(settings.slew_high_pct), delay_pct=_number(settings.delay_pct),
+        slews=_row(settings.slews_ns), least_transition_ps=_number(settings.least_transition_ps),
+        max_load_ff=_number(settings.max_load_ff), max_slew=_number(settings.slews_ns[-1]),
+        template_loads=_row(template_loads), cells="\n".join(body))
+    _balanced(text, corner.library)
+    return text
+
+
+# ---- Reading Liberty -------------------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Group:
+    kind: str
+    args: list
+    attributes: dict = dataclasses.field(default_factory=dict)   # name: value (simple) or [args] (complex)
+    groups: list = dataclasses.field(default_factory=list)
+
+    def find(self, kind, name=None):
+        return [g for g in self.groups if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
+
+    def one(self, kind, name=None, where=""):
+        found = self.find(kind, name)
+        if len(found) != 1:
+            raise CharError(f"{where}: {len(found)} {kind} groups{f' named {name}' if name else ''}, not 1")
+        return found[0]
+
+
+_TOKEN = re.compile(r'\s*("(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+)')
+
+
+def _tokens(text, where):
+    text = re.sub(r"\\\s*\n", " ", _strip_comments(text))
+    at, found = 0, []
+    while at < len(text):
+        if text[at:].strip() == "":
+            break
+        match = _TOKEN.match(text, at)
+        if not match:
+            raise CharError(f"{where}: can't read Liberty at character {at}")
+        found.append(match[1])
+        at = match.end()
+    return found
+
+
+def parse(text, where="Liberty"):
+    """The top group (library) of a Liberty text. Anything it can't read is refused naming where."""
+    tokens, at = _tokens(text, where), [0]
+
+    def take(expected=None):
+        if at[0] >= len(tokens):
+            raise CharError(f"{where}: the text ends early{f' (expected {expected!r})' if expected else ''}")
+        token = tokens[at[0]]
+        if expected is not None and token != expected:
+            raise CharError(f"{where}: expected {expected!r}, found {token!r} (token {at[0] + 1})")
+        at[0] += 1
+        return token
+
+    def value(token):
+        return token[1:-1] if token.startswith('"') else token
+
+    def group_body(group):
+        while True:
+            name = take()
+            if name == "}":
+                return group
+            after = take()
+            if after == ":":
+                group.attributes[name] = value(take())
+                take(";")
+            elif after == "(":
+                args = []
+                while (token := take()) != ")":
+                    if token != ",":
+                        args.append(value(token))
+                nxt = take()
+                if nxt == "{":
+                    group.groups.append(group_body(Group(name, args)))
+                elif nxt == ";":
+                    group.attributes.setdefault(name, []).append(args)
+                else:
+                    raise CharError(f"{where}: after {name} (...) expected {{ or ;, found {nxt!r}")
+            else:
+                raise CharError(f"{where}: after {name!r} expected : or (, found {after!r}")
+
+    kind = take()
+    take("(")
+    args = []
+    while (token := take()) != ")":
+        if token != ",":
+            args.append(value(token))
+    take("{")
+    top = group_body(Group(kind, args))
+    if at[0] != len(tokens):
+        raise CharError(f"{where}: text after the library group (token {at[0] + 1})")
+    if kind != "library":
+        raise CharError(f"{where}: the top group is {kind}, not library")
+    return top
+
+
+def read(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharError(f"{path}: can't be read ({error.strerror}); run make libs") from None
+    return parse(text, str(path))
+
+
+def numbers(text, where):
+    try:
+        return [float(x) for x in text.replace("\\", " ").split(",")]
+    except ValueError:
+        raise CharError(f"{where}: {text!r} is not a list of numbers") from None
+
+
+def table(group, where):
+    """(index_1, index_2, rows) of a table group, with its shape checked."""
+    index_1 = numbers(group.attributes.get("index_1", [[""]])[0][0], f"{where} index_1")
+    index_2 = numbers(group.attributes.get("index_2", [[""]])[0][0], f"{where} index_2")
+    rows = [numbers(r, f"{where} values") for r in group.attributes.get("values", [[]])[0]]
+    if len(rows) != len(index_1) or any(len(r) != len(index_2) for r in rows):
+        raise CharError(f"{where}: {len(rows)} rows for {len(index_1)} slews and {len(index_2)} loads")
+    return index_1, index_2, rows

@@ -1,0 +1,84 @@
+"""A pool of ngspice runs: one thread each (the decks set num_threads=1), as many at once as workers, each worker
+in its own run folder work/w<k>/. A run's deck and log stay in its worker's folder under the job's key.
+
+ngspice runs with HOME set to the worker's folder, so that no user's .spiceinit is read; the decks load the
+kit's models and compiled PSP model themselves. The first run that fails (an exit status, an ngspice error, a
+failed measure) stops the pool: what is queued is cancelled and CharError names the job's point and its log.
+"""
+
+import concurrent.futures
+import dataclasses
+import os
+import queue
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import CharError
+from .deck import read
+
+
+@dataclasses.dataclass(frozen=True)
+class Job:
+    key: str      # the deck's file name, without .sp: letters, digits, . _ -
+    deck: str
+    figures: tuple
+    where: str    # cell, corner and point, for messages
+
+
+def prepare(work, workers):
+    """Empty run folders work/w0 .. w<workers-1>."""
+    work = Path(work)
+    if work.exists():
+        shutil.rmtree(work)
+    folders = [work / f"w{k}" for k in range(workers)]
+    for folder in folders:
+        folder.mkdir(parents=True)
+    return folders
+
+
+def _one(job, folder, ngspice):
+    deck = folder / f"{job.key}.sp"
+    log = folder / f"{job.key}.log"
+    deck.write_text(job.deck)
+    env = {**os.environ, "HOME": str(folder.resolve())}
+    try:
+        done = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
+    except OSError as error:
+        raise CharError(f"{job.where}: ngspice can't be started ({error.strerror})") from None
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CharError(f"{job.where}: ngspice exited with status {done.returncode}; see {log}")
+    try:
+        return read(done.stdout + done.stderr, job.figures, job.where)
+    except CharError as error:
+        raise CharError(f"{error}; see {log}") from None
+
+
+def run(jobs, folders, ngspice="ngspice"):
+    """{key: {figure: value}} of every job, run over the folders; the first failure raises CharError."""
+    keys = [job.key for job in jobs]
+    if len(set(keys)) != len(keys):
+        raise CharError(f"two jobs share a key: {sorted(k for k in keys if keys.count(k) > 1)[0]}")
+    free = queue.Queue()
+    for folder in folders:
+        free.put(folder)
+
+    def work(job):
+        folder = free.get()
+        try:
+            return _one(job, folder, ngspice)
+        finally:
+            free.put(folder)
+
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(folders)) as pool:
+        futures = {pool.submit(work, job): job for job in jobs}
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                results[futures[future].key] = future.result()
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return results

@@ -1,0 +1,407 @@
+"""The characteriser (ebbdelay.char): its settings, picks, decks, runs, Liberty and the Verilog specify taken from it."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+from ebbdelay import cells
+from ebbdelay.char import CharError, POINTS, arcs, deck, liberty, run, settings
+from ebbdelay.char.__main__ import Cell, netlist_of, planned
+from ebbdelay.views import verilog
+
+INV = ROOT / "cells" / "ebd_inv_1"
+SETTINGS = ROOT / "char" / "ebbdelay.char.toml"
+LIMITS = ROOT / "signoff" / "ebbdelay.limits.toml"
+HEADER = ROOT / "char" / "header.lib"
+TT_LIB = ROOT / "lib" / "ebbdelay_tt_3p3V_25C.lib"
+
+
+def manifest(name, inputs, functions):
+    return cells.Manifest(name, Path("tests/cases/char"), f"{name} (test)", "library", "CORE", "test", tuple(inputs),
+                          tuple(functions), dict(functions))
+
+
+@pytest.fixture(scope="module")
+def s():
+    return settings.load(SETTINGS, LIMITS)
+
+
+def _settings_with(tmp_path, old, new):
+    text = SETTINGS.read_text()
+    assert old in text
+    path = tmp_path / "ebbdelay.char.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# ---- Settings and the header template: a garbled index list or template fails -----------------------------------
+
+def test_settings_read_the_specification_corners(s):
+    assert [(c.name, c.section, c.vdd, c.temp) for c in s.corners] == [("tt", "mos_tt", 3.3, 25), ("ss", "mos_ss", 3.0, 125)]
+    assert [c.library for c in s.corners] == ["ebbdelay_tt_3p3V_25C", "ebbdelay_ss_3p0V_125C"]
+    assert s.max_step_ps == 5 and s.slew_share == pytest.approx(0.6)
+
+
+def test_makefile_names_the_libraries_the_characteriser_writes(s):
+    names = re.search(r"^LIBS := (.*)$", (ROOT / "Makefile").read_text(), re.M)[1].split()
+    assert names == [f"build/lib/{c.library}.lib" for c in s.corners]
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("slews_ns = [0.04, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2]", "slews_ns = [0.04, 0.1, 0.2, 0.4, 0.8, 1.6]", "must hold 7"),
+    ("slews_ns = [0.04, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2]", "slews_ns = [0.04, 0.2, 0.1, 0.4, 0.8, 1.6, 3.2]", "must increase"),
+    ("slews_ns = [0.04, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2]", "slews_ns = [0, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2]", "must increase"),
+    ("slews_ns = [0.04, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2]", "slews_ns = [0.04, 0.1, 0.2, 0.4, 0.8, 1.6, \"x\"]",
+     "a list of numbers"),
+    ("ladder_ff = [0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20]", "ladder_ff = [0.5, 1, 150]", "must end below"),
+    ("ladder_ff = [0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20]", "ladder_ff = [1, 0.5]", "must increase"),
+    ("slew_high_pct = 80", "slew_high_pct = 40", "thresholds must lie"),
+    ("specify_slew_ns = 0.2", "specify_slew_ns = 0.3", "must be one of slews_ns"),
+    ("specify_corner = \"tt\"", "specify_corner = \"ff\"", "names no corner"),
+    ("max_step_ps = 5", "max_step_ps = 0", "must be above 0"),
+    ("settled_pct = 2", "settled_pct = 20", "must be below slew_low_pct"),
+    ("library = \"ebbdelay\"", "library = \"ebbdelay\"\nslews = 3", "key 'slews' is unknown"),
+    ("max_load_ff = 100", "max_load_ff = [100", "garbled TOML"),
+])
+def test_garbled_settings_fail(tmp_path, old, new, says):
+    with pytest.raises(CharError, match=says):
+        settings.load(_settings_with(tmp_path, old, new), LIMITS)
+
+
+def test_missing_settings_fail(tmp_path):
+    with pytest.raises(CharError, match="can't be read"):
+        settings.load(tmp_path / "none.toml", LIMITS)
+
+
+def test_settings_without_pdk_root_fail(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(CharError, match="PDK_ROOT is not set"):
+        settings.load(SETTINGS, LIMITS)
+
+
+def _header_with(tmp_path, old, new):
+    text = HEADER.read_text()
+    assert old in text
+    path = tmp_path / "header.lib"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("$cells", "", r"has no \$cells"),
+    ("nom_voltage : $vdd;", "nom_voltage : $volts;", r"\$volts is no field"),
+    ("default_operating_conditions : $library;", "default_operating_conditions : $library; }", "closes nothing"),
+    ("  operating_conditions ($library) {", "  operating_conditions ($library) { {", "left open"),
+    ("nom_voltage : $vdd;", "nom_voltage : $ vdd;", "names nothing"),
+])
+def test_garbled_header_template_fails(tmp_path, old, new, says):
+    with pytest.raises(CharError, match=says):
+        liberty.header_template(_header_with(tmp_path, old, new))
+
+
+def test_missing_header_template_fails(tmp_path):
+    with pytest.raises(CharError, match="can't be read"):
+        liberty.header_template(tmp_path / "header.lib")
+
+
+# ---- Arcs -------------------------------------------------------------------------------------------------------
+
+def test_inverter_has_one_negative_arc():
+    (arc,) = arcs.arcs(cells.load(INV))
+    assert (arc.input, arc.output, arc.sense, arc.states) == ("A", "Y", "negative_unate", ((),))
+
+
+def test_nand_arcs_hold_the_other_input_high():
+    found = arcs.arcs(manifest("t_nand2", ["A", "B"], {"Y": "!(A & B)"}))
+    assert [(a.input, a.sense, a.states) for a in found] == [("A", "negative_unate", ((("B", 1),),)),
+                                                             ("B", "negative_unate", ((("A", 1),),))]
+
+
+def test_a_code_pin_gives_every_code_as_a_side_state():
+    (arc, ) = [a for a in arcs.arcs(manifest("t_dly", ["A", "D0"], {"X": "A"})) if a.input == "A"]
+    assert arc.sense == "positive_unate" and arc.states == ((("D0", 0),), (("D0", 1),))
+
+
+def test_a_non_unate_arc_is_refused():
+    with pytest.raises(CharError, match="non-unate"):
+        arcs.arcs(manifest("t_xor2", ["A", "B"], {"Y": "A ^ B"}))
+
+
+def test_when_text():
+    assert arcs.when((("A", 1), ("B", 0))) == "A&!B" and arcs.when(()) == ""
+
+
+# ---- The picks: unequal values in both orders -------------------------------------------------------------------
+
+@pytest.mark.parametrize("ladder", [
+    [(0.5, 20, 30), (1, 35, 39.9), (2, 41, 40), (3, 60, 55)],   # fall the smaller at 1 fF
+    [(3, 55, 60), (2, 40, 41), (1, 39.9, 35), (0.5, 30, 20)],   # rise the smaller, the ladder given top first
+])
+def test_least_load_is_the_first_with_both_transitions_long_enough(ladder):
+    assert arcs.least_load(ladder, 40, "test") == 2
+
+
+def test_least_load_just_short_of_the_limit_moves_up():
+    assert arcs.least_load([(1, 39.99, 80), (2, 80, 80)], 40, "test") == 2
+    assert arcs.least_load([(1, 80, 39.99), (2, 80, 80)], 40, "test") == 2
+    assert arcs.least_load([(1, 40.0, 40.0), (2, 80, 80)], 40, "test") == 1
+
+
+def test_least_load_beyond_the_ladder_fails():
+    with pytest.raises(CharError, match="extend ladder_ff"):
+        arcs.least_load([(1, 10, 12), (20, 30, 39)], 40, "ebd_x at tt")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_side_state_for_each_edge(order):
+    first, second = (("D0", 0),), (("D0", 1),)
+    delays = {first: {"rise": 300.0, "fall": 100.0}, second: {"rise": 200.0, "fall": 150.0}}
+    if order:
+        delays = dict(reversed(list(delays.items())))
+    assert arcs.slowest(delays, "rise") == first
+    assert arcs.slowest(delays, "fall") == second
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(CharError):
+        arcs.slowest({}, "rise")
+
+
+@pytest.mark.parametrize("settles", [[0.3, 0.1], [0.1, 0.3]])
+def test_window_takes_the_larger_edge(settles):
+    assert arcs.window(settles, 4, 1) == pytest.approx(1.2)
+
+
+def test_window_has_a_floor_and_refuses_nan():
+    assert arcs.window([-0.2, 0.1], 4, 1) == 1
+    with pytest.raises(CharError, match="not all numbers"):
+        arcs.window([0.1, float("nan")], 4, 1)
+
+
+def test_loads_run_from_the_least_to_the_largest():
+    found = arcs.loads(8, 100)
+    assert len(found) == POINTS and found[0] == 8 and found[-1] == 100
+    assert all(b > a for a, b in zip(found, found[1:]))
+    with pytest.raises(CharError):
+        arcs.loads(120, 100)
+
+
+# ---- The planned count (design review R8) -----------------------------------------------------------------------
+
+def test_planned_count_of_the_landed_library(s):
+    library, _ = cells.find(ROOT)
+    logic = [m for m in library if m.outputs]
+    probes, grid, leakage = planned(logic, s)
+    # Hand count for ebd_inv_1, the one logic cell: one arc, one side state; 13 ladder loads + 2 probes at the
+    # largest load, and 7 x 7 grid points, at 2 corners: 30 probes, 98 grid points, 2 leakage runs.
+    assert [m.name for m in logic] == ["ebd_inv_1"] and (probes, grid, leakage) == (30, 98, 2)
+    # Bound for the landed library: at the 1 s a transient of the design's budget, 2,400 transients take 20 minutes
+    # on 2 cores, within the 45 minutes of make check (design review R8).
+    assert probes + grid <= 2400
+
+
+# ---- Decks and their output ---------------------------------------------------------------------------------------
+
+def test_transient_deck_sets_the_5_ps_step_and_one_thread(s):
+    m = cells.load(INV)
+    (arc,) = arcs.arcs(m)
+    text = deck.transient(m, Path("/x/ebd_inv_1.spice"), s, s.corners[0], arc, (), 0.2, 10, 1, "t")
+    (tran,) = [line for line in text.splitlines() if line.startswith("tran ")]
+    assert tran.split()[-1] == "5p"
+    assert "set num_threads=1" in text and ".lib" in text and "mos_tt" in text
+    # The ramp: 20-80 % in 0.2 ns is a full swing of 0.2 / 0.6 ns.
+    assert f"{deck.T0_NS + 0.2 / 0.6:.6g}n 3.3" in text
+
+
+def test_transient_deck_measures_the_inverter_edges_the_right_way(s):
+    m = cells.load(INV)
+    (arc,) = arcs.arcs(m)
+    text = deck.transient(m, Path("/x/n.spice"), s, s.corners[0], arc, (), 0.2, 10, 1, "t")
+    assert "trig v(A) val=1.65 rise=1 targ v(Y) val=1.65 fall=1" in text
+    assert re.search(r"meas tran s2 trig v\(Y\) val=0.66 td=\S+ rise=1 targ v\(Y\) val=2.64 td=\S+ rise=1", text)
+
+
+def test_read_takes_every_figure():
+    assert deck.read("x\nebd d1 1.5e-10\nebd s1 2e-11\n", ["d1", "s1"], "p") == {"d1": 1.5e-10, "s1": 2e-11}
+
+
+@pytest.mark.parametrize("text, says", [
+    ("ebd d1 1e-10\n meas tran s1 trig v(y) val=2 fall=1 targ v(y) val=1 fall=1 failed!\nebd s1 \n", "failed"),
+    ("Error: measure  s1  trig(TRIG) : out of interval\nebd d1 1e-10\n", "ngspice: Error"),
+    ("ebd d1 1e-10\n", "measure s1 failed"),
+    ("ebd d1 1e-10\nebd s1 \n", "measure s1 failed"),
+    ("ebd d1 1e-10\nebd s1 x2\n", "measure s1 failed"),
+    ("ebd d1 1e-10\nebd d1 1e-10\nebd s1 1\n", "printed twice"),
+    ("doAnalyses: TRAN:  Timestep too small\nebd d1 1\nebd s1 1\n", "ngspice"),
+])
+def test_read_refuses_failed_or_missing_figures(text, says):
+    with pytest.raises(CharError, match=says):
+        deck.read(text, ["d1", "s1"], "ebd_inv_1 at tt, slew 0.2 ns")
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(CharError, match="ebd_inv_1.spice can't be read.*make extracted"):
+        netlist_of(cells.load(INV), tmp_path)
+
+
+def test_extracted_netlist_in_another_port_order_fails(tmp_path):
+    (tmp_path / "ebd_inv_1.spice").write_text(".subckt ebd_inv_1 Y A VDD VSS\n.ends\n")
+    with pytest.raises(CharError, match="not the manifest's A Y VDD VSS"):
+        netlist_of(cells.load(INV), tmp_path)
+    (tmp_path / "ebd_inv_1.spice").write_text(".subckt other A Y VDD VSS\n.ends\n")
+    with pytest.raises(CharError, match="no .subckt ebd_inv_1"):
+        netlist_of(cells.load(INV), tmp_path)
+
+
+# ---- Real ngspice runs: a failed measure and an error stop the pool, naming the point ----------------------------
+
+def _job(key, body, figures):
+    return run.Job(key, "* test\n" + body + "\n.end\n", tuple(figures), f"test point {key}")
+
+
+RC = "v1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n"
+
+
+def test_pool_runs_and_reads(tmp_path):
+    job = _job("ok", RC + ".control\ntran 10p 5n\nmeas tran t1 when v(b)=0.5 rise=1\necho \"ebd t1 $&t1\"\n"
+                          "quit\n.endc", ["t1"])
+    found = run.run([job], run.prepare(tmp_path / "char", 2))
+    assert 1.0e-9 < found["ok"]["t1"] < 2.0e-9
+
+
+def test_pool_stops_at_a_failed_measure(tmp_path):
+    good = _job("good", RC + ".control\ntran 10p 5n\nmeas tran t1 when v(b)=0.5 rise=1\necho \"ebd t1 $&t1\"\n"
+                            "quit\n.endc", ["t1"])
+    bad = _job("bad", RC + ".control\ntran 10p 5n\nmeas tran t1 when v(b)=2 rise=1\necho \"ebd t1 $&t1\"\n"
+                          "quit\n.endc", ["t1"])
+    with pytest.raises(CharError, match=r"test point bad: ngspice: .*; see .*bad.log"):
+        run.run([good, bad], run.prepare(tmp_path / "char", 2))
+
+
+def test_pool_stops_at_an_ngspice_error(tmp_path):
+    bad = _job("err", "x1 a b nosuchcell\n" + RC + ".control\ntran 10p 5n\nquit\n.endc", [])
+    with pytest.raises(CharError, match="test point err"):
+        run.run([bad], run.prepare(tmp_path / "char", 1))
+
+
+def test_pool_refuses_a_missing_ngspice(tmp_path):
+    with pytest.raises(CharError, match="can't be started"):
+        run.run([_job("x", RC, [])], run.prepare(tmp_path / "char", 1), ngspice=str(tmp_path / "nongspice"))
+
+
+def test_pool_uses_one_folder_a_worker(tmp_path):
+    folders = run.prepare(tmp_path / "char", 3)
+    assert [f.name for f in folders] == ["w0", "w1", "w2"] and all(f.is_dir() for f in folders)
+
+
+# ---- Settling and leakage checks of a cell's figures --------------------------------------------------------------
+
+def test_an_output_that_does_not_settle_fails(s):
+    cell = Cell(cells.load(INV), s.corners[0], Path("/x"), s)
+    cell.window = 1.0
+    (arc,) = cell.arcs
+    cell._settled(arc, {"v1": 0.01, "v2": 3.29}, "here")            # fell, then rose: settled
+    with pytest.raises(CharError, match="not settled"):
+        cell._settled(arc, {"v1": 0.2, "v2": 3.29}, "here")          # 6 % of 3.3 V above its rail
+    with pytest.raises(CharError, match="half period 2, not settled"):
+        cell._settled(arc, {"v1": 0.01, "v2": 3.1}, "here")
+
+
+def test_leakage_must_be_above_zero(s):
+    cell = Cell(cells.load(INV), s.corners[0], Path("/x"), s)
+    key = "ebd_inv_1.tt.leakage"
+    assert [round(p, 3) for _, p in cell.leakage({key: {"i0_vdd": -1e-13, "i0_A": 0, "i1_vdd": -2e-13,
+                                                        "i1_A": 0}})] == [0.33, 0.66]
+    with pytest.raises(CharError, match="not above zero"):
+        cell.leakage({key: {"i0_vdd": 1e-13, "i0_A": 0, "i1_vdd": -2e-13, "i1_A": 0}})
+
+
+# ---- Liberty: the writer, the reader and the committed libraries --------------------------------------------------
+
+def _inv_data(rise=0.2, fall=0.1):
+    tables = {k: [[rise if "rise" in k else fall] * POINTS for _ in range(POINTS)]
+              for k in liberty.TABLES + liberty.ENERGIES}
+    arc = liberty.ArcTables("A", "Y", "negative_unate", "", [0.001 * (k + 1) for k in range(POINTS)], tables)
+    return liberty.CellData("ebd_inv_1", 7.2576, {"Y": "!A"}, ["A"], [("!A", 0.4), ("A", 0.7)],
+                            {"A": (0.0058, 0.0059)}, [arc])
+
+
+def test_written_liberty_reads_back(s):
+    text = liberty.library_text(s, s.corners[0], [_inv_data()], HEADER)
+    top = liberty.parse(text)
+    cell = top.one("cell", "ebd_inv_1")
+    assert top.args == ["ebbdelay_tt_3p3V_25C"] and cell.attributes["cell_leakage_power"] == "0.55"
+    timing = cell.one("pin", "Y").one("timing")
+    assert liberty.table(timing.one("cell_rise"), "t")[2][0][0] == 0.2
+
+
+@pytest.mark.parametrize("text, says", [
+    ("library (x) { a : 1; ", "ends early"),
+    ("library (x) { a : 1 }", "expected ';'"),
+    ("library (x) { a  1; }", "expected : or"),
+    ("cell (x) { }", "top group is cell"),
+    ("library (x) { } extra", "text after"),
+])
+def test_garbled_liberty_fails(text, says):
+    with pytest.raises(CharError, match=says):
+        liberty.parse(text)
+
+
+def test_table_of_the_wrong_shape_fails():
+    group = liberty.parse('library (x) { t (y) { index_1 ("1, 2"); index_2 ("1"); values ("1", "2", "3"); } }')
+    with pytest.raises(CharError, match="3 rows for 2 slews"):
+        liberty.table(group.groups[0], "t")
+
+
+@pytest.mark.parametrize("name", ["ebbdelay_tt_3p3V_25C", "ebbdelay_ss_3p0V_125C"])
+def test_committed_liberty_index_and_limits(s, name):
+    """The least load gives both transitions of at least 40 ps at the fastest slew; max_capacitance is the
+    largest load of the index; the header states the step, thresholds and driver."""
+    text = (ROOT / "lib" / f"{name}.lib").read_text()
+    assert "maximum step 5 ps" in text and "straight ramp" in text and "generated by ebbdelay.char" in text
+    pin = liberty.parse(text).one("cell", "ebd_inv_1").one("pin", "Y")
+    timing = pin.one("timing")
+    for kind in ("rise_transition", "fall_transition"):
+        index_1, index_2, rows = liberty.table(timing.one(kind), kind)
+        assert index_1 == list(s.slews_ns) and index_2[-1] == s.max_load_ff / 1000
+        assert rows[0][0] >= s.least_transition_ps / 1000
+    assert float(pin.attributes["max_capacitance"]) == s.max_load_ff / 1000
+
+
+# ---- Verilog specify: which table entry each delay is, and rise before fall --------------------------------------
+
+def test_specify_takes_the_named_entry_rise_first(tmp_path, s):
+    data = _inv_data()
+    data.arcs[0].tables["cell_rise"][2][3] = 0.4321   # slew 0.2 ns is index_1 point 3; 4 fF is point 4
+    data.arcs[0].tables["cell_fall"][2][3] = 0.1234
+    lib = liberty.parse(liberty.library_text(s, s.corners[0], [data], HEADER))
+    ((pin, out, rise, fall, comment),) = verilog.delays(cells.load(INV), lib, 0.2, 4, "t")
+    assert (pin, out, rise, fall) == ("A", "Y", "0.4321", "0.1234")
+    assert "index_1 point 3" in comment and "index_2 point 4" in comment
+
+
+def test_specify_of_the_committed_verilog_is_the_tt_entry(s):
+    """Read apart from the Verilog writer: the committed tt Liberty's cell_rise and cell_fall at 0.2 ns and the
+    load nearest 10 fF are the numbers of verilog/ebd_inv_1.v's path delay, rise first."""
+    timing = liberty.parse(TT_LIB.read_text()).one("cell", "ebd_inv_1").one("pin", "Y").one("timing")
+    expected = []
+    for kind in ("cell_rise", "cell_fall"):
+        index_1, index_2, rows = liberty.table(timing.one(kind), kind)
+        j = min(range(len(index_2)), key=lambda k: abs(index_2[k] * 1000 - 10) / min(index_2[k] * 1000, 10))
+        expected.append(rows[index_1.index(0.2)][j])
+    found = re.search(r"\(A => Y\) = \(([\d.]+), ([\d.]+)\);", (ROOT / "verilog" / "ebd_inv_1.v").read_text())
+    assert [float(found[1]), float(found[2])] == expected
+    assert expected[0] != expected[1]
+
+
+def test_specify_refuses_a_cell_the_liberty_lacks(s):
+    lib = liberty.parse(liberty.library_text(s, s.corners[0], [], HEADER))
+    with pytest.raises(CharError, match="0 cell groups named ebd_inv_1"):
+        verilog.delays(cells.load(INV), lib, 0.2, 10, "t")
+
+
+def test_verilog_refuses_another_corners_liberty(tmp_path):
+    assert verilog.main([str(INV), "--out", str(tmp_path),
+                         "--liberty", str(ROOT / "lib" / "ebbdelay_ss_3p0V_125C.lib")]) == 1
