@@ -10,7 +10,8 @@ in "Adding a cell to ebbdelay"; the findings of the plan's design reviews, with 
 ## Set-up
 
 ```
-make          # every view of every cell, built under build/ (layouts, schematics, LEF, Verilog, cell table, row template)
+make          # every view of every cell, built under build/ (layouts, schematics, LEF, Liberty, Verilog, cell table, row template)
+make libs     # characterisation alone: signoff extract, then ngspice at tt and ss into build/lib/
 make block    # the routed block under build/block/ (OpenROAD, then KLayout merges its GDS)
 make check    # the unit tests, then sign-off: signoff run signoff/ebbdelay.toml -j $(nproc)
 ```
@@ -18,11 +19,11 @@ make check    # the unit tests, then sign-off: signoff run signoff/ebbdelay.toml
 `make` creates `.venv` (Python 3.11, third-party packages only, pinned in `requirements.txt`) on first
 use; the project itself is never installed: Make runs `python -m ebbdelay...` from this folder with
 `PYTHONPATH=.`. Every view is a file target, so a second `make` with nothing changed does nothing.
-`make views-commit` refreshes the committed views (`cdl/`, `lef/`, `verilog/`, `docs/cells.md`,
+`make views-commit` refreshes the committed views (`cdl/`, `lef/`, `lib/`, `verilog/`, `docs/cells.md`,
 `docs/row-template.md`, `signoff/ebbdelay.cells.toml`, and each test fixture's in its own folder) from
 `build/`. `.ci/run` installs everything it uses and runs `make check`.
 
-The machine needs the kit under `$PDK_ROOT` (`ihp-sg13g2`), KLayout, Magic, Netgen and ngspice, and the
+The machine needs the kit under `$PDK_ROOT` (`ihp-sg13g2`), KLayout, Magic, Netgen, ngspice and OpenROAD, and the
 sign-off command **`signoff`**, a tool this project needs and does not ship. Sign-off is its last line:
 only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the list of
 open items, `signoff/pending`, which CI prints; no release is cut while that list holds a row.
@@ -48,9 +49,10 @@ open items, `signoff/pending`, which CI prints; no release is cut while that lis
 | `ebbdelay/sticks.py`, `ebbdelay/compile.py` | stick diagrams and their compiler (klayout.db) |
 | `ebbdelay/circuits/` | the devices the schematics share (hdl21 + ihp-hdl21) and the CDL netlister |
 | `ebbdelay/views/` | LEF and Verilog writers; the pin-access survey (`access.py`); the cell table and sign-off's cell list (`catalog.py`) |
+| `ebbdelay/char/`, `char/` | the characteriser (ngspice on the extracted netlists), its settings `char/ebbdelay.char.toml` and Liberty header `char/header.lib` |
 | `ebbdelay/block/` | the routed block's netlist, flow settings, GDS merge and report |
 | `block/` | `ebd_block.v` (generated), `flow.tcl` (the OpenROAD flow), `settings/*.tcl` (generated flow settings) |
-| `cdl/ lef/ verilog/` | committed views of the library cells, each generated (its header names the generator) |
+| `cdl/ lef/ lib/ verilog/` | committed views of the library cells, each generated (its header names the generator); `lib/` holds one Liberty a corner |
 | `signoff/` | `ebbdelay.toml` (configuration), `ebbdelay.cells.toml` (generated cell list), `ebbdelay.limits.toml` (locked specification), `pending` |
 | `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), the review table, CI times |
 | `tests/` | unit tests; `tests/cases/` own inputs, among them the test fixture `ebd_case_break_1` with its views; `tests/faults/` planted bugs for sign-off's faults check |
@@ -65,6 +67,31 @@ Each signal pin offers two on-grid Via1 sites and carries antenna data (`ANTENNA
 Area beside the kit: `ebd_inv_1` is 7.26 um2 (sign-off's `lvs` figure `ebd_inv_1.area_um2`), the kit's 1.2 V
 `sg13g2_inv_1` 5.44 um2 (1.44 x 3.78 um, its LEF); the kit has no 3.3 V core inverter. Taps: at most 83 sites
 (39.84 um) apart ("Row template of ebbdelay_sg13g2_hv").
+
+## Liberty
+
+`lib/ebbdelay_tt_3p3V_25C.lib` and `lib/ebbdelay_ss_3p0V_125C.lib`: NLDM, 7 input slews (0.04 to 3.2 ns, 20-80 %)
+x 7 loads (each arc's least load to 100 fF), delay at 50 % of VDD, a straight-ramp driver, ngspice at a 5 ps
+maximum step on the netlists that `signoff extract` writes; tap and fills as area only. Sign-off's `liberty`
+and `arcs` pass at both corners (`make check`, 2026-12-20). Read them with `read_liberty` in OpenROAD or
+OpenSTA, and the LEF beside them. How they are made: "The design of ebbdelay", section 4.
+
+`ebd_inv_1` beside the kit's `sg13g2_inv_1` (each Liberty's tables read at input slew 0.2 ns and 10 fF by
+bilinear interpolation; ours as committed at 95bb9b6, the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`):
+
+| cell, corner | rise / fall delay (ps) | rise / fall transition (ps) | input cap (fF) | leakage (pW) |
+|---|---|---|---|---|
+| `ebd_inv_1`, tt 3.3 V 25 C | 122.6 / 86.7 | 95.4 / 83.7 | 5.88 | 0.55 |
+| `ebd_inv_1`, ss 3.0 V 125 C | 155.6 / 122.5 | 128.6 / 100.2 | 5.63 | 66.6 |
+| `sg13g2_inv_1`, typ 1.2 V 25 C | 99.0 / 96.0 | 80.3 / 69.4 | 2.87 | 63.0 |
+
+The interpolation was checked once against a transient at that very point (0.2 ns, 10 fF; the
+characteriser's deck, run apart from `make` at e0c852f): rise / fall delay 122.9 / 87.0 ps at tt and
+156.5 / 123.1 ps at ss, transitions 95.8 / 83.8 and 128.2 / 100.4 ps.
+
+Internal energy is not set beside the kit's here: ours is the VDD energy less the load's C x VDD^2 (57 fJ
+for a rise and a fall at tt, at the same point: the output node's own capacitance and the crowbar at 3.3 V),
+and the kit's Liberty header does not state what its own 1.7 fJ an edge leaves out.
 
 The test fixture `ebd_case_break_1` (Y = !A beside Z = !B on a diffusion node the compiler must break, with
 its own tie column) is no library cell: its manifest says `use = "fixture"`, its views stay in

@@ -109,10 +109,18 @@ are there too for ties.
 ## 4. Build, commit the views, sign off
 
 ```
-make                 # compiles every cell, writes build/gds, build/cdl, build/lef, build/verilog, build/docs
-make views-commit    # copies the views that are committed: cdl/, lef/, verilog/, docs/, signoff/ebbdelay.cells.toml
+make                 # compiles every cell, writes build/gds, build/cdl, build/lef, build/lib, build/verilog, build/docs
+make views-commit    # copies the views that are committed: cdl/, lef/, lib/, verilog/, docs/, signoff/ebbdelay.cells.toml
 make check           # unit tests, then signoff run signoff/ebbdelay.toml
 ```
+
+A cell with outputs is characterised with no further edit: `make` extracts it (`signoff extract`, against
+its committed CDL, so commit the CDL first) and `ebbdelay.char` finds its arcs from the manifest's
+functions, each with its sense and the side states that let it through; where an arc has several, the
+slowest for each output edge goes into the tables. A non-unate arc (an XOR's) is refused, as is a cell of
+more than 7 inputs. The characteriser's first line gives the planned transients; `tests/test_char.py`
+holds a hand count of them for the landed library, which a new cell changes (update the count and the
+reasoning beside it). A cell with no output (a tap, a fill) goes into the Liberty as area only.
 
 Sign-off reads the committed views (CDL, LEF, Verilog, its cell list) and the built layout. Its check
 `rebuilt` compares each committed view with the one just built from source: a new cell whose views were

@@ -14,6 +14,10 @@ on 2 cores. Each run started from an empty `build/` in a fresh clone beside the 
 | 2026-12-20 | 15a6cab | `.ci/run` with HOME unset, `CI=true` (venv from PyPI included) | 8 | 59 s | SIGNOFF OPEN, exit 0 |
 | 2026-12-20 | 3141276 | `make check` (166 unit tests; views; `make block`; `signoff run -j 8`, two faults) | 8 | 52 s | SIGNOFF OPEN |
 | 2026-12-20 | 3141276 | `taskset -c 0,1 make check JOBS=2` (`make block` with 2 router threads; `signoff run -j 2`) | 2 | 88 s | SIGNOFF OPEN |
+| 2026-12-20 | e0c852f | `make check` (238 unit tests; views with characterisation; `make block`; `signoff run -j 8`, three faults) | 8 | 94 s | SIGNOFF OPEN |
+| 2026-12-20 | e0c852f | `taskset -c 0,1 make check JOBS=2` (`ebbdelay.char -j 2`; `signoff run -j 2`) | 2 | 139 s | SIGNOFF OPEN |
+| 2026-12-20 | e0c852f | `make libs` alone (`ebbdelay.char`, 130 ngspice runs; the extracted netlists already built) | 8 | 6.3 s | Liberty written |
+| 2026-12-20 | e0c852f | `taskset -c 0,1 make libs JOBS=2` | 2 | 18.6 s | Liberty written |
 
 Contents at 4e437aa: cells `ebd_inv_1`, `ebd_tap_1` and the fixture `ebd_case_break_1`; no characterisation
 yet (no transients). The longest checks were drc and abutment (10 to 15 s each on 8 cores) and the one fault.
@@ -28,3 +32,9 @@ Contents at 3141276: cells `ebd_inv_1`, `ebd_tap_1`, `ebd_fill_1`, `ebd_fill_2` 
 second fault, `drop_tie_psd_strip`, which re-runs the block in a copy (21 s for both faults on 8 cores, 37 s
 on 2). Each run from a fresh clone beside the shared folder, with a copy of the project's venv. `.ci/run` at
 this commit is not timed here; its clean-clone run is in the landing's closing note.
+
+Contents at e0c852f: the cells of 3141276, now characterised: `ebd_inv_1` at tt and ss, 128 transients (30
+probes, 98 grid points) and 2 DC leakage runs, printed as planned by the characteriser; sign-off's `liberty`,
+`arcs` (sign-off prints 7 s on 8 cores, 31 s on 2; checks run side by side) and a third fault,
+`ramp_full_swing`, which re-characterises in a copy (sign-off prints 48 s for `faults` on 8 cores, 46 s on 2). Against the 45-minute budget on 2
+cores: 139 s.

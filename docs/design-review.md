@@ -14,8 +14,8 @@ as run by `make check` on 2026-12-20 (SIGNOFF OPEN, every failure on `signoff/pe
 | R5 | generated cells sit where sign-off never looks | lands with the generator | not yet: `todo:generator:cell_from_parameters` |
 | R6 | views rebuilt over their committed copies | fixed | every view is built under `build/`; `make views-commit` alone writes the committed copies (`cdl/`, `lef/`, `verilog/`, `docs/row-template.md`, `docs/cells.md`, `signoff/ebbdelay.cells.toml`, and the fixture's views in `tests/cases/ebd_case_break_1/`); nine `[[rebuilt]]` pairs (four at the first landing). Run once on 2026-12-20: `lef/ebd_inv_1.lef` with one pin rectangle moved 10 nm, `signoff run ... --only rebuilt` gave FAIL "lef/ebd_inv_1.lef: differs from build/lef/ebd_inv_1.lef"; the file was then restored |
 | R7 | peak supply current has no second check | lands with the supply study | not yet: `todo:study:supply_noise`, `ebbdelay:spec:supply_peak` |
-| R8 | CI timed on 8 cores, machine may have 2 | partly: timing recorded | `docs/ci-times.md` (`make check` on 8 cores and under `taskset -c 0,1`); `signoff run -j $(nproc)`; the count bound on planned transients lands with characterisation (issue "Characterisation") |
-| R9 | 0.4 s per transient only at a step too coarse for 2 ps | lands with characterisation | not yet: `ebbdelay:liberty`, `ebbdelay:arcs` |
+| R8 | CI timed on 8 cores, machine may have 2 | fixed for the landed library | `docs/ci-times.md` (`make check` on 8 cores and under `taskset -c 0,1`, with characterisation: 95 s and 139 s at e0c852f); `signoff run -j $(nproc)` and `ebbdelay.char -j $(nproc)`, one ngspice thread a run; `tests/test_char.py::test_planned_count_of_the_landed_library` counts the planned transients by hand (128: 30 probes and 98 grid points) and bounds them at 2,400 (20 minutes on 2 cores at 1 s each) |
+| R9 | 0.4 s per transient only at a step too coarse for 2 ps | fixed | `char/ebbdelay.char.toml` `max_step_ps = 5`, which `tests/test_char.py::test_transient_deck_sets_the_5_ps_step_and_one_thread` reads from the deck's `tran` line; least load of each table from a ladder so that both transitions reach 40 ps (`test_committed_liberty_index_and_limits`); one transient a grid point for both edges and the energy; sign-off `arcs` 18 of 18 at tt and ss (`make check`, e0c852f); 0.29 core-seconds a run (`taskset -c 0,1 make libs JOBS=2`: 130 ngspice runs in 18.6 s) |
 | R10 | the Schmitt-vs-chain row cannot be met on total peak | lands with the supply study | the row `supply_vs_chain` is a stretch row (internal peak), so it gates nothing and has no pending row; `todo:study:supply_noise` |
 
 ## Second review of the plan (cases found by reading; issue "Cases from a second review of the plan")

@@ -16,6 +16,7 @@ cell folder: cell.toml ───────────┤
              schematic.py ──────────> schematic (CDL) ─> cell table
              cell.toml ─────────────> Verilog, sign-off's cell list
 kit layer properties ─────────────> GDS layer numbers for the compiler and the LEF writer
+layout + committed CDL ─> signoff extract ─> extracted netlist ─> characteriser (ngspice) ─> Liberty ─> Verilog specify
 ```
 
 | stage | what it does | code |
@@ -27,7 +28,8 @@ kit layer properties ─────────────> GDS layer numbers 
 | sticks | the stick diagram of a cell, read strictly: each refusal names file, line and key | `ebbdelay/sticks.py`, `ebbdelay/tomlfile.py` |
 | compiler | sticks to polygons with klayout.db: diffusion shared on equal nets and broken (Act.b) on unequal ones, contacts, gate pads, straps, pins on track crossings (two Via1 sites a pin), ties at a cell's ends, fills; refuses Metal1 closer than M1.b (a notch within one net too) or smaller than M1.d | `ebbdelay/compile.py` |
 | schematic | each cell's hdl21 module on ihp-hdl21's `sg13_hv_nmos`/`sg13_hv_pmos`, written apart from the layout, netlisted to CDL | `cells/<cell>/schematic.py`, `ebbdelay/circuits/` |
-| views | LEF from the drawn polygons, with each signal pin's antenna data and its on-grid Via1 sites counted; behavioural Verilog from the manifest; the cell table and sign-off's cell list from the manifests | `ebbdelay/views/` |
+| views | LEF from the drawn polygons, with each signal pin's antenna data and its on-grid Via1 sites counted; behavioural Verilog from the manifest, with specify delays from the tt Liberty; the cell table and sign-off's cell list from the manifests | `ebbdelay/views/` |
+| characterisation | NLDM Liberty at each corner of the specification from the extracted netlists (section 4) | `ebbdelay/char/`, `char/` |
 
 ## 2. Cells
 
@@ -57,24 +59,58 @@ sign-off's `[[rebuilt]]` compares each committed copy with the one just built, s
 | layout | `build/gds/<cell>.gds` | never |
 | schematic (CDL) | `build/cdl/<cell>.cdl` | `cdl/` |
 | LEF, site LEF | `build/lef/` | `lef/` |
+| extracted netlist (`signoff extract`) | `build/extracted/<cell>.spice` | never |
+| Liberty, one per corner | `build/lib/ebbdelay_tt_3p3V_25C.lib`, `build/lib/ebbdelay_ss_3p0V_125C.lib` | `lib/` |
 | Verilog | `build/verilog/<cell>.v` | `verilog/` |
 | row template report | `build/docs/row-template.md` | `docs/` |
 | cell table | `build/docs/cells.md` | `docs/` |
 | sign-off's cell list | `build/config/ebbdelay.cells.toml` | `signoff/` |
 | a fixture's views | `build/cases/<cell>/` | `tests/cases/<cell>/` |
 
-Each generated file's first line names its generator. Liberty (characterisation), the extracted
-netlists (`signoff extract`) and the datasheets are not written yet.
+Each generated file's first line names its generator (the Liberty's header comment does). The
+datasheets are not written yet.
 
 ## 4. Characterisation
 
-Not written yet: the characteriser will run ngspice on the netlists that sign-off extracts, at the
-corners tt (3.3 V, 25 C) and ss (3.0 V, 125 C), one thread each, with a 5 ps maximum step.
+`make libs` runs `signoff extract` (Magic, matched with the committed CDL: the netlist that sign-off's
+`arcs` re-simulates) and then `python -m ebbdelay.char`, which writes one Liberty a corner. The corners are
+the specification's (`signoff/ebbdelay.limits.toml`): tt, 3.3 V, 25 C, and ss, 3.0 V, 125 C, each on
+the kit's `cornerMOShv.lib` section `mos_tt` or `mos_ss`. Everything else is in `char/ebbdelay.char.toml`;
+the Liberty header is `char/header.lib`, and it states the index, step, thresholds and driver.
+
+| part | what | code |
+|---|---|---|
+| settings | the index (7 input slews, 0.04 to 3.2 ns), the load ladder, the 5 ps maximum step, 50 % delay and 20-80 % slew thresholds, the straight-ramp driver; each refused naming its line if garbled | `ebbdelay/char/settings.py` |
+| arcs | each output's arcs from the manifest's function, their sense and sensitising side states (non-unate arcs are refused); the picks: least load, slowest side state for each output edge, the window | `ebbdelay/char/arcs.py` |
+| decks | one transient a grid point covers both input edges: delays, transitions, the VDD charge and the input's charge of each half period, and the output at each half's end; one DC deck solves every input state for leakage | `ebbdelay/char/deck.py` |
+| runs | a pool of `-j` workers (Make passes `nproc`), each in its own folder `build/char/w<k>/`, one ngspice thread a run (`set num_threads=1`), HOME set to the folder so that no user's `.spiceinit` is read | `ebbdelay/char/run.py` |
+| Liberty | the writer and a reader of Liberty groups (for the Verilog specify and the tests) | `ebbdelay/char/liberty.py` |
+
+Two rounds of runs. Probes: for each arc and side state, a transient at the fastest slew for each load
+of the ladder (0.5 to 20 fF) and two at the largest load (100 fF). From them: the least load, the first of
+the ladder where both output transitions reach 40 ps (so that sign-off's 5 % is at least 2 ps); the
+window after each ramp, 4 times the longest settling seen (at least 1 ns); and, where an arc has more
+than one side state, the slowest for each output edge. Then the grid: 7 slews x 7 loads, the loads from
+the least to 100 fF in equal ratios. Energy of an output edge is the VDD source's energy over the half
+period, less leakage and, on a rising output, the load's C x VDD^2; pin capacitance is the input's
+charge over VDD, the mean over the arc's grid; leakage is each input state's DC power from every source.
+
+A run that exits non-zero, prints an ngspice error or a failed measure, or leaves an output more than
+2 % of VDD from its rail at a half period's end stops characterisation, naming the cell, corner and
+point and the run's log; a missing extracted netlist, or one whose `.subckt` ports differ from the
+manifest's, stops it too. Nothing is written until every corner is whole. The characteriser prints the
+number of planned transients first; `tests/test_char.py` counts them by hand for the landed library and
+bounds them (design review R8).
+
+The Verilog models' specify delays come from the tt Liberty: `cell_rise` and `cell_fall` at input slew
+0.2 ns and the index_2 load nearest 10 fF; each path's comment names the entry. Tap and fills are in the
+Liberty as area only (`dont_use`, `dont_touch`; fills `is_filler_cell`), as the kit lists its fills.
 
 ## 5. Sign-off
 
 `signoff run signoff/ebbdelay.toml` judges the built views: DRC, abutment, LVS, extraction, LEF,
-originality, logic, the specification's rows and the planted faults. The configuration includes the
+originality, logic, Liberty and its arcs (re-simulated), the routed block, the specification's rows and
+the planted faults. The configuration includes the
 locked specification (`signoff/ebbdelay.limits.toml`) and the generated cell list; `signoff/pending`
 lists every item not met yet. A fault is a patch in `tests/faults/` that sign-off applies to a copy of the
 project, rebuilds with `make`, and expects a named check to fail.
