@@ -405,3 +405,10 @@ def test_specify_refuses_a_cell_the_liberty_lacks(s):
 def test_verilog_refuses_another_corners_liberty(tmp_path):
     assert verilog.main([str(INV), "--out", str(tmp_path),
                          "--liberty", str(ROOT / "lib" / "ebbdelay_ss_3p0V_125C.lib")]) == 1
+
+
+def test_a_cell_with_no_input_has_its_one_leakage_state_as_the_cell_figure(s):
+    tie = liberty.CellData("t_tie_1", 2.0, {"Y": "1"}, [], [("", 0.25)], {}, [])
+    cell = liberty.parse(liberty.library_text(s, s.corners[0], [tie], HEADER)).one("cell", "t_tie_1")
+    assert cell.attributes["cell_leakage_power"] == "0.25" and not cell.find("leakage_power")
+    assert cell.one("pin", "Y").attributes["function"] == "1"

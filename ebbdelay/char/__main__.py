@@ -49,7 +49,7 @@ def netlist_of(manifest, folder):
     raise CharError(f"{path}: no .subckt {manifest.name}")
 
 
-def _key(*parts):
+def _join(*parts):
     return ".".join(str(p).replace("/", "_") for p in parts)
 
 
@@ -78,18 +78,21 @@ class Cell:
                 for slew, load in self.probe_points(arc, state):
                     jobs.append(self._transient("probe", arc, state, slew, load, self.s.probe_window_ns))
         title = f"{self.m.name} leakage at {self.corner.name} ({self.s.library} characterisation)"
-        jobs.append(run.Job(_key(self.m.name, self.corner.name, "leakage"),
+        jobs.append(run.Job(_join(self.m.name, self.corner.name, "leakage"),
                             deck.leakage(self.m, self.netlist, self.s, self.corner, self.states, title),
                             tuple(deck.leakage_figures(self.states)), f"{self.where}, leakage"))
         return jobs
 
+    def _key(self, kind, arc, state, slew, load):
+        return _join(self.m.name, self.corner.name, kind, arc.name, _state_key(state), f"s{slew:g}", f"c{load:g}")
+
     def _transient(self, kind, arc, state, slew, load, window):
         where = (f"{self.where}, {kind} {arc.input} -> {arc.output}"
                  f"{f' ({arcs.when(state)})' if state else ''}, slew {slew:g} ns, load {load:g} fF")
-        key = _key(self.m.name, self.corner.name, kind, arc.name, _state_key(state), f"s{slew:g}", f"c{load:g}")
         title = f"{where} ({self.s.library} characterisation)"
-        return run.Job(key, deck.transient(self.m, self.netlist, self.s, self.corner, arc, state, slew, load,
-                                           window, title), tuple(deck.TRANSIENT_FIGURES), where)
+        return run.Job(self._key(kind, arc, state, slew, load),
+                       deck.transient(self.m, self.netlist, self.s, self.corner, arc, state, slew, load, window, title),
+                       tuple(deck.TRANSIENT_FIGURES), where)
 
     def edges(self, arc, figures):
         """{"rise": (delay ps, transition ps), "fall": ...} of the output, from a transient's figures."""
@@ -98,7 +101,7 @@ class Cell:
                 second: (figures["d2"] * 1e12, figures["s2"] * 1e12)}
 
     def leakage(self, results):
-        figures = results[_key(self.m.name, self.corner.name, "leakage")]
+        figures = results[_join(self.m.name, self.corner.name, "leakage")]
         found = []
         for number, state in enumerate(self.states):
             power = -self.corner.vdd * figures[f"i{number}_vdd"]
@@ -116,7 +119,7 @@ class Cell:
         for arc in self.arcs:
             for state in arc.states:
                 for slew, load in self.probe_points(arc, state):
-                    figures = results[self._transient("probe", arc, state, slew, load, 0).key]
+                    figures = results[self._key("probe", arc, state, slew, load)]
                     h = deck.half_period(self.s, slew, self.s.probe_window_ns)
                     ramp_end = deck.T0_NS + slew / self.s.slew_share
                     settles += [figures["e1"] * 1e9 - ramp_end, figures["e2"] * 1e9 - h - ramp_end]
@@ -126,11 +129,11 @@ class Cell:
         for arc in self.arcs:
             delays, ladders = {}, {}
             for state in arc.states:
-                at_top = self.edges(arc, results[self._transient("probe", arc, state, fast, top, 0).key])
+                at_top = self.edges(arc, results[self._key("probe", arc, state, fast, top)])
                 delays[state] = {edge: at_top[edge][0] for edge in ("rise", "fall")}
                 ladder = []
                 for load in self.s.ladder_ff:
-                    e = self.edges(arc, results[self._transient("probe", arc, state, fast, load, 0).key])
+                    e = self.edges(arc, results[self._key("probe", arc, state, fast, load)])
                     ladder.append((load, e["rise"][1], e["fall"][1]))
                 ladders[state] = ladder
             chosen = {edge: arcs.slowest(delays, edge) for edge in ("rise", "fall")}
@@ -157,9 +160,9 @@ class Cell:
                 h = deck.half_period(self.s, slew, self.window)
                 for j, load in enumerate(index):
                     for state in sorted(set(chosen.values())):
-                        job = self._transient("grid", arc, state, slew, load, self.window)
-                        figures = results[job.key]
-                        self._settled(arc, figures, job.where)
+                        figures = results[self._key("grid", arc, state, slew, load)]
+                        self._settled(arc, figures, f"{self.where}, grid {arc.input} -> {arc.output}, slew {slew:g} ns, "
+                                                    f"load {load:g} fF")
                         caps[arc.input][0].append(-figures["a1"] / vdd)
                         caps[arc.input][1].append(figures["a2"] / vdd)
                         edges = self.edges(arc, figures)

@@ -70,7 +70,7 @@ def cell_text(cell, settings):
         return lines + ["  }"]
     mean = sum(v for _, v in cell.leakage) / len(cell.leakage)
     lines.append(f"    cell_leakage_power : {_number(mean)};")
-    for condition, value in cell.leakage:
+    for condition, value in cell.leakage if cell.inputs else ():  # a cell with no input has one state: the mean
         lines += ["    leakage_power () {", f"      when : \"{condition}\";", f"      value : {_number(value)};",
                   "    }"]
     slews = settings.slews_ns
