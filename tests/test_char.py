@@ -210,7 +210,7 @@ def test_transient_deck_sets_the_5_ps_step_and_one_thread(s):
     text = deck.transient(m, Path("/x/ebd_inv_1.spice"), s, s.corners[0], arc, (), 0.2, 10, 1, "t")
     (tran,) = [line for line in text.splitlines() if line.startswith("tran ")]
     assert tran.split()[-1] == "5p"
-    assert "set num_threads=1" in text and ".lib" in text and "mos_tt" in text
+    assert "set num_threads=1" in text and "set rndseed=1" in text and ".lib" in text and "mos_tt" in text
     # The ramp: 20-80 % in 0.2 ns is a full swing of 0.2 / 0.6 ns.
     assert f"{deck.T0_NS + 0.2 / 0.6:.6g}n 3.3" in text
 

@@ -33,7 +33,7 @@ def _header(title, settings, corner, netlist):
 
 
 def _control(settings):
-    return [".control", f"pre_osdi {settings.osdi}", "set num_threads=1"]
+    return [".control", f"pre_osdi {settings.osdi}", "set num_threads=1", "set rndseed=1"]
 
 
 def half_period(settings, slew_ns, window_ns):
