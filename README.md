@@ -73,8 +73,9 @@ Area beside the kit: `ebd_inv_1` is 7.26 um2 (sign-off's `lvs` figure `ebd_inv_1
 `lib/ebbdelay_tt_3p3V_25C.lib` and `lib/ebbdelay_ss_3p0V_125C.lib`: NLDM, 7 input slews (0.04 to 3.2 ns, 20-80 %)
 x 7 loads (each arc's least load to 100 fF), delay at 50 % of VDD, a straight-ramp driver, ngspice at a 5 ps
 maximum step on the netlists that `signoff extract` writes; tap and fills as area only. Sign-off's `liberty`
-and `arcs` pass at both corners (`make check`, 2026-12-20). Read them with `read_liberty` in OpenROAD or
-OpenSTA, and the LEF beside them. How they are made: "The design of ebbdelay", section 4.
+and `arcs` pass at both corners (`make check` at e0c852f; `.ci/run` on a clean clone at e36e767, 2026-12-20).
+Read them with `read_liberty` in OpenROAD or OpenSTA, and the LEF beside them. How they are made: "The
+design of ebbdelay", section 4.
 
 `ebd_inv_1` beside the kit's `sg13g2_inv_1` (each Liberty's tables read at input slew 0.2 ns and 10 fF by
 bilinear interpolation; ours as committed at 95bb9b6, the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`):
