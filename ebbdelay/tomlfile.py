@@ -106,6 +106,12 @@ class Table:
             self.fail(key, f"must hold numbers of at least {least}, not {value!r}")
         return value
 
+    def numbers(self, key, default=(), required=False):
+        """A list of numbers (whole or not) as floats; an empty list is refused."""
+        value = self._get(key, default, required, lambda v: isinstance(v, (list, tuple)) and len(v) > 0 and all(
+            _whole(x) or isinstance(x, float) for x in v), "a list of numbers")
+        return [float(x) for x in value]
+
     def boolean(self, key, default=None, required=False):
         return self._get(key, default, required, lambda v: isinstance(v, bool), "true or false")
 

@@ -67,7 +67,7 @@ class Cell:
         self.where = f"{manifest.name} at {corner.name}"
 
     # Round 1.
-    def probe_points(self, arc, state):
+    def probe_points(self):
         fast, slow, top = self.s.slews_ns[0], self.s.slews_ns[-1], self.s.max_load_ff
         return [(fast, load) for load in self.s.ladder_ff] + [(fast, top), (slow, top)]
 
@@ -75,7 +75,7 @@ class Cell:
         jobs = []
         for arc in self.arcs:
             for state in arc.states:
-                for slew, load in self.probe_points(arc, state):
+                for slew, load in self.probe_points():
                     jobs.append(self._transient("probe", arc, state, slew, load, self.s.probe_window_ns))
         title = f"{self.m.name} leakage at {self.corner.name} ({self.s.library} characterisation)"
         jobs.append(run.Job(_join(self.m.name, self.corner.name, "leakage"),
@@ -118,10 +118,10 @@ class Cell:
         settles = []
         for arc in self.arcs:
             for state in arc.states:
-                for slew, load in self.probe_points(arc, state):
+                for slew, load in self.probe_points():
                     figures = results[self._key("probe", arc, state, slew, load)]
                     h = deck.half_period(self.s, slew, self.s.probe_window_ns)
-                    ramp_end = deck.T0_NS + slew / self.s.slew_share
+                    ramp_end = deck.T0_NS + deck.ramp(self.s, slew)
                     settles += [figures["e1"] * 1e9 - ramp_end, figures["e2"] * 1e9 - h - ramp_end]
         self.window = arcs.window(settles, self.s.settle_factor, self.s.min_window_ns)
         jobs = []

@@ -27,32 +27,38 @@ def _ns(value):
     return f"{value:.6g}n"
 
 
-def _header(title, settings, corner, netlist):
+def _header(title, settings, corner, netlist, manifest):
+    """Title, models, temperature, the cell and its supplies."""
     return [f"* {title}", f".lib \"{settings.models}\" {corner.section}", f".temp {corner.temp:g}",
-            f".include \"{netlist}\""]
+            f".include \"{netlist}\"", f"xdut {' '.join(manifest.ports)} {manifest.name}",
+            f"vvdd VDD 0 {corner.vdd:g}", "vvss VSS 0 0"]
 
 
 def _control(settings):
     return [".control", f"pre_osdi {settings.osdi}", "set num_threads=1", "set rndseed=1"]
 
 
+def ramp(settings, slew_ns):
+    """The input ramp's whole 0-100 % time (ns): the slew over the share between the slew thresholds."""
+    return slew_ns / settings.slew_share
+
+
 def half_period(settings, slew_ns, window_ns):
-    """H (ns): the ramp's start, the full ramp (slew over the share between the slew thresholds), the window."""
-    return T0_NS + slew_ns / settings.slew_share + window_ns
+    """H (ns): the ramp's start, the whole ramp, the window."""
+    return T0_NS + ramp(settings, slew_ns) + window_ns
 
 
 def transient(manifest, netlist, settings, corner, arc, state, slew_ns, load_ff, window_ns, title):
     """The deck of one transient: arc at side state, input slew slew_ns, load load_ff on the arc's output."""
     vdd = corner.vdd
-    ramp = slew_ns / settings.slew_share
+    whole = ramp(settings, slew_ns)
     h = half_period(settings, slew_ns, window_ns)
     mid, low, high = (vdd * p / 100 for p in (settings.delay_pct, settings.slew_low_pct, settings.slew_high_pct))
     pin, out = arc.input.upper(), arc.output.upper()
     up = ("rise", "fall") if arc.rises_first() else ("fall", "rise")  # the output's edge in each half
-    lines = _header(title, settings, corner, netlist) + [
-        f"xdut {' '.join(manifest.ports)} {manifest.name}", f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0",
-        f"v{pin} {pin} 0 pwl(0 0 {_ns(T0_NS)} 0 {_ns(T0_NS + ramp)} {vdd:g} {_ns(h + T0_NS)} {vdd:g} "
-        f"{_ns(h + T0_NS + ramp)} 0)"]
+    lines = _header(title, settings, corner, netlist, manifest) + [
+        f"v{pin} {pin} 0 pwl(0 0 {_ns(T0_NS)} 0 {_ns(T0_NS + whole)} {vdd:g} {_ns(h + T0_NS)} {vdd:g} "
+        f"{_ns(h + T0_NS + whole)} 0)"]
     lines += [f"v{p.upper()} {p.upper()} 0 {vdd if value else 0:g}" for p, value in state]
     lines += [f"cload {out} 0 {load_ff:g}f", *_control(settings),
               f"tran 1p {_ns(2 * h + T0_NS)} 0 {settings.max_step_ps:g}p"]
@@ -79,8 +85,7 @@ TRANSIENT_FIGURES = [f"{name}{half}" for half in (1, 2) for name in "dseqav"]
 def leakage(manifest, netlist, settings, corner, states, title):
     """The deck of the DC leakage of every input state (tuples of (pin, 0 or 1))."""
     vdd = corner.vdd
-    lines = _header(title, settings, corner, netlist) + [
-        f"xdut {' '.join(manifest.ports)} {manifest.name}", f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0"]
+    lines = _header(title, settings, corner, netlist, manifest)
     lines += [f"v{p.upper()} {p.upper()} 0 0" for p in manifest.inputs]
     lines += _control(settings)
     for number, state in enumerate(states):

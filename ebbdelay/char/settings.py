@@ -78,12 +78,6 @@ def _increasing(table, key, values, least=0.0):
         table.fail(key, f"must increase from above {least:g}, not {values!r}")
 
 
-def _numbers(table, key):
-    value = table._get(key, None, True, lambda v: isinstance(v, list) and v and all(
-        isinstance(x, (int, float)) and not isinstance(x, bool) for x in v), "a list of numbers")
-    return tuple(float(x) for x in value)
-
-
 def _positive(table, key):
     value = table.number(key, required=True)
     if value <= 0:
@@ -116,11 +110,11 @@ def load(path=SETTINGS, limits=LIMITS):
     if not 0 < low < mid < high < 100:
         top.fail("slew_low_pct", f"thresholds must lie 0 < slew_low_pct < delay_pct < slew_high_pct < 100, "
                                  f"not {low:g}, {mid:g}, {high:g}")
-    slews = _numbers(top, "slews_ns")
+    slews = tuple(top.numbers("slews_ns", required=True))
     if len(slews) != POINTS:
         top.fail("slews_ns", f"must hold {POINTS} input slews, not {len(slews)}")
     _increasing(top, "slews_ns", slews)
-    ladder = _numbers(top, "ladder_ff")
+    ladder = tuple(top.numbers("ladder_ff", required=True))
     _increasing(top, "ladder_ff", ladder)
     max_load = _positive(top, "max_load_ff")
     if ladder[-1] >= max_load:
