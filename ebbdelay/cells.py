@@ -8,6 +8,7 @@ what the cell is:
     use = "library"          # "library": a cell of ebbdelay_sg13g2_hv; "fixture": a test input, never shipped
     lef_class = "CORE"       # library: CORE, CORE WELLTAP or CORE SPACER; a fixture is BLOCK (wells tied inside)
     about = "inverter"       # what it is for, one line
+    sizing = "..."           # optional: why the devices are sized as they are (the cell table prints it)
     inputs = ["A"]
     outputs = ["Y"]
     [function]               # each output's function, in Liberty's form (! & | ^ and parentheses)
@@ -44,6 +45,7 @@ class Manifest:
     inputs: tuple
     outputs: tuple
     functions: dict
+    sizing: str = ""
 
     @property
     def fixture(self):
@@ -90,7 +92,7 @@ def load(folder):
     top = doc.top("manifest")
     name = top.name("cell", required=True)
     top = doc.top(f"manifest of {name}")
-    top.only({"cell", "use", "lef_class", "about", "inputs", "outputs", "function"})
+    top.only({"cell", "use", "lef_class", "about", "sizing", "inputs", "outputs", "function"})
     if folder.name != name:
         top.fail("cell", f"names {name}, but the folder is {folder.name}")
     use = top.string("use", required=True)
@@ -118,7 +120,8 @@ def load(folder):
         if not FUNCTION.fullmatch(text) or not names <= set(inputs):
             table.fail(output, f"must be a function of the inputs ({' '.join(inputs) or 'none'}) in ! & | ^ ( ), "
                                f"not {text!r}")
-    return Manifest(name, folder, doc.source, use, lef_class, about, tuple(inputs), tuple(outputs), functions)
+    return Manifest(name, folder, doc.source, use, lef_class, about, tuple(inputs), tuple(outputs), functions,
+                    " ".join(top.string("sizing", "").split()))
 
 
 def find(root="."):

@@ -111,17 +111,12 @@ class Compiler:
         origin = ties[0].sites * t.site_width if 0 in ties else 0
         self.device_span = (origin, origin + device_sites * t.site_width)
         shift = origin + snap((device_sites * t.site_width - used) // 2)
-        for i in xs:
-            xs[i] = [xs[i][0] + shift, xs[i][1] + shift]
+        xs = {i: [x0 + shift, x1 + shift] for i, (x0, x1) in xs.items()}
         sites = device_sites + tie_sites
         width = sites * t.site_width
-        if devices:
-            report.append(f"width {width / 1000:g} um ({sites} sites); columns from x = {(t.activ_side + shift) / 1000:g} um")
-        elif fill:
-            report.append(f"width {width / 1000:g} um ({sites} sites): a fill, the rails and the NWell, pSD and "
-                          f"ThickGateOx bands only")
-        else:
-            report.append(f"width {width / 1000:g} um ({sites} sites)")
+        tail = (f"; columns from x = {(t.activ_side + shift) / 1000:g} um" if devices else
+                ": a fill, the rails and the NWell, pSD and ThickGateOx bands only" if fill else "")
+        report.append(f"width {width / 1000:g} um ({sites} sites){tail}")
         self.shapes = defaultdict(db.Region)
         self.metal = defaultdict(db.Region)
         self.s, self.xs, self.width = s, xs, width
@@ -155,9 +150,12 @@ class Compiler:
                 if w > band:
                     raise CompileError(f"{where}: {what} {w / 1000:g} um does not fit the row template's band "
                                        f"({band / 1000:g} um; NW.c1, NW.d1, pSD.i1)")
-            if not (t.gate_track_low <= c.contact <= t.gate_track_high):
-                raise CompileError(f"{where}: gate contact on track {c.contact}; Cnt.e allows tracks "
-                                   f"{t.gate_track_low} to {t.gate_track_high}")
+            if not (0 < c.contact < t.tracks):
+                raise CompileError(f"{where}: gate contact on track {c.contact}, not between the rails")
+            if c.net in sticks_mod.SUPPLIES and bool(c.wn) == bool(c.wp) or c.net == "VDD" and c.wp or c.net == "VSS" and c.wn:
+                raise CompileError(f"{where}: a gate on {c.net} holds one device, the one it turns on "
+                                   f"({'sg13_hv_nmos' if c.net == 'VDD' else 'sg13_hv_pmos'}), and reaches its rail "
+                                   f"through the other band")
 
     def _band(self, side, w):
         t = self.t
@@ -197,36 +195,30 @@ class Compiler:
                     continue
                 y0, y1 = self._band(side, w)
                 ys += [y0, y1]
-                ext = []
-                for j, toward in ((i - 1, "left"), (i + 1, "right")):
-                    case, _ = plans[j][side]
-                    nx0, nx1 = xs[j]
-                    other = s.columns[j - 1] if toward == "left" else s.columns[j + 1] if j + 1 < len(s.columns) else None
-                    node = s.columns[j]
-                    contacted = node.contact_n if side == "n" else node.contact_p
-                    if case == "shared":
-                        ow = getattr(other, "w" + side)
-                        reach = (nx1 - nx0) - (gd if ow < w else 0)
+                ext = []  # the Activ's reach into each neighbouring node
+                for j in (i - 1, i + 1):
+                    if plans[j][side][0] == "shared":  # the whole node, less Gat.d where the device beyond is narrower
+                        ext.append(xs[j][1] - xs[j][0] - (gd if getattr(s.columns[2 * j - i], "w" + side) < w else 0))
                     else:
-                        reach = self.end_width(contacted)
-                    ext.append(reach)
+                        ext.append(self.end_width(getattr(s.columns[j], "contact_" + side)))
                 self.shapes["Activ"].insert(_box(x0 - ext[0], y0, x1 + ext[1], y1))
                 report.append(f"column {i}: {name} sg13_hv_{'nmos' if side == 'n' else 'pmos'} "
                               f"w={w / 1000:g}u l={c.l / 1000:g}u gate {c.net}, x {x0 / 1000:g}..{x1 / 1000:g} um")
             # GatPoly: one line through both bands, past each Activ by Gat.c, and over the contact.
             cy = c.contact * t.track
             half = r.nm("Cnt.a") // 2 + r.nm("Cnt.d")
-            lo, hi = min(ys + [cy - half]), max(ys + [cy + half])
-            lo = min(lo, min(ys) - r.nm("Gat.c"))
-            hi = max(hi, max(ys) + r.nm("Gat.c"))
-            self.shapes["GatPoly"].insert(_box(x0, lo, x1, hi))
+            poly = _box(x0, min(min(ys) - r.nm("Gat.c"), cy - half), x1, max(max(ys) + r.nm("Gat.c"), cy + half))
+            self.shapes["GatPoly"].insert(poly)
             cx = snap((x0 + x1) // 2)
             a = r.nm("Cnt.a") // 2
             self.shapes["Cont"].insert(_box(cx - a, cy - a, cx + a, cy + a))
             pad = a + r.nm("M1.c1")
             self.metal[c.net].insert(_box(cx - pad, cy - pad, cx + pad, cy + pad))
+            if c.net in sticks_mod.SUPPLIES:  # a least-width riser from the pad to its rail, through the empty band
+                self.metal[c.net].insert(_box(cx - r.nm("M1.a") // 2, cy, cx + r.nm("M1.a") // 2, t.height * (c.net == "VDD")))
             anchors[c.net].append((cx, cy - pad, cy + pad, ("gate", i)))
-            self.pads.append((c, cx, cy, pad))
+            self.pads.append((c, cx, cy, pad, poly))
+        self._check_gates(s)
         for i, c in enumerate(s.columns):
             if not isinstance(c, Node):
                 continue
@@ -240,31 +232,21 @@ class Compiler:
                 contacted = c.contact_n if side == "n" else c.contact_p
                 wl, wr = neighbour_widths(s, i, side)
                 a2, f = self.r.nm("Cnt.a") // 2, self.r.nm("Cnt.f")
-                parts = []  # (net, contact x, Activ width under the contacts)
-                if case == "shared":
-                    parts.append((nets[0], snap((nx0 + nx1) // 2), min(wl, wr)))
-                elif case == "broken":
-                    parts.append((nets[0], nx0 + f + a2, wl))
-                    parts.append((nets[1], nx1 - f - a2, wr))
+                left, right = (nets[0], nx0 + f + a2, wl), (nets[1], nx1 - f - a2, wr)
+                parts = {"shared": [(nets[0], snap((nx0 + nx1) // 2), min(wl, wr))], "broken": [left, right],
+                         "left": [left], "right": [right]}[case]  # (net, contact x, Activ width under the contacts)
+                if case == "broken":
                     report.append(f"column {i}: {side.upper()} diffusion broken between {nets[0]} and {nets[1]} "
                                   f"(unequal nets; Act.b {self.r.um('Act.b'):g} um apart) at x {nx0 / 1000:g}..{nx1 / 1000:g} um")
-                elif case == "left":
-                    parts.append((nets[0], nx0 + f + a2, wl))
-                else:
-                    parts.append((nets[1], nx1 - f - a2, wr))
-                if case == "shared":
+                elif case == "shared":
                     report.append(f"column {i}: {side.upper()} diffusion shared on {nets[0]}")
                 if not contacted:
                     continue
                 for net, cx, w in parts:
-                    y0, y1 = self._band(side, w)
-                    m0, m1 = self._contacts(cx, y0, y1, s.where(i), net)
-                    if net == "VSS" and side == "n":
-                        m0 = 0
-                    if net == "VDD" and side == "p":
-                        m1 = t.height
                     if net in sticks_mod.SUPPLIES and (net == "VSS") != (side == "n"):
                         raise CompileError(f"{s.where(i)}: {net} on the {side.upper()} diffusion: no rail on that side")
+                    m0, m1 = self._contacts(cx, *self._band(side, w), s.where(i), net)
+                    m0, m1 = (0 if net == "VSS" else m0), (t.height if net == "VDD" else m1)  # a source reaches its rail
                     self.metal[net].insert(_box(cx - a2, m0, cx + a2, m1))
                     stacks.setdefault(side, []).append((net, cx, m0, m1))
                     anchors[net].append((cx, m0, m1, ("node", i, side)))
@@ -275,6 +257,17 @@ class Compiler:
                         a2 = self.r.nm("Cnt.a") // 2
                         self.metal[net_n].insert(_box(cxn - a2, n1, cxn + a2, p0))
                         anchors[net_n].append((cxn, n0, p1, ("node", i, "np")))
+
+    def _check_gates(self, s):
+        """Each gate's poly contact keeps Cnt.e from all Activ, and its poly Gat.d from Activ that it does not cross."""
+        activ = self.shapes["Activ"].merged()
+        for c, cx, cy, pad, poly in self.pads:
+            a, poly = self.r.nm("Cnt.a") // 2, db.Region(poly)
+            for what, shape, other, rule in (("contact", db.Region(_box(cx - a, cy - a, cx + a, cy + a)), activ, "Cnt.e"),
+                                             ("poly", poly, activ.not_overlapping(poly), "Gat.d")):
+                if not (shape & other).is_empty() or not shape.separation_check(other, self.r.nm(rule)).is_empty():
+                    raise CompileError(f"{s.where(c.index)}: the gate {what} of {c.net} on track {c.contact} comes closer "
+                                       f"than {rule} {self.r.um(rule):g} um to Activ")
 
     def _tie(self, tie, side0, side1, report):
         """A tie column from x = side0 to side1: ptap1 in the NMOS band, ntap1 in the PMOS band, as the tap is."""
@@ -295,10 +288,8 @@ class Compiler:
                                    f"(Cnt.a, Cnt.c, pSD.c1); give it more sites")
             span = cols * a + (cols - 1) * b
             first = snap((x0 + x1 - span) // 2) + a // 2
-            lo = hi = None
             for k in range(cols):
-                m0, m1 = self._contacts(first + k * (a + b), band[0], band[1], self.s.where(tie.index), net)
-                lo, hi = m0, m1
+                lo, hi = self._contacts(first + k * (a + b), band[0], band[1], self.s.where(tie.index), net)
             left, right = first - a // 2, first + (cols - 1) * (a + b) + a // 2
             m0, m1 = (0, hi) if net == "VSS" else (lo, t.height)
             self.metal[net].insert(_box(left, m0, right, m1))
@@ -310,8 +301,7 @@ class Compiler:
         half = r.nm("M1.a") // 2
         laid = defaultdict(list)  # track: [(x0, x1, net, line)]
         wanted = [(st.net, st.track, st.columns, st.sites, st.line, "strap") for st in s.straps]
-        for pin in s.pins:
-            wanted.append((pin.net, pin.track, None, [pin.site], pin.line, "pin"))
+        wanted += [(pin.net, pin.track, None, [pin.site], pin.line, "pin") for pin in s.pins]
         for net, track, columns, sites, line, what in wanted:
             y = track * t.track
             where = f"{s.at(line)}, {what}"
@@ -358,19 +348,18 @@ class Compiler:
 
     def _grow_gate_pads(self, s, report):
         """A gate's Metal1 piece below M1.d grows a least-width bar along its own gate, into the band on the
-        contact's side (down from the lower gate track, up from the higher): node stacks keep M1.b from it."""
+        contact's side (down from a contact below the middle between the bands, up from one above): node stacks keep
+        M1.b from it."""
         r, t = self.r, self.t
         need, bar = round(r.um("M1.d") * 1e6), r.nm("M1.a")
-        for c, cx, cy, pad in self.pads:
+        for c, cx, cy, pad, _ in self.pads:
             piece = next(p for p in self.metal[c.net].merged().each() if p.inside(db.Point(cx, cy)))
             short = need - piece.area()
             if short <= 0:
                 continue
             grow = rules_mod.snap_up(-(-short // bar))  # ceil(short / bar), on the 5 nm grid
-            if cy == t.gate_track_low * t.track:
-                self.metal[c.net].insert(_box(cx - bar // 2, cy - pad - grow, cx + bar // 2, cy))
-            else:
-                self.metal[c.net].insert(_box(cx - bar // 2, cy, cx + bar // 2, cy + pad + grow))
+            y0, y1 = (cy - pad - grow, cy) if cy < (t.nactiv_top + t.pactiv_bottom) // 2 else (cy, cy + pad + grow)
+            self.metal[c.net].insert(_box(cx - bar // 2, y0, cx + bar // 2, y1))
             report.append(f"column {c.index}: gate {c.net}'s Metal1 grown {grow / 1000:g} um along the gate (M1.d)")
 
     def _rails_and_wells(self, s):
@@ -419,11 +408,8 @@ class Compiler:
 
     def _labels(self, s):
         t = self.t
-        labels = []
-        for pin in s.pins:
-            labels.append((pin.net, pin.site * t.site_width, pin.track * t.track))
-        labels.append(("VDD", self.width // 2, t.height))
-        labels.append(("VSS", self.width // 2, 0))
+        labels = [(pin.net, pin.site * t.site_width, pin.track * t.track) for pin in s.pins]
+        labels += [("VDD", self.width // 2, t.height), ("VSS", self.width // 2, 0)]
         if missing := [p for p in s.ports if p not in {name for name, _, _ in labels}]:
             raise CompileError(f"{s.at()}: port {missing[0]} has no [[pin]]")
         return labels

@@ -22,6 +22,7 @@ GARBLED = [
     ("case_supply_as_output", 7, "outputs", "names VDD twice"),
     ("case_inputs_string", 6, "inputs", "must be a list of names"),
     ("case_multiline_about", 15, "Y", "must be a function of the inputs (A)"),
+    ("case_sizing_number", 6, "sizing", "must be a string"),
 ]
 
 

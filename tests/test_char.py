@@ -194,9 +194,10 @@ def test_planned_count_of_the_landed_library(s):
     library, _ = cells.find(ROOT)
     logic = [m for m in library if m.outputs]
     probes, grid, leakage = planned(logic, s)
-    # Hand count for ebd_inv_1, the one logic cell: one arc, one side state; 13 ladder loads + 2 probes at the
-    # largest load, and 7 x 7 grid points, at 2 corners: 30 probes, 98 grid points, 2 leakage runs.
-    assert [m.name for m in logic] == ["ebd_inv_1"] and (probes, grid, leakage) == (30, 98, 2)
+    # Hand count for ebd_inv_1 and ebd_stbuf_1, the logic cells: one arc each, one side state; 13 ladder loads + 2
+    # probes at the largest load, and 7 x 7 grid points, for each cell at 2 corners: 2 x 2 x 15 = 60 probes,
+    # 2 x 2 x 49 = 196 grid points, and one leakage run a cell and corner, 4.
+    assert [m.name for m in logic] == ["ebd_inv_1", "ebd_stbuf_1"] and (probes, grid, leakage) == (60, 196, 4)
     # Bound for the landed library: at the 1 s a transient of the design's budget, 2,400 transients take 20 minutes
     # on 2 cores, within the 45 minutes of make check (design review R8).
     assert probes + grid <= 2400

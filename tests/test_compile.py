@@ -317,3 +317,66 @@ def test_a_second_pin_joins_the_first_as_wide_as_its_landing(compiler, kit_rules
     reach = kit_rules.nm("V1.a") // 2 + kit_rules.nm("V1.c1")
     assert a.inside(db.Point(480, 1680)) and a.inside(db.Point(480, 2100))
     assert (c.metal["A"] & db.Region(db.Box(480 - reach, 1785, 480 + reach, 1995))).area() == 2 * reach * 210
+
+
+# ---- Gates on a rail and gate contacts off the template's gate tracks (ebd_stbuf_1's M5 and M8) --------------------
+
+STBUF = ROOT / "cells" / "ebd_stbuf_1" / "sticks.toml"
+
+
+def test_gate_on_a_rail_reaches_it_through_the_empty_band(compiler, template):
+    c = compiled(compiler, STBUF)
+    for column, net, rail_y in ((5, "VSS", 0), (7, "VDD", template.height)):
+        (gate, cx, cy, _, _), = [p for p in compiler.pads if p[0].index == column]
+        assert gate.net == net
+        (piece,) = [p for p in c.metal[net].each() if p.inside(db.Point(cx, cy))]
+        assert piece.bbox().contains(db.Point(cx, rail_y)) and piece.bbox().width() >= c.width  # one piece with the rail
+
+
+@pytest.mark.parametrize("column, change, says", [
+    (7, {"wp": 500}, "column 7: a gate on VDD holds one device, the one it turns on \\(sg13_hv_nmos\\)"),
+    (5, {"net": "VDD"}, "column 5: a gate on VDD holds one device"),
+    (5, {"wn": 500}, "column 5: a gate on VSS holds one device, the one it turns on \\(sg13_hv_pmos\\)"),
+])
+def test_a_gate_on_a_rail_with_a_device_it_turns_off_is_refused(compiler, column, change, says):
+    s = sticks.load(STBUF)
+    for key, value in change.items():
+        setattr(s.columns[column], key, value)
+    with pytest.raises(compile.CompileError, match=says):
+        compiler.compile(s)
+
+
+def _inverter(contact, wn=None, wp=None):
+    s = sticks.load(ROOT / "cells" / "ebd_inv_1" / "sticks.toml")
+    gate = s.columns[1]
+    gate.contact, gate.wn, gate.wp = contact, wn or gate.wn, wp or gate.wp
+    tracks = {"A": [contact, contact + 1], "Y": [contact + 2, contact + 3]} if contact < 5 else \
+        {"A": [contact, contact - 1], "Y": [contact - 2, contact - 3]}  # A's pins beside the contact, Y's apart
+    for pin in s.pins:
+        pin.track = tracks[pin.net].pop(0)
+    return s
+
+
+@pytest.mark.parametrize("contact, at, past", [
+    # Track 3 (y 1.26 um): contact bottom 1.18 um, so N Activ (from 0.27 um) may reach 1.18 - Cnt.e 0.14 = 1.04 um.
+    (3, {"wn": 770}, {"wn": 775}),
+    # Track 6 (y 2.52 um): contact top 2.60 um, so P Activ (down from 4.64 um) may reach 2.60 + 0.14 = 2.74 um.
+    (6, {"wp": 1900}, {"wp": 1905}),
+])
+def test_gate_contact_at_and_just_past_cnt_e(compiler, contact, at, past):
+    compiler.compile(_inverter(contact, **at))
+    with pytest.raises(compile.CompileError, match=rf"column 1: the gate contact of A on track {contact} comes closer "
+                                                   r"than Cnt.e 0.14 um to Activ"):
+        compiler.compile(_inverter(contact, **past))
+
+
+def test_gate_poly_at_and_just_past_gat_d(compiler):
+    # M8's poly (N only, column 7) runs up to its contact on track 7: 2.94 + Cnt.a/2 0.08 + Cnt.d 0.07 = 3.09 um. M5's
+    # P Activ reaches across node 6 (an end node, 0.34 um wide) to column 7's left edge, and down to 4.64 - Wp:
+    # Wp 1.48 um leaves Gat.d 0.07 um, Wp 1.485 um leaves 0.065 um.
+    s = sticks.load(STBUF)
+    s.columns[5].wp = 1480
+    compiler.compile(s)
+    s.columns[5].wp = 1485
+    with pytest.raises(compile.CompileError, match=r"column 7: the gate poly of VDD on track 7 comes closer than Gat.d 0.07 um"):
+        compiler.compile(s)

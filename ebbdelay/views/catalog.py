@@ -76,7 +76,11 @@ def table(manifests):
         lines.append(f"| `{m.name}` | {function} | {m.about} | {w:g} x {h:g} | {w * h:.2f} | {parts} | {pins} |")
     lines += ["", "Pins whose sites share one Metal2 track: " + (", ".join(one_track) or "none") + "."]
     if one_track:
-        lines += ["A three-site cell has two inner Metal2 tracks, one a pin, so its pins cannot take two."]
+        lines += ["Each has one inner Metal2 track free of other nets' metal beside its gate or node: a three-site cell has two",
+                  "inner tracks, one a pin; in a wider cell a neighbouring node's contact stack can take the other."]
+    if sized := [m for m in manifests if m.sizing]:
+        lines += ["", "## Sizing", "", "From each manifest's `sizing`."]
+        lines += [line for m in sized for line in ("", f"`{m.name}`: {m.sizing}")]
     return "\n".join(lines) + "\n"
 
 

@@ -10,7 +10,15 @@ stand on (`python -m ebbdelay.views.access`).
 | `ebd_fill_1` | none | fill, 1 site: the rails and the NWell, pSD and ThickGateOx bands, no device | 0.48 x 5.04 | 2.42 | none | no signal pin |
 | `ebd_fill_2` | none | fill, 2 sites: the rails and the NWell, pSD and ThickGateOx bands, no device | 0.96 x 5.04 | 4.84 | none | no signal pin |
 | `ebd_inv_1` | Y = !A | inverter | 1.44 x 5.04 | 7.26 | sg13_hv_nmos 1/0.45, sg13_hv_pmos 2/0.45 | A 2 (1), Y 2 (1) |
+| `ebd_stbuf_1` | X = A | Schmitt buffer: Wang's tunable trigger, tuning gates tied (Vn = VDD, Vp = VSS) | 5.76 x 5.04 | 29.03 | sg13_hv_pmos 0.7/0.45, 2 x sg13_hv_nmos 0.35/0.45, sg13_hv_pmos 1.4/0.45, sg13_hv_nmos 0.7/0.45, sg13_hv_pmos 1/0.5, sg13_hv_pmos 1/0.45, sg13_hv_nmos 0.35/1.2 | A 2 (1), X 3 (3) |
 | `ebd_tap_1` | none | well tap: ntap1 to VDD, ptap1 to VSS; the logic cells are tapless | 0.96 x 5.04 | 4.84 | ntap1, ptap1 | no signal pin |
 
-Pins whose sites share one Metal2 track: `ebd_inv_1` A, `ebd_inv_1` Y.
-A three-site cell has two inner Metal2 tracks, one a pin, so its pins cannot take two.
+Pins whose sites share one Metal2 track: `ebd_inv_1` A, `ebd_inv_1` Y, `ebd_stbuf_1` A.
+Each has one inner Metal2 track free of other nets' metal beside its gate or node: a three-site cell has two
+inner tracks, one a pin; in a wider cell a neighbouring node's contact stack can take the other.
+
+## Sizing
+
+From each manifest's `sizing`.
+
+`ebd_stbuf_1`: Input pair M1/M2 0.7/0.35 and output pair M3/M4 1.4/0.7 (L 0.45); feedback pair M6/M7 1.0/0.35 at L 0.45; the tuning devices weak by length, M5 1.0/0.5 and M8 0.35/1.2 (W/L in um). 0.35 um is the least NMOS width that holds a contact off the VSS rail in the 12-track row, so M2, M7 and M8 have it. VT- follows M1, M2, M7 and M8, VT+ follows M1, M2, M5 and M6 ("Subthreshold Modeling of a Tunable CMOS Schmitt Trigger", Section II), so M8's length and M5's width each set one threshold: they centre the window at about 0.67 and 0.33 VDD, which leaves room on all four rows at once. On the extracted cell, sign-off's bench hyst reads VT+ 0.666 and 0.664 VDD, VT- 0.319 and 0.332 VDD (tt, ss), least margin 0.284 (ss, 3.0 V, -40 C). The plan's balanced trigger gave VT+ 0.611 VDD, 0.011 above its row; an M8 of L 0.45 takes the margin to 0.138, one of L 2.0 takes VT- to 0.376 VDD ("Sizing study of ebd_stbuf_1", schematic). Output pair 1.4/0.7, not the inverter's 2/1: M8's poly contact on track 7 keeps Gat.d from M3's Activ only up to Wp 1.49.
