@@ -16,12 +16,14 @@ each sweep from its own operating point, and ngspice writes v(X) of both. It the
 Each crossing is interpolated on a straight line between the two sweep points around it. A sweep whose X
 does not start on the rail it must start on, never crosses, crosses more than once, or does not span the
 whole swing is refused, and the bench exits 1: a sweep that never switches back is a latch, never a margin.
-So is an ngspice error, and a sweep file that is missing or holds a line that is no pair of numbers.
+So is an ngspice error, a sweep file that is missing or holds a line that is no pair of numbers, and a netlist
+with no .subckt of the cell in the ports A X VDD VSS (the deck's instance would wire it wrongly).
 
     python3.11 benches/hyst.py                      (as sign-off runs it)
 """
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -100,8 +102,23 @@ def figures(up, down, vdd):
             "vh_frac": (vlh - vhl) / vdd, "margin_frac": min(vhl, vdd - vlh) / vdd}
 
 
+def check_ports(netlist):
+    """Refuse a netlist whose .subckt of the cell is missing or has other ports than the deck's instance."""
+    try:
+        text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    except OSError as error:
+        raise HystError(f"{netlist}: the netlist can't be read ({error.strerror})") from None
+    found = re.search(rf"^\s*\.subckt\s+{CELL}\b(.*)$", text, re.M | re.I)
+    if not found:
+        raise HystError(f"{netlist}: no .subckt {CELL}")
+    ports = [word for word in found[1].split() if "=" not in word]
+    if ports != PORTS.split():
+        raise HystError(f"{netlist}: .subckt {CELL} has ports {' '.join(ports)}, not {PORTS}")
+
+
 def run(vdd, header, netlist, folder):
     """Write the deck in folder, run ngspice there, and return the figures."""
+    check_ports(netlist)
     folder = Path(folder)
     for name in FILES.values():
         (folder / name).unlink(missing_ok=True)

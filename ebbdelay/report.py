@@ -37,7 +37,9 @@ def render(entries):
     lines += [
         "",
         "Bands: NMOS Activ from nactiv_bottom to nactiv_top (bottom-aligned), PMOS Activ from pactiv_bottom to",
-        "pactiv_top (top-aligned); gate contacts on the tracks between gate_track_low and gate_track_high.",
+        "pactiv_top (top-aligned); gate contacts on the tracks between gate_track_low and gate_track_high beside devices",
+        "of any width. Beside narrower devices the compiler takes any track on which the contact keeps Cnt.e, and its",
+        "poly Gat.d, from the Activ it has drawn (ebd_stbuf_1 uses tracks 3 to 7).",
         f"Tap pitch: taps at most {e['tap_pitch_sites'].value} sites "
         f"({e['tap_pitch_sites'].value * e['site_width'].value / 1000:g} um) apart, from LU.a and LU.b "
         "(every device within 20 um of a tie of its well). In OpenROAD, `tapcell -distance` is half of this",

@@ -92,7 +92,8 @@ def derive(r, pitches=None):
     rows = [j for j in range(1, height // track) if j * track - cont // 2 >= n1 + cnt_e and j * track + cont // 2 <= p0 - cnt_e]
     if not rows:
         raise TemplateError("no horizontal track between the NMOS and PMOS bands can hold a gate contact (Cnt.e)")
-    put("gate_track_low", rows[0], rows[0], "Cnt.e", "lowest track between the bands whose poly contact keeps Cnt.e")
+    put("gate_track_low", rows[0], rows[0], "Cnt.e",
+        "lowest track whose poly contact keeps Cnt.e from both bands at their full width")
     put("gate_track_high", rows[-1], rows[-1], "Cnt.e", "highest such track", upper=True)
     # The tap's ties.
     psd_in = max(rules_mod.snap_up((r.nm("pSD.b") + 1) // 2), r.nm("pSD.d") - side)

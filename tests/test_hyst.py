@@ -151,7 +151,27 @@ def _ngspice_folder(tmp_path, monkeypatch):
 def test_an_ngspice_error_fails(tmp_path, monkeypatch):
     folder = _ngspice_folder(tmp_path, monkeypatch)
     with pytest.raises(hyst.HystError, match="ngspice failed"):
-        hyst.run(VDD, folder / "header.spice", folder / "nocell.spice", folder)
+        hyst.run(VDD, folder / "noheader.spice", folder / "cells.spice", folder)
+
+
+@pytest.mark.parametrize("text, says", [
+    (".subckt ebd_stbuf_1 A X VDD VSS\n.ends\n", None),
+    (".SUBCKT ebd_stbuf_1\n+ A X VDD VSS\n.ENDS\n", None),
+    (".subckt ebd_stbuf_1 X A VDD VSS\n.ends\n", "has ports X A VDD VSS, not A X VDD VSS"),
+    (".subckt ebd_inv_1 A Y VDD VSS\n.ends\n", "no .subckt ebd_stbuf_1"),
+])
+def test_netlist_ports_are_the_deck_s(tmp_path, text, says):
+    (tmp_path / "cells.spice").write_text(text)
+    if says is None:
+        hyst.check_ports(tmp_path / "cells.spice")
+    else:
+        with pytest.raises(hyst.HystError, match=says):
+            hyst.check_ports(tmp_path / "cells.spice")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(hyst.HystError, match="the netlist can't be read"):
+        hyst.check_ports(tmp_path / "cells.spice")
 
 
 def test_dc_sweeps_agree_with_a_slow_triangle_within_10_mv(tmp_path, monkeypatch):

@@ -11,6 +11,7 @@ cell = "ebd_inv_1"      # the folder's name
 use = "library"         # or "fixture" (a test input, in tests/cases/<cell>/, never shipped)
 lef_class = "CORE"      # library: CORE, CORE WELLTAP (the tap) or CORE SPACER (fills); a fixture: BLOCK
 about = "inverter"      # one line for the cell table
+sizing = "..."          # optional: why the devices are sized so; the cell table prints it under "Sizing"
 inputs = ["A"]
 outputs = ["Y"]
 
@@ -79,6 +80,13 @@ site = 2
 (`docs/cells.md`) names every pin whose sites share one Metal2 track. The LEF writer adds each signal
 pin's antenna data from the drawn polygons (gate area under `ANTENNAMODEL OXIDE1`, drain area) and
 refuses a pin that reaches no gate and no diffusion.
+
+A gate contact may stand on a track other than 4 and 5 where the devices are narrower than the bands: the
+compiler draws it and refuses it if its Cont comes within Cnt.e, or its poly within Gat.d, of any Activ it has
+drawn. A gate on VDD or VSS (a tuning gate tied to a rail, as M8 and M5 of `ebd_stbuf_1`) holds only the
+device it turns on (an NMOS on VDD, a PMOS on VSS); the compiler ties its contact to the rail by a least-width
+Metal1 riser through the band that its column leaves empty, so no strap may cross that column between the
+contact and the rail.
 
 Other keys: `contact_n = false` / `contact_p = false` on a node with no contact (a series node); a
 `[[strap]]` with `net`, `track`, `columns = [...]` and `sites = [...]` joins nodes and gates of one net on

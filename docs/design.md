@@ -24,9 +24,9 @@ layout + committed CDL ─> signoff extract ─> extracted netlist ─> characte
 | rules | the kit's rule table, read at run time from `$PDK_ROOT` (keys such as `NW_d1`), in nm on the 5 nm grid | `ebbdelay/rules.py` |
 | layers | GDS numbers by the kit's layer names (`Activ.drawing` 1/0, `Metal1.pin` 8/2), from the kit's KLayout layer properties | `ebbdelay/layers.py` |
 | row template | site 0.48 x 5.04 um (12 tracks of 0.42 um), rails, NWell, pSD and ThickGateOx bands, tap pitch; the NMOS band holds W up to 1.0 um, the PMOS band up to 2.0 um (2.13 um as drawn); each number from its binding rule, refused if short of it | `ebbdelay/row.py`, report "Row template of ebbdelay_sg13g2_hv" |
-| manifest | what a cell is: library cell or test fixture, LEF class, inputs, outputs, functions | `ebbdelay/cells.py` |
+| manifest | what a cell is: library cell or test fixture, LEF class, inputs, outputs, functions, and why its devices are sized so (`sizing`, printed in the cell table) | `ebbdelay/cells.py` |
 | sticks | the stick diagram of a cell, read strictly: each refusal names file, line and key | `ebbdelay/sticks.py`, `ebbdelay/tomlfile.py` |
-| compiler | sticks to polygons with klayout.db: diffusion shared on equal nets and broken (Act.b) on unequal ones, contacts, gate pads, straps, pins on track crossings (two Via1 sites a pin), ties at a cell's ends, fills; refuses Metal1 closer than M1.b (a notch within one net too) or smaller than M1.d | `ebbdelay/compile.py` |
+| compiler | sticks to polygons with klayout.db: diffusion shared on equal nets and broken (Act.b) on unequal ones, contacts, gate pads, straps, pins on track crossings (two Via1 sites a pin), ties at a cell's ends, fills; a gate on VDD or VSS (a tied tuning gate) tied to its rail by a Metal1 riser through the band its column leaves empty; refuses Metal1 closer than M1.b (a notch within one net too) or smaller than M1.d, and a gate contact whose Cont comes within Cnt.e, or whose poly comes within Gat.d, of the Activ it has drawn | `ebbdelay/compile.py` |
 | schematic | each cell's hdl21 module on ihp-hdl21's `sg13_hv_nmos`/`sg13_hv_pmos`, written apart from the layout, netlisted to CDL | `cells/<cell>/schematic.py`, `ebbdelay/circuits/` |
 | views | LEF from the drawn polygons, with each signal pin's antenna data and its on-grid Via1 sites counted; behavioural Verilog from the manifest, with specify delays from the tt Liberty; the cell table and sign-off's cell list from the manifests | `ebbdelay/views/` |
 | characterisation | NLDM Liberty at each corner of the specification from the extracted netlists (section 4) | `ebbdelay/char/`, `char/` |
@@ -115,6 +115,15 @@ the planted faults. The configuration includes the
 locked specification (`signoff/ebbdelay.limits.toml`) and the generated cell list; `signoff/pending`
 lists every item not met yet. A fault is a patch in `tests/faults/` that sign-off applies to a copy of the
 project, rebuilds with `make`, and expects a named check to fail.
+
+The specification's rows that read a bench name it in `[[bench]]`. Bench `hyst` (`benches/hyst.py`, rows
+`stbuf_hysteresis`, `stbuf_upper`, `stbuf_lower`, `stbuf_margin`) is a script that sign-off runs on the
+extracted `ebd_stbuf_1` at each corner and each point of a row's `at`: it writes its own deck (A swept from 0 to
+VDD and back in 1 mV steps, each sweep from its own operating point), reads where X crosses VDD/2 in each
+sweep, and refuses a sweep that never switches back (a latch), switches more than once, starts on the wrong
+rail or does not span the swing. Sign-off takes its figures as printed, so `tests/test_hyst.py` holds its
+figure code to hand-made sweeps and compares its DC sweeps with a slow triangle transient written apart from
+it (`tests/cases/hyst/triangle.sp`), within 10 mV.
 
 ## 6. Errors
 

@@ -30,7 +30,7 @@ bottom edge, the VDD rail on the top edge. 'least' is the value the binding rule
 | nwell_side | 0.515 | 0.515 | NW.c1, NW.e1 | NWell reaches past the left and right edges, so P+Activ and ties at a row's end keep NW.c1 |
 | nwell_top | 0.22 | 0.22 | NW.c1, NW.e1 | NWell reaches past the top edge (the flipped row above merges with it) |
 | tgo_past_edge | 0.165 | 0.165 | TGO.a, TGO.c, TGO.e | ThickGateOx covers the cell and reaches past every edge, so abutted cells merge (no TGO.e gap) |
-| gate_track_low | 4 | 4 | Cnt.e | lowest track between the bands whose poly contact keeps Cnt.e |
+| gate_track_low | 4 | 4 | Cnt.e | lowest track whose poly contact keeps Cnt.e from both bands at their full width |
 | gate_track_high | 5 | at most 5 | Cnt.e | highest such track |
 | ptap_psd_side | 0.155 | 0.155 | pSD.b, pSD.d | the tap's pSD inset from its sides: two taps abut at pSD.b, a neighbour's N+Activ keeps pSD.d |
 | ptap_activ_side | 0.185 | 0.185 | pSD.c1 | ptap Activ inside its pSD |
@@ -40,7 +40,9 @@ bottom edge, the VDD rail on the top edge. 'least' is the value the binding rule
 | tap_pitch_sites | 83 | at most 83 | LU.a, LU.b | taps at most this many sites apart: every cell within LU.a/LU.b of a tie |
 
 Bands: NMOS Activ from nactiv_bottom to nactiv_top (bottom-aligned), PMOS Activ from pactiv_bottom to
-pactiv_top (top-aligned); gate contacts on the tracks between gate_track_low and gate_track_high.
+pactiv_top (top-aligned); gate contacts on the tracks between gate_track_low and gate_track_high beside devices
+of any width. Beside narrower devices the compiler takes any track on which the contact keeps Cnt.e, and its
+poly Gat.d, from the Activ it has drawn (ebd_stbuf_1 uses tracks 3 to 7).
 Tap pitch: taps at most 83 sites (39.84 um) apart, from LU.a and LU.b (every device within 20 um of a tie of its well). In OpenROAD, `tapcell -distance` is half of this
 (19.92 um): its checkerboard puts taps twice -distance apart in a row.
 
