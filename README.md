@@ -53,27 +53,47 @@ open items, `signoff/pending`, which CI prints; no release is cut while that lis
 | `ebbdelay/block/` | the routed block's netlist, flow settings, GDS merge and report |
 | `block/` | `ebd_block.v` (generated), `flow.tcl` (the OpenROAD flow), `settings/*.tcl` (generated flow settings) |
 | `cdl/ lef/ lib/ verilog/` | committed views of the library cells, each generated (its header names the generator); `lib/` holds one Liberty a corner |
+| `benches/` | `hyst.py`, the bench that sign-off runs for the Schmitt buffer's rows (`[[bench]] hyst`) |
 | `signoff/` | `ebbdelay.toml` (configuration), `ebbdelay.cells.toml` (generated cell list), `ebbdelay.limits.toml` (locked specification), `pending` |
-| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), the review table, CI times |
+| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), the review table, CI times; `docs/studies/` the sizing study of `ebd_stbuf_1` and the second review's cases |
 | `tests/` | unit tests; `tests/cases/` own inputs, among them the test fixture `ebd_case_break_1` with its views; `tests/faults/` planted bugs for sign-off's faults check |
 
 ## Cells
 
 The cell table, generated from the manifests with sizes from the LEF and devices from the schematics,
-is "Cells of ebbdelay_sg13g2_hv". Built so far: `ebd_inv_1` (Y = !A), the tap `ebd_tap_1` and the
-fills `ebd_fill_1` and `ebd_fill_2`; every other cell of the brief is a `todo:cell:` row of `signoff/pending`.
+is "Cells of ebbdelay_sg13g2_hv". Built so far: `ebd_inv_1` (Y = !A), the Schmitt buffer `ebd_stbuf_1`
+(X = A), the tap `ebd_tap_1` and the fills `ebd_fill_1` and `ebd_fill_2`; every other cell of the brief is a
+`todo:cell:` row of `signoff/pending`.
 Each signal pin offers two on-grid Via1 sites and carries antenna data (`ANTENNAMODEL OXIDE1`) in its LEF.
 
 Area beside the kit: `ebd_inv_1` is 7.26 um2 (sign-off's `lvs` figure `ebd_inv_1.area_um2`), the kit's 1.2 V
 `sg13g2_inv_1` 5.44 um2 (1.44 x 3.78 um, its LEF); the kit has no 3.3 V core inverter. Taps: at most 83 sites
 (39.84 um) apart ("Row template of ebbdelay_sg13g2_hv").
 
+**The Schmitt buffer `ebd_stbuf_1`** is Wang's tunable trigger ("Subthreshold Modeling of a Tunable CMOS Schmitt
+Trigger", Fig. 1(a)) with its tuning gates tied, Vn = VDD and Vp = VSS, its devices named M1..M8 as in the paper;
+the sizes and why are under "Sizing" in the cell table. Its window, from sign-off's bench `hyst` (DC sweeps of A
+up and down on the extracted cell; `.ci/run` on a clean clone at f35d13b, 2026-12-21), as shares of VDD:
+
+| corner | VT+ (row: at least 0.60) | VT- (row: at most 0.40) | hysteresis (row: at least 0.20) | least margin over 3.0-3.6 V, -40-125 C (row: at least 0.20) |
+|---|---|---|---|---|
+| tt, 3.3 V, 25 C | 0.666 (2.198 V) | 0.319 (1.053 V) | 0.347 | 0.293 (3.0 V, -40 C) |
+| ss, 3.0 V, 125 C | 0.664 (1.992 V) | 0.332 (0.997 V) | 0.332 | 0.284 (3.0 V, -40 C) |
+
+With M7's feedback node cut (sign-off's fault `cut_m7_feedback`), VT- rises to 0.455 VDD at tt and 0.467 at ss,
+and `stbuf_lower` fails, as the plan's review foresaw (same run). The bench's DC sweeps agree with a slow triangle
+transient written apart from it to 0.2 mV at tt (`tests/test_hyst.py`, on the committed schematic: VT+ 2.1985
+against 2.1983 V, VT- 1.0526 against 1.0528 V). Area 29.03 um2 (5.76 x 5.04 um, 12 sites; `ebd_stbuf_1.area_um2`);
+the kit's `sg13g2_stdcell` has no Schmitt cell (its LEF lists none), and its 1.2 V `sg13g2_buf_1`, with no
+hysteresis, is 7.26 um2 (1.92 x 3.78 um).
+
 ## Liberty
 
 `lib/ebbdelay_tt_3p3V_25C.lib` and `lib/ebbdelay_ss_3p0V_125C.lib`: NLDM, 7 input slews (0.04 to 3.2 ns, 20-80 %)
 x 7 loads (each arc's least load to 100 fF), delay at 50 % of VDD, a straight-ramp driver, ngspice at a 5 ps
 maximum step on the netlists that `signoff extract` writes; tap and fills as area only. Sign-off's `liberty`
-and `arcs` pass at both corners (`make check` at e0c852f; `.ci/run` on a clean clone at e36e767, 2026-12-20).
+and `arcs` pass at both corners (`.ci/run` on a clean clone at f35d13b, 2026-12-21: liberty 48 of 48 items, arcs
+36 of 36).
 Read them with `read_liberty` in OpenROAD or OpenSTA, and the LEF beside them. How they are made: "The
 design of ebbdelay", section 4.
 
@@ -85,6 +105,19 @@ bilinear interpolation; ours as committed at 95bb9b6, the kit's `sg13g2_stdcell_
 | `ebd_inv_1`, tt 3.3 V 25 C | 122.6 / 86.7 | 95.4 / 83.7 | 5.88 | 0.55 |
 | `ebd_inv_1`, ss 3.0 V 125 C | 155.6 / 122.5 | 128.6 / 100.2 | 5.63 | 66.6 |
 | `sg13g2_inv_1`, typ 1.2 V 25 C | 99.0 / 96.0 | 80.3 / 69.4 | 2.87 | 63.0 |
+
+`ebd_stbuf_1` beside the kit's `sg13g2_buf_1`, which has no hysteresis (read the same way; ours as committed at
+79d7376, unchanged at f35d13b):
+
+| cell, corner | rise / fall delay (ps) | rise / fall transition (ps) | input cap (fF) | leakage (pW) |
+|---|---|---|---|---|
+| `ebd_stbuf_1`, tt 3.3 V 25 C | 357.0 / 354.2 | 151.3 / 131.1 | 2.88 | 0.92 |
+| `ebd_stbuf_1`, ss 3.0 V 125 C | 476.0 / 497.4 | 231.8 / 195.1 | 2.80 | 112.8 |
+| `sg13g2_buf_1`, typ 1.2 V 25 C | 135.8 / 133.6 | 55.8 / 45.8 | 2.26 | 110.3 |
+
+The buffer's delay grows with the input's slew far more than an inverter's (1.39 ns rising at 3.2 ns and the
+least load, tt): it switches when the input reaches VT+ (0.67 VDD) or VT- (0.32 VDD), which a slow ramp reaches
+well after its 50 % point, from which the delay is measured.
 
 The interpolation was checked once against a transient at that very point (0.2 ns, 10 fF; the
 characteriser's deck, run apart from `make` at e0c852f): rise / fall delay 122.9 / 87.0 ps at tt and

@@ -18,6 +18,10 @@ on 2 cores. Each run started from an empty `build/` in a fresh clone beside the 
 | 2026-12-20 | e0c852f | `taskset -c 0,1 make check JOBS=2` (`ebbdelay.char -j 2`; `signoff run -j 2`) | 2 | 139 s | SIGNOFF OPEN |
 | 2026-12-20 | e0c852f | `make libs` alone (`ebbdelay.char`, 130 ngspice runs; the extracted netlists already built) | 8 | 6.3 s | Liberty written |
 | 2026-12-20 | e0c852f | `taskset -c 0,1 make libs JOBS=2` | 2 | 18.6 s | Liberty written |
+| 2026-12-21 | f35d13b | `.ci/run` with HOME unset, `CI=true` (venv from PyPI; 276 unit tests; views with characterisation; `make block`; `signoff run -j 8`, four faults) | 8 | 438 s | SIGNOFF OPEN, exit 0 |
+| 2026-12-21 | f35d13b | `taskset -c 0,1 make check JOBS=2` (`ebbdelay.char -j 2`; `signoff run -j 2`) | 2 | 566 s | SIGNOFF OPEN |
+| 2026-12-21 | f35d13b | `make libs` alone (`ebbdelay.char`, 260 ngspice runs; the extracted netlists already built) | 8 | 32.4 s | Liberty written |
+| 2026-12-21 | f35d13b | `taskset -c 0,1 make libs JOBS=2` | 2 | 115.5 s | Liberty written |
 
 Contents at 4e437aa: cells `ebd_inv_1`, `ebd_tap_1` and the fixture `ebd_case_break_1`; no characterisation
 yet (no transients). The longest checks were drc and abutment (10 to 15 s each on 8 cores) and the one fault.
@@ -38,3 +42,13 @@ probes, 98 grid points) and 2 DC leakage runs, printed as planned by the charact
 `arcs` (sign-off prints 7 s on 8 cores, 31 s on 2; checks run side by side) and a third fault,
 `ramp_full_swing`, which re-characterises in a copy (sign-off prints 48 s for `faults` on 8 cores, 46 s on 2). Against the 45-minute budget on 2
 cores: 139 s.
+
+Contents at f35d13b: the cells of e0c852f and the Schmitt buffer `ebd_stbuf_1`. Characterisation: 256 transients (60
+probes, 196 grid points) and 4 DC leakage runs, as the characteriser prints; `ebd_stbuf_1`'s windows are longer than
+the inverter's (its settling at the slowest slew), so `make libs` went from 6.3 to 32.4 s on 8 cores. The block holds
+240 `ebd_inv_1` and 240 `ebd_stbuf_1` (sign-off's `routed` 26 s on 8 cores, 85 s on 2). Sign-off's bench `hyst` runs
+10 times (2 corners, each at its own supply and temperature and at the 4 points of `stbuf_margin`'s `at`; `spec` 17 s
+on 8 cores, 89 s on 2), and a fourth fault, `cut_m7_feedback`, re-runs `spec:stbuf_lower` in a copy in 5 s. The
+longest part is the fault `ramp_full_swing`, which re-characterises both logic cells in a copy with one worker (its
+build took 238 s of the 250 s that sign-off prints for `faults` on 8 cores; 172 s for `faults` on 2 cores). Unit
+tests: 53 s on 8 cores, 166 s on 2. Against the 45-minute budget on 2 cores: 566 s.

@@ -7,14 +7,14 @@ as run by `make check` on 2026-12-20 (SIGNOFF OPEN, every failure on `signoff/pe
 
 | # | finding | where it stands | shown by |
 |---|---|---|---|
-| R1 | cutting M7 passes the hysteresis rows | lands with the Schmitt buffer ebd_stbuf_1 (issue "Central cell 2") | not yet: `signoff/pending` rows `ebbdelay:spec:stbuf_*` and `todo:fault:cut_m7_feedback` |
+| R1 | cutting M7 passes the hysteresis rows | fixed for `ebd_stbuf_1` (issue "Central cell 2") | the window rows `stbuf_upper`, `stbuf_lower`, `stbuf_hysteresis` pass on the intact cell (bench `hyst` on the extracted cell, `.ci/run` on a clean clone at f35d13b: VT+ 0.666 and 0.664 VDD, VT- 0.319 and 0.332 VDD at tt and ss); sign-off's fault `cut_m7_feedback` (`tests/faults/cut_m7_feedback.patch`: M7's source cut from M8 in the cell's sticks, schematic and committed CDL, so LVS still matches) is caught by `spec:stbuf_lower`, VT- 0.455 VDD at tt and 0.467 at ss against the row's 0.40 (same run). The bench's figures: `tests/test_hyst.py` computes them from hand-made sweeps (each of the four rows 2 mV inside and 2 mV past its limit, the margin with VT- and with VDD - VT+ the smaller) and compares its DC sweeps with a slow triangle transient written apart from it, `tests/cases/hyst/triangle.sp`, within 10 mV (0.2 mV apart at tt on the committed schematic) |
 | R2 | fault patches never reach an installed generator | fixed | `tests/test_tree.py` (ebbdelay imported from the working tree; no `ebbdelay` distribution in the venv); Make runs `python -m ebbdelay...` with `PYTHONPATH=.`; sign-off's fault `share_unequal_diffusion` is caught (`faults`: "caught by lvs:ebd_case_break_1"), so the patched compiler is the one that ran |
 | R3 | a D0/D1 swap hides inside Liberty's 5 % | lands with ebd_pdly2_1 | not yet: `ebbdelay:spec:pdly_monotonic`, `todo:fault:swap_d0_d1` |
-| R4 | the widest code latches at corners no check runs | lands with ebd_stbuf_1 (`stbuf_margin` over `at`) and ebd_pdly2_1 (`pdly_margin`, sf/fs run); see also second review, case 1 | not yet: `ebbdelay:spec:stbuf_margin`, `ebbdelay:spec:pdly_margin` |
+| R4 | the widest code latches at corners no check runs | `ebd_stbuf_1`'s part fixed; `ebd_pdly2_1`'s lands with that cell (`pdly_margin`, the sf/fs run); see also second review, case 1 | `stbuf_margin` holds over 3.0-3.6 V and -40-125 C at tt and ss: least 0.284 at ss, 3.0 V, -40 C (bench `hyst`, `.ci/run` at f35d13b). A sweep that never switches back fails the bench, never reads as a margin: `tests/test_hyst.py::test_latched_high_fails_rather_than_reading_a_margin` and `::test_latched_low_fails`. At sf and fs, which no row reads, the schematic's least margin is 0.266 over the same points ("Sizing study of ebd_stbuf_1"); the extracted cell's sf/fs run, and the datasheet that prints it, are not written (`todo:view:datasheet`). Open for the programmable cell: `ebbdelay:spec:pdly_margin` |
 | R5 | generated cells sit where sign-off never looks | lands with the generator | not yet: `todo:generator:cell_from_parameters` |
 | R6 | views rebuilt over their committed copies | fixed | every view is built under `build/`; `make views-commit` alone writes the committed copies (`cdl/`, `lef/`, `verilog/`, `docs/row-template.md`, `docs/cells.md`, `signoff/ebbdelay.cells.toml`, and the fixture's views in `tests/cases/ebd_case_break_1/`); nine `[[rebuilt]]` pairs (four at the first landing). Run once on 2026-12-20: `lef/ebd_inv_1.lef` with one pin rectangle moved 10 nm, `signoff run ... --only rebuilt` gave FAIL "lef/ebd_inv_1.lef: differs from build/lef/ebd_inv_1.lef"; the file was then restored |
 | R7 | peak supply current has no second check | lands with the supply study | not yet: `todo:study:supply_noise`, `ebbdelay:spec:supply_peak` |
-| R8 | CI timed on 8 cores, machine may have 2 | fixed for the landed library | `docs/ci-times.md` (`make check` on 8 cores and under `taskset -c 0,1`, with characterisation: 95 s and 139 s at e0c852f); `signoff run -j $(nproc)` and `ebbdelay.char -j $(nproc)`, one ngspice thread a run; `tests/test_char.py::test_planned_count_of_the_landed_library` counts the planned transients by hand (128: 30 probes and 98 grid points) and bounds them at 2,400 (20 minutes on 2 cores at 1 s each) |
+| R8 | CI timed on 8 cores, machine may have 2 | fixed for the landed library | `docs/ci-times.md` (`make check` on 8 cores and under `taskset -c 0,1`, with characterisation: 95 s and 139 s at e0c852f; `.ci/run` on 8 cores 438 s and `taskset -c 0,1 make check` 566 s at f35d13b, with `ebd_stbuf_1`); `signoff run -j $(nproc)` and `ebbdelay.char -j $(nproc)`, one ngspice thread a run; `tests/test_char.py::test_planned_count_of_the_landed_library` counts the planned transients by hand (256 since `ebd_stbuf_1`: 60 probes and 196 grid points) and bounds them at 2,400 (20 minutes on 2 cores at 1 s each) |
 | R9 | 0.4 s per transient only at a step too coarse for 2 ps | fixed | `char/ebbdelay.char.toml` `max_step_ps = 5`, which `tests/test_char.py::test_transient_deck_sets_the_5_ps_step_and_one_thread` reads from the deck's `tran` line; least load of each table from a ladder so that both transitions reach 40 ps (`test_committed_liberty_index_and_limits`); one transient a grid point for both edges and the energy; sign-off `arcs` 18 of 18 at tt and ss (`make check`, e0c852f); 0.29 core-seconds a run (`taskset -c 0,1 make libs JOBS=2`: 130 ngspice runs in 18.6 s) |
 | R10 | the Schmitt-vs-chain row cannot be met on total peak | lands with the supply study | the row `supply_vs_chain` is a stretch row (internal peak), so it gates nothing and has no pending row; `todo:study:supply_noise` |
 
