@@ -3,6 +3,8 @@
 #   make libs         characterise: signoff extract, then python -m ebbdelay.char, into build/lib/
 #   make check        unit tests, then sign-off (signoff run signoff/ebbdelay.toml -j N)
 #   make views-commit refresh the committed views (and lib/) from build/
+#   make cell STAGES=N LENGTH=L SCHMITT=on|off NAME=...   a delay cell from parameters, outside the cell table: every
+#                     view under build/gen/NAME/ (python -m ebbdelay cell); judge it with signoff/gen/ebbdelay.toml
 # Cells are found from their manifests: cells/<cell>/cell.toml (library cells) and tests/cases/<cell>/cell.toml
 # (test fixtures, whose views stay in their own folder). Python runs from the project's root with a relative
 # PYTHONPATH; the venv holds third-party packages only. Every view is a file target: a second make with
@@ -14,11 +16,15 @@ VENV ?= .venv
 PY := PYTHONPATH=. $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-CELLS := $(sort $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml)))
+# The cell table (cells/generated.toml) lists the library's generated cells, which have no folder: "cells/<cell>" names
+# them to every command.
+TABLE := cells/generated.toml
+GENERATED := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(TABLE))
+CELLS := $(sort $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml)) $(GENERATED))
 CASES := $(sort $(patsubst tests/cases/%/cell.toml,%,$(wildcard tests/cases/*/cell.toml)))
 LIB_DIRS := $(CELLS:%=cells/%)
 CASE_DIRS := $(CASES:%=tests/cases/%)
-INPUTS := $(foreach d,$(LIB_DIRS) $(CASE_DIRS),$(wildcard $(d)/*.toml $(d)/*.py))
+INPUTS := $(foreach d,$(LIB_DIRS) $(CASE_DIRS),$(wildcard $(d)/*.toml $(d)/*.py)) $(TABLE)
 SOURCES := $(wildcard ebbdelay/*.py ebbdelay/*/*.py)
 DONE := $(VENV)/.done
 
@@ -37,7 +43,7 @@ LIBS := build/lib/ebbdelay_tt_3p3V_25C.lib build/lib/ebbdelay_ss_3p0V_125C.lib
 TT_LIB := build/lib/ebbdelay_tt_3p3V_25C.lib
 CHAR_INPUTS := char/ebbdelay.char.toml char/header.lib signoff/ebbdelay.limits.toml
 
-.PHONY: all views layouts schematics lefs verilogs docs libs extracted views-commit test check signoff venv clean
+.PHONY: all views layouts schematics lefs verilogs docs libs extracted views-commit test check signoff venv clean cell
 
 all: views
 
@@ -94,6 +100,10 @@ views-commit: views
 	$(foreach c,$(CASES),cp build/cases/$(c)/$(c).cdl build/cases/$(c)/$(c).lef build/cases/$(c)/$(c).v tests/cases/$(c)/;)
 	cp build/docs/row-template.md build/docs/cells.md docs/
 	cp build/config/ebbdelay.cells.toml signoff/
+
+# A user's cell needs no view of the library's to be built.
+cell: | $(DONE)
+	$(PY) -m ebbdelay cell --stages "$(STAGES)" --length "$(LENGTH)" --schmitt "$(SCHMITT)" --name "$(NAME)" -j $(JOBS)
 
 test: | $(DONE)
 	$(PY) -m pytest -q tests

@@ -1,13 +1,24 @@
-"""Bench hyst of ebbdelay: the DC window of the Schmitt buffer ebd_stbuf_1 (sign-off [[bench]] with command).
+"""Bench hyst of ebbdelay: the DC window of a Schmitt trigger, read at pin A of ebd_stbuf_1 or at the trigger's own
+input node inside a cell (sign-off [[bench]] with command).
 
 Sign-off runs it once for each corner and each point of a row's `at`, from the project's root, with
 SIGNOFF_VDD, SIGNOFF_DIR, SIGNOFF_HEADER (models, temperature) and SIGNOFF_NETLIST (the extracted cell) set.
-It writes a deck in SIGNOFF_DIR that solves A swept from 0 V to VDD and from VDD back to 0 V in 1 mV steps,
-each sweep from its own operating point, and ngspice writes v(X) of both. It then prints, each as
-"name = number":
+It writes a deck in SIGNOFF_DIR that solves a sweep from 0 V to VDD and from VDD back to 0 V in 1 mV steps,
+each sweep from its own operating point, and ngspice writes v(X) of both. What is swept:
 
-    vlh          A where X first crosses VDD/2 on the way up (V)
-    vhl          A where X first crosses VDD/2 on the way down (V)
+    python3.11 benches/hyst.py                              pin A of ebd_stbuf_1 (as sign-off runs it for the
+                                                            rows stbuf_*)
+    python3.11 benches/hyst.py --cell CELL                  pin A of CELL
+    python3.11 benches/hyst.py --cell CELL --node NODE      the inner node NODE of CELL's instance, driven by a
+                                                            voltage source on xdut.NODE (ngspice's flattened name),
+                                                            every input port held at 0 V; e.g. --cell ebd_dly2_1
+                                                            --node trig, the input of the delay cell's trigger
+
+In both modes X is the cell's output, and the cell's ports must be A X VDD VSS. It then prints, each as
+"name = number", with "the sweep" meaning A or NODE:
+
+    vlh          the sweep where X first crosses VDD/2 on the way up (V)
+    vhl          the sweep where X first crosses VDD/2 on the way down (V)
     vlh_frac     vlh / VDD
     vhl_frac     vhl / VDD
     vh_frac      (vlh - vhl) / VDD
@@ -16,12 +27,14 @@ each sweep from its own operating point, and ngspice writes v(X) of both. It the
 Each crossing is interpolated on a straight line between the two sweep points around it. A sweep whose X
 does not start on the rail it must start on, never crosses, crosses more than once, or does not span the
 whole swing is refused, and the bench exits 1: a sweep that never switches back is a latch, never a margin.
-So is an ngspice error, a sweep file that is missing or holds a line that is no pair of numbers, and a netlist
-with no .subckt of the cell in the ports A X VDD VSS (the deck's instance would wire it wrongly).
-
-    python3.11 benches/hyst.py                      (as sign-off runs it)
+So is an ngspice error, a sweep file that is missing or holds a line that is no pair of numbers, a netlist
+with no .subckt of the cell in the ports A X VDD VSS (the deck's instance would wire it wrongly), and an
+unknown option or an option without its value. With --node, so is a netlist whose .subckt of the cell uses no
+node of that name, or has it as a port: ngspice makes a new node for a source on a name that the instance does
+not hold, and the sweep would drive nothing (design review T1).
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -30,6 +43,7 @@ from pathlib import Path
 
 CELL = "ebd_stbuf_1"
 PORTS = "A X VDD VSS"
+INPUTS = ("A",)  # the ports held at 0 V while --node sweeps an inner node
 STEP_V = 0.001
 FILES = {"up": "hyst_up.txt", "down": "hyst_down.txt"}
 
@@ -38,15 +52,21 @@ class HystError(Exception):
     """A sweep that gives no window: the message names the sweep and what is wrong."""
 
 
-def deck(vdd, header, netlist):
-    """The ngspice deck of both sweeps, at supply vdd (V)."""
+def deck(vdd, header, netlist, cell=CELL, node=None):
+    """The ngspice deck of both sweeps, at supply vdd (V): of pin A, or with node, of xdut.NODE with A at 0 V."""
+    if node is None:
+        title, sources, swept = "A swept", [f"v{port.lower()} {port} 0 0" for port in INPUTS], "va"
+    else:
+        held = ", ".join(f"{port} held at 0 V" for port in INPUTS)
+        title = f"node xdut.{node} swept ({held})"
+        sources, swept = [f"v{port.lower()} {port} 0 0" for port in INPUTS] + [f"vnode xdut.{node} 0 0"], "vnode"
     return "\n".join([
-        f"* hyst: {CELL}, A swept 0 -> {vdd:g} V -> 0 in {STEP_V * 1000:g} mV steps",
+        f"* hyst: {cell}, {title} 0 -> {vdd:g} V -> 0 in {STEP_V * 1000:g} mV steps",
         f'.include "{header}"', f'.include "{netlist}"',
-        f"xdut {PORTS} {CELL}", f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0", "va A 0 0",
+        f"xdut {PORTS} {cell}", f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0", *sources,
         ".control", "set wr_singlescale", "option numdgt=10",
-        f"dc va 0 {vdd:g} {STEP_V:g}", f"wrdata {FILES['up']} v(X)",
-        f"dc va {vdd:g} 0 {-STEP_V:g}", f"wrdata {FILES['down']} v(X)",
+        f"dc {swept} 0 {vdd:g} {STEP_V:g}", f"wrdata {FILES['up']} v(X)",
+        f"dc {swept} {vdd:g} 0 {-STEP_V:g}", f"wrdata {FILES['down']} v(X)",
         "quit", ".endc", ".end", ""])
 
 
@@ -102,27 +122,56 @@ def figures(up, down, vdd):
             "vh_frac": (vlh - vhl) / vdd, "margin_frac": min(vhl, vdd - vlh) / vdd}
 
 
-def check_ports(netlist):
-    """Refuse a netlist whose .subckt of the cell is missing or has other ports than the deck's instance."""
+def _subckt(netlist, cell):
+    """(ports, body) of the .subckt of cell in netlist: its port names, and its element lines (continuations joined,
+    comments dropped) up to its .ends."""
     try:
-        text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+        text = re.sub(r"\n[ \t]*\+", " ", Path(netlist).read_text())
     except OSError as error:
         raise HystError(f"{netlist}: the netlist can't be read ({error.strerror})") from None
-    found = re.search(rf"^\s*\.subckt\s+{CELL}\b(.*)$", text, re.M | re.I)
+    found = re.search(rf"^[ \t]*\.subckt[ \t]+{re.escape(cell)}(?![\w.])(.*)$", text, re.M | re.I)
     if not found:
-        raise HystError(f"{netlist}: no .subckt {CELL}")
-    ports = [word for word in found[1].split() if "=" not in word]
+        raise HystError(f"{netlist}: no .subckt {cell}")
+    body = []
+    for line in text[found.end():].splitlines():
+        line = re.split(r"\s[$;]", line, maxsplit=1)[0].strip()
+        if re.match(r"\.ends\b", line, re.I):
+            break
+        if line and not line.startswith("*"):
+            body.append(line)
+    return [word for word in found[1].split() if "=" not in word], body
+
+
+def check_ports(netlist, cell=CELL):
+    """Refuse a netlist whose .subckt of the cell is missing or has other ports than the deck's instance."""
+    ports, _ = _subckt(netlist, cell)
     if ports != PORTS.split():
-        raise HystError(f"{netlist}: .subckt {CELL} has ports {' '.join(ports)}, not {PORTS}")
+        raise HystError(f"{netlist}: .subckt {cell} has ports {' '.join(ports)}, not {PORTS}")
 
 
-def run(vdd, header, netlist, folder):
+def check_node(netlist, cell, node):
+    """Refuse a netlist whose .subckt of the cell does not use node as an inner node: a source on xdut.NODE would
+    then make a new node of its own and the sweep would drive nothing. Names are compared as ngspice does, without
+    case; the first word of a line (the element's name) and words with "=" (parameters) are no nodes."""
+    ports, body = _subckt(netlist, cell)
+    if node.lower() in (port.lower() for port in ports):
+        raise HystError(f"{netlist}: node {node} is a port of .subckt {cell}, not an inner node: "
+                        f"xdut.{node} is no node of the instance (sweep the pin without --node)")
+    if not any(node.lower() == word.lower() for line in body
+               for word in line.split()[1:] if "=" not in word):
+        raise HystError(f"{netlist}: .subckt {cell} uses no node {node}: a source on xdut.{node} would drive a new "
+                        f"node of its own, not the cell")
+
+
+def run(vdd, header, netlist, folder, cell=CELL, node=None):
     """Write the deck in folder, run ngspice there, and return the figures."""
-    check_ports(netlist)
+    check_ports(netlist, cell)
+    if node is not None:
+        check_node(netlist, cell, node)
     folder = Path(folder)
     for name in FILES.values():
         (folder / name).unlink(missing_ok=True)
-    (folder / "hyst.sp").write_text(deck(vdd, header, netlist))
+    (folder / "hyst.sp").write_text(deck(vdd, header, netlist, cell, node))
     done = subprocess.run(["ngspice", "-b", "hyst.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "hyst.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or any(word in line.lower() for line in done.stdout.splitlines()
@@ -131,10 +180,29 @@ def run(vdd, header, netlist, folder):
     return figures(read_sweep(folder / FILES["up"]), read_sweep(folder / FILES["down"]), vdd)
 
 
-def main():
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise HystError(message)
+
+
+def options(argv):
+    """(cell, node) of the command line; node None sweeps pin A. An unknown option or one without its value is refused."""
+    parser = _Parser(prog="hyst", allow_abbrev=False, add_help=False)
+    parser.add_argument("--cell", default=CELL)
+    parser.add_argument("--node")
+    found = parser.parse_args(list(argv))
+    for name, value in (("--cell", found.cell), ("--node", found.node)):
+        if value is not None and not re.fullmatch(r"[^\s.=()'\"]+", value):
+            raise HystError(f"{name} {value!r} is no SPICE name")
+    return found.cell, found.node
+
+
+def main(argv=()):
     try:
+        cell, node = options(argv)
         vdd = float(os.environ["SIGNOFF_VDD"])
-        found = run(vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+        found = run(vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
+                    cell, node)
     except KeyError as error:
         print(f"hyst: {error.args[0]} is not set; sign-off runs this bench", file=sys.stderr)
         return 1
@@ -147,4 +215,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

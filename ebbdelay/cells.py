@@ -1,8 +1,11 @@
-"""Cell manifests: one cell.toml for each fixed cell, which every view follows.
+"""Cell manifests: one cell.toml for each fixed cell, which every view follows, and the cell table of the
+library's generated cells.
 
 A library cell lives in cells/<cell>/, a test fixture in tests/cases/<cell>/; the folder holds the
-manifest cell.toml, the stick diagram sticks.toml and the schematic schematic.py. The manifest says
-what the cell is:
+manifest cell.toml, the stick diagram sticks.toml and the schematic schematic.py. A generated cell has no
+folder: it is a row of the cell table cells/generated.toml (its parameters), and the generator
+(ebbdelay.delay) makes its manifest, stick model and schematic in memory; "cells/<cell>" names it wherever
+a command takes a cell folder. The manifest says what the cell is:
 
     cell = "ebd_inv_1"
     use = "library"          # "library": a cell of ebbdelay_sg13g2_hv; "fixture": a test input, never shipped
@@ -28,6 +31,7 @@ SUPPLIES = ("VDD", "VSS")
 LIBRARY_CLASSES = ("CORE", "CORE WELLTAP", "CORE SPACER")
 FIXTURE_CLASS = "BLOCK"
 LIBRARY_ROOT, FIXTURE_ROOT = Path("cells"), Path("tests/cases")
+TABLE = "generated.toml"  # the cell table, in LIBRARY_ROOT
 
 
 class ManifestError(Exception):
@@ -46,6 +50,7 @@ class Manifest:
     outputs: tuple
     functions: dict
     sizing: str = ""
+    generated: object = None  # a generated cell's parameters (ebbdelay.delay.Params); None for a fixed cell
 
     @property
     def fixture(self):
@@ -86,8 +91,13 @@ FUNCTION = re.compile(r"[\w!&|^() ]+")
 
 
 def load(folder):
-    """The manifest of a cell's folder. Everything it can't read is refused naming the file, line and key."""
+    """The manifest of a cell's folder, or of a cell of the table where cells/<cell> has no cell.toml. Everything
+    it can't read is refused naming the file, line and key."""
     folder = Path(folder)
+    if not (folder / "cell.toml").exists() and folder.parent.name == LIBRARY_ROOT.name:
+        table = {m.name: m for m in generated(folder.parent.parent)}
+        if folder.name in table:
+            return table[folder.name]
     doc = tomlfile.read(folder / "cell.toml", ManifestError)
     top = doc.top("manifest")
     name = top.name("cell", required=True)
@@ -120,17 +130,31 @@ def load(folder):
         if not FUNCTION.fullmatch(text) or not names <= set(inputs):
             table.fail(output, f"must be a function of the inputs ({' '.join(inputs) or 'none'}) in ! & | ^ ( ), "
                                f"not {text!r}")
+        try:
+            evaluator(text)
+        except ValueError as error:
+            table.fail(output, f"can't be parsed: {str(error).removeprefix(f'function {text!r}: ')}")
     return Manifest(name, folder, doc.source, use, lef_class, about, tuple(inputs), tuple(outputs), functions,
                     " ".join(top.string("sizing", "").split()))
 
 
+def generated(root="."):
+    """The manifests of the cell table's cells (none where there is no table), made by the generator."""
+    from . import delay  # the generator reads manifests itself
+    path = Path(root) / LIBRARY_ROOT / TABLE
+    return delay.table(path, root) if path.exists() else []
+
+
 def find(root="."):
-    """(library manifests, fixture manifests), each sorted by name, from every cell.toml under the roots."""
+    """(library manifests, fixture manifests), each sorted by name, from every cell.toml under the roots and the
+    cell table."""
     root = Path(root)
     found = []
     for base in (LIBRARY_ROOT, FIXTURE_ROOT):
-        found.append(sorted((load(p.parent) for p in (root / base).glob("*/cell.toml")), key=lambda m: m.name))
+        found.append([load(p.parent) for p in (root / base).glob("*/cell.toml")])
     library, fixtures = found
+    library = sorted(library + generated(root), key=lambda m: m.name)
+    fixtures = sorted(fixtures, key=lambda m: m.name)
     if misplaced := [m for m in library if m.fixture] + [m for m in fixtures if not m.fixture]:
         raise ManifestError(f"{misplaced[0].source}: a {misplaced[0].use} cell under the wrong folder "
                             f"(library cells in {LIBRARY_ROOT}/, fixtures in {FIXTURE_ROOT}/)")

@@ -18,6 +18,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import cells as cells_mod
+from . import delay
 from . import layers as layers_mod
 from . import row as row_mod
 from . import rules as rules_mod
@@ -82,40 +83,41 @@ class Compiler:
         return ("left" if wl else "right"), self.end_width(contacted)
 
     # the cell ------------------------------------------------------------------
+    def place(self, s):
+        """(xs, plans, sites, shift): each device column's [x0, x1] (nm), each node's side plans, the cell's sites and
+        the columns' shift from the left edge. Tie columns stand at the cell's ends, each drawn as a tap of its own
+        sites; the devices between; a fill is a cell of its own."""
+        t = self.t
+        ties = {i: c for i, c in enumerate(s.columns) if isinstance(c, Tie)}
+        tie_sites = sum(c.sites for c in ties.values())
+        fill = next((c for c in s.columns if isinstance(c, Fill)), None)
+        if fill and s.sites not in (0, fill.sites):
+            raise CompileError(f"{s.at()}: sites = {s.sites}, but its fill column has {fill.sites}")
+        xs, plans, x = {}, {}, t.activ_side
+        for i in (i for i in range(len(s.columns)) if i not in ties and not fill):
+            if isinstance(s.columns[i], Node):
+                plans[i] = {side: self.side_plan(s, i, side) for side in "np"}
+            xs[i] = [x, x + (max(w for _, w in plans[i].values()) if i in plans else s.columns[i].l)]
+            x = xs[i][1]
+        used = x + t.activ_side if xs else 0
+        if not xs and not fill and s.sites > tie_sites:
+            raise CompileError(f"{s.at()}: sites = {s.sites}, but a tap is as wide as its tie column ({tie_sites} sites)")
+        device_sites = max(-(-used // t.site_width), s.sites - tie_sites) if xs else fill.sites if fill else 0
+        origin = ties[0].sites * t.site_width if 0 in ties else 0
+        self.device_span = (origin, origin + device_sites * t.site_width)
+        shift = origin + snap((device_sites * t.site_width - used) // 2)
+        return {i: [x0 + shift, x1 + shift] for i, (x0, x1) in xs.items()}, plans, device_sites + tie_sites, shift
+
     def compile(self, s):
         r, t = self.r, self.t
         report = [f"cell {s.cell}: compiled from {s.source}",
                   f"row template: height {t.height / 1000:g} um ({t.tracks} tracks), site {t.site_width / 1000:g} um"]
         self._check_devices(s)
-        # Tie columns stand at the cell's ends, each drawn as a tap of its own sites; the devices between.
+        xs, plans, sites, shift = self.place(s)
         ties = {i: c for i, c in enumerate(s.columns) if isinstance(c, Tie)}
-        tie_sites = sum(c.sites for c in ties.values())
-        fill = next((c for c in s.columns if isinstance(c, Fill)), None)  # a fill is a cell of its own
-        if fill and s.sites not in (0, fill.sites):
-            raise CompileError(f"{s.at()}: sites = {s.sites}, but its fill column has {fill.sites}")
-        devices = [i for i in range(len(s.columns)) if i not in ties and not fill]
-        xs, plans, x = {}, {}, t.activ_side
-        for i in devices:
-            column = s.columns[i]
-            if isinstance(column, Node):
-                plans[i] = {side: self.side_plan(s, i, side) for side in "np"}
-                width = max(w for _, w in plans[i].values())
-            else:
-                width = column.l
-            xs[i] = [x, x + width]
-            x += width
-        used = x + t.activ_side if devices else 0
-        if not devices and not fill and s.sites > tie_sites:
-            raise CompileError(f"{s.at()}: sites = {s.sites}, but a tap is as wide as its tie column ({tie_sites} sites)")
-        device_sites = max(-(-used // t.site_width), s.sites - tie_sites) if devices else fill.sites if fill else 0
-        origin = ties[0].sites * t.site_width if 0 in ties else 0
-        self.device_span = (origin, origin + device_sites * t.site_width)
-        shift = origin + snap((device_sites * t.site_width - used) // 2)
-        xs = {i: [x0 + shift, x1 + shift] for i, (x0, x1) in xs.items()}
-        sites = device_sites + tie_sites
         width = sites * t.site_width
-        tail = (f"; columns from x = {(t.activ_side + shift) / 1000:g} um" if devices else
-                ": a fill, the rails and the NWell, pSD and ThickGateOx bands only" if fill else "")
+        tail = (f"; columns from x = {(t.activ_side + shift) / 1000:g} um" if xs else
+                ": a fill, the rails and the NWell, pSD and ThickGateOx bands only" if not ties else "")
         report.append(f"width {width / 1000:g} um ({sites} sites){tail}")
         self.shapes = defaultdict(db.Region)
         self.metal = defaultdict(db.Region)
@@ -136,14 +138,11 @@ class Compiler:
     def _check_devices(self, s):
         r, t = self.r, self.t
         band_n, band_p = t.nactiv_top - t.nactiv_bottom, t.pactiv_top - t.pactiv_bottom
-        for c in s.columns:
-            if not isinstance(c, Gate):
-                continue
+        for c in (c for c in s.columns if isinstance(c, Gate)):
             where = s.where(c.index)
-            if c.wn and c.l < r.nm("Gat.a3"):
-                raise CompileError(f"{where}: L {c.l / 1000:g} um is below Gat.a3 ({r.um('Gat.a3'):g} um) for sg13_hv_nmos")
-            if c.wp and c.l < r.nm("Gat.a4"):
-                raise CompileError(f"{where}: L {c.l / 1000:g} um is below Gat.a4 ({r.um('Gat.a4'):g} um) for sg13_hv_pmos")
+            for w, rule, kind in ((c.wn, "Gat.a3", "nmos"), (c.wp, "Gat.a4", "pmos")):
+                if w and c.l < r.nm(rule):
+                    raise CompileError(f"{where}: L {c.l / 1000:g} um is below {rule} ({r.um(rule):g} um) for sg13_hv_{kind}")
             for w, band, what in ((c.wn, band_n, "wn"), (c.wp, band_p, "wp")):
                 if w and w < MIN_W:
                     raise CompileError(f"{where}: {what} {w / 1000:g} um is below the models' least W 0.3 um")
@@ -185,9 +184,7 @@ class Compiler:
     def _devices(self, s, xs, plans, report, anchors):
         r, t = self.r, self.t
         gd = r.nm("Gat.d")
-        for i, c in enumerate(s.columns):
-            if not isinstance(c, Gate):
-                continue
+        for i, c in ((i, c) for i, c in enumerate(s.columns) if isinstance(c, Gate)):
             x0, x1 = xs[i]
             ys = []
             for side, w, name in (("n", c.wn, c.name_n), ("p", c.wp, c.name_p)):
@@ -219,9 +216,7 @@ class Compiler:
             anchors[c.net].append((cx, cy - pad, cy + pad, ("gate", i)))
             self.pads.append((c, cx, cy, pad, poly))
         self._check_gates(s)
-        for i, c in enumerate(s.columns):
-            if not isinstance(c, Node):
-                continue
+        for i, c in ((i, c) for i, c in enumerate(s.columns) if isinstance(c, Node)):
             nx0, nx1 = xs[i]
             stacks = {}
             for side in "np":
@@ -309,9 +304,8 @@ class Compiler:
                 raise CompileError(f"{where}: {net} is a rail; the rails are its pins")
             if not (1 <= track < t.tracks):
                 raise CompileError(f"{where}: track {track} is not inside the cell")
-            for site in sites:
-                if not (1 <= site < self.width // t.site_width):
-                    raise CompileError(f"{where}: site {site} is on or past the cell's side")
+            if outside := [site for site in sites if not 1 <= site < self.width // t.site_width]:
+                raise CompileError(f"{where}: site {outside[0]} is on or past the cell's side")
             stacks = anchors.get(net, [])
             if columns is None:  # a pin reaches the nearest stack of its net, or a pin of its net laid before it
                 if not stacks:
@@ -398,13 +392,11 @@ class Compiler:
                     raise CompileError(f"{s.at()}: Metal1 of {net} comes within M1.b/2 of the cell's side")
         for i, a in enumerate(nets):
             for b in nets[i + 1:]:
-                touching = self.metal[a] & self.metal[b]
-                close = self.metal[a].separation_check(self.metal[b], space)
+                touching, close = self.metal[a] & self.metal[b], self.metal[a].separation_check(self.metal[b], space)
                 if not touching.is_empty() or not close.is_empty():
                     where = (touching.bbox() if not touching.is_empty() else close.bbox()).center()
-                    raise CompileError(f"{s.at()}: Metal1 of nets {a} and {b} "
-                                       f"{'short' if not touching.is_empty() else 'closer than M1.b ' + format(r.um('M1.b'), 'g') + ' um'}"
-                                       f" at ({where.x / 1000:g}, {where.y / 1000:g}) um")
+                    what = "short" if not touching.is_empty() else f"closer than M1.b {r.um('M1.b'):g} um"
+                    raise CompileError(f"{s.at()}: Metal1 of nets {a} and {b} {what} at ({where.x / 1000:g}, {where.y / 1000:g}) um")
 
     def _labels(self, s):
         t = self.t
@@ -412,6 +404,11 @@ class Compiler:
         labels += [("VDD", self.width // 2, t.height), ("VSS", self.width // 2, 0)]
         if missing := [p for p in s.ports if p not in {name for name, _, _ in labels}]:
             raise CompileError(f"{s.at()}: port {missing[0]} has no [[pin]]")
+        for net in s.labels:  # an inner net's label: at the centre of a trapezoid of its Metal1, which lies inside it
+            pieces = list(self.metal[net].decompose_trapezoids_to_region().each()) if net in self.metal else []
+            if not pieces:
+                raise CompileError(f"{s.at()}: the labelled net {net} has no Metal1")
+            labels.append((net, pieces[0].bbox().center().x, pieces[0].bbox().center().y))
         return labels
 
 
@@ -422,10 +419,7 @@ def write_gds(compiled, path, layers):
     top = layout.create_cell(compiled.cell)
     for name, region in compiled.shapes.items():
         top.shapes(layout.layer(*layers.gds(name))).insert(region.merged())
-    metal = db.Region()
-    for net, region in compiled.metal.items():
-        metal += region
-    top.shapes(layout.layer(*layers.gds("Metal1"))).insert(metal.merged())
+    top.shapes(layout.layer(*layers.gds("Metal1"))).insert(sum(compiled.metal.values(), db.Region()).merged())
     pins = layout.layer(*layers.gds("Metal1.pin"))
     for net in compiled.ports:
         if net in compiled.metal:
@@ -440,9 +434,15 @@ def write_gds(compiled, path, layers):
     os.replace(partial, path)
 
 
+def report_text(compiled):
+    return "# generated by ebbdelay.compile; do not edit\n" + "\n".join(compiled.report) + "\n"
+
+
 def load_cell(folder):
     """The stick model of a cell's folder, held to its manifest: the same cell name and the same ports."""
     manifest = cells_mod.load(folder)
+    if manifest.generated:
+        return delay.sticks(manifest.generated)
     s = sticks_mod.load(manifest.sticks)
     if s.cell != manifest.name:
         raise CompileError(f"{s.at()}: the manifest {manifest.source} names the cell {manifest.name}")
@@ -468,8 +468,7 @@ def main(argv=None):
         return 1
     for compiled in done:
         write_gds(compiled, cell_file(args.out, compiled.cell, ".gds"), layers)
-        write_whole(cell_file(args.reports, compiled.cell, ".txt"),
-                    "# generated by ebbdelay.compile; do not edit\n" + "\n".join(compiled.report) + "\n")
+        write_whole(cell_file(args.reports, compiled.cell, ".txt"), report_text(compiled))
         print(f"ebbdelay.compile: {compiled.cell} {compiled.width / 1000:g} x {compiled.height / 1000:g} um")
     return 0
 

@@ -10,6 +10,8 @@ on a track crossing (x = site * site width, y = track * track pitch).
     cell = "ebd_inv_1"
     ports = ["A", "Y", "VDD", "VSS"]
     nets = []                              # inner nets
+    labels = []                            # inner nets labelled on Metal1 in the top cell (their names survive
+                                           # extraction, so a bench can reach them by name)
     [[column]]
     kind = "diff"
     n = "VSS"
@@ -110,6 +112,7 @@ class Sticks:
     pins: list
     sites: int = 0      # 0: the least that holds the columns
     source: str = "<sticks>"
+    labels: list = dataclasses.field(default_factory=list)  # inner nets labelled in the top cell
 
     def known(self, net):
         return net in self.ports or net in self.nets
@@ -168,8 +171,11 @@ def _model(doc):
     top = doc.top("the stick file")
     cell = top.name("cell", required=True)
     top = doc.top(f"cell {cell}")
-    top.only({"cell", "ports", "nets", "column", "strap", "pin", "sites"})
+    top.only({"cell", "ports", "nets", "labels", "column", "strap", "pin", "sites"})
     ports, nets = top.names("ports", required=True), top.names("nets")
+    labels = top.names("labels")
+    if stray := [n for n in labels if n not in nets]:
+        top.fail("labels", f"names {stray[0]}, which is no inner net (ports are labelled by their pins)")
     if twice := sorted({n for n in ports + nets if (ports + nets).count(n) > 1}):
         top.fail("ports" if ports.count(twice[0]) > 1 else "nets", f"names net {twice[0]} twice")
     sites = top.whole("sites", 0, least=0)
@@ -209,7 +215,7 @@ def _model(doc):
         entry.only({"net", "track", "site"})
         pins.append(Pin(entry.line, entry.name("net", required=True), entry.whole("track", required=True),
                         entry.whole("site", required=True)))
-    sticks = Sticks(cell, ports, nets, columns, straps, pins, sites, source)
+    sticks = Sticks(cell, ports, nets, columns, straps, pins, sites, source, labels)
     validate(sticks)
     return sticks
 

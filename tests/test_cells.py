@@ -23,6 +23,9 @@ GARBLED = [
     ("case_inputs_string", 6, "inputs", "must be a list of names"),
     ("case_multiline_about", 15, "Y", "must be a function of the inputs (A)"),
     ("case_sizing_number", 6, "sizing", "must be a string"),
+    ("case_incomplete_function", 10, "Y", "can't be parsed: expected more at token 4"),
+    ("case_open_parenthesis", 10, "Y", "can't be parsed: expected ) at token 4"),
+    ("case_two_names", 10, "Y", "can't be parsed: unexpected 'A' at token 2"),
 ]
 
 
@@ -47,7 +50,10 @@ def test_missing_manifest_is_named(tmp_path):
 
 def test_cells_are_found_from_their_manifests():
     library, fixtures = cells.find(ROOT)
-    assert [m.name for m in library] == sorted(p.parent.name for p in (ROOT / "cells").glob("*/cell.toml"))
+    table = tomllib.loads((ROOT / "cells" / "generated.toml").read_text())["cell"]
+    assert [m.name for m in library] == sorted([p.parent.name for p in (ROOT / "cells").glob("*/cell.toml")]
+                                               + [row["name"] for row in table])
+    assert [m.name for m in library if m.generated] == [row["name"] for row in table] == ["ebd_dly2_1"]
     assert [m.name for m in fixtures] == ["ebd_case_break_1"]
     assert all(not m.fixture and m.lef_class.startswith("CORE") for m in library)
     assert all(m.fixture and m.lef_class == "BLOCK" for m in fixtures)
@@ -150,3 +156,28 @@ def test_garbled_netlist_and_lef_fail(tmp_path):
         catalog.lef_size(lef)
     with pytest.raises(catalog.CatalogError, match="can't be read"):
         catalog.lef_size(tmp_path / "nocell.lef")
+
+
+def _commands():
+    from ebbdelay import circuits as circuits_mod, compile as compile_mod
+    from ebbdelay.block import netlist, settings
+    from ebbdelay.char import __main__ as char_main
+    from ebbdelay.views import lef, verilog
+    folder = "cells/case_incomplete_function"
+    return {"compile": lambda: compile_mod.main([folder]), "circuits": lambda: circuits_mod.main([folder]),
+            "lef": lambda: lef.main([folder]), "verilog": lambda: verilog.main([folder]),
+            "catalog": lambda: catalog.main([]), "char": lambda: char_main.main(["--plan", "--settings", str(ROOT / "char" / "ebbdelay.char.toml"),
+                                                          "--limits", str(ROOT / "signoff" / "ebbdelay.limits.toml")]),
+            "block netlist": lambda: netlist.main(["--out", "ebd_block.v"]),
+            "block settings": lambda: settings.main(["--out", "settings"])}
+
+
+@pytest.mark.parametrize("command", list(_commands()))
+def test_every_command_that_reads_manifests_refuses_a_garbled_function(command, tmp_path, monkeypatch, capsys):
+    """A function that can't be parsed is refused when its manifest is read, by each command that reads manifests,
+    naming the file, line and key, with exit 1 and no traceback."""
+    shutil.copytree(MANIFESTS / "case_incomplete_function", tmp_path / "cells" / "case_incomplete_function")
+    monkeypatch.chdir(tmp_path)
+    assert _commands()[command]() == 1
+    err = capsys.readouterr().err
+    assert "cells/case_incomplete_function/cell.toml:10: " in err and "key 'Y' can't be parsed" in err, err

@@ -194,10 +194,10 @@ def test_planned_count_of_the_landed_library(s):
     library, _ = cells.find(ROOT)
     logic = [m for m in library if m.outputs]
     probes, grid, leakage = planned(logic, s)
-    # Hand count for ebd_inv_1 and ebd_stbuf_1, the logic cells: one arc each, one side state; 13 ladder loads + 2
-    # probes at the largest load, and 7 x 7 grid points, for each cell at 2 corners: 2 x 2 x 15 = 60 probes,
-    # 2 x 2 x 49 = 196 grid points, and one leakage run a cell and corner, 4.
-    assert [m.name for m in logic] == ["ebd_inv_1", "ebd_stbuf_1"] and (probes, grid, leakage) == (60, 196, 4)
+    # Hand count for ebd_dly2_1, ebd_inv_1 and ebd_stbuf_1, the logic cells: one arc each, one side state; 13 ladder
+    # loads + 2 probes at the largest load, and 7 x 7 grid points, for each cell at 2 corners: 3 x 2 x 15 = 90 probes,
+    # 3 x 2 x 49 = 294 grid points, and one leakage run a cell and corner, 6.
+    assert [m.name for m in logic] == ["ebd_dly2_1", "ebd_inv_1", "ebd_stbuf_1"] and (probes, grid, leakage) == (90, 294, 6)
     # Bound for the landed library: at the 1 s a transient of the design's budget, 2,400 transients take 20 minutes
     # on 2 cores, within the 45 minutes of make check (design review R8).
     assert probes + grid <= 2400
@@ -214,6 +214,14 @@ def test_transient_deck_sets_the_5_ps_step_and_one_thread(s):
     assert "set num_threads=1" in text and "set rndseed=1" in text and ".lib" in text and "mos_tt" in text
     # The ramp: 20-80 % in 0.2 ns is a full swing of 0.2 / 0.6 ns.
     assert f"{deck.T0_NS + 0.2 / 0.6:.6g}n 3.3" in text
+
+
+@pytest.mark.parametrize("h, stop", [(10.1492, 20.35), (10.15, 20.35), (10.145, 20.34), (10.1451, 20.35),
+                                     (10.1449, 20.34)])
+def test_the_run_stops_at_a_whole_10_ps_after_the_second_half_period(h, stop):
+    # 2 h + T0 (0.05 ns) up to a whole 10 ps: 20.3484 -> 20.35 (the deck that stopped ngspice at 20.3483 ns),
+    # 20.35 and 20.34 stay, 20.3402 -> 20.35, 20.3398 -> 20.34.
+    assert deck.stop(h) == pytest.approx(stop, abs=1e-9) and deck.stop(h) >= 2 * h + deck.T0_NS
 
 
 def test_transient_deck_measures_the_inverter_edges_the_right_way(s):

@@ -1,10 +1,13 @@
-"""Bench hyst (benches/hyst.py): its figures from hand-made sweeps, its refusals, and a second check of its DC
-sweeps against a slow triangle transient (tests/cases/hyst/triangle.sp) on the committed schematic of ebd_stbuf_1."""
+"""Bench hyst (benches/hyst.py): its figures from hand-made sweeps, its refusals, a second check of its DC
+sweeps against a slow triangle transient (tests/cases/hyst/triangle.sp) on the committed schematic of ebd_stbuf_1, and
+its --node mode (the trigger's own input inside a cell) on a hand-written delay cell (tests/cases/hyst/trigger_cell.sp)
+against a sweep of that trigger alone."""
 
 import importlib.util
 import os
 import re
 import subprocess
+import sys
 import tomllib
 
 import pytest
@@ -183,3 +186,144 @@ def test_dc_sweeps_agree_with_a_slow_triangle_within_10_mv(tmp_path, monkeypatch
     assert set(tri) == {"tri_vlh", "tri_vhl"}, done.stdout[-2000:]
     assert abs(tri["tri_vlh"] - dc["vlh"]) <= 0.010 and abs(tri["tri_vhl"] - dc["vhl"]) <= 0.010, (tri, dc)
     assert dc["vlh"] > dc["vhl"] + 0.2 * VDD  # a window, not two readings of one trip point
+
+
+# ---- --cell and --node: the trigger's own input node inside a cell -------------------------------------------------
+
+# The deck of the default mode, as it was before --cell and --node: the default must not change.
+DEFAULT_DECK = """* hyst: ebd_stbuf_1, A swept 0 -> 3.3 V -> 0 in 1 mV steps
+.include "h.spice"
+.include "c.spice"
+xdut A X VDD VSS ebd_stbuf_1
+vvdd VDD 0 3.3
+vvss VSS 0 0
+va A 0 0
+.control
+set wr_singlescale
+option numdgt=10
+dc va 0 3.3 0.001
+wrdata hyst_up.txt v(X)
+dc va 3.3 0 -0.001
+wrdata hyst_down.txt v(X)
+quit
+.endc
+.end
+"""
+
+
+def test_default_deck_is_unchanged():
+    assert hyst.options([]) == ("ebd_stbuf_1", None)
+    assert hyst.deck(VDD, "h.spice", "c.spice") == DEFAULT_DECK
+
+
+def test_node_deck_drives_the_flattened_node_and_holds_a_low():
+    text = hyst.deck(VDD, "h.spice", "c.spice", *hyst.options(["--cell", "ebd_dly2_1", "--node", "trig"]))
+    lines = text.splitlines()
+    assert "xdut A X VDD VSS ebd_dly2_1" in lines and "va A 0 0" in lines and "vnode xdut.trig 0 0" in lines
+    assert "dc vnode 0 3.3 0.001" in lines and "dc vnode 3.3 0 -0.001" in lines
+    assert not any(line.startswith("dc va") for line in lines)
+
+
+@pytest.mark.parametrize("argv, says", [
+    (["--nodes", "trig"], "unrecognized arguments: --nodes trig"),
+    (["--no", "trig"], "unrecognized arguments: --no trig"),  # no abbreviations
+    (["--node"], "argument --node: expected one argument"),
+    (["--cell", "ebd_dly2_1", "--node"], "argument --node: expected one argument"),
+    (["--node", "--cell", "ebd_dly2_1"], "argument --node: expected one argument"),
+    (["--cell"], "argument --cell: expected one argument"),
+    (["trig"], "unrecognized arguments: trig"),
+    (["--node", "x1.trig"], "--node 'x1.trig' is no SPICE name"),
+])
+def test_argument_errors_exit_1_before_anything_runs(tmp_path, monkeypatch, capsys, argv, says):
+    for name, value in (("SIGNOFF_VDD", "3.3"), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    assert hyst.main(argv) == 1
+    assert f"hyst: refused: {says}" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_the_script_exits_1_on_an_option_without_its_value():
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "hyst.py"), "--cell", "ebd_dly2_1", "--node"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and "argument --node: expected one argument" in done.stderr and done.stdout == ""
+
+
+@pytest.mark.parametrize("case", ["trigger_cell.sp", "trig_continued.sp"])
+def test_a_cell_that_uses_the_node_is_taken(case):
+    hyst.check_ports(CASES / "hyst" / case, "ebd_dly2_1")
+    hyst.check_node(CASES / "hyst" / case, "ebd_dly2_1", "trig")
+    hyst.check_node(CASES / "hyst" / case, "ebd_dly2_1", "TRIG")  # ngspice's names have no case
+
+
+def test_a_cell_without_the_node_is_refused_before_ngspice_runs(tmp_path):
+    netlist = CASES / "hyst" / "no_trig.sp"
+    hyst.check_ports(netlist, "ebd_dly2_1")  # the ports are right: the node alone is wrong
+    with pytest.raises(hyst.HystError, match=rf"{re.escape(str(netlist))}: .subckt ebd_dly2_1 uses no node trig:"):
+        hyst.run(VDD, tmp_path / "header.spice", netlist, tmp_path, "ebd_dly2_1", "trig")
+    assert list(tmp_path.iterdir()) == []  # no deck written, ngspice never ran
+    hyst.check_node(netlist, "ebd_other_1", "trig")  # the other cell's trig is found in its own body
+
+
+@pytest.mark.parametrize("text, node, says", [
+    (".subckt ebd_dly2_1 A X VDD VSS\nxm1 X trig VSS VSS sg13_hv_nmos w=1u l=1u\n.ends\n", "trig", None),
+    (".subckt ebd_dly2_1 A X VDD VSS\nxm1 X n1 VSS VSS sg13_hv_nmos w=1u l=1u $ trig\n.ends\n", "trig", "uses no node trig"),
+    (".subckt ebd_dly2_1 A X VDD VSS\nxm1 X n1 VSS VSS sg13_hv_nmos w=1u l=1u\n.ends\nxm2 trig A 0 0 n\n", "trig",
+     "uses no node trig"),  # after .ends: the top level's, not the cell's
+    (".subckt ebd_dly2_1 A X VDD VSS\nxm1 X A VSS VSS sg13_hv_nmos w=1u l=1u\n.ends\n", "A", "node A is a port"),
+    (".subckt ebd_dly2_1 A X VDD VSS\nxtrig X A VSS VSS sg13_hv_nmos w=1u l=1u\n.ends\n", "trig",
+     "uses no node trig"),  # an element's name is no node
+])
+def test_node_check_by_hand(tmp_path, text, node, says):
+    (tmp_path / "cells.spice").write_text(text)
+    if says is None:
+        hyst.check_node(tmp_path / "cells.spice", "ebd_dly2_1", node)
+    else:
+        with pytest.raises(hyst.HystError, match=says):
+            hyst.check_node(tmp_path / "cells.spice", "ebd_dly2_1", node)
+
+
+def test_ports_are_still_checked_with_node(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt ebd_dly2_1 A X VSS VDD\nxm1 X trig VSS VSS n w=1u l=1u\n.ends\n")
+    with pytest.raises(hyst.HystError, match="has ports A X VSS VDD, not A X VDD VSS"):
+        hyst.run(VDD, tmp_path / "h.spice", tmp_path / "cells.spice", tmp_path, "ebd_dly2_1", "trig")
+
+
+# The trigger of tests/cases/hyst/trigger_cell.sp alone, its input driven by a source, written apart from the bench:
+# the same devices and sizes, swept up and down in 1 mV steps, each threshold read by ngspice's own meas.
+TRIGGER_ALONE = """* trigger of trigger_cell.sp alone, input trig driven
+.include "header.spice"
+vvdd VDD 0 3.3
+vvss VSS 0 0
+vin trig 0 0
+xM1 nx trig VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1 m=1
+xM2 nx trig VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1 m=1
+xM3 X nx VDD VDD sg13_hv_pmos w=1.4u l=0.45u ng=1 m=1
+xM4 X nx VSS VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 m=1
+xM5 int_p VSS VDD VDD sg13_hv_pmos w=1.0u l=0.5u ng=1 m=1
+xM6 nx X int_p VDD sg13_hv_pmos w=1.0u l=0.45u ng=1 m=1
+xM7 nx X int_n VSS sg13_hv_nmos w=0.35u l=0.45u ng=1 m=1
+xM8 int_n VDD VSS VSS sg13_hv_nmos w=0.35u l=1.2u ng=1 m=1
+.control
+set num_threads=1
+dc vin 0 3.3 0.001
+meas dc alone_vlh when v(X)=1.65 rise=1
+echo "alone_vlh = $&alone_vlh"
+dc vin 3.3 0 -0.001
+meas dc alone_vhl when v(X)=1.65 fall=1
+echo "alone_vhl = $&alone_vhl"
+quit
+.endc
+.end
+"""
+
+
+def test_node_sweep_agrees_with_the_trigger_alone_within_10_mv(tmp_path, monkeypatch):
+    folder = _ngspice_folder(tmp_path, monkeypatch)
+    node = hyst.run(VDD, folder / "header.spice", CASES / "hyst" / "trigger_cell.sp", folder, "ebd_dly2_1", "trig")
+    assert "vnode xdut.trig 0 0" in (folder / "hyst.sp").read_text().splitlines()
+    (folder / "alone.sp").write_text(TRIGGER_ALONE)
+    done = subprocess.run(["ngspice", "-b", "alone.sp"], cwd=folder, capture_output=True, text=True)
+    alone = {name: float(value) for name, value in re.findall(r"^(alone_v\w+) = (\S+)$", done.stdout, re.M)}
+    assert done.returncode == 0 and set(alone) == {"alone_vlh", "alone_vhl"}, done.stdout[-2000:]
+    assert abs(alone["alone_vlh"] - node["vlh"]) <= 0.010 and abs(alone["alone_vhl"] - node["vhl"]) <= 0.010, (alone, node)
+    assert node["vlh"] > node["vhl"] + 0.2 * VDD  # a window, not two readings of one trip point

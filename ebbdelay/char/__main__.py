@@ -205,6 +205,32 @@ def area_of(manifest, lef_dir):
     return round(width * height, 6)
 
 
+def characterise(library, s, work, extracted, lef, jobs, ngspice="ngspice", header=liberty.HEADER):
+    """{corner: Liberty text} of the manifests' cells at every corner of the settings (physical cells as such)."""
+    logic = [m for m in library if m.outputs]
+    physical = [m for m in library if not m.outputs]
+    probes, grid, leak = planned(logic, s)
+    plan = (f"{probes + grid} transients at most ({probes} probes, {grid} grid points) and {leak} leakage runs: "
+            f"{len(logic)} logic cells at {len(s.corners)} corners")
+    print(f"ebbdelay.char: planned {plan}, {jobs} workers")
+    liberty.header_template(header)
+    areas = {m.name: area_of(m, lef) for m in library}
+    todo = [Cell(m, c, netlist_of(m, extracted), s) for c in s.corners for m in logic]
+    folders = run.prepare(work, max(1, jobs))
+    first = run.run([job for cell in todo for job in cell.round_one()], folders, ngspice)
+    second = run.run([job for cell in todo for job in cell.round_two(first)], folders, ngspice)
+    print(f"ebbdelay.char: ran {len(first) + len(second)} ngspice runs "
+          f"({len(second)} grid points, {len(first) - len(todo)} probes, {len(todo)} leakage)")
+    texts = {}
+    for corner in s.corners:
+        data = [cell.data(second, areas[cell.m.name]) for cell in todo if cell.corner is corner]
+        for m in physical:
+            kind = "tap" if "WELLTAP" in m.lef_class else "fill"
+            data.append(liberty.CellData(m.name, areas[m.name], {}, [], [], {}, [], physical=kind))
+        texts[corner] = liberty.library_text(s, corner, data, header, planned=plan)
+    return texts
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/lib")
@@ -221,28 +247,12 @@ def main(argv=None):
     try:
         s = settings_mod.load(args.settings, args.limits)
         library, _ = cells.find()
-        logic = [m for m in library if m.outputs]
-        physical = [m for m in library if not m.outputs]
-        probes, grid, leak = planned(logic, s)
-        print(f"ebbdelay.char: planned {probes + grid} transients at most ({probes} probes, {grid} grid points) and "
-              f"{leak} leakage runs: {len(logic)} logic cells at {len(s.corners)} corners, {args.jobs} workers")
         if args.plan:
+            probes, grid, leak = planned([m for m in library if m.outputs], s)
+            print(f"ebbdelay.char: planned {probes + grid} transients at most ({probes} probes, {grid} grid points) "
+                  f"and {leak} leakage runs")
             return 0
-        liberty.header_template(args.header)
-        areas = {m.name: area_of(m, args.lef) for m in library}
-        todo = [Cell(m, c, netlist_of(m, args.extracted), s) for c in s.corners for m in logic]
-        folders = run.prepare(args.work, max(1, args.jobs))
-        first = run.run([job for cell in todo for job in cell.round_one()], folders, args.ngspice)
-        second = run.run([job for cell in todo for job in cell.round_two(first)], folders, args.ngspice)
-        print(f"ebbdelay.char: ran {len(first) + len(second)} ngspice runs "
-              f"({len(second)} grid points, {len(first) - len(todo)} probes, {len(todo)} leakage)")
-        texts = {}
-        for corner in s.corners:
-            data = [cell.data(second, areas[cell.m.name]) for cell in todo if cell.corner is corner]
-            for m in physical:
-                kind = "tap" if "WELLTAP" in m.lef_class else "fill"
-                data.append(liberty.CellData(m.name, areas[m.name], {}, [], [], {}, [], physical=kind))
-            texts[corner] = liberty.library_text(s, corner, data, args.header)
+        texts = characterise(library, s, args.work, args.extracted, args.lef, args.jobs, args.ngspice, args.header)
     except (CharError, cells.ManifestError) as error:
         print(f"ebbdelay.char: {error}", file=sys.stderr)
         return 1

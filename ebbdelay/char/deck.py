@@ -15,6 +15,7 @@ The leakage deck solves the operating point of every input state and prints the 
 input's source ("ebd iN_vdd", "ebd iN_<pin>").
 """
 
+import math
 import re
 
 from . import CharError
@@ -48,6 +49,14 @@ def half_period(settings, slew_ns, window_ns):
     return T0_NS + ramp(settings, slew_ns) + window_ns
 
 
+def stop(h):
+    """The run's stop time (ns): the second half period's end and the tail, up to a whole 10 ps. ngspice 45 stopped
+    with "Timestep too small" at the stop time itself in one deck of a generated cell (stop 20.3483 ns), where stops
+    of 20.348, 20.3484 and 20.35 ns ran; every time that a measure reads lies before the stop, so the longer tail
+    changes no figure's definition. A run that fails so all the same still stops characterisation."""
+    return math.ceil(round((2 * h + T0_NS) * 100, 6)) / 100
+
+
 def transient(manifest, netlist, settings, corner, arc, state, slew_ns, load_ff, window_ns, title):
     """The deck of one transient: arc at side state, input slew slew_ns, load load_ff on the arc's output."""
     vdd = corner.vdd
@@ -61,7 +70,7 @@ def transient(manifest, netlist, settings, corner, arc, state, slew_ns, load_ff,
         f"{_ns(h + T0_NS + whole)} 0)"]
     lines += [f"v{p.upper()} {p.upper()} 0 {vdd if value else 0:g}" for p, value in state]
     lines += [f"cload {out} 0 {load_ff:g}f", *_control(settings),
-              f"tran 1p {_ns(2 * h + T0_NS)} 0 {settings.max_step_ps:g}p"]
+              f"tran 1p {_ns(stop(h))} 0 {settings.max_step_ps:g}p"]
     for half, (edge_in, edge_out) in enumerate((("rise", up[0]), ("fall", up[1])), 1):
         td = f" td={_ns(h)}" if half == 2 else ""
         first, last = (low, high) if edge_out == "rise" else (high, low)

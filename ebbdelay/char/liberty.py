@@ -16,7 +16,7 @@ from .arcs import loads
 HEADER = Path("char/header.lib")
 FIELDS = {"library", "corner", "generator", "models", "section", "vdd", "temp", "max_step_ps", "slew_low_pct",
           "slew_high_pct", "delay_pct", "slews", "least_transition_ps", "max_load_ff", "max_slew", "template_loads",
-          "cells"}
+          "cells", "planned"}
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ENERGIES = ("rise_power", "fall_power")
 
@@ -131,8 +131,8 @@ def _strip_comments(text):
     return re.sub(r"/\*.*?\*/", lambda m: "\n" * m[0].count("\n"), text, flags=re.S)
 
 
-def library_text(settings, corner, cells, template_path=HEADER):
-    """The whole Liberty of one corner."""
+def library_text(settings, corner, cells, template_path=HEADER, planned=""):
+    """The whole Liberty of one corner; planned: the characteriser's planned count, for the header."""
     template = header_template(template_path)
     body = []
     for cell in sorted(cells, key=lambda c: c.name):
@@ -145,7 +145,7 @@ def library_text(settings, corner, cells, template_path=HEADER):
         slew_high_pct=_number(settings.slew_high_pct), delay_pct=_number(settings.delay_pct),
         slews=_row(settings.slews_ns), least_transition_ps=_number(settings.least_transition_ps),
         max_load_ff=_number(settings.max_load_ff), max_slew=_number(settings.slews_ns[-1]),
-        template_loads=_row(template_loads), cells="\n".join(body))
+        template_loads=_row(template_loads), cells="\n".join(body), planned=planned)
     _balanced(text, corner.library)
     return text
 

@@ -49,7 +49,11 @@ def ports(module):
 
 
 def schematic(manifest):
-    """The hdl21 module of a cell: the object named as the cell in its schematic.py, held to the manifest."""
+    """The hdl21 module of a cell: the object named as the cell in its schematic.py, held to the manifest; a
+    generated cell's from the generator."""
+    if manifest.generated:
+        from .. import delay
+        return delay.schematic(manifest.generated)
     path = manifest.schematic
     if not path.is_file():
         raise SchematicError(f"{path}: no schematic for {manifest.name}")

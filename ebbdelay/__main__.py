@@ -1,0 +1,95 @@
+"""The generator's command: a delay cell from parameters, with every view ("The design of ebbdelay", Generator).
+
+    python -m ebbdelay cell --stages N --length L --schmitt on|off --name NAME [--out build/gen] [-j N]
+
+(make cell STAGES=N LENGTH=L SCHMITT=on|off NAME=... runs it.) The cell's views go under OUT/NAME/: the layout
+NAME.gds and its compiler report NAME.txt, the schematic NAME.cdl, NAME.lef, the extracted netlist NAME.spice
+(signoff extract on signoff/gen/ebbdelay.toml), one Liberty per corner of the specification (NAME_tt_3p3V_25C.lib,
+NAME_ss_3p0V_125C.lib, from the characteriser's own ngspice runs) and NAME.v with its specify delays from the tt
+Liberty. Nothing goes into the library's build paths. The cell table's cells are the library's and are built by
+make; their names, the fixed cells', the fixtures' and the kit's are refused. Parameters past a limit are refused,
+naming the parameter and the limit, and nothing is written.
+"""
+
+import argparse
+import dataclasses
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import cells, circuits, delay, layers as layers_mod, row, rules as rules_mod
+from .char import CharError, __main__ as char_main, liberty, settings as char_settings
+from .compile import Compiler, CompileError, report_text, write_gds
+from .files import write_whole
+from .sticks import SticksError
+from .views import lef, verilog
+
+GEN_CONFIG = "signoff/gen/ebbdelay.toml"
+
+
+def draw(p, folder):
+    """The generated cell's layout (and its compiler report), schematic and LEF in folder; returns its manifest. The
+    cell is compiled and netlisted before anything is written."""
+    compiler = Compiler()
+    compiled = compiler.compile(delay.sticks(p, compiler))  # refuses a cell wider than delay.MAX_SITES
+    folder = Path(folder)
+    m = delay.manifest(p, folder, f"python -m ebbdelay cell (cell {p.name})")
+    cdl = circuits.netlist(m)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_gds(compiled, folder / f"{p.name}.gds", layers_mod.load())
+    write_whole(folder / f"{p.name}.txt", report_text(compiled))
+    write_whole(folder / f"{p.name}.cdl", cdl)
+    write_whole(folder / f"{p.name}.lef", lef.cell_lef(folder / f"{p.name}.gds", m, row.template(), layers_mod.load()))
+    return m
+
+
+def build(p, out, jobs):
+    """Every view of the generated cell p under out/<name>/: drawn, extracted, characterised; returns that folder."""
+    folder = Path(out) / p.name
+    m = draw(p, folder)
+    done = subprocess.run(["signoff", "extract", GEN_CONFIG, "-D", f"cell={p.name}", p.name, "--to", str(folder)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CharError(f"signoff extract of {p.name} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    s = char_settings.load()
+    s = dataclasses.replace(s, corners=tuple(dataclasses.replace(c, library_prefix=p.name) for c in s.corners))
+    texts = char_main.characterise([m], s, folder / "char", folder, folder, jobs)
+    for corner, text in texts.items():
+        write_whole(folder / f"{corner.library}.lib", text)
+    tt = liberty.parse(texts[s.corner(s.specify_corner)])
+    specify = verilog.delays(m, tt, s.specify_slew_ns, s.specify_load_ff, f"{p.name} at {s.specify_corner}")
+    write_whole(folder / f"{p.name}.v", verilog.module(m, specify, s.corner(s.specify_corner).library))
+    shutil.rmtree(folder / "char", ignore_errors=True)
+    return folder
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ebbdelay", description=__doc__.splitlines()[0])
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("cell", help="a delay cell from parameters, every view under OUT/NAME/")
+    one.add_argument("--stages", type=int, required=True, help=f"long-L inverter stages, 1 to {delay.MAX_STAGES}")
+    one.add_argument("--length", type=float, required=True, help="their channel length, um (Gat.a3 or more, 5 nm grid)")
+    one.add_argument("--schmitt", required=True, help="on: Wang's trigger at the output; off: an inverter pair")
+    one.add_argument("--name", required=True, help="the cell's name (no library, table, fixture or kit cell's)")
+    one.add_argument("--out", default="build/gen")
+    one.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    args = parser.parse_args(argv)
+    try:
+        p = delay.check(args.name, args.stages, args.length, args.schmitt)
+        folder = build(p, args.out, args.jobs)
+    except delay.GeneratorError as error:
+        print(f"python -m ebbdelay cell: refused: {error}; nothing was written", file=sys.stderr)
+        return 2
+    except (CharError, CompileError, SticksError, cells.ManifestError, circuits.SchematicError, lef.LefError,
+            rules_mod.RuleError, row.TemplateError, layers_mod.LayerError) as error:
+        print(f"python -m ebbdelay cell: {error}", file=sys.stderr)
+        return 1
+    print(f"python -m ebbdelay cell: wrote {p.name}'s views under {folder}/; judge it with: "
+          f"signoff run {GEN_CONFIG} -D cell={p.name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

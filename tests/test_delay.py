@@ -1,0 +1,115 @@
+"""The delay-cell generator (ebbdelay.delay) and its command (python -m ebbdelay cell): each parameter just past its
+limit is refused naming it; the names of library, table, fixture and kit cells are refused; the function X = A holds
+in a DC run of the generated schematic at N = 1 and 2 in both Schmitt modes; the command draws the table's cell as the
+library's build does (same CDL bytes, same layout by geometry)."""
+
+import os
+import re
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT
+from ebbdelay import __main__ as command, cells, circuits, compile as compile_mod, delay, layers
+
+@pytest.mark.parametrize("stages, length, schmitt, name, says", [
+    (0, 1.0, "on", "ebd_x_1", "stages: 0 is not a whole number from 1 to 8"),
+    (9, 1.0, "on", "ebd_x_1", "stages: 9 is not a whole number from 1 to 8"),
+    (True, 1.0, "on", "ebd_x_1", "stages: True is not a whole number"),
+    (1, 0.445, "on", "ebd_x_1", "length: 0.445 um is below the thick-oxide gate length Gat.a3, 0.45 um"),
+    (1, 0.452, "on", "ebd_x_1", "length: 0.452 um is off the 5 nm drawing grid"),
+    (1, 1.0, "On", "ebd_x_1", "schmitt: 'On' is neither on nor off"),
+    (1, 1.0, "on", "Ebd_x_1", "name: 'Ebd_x_1' is no legal cell name"),
+    (1, 1.0, "on", "e" * 41, "is no legal cell name"),
+    (1, 1.0, "on", "ebd-x", "is no legal cell name"),
+    (1, 1.0, "on", "sg13g2_inv_1", "name: sg13g2_inv_1 is a kit cell's name"),
+    (1, 1.0, "on", "ebd_inv_1", "name: ebd_inv_1 is already a library cell"),
+    (1, 1.0, "on", "ebd_dly2_1", "name: ebd_dly2_1 is already a cell of the cell table"),
+    (1, 1.0, "on", "ebd_case_break_1", "name: ebd_case_break_1 is already a test fixture"),
+])
+def test_a_parameter_past_its_limit_is_refused_naming_it(stages, length, schmitt, name, says):
+    with pytest.raises(delay.GeneratorError, match=re.escape(says)):
+        delay.check(name, stages, length, schmitt, root=ROOT)
+
+
+@pytest.mark.parametrize("stages, length, name", [(1, 0.45, "ebd_x_1"), (8, 1.0, "ebd_x_1"), (1, 1.0, "e" * 40)])
+def test_a_parameter_at_its_limit_is_taken(stages, length, name):
+    assert delay.check(name, stages, length, "off", root=ROOT).stages == stages
+
+
+def test_a_cell_one_site_past_the_width_limit_is_refused():
+    # Found by placement: N = 1, Schmitt off, L 26.32 um is 64 sites wide (the limit) and 26.325 um is 65.
+    delay.sticks(delay.Params("ebd_w_1", 1, 26320, "off"))
+    with pytest.raises(delay.GeneratorError, match="would be 65 sites wide, above the generator's 64"):
+        delay.sticks(delay.Params("ebd_w_1", 1, 26325, "off"))
+
+
+def test_a_refused_command_writes_nothing(tmp_path, capsys):
+    assert command.main(["cell", "--stages", "1", "--length", "0.44", "--schmitt", "on", "--name", "ebd_x_1",
+                         "--out", str(tmp_path)]) == 2
+    assert "refused: length: 0.44 um is below" in capsys.readouterr().err and not any(tmp_path.iterdir())
+
+
+def test_the_table_refuses_a_row_past_a_limit_naming_its_line(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "generated.toml").write_text(
+        '[[cell]]\nname = "ebd_y_1"\nstages = 1\nlength = 0.4\nschmitt = "on"\n')
+    with pytest.raises(cells.ManifestError, match=r"generated.toml:4: the cell table, cell 0: key 'length' 0.4 um is below"):
+        cells.find(tmp_path)
+
+
+def test_the_polarity_is_fixed_by_the_input_inverter():
+    for stages in range(1, 5):
+        invs = delay.inverters(delay.Params("ebd_x_1", stages, 1000, "on"))
+        assert (invs[0][-1] == "MIN") == (stages % 2 == 1) and len(invs) % 2 == 0  # the trigger does not invert
+
+
+@pytest.mark.parametrize("stages", [1, 2])
+@pytest.mark.parametrize("schmitt", ["on", "off"])
+def test_the_written_function_holds_in_a_dc_run_of_the_schematic(stages, schmitt, tmp_path):
+    p = delay.Params("ebd_x_1", stages, 1000, schmitt)
+    m = delay.manifest(p, tmp_path, "test")
+    kit = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice"
+    lines = ["* function of a generated cell", f'.lib "{kit}/models/cornerMOShv.lib" mos_tt', circuits.netlist(m),
+             "xdut A X VDD VSS ebd_x_1", "vvdd VDD 0 3.3", "vvss VSS 0 0", "va A 0 0", ".control",
+             f"pre_osdi {kit}/osdi/psp103.osdi", "set num_threads=1"]
+    for a in (0, 1):
+        lines += [f"alter va dc = {3.3 * a}", "op", f'echo "level {a} $&v(X)"']
+    (tmp_path / "f.sp").write_text("\n".join(lines + ["quit", ".endc", ".end", ""]))
+    out = subprocess.run(["ngspice", "-b", "f.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    found = dict(re.findall(r"^level (\d) (\S+)$", out, re.M))
+    assert set(found) == {"0", "1"}, out[-2000:]
+    function = cells.evaluator(m.functions["X"])
+    for a, x in found.items():
+        assert abs(float(x) - 3.3 * function({"A": int(a)})) < 0.033, (a, x)  # within 1 % of the rail
+
+
+def _geometry(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    return {(info.layer, info.datatype): db.Region(top.begin_shapes_rec(index))
+            for index, info in ((i, layout.get_info(i)) for i in layout.layer_indexes())}
+
+
+def test_the_command_draws_the_table_cell_as_the_library_build_does(tmp_path):
+    table = cells.load(ROOT / "cells" / "ebd_dly2_1")
+    assert table.generated is not None
+    m = command.draw(table.generated, tmp_path / "command")
+    assert (tmp_path / "command" / "ebd_dly2_1.cdl").read_bytes() == (ROOT / "cdl" / "ebd_dly2_1.cdl").read_bytes()
+    assert compile_mod.main([str(ROOT / "cells" / "ebd_dly2_1"), "--out", str(tmp_path / "library"),
+                             "--reports", str(tmp_path / "library")]) == 0
+    ours, theirs = _geometry(tmp_path / "command" / "ebd_dly2_1.gds"), _geometry(tmp_path / "library" / "ebd_dly2_1.gds")
+    assert ours.keys() == theirs.keys()
+    assert all((ours[k] ^ theirs[k]).is_empty() for k in ours)
+    assert m.functions == {"X": "A"} and m.ports == ["A", "X", "VDD", "VSS"]
+
+
+def test_the_trigger_input_is_labelled_in_the_top_cell(tmp_path):
+    p = cells.load(ROOT / "cells" / "ebd_dly2_1").generated
+    command.draw(p, tmp_path)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "ebd_dly2_1.gds"))
+    texts = [shape.text.string for shape in layout.top_cell().shapes(layout.find_layer(*layers.load().gds("Metal1.text"))).each() if shape.is_text()]
+    assert "trig" in texts

@@ -7,6 +7,7 @@ stand on (`python -m ebbdelay.views.access`).
 
 | cell | function | what it is | size (um) | area (um2) | devices | pin access: Via1 sites (Metal2 tracks) |
 |---|---|---|---|---|---|---|
+| `ebd_dly2_1` | X = A | delay buffer: 1 stage of L 2.35 um, Schmitt output (generated) | 9.12 x 5.04 | 45.96 | 2 x sg13_hv_pmos 0.35/0.45, 5 x sg13_hv_nmos 0.35/0.45, sg13_hv_pmos 0.6/2.35, sg13_hv_nmos 0.35/2.35, sg13_hv_pmos 1/0.45, sg13_hv_pmos 0.5/0.45, sg13_hv_pmos 0.35/0.5 | A 2 (2), X 2 (2) |
 | `ebd_fill_1` | none | fill, 1 site: the rails and the NWell, pSD and ThickGateOx bands, no device | 0.48 x 5.04 | 2.42 | none | no signal pin |
 | `ebd_fill_2` | none | fill, 2 sites: the rails and the NWell, pSD and ThickGateOx bands, no device | 0.96 x 5.04 | 4.84 | none | no signal pin |
 | `ebd_inv_1` | Y = !A | inverter | 1.44 x 5.04 | 7.26 | sg13_hv_nmos 1/0.45, sg13_hv_pmos 2/0.45 | A 2 (1), Y 2 (1) |
@@ -20,5 +21,7 @@ inner tracks, one a pin; in a wider cell a neighbouring node's contact stack can
 ## Sizing
 
 From each manifest's `sizing`.
+
+`ebd_dly2_1`: Generated from stages 1, length 2.35 um, Schmitt on. One long stage between the input inverter and the trigger gives the most delay per area: it loads only the trigger's input, and a second stage would add a column of the same length and a broken diffusion ("Sizing study of ebd_dly2_1", delay against L). L 2.35 um puts the extracted cell at 1.22 ns (tt) and 1.86 ns (ss), slower edge, 0.2 ns input and 10 fF: tt sits in 1.1-1.25 ns, and ss keeps 7 % below the row's 2.0 ns (ss/tt is 1.52); at L 2.45 ss was 1.93 ns. 19 sites, 45.96 um2, 26.6 ps/um2 at tt. The trigger is scaled down for current: M5, M6, M7 and M8 at the least width, M8 at the least length, so VT- is held by M1 1.0 um against M7/M8; output pair 0.5/0.35.
 
 `ebd_stbuf_1`: Input pair M1/M2 0.7/0.35 and output pair M3/M4 1.4/0.7 (L 0.45); feedback pair M6/M7 1.0/0.35 at L 0.45; the tuning devices weak by length, M5 1.0/0.5 and M8 0.35/1.2 (W/L in um). 0.35 um is the least NMOS width that holds a contact off the VSS rail in the 12-track row, so M2, M7 and M8 have it. VT- follows M1, M2, M7 and M8, VT+ follows M1, M2, M5 and M6 ("Subthreshold Modeling of a Tunable CMOS Schmitt Trigger", Section II), so M8's length and M5's width each set one threshold: they centre the window at about 0.67 and 0.33 VDD, which leaves room on all four rows at once. On the extracted cell, sign-off's bench hyst reads VT+ 0.666 and 0.664 VDD, VT- 0.319 and 0.332 VDD (tt, ss), least margin 0.284 (ss, 3.0 V, -40 C). The plan's balanced trigger gave VT+ 0.611 VDD, 0.011 above its row; an M8 of L 0.45 takes the margin to 0.138, one of L 2.0 takes VT- to 0.376 VDD ("Sizing study of ebd_stbuf_1", schematic). Output pair 1.4/0.7, not the inverter's 2/1: M8's poly contact on track 7 keeps Gat.d from M3's Activ only up to Wp 1.49.

@@ -24,7 +24,8 @@ layout + committed CDL ─> signoff extract ─> extracted netlist ─> characte
 | rules | the kit's rule table, read at run time from `$PDK_ROOT` (keys such as `NW_d1`), in nm on the 5 nm grid | `ebbdelay/rules.py` |
 | layers | GDS numbers by the kit's layer names (`Activ.drawing` 1/0, `Metal1.pin` 8/2), from the kit's KLayout layer properties | `ebbdelay/layers.py` |
 | row template | site 0.48 x 5.04 um (12 tracks of 0.42 um), rails, NWell, pSD and ThickGateOx bands, tap pitch; the NMOS band holds W up to 1.0 um, the PMOS band up to 2.0 um (2.13 um as drawn); each number from its binding rule, refused if short of it | `ebbdelay/row.py`, report "Row template of ebbdelay_sg13g2_hv" |
-| manifest | what a cell is: library cell or test fixture, LEF class, inputs, outputs, functions, and why its devices are sized so (`sizing`, printed in the cell table) | `ebbdelay/cells.py` |
+| manifest | what a cell is: library cell or test fixture, LEF class, inputs, outputs, functions (parsed when the manifest is read, so a garbled one is refused there, naming file, line and key), and why its devices are sized so (`sizing`, printed in the cell table) | `ebbdelay/cells.py` |
+| generator | a delay cell's manifest, stick model and schematic from (stages, length, Schmitt on or off, name), made in memory for the cell table's cells and for `python -m ebbdelay cell` (section 2) | `ebbdelay/delay.py`, `cells/generated.toml`, `ebbdelay/__main__.py` |
 | sticks | the stick diagram of a cell, read strictly: each refusal names file, line and key | `ebbdelay/sticks.py`, `ebbdelay/tomlfile.py` |
 | compiler | sticks to polygons with klayout.db: diffusion shared on equal nets and broken (Act.b) on unequal ones, contacts, gate pads, straps, pins on track crossings (two Via1 sites a pin), ties at a cell's ends, fills; a gate on VDD or VSS (a tied tuning gate) tied to its rail by a Metal1 riser through the band its column leaves empty; refuses Metal1 closer than M1.b (a notch within one net too) or smaller than M1.d, and a gate contact whose Cont comes within Cnt.e, or whose poly comes within Gat.d, of the Activ it has drawn | `ebbdelay/compile.py` |
 | schematic | each cell's hdl21 module on ihp-hdl21's `sg13_hv_nmos`/`sg13_hv_pmos`, written apart from the layout, netlisted to CDL | `cells/<cell>/schematic.py`, `ebbdelay/circuits/` |
@@ -43,6 +44,31 @@ Every cell's supplies are VDD and VSS. Its ports are, in order, the manifest's i
 and VSS: the order of the schematic's `.subckt`, of the LEF's pins and of the Verilog module. The
 netlister refuses a schematic whose ports differ from the manifest's, and the compiler a stick file whose
 cell name or ports differ.
+
+**Generated cells.** A delay cell is made by the generator from four parameters: the number N of long-L
+inverter stages (1 to 8), their channel length L (at least the kit's Gat.a3, 0.45 um, on the 5 nm grid), Schmitt
+output on or off, and the cell's name. In signal order it holds an input inverter (MIP/MIN, where N is odd), the N
+stages (MS1P/MS1N ...), then Wang's trigger with its tuning gates tied (M1..M8 in the paper's numbers; on) or an
+inverter pair (MO1, MO2; off). The trigger and the pair do not invert, so the input inverter makes the inversions
+even and X = A for every N. The last stage's output, the trigger's input, is the net `trig`, labelled on Metal1 in
+the top cell (the stick key `labels`), so that its name survives extraction and a bench can drive it. The first
+two inverters share their rails' diffusion; every later one and the output block start after a broken node. Pins:
+A on track 3 and X on track 6, at the two neighbouring site crossings nearest the gate or node with which the cell
+compiles. A cell wider than 64 sites is refused.
+
+The library's generated cells are the rows of the cell table, `cells/generated.toml` (name, parameters and why).
+They have no folder: `cells/<cell>` names one to every command, `cells.find` lists it with the fixed cells, and
+the compiler and the netlister take its stick model and schematic from the generator; so every view, the cell
+table, sign-off's cell list, the characteriser and the block treat it as any library cell. A row is checked as the
+command checks its parameters, and may not take a fixed cell's, a fixture's or a kit cell's name.
+
+`python -m ebbdelay cell --stages N --length L --schmitt on|off --name NAME` (or `make cell STAGES=N LENGTH=L
+SCHMITT=on|off NAME=...`) makes a cell outside the table: its layout (and compiler report), CDL, LEF, the netlist
+of `signoff extract` on `signoff/gen/ebbdelay.toml`, its own Liberty at tt and ss (the characteriser, library
+name `NAME_tt_3p3V_25C`) and its Verilog, all under `build/gen/NAME/` and never in the library's build paths
+(design review T4: a stray view there fails the library's `rebuilt`). The name may not be a library, table,
+fixture or kit cell's (the kit's from the MACROs of its LEF files under `libs.ref`). Parameters past a limit are
+refused, naming the parameter and the limit, before anything is written; the command then exits 2.
 
 Library cells are row cells: LEF CLASS CORE (the tap CORE WELLTAP, fills CORE SPACER), SITE
 `ebd_hv_site`, tapless but for the tap. A test fixture is no row cell: LEF CLASS BLOCK with no site, its
@@ -68,7 +94,8 @@ sign-off's `[[rebuilt]]` compares each committed copy with the one just built, s
 | a fixture's views | `build/cases/<cell>/` | `tests/cases/<cell>/` |
 
 Each generated file's first line names its generator (the Liberty's header comment does). The
-datasheets are not written yet.
+datasheets are not written yet. A cell of the generator outside the cell table has all of these under
+`build/gen/<cell>/` (section 2).
 
 ## 4. Characterisation
 
@@ -100,8 +127,8 @@ A run that exits non-zero, prints an ngspice error or a failed measure, or leave
 2 % of VDD from its rail at a half period's end stops characterisation, naming the cell, corner and
 point and the run's log; a missing extracted netlist, or one whose `.subckt` ports differ from the
 manifest's, stops it too. Nothing is written until every corner is whole. The characteriser prints the
-number of planned transients first; `tests/test_char.py` counts them by hand for the landed library and
-bounds them (design review R8).
+number of planned transients first, and the Liberty header states it; `tests/test_char.py` counts them by hand
+for the landed library and bounds them (design review R8).
 
 The Verilog models' specify delays come from the tt Liberty: `cell_rise` and `cell_fall` at input slew
 0.2 ns and the index_2 load nearest 10 fF; each path's comment names the entry. Tap and fills are in the
@@ -123,7 +150,26 @@ VDD and back in 1 mV steps, each sweep from its own operating point), reads wher
 sweep, and refuses a sweep that never switches back (a latch), switches more than once, starts on the wrong
 rail or does not span the swing. Sign-off takes its figures as printed, so `tests/test_hyst.py` holds its
 figure code to hand-made sweeps and compares its DC sweeps with a slow triangle transient written apart from
-it (`tests/cases/hyst/triangle.sp`), within 10 mV.
+it (`tests/cases/hyst/triangle.sp`), within 10 mV. With `--cell CELL --node trig` the same script sweeps a
+generated cell's trigger input node instead of pin A (a source on `xdut.trig`, every input held at 0 V), after
+refusing a netlist whose `.subckt` has no node of that name (ngspice makes a new node for a source on an
+unknown name without an error): bench `dly2_trigger`, held by the project's own row `dly2_trigger_margin` at
+`stbuf_margin`'s limit and `at` (design review T3).
+
+Bench `delays` (`benches/delays.py`, rows `hold_delay`, `dly1_delay`, `dly2_delay`, `dly3_delay`, `dly_ordering`)
+runs one transient a cell on its extracted netlist: A a straight ramp of 0.2 ns (20-80 %), 10 fF on X, a 20 ns half
+period for each edge, a 5 ps maximum step; each edge's delay from A's to X's VDD/2 crossing, the slower edge in
+ns. It prints the figure of each cell that exists (today `dly2_ns`); a run whose output never crosses, crosses
+twice or does not settle within 2 % of its rail is refused. Its second checks: the same delays from the committed
+tt Liberty, within 5 %, and a hand estimate of the long stage by C dV / I, within a factor of 1.5
+(`tests/test_delays.py`; the estimate is written in the bench's header).
+
+The benches, the paths of the views and the project's own rows are `signoff/ebbdelay.benches.toml`, which the
+library's configuration and the generated cell's (`signoff/gen/ebbdelay.toml`) both include. The latter is the
+library (its cells, Liberty and benches) plus one cell of the generator, its own Liberty beside the library's at
+each corner, and two benches on it: `gen_delay` (its delay, a stretch row: printed, gating nothing) and
+`gen_trigger` (its trigger's margin at `trig`, at `stbuf_margin`'s limit). Its file name makes it a variant of
+`ebbdelay`, so the library's open rows hold there too.
 
 ## 6. Errors
 
