@@ -35,7 +35,9 @@ SCHMITT = ("on", "off")
 NAME = re.compile(r"[a-z][a-z0-9_]{0,39}")
 KIT_LEFS = "ihp-sg13g2/libs.ref"
 
-# Device sizes, W and L in um (sizing study of ebd_dly2_1). The slow stages take L from the parameters.
+# Device sizes, W and L in um. INPUT, SLOW and TRIGGER: "Sizing study of ebd_dly2_1" (its row built as the library's
+# cell); the slow stages take L from the parameters. PAIR, the output pair of a cell with its Schmitt output off,
+# is no study's: no cell of the table has one yet.
 INPUT = dict(wp=0.35, wn=0.35, l=0.45)
 SLOW = dict(wp=0.6, wn=0.35)
 TRIGGER = dict(w1=1.0, w2=0.35, w3=0.5, w4=0.35, l34=0.45, w5=0.35, l5=0.5, w6=0.35, w7=0.35, w8=0.35, l8=0.45)
@@ -65,7 +67,7 @@ class Params:
         return self.stages % 2 == 1
 
 
-def kit_cells(rules_source=None):
+def kit_cells():
     """Names of the kit's cells, from the MACROs of its LEF files under libs.ref; refused if none can be read."""
     from . import kit
     root = kit.path(KIT_LEFS, "cell LEF files", GeneratorError)
@@ -236,7 +238,7 @@ def sticks_text(p):
         lines += column + [""]
     for net, track, span in straps:
         lines += ["[[strap]]", f'net = "{net}"', f"track = {track}", f"columns = [{span[0]}, {span[-1]}]", ""]
-    return "\n".join(lines), gate_of["A"], diff_of["X"], gate_of.get("X")
+    return "\n".join(lines), gate_of["A"], diff_of["X"]
 
 
 def sticks(p, compiler=None):
@@ -244,7 +246,7 @@ def sticks(p, compiler=None):
     crossings near its gate or node (the sites come from the compiler's placement); the first pair, nearest first,
     with which the cell compiles."""
     from .compile import Compiler, CompileError
-    text, a_column, x_column, _ = sticks_text(p)
+    text, a_column, x_column = sticks_text(p)
     source = f"{cells.LIBRARY_ROOT / cells.TABLE} (generated {p.name})"
     compiler = compiler or Compiler()
     xs, _, sites, _ = compiler.place(sticks_mod.parse(text, source))

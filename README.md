@@ -13,6 +13,7 @@ in "Adding a cell to ebbdelay"; the findings of the plan's design reviews, with 
 make          # every view of every cell, built under build/ (layouts, schematics, LEF, Liberty, Verilog, cell table, row template)
 make libs     # characterisation alone: signoff extract, then ngspice at tt and ss into build/lib/
 make block    # the routed block under build/block/ (OpenROAD, then KLayout merges its GDS)
+make cell STAGES=N LENGTH=L SCHMITT=on|off NAME=...   # a delay cell from parameters, under build/gen/NAME/ (below)
 make check    # the unit tests, then sign-off: signoff run signoff/ebbdelay.toml -j $(nproc)
 ```
 
@@ -43,6 +44,8 @@ open items, `signoff/pending`, which CI prints; no release is cut while that lis
 | path | what |
 |---|---|
 | `cells/<cell>/` | a library cell: `cell.toml` (the manifest), `sticks.toml` (the stick diagram), `schematic.py` |
+| `cells/generated.toml` | the cell table: the library's generated cells (today `ebd_dly2_1`) and their parameters |
+| `ebbdelay/delay.py`, `ebbdelay/__main__.py` | the delay-cell generator, and its command `python -m ebbdelay cell` |
 | `ebbdelay/rules.py`, `ebbdelay/layers.py`, `ebbdelay/techlef.py`, `ebbdelay/kit.py` | the kit's rule table, layer numbers and technology LEF, read at run time |
 | `ebbdelay/row.py` | the row template, each number with its binding rule |
 | `ebbdelay/cells.py`, `ebbdelay/tomlfile.py` | the manifests, and the strict reader of the project's TOML files |
@@ -53,17 +56,17 @@ open items, `signoff/pending`, which CI prints; no release is cut while that lis
 | `ebbdelay/block/` | the routed block's netlist, flow settings, GDS merge and report |
 | `block/` | `ebd_block.v` (generated), `flow.tcl` (the OpenROAD flow), `settings/*.tcl` (generated flow settings) |
 | `cdl/ lef/ lib/ verilog/` | committed views of the library cells, each generated (its header names the generator); `lib/` holds one Liberty a corner |
-| `benches/` | `hyst.py`, the bench that sign-off runs for the Schmitt buffer's rows (`[[bench]] hyst`) |
-| `signoff/` | `ebbdelay.toml` (configuration), `ebbdelay.cells.toml` (generated cell list), `ebbdelay.limits.toml` (locked specification), `pending` |
-| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), the review table, CI times; `docs/studies/` the sizing study of `ebd_stbuf_1` and the second review's cases |
+| `benches/` | the benches that sign-off runs: `hyst.py` (the Schmitt buffer's window; with `--node trig`, a generated cell's trigger) and `delays.py` (the fixed delays) |
+| `signoff/` | `ebbdelay.toml` (configuration), `ebbdelay.benches.toml` (views' paths, benches, the project's own rows), `ebbdelay.cells.toml` (generated cell list), `ebbdelay.limits.toml` (locked specification), `pending`; `gen/ebbdelay.toml` judges a cell that `make cell` made |
+| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), the review table, CI times; `docs/studies/` the sizing studies of `ebd_stbuf_1` and `ebd_dly2_1` and the second review's cases |
 | `tests/` | unit tests; `tests/cases/` own inputs, among them the test fixture `ebd_case_break_1` with its views; `tests/faults/` planted bugs for sign-off's faults check |
 
 ## Cells
 
 The cell table, generated from the manifests with sizes from the LEF and devices from the schematics,
 is "Cells of ebbdelay_sg13g2_hv". Built so far: `ebd_inv_1` (Y = !A), the Schmitt buffer `ebd_stbuf_1`
-(X = A), the tap `ebd_tap_1` and the fills `ebd_fill_1` and `ebd_fill_2`; every other cell of the brief is a
-`todo:cell:` row of `signoff/pending`.
+(X = A), the fixed delay `ebd_dly2_1` (X = A, from the generator), the tap `ebd_tap_1` and the fills `ebd_fill_1`
+and `ebd_fill_2`; every other cell of the brief is a `todo:cell:` row of `signoff/pending`.
 Each signal pin offers two on-grid Via1 sites and carries antenna data (`ANTENNAMODEL OXIDE1`) in its LEF.
 
 Area beside the kit: `ebd_inv_1` is 7.26 um2 (sign-off's `lvs` figure `ebd_inv_1.area_um2`), the kit's 1.2 V
@@ -87,13 +90,54 @@ against 2.1983 V, VT- 1.0526 against 1.0528 V). Area 29.03 um2 (5.76 x 5.04 um, 
 the kit's `sg13g2_stdcell` has no Schmitt cell (its LEF lists none), and its 1.2 V `sg13g2_buf_1`, with no
 hysteresis, is 7.26 um2 (1.92 x 3.78 um).
 
+**The fixed delay `ebd_dly2_1`** is the generator's cell of stages 1, length 2.35 um, Schmitt on: an input
+inverter, one stage of L 2.35 um, and Wang's trigger scaled down for current (the parameters, sizes and why are
+under "Sizing" in the cell table; the study behind them is "Sizing study of ebd_dly2_1"). 19 sites, 9.12 x 5.04 um,
+45.96 um2. From sign-off on the extracted cell (`.ci/run` on a clean clone at 8e61333, 2026-12-21):
+
+| figure | tt, 3.3 V, 25 C | ss, 3.0 V, 125 C | row |
+|---|---|---|---|
+| delay, 50 % to 50 %, slower edge, 0.2 ns input, 10 fF (bench `delays`, `dly2_ns`) | 1.224 ns | 1.865 ns | `dly2_delay`: 1.0-2.0 ns |
+| the trigger's least margin at its input node `trig`, 3.0-3.6 V, -40-125 C (bench `dly2_trigger`) | 0.263 over tt and ss, at ss 3.0 V -40 C | | `dly2_trigger_margin` (the project's own): at least 0.20 |
+
+Its supply current on the extracted cell at tt, 0.2 ns input, 10 fF ("Sizing study of ebd_dly2_1", section "The
+extracted cell", a run of its own, not sign-off's): peak I(VDD) 139 uA on A's rising edge and 162 uA on its falling
+edge; peak I(VSS) 107 and 217 uA. The largest is VSS on A's falling edge, 217 uA, against the locked `supply_peak`
+limit of 400 uA, which no bench reads yet (`ebbdelay:spec:supply_peak`). The same run reads the trigger's margin at
+sf and fs, which no row reads: least 0.246, at fs 3.0 V -40 C.
+
+## Generating a delay cell
+
+The generator makes a delay cell from the stage count N (1 to 8), the slow stages' channel length L (at least the
+kit's Gat.a3, 0.45 um, on the 5 nm grid), Schmitt output on or off, and a name of your own. X = A for every N.
+
+```
+make cell STAGES=1 LENGTH=1.0 SCHMITT=off NAME=ebd_mydly_1        # or: python -m ebbdelay cell --stages 1 ...
+signoff run signoff/gen/ebbdelay.toml -D cell=ebd_mydly_1 --only lock,drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec,goals
+```
+
+The first writes every view under `build/gen/ebd_mydly_1/`: layout, CDL, LEF, the extracted netlist, a Liberty at
+tt and ss from the characteriser's own ngspice runs, and Verilog with `specify`; nothing goes into the library's
+`build/gds`, `build/cdl`, `build/lef`, `build/lib` or `build/verilog`. Names of library, table, fixture and kit
+cells are refused, and so is a parameter past its limit (exit 2, nothing written). The second judges the cell as
+one more cell of the library under the library's locked specification: DRC, abutment with every library cell in
+every flip, LVS, extraction, LEF, originality, logic, Liberty and its arcs at tt and ss, and the specification's
+rows with two benches on the cell: `gen_delay` (its delay at 0.2 ns and 10 fF, printed, gating nothing: your
+parameters set it) and `gen_trigger` (its trigger's margin at its input node, held at `stbuf_margin`'s 0.20; with the
+Schmitt output off it reads the output pair's switching point). Left out, so the verdict is at best SIGNOFF
+PARTIAL: `routed`, `rebuilt` and `faults`, which judge the library's routed block, committed views and planted
+faults, none of which holds the cell. The specification's other rows are the library's and open where its are.
+Run on 2026-12-21 at 8e61333 for N 1, L 1.0 um, Schmitt off (`ebd_citest_1`, the parameters that
+`tests/test_cell_command.py` builds): SIGNOFF PARTIAL, every check run passed but `spec`, which was open only on the
+library's pending rows; `gen_delay` 0.580 ns (tt) and 0.877 ns (ss), `gen_trigger_margin` least 0.448.
+
 ## Liberty
 
 `lib/ebbdelay_tt_3p3V_25C.lib` and `lib/ebbdelay_ss_3p0V_125C.lib`: NLDM, 7 input slews (0.04 to 3.2 ns, 20-80 %)
 x 7 loads (each arc's least load to 100 fF), delay at 50 % of VDD, a straight-ramp driver, ngspice at a 5 ps
 maximum step on the netlists that `signoff extract` writes; tap and fills as area only. Sign-off's `liberty`
-and `arcs` pass at both corners (`.ci/run` on a clean clone at f35d13b, 2026-12-21: liberty 48 of 48 items, arcs
-36 of 36).
+and `arcs` pass at both corners (`.ci/run` on a clean clone at 8e61333, 2026-12-21: liberty 59 of 59 items, arcs
+54 of 54). The header states the characteriser's planned count (390 runs at most for the three logic cells).
 Read them with `read_liberty` in OpenROAD or OpenSTA, and the LEF beside them. How they are made: "The
 design of ebbdelay", section 4.
 
@@ -118,6 +162,23 @@ bilinear interpolation; ours as committed at 95bb9b6, the kit's `sg13g2_stdcell_
 The buffer's delay grows with the input's slew far more than an inverter's (1.39 ns rising at 3.2 ns and the
 least load, tt): it switches when the input reaches VT+ (0.67 VDD) or VT- (0.32 VDD), which a slow ramp reaches
 well after its 50 % point, from which the delay is measured.
+
+`ebd_dly2_1` beside the kit's 1.2 V `sg13g2_dlygate4sd3_1` (read the same way; ours as committed at 8e61333, the
+kit's `sg13g2_stdcell_typ_1p20V_25C.lib`; areas from each Liberty, which agree with the LEFs: 9.12 x 5.04 and
+4.32 x 3.78 um):
+
+| cell, corner | rise / fall delay (ps) | rise / fall transition (ps) | input cap (fF) | leakage (pW) | area (um2) | slower edge / area (ps/um2) |
+|---|---|---|---|---|---|---|
+| `ebd_dly2_1`, tt 3.3 V 25 C | 1223.4 / 1164.6 | 308.3 / 197.2 | 2.60 | 0.99 | 45.96 | 26.6 |
+| `ebd_dly2_1`, ss 3.0 V 125 C | 1864.1 / 1856.4 | 496.7 / 296.0 | 2.53 | 111.6 | 45.96 | 40.6 |
+| `sg13g2_dlygate4sd3_1`, typ 1.2 V 25 C | 454.6 / 479.8 | 61.7 / 58.9 | 1.50 | 399.9 | 16.33 | 29.4 |
+
+At this point the kit's gate gives 29.4 ps/um2 on its slower edge (27.8 on its rise), not the 26 ps/um2 that the
+brief quotes (which point that figure was read at is not known here); `ebd_dly2_1` gives 26.6 at tt, below the
+kit's 29.4 at the same point. The public thick-oxide proposal for this kit is quoted at about 7 ps/um2. A longer L
+buys delay per area in the same 19 sites, but ss comes close to the row's 2.0 ns: a trial extraction at L 2.45 um
+(2026-12-21, the bench's transient run by hand on it, not committed) gave 1.27 ns at tt (27.6 ps/um2) and 1.93 ns
+at ss. The ss limit, about 1.5 times tt on a long-L chain, caps tt near 1.3 ns.
 
 The interpolation was checked once against a transient at that very point (0.2 ns, 10 fF; the
 characteriser's deck, run apart from `make` at e0c852f): rise / fall delay 122.9 / 87.0 ps at tt and

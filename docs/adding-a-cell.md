@@ -144,3 +144,25 @@ working, `signoff run signoff/ebbdelay.toml --only drc,lvs -v` runs some checks 
 
 When a cell of the brief is built and signed off, its `todo:cell:` row leaves `signoff/pending`; the cell
 list itself needs no edit.
+
+## 5. A delay cell from the generator
+
+A delay cell of the library needs no folder: it is one row of the cell table, `cells/generated.toml`, and the
+generator makes its manifest, stick model and schematic from it ("The design of ebbdelay", section 2):
+
+```
+[[cell]]
+name = "ebd_dly2_1"
+stages = 1            # long-L inverter stages, 1 to 8
+length = 2.35         # their L, um: at least Gat.a3 (0.45), on the 5 nm grid
+schmitt = "on"        # "on": Wang's trigger at the output; "off": an inverter pair
+why = "..."           # why these parameters: the cell table prints it under "Sizing"
+```
+
+`make` then builds, extracts and characterises it as any library cell, and the block takes it into its chain.
+Commit its views with `make views-commit` (its CDL first: extraction matches the layout against it). A Schmitt-on
+cell gets its trigger's own margin row, as `ebd_dly2_1` has `dly2_trigger` and `dly2_trigger_margin` in
+`signoff/ebbdelay.benches.toml`; a fixed delay of the specification gets its figure in `benches/delays.py`
+(`FIGURES`) and its name in the bench's `cell` list. Try parameters first with `make cell ... NAME=...`, which
+writes under `build/gen/NAME/` only, and judge the trial with `signoff/gen/ebbdelay.toml` (README, "Generating a
+delay cell").

@@ -11,7 +11,7 @@ as run by `make check` on 2026-12-20 (SIGNOFF OPEN, every failure on `signoff/pe
 | R2 | fault patches never reach an installed generator | fixed | `tests/test_tree.py` (ebbdelay imported from the working tree; no `ebbdelay` distribution in the venv); Make runs `python -m ebbdelay...` with `PYTHONPATH=.`; sign-off's fault `share_unequal_diffusion` is caught (`faults`: "caught by lvs:ebd_case_break_1"), so the patched compiler is the one that ran |
 | R3 | a D0/D1 swap hides inside Liberty's 5 % | lands with ebd_pdly2_1 | not yet: `ebbdelay:spec:pdly_monotonic`, `todo:fault:swap_d0_d1` |
 | R4 | the widest code latches at corners no check runs | `ebd_stbuf_1`'s part fixed; `ebd_pdly2_1`'s lands with that cell (`pdly_margin`, the sf/fs run); see also second review, case 1 | `stbuf_margin` holds over 3.0-3.6 V and -40-125 C at tt and ss: least 0.284 at ss, 3.0 V, -40 C (bench `hyst`, `.ci/run` at f35d13b). A sweep that never switches back fails the bench, never reads as a margin: `tests/test_hyst.py::test_latched_high_fails_rather_than_reading_a_margin` and `::test_latched_low_fails`. At sf and fs, which no row reads, the schematic's least margin is 0.266 over the same points ("Sizing study of ebd_stbuf_1"); the extracted cell's sf/fs run, and the datasheet that prints it, are not written (`todo:view:datasheet`). Open for the programmable cell: `ebbdelay:spec:pdly_margin` |
-| R5 | generated cells sit where sign-off never looks | lands with the generator | not yet: `todo:generator:cell_from_parameters` |
+| R5 | generated cells sit where sign-off never looks | fixed | the cell table's cells are library cells: `ebd_dly2_1` is built into the library's paths and judged by every check (`.ci/run` at 8e61333). A cell outside the table goes under `build/gen/NAME/` (design review T4, the plan's third turn) and `signoff/gen/ebbdelay.toml`, with `[vars] cell` set by `-D cell=NAME`, extracts it (`python -m ebbdelay cell` calls `signoff extract` on it) and judges it with the library's locked specification; run once for N 1, L 1.0 um, Schmitt off (`ebd_citest_1`, 2026-12-21, the tree of 8e61333): SIGNOFF PARTIAL, every check run passed, `spec` open only on the library's pending rows (README, "Generating a delay cell"). CI builds that cell: `tests/test_cell_command.py` |
 | R6 | views rebuilt over their committed copies | fixed | every view is built under `build/`; `make views-commit` alone writes the committed copies (`cdl/`, `lef/`, `verilog/`, `docs/row-template.md`, `docs/cells.md`, `signoff/ebbdelay.cells.toml`, and the fixture's views in `tests/cases/ebd_case_break_1/`); nine `[[rebuilt]]` pairs (four at the first landing). Run once on 2026-12-20: `lef/ebd_inv_1.lef` with one pin rectangle moved 10 nm, `signoff run ... --only rebuilt` gave FAIL "lef/ebd_inv_1.lef: differs from build/lef/ebd_inv_1.lef"; the file was then restored |
 | R7 | peak supply current has no second check | lands with the supply study | not yet: `todo:study:supply_noise`, `ebbdelay:spec:supply_peak` |
 | R8 | CI timed on 8 cores, machine may have 2 | fixed for the landed library | `docs/ci-times.md` (`make check` on 8 cores and under `taskset -c 0,1`, with characterisation: 95 s and 139 s at e0c852f; `.ci/run` on 8 cores 438 s and `taskset -c 0,1 make check` 566 s at f35d13b, with `ebd_stbuf_1`); `signoff run -j $(nproc)` and `ebbdelay.char -j $(nproc)`, one ngspice thread a run; `tests/test_char.py::test_planned_count_of_the_landed_library` counts the planned transients by hand (256 since `ebd_stbuf_1`: 60 probes and 196 grid points) and bounds them at 2,400 (20 minutes on 2 cores at 1 s each) |
@@ -57,3 +57,16 @@ and spec open on `signoff/pending`).
 | S4 | the tap corner proven at one offset, and a test wrong by 2 | fixed | the tap corner mended by a pSD strip in each tie, from pSD.d1 above its ntap1 to the top edge (`tie_psd_strip_bottom`, `tie_psd_strip_height` in "Row template of ebbdelay_sg13g2_hv"). `tapcell -distance` 19.92 um, half the pitch: `tests/test_block.py::test_tapcell_distance_is_half_the_template_pitch`. The block holds a fixed ladder of taps at diagonal offsets -4 to +4 sites in an NWell-sharing and a substrate-sharing row pair (offsets found in the DEF: "The routed block ebd_block"); `routed` at 3141276: "drc/KLayout: no violation", "lvs: 960 devices match". Sign-off's fault `drop_tie_psd_strip` (the strip left out) is caught by routed:drc/KLayout, 3 pSD.a markers. The project's own stand-in: `tests/test_compile.py::test_tap_corner_keeps_psd_width_at_every_diagonal_offset` (pSD.a and pSD.b at each of -4..+4) and `::test_without_the_strip_the_neck_is_at_one_tap_width` (necks at -2 and +2 sites only, as the hand calculation gives) |
 | S5 | a test fixture ships as a library cell | fixed | The manifest of `ebd_case_break_1` says `use = "fixture"` and LEF CLASS BLOCK; its views are built under `build/cases/ebd_case_break_1/` and committed in `tests/cases/ebd_case_break_1/` (`[[rebuilt]]` pairs), none in `cdl/`, `lef/`, `verilog/` (`tests/test_cells.py::test_fixture_views_stay_in_its_folder`); the generated sign-off cell list holds only library cells in `[library] cells` and the fixture as a `[[cell]]` with `row = false` and its own paths (`tests/test_cells.py::test_signoff_cell_list_follows_the_manifests`); the cell table lists library cells only. Its wells are tied by its own tie column (`tests/test_compile.py::test_tie_column_at_a_cells_end_is_drawn_as_the_tap`). `make check` at 15a6cab on 2026-12-20: `drc`, `lvs`, `lef` and `logic` pass on `ebd_case_break_1` as a cell of its own, the abutment array holds `ebd_inv_1` and `ebd_tap_1` only (its `placed.gds` has 14 gates of L 0.45 um and none of the fixture's 0.6 um B gate; the same check at 916b967 placed 12 of them), and `faults` gives "share_unequal_diffusion: caught by lvs:ebd_case_break_1" |
 
+
+## Third turn: review of the generator and programmable-cell issues
+
+Rows T3-T5 landed with the generator and `ebd_dly2_1`; T1 and T2 land with `ebd_pdly2_1` (its issue). ".ci/run at
+8e61333" is one run on a clean clone on 2026-12-21 (HOME unset, `CI=true`).
+
+| # | finding | where it stands | shown by |
+|---|---|---|---|
+| T1 | the D0/D1 fault caught for the wrong reason | lands with `ebd_pdly2_1` | its part that the generator needs is here: the trigger's input net `trig` is labelled on Metal1 in the top cell (sticks key `labels`; `tests/test_delay.py::test_the_trigger_input_is_labelled_in_the_top_cell`), and `benches/hyst.py --node` refuses a netlist whose `.subckt` lacks the node (`tests/test_hyst.py`, `tests/cases/hyst/no_trig.sp`) |
+| T2 | a load index per code | lands with `ebd_pdly2_1` | not yet: `ebbdelay:spec:pdly_monotonic` |
+| T3 | the generator's trigger margin is held by nothing | fixed for the cell table | bench `dly2_trigger` (`benches/hyst.py --cell ebd_dly2_1 --node trig`, a DC sweep of the trigger's own input node up and down) and the project's row `dly2_trigger_margin` (`signoff/ebbdelay.benches.toml`, min 0.20 over 3.0-3.6 V and -40-125 C at tt and ss, as `stbuf_margin`): least 0.263 at ss 3.0 V -40 C (`.ci/run` at 8e61333). A sweep that never switches back fails the bench (`tests/test_hyst.py`). A cell outside the table has the same row, `gen_trigger_margin`. sf and fs: 0.246 at fs 3.0 V -40 C ("Sizing study of ebd_dly2_1", the extracted cell; no row reads it; the product-code skew run comes with `ebd_pdly2_1`) |
+| T4 | a user's cell breaks the library's sign-off | fixed | `make cell` outside the table writes only under `build/gen/NAME/`; `tests/test_cell_command.py` builds `ebd_citest_1` (N 1, L 1.0 um, Schmitt off) and shows every file of the library's build paths unchanged and the library's `signoff run --only rebuilt,liberty,lef,lvs` verdict and items unchanged; `make check`'s sign-off then runs with the cell still in `build/gen/`. Library, table, fixture and kit names are refused: `tests/test_delay.py::test_a_parameter_past_its_limit_is_refused_naming_it` (`ebd_inv_1`, `ebd_dly2_1`, `ebd_case_break_1`, `sg13g2_inv_1`). The README names the checks that judge a user's cell and why `routed`, `rebuilt` and `faults` do not |
+| T5 | half the stage counts invert | fixed by construction | the input inverter stands where N is odd, so the inversions are even and X = A for every N (`tests/test_delay.py::test_the_polarity_is_fixed_by_the_input_inverter`); the written function X = A holds in a DC run of the generated schematic at N = 1 and 2, Schmitt on and off (`::test_the_written_function_holds_in_a_dc_run_of_the_schematic`); the command's `ebd_dly2_1` equals the table's by CDL bytes and by layout geometry, layer by layer (`::test_the_command_draws_the_table_cell_as_the_library_build_does`), as KLayout writes GDS timestamps |
