@@ -15,7 +15,7 @@ from conftest import ROOT
 NAME = "ebd_citest_1"
 PARAMETERS = ["STAGES=1", "LENGTH=1.0", "SCHMITT=off", f"NAME={NAME}"]  # not a row of the cell table
 LIBRARY_PATHS = ["build/gds", "build/cdl", "build/lef", "build/lib", "build/verilog", "build/extracted", "build/reports",
-                 "build/docs", "build/config"]
+                 "build/docs", "build/config", "build/block/src"]
 CHECKS = "rebuilt,liberty,lef,lvs"
 
 
@@ -25,18 +25,27 @@ def _snapshot():
 
 
 def _verdict():
-    """The verdict line and each check's status and failed items, from sign-off on the library's configuration."""
+    """The verdict line, and each check's status, item count and failed items (sign-off prints the checks in the
+    order they end), from sign-off on the library's configuration."""
     done = subprocess.run(["signoff", "run", "signoff/ebbdelay.toml", "--only", CHECKS, "--out", "build/signoff/cell-test",
                            "-j", str(len(os.sched_getaffinity(0)))], cwd=ROOT, capture_output=True, text=True)
     lines = done.stdout.splitlines()
     assert lines and lines[-1].startswith("SIGNOFF "), done.stdout + done.stderr
-    kept = [line.split(",")[0] if not line.startswith(" ") else line for line in lines[1:]
-            if line.split()[:1] in (["PASS"], ["FAIL"], ["ERROR"], ["OPEN"], ["fail"], ["error"], ["N/A"])]
-    return lines[-1], kept
+    checks = {}
+    for line in lines[1:-1]:
+        words = line.split()
+        if words[:1] in (["PASS"], ["FAIL"], ["ERROR"], ["OPEN"], ["N/A"]):
+            current = checks.setdefault(words[1], [line.split(",")[0]])  # without the seconds
+        elif words[:1] in (["fail"], ["error"]):
+            current.append(line.strip())
+    assert set(checks) == set(CHECKS.split(",")), done.stdout
+    return lines[-1], checks
 
 
 def test_make_cell_outside_the_table_leaves_the_library_alone():
-    subprocess.run(["make", "views"], cwd=ROOT, check=True, capture_output=True)
+    # The library's views and the block's generated sources, all that the checks compared read.
+    subprocess.run(["make", "views", "build/block/src/ebd_block.v", "build/block/src/library.tcl"], cwd=ROOT, check=True,
+                   capture_output=True)
     shutil.rmtree(ROOT / "build" / "gen" / NAME, ignore_errors=True)
     before, verdict = _snapshot(), _verdict()
     done = subprocess.run(["make", "cell", *PARAMETERS], cwd=ROOT, capture_output=True, text=True)

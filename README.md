@@ -127,9 +127,12 @@ parameters set it) and `gen_trigger` (its trigger's margin at its input node, he
 Schmitt output off it reads the output pair's switching point). Left out, so the verdict is at best SIGNOFF
 PARTIAL: `routed`, `rebuilt` and `faults`, which judge the library's routed block, committed views and planted
 faults, none of which holds the cell. The specification's other rows are the library's and open where its are.
-Run on 2026-12-21 at 8e61333 for N 1, L 1.0 um, Schmitt off (`ebd_citest_1`, the parameters that
-`tests/test_cell_command.py` builds): SIGNOFF PARTIAL, every check run passed but `spec`, which was open only on the
-library's pending rows; `gen_delay` 0.580 ns (tt) and 0.877 ns (ss), `gen_trigger_margin` least 0.448.
+Run as written above on 2026-12-21 at 69a2937 (with `-j 6`), twice:
+
+| cell | parameters | verdict | `gen_delay` tt / ss | `gen_trigger_margin`, least | area |
+|---|---|---|---|---|---|
+| `ebd_citest_1` (the cell `tests/test_cell_command.py` builds) | N 1, L 1.0 um, Schmitt off | SIGNOFF PARTIAL: 10 passed, `spec` open only on the library's pending rows, `goals` N/A; not run: routed, rebuilt, faults | 0.580 / 0.877 ns | 0.448 (the output pair's switching point) | 29.03 um2 |
+| `ebd_try3_1` | N 3, L 1.2 um, Schmitt on | the same | 1.449 / 2.286 ns | 0.263, at ss 3.0 V -40 C | 60.48 um2 |
 
 ## Liberty
 
@@ -137,7 +140,9 @@ library's pending rows; `gen_delay` 0.580 ns (tt) and 0.877 ns (ss), `gen_trigge
 x 7 loads (each arc's least load to 100 fF), delay at 50 % of VDD, a straight-ramp driver, ngspice at a 5 ps
 maximum step on the netlists that `signoff extract` writes; tap and fills as area only. Sign-off's `liberty`
 and `arcs` pass at both corners (`.ci/run` on a clean clone at 8e61333, 2026-12-21: liberty 59 of 59 items, arcs
-54 of 54). The header states the characteriser's planned count (390 runs at most for the three logic cells).
+54 of 54). The header states the characteriser's planned count: 384 transients at most (90 probes, 294 grid points) and 6
+leakage runs for the three logic cells. `ebd_dly2_1`'s index_2 starts at the ladder's first load, 0.5 fF: its small
+output pair gives transitions of 40 ps and more there.
 Read them with `read_liberty` in OpenROAD or OpenSTA, and the LEF beside them. How they are made: "The
 design of ebbdelay", section 4.
 

@@ -11,7 +11,7 @@ as run by `make check` on 2026-12-20 (SIGNOFF OPEN, every failure on `signoff/pe
 | R2 | fault patches never reach an installed generator | fixed | `tests/test_tree.py` (ebbdelay imported from the working tree; no `ebbdelay` distribution in the venv); Make runs `python -m ebbdelay...` with `PYTHONPATH=.`; sign-off's fault `share_unequal_diffusion` is caught (`faults`: "caught by lvs:ebd_case_break_1"), so the patched compiler is the one that ran |
 | R3 | a D0/D1 swap hides inside Liberty's 5 % | lands with ebd_pdly2_1 | not yet: `ebbdelay:spec:pdly_monotonic`, `todo:fault:swap_d0_d1` |
 | R4 | the widest code latches at corners no check runs | `ebd_stbuf_1`'s part fixed; `ebd_pdly2_1`'s lands with that cell (`pdly_margin`, the sf/fs run); see also second review, case 1 | `stbuf_margin` holds over 3.0-3.6 V and -40-125 C at tt and ss: least 0.284 at ss, 3.0 V, -40 C (bench `hyst`, `.ci/run` at f35d13b). A sweep that never switches back fails the bench, never reads as a margin: `tests/test_hyst.py::test_latched_high_fails_rather_than_reading_a_margin` and `::test_latched_low_fails`. At sf and fs, which no row reads, the schematic's least margin is 0.266 over the same points ("Sizing study of ebd_stbuf_1"); the extracted cell's sf/fs run, and the datasheet that prints it, are not written (`todo:view:datasheet`). Open for the programmable cell: `ebbdelay:spec:pdly_margin` |
-| R5 | generated cells sit where sign-off never looks | fixed | the cell table's cells are library cells: `ebd_dly2_1` is built into the library's paths and judged by every check (`.ci/run` at 8e61333). A cell outside the table goes under `build/gen/NAME/` (design review T4, the plan's third turn) and `signoff/gen/ebbdelay.toml`, with `[vars] cell` set by `-D cell=NAME`, extracts it (`python -m ebbdelay cell` calls `signoff extract` on it) and judges it with the library's locked specification; run once for N 1, L 1.0 um, Schmitt off (`ebd_citest_1`, 2026-12-21, the tree of 8e61333): SIGNOFF PARTIAL, every check run passed, `spec` open only on the library's pending rows (README, "Generating a delay cell"). CI builds that cell: `tests/test_cell_command.py` |
+| R5 | generated cells sit where sign-off never looks | fixed | the cell table's cells are library cells: `ebd_dly2_1` is built into the library's paths and judged by every check (`.ci/run` at 8e61333). A cell outside the table goes under `build/gen/NAME/` (design review T4, the plan's third turn) and `signoff/gen/ebbdelay.toml`, with `[vars] cell` set by `-D cell=NAME`, extracts it (`python -m ebbdelay cell` calls `signoff extract` on it) and judges it with the library's locked specification; run as the README gives it for N 1, L 1.0 um, Schmitt off (`ebd_citest_1`) and N 3, L 1.2 um, Schmitt on (`ebd_try3_1`), 2026-12-21 at 69a2937: SIGNOFF PARTIAL each, every check run passed, `spec` open only on the library's pending rows (README, "Generating a delay cell"). CI builds that cell: `tests/test_cell_command.py` |
 | R6 | views rebuilt over their committed copies | fixed | every view is built under `build/`; `make views-commit` alone writes the committed copies (`cdl/`, `lef/`, `verilog/`, `docs/row-template.md`, `docs/cells.md`, `signoff/ebbdelay.cells.toml`, and the fixture's views in `tests/cases/ebd_case_break_1/`); nine `[[rebuilt]]` pairs (four at the first landing). Run once on 2026-12-20: `lef/ebd_inv_1.lef` with one pin rectangle moved 10 nm, `signoff run ... --only rebuilt` gave FAIL "lef/ebd_inv_1.lef: differs from build/lef/ebd_inv_1.lef"; the file was then restored |
 | R7 | peak supply current has no second check | lands with the supply study | not yet: `todo:study:supply_noise`, `ebbdelay:spec:supply_peak` |
 | R8 | CI timed on 8 cores, machine may have 2 | fixed for the landed library | `docs/ci-times.md` (`make check` on 8 cores and under `taskset -c 0,1`, with characterisation: 95 s and 139 s at e0c852f; `.ci/run` on 8 cores 438 s and `taskset -c 0,1 make check` 566 s at f35d13b, with `ebd_stbuf_1`); `signoff run -j $(nproc)` and `ebbdelay.char -j $(nproc)`, one ngspice thread a run; `tests/test_char.py::test_planned_count_of_the_landed_library` counts the planned transients by hand (256 since `ebd_stbuf_1`: 60 probes and 196 grid points) and bounds them at 2,400 (20 minutes on 2 cores at 1 s each) |
