@@ -22,6 +22,10 @@ on 2 cores. Each run started from an empty `build/` in a fresh clone beside the 
 | 2026-12-21 | f35d13b | `taskset -c 0,1 make check JOBS=2` (`ebbdelay.char -j 2`; `signoff run -j 2`) | 2 | 566 s | SIGNOFF OPEN |
 | 2026-12-21 | f35d13b | `make libs` alone (`ebbdelay.char`, 260 ngspice runs; the extracted netlists already built) | 8 | 32.4 s | Liberty written |
 | 2026-12-21 | f35d13b | `taskset -c 0,1 make libs JOBS=2` | 2 | 115.5 s | Liberty written |
+| 2026-12-21 | 8e61333 | `.ci/run` with HOME unset, `CI=true` (venv from PyPI; 383 unit tests and 1 listed miss, among them `make views` and a `make cell` outside the table; `make block`; `signoff run -j 8`, four faults) | 8 | 899 s | SIGNOFF OPEN, exit 0 |
+| 2026-12-21 | 37d90a6 | `taskset -c 0,1 make check JOBS=2` (`ebbdelay.char -j 2`; `signoff run -j 2`) | 2 | 1020 s | SIGNOFF OPEN |
+| 2026-12-21 | 97e4eb5 | `make libs` alone (`ebbdelay.char`, 390 ngspice runs; the extracted netlists already built) | 8 | 90.4 s | Liberty written |
+| 2026-12-21 | 97e4eb5 | `taskset -c 0,1 make libs JOBS=2` | 2 | 314.5 s | Liberty written |
 
 Contents at 4e437aa: cells `ebd_inv_1`, `ebd_tap_1` and the fixture `ebd_case_break_1`; no characterisation
 yet (no transients). The longest checks were drc and abutment (10 to 15 s each on 8 cores) and the one fault.
@@ -52,3 +56,17 @@ on 8 cores, 89 s on 2), and a fourth fault, `cut_m7_feedback`, re-runs `spec:stb
 longest part is the fault `ramp_full_swing`, which re-characterises both logic cells in a copy with one worker (its
 build took 238 s of the 250 s that sign-off prints for `faults` on 8 cores; 172 s for `faults` on 2 cores). Unit
 tests: 53 s on 8 cores, 166 s on 2. Against the 45-minute budget on 2 cores: 566 s.
+
+Contents at 8e61333 (and at 97e4eb5, 69a2937 and 37d90a6, where documents and one test changed): the cells of f35d13b and the fixed delay `ebd_dly2_1`
+from the generator. Characterisation: 384 transients at most (90 probes, 294 grid points) and 6 DC leakage runs, as
+the characteriser prints and the Liberty header states. `ebd_dly2_1`'s delays of 1.2-1.9 ns and its settling at the
+slowest slew lengthen its windows, so `make libs` went from 32.4 to 90.4 s on 8 cores and from 115.5 to 314.5 s on 2.
+The least-load probe serves the cell as it stands: its small output pair gives transitions of 40 ps or more at the
+ladder's first load, 0.5 fF, where its index_2 starts, and sign-off's `arcs` passes 54 of 54 items (`.ci/run` at 8e61333). The block holds 160 each of
+`ebd_inv_1`, `ebd_stbuf_1` and `ebd_dly2_1`. Sign-off's benches `delays` (2 runs) and `dly2_trigger` (8) join
+`hyst`. The fault `ramp_full_swing` now re-characterises three logic cells in a copy with the one core that sign-off
+gives a fault's build: `faults` took 567 s of the 899 s on 8 cores. The unit tests took 250 s on 8 cores, of which
+`tests/test_cell_command.py` (a `make views`, which `make check` needs anyway, then a `make cell` with its own
+characterisation, 128 transients) about 50 s. On 2 cores at 37d90a6: unit tests 617 s (the test's `make views` holds
+the library's characterisation, 314 s on 2 cores, which `make check` then need not repeat), `faults` 317 s as sign-off
+prints it, 1020 s in all against the 45-minute budget.
