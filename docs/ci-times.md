@@ -65,8 +65,9 @@ The least-load probe serves the cell as it stands: its small output pair gives t
 ladder's first load, 0.5 fF, where its index_2 starts, and sign-off's `arcs` passes 54 of 54 items (`.ci/run` at 8e61333). The block holds 160 each of
 `ebd_inv_1`, `ebd_stbuf_1` and `ebd_dly2_1`. Sign-off's benches `delays` (2 runs) and `dly2_trigger` (8) join
 `hyst`. The fault `ramp_full_swing` now re-characterises three logic cells in a copy with the one core that sign-off
-gives a fault's build: `faults` took 567 s of the 899 s on 8 cores. The unit tests took 250 s on 8 cores, of which
-`tests/test_cell_command.py` (a `make views`, which `make check` needs anyway, then a `make cell` with its own
-characterisation, 128 transients) about 50 s. On 2 cores at 37d90a6: unit tests 617 s (the test's `make views` holds
+gives a fault's build: `faults` took 567 s of the 899 s on 8 cores. The unit tests took 250 s on 8 cores, among them
+`tests/test_cell_command.py`: a `make views` (the library's views and characterisation, which `make check` then need
+not build again) and a `make cell` with its own characterisation, 128 transients (about 50 s of its own on 8 cores,
+a run of the test alone with the views built). On 2 cores at 37d90a6: unit tests 617 s (the test's `make views` holds
 the library's characterisation, 314 s on 2 cores, which `make check` then need not repeat), `faults` 317 s as sign-off
 prints it, 1020 s in all against the 45-minute budget.
