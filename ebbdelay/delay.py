@@ -122,12 +122,13 @@ def read_table(path):
     top = doc.top("the cell table")
     top.only({"cell"})
     found, r = [], rules_mod.load()
-    fixed = {p.parent.name for p in Path(path).parent.glob("*/cell.toml")}
+    taken = {p.parent.name: "a library cell" for p in Path(path).parent.glob("*/cell.toml")}
+    taken |= {p.parent.name: "a test fixture" for p in (Path(path).parent.parent / cells.FIXTURE_ROOT).glob("*/cell.toml")}
     for entry in doc.array(top, "cell", lambda i, line: f"the cell table, cell {i}"):
         entry.only({"name", "stages", "length", "schmitt", "why"})
         name = entry.string("name", required=True)
-        if name in fixed or name in {p.name for p in found}:
-            entry.fail("name", f"{name} is already {'a library cell' if name in fixed else 'in the table'}")
+        if name in taken:
+            entry.fail("name", f"{name} is already {taken[name]}")
         try:
             found.append(check(name, entry.whole("stages", required=True), entry.number("length", required=True),
                                entry.string("schmitt", required=True), " ".join(entry.string("why", "").split()),
@@ -135,6 +136,7 @@ def read_table(path):
         except GeneratorError as error:
             key = str(error).split(":", 1)[0]
             entry.fail(key, str(error).split(": ", 1)[1])
+        taken[name] = "in the table"
     return found
 
 

@@ -59,6 +59,20 @@ def test_the_table_refuses_a_row_past_a_limit_naming_its_line(tmp_path):
         cells.find(tmp_path)
 
 
+@pytest.mark.parametrize("name, says", [("ebd_fx_1", "is already a test fixture"), ("ebd_lib_1", "is already a library cell"),
+                                        ("ebd_twice_1", "is already in the table")])
+def test_the_table_refuses_a_name_in_use(name, says, tmp_path):
+    (tmp_path / "tests" / "cases" / "ebd_fx_1").mkdir(parents=True)
+    (tmp_path / "tests" / "cases" / "ebd_fx_1" / "cell.toml").write_text("")
+    (tmp_path / "cells" / "ebd_lib_1").mkdir(parents=True)
+    (tmp_path / "cells" / "ebd_lib_1" / "cell.toml").write_text("")
+    row = '[[cell]]\nname = "{}"\nstages = 1\nlength = 1.0\nschmitt = "on"\n\n'
+    rows = row.format("ebd_twice_1") if name == "ebd_twice_1" else ""
+    (tmp_path / "cells" / "generated.toml").write_text(rows + row.format(name))
+    with pytest.raises(cells.ManifestError, match=f"key 'name' {name} {says}"):
+        delay.read_table(tmp_path / "cells" / "generated.toml")
+
+
 def test_the_polarity_is_fixed_by_the_input_inverter():
     for stages in range(1, 5):
         invs = delay.inverters(delay.Params("ebd_x_1", stages, 1000, "on"))
