@@ -64,11 +64,10 @@ lib/ebbdelay_tt_3p3V_25C.lib (as on 2026-12-21, sha256 ffd575fc...), A -> X at 0
 by tests/test_delays.py: 1.2234 ns rise, 1.1646 ns fall.
 """
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
+
+import spicebench  # benches/, beside this script
 
 # Each cell of the bench and the figure it prints. A new cell is one more entry here (and in the bench's cell list).
 FIGURES = {"ebd_dly2_1": "dly2_ns"}
@@ -195,14 +194,7 @@ def figures(delays):
 
 def check_ports(netlist, cell):
     """Refuse a netlist whose .subckt of the cell is missing or has other ports than the deck's instance."""
-    try:
-        text = re.sub(r"\n[ \t]*\+", " ", Path(netlist).read_text())
-    except OSError as error:
-        raise DelayError(f"{cell}: {netlist}: the netlist can't be read ({error.strerror})") from None
-    found = re.search(rf"^[ \t]*\.subckt[ \t]+{re.escape(cell)}(?![\w.])(.*)$", text, re.M | re.I)
-    if not found:
-        raise DelayError(f"{cell}: {netlist}: no .subckt {cell}")
-    have = [word for word in found[1].split() if "=" not in word]
+    have, _ = spicebench.subckt(netlist, cell, DelayError, f"{cell}: ")
     if have != ports(cell):
         raise DelayError(f"{cell}: {netlist}: .subckt {cell} has ports {' '.join(have)}, not {' '.join(ports(cell))}")
 
@@ -214,11 +206,7 @@ def run_cell(cell, vdd, header, netlist, folder):
     wave, sp, log = (folder / f"delays_{cell}{suffix}" for suffix in (".txt", ".sp", ".log"))
     wave.unlink(missing_ok=True)
     sp.write_text(deck(cell, vdd, header, netlist, wave.name))
-    done = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or any(word in line.lower() for line in done.stdout.splitlines()
-                                   for word in ("error", "aborted", "singular matrix", "failed", "too small")):
-        raise DelayError(f"{cell}, both edges: ngspice failed (exit {done.returncode}); see {log}")
+    spicebench.ngspice(folder, sp.name, log.name, DelayError, f"{cell}, both edges: ")
     return cell_delay(read_wave(wave, cell), vdd, cell)
 
 
@@ -234,22 +222,10 @@ def main(argv=None):
     if len(argv) % 2 or set(given) - {"--cell", "--figure"} or len(given) == 1:
         print(f"delays: takes no argument, or --cell CELL --figure NAME, not {' '.join(argv)!r}", file=sys.stderr)
         return 1
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        where = (vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
-        if given:
-            found = {given["--figure"]: run_cell(given["--cell"], *where)[1]}
-        else:
-            found = run(*where)
-    except KeyError as error:
-        print(f"delays: {error.args[0]} is not set; sign-off runs this bench", file=sys.stderr)
-        return 1
-    except (DelayError, ValueError) as error:
-        print(f"delays: refused: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    if given:
+        return spicebench.main("delays", lambda *where: {given["--figure"]: run_cell(given["--cell"], *where)[1]},
+                               DelayError)
+    return spicebench.main("delays", run, DelayError)
 
 
 if __name__ == "__main__":

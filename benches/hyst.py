@@ -35,11 +35,11 @@ not hold, and the sweep would drive nothing (design review T1).
 """
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+import spicebench  # benches/, beside this script
 
 CELL = "ebd_stbuf_1"
 PORTS = "A X VDD VSS"
@@ -122,29 +122,9 @@ def figures(up, down, vdd):
             "vh_frac": (vlh - vhl) / vdd, "margin_frac": min(vhl, vdd - vlh) / vdd}
 
 
-def _subckt(netlist, cell):
-    """(ports, body) of the .subckt of cell in netlist: its port names, and its element lines (continuations joined,
-    comments dropped) up to its .ends."""
-    try:
-        text = re.sub(r"\n[ \t]*\+", " ", Path(netlist).read_text())
-    except OSError as error:
-        raise HystError(f"{netlist}: the netlist can't be read ({error.strerror})") from None
-    found = re.search(rf"^[ \t]*\.subckt[ \t]+{re.escape(cell)}(?![\w.])(.*)$", text, re.M | re.I)
-    if not found:
-        raise HystError(f"{netlist}: no .subckt {cell}")
-    body = []
-    for line in text[found.end():].splitlines():
-        line = re.split(r"\s[$;]", line, maxsplit=1)[0].strip()
-        if re.match(r"\.ends\b", line, re.I):
-            break
-        if line and not line.startswith("*"):
-            body.append(line)
-    return [word for word in found[1].split() if "=" not in word], body
-
-
 def check_ports(netlist, cell=CELL):
     """Refuse a netlist whose .subckt of the cell is missing or has other ports than the deck's instance."""
-    ports, _ = _subckt(netlist, cell)
+    ports, _ = spicebench.subckt(netlist, cell, HystError)
     if ports != PORTS.split():
         raise HystError(f"{netlist}: .subckt {cell} has ports {' '.join(ports)}, not {PORTS}")
 
@@ -153,7 +133,7 @@ def check_node(netlist, cell, node):
     """Refuse a netlist whose .subckt of the cell does not use node as an inner node: a source on xdut.NODE would
     then make a new node of its own and the sweep would drive nothing. Names are compared as ngspice does, without
     case; the first word of a line (the element's name) and words with "=" (parameters) are no nodes."""
-    ports, body = _subckt(netlist, cell)
+    ports, body = spicebench.subckt(netlist, cell, HystError)
     if node.lower() in (port.lower() for port in ports):
         raise HystError(f"{netlist}: node {node} is a port of .subckt {cell}, not an inner node: "
                         f"xdut.{node} is no node of the instance (sweep the pin without --node)")
@@ -172,11 +152,7 @@ def run(vdd, header, netlist, folder, cell=CELL, node=None):
     for name in FILES.values():
         (folder / name).unlink(missing_ok=True)
     (folder / "hyst.sp").write_text(deck(vdd, header, netlist, cell, node))
-    done = subprocess.run(["ngspice", "-b", "hyst.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "hyst.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or any(word in line.lower() for line in done.stdout.splitlines()
-                                   for word in ("error", "aborted", "singular matrix", "failed")):
-        raise HystError(f"ngspice failed (exit {done.returncode}); see {folder / 'hyst.log'}")
+    spicebench.ngspice(folder, "hyst.sp", "hyst.log", HystError)
     return figures(read_sweep(folder / FILES["up"]), read_sweep(folder / FILES["down"]), vdd)
 
 
@@ -199,19 +175,11 @@ def options(argv):
 
 def main(argv=()):
     try:
-        cell, node = options(argv)
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        found = run(vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
-                    cell, node)
-    except KeyError as error:
-        print(f"hyst: {error.args[0]} is not set; sign-off runs this bench", file=sys.stderr)
-        return 1
-    except (HystError, ValueError) as error:
+        cell, node = options(argv)  # refused before anything else is read
+    except HystError as error:
         print(f"hyst: refused: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spicebench.main("hyst", lambda *where: run(*where, cell, node), HystError)
 
 
 if __name__ == "__main__":

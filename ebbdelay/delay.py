@@ -105,15 +105,18 @@ def check(name, stages, length, schmitt, why="", root=".", rules=None, taken=Non
     return Params(name, stages, nm, schmitt, why)
 
 
-def names_in_use(root="."):
-    """{name: what it is} of the library's fixed cells, the cell table's cells and the test fixtures."""
+def _folders(root):
+    """{name: what it is} of the cells with a folder: the library's fixed cells and the test fixtures."""
     root = Path(root)
     found = {p.parent.name: "a library cell" for p in (root / cells.LIBRARY_ROOT).glob("*/cell.toml")}
-    found |= {p.parent.name: "a test fixture" for p in (root / cells.FIXTURE_ROOT).glob("*/cell.toml")}
-    table = root / cells.LIBRARY_ROOT / cells.TABLE
-    if table.exists():
-        found |= {p.name: "a cell of the cell table" for p in read_table(table)}
-    return found
+    return found | {p.parent.name: "a test fixture" for p in (root / cells.FIXTURE_ROOT).glob("*/cell.toml")}
+
+
+def names_in_use(root="."):
+    """{name: what it is} of the library's fixed cells, the cell table's cells and the test fixtures."""
+    table = Path(root) / cells.LIBRARY_ROOT / cells.TABLE
+    rows = read_table(table) if table.exists() else []
+    return _folders(root) | {p.name: "a cell of the cell table" for p in rows}
 
 
 def read_table(path):
@@ -122,8 +125,7 @@ def read_table(path):
     top = doc.top("the cell table")
     top.only({"cell"})
     found, r = [], rules_mod.load()
-    taken = {p.parent.name: "a library cell" for p in Path(path).parent.glob("*/cell.toml")}
-    taken |= {p.parent.name: "a test fixture" for p in (Path(path).parent.parent / cells.FIXTURE_ROOT).glob("*/cell.toml")}
+    taken = _folders(Path(path).parent.parent)
     for entry in doc.array(top, "cell", lambda i, line: f"the cell table, cell {i}"):
         entry.only({"name", "stages", "length", "schmitt", "why"})
         name = entry.string("name", required=True)

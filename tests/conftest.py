@@ -1,9 +1,12 @@
 import os
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+# The benches import benches/spicebench.py, which stands beside them, as when sign-off runs them as scripts.
+sys.path.insert(0, str(ROOT / "benches"))
 CASES = ROOT / "tests" / "cases"
 
 

@@ -1,0 +1,60 @@
+"""What the project's command benches (benches/hyst.py, benches/delays.py) share: finding a cell's .subckt in the
+netlist that sign-off gives, running ngspice on a deck and refusing a failed run, and the bench's main: sign-off's
+environment in, "name = number" lines out. Each bench passes its own error class and the start of its messages.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# A line of ngspice's output that holds one of these words fails the run (a failed measure, a step too small, ...).
+FAILED = ("error", "aborted", "singular matrix", "failed", "too small")
+
+
+def subckt(netlist, cell, error, start=""):
+    """(ports, body) of the .subckt of cell in netlist: its port names, and its element lines (continuations joined,
+    comments dropped) up to its .ends. A netlist that can't be read, or has no such .subckt, raises error."""
+    try:
+        text = re.sub(r"\n[ \t]*\+", " ", Path(netlist).read_text())
+    except OSError as failure:
+        raise error(f"{start}{netlist}: the netlist can't be read ({failure.strerror})") from None
+    found = re.search(rf"^[ \t]*\.subckt[ \t]+{re.escape(cell)}(?![\w.])(.*)$", text, re.M | re.I)
+    if not found:
+        raise error(f"{start}{netlist}: no .subckt {cell}")
+    body = []
+    for line in text[found.end():].splitlines():
+        line = re.split(r"\s[$;]", line, maxsplit=1)[0].strip()
+        if re.match(r"\.ends\b", line, re.I):
+            break
+        if line and not line.startswith("*"):
+            body.append(line)
+    return [word for word in found[1].split() if "=" not in word], body
+
+
+def ngspice(folder, deck, log, error, start=""):
+    """Run ngspice on folder/deck in folder, its output into folder/log; a non-zero exit or a line of FAILED raises
+    error."""
+    folder = Path(folder)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    (folder / log).write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or any(word in line.lower() for line in done.stdout.splitlines() for word in FAILED):
+        raise error(f"{start}ngspice failed (exit {done.returncode}); see {folder / log}")
+
+
+def main(name, measure, error):
+    """measure(vdd, header, netlist, folder) from sign-off's environment, its figures printed as "name = number";
+    0, or 1 with a message when the environment is not sign-off's or the bench refuses."""
+    try:
+        found = measure(float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                        os.environ["SIGNOFF_DIR"])
+    except KeyError as failure:
+        print(f"{name}: {failure.args[0]} is not set; sign-off runs this bench", file=sys.stderr)
+        return 1
+    except (error, ValueError) as failure:
+        print(f"{name}: refused: {failure}", file=sys.stderr)
+        return 1
+    for figure, value in found.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

@@ -56,7 +56,7 @@ open items, `signoff/pending`, which CI prints; no release is cut while that lis
 | `ebbdelay/block/` | the routed block's netlist, flow settings, GDS merge and report |
 | `block/` | `ebd_block.v` (generated), `flow.tcl` (the OpenROAD flow), `settings/*.tcl` (generated flow settings) |
 | `cdl/ lef/ lib/ verilog/` | committed views of the library cells, each generated (its header names the generator); `lib/` holds one Liberty a corner |
-| `benches/` | the benches that sign-off runs: `hyst.py` (the Schmitt buffer's window; with `--node trig`, a generated cell's trigger) and `delays.py` (the fixed delays) |
+| `benches/` | the benches that sign-off runs: `hyst.py` (the Schmitt buffer's window; with `--node trig`, a generated cell's trigger) and `delays.py` (the fixed delays); `spicebench.py`, what both share (the cell's `.subckt`, the ngspice run, sign-off's environment) |
 | `signoff/` | `ebbdelay.toml` (configuration), `ebbdelay.benches.toml` (views' paths, benches, the project's own rows), `ebbdelay.cells.toml` (generated cell list), `ebbdelay.limits.toml` (locked specification), `pending`; `gen/ebbdelay.toml` judges a cell that `make cell` made |
 | `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), the review table, CI times; `docs/studies/` the sizing studies of `ebd_stbuf_1` and `ebd_dly2_1` and the second review's cases |
 | `tests/` | unit tests; `tests/cases/` own inputs, among them the test fixture `ebd_case_break_1` with its views; `tests/faults/` planted bugs for sign-off's faults check |
