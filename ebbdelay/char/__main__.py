@@ -205,13 +205,18 @@ def area_of(manifest, lef_dir):
     return round(width * height, 6)
 
 
+def plan_text(logic, s):
+    """The planned count, as the characteriser prints it and the Liberty header states it."""
+    probes, grid, leak = planned(logic, s)
+    return (f"{probes + grid} transients at most ({probes} probes, {grid} grid points) and {leak} leakage runs: "
+            f"{len(logic)} logic cells at {len(s.corners)} corners")
+
+
 def characterise(library, s, work, extracted, lef, jobs, ngspice="ngspice", header=liberty.HEADER):
     """{corner: Liberty text} of the manifests' cells at every corner of the settings (physical cells as such)."""
     logic = [m for m in library if m.outputs]
     physical = [m for m in library if not m.outputs]
-    probes, grid, leak = planned(logic, s)
-    plan = (f"{probes + grid} transients at most ({probes} probes, {grid} grid points) and {leak} leakage runs: "
-            f"{len(logic)} logic cells at {len(s.corners)} corners")
+    plan = plan_text(logic, s)
     print(f"ebbdelay.char: planned {plan}, {jobs} workers")
     liberty.header_template(header)
     areas = {m.name: area_of(m, lef) for m in library}
@@ -248,9 +253,7 @@ def main(argv=None):
         s = settings_mod.load(args.settings, args.limits)
         library, _ = cells.find()
         if args.plan:
-            probes, grid, leak = planned([m for m in library if m.outputs], s)
-            print(f"ebbdelay.char: planned {probes + grid} transients at most ({probes} probes, {grid} grid points) "
-                  f"and {leak} leakage runs")
+            print(f"ebbdelay.char: planned {plan_text([m for m in library if m.outputs], s)}")
             return 0
         texts = characterise(library, s, args.work, args.extracted, args.lef, args.jobs, args.ngspice, args.header)
     except (CharError, cells.ManifestError) as error:
