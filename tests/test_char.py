@@ -5,13 +5,14 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from ebbdelay import cells
 from ebbdelay.char import CharError, POINTS, arcs, deck, liberty, run, settings
-from ebbdelay.char.__main__ import Cell, netlist_of, planned
+from ebbdelay.char.__main__ import Cell, netlist_of, pin_capacitance, planned
 from ebbdelay.views import verilog
 
 INV = ROOT / "cells" / "ebd_inv_1"
+PDLY = CASES / "char" / "case_pdly2"  # the ports and function of ebd_pdly2_1: X = A, code pins D0 D1
 SETTINGS = ROOT / "char" / "ebbdelay.char.toml"
 LIMITS = ROOT / "signoff" / "ebbdelay.limits.toml"
 HEADER = ROOT / "char" / "header.lib"
@@ -155,18 +156,33 @@ def test_least_load_beyond_the_ladder_fails():
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_slowest_side_state_for_each_edge(order):
-    first, second = (("D0", 0),), (("D0", 1),)
-    delays = {first: {"rise": 300.0, "fall": 100.0}, second: {"rise": 200.0, "fall": 150.0}}
-    if order:
-        delays = dict(reversed(list(delays.items())))
-    assert arcs.slowest(delays, "rise") == first
-    assert arcs.slowest(delays, "fall") == second
+def test_the_shared_index_starts_at_the_greatest_least_load(order):
+    # Least loads 2 fF (state 00) and 3 fF (state 11), the greater given second and then first.
+    ladders = [("00", [(1, 30, 30), (2, 41, 40), (3, 60, 55)]), ("11", [(1, 20, 20), (2, 39, 45), (3, 50, 50)])]
+    assert arcs.shared_least(ladders[::-1] if order else ladders, 40) == 3
 
 
-def test_slowest_of_nothing_fails():
-    with pytest.raises(CharError):
-        arcs.slowest({}, "rise")
+def test_the_shared_index_refuses_a_ladder_that_never_gets_there():
+    with pytest.raises(CharError, match="ebd_x at tt, A -> X \\(D0\\).*extend ladder_ff"):
+        arcs.shared_least([("ok", [(1, 50, 50)]), ("ebd_x at tt, A -> X (D0)", [(1, 10, 10), (2, 20, 20)])], 40)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_default_is_the_greatest_point_by_point(order):
+    # State 00 is the greater at (0, 0), state 11 at (1, 1); equal at (0, 1); each greater on one side of (1, 0).
+    s00, s11 = [[0.5, 0.3], [0.2, 0.4]], [[0.4, 0.3], [0.25, 0.9]]
+    assert arcs.greatest([s11, s00] if order else [s00, s11]) == [[0.5, 0.3], [0.25, 0.9]]
+
+
+def test_default_of_tables_of_other_shapes_fails():
+    with pytest.raises(CharError, match="other shapes"):
+        arcs.greatest([[[1, 2]], [[1, 2, 3]]])
+
+
+def test_conditions_in_liberty_and_sdf_form():
+    state = (("D0", 0), ("D1", 1))
+    assert arcs.when(state) == "!D0&D1" and arcs.sdf_cond(state) == "D0 == 1'b0 && D1 == 1'b1"
+    assert arcs.sdf_cond((("D0", 1),)) == "D0 == 1'b1"
 
 
 @pytest.mark.parametrize("settles", [[0.3, 0.1], [0.1, 0.3]])
@@ -203,6 +219,13 @@ def test_planned_count_of_the_landed_library(s):
     assert probes + grid <= 2400
 
 
+def test_planned_count_of_a_conditional_arc_and_its_code_pins(s):
+    # Hand count for case_pdly2 (inputs A D0 D1, X = A): one arc A -> X of 4 side states, each with 13 ladder loads
+    # + 2 probes at the largest load = 60 probes, and one capacitance run for each of D0 and D1 = 62 a corner, 124 at
+    # 2 corners; every side state on the grid, 4 x 49 = 196 a corner, 392; one leakage run a corner, 2.
+    assert planned([cells.load(PDLY)], s) == (124, 392, 2)
+
+
 # ---- Decks and their output ---------------------------------------------------------------------------------------
 
 def test_transient_deck_sets_the_5_ps_step_and_one_thread(s):
@@ -230,6 +253,46 @@ def test_transient_deck_measures_the_inverter_edges_the_right_way(s):
     text = deck.transient(m, Path("/x/n.spice"), s, s.corners[0], arc, (), 0.2, 10, 1, "t")
     assert "trig v(A) val=1.65 rise=1 targ v(Y) val=1.65 fall=1" in text
     assert re.search(r"meas tran s2 trig v\(Y\) val=0.66 td=\S+ rise=1 targ v\(Y\) val=2.64 td=\S+ rise=1", text)
+
+
+def test_pin_deck_ramps_the_code_pin_alone(s):
+    m = cells.load(PDLY)
+    text = deck.pin_charge(m, Path("/x/case_pdly2.spice"), s, s.corners[0], "D0", 0.04, 40, "t")
+    h = deck.half_period(s, 0.04, 40)
+    whole = 0.04 / 0.6
+    assert (f"vD0 D0 0 pwl(0 0 0.05n 0 {deck.T0_NS + whole:.6g}n 3.3 {h + deck.T0_NS:.6g}n 3.3 "
+            f"{h + deck.T0_NS + whole:.6g}n 0)") in text
+    assert "vA A 0 0\n" in text and "vD1 D1 0 0\n" in text and "cload" not in text and "set num_threads=1" in text
+    assert f"meas tran a1 integ i(vD0) from=0n to={h:.6g}n" in text
+    assert f"meas tran a2 integ i(vD0) from={h:.6g}n to={2 * h:.6g}n" in text
+    assert [line for line in text.splitlines() if line.startswith("echo")] == ['echo "ebd a1 $&a1"',
+                                                                            'echo "ebd a2 $&a2"']
+
+
+def test_a_code_pin_has_a_run_of_its_own_in_the_probes(s):
+    jobs = Cell(cells.load(PDLY), s.corners[0], Path("/x/case_pdly2.spice"), s).round_one()
+    pins = {job.key: job for job in jobs if ".pin." in job.key}
+    assert sorted(pins) == ["case_pdly2.tt.pin.D0", "case_pdly2.tt.pin.D1"]
+    assert pins["case_pdly2.tt.pin.D1"].figures == ("a1", "a2") and "integ i(vD1)" in pins["case_pdly2.tt.pin.D1"].deck
+    assert len(jobs) == 62 + 1  # 60 probes, 2 pin runs, the leakage run
+
+
+@pytest.mark.parametrize("text, says", [("ebd a1 -1.6e-14\n", "measure a2 failed"),
+                                        ("ebd a1 -1.6e-14\nebd a2 x\n", "measure a2 failed")])
+def test_a_code_pin_run_with_a_missing_or_garbled_figure_fails(text, says):
+    with pytest.raises(CharError, match=says):
+        deck.read(text, deck.PIN_FIGURES, "case_pdly2 at tt, capacitance of D0")
+
+
+def test_pin_capacitance_is_charge_over_the_swing():
+    assert pin_capacitance({"a1": -6.6e-15, "a2": 3.3e-15}, 3.3, "p") == pytest.approx((2e-3, 1e-3))
+
+
+@pytest.mark.parametrize("figures", [{"a1": -6.6e-15}, {"a1": float("nan"), "a2": 3.3e-15},
+                                     {"a1": 6.6e-15, "a2": 3.3e-15}, {"a1": -6.6e-15, "a2": float("inf")}])
+def test_pin_capacitance_refuses_a_missing_garbled_or_negative_figure(figures):
+    with pytest.raises(CharError, match="case_pdly2 at tt, capacitance of D0: .*not both numbers above zero"):
+        pin_capacitance(figures, 3.3, "case_pdly2 at tt, capacitance of D0")
 
 
 def test_read_takes_every_figure():
@@ -327,6 +390,94 @@ def test_leakage_must_be_above_zero(s):
         cell.leakage({key: {"i0_vdd": 1e-13, "i0_A": 0, "i1_vdd": -2e-13, "i1_A": 0}})
 
 
+# ---- A conditional arc through a Cell, on made-up figures (no ngspice) ------------------------------------------
+
+LADDER_SLOPE = {0: 10, 1: 20, 2: 20, 3: 4}  # ps/fF over 20 ps, by side state: least loads 2, 1, 1 and 5 fF
+
+
+def _run_pdly(s):
+    """case_pdly2 at tt through both rounds and data(), each figure made up: state 10 (D0 high) is the slowest rise only
+    at the slowest slew and largest load (9 ns; 0.5 ns elsewhere); state 00 the slowest rise elsewhere; state 01 the
+    slowest fall everywhere; energies grow with the state's number."""
+    cell = Cell(cells.load(PDLY), s.corners[0], Path("/x/case_pdly2.spice"), s)
+    (arc,) = cell.arcs
+    vdd = cell.corner.vdd
+
+    def figures(k, slew, load, window, rise_ns, fall_ns):
+        h, ramp_end = deck.half_period(s, slew, window), deck.T0_NS + deck.ramp(s, slew)
+        ps = (20 + LADDER_SLOPE[k] * load) * 1e-12
+        return {"d1": rise_ns * 1e-9, "s1": ps, "e1": (ramp_end + 0.1) * 1e-9, "q1": -(k + 1) * 1e-13,
+                "a1": -5e-15 * vdd, "v1": vdd, "d2": fall_ns * 1e-9, "s2": ps, "e2": (h + ramp_end + 0.1) * 1e-9,
+                "q2": -(k + 2) * 1e-13, "a2": 5e-15 * vdd, "v2": 0.0}
+
+    first = {"case_pdly2.tt.leakage": {f"i{n}_{p}": -1e-12 if p == "vdd" else 0.0
+                                       for n, state in enumerate(cell.states) for p in ["vdd", *dict(state)]},
+             "case_pdly2.tt.pin.D0": {"a1": -2e-15 * vdd, "a2": 2e-15 * vdd},
+             "case_pdly2.tt.pin.D1": {"a1": -3e-15 * vdd, "a2": 3e-15 * vdd}}
+    for k, state in enumerate(arc.states):
+        for slew, load in cell.probe_points():
+            first[cell._key("probe", arc, state, slew, load)] = figures(k, slew, load, s.probe_window_ns, 1, 1)
+    grid = cell.round_two(first)
+    second = {}
+    for k, state in enumerate(arc.states):
+        for i, slew in enumerate(s.slews_ns):
+            for j, load in enumerate(cell.index["X"]):
+                rise = {0: 1 + 0.1 * i + 0.01 * j, 1: 0.9, 2: 9.0 if i == j == POINTS - 1 else 0.5, 3: 0.8}[k]
+                second[cell._key("grid", arc, state, slew, load)] = figures(k, slew, load, cell.window, rise,
+                                                                            1.2 if k == 1 else 1.0)
+    assert sorted(job.key for job in grid) == sorted(second)
+    lib = liberty.parse(liberty.library_text(s, cell.corner, [cell.data(second, 10.0)], HEADER))
+    return cell, lib.one("cell", "case_pdly2")
+
+
+def test_a_conditional_arc_is_a_group_for_each_side_state_and_a_default(s):
+    _, cell = _run_pdly(s)
+    x = cell.one("pin", "X")
+    timing, power = x.find("timing"), x.find("internal_power")
+    assert [g.attributes.get("when") for g in timing] == ["!D0&!D1", "!D0&D1", "D0&!D1", "D0&D1", None]
+    assert [g.attributes.get("when") for g in power] == ["!D0&!D1", "!D0&D1", "D0&!D1", "D0&D1", None]
+    assert [g.attributes.get("sdf_cond") for g in timing] == [
+        "D0 == 1'b0 && D1 == 1'b0", "D0 == 1'b0 && D1 == 1'b1", "D0 == 1'b1 && D1 == 1'b0", "D0 == 1'b1 && D1 == 1'b1",
+        None]
+    assert all(g.attributes["related_pin"] == "A" for g in timing + power)
+
+
+def test_a_side_state_slowest_at_one_corner_of_the_grid_shows_in_the_default_there(s):
+    _, cell = _run_pdly(s)
+    x = cell.one("pin", "X")
+    (default,) = [g for g in x.find("timing") if "when" not in g.attributes]
+    rise = liberty.table(default.one("cell_rise"), "cell_rise")[2]
+    assert rise[-1][-1] == 9.0                       # state 10, at 3.2 ns and 100 fF only
+    assert rise[-1][-2] == pytest.approx(1.65) and rise[0][0] == 1.0   # state 00 elsewhere
+    assert {v for row in liberty.table(default.one("cell_fall"), "cell_fall")[2] for v in row} == {1.2}  # state 01
+    # Every table of the default group, and of its internal_power, is the greatest of the four, point by point.
+    for kind, timing in (("timing", liberty.TABLES), ("internal_power", liberty.ENERGIES)):
+        *states, last = x.find(kind)
+        for table in timing:
+            rows = [liberty.table(g.one(table), table)[2] for g in states]
+            assert liberty.table(last.one(table), table)[2] == [[max(v) for v in zip(*r)] for r in zip(*rows)]
+
+
+def test_an_outputs_arcs_share_the_index_of_the_greatest_least_load(s):
+    cell, lib_cell = _run_pdly(s)
+    assert cell.index == {"X": arcs.loads(5, s.max_load_ff)}    # state 11's least load, 5 fF, the greatest
+    x = lib_cell.one("pin", "X")
+    for group in x.find("timing") + x.find("internal_power"):
+        for table in group.groups:
+            assert liberty.table(table, table.kind)[1] == pytest.approx([f / 1000 for f in arcs.loads(5, 100)])
+
+
+def test_code_pins_are_inputs_with_their_own_capacitance_and_no_arc(s):
+    _, cell = _run_pdly(s)
+    for pin, pf in (("A", 0.005), ("D0", 0.002), ("D1", 0.003)):
+        group = cell.one("pin", pin)
+        assert group.attributes["direction"] == "input" and group.attributes["max_transition"] == "3.2"
+        assert [float(group.attributes[k]) for k in ("capacitance", "rise_capacitance", "fall_capacitance")] == [
+            pytest.approx(pf)] * 3
+    related = {g.attributes["related_pin"] for g in cell.one("pin", "X").groups}
+    assert related == {"A"}
+
+
 # ---- Liberty: the writer, the reader and the committed libraries --------------------------------------------------
 
 def _inv_data(rise=0.2, fall=0.1):
@@ -344,6 +495,13 @@ def test_written_liberty_reads_back(s):
     assert top.args == ["ebbdelay_tt_3p3V_25C"] and cell.attributes["cell_leakage_power"] == "0.55"
     timing = cell.one("pin", "Y").one("timing")
     assert liberty.table(timing.one("cell_rise"), "t")[2][0][0] == 0.2
+
+
+def test_a_when_group_without_its_sdf_cond_is_refused(s):
+    data = _inv_data()
+    data.arcs[0].when = "B"
+    with pytest.raises(CharError, match="ebd_inv_1: A -> Y when B has no sdf_cond"):
+        liberty.cell_text(data, s)
 
 
 @pytest.mark.parametrize("text, says", [
@@ -379,6 +537,55 @@ def test_committed_liberty_index_and_limits(s, name):
     assert float(pin.attributes["max_capacitance"]) == s.max_load_ff / 1000
 
 
+# Listed misses of the bound below (not failing CI; each is a strict xfail of its own): at ss, ebd_dly2_1's
+# output pair (0.5/0.35 um, sized for supply current) gives X a rise_transition of 3.68 ns at 100 fF and 3.2 ns.
+TRANSITION_MISSES = {("ebbdelay_ss_3p0V_125C", "ebd_dly2_1")}
+
+
+def _outputs_over_the_bound(s, name, skip=(), only=None):
+    """For every output pin of every cell of the committed Liberty (or cell only): all its timing and internal_power
+    tables share one index_2, whose last point is the pin's max_capacitance (max_load_ff); the list returned holds
+    each output transition there, at the slowest input slew, above the library's input max_transition
+    (slews_ns[-1], 3.2 ns)."""
+    top = liberty.read(ROOT / "lib" / f"{name}.lib")
+    bound = s.slews_ns[-1]
+    assert float(top.attributes["default_max_transition"]) == bound
+    over = []
+    for cell in top.find("cell"):
+        if cell.args[0] in skip or (only and cell.args[0] != only):
+            continue
+        for pin in cell.find("pin"):
+            if pin.attributes["direction"] == "input":
+                assert float(pin.attributes["max_transition"]) == bound
+                continue
+            cap = float(pin.attributes["max_capacitance"])
+            groups = pin.find("timing") + pin.find("internal_power")
+            indexes = {tuple(liberty.table(table, table.kind)[1]) for group in groups for table in group.groups}
+            assert cap == s.max_load_ff / 1000 and len(indexes) == 1 and indexes.pop()[-1] == cap, cell.args[0]
+            for group in pin.find("timing"):
+                for kind in ("rise_transition", "fall_transition"):
+                    value = liberty.table(group.one(kind), kind)[2][-1][-1]
+                    if value > bound:
+                        over.append(f"{cell.args[0]} {pin.args[0]} {kind} {group.attributes.get('when', '')} "
+                                    f"{value:g} ns".replace("  ", " "))
+    return over
+
+
+@pytest.mark.parametrize("name", ["ebbdelay_tt_3p3V_25C", "ebbdelay_ss_3p0V_125C"])
+def test_every_output_drives_its_max_capacitance_inside_the_tables(s, name):
+    """Every output shares one index whose last point is its max_capacitance, and a cell driving its
+    max_capacitance still drives the next cell inside its tables (the listed misses apart)."""
+    over = _outputs_over_the_bound(s, name, skip={cell for lib, cell in TRANSITION_MISSES if lib == name})
+    assert not over, f"{name}: output transitions over the bound at max_capacitance: {'; '.join(over)}"
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: ebd_dly2_1's X rise_transition at ss, 100 fF and 3.2 ns is "
+                                       "3.68 ns, over the 3.2 ns bound")
+@pytest.mark.parametrize("name, cell", sorted(TRANSITION_MISSES))
+def test_listed_miss_output_transition_at_max_capacitance(s, name, cell):
+    assert not _outputs_over_the_bound(s, name, only=cell)
+
+
 # ---- Verilog specify: which table entry each delay is, and rise before fall --------------------------------------
 
 def test_specify_takes_the_named_entry_rise_first(tmp_path, s):
@@ -386,8 +593,8 @@ def test_specify_takes_the_named_entry_rise_first(tmp_path, s):
     data.arcs[0].tables["cell_rise"][2][3] = 0.4321   # slew 0.2 ns is index_1 point 3; 4 fF is point 4
     data.arcs[0].tables["cell_fall"][2][3] = 0.1234
     lib = liberty.parse(liberty.library_text(s, s.corners[0], [data], HEADER))
-    ((pin, out, rise, fall, comment),) = verilog.delays(cells.load(INV), lib, 0.2, 4, "t")
-    assert (pin, out, rise, fall) == ("A", "Y", "0.4321", "0.1234")
+    ((pin, out, rise, fall, comment, condition),) = verilog.delays(cells.load(INV), lib, 0.2, 4, "t")
+    assert (pin, out, rise, fall, condition) == ("A", "Y", "0.4321", "0.1234", "")
     assert "index_1 point 3" in comment and "index_2 point 4" in comment
 
 

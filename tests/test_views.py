@@ -5,6 +5,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from ebbdelay import cells, circuits, compile, sticks
+from ebbdelay.char import CharError, liberty
 from ebbdelay.views import lef, verilog
 
 INV = ROOT / "cells" / "ebd_inv_1"
@@ -113,3 +114,46 @@ def test_lef_refuses_a_pin_that_reaches_nothing(tmp_path, inv_gds, template, kit
     path = _without(tmp_path, inv_gds, kit_layers, "Cont")
     with pytest.raises(lef.LefError, match="pin A reaches no gate and no diffusion"):
         lef.cell_lef(path, cells.load(INV), template, kit_layers)
+
+
+# ---- Verilog specify of a conditional arc, from a tiny Liberty written here (2 slews x 2 loads) ------------------
+
+PDLY = CASES / "char" / "case_pdly2"  # X = A, code pins D0 D1: one arc A -> X of four side states
+
+
+def _tiny_liberty(groups):
+    """A library of case_pdly2 whose pin X holds one timing group for each (when, rise, fall): the entry at
+    0.2 ns and 12 fF (index_1 and index_2 point 2) is rise, fall; the others are 9."""
+    def timing(when, rise, fall):
+        condition = f'when : "{when}"; sdf_cond : "unread";' if when else ""
+        tables = "".join(f'{kind} (t) {{ index_1 ("0.04, 0.2"); index_2 ("0.005, 0.012"); '
+                         f'values ("9, 9", "9, {value}"); }}'
+                         for kind, value in (("cell_rise", rise), ("cell_fall", fall)))
+        return f'timing () {{ related_pin : "A"; {condition} {tables} }}'
+    body = " ".join(timing(*group) for group in groups)
+    return liberty.parse(f"library (tiny) {{ cell (case_pdly2) {{ pin (X) {{ direction : output; {body} }} }} }}")
+
+
+GROUPS = [("!D0&!D1", 1.1, 1.2), ("!D0&D1", 1.3, 1.4), ("D0&!D1", 1.5, 1.6), ("D0&D1", 1.7, 1.8), ("", 1.7, 1.9)]
+
+
+def test_specify_has_a_path_for_each_side_state_and_ifnone():
+    m = cells.load(PDLY)
+    text = verilog.module(m, verilog.delays(m, _tiny_liberty(GROUPS), 0.2, 10, "tiny"), "tiny")
+    paths = [line.strip() for line in text.splitlines() if "=>" in line]
+    assert paths == ["if (D0 == 1'b0 && D1 == 1'b0) (A => X) = (1.1, 1.2);",
+                     "if (D0 == 1'b0 && D1 == 1'b1) (A => X) = (1.3, 1.4);",
+                     "if (D0 == 1'b1 && D1 == 1'b0) (A => X) = (1.5, 1.6);",
+                     "if (D0 == 1'b1 && D1 == 1'b1) (A => X) = (1.7, 1.8);",
+                     "ifnone (A => X) = (1.7, 1.9);"]
+    assert ("    // A -> X: the when !D0&D1 group's cell_rise, cell_fall at input slew 0.2 ns (index_1 point 2), "
+            "load 12 fF (index_2 point 2)\n    if (D0 == 1'b0 && D1 == 1'b1)") in text
+    assert "    // A -> X: the default (no when) group's cell_rise, cell_fall at input slew 0.2 ns" in text
+
+
+@pytest.mark.parametrize("dropped, says", [(3, "0 timing groups A -> X when D0&D1, not 1"),
+                                           (4, "0 timing groups A -> X with no when, not 1")])
+def test_specify_refuses_a_liberty_that_lacks_a_side_state_or_the_default(dropped, says):
+    m = cells.load(PDLY)
+    with pytest.raises(CharError, match=says):
+        verilog.delays(m, _tiny_liberty(GROUPS[:dropped] + GROUPS[dropped + 1:]), 0.2, 10, "tiny")

@@ -5,9 +5,9 @@ that signoff extract writes (build/extracted/<cell>.spice), simulated in ngspice
 
 - settings: char/ebbdelay.char.toml (index, step, thresholds, driver) and the corners of the locked limits;
 - arcs: each output's arcs from the manifest's function, their senses and side states, and the picks (least
-  load, slowest side state, window);
-- deck: the ngspice decks (one transient a grid point, covering both input edges; one DC deck of leakage)
-  and the reading of their output;
+  load, the index an output's arcs share, a conditional arc's default, window);
+- deck: the ngspice decks (one transient a grid point, covering both input edges; one transient of each input
+  that switches no output, for its capacitance; one DC deck of leakage) and the reading of their output;
 - run: a pool of ngspice runs, one thread each, one run folder a worker;
 - liberty: the Liberty writer (char/header.lib) and a reader of the tables (for the Verilog models' specify).
 

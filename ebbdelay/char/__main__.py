@@ -2,12 +2,15 @@
 
 Two rounds of ngspice runs, each over a pool of -j workers (default: nproc):
 1. probes and leakage: for each cell, corner, arc and side state, a transient at the fastest slew for each load
-   of the ladder, and two at the largest load (fastest and slowest slew); a DC run of every input state;
-2. the grid: for each arc, its slowest side state for each output edge, at every slew and load of its index.
+   of the ladder, and two at the largest load (fastest and slowest slew); for each input that switches no output,
+   one transient of its own at the fastest slew (its capacitance); a DC run of every input state;
+2. the grid: for each arc, every side state, at every slew and load of its output's index (one index an output
+   and corner, which its arcs share).
 Then one Liberty per corner, <out>/<library>.lib, written whole. --plan prints the planned count and stops.
 """
 
 import argparse
+import math
 import os
 import statistics
 import sys
@@ -20,13 +23,15 @@ from . import POINTS, CharError, arcs, deck, liberty, run, settings as settings_
 
 
 def planned(manifests, settings):
-    """(probes, grid points at most, leakage runs) over every corner: a multi-state arc may need two side
-    states on the grid, one for each output edge."""
+    """(probes, grid points, leakage runs) over every corner. The probes are round one's transients: the ladder and
+    two more for each side state of each arc, and one run for each input that switches no output; the grid holds
+    every side state of every arc."""
     probes = grid = 0
     for manifest in manifests:
         for arc in arcs.arcs(manifest):
             probes += len(arc.states) * (len(settings.ladder_ff) + 2)
-            grid += POINTS * POINTS * min(2, len(arc.states))
+            grid += POINTS * POINTS * len(arc.states)
+        probes += len(arcs.inputs_without_arc(manifest))
     corners = len(settings.corners)
     return probes * corners, grid * corners, len(manifests) * corners
 
@@ -57,12 +62,28 @@ def _state_key(state):
     return "".join(f"{p}{v}" for p, v in state) or "none"
 
 
+def _state_text(state):
+    return f" ({arcs.when(state)})" if state else ""
+
+
+def pin_capacitance(figures, vdd, where):
+    """(rise pF, fall pF) of an input from its own run: the charge the pin's source delivers as it rises (a1, which
+    ngspice gives negative) and takes back as it falls (a2), over the swing vdd. A figure that is missing or not a
+    number, or a capacitance not above zero, is refused."""
+    rise, fall = (-figures.get("a1", math.nan) / vdd * 1e12, figures.get("a2", math.nan) / vdd * 1e12)
+    if not all(math.isfinite(c) and c > 0 for c in (rise, fall)):
+        raise CharError(f"{where}: capacitance {rise:.3g} pF rising, {fall:.3g} pF falling (a1 {figures.get('a1')!r}, "
+                        f"a2 {figures.get('a2')!r}): not both numbers above zero")
+    return rise, fall
+
+
 class Cell:
     """One cell at one corner: its jobs and, once run, its figures."""
 
     def __init__(self, manifest, corner, netlist, settings):
         self.m, self.corner, self.netlist, self.s = manifest, corner, netlist, settings
         self.arcs = arcs.arcs(manifest)
+        self.pins = arcs.inputs_without_arc(manifest)  # each gets a run of its own for its capacitance
         self.states = arcs.input_states(manifest)
         self.where = f"{manifest.name} at {corner.name}"
 
@@ -77,6 +98,7 @@ class Cell:
             for state in arc.states:
                 for slew, load in self.probe_points():
                     jobs.append(self._transient("probe", arc, state, slew, load, self.s.probe_window_ns))
+        jobs += [self._pin_run(pin) for pin in self.pins]
         title = f"{self.m.name} leakage at {self.corner.name} ({self.s.library} characterisation)"
         jobs.append(run.Job(_join(self.m.name, self.corner.name, "leakage"),
                             deck.leakage(self.m, self.netlist, self.s, self.corner, self.states, title),
@@ -86,9 +108,17 @@ class Cell:
     def _key(self, kind, arc, state, slew, load):
         return _join(self.m.name, self.corner.name, kind, arc.name, _state_key(state), f"s{slew:g}", f"c{load:g}")
 
+    def _pin_run(self, pin):
+        """The capacitance run of an input with no arc: at the fastest slew, the probes' window."""
+        slew = self.s.slews_ns[0]
+        where = f"{self.where}, capacitance of {pin} (no arc), slew {slew:g} ns"
+        text = deck.pin_charge(self.m, self.netlist, self.s, self.corner, pin, slew, self.s.probe_window_ns,
+                               f"{where} ({self.s.library} characterisation)")
+        return run.Job(_join(self.m.name, self.corner.name, "pin", pin), text, tuple(deck.PIN_FIGURES), where)
+
     def _transient(self, kind, arc, state, slew, load, window):
-        where = (f"{self.where}, {kind} {arc.input} -> {arc.output}"
-                 f"{f' ({arcs.when(state)})' if state else ''}, slew {slew:g} ns, load {load:g} fF")
+        where = (f"{self.where}, {kind} {arc.input} -> {arc.output}{_state_text(state)}, slew {slew:g} ns, "
+                 f"load {load:g} fF")
         title = f"{where} ({self.s.library} characterisation)"
         return run.Job(self._key(kind, arc, state, slew, load),
                        deck.transient(self.m, self.netlist, self.s, self.corner, arc, state, slew, load, window, title),
@@ -112,9 +142,12 @@ class Cell:
         return found
 
     def round_two(self, results):
-        """Picks from the probes (window, slowest side states, least loads), then the grid's jobs."""
+        """Picks from the probes (window, each output's index), the capacitance of the inputs with no arc, then the
+        grid's jobs: every side state of every arc."""
         self.leak = self.leakage(results)
-        self.plan = {}
+        self.pin_caps = {pin: pin_capacitance(results[_join(self.m.name, self.corner.name, "pin", pin)],
+                                              self.corner.vdd, f"{self.where}, capacitance of {pin}")
+                         for pin in self.pins}
         settles = []
         for arc in self.arcs:
             for state in arc.states:
@@ -124,68 +157,62 @@ class Cell:
                     ramp_end = deck.T0_NS + deck.ramp(self.s, slew)
                     settles += [figures["e1"] * 1e9 - ramp_end, figures["e2"] * 1e9 - h - ramp_end]
         self.window = arcs.window(settles, self.s.settle_factor, self.s.min_window_ns)
-        jobs = []
-        fast, top = self.s.slews_ns[0], self.s.max_load_ff
+        fast = self.s.slews_ns[0]
+        ladders = {}
         for arc in self.arcs:
-            delays, ladders = {}, {}
             for state in arc.states:
-                at_top = self.edges(arc, results[self._key("probe", arc, state, fast, top)])
-                delays[state] = {edge: at_top[edge][0] for edge in ("rise", "fall")}
                 ladder = []
                 for load in self.s.ladder_ff:
                     e = self.edges(arc, results[self._key("probe", arc, state, fast, load)])
                     ladder.append((load, e["rise"][1], e["fall"][1]))
-                ladders[state] = ladder
-            chosen = {edge: arcs.slowest(delays, edge) for edge in ("rise", "fall")}
-            where = f"{self.where}, {arc.input} -> {arc.output}"
-            least = max(arcs.least_load(ladders[s], self.s.least_transition_ps, where) for s in set(chosen.values()))
-            index = arcs.loads(least, self.s.max_load_ff)
-            self.plan[arc] = (chosen, index)
-            for state in sorted(set(chosen.values())):
-                for slew in self.s.slews_ns:
-                    for load in index:
-                        jobs.append(self._transient("grid", arc, state, slew, load, self.window))
-        return jobs
+                where = f"{self.where}, {arc.input} -> {arc.output}{_state_text(state)}"
+                ladders.setdefault(arc.output, []).append((where, ladder))
+        self.index = {output: arcs.loads(arcs.shared_least(found, self.s.least_transition_ps), self.s.max_load_ff)
+                      for output, found in ladders.items()}
+        return [self._transient("grid", arc, state, slew, load, self.window)
+                for arc in self.arcs for state in arc.states
+                for slew in self.s.slews_ns for load in self.index[arc.output]]
+
+    def state_tables(self, results, arc, state, leak_w, caps):
+        """{table: rows} of one side state of an arc from the grid's results; the input's charges go into caps."""
+        vdd, index = self.corner.vdd, self.index[arc.output]
+        found = {kind: [[None] * POINTS for _ in range(POINTS)] for kind in liberty.TABLES + liberty.ENERGIES}
+        rises_in = 1 if arc.rises_first() else 2
+        for i, slew in enumerate(self.s.slews_ns):
+            h = deck.half_period(self.s, slew, self.window)
+            for j, load in enumerate(index):
+                figures = results[self._key("grid", arc, state, slew, load)]
+                self._settled(arc, figures, f"{self.where}, grid {arc.input} -> {arc.output}{_state_text(state)}, "
+                                            f"slew {slew:g} ns, load {load:g} fF")
+                caps[arc.input][0].append(-figures["a1"] / vdd)
+                caps[arc.input][1].append(figures["a2"] / vdd)
+                edges = self.edges(arc, figures)
+                for edge in ("rise", "fall"):
+                    half = rises_in if edge == "rise" else 3 - rises_in
+                    energy = -vdd * figures[f"q{half}"] - leak_w * h * 1e-9
+                    if edge == "rise":
+                        energy -= load * 1e-15 * vdd * vdd
+                    delay, slew_out = edges[edge]
+                    found[f"cell_{edge}"][i][j] = delay / 1000
+                    found[f"{edge}_transition"][i][j] = slew_out / 1000
+                    found[f"{edge}_power"][i][j] = energy * 1e12
+        return found
 
     def data(self, results, area):
-        """The cell's Liberty data from the grid's results."""
-        vdd = self.corner.vdd
+        """The cell's Liberty data from the grid's results (and the inputs with no arc, from round one)."""
         leak_w = statistics.fmean(p for _, p in self.leak) * 1e-12
-        caps = {pin: ([], []) for pin in self.m.inputs}
-        tables = []
+        caps = {arc.input: ([], []) for arc in self.arcs}
+        groups = []
         for arc in self.arcs:
-            chosen, index = self.plan[arc]
-            found = {kind: [[None] * POINTS for _ in range(POINTS)] for kind in liberty.TABLES + liberty.ENERGIES}
-            for i, slew in enumerate(self.s.slews_ns):
-                h = deck.half_period(self.s, slew, self.window)
-                for j, load in enumerate(index):
-                    for state in sorted(set(chosen.values())):
-                        figures = results[self._key("grid", arc, state, slew, load)]
-                        self._settled(arc, figures, f"{self.where}, grid {arc.input} -> {arc.output}, slew {slew:g} ns, "
-                                                    f"load {load:g} fF")
-                        caps[arc.input][0].append(-figures["a1"] / vdd)
-                        caps[arc.input][1].append(figures["a2"] / vdd)
-                        edges = self.edges(arc, figures)
-                        rises_in = 1 if arc.rises_first() else 2
-                        for edge in ("rise", "fall"):
-                            if chosen[edge] != state:
-                                continue
-                            half = rises_in if edge == "rise" else 3 - rises_in
-                            energy = -vdd * figures[f"q{half}"] - leak_w * h * 1e-9
-                            if edge == "rise":
-                                energy -= load * 1e-15 * vdd * vdd
-                            delay, slew_out = edges[edge]
-                            found[f"cell_{edge}"][i][j] = delay / 1000
-                            found[f"{edge}_transition"][i][j] = slew_out / 1000
-                            found[f"{edge}_power"][i][j] = energy * 1e12
-            tables.append(liberty.ArcTables(arc.input, arc.output, arc.sense, "", [x / 1000 for x in index], found))
-        capacitance = {}
-        for pin, (rise, fall) in caps.items():
-            if not rise:
-                raise CharError(f"{self.where}: input {pin} switches no output, so its capacitance is not measured")
-            capacitance[pin] = (statistics.fmean(rise) * 1e12, statistics.fmean(fall) * 1e12)
+            tables = {state: self.state_tables(results, arc, state, leak_w, caps) for state in arc.states}
+            groups += liberty.arc_groups(arc, [x / 1000 for x in self.index[arc.output]], tables)
+        capacitance = {pin: (statistics.fmean(rise) * 1e12, statistics.fmean(fall) * 1e12)
+                       for pin, (rise, fall) in caps.items()}
+        capacitance.update(self.pin_caps)
+        notes = {pin: f"capacitance: its own transient (it switches no output), a {self.s.slews_ns[0]:g} ns ramp up "
+                      f"and down, the other inputs at 0 V" for pin in self.pins}
         return liberty.CellData(self.m.name, area, dict(self.m.functions), list(self.m.inputs), self.leak,
-                                capacitance, tables)
+                                capacitance, groups, pin_notes=notes)
 
     def _settled(self, arc, figures, where):
         vdd, share = self.corner.vdd, self.s.settled_pct / 100
@@ -208,7 +235,7 @@ def area_of(manifest, lef_dir):
 def plan_text(logic, s):
     """The planned count, as the characteriser prints it and the Liberty header states it."""
     probes, grid, leak = planned(logic, s)
-    return (f"{probes + grid} transients at most ({probes} probes, {grid} grid points) and {leak} leakage runs: "
+    return (f"{probes + grid} transients ({probes} probes, {grid} grid points) and {leak} leakage runs: "
             f"{len(logic)} logic cells at {len(s.corners)} corners")
 
 

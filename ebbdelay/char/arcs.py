@@ -1,9 +1,11 @@
-"""A cell's timing arcs from its manifest, and the characteriser's picks: the least load, the slowest side state,
-the window.
+"""A cell's timing arcs from its manifest, and the characteriser's picks: the least load, the load index an
+output's arcs share, the default of a conditional arc (the greatest of its side states, point by point), the window.
 
 An arc runs from an input to an output whose function it can switch. Its side states are the settings of the
 cell's other inputs under which it does; the output then follows the input (positive_unate) or its inverse
-(negative_unate) in every side state, or the arc is refused (non-unate arcs are not characterised yet).
+(negative_unate) in every side state, or the arc is refused (non-unate arcs are not characterised yet). An arc of
+more than one side state is conditional: the Liberty holds one timing group for each side state (when, sdf_cond)
+and a default one. An input that switches no output (a code pin) has no arc.
 """
 
 import dataclasses
@@ -37,6 +39,11 @@ def when(state):
     return "&".join(pin if value else f"!{pin}" for pin, value in state)
 
 
+def sdf_cond(state):
+    """A side state as an SDF and Verilog condition: (("D0", 0), ("D1", 1)) -> "D0 == 1'b0 && D1 == 1'b1"."""
+    return " && ".join(f"{pin} == 1'b{value}" for pin, value in state)
+
+
 def arcs(manifest):
     """[Arc] of a manifest: each output's inputs in the manifest's order."""
     if len(manifest.inputs) > MAX_INPUTS:
@@ -60,6 +67,12 @@ def arcs(manifest):
             if states:
                 found.append(Arc(pin, output, senses.pop(), tuple(states)))
     return found
+
+
+def inputs_without_arc(manifest):
+    """The inputs that switch no output (they have no arc), in the manifest's order."""
+    switching = {arc.input for arc in arcs(manifest)}
+    return [pin for pin in manifest.inputs if pin not in switching]
 
 
 def input_states(manifest):
@@ -87,12 +100,21 @@ def loads(least_ff, max_ff):
     return [least_ff, *inner, max_ff]
 
 
-def slowest(delays, edge):
-    """The side state whose delay on edge ("rise" or "fall": the output's) is the greatest, from
-    {state: {"rise": ps, "fall": ps}} in any order; a tie goes to the first state in counting order."""
-    if not delays:
-        raise CharError("no side state to pick from")
-    return max(sorted(delays), key=lambda state: delays[state][edge])
+def shared_least(ladders, least_ps):
+    """The least load (fF) of the one index that an output's arcs share at a corner: the greatest of the least loads
+    of every arc's every side state, from [(where, ladder)] (ladders as least_load takes them), in any order."""
+    if not ladders:
+        raise CharError("no ladder to pick the least load from")
+    return max(least_load(ladder, least_ps, where) for where, ladder in ladders)
+
+
+def greatest(tables):
+    """The default group's table of a conditional arc: the greatest of its side states' tables (rows of numbers, all
+    of one shape), point by point. The characteriser takes it for cell_rise, cell_fall, rise_transition,
+    fall_transition and both energies alike, so the default is never faster, nor cheaper, than a side state."""
+    if not tables or any(len(t) != len(tables[0]) or any(len(r) != len(tables[0][0]) for r in t) for t in tables):
+        raise CharError("the side states' tables are missing or of other shapes")
+    return [[max(column) for column in zip(*rows)] for rows in zip(*tables)]
 
 
 def window(settles_ns, factor, least_ns):

@@ -11,6 +11,9 @@ other inputs hold the side state. It prints, each as "ebd NAME VALUE" (s, C, V):
     a1 a2   charge through the input's source over each half period
     v1 v2   the output at each half period's end (settled or refused)
 
+A pin deck ramps an input that switches no output up at T0 and down at H + T0 in the same way, every other input
+at 0 V and no load, and prints a1 a2 only: the pin's capacitance is its charge over the swing, as from a1 a2 above.
+
 The leakage deck solves the operating point of every input state and prints the currents of VDD and of each
 input's source ("ebd iN_vdd", "ebd iN_<pin>").
 """
@@ -57,6 +60,12 @@ def stop(h):
     return math.ceil(round((2 * h + T0_NS) * 100, 6)) / 100
 
 
+def _driver(pin, vdd, whole, h):
+    """The input's source: up at T0 and down at H + T0, each ramp whole ns long."""
+    return (f"v{pin} {pin} 0 pwl(0 0 {_ns(T0_NS)} 0 {_ns(T0_NS + whole)} {vdd:g} {_ns(h + T0_NS)} {vdd:g} "
+            f"{_ns(h + T0_NS + whole)} 0)")
+
+
 def transient(manifest, netlist, settings, corner, arc, state, slew_ns, load_ff, window_ns, title):
     """The deck of one transient: arc at side state, input slew slew_ns, load load_ff on the arc's output."""
     vdd = corner.vdd
@@ -65,9 +74,7 @@ def transient(manifest, netlist, settings, corner, arc, state, slew_ns, load_ff,
     mid, low, high = (vdd * p / 100 for p in (settings.delay_pct, settings.slew_low_pct, settings.slew_high_pct))
     pin, out = arc.input.upper(), arc.output.upper()
     up = ("rise", "fall") if arc.rises_first() else ("fall", "rise")  # the output's edge in each half
-    lines = _header(title, settings, corner, netlist, manifest) + [
-        f"v{pin} {pin} 0 pwl(0 0 {_ns(T0_NS)} 0 {_ns(T0_NS + whole)} {vdd:g} {_ns(h + T0_NS)} {vdd:g} "
-        f"{_ns(h + T0_NS + whole)} 0)"]
+    lines = _header(title, settings, corner, netlist, manifest) + [_driver(pin, vdd, whole, h)]
     lines += [f"v{p.upper()} {p.upper()} 0 {vdd if value else 0:g}" for p, value in state]
     lines += [f"cload {out} 0 {load_ff:g}f", *_control(settings),
               f"tran 1p {_ns(stop(h))} 0 {settings.max_step_ps:g}p"]
@@ -89,6 +96,24 @@ def transient(manifest, netlist, settings, corner, arc, state, slew_ns, load_ff,
 
 
 TRANSIENT_FIGURES = [f"{name}{half}" for half in (1, 2) for name in "dseqav"]
+
+
+PIN_FIGURES = ["a1", "a2"]
+
+
+def pin_charge(manifest, netlist, settings, corner, pin, slew_ns, window_ns, title):
+    """The deck of an input that switches no output: pin ramped up and down at slew_ns, the other inputs at 0 V."""
+    vdd = corner.vdd
+    h = half_period(settings, slew_ns, window_ns)
+    name = pin.upper()
+    lines = _header(title, settings, corner, netlist, manifest) + [_driver(name, vdd, ramp(settings, slew_ns), h)]
+    lines += [f"v{p.upper()} {p.upper()} 0 0" for p in manifest.inputs if p != pin]
+    lines += [*_control(settings), f"tran 1p {_ns(stop(h))} 0 {settings.max_step_ps:g}p"]
+    for half, (start, end) in enumerate(((0, h), (h, 2 * h)), 1):
+        lines.append(f"meas tran a{half} integ i(v{name}) from={_ns(start)} to={_ns(end)}")
+    lines += [f"echo \"ebd {figure} $&{figure}\"" for figure in PIN_FIGURES]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def leakage(manifest, netlist, settings, corner, states, title):

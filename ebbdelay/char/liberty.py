@@ -11,7 +11,7 @@ import string
 from pathlib import Path
 
 from . import GENERATOR, CharError
-from .arcs import loads
+from .arcs import greatest, loads, sdf_cond, when
 
 HEADER = Path("char/header.lib")
 FIELDS = {"library", "corner", "generator", "models", "section", "vdd", "temp", "max_step_ps", "slew_low_pct",
@@ -29,6 +29,8 @@ class ArcTables:
     when: str           # "" for none
     loads_pf: list
     tables: dict        # TABLES and ENERGIES: 7 rows (slews) of 7 values (loads); ns and pJ
+    sdf_cond: str = ""  # with when: the same condition in SDF's form
+    note: str = ""      # a comment at the head of the timing group ("" for none)
 
 
 @dataclasses.dataclass
@@ -41,6 +43,21 @@ class CellData:
     capacitance: dict   # input: (rise pF, fall pF)
     arcs: list          # [ArcTables]
     physical: str = ""  # "fill" or "tap": no pins, dont_use
+    pin_notes: dict = dataclasses.field(default_factory=dict)  # input: a comment in its pin group
+
+
+def arc_groups(arc, loads_pf, tables):
+    """[ArcTables] of one arc (arcs.Arc) from {side state: {table: rows}}. An arc of one side state is one group with
+    no when. A conditional arc is one group for each side state, with when and sdf_cond, then a default group with
+    no when whose every table (cell_rise, cell_fall, rise_transition, fall_transition and both energies) is the
+    greatest of the side states', point by point: a tool that reads no condition times the slowest and costliest."""
+    if len(arc.states) == 1:
+        return [ArcTables(arc.input, arc.output, arc.sense, "", loads_pf, tables[arc.states[0]])]
+    found = [ArcTables(arc.input, arc.output, arc.sense, when(s), loads_pf, tables[s], sdf_cond(s)) for s in arc.states]
+    default = {kind: greatest([tables[s][kind] for s in arc.states]) for kind in TABLES + ENERGIES}
+    note = (f"default group: each table is the greatest of the {len(arc.states)} when groups above, point by point; "
+            f"so is its internal_power")
+    return found + [ArcTables(arc.input, arc.output, arc.sense, "", loads_pf, default, note=note)]
 
 
 def _number(value):
@@ -76,17 +93,23 @@ def cell_text(cell, settings):
     slews = settings.slews_ns
     for pin in cell.inputs:
         rise, fall = cell.capacitance[pin]
-        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {_number((rise + fall) / 2)};",
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if pin in cell.pin_notes:
+            lines.append(f"      /* {cell.pin_notes[pin]} */")
+        lines += [f"      capacitance : {_number((rise + fall) / 2)};",
                   f"      rise_capacitance : {_number(rise)};", f"      fall_capacitance : {_number(fall)};",
                   f"      max_transition : {_number(slews[-1])};", "    }"]
     for output, function in cell.functions.items():
         lines += [f"    pin ({output}) {{", "      direction : output;", f"      function : \"{function}\";",
                   f"      max_capacitance : {_number(settings.max_load_ff / 1000)};"]
         for arc in (a for a in cell.arcs if a.output == output):
-            lines += ["      timing () {", f"        related_pin : \"{arc.input}\";",
-                      f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+            lines += ["      timing () {"] + ([f"        /* {arc.note} */"] if arc.note else [])
+            lines += [f"        related_pin : \"{arc.input}\";", f"        timing_sense : {arc.sense};",
+                      "        timing_type : combinational;"]
             if arc.when:
-                lines += [f"        when : \"{arc.when}\";", f"        sdf_cond : \"{arc.when}\";"]
+                if not arc.sdf_cond:
+                    raise CharError(f"{cell.name}: {arc.input} -> {output} when {arc.when} has no sdf_cond")
+                lines += [f"        when : \"{arc.when}\";", f"        sdf_cond : \"{arc.sdf_cond}\";"]
             for kind in TABLES:
                 lines += _table(kind, "ebd_delay_7x7", slews, arc.loads_pf, arc.tables[kind], 8)
             lines += ["      }", "      internal_power () {", f"        related_pin : \"{arc.input}\";"]

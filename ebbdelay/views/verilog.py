@@ -5,8 +5,10 @@ with --liberty, a specify block of each arc's delays, read from that Liberty (th
 
 Each path delay (rise, fall) is the Liberty's cell_rise and cell_fall entry at the input slew specify_slew_ns and
 the load of index_2 nearest specify_load_ff (by ratio), both in char/ebbdelay.char.toml; a comment names the
-entry. A cell with outputs that the Liberty lacks, or an arc it lacks, is refused. Without --liberty (test
-fixtures) there is no specify block.
+entry. A conditional arc (more than one side state) is one state-dependent path for each side state,
+if (D0 == 1'b0 && D1 == 1'b0) (A => X) = (...), from the timing group of that when, and ifnone (A => X) = (...)
+from the default group (no when). A cell with outputs that the Liberty lacks, or an arc or side state it lacks, is
+refused. Without --liberty (test fixtures) there is no specify block.
 """
 
 import argparse
@@ -15,7 +17,7 @@ import sys
 
 from .. import cells
 from ..char import CharError, liberty, settings as char_settings
-from ..char.arcs import arcs as cell_arcs
+from ..char.arcs import arcs as cell_arcs, sdf_cond, when
 from ..files import cell_file, write_whole
 
 GENERATOR = "ebbdelay.views.verilog"
@@ -29,35 +31,53 @@ def expression(function):
 
 
 def delays(manifest, library, slew_ns, load_ff, where):
-    """[(input, output, rise text, fall text, comment)] of each arc, from the Liberty group of the library."""
+    """[(input, output, rise text, fall text, comment, condition)] of each arc, from the Liberty group of the library;
+    condition: "" for an arc of one side state, a side state's sdf_cond, or "ifnone" for a conditional arc's
+    default group."""
     cell = library.one("cell", manifest.name, where)
     found = []
     for arc in cell_arcs(manifest):
         pin = cell.one("pin", arc.output, f"{where}, cell {manifest.name}")
         timing = [t for t in pin.find("timing") if t.attributes.get("related_pin") == arc.input]
-        if len(timing) != 1:
-            raise CharError(f"{where}: {manifest.name} has {len(timing)} timing groups {arc.input} -> {arc.output}, "
-                            f"not 1")
-        picked = []
-        for kind in ("cell_rise", "cell_fall"):
-            group = timing[0].one(kind, where=f"{where}, {manifest.name} {arc.input} -> {arc.output}")
-            index_1, index_2, rows = liberty.table(group, f"{where}, {manifest.name} {kind}")
-            if slew_ns not in index_1:
-                raise CharError(f"{where}: {manifest.name} {kind} has no input slew {slew_ns:g} ns in index_1")
-            i = index_1.index(slew_ns)
-            j = min(range(len(index_2)), key=lambda k: abs(math.log(index_2[k] * 1000 / load_ff)))
-            picked.append((rows[i][j], i, j, index_2[j]))
-        (rise, i, j, load), (fall, _, jf, _) = picked
-        if jf != j:
-            raise CharError(f"{where}: {manifest.name} cell_rise and cell_fall have other index_2")
-        comment = (f"cell_rise, cell_fall at input slew {slew_ns:g} ns (index_1 point {i + 1}), "
-                   f"load {load * 1000:g} fF (index_2 point {j + 1})")
-        found.append((arc.input, arc.output, f"{rise:.6g}", f"{fall:.6g}", comment))
+        if len(arc.states) == 1:
+            if len(timing) != 1:
+                raise CharError(f"{where}: {manifest.name} has {len(timing)} timing groups {arc.input} -> "
+                                f"{arc.output}, not 1")
+            found.append((arc.input, arc.output, *_entry(timing[0], manifest, arc, slew_ns, load_ff, where), ""))
+            continue
+        for state, condition in [(s, sdf_cond(s)) for s in arc.states] + [((), "ifnone")]:
+            text = when(state)
+            group = [t for t in timing if t.attributes.get("when", "") == text]
+            if len(group) != 1:
+                raise CharError(f"{where}: {manifest.name} has {len(group)} timing groups {arc.input} -> {arc.output} "
+                                f"{f'when {text}' if text else 'with no when'}, not 1")
+            rise, fall, comment = _entry(group[0], manifest, arc, slew_ns, load_ff, where)
+            found.append((arc.input, arc.output, rise, fall,
+                          f"the {f'when {text}' if text else 'default (no when)'} group's {comment}", condition))
     return found
 
 
+def _entry(timing, manifest, arc, slew_ns, load_ff, where):
+    """(rise text, fall text, comment) of one timing group."""
+    picked = []
+    for kind in ("cell_rise", "cell_fall"):
+        group = timing.one(kind, where=f"{where}, {manifest.name} {arc.input} -> {arc.output}")
+        index_1, index_2, rows = liberty.table(group, f"{where}, {manifest.name} {kind}")
+        if slew_ns not in index_1:
+            raise CharError(f"{where}: {manifest.name} {kind} has no input slew {slew_ns:g} ns in index_1")
+        i = index_1.index(slew_ns)
+        j = min(range(len(index_2)), key=lambda k: abs(math.log(index_2[k] * 1000 / load_ff)))
+        picked.append((rows[i][j], i, j, index_2[j]))
+    (rise, i, j, load), (fall, _, jf, _) = picked
+    if jf != j:
+        raise CharError(f"{where}: {manifest.name} cell_rise and cell_fall have other index_2")
+    comment = (f"cell_rise, cell_fall at input slew {slew_ns:g} ns (index_1 point {i + 1}), "
+               f"load {load * 1000:g} fF (index_2 point {j + 1})")
+    return f"{rise:.6g}", f"{fall:.6g}", comment
+
+
 def module(manifest, specify=None, source=""):
-    """The module text; specify: [(input, output, rise, fall, comment)] from delays(), or None."""
+    """The module text; specify: [(input, output, rise, fall, comment, condition)] from delays(), or None."""
     ports = [(port, direction) for port, direction in manifest.directions if port not in cells.SUPPLIES]
     lines = [f"// {manifest.name}: generated by {GENERATOR}; do not edit, run make views", "`timescale 1ns/1ps",
              "`celldefine", f"module {manifest.name} ({', '.join(port for port, _ in ports)});"]
@@ -66,8 +86,9 @@ def module(manifest, specify=None, source=""):
         lines.append(f"  assign {output} = {expression(manifest.functions[output])};")
     if specify:
         lines += ["  specify", f"    // ns, from the Liberty {source}"]
-        for pin, output, rise, fall, comment in specify:
-            lines += [f"    // {pin} -> {output}: {comment}", f"    ({pin} => {output}) = ({rise}, {fall});"]
+        for pin, output, rise, fall, comment, condition in specify:
+            prefix = {"": "", "ifnone": "ifnone "}.get(condition, f"if ({condition}) ")
+            lines += [f"    // {pin} -> {output}: {comment}", f"    {prefix}({pin} => {output}) = ({rise}, {fall});"]
         lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)

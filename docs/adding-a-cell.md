@@ -124,8 +124,10 @@ make check           # unit tests, then signoff run signoff/ebbdelay.toml
 
 A cell with outputs is characterised with no further edit: `make` extracts it (`signoff extract`, against
 its committed CDL, so commit the CDL first) and `ebbdelay.char` finds its arcs from the manifest's
-functions, each with its sense and the side states that let it through; where an arc has several, the
-slowest for each output edge goes into the tables. A non-unate arc (an XOR's) is refused, as is a cell of
+functions, each with its sense and the side states that let it through; where an arc has several, each gets
+its own timing group (`when`, `sdf_cond`) and a default group takes the greatest of them point by point, and
+the Verilog's specify gets a conditional path for each and an `ifnone` path. An input in no output's function
+(a code pin) is an input with its own capacitance run and no arc. A non-unate arc (an XOR's) is refused, as is a cell of
 more than 7 inputs. The characteriser's first line gives the planned transients; `tests/test_char.py`
 holds a hand count of them for the landed library, which a new cell changes (update the count and the
 reasoning beside it). A cell with no output (a tap, a fill) goes into the Liberty as area only.

@@ -108,7 +108,7 @@ the Liberty header is `char/header.lib`, and it states the index, step, threshol
 | part | what | code |
 |---|---|---|
 | settings | the index (7 input slews, 0.04 to 3.2 ns), the load ladder, the 5 ps maximum step, 50 % delay and 20-80 % slew thresholds, the straight-ramp driver; each refused naming its line if garbled | `ebbdelay/char/settings.py` |
-| arcs | each output's arcs from the manifest's function, their sense and sensitising side states (non-unate arcs are refused); the picks: least load, slowest side state for each output edge, the window | `ebbdelay/char/arcs.py` |
+| arcs | each output's arcs from the manifest's function, their sense and sensitising side states (non-unate arcs are refused); the picks: each output's one load index (the greatest of its arcs' side states' least loads), the default group's tables (the greatest over the side states, point by point), the window | `ebbdelay/char/arcs.py` |
 | decks | one transient a grid point covers both input edges: delays, transitions, the VDD charge and the input's charge of each half period, and the output at each half's end; one DC deck solves every input state for leakage | `ebbdelay/char/deck.py` |
 | runs | a pool of `-j` workers (Make passes `nproc`), each in its own folder `build/char/w<k>/`, one ngspice thread a run (`set num_threads=1`, and a fixed seed, `set rndseed=1`, though no deck draws a random number), HOME set to the folder so that no user's `.spiceinit` is read | `ebbdelay/char/run.py` |
 | Liberty | the writer and a reader of Liberty groups (for the Verilog specify and the tests) | `ebbdelay/char/liberty.py` |
@@ -116,10 +116,14 @@ the Liberty header is `char/header.lib`, and it states the index, step, threshol
 Two rounds of runs. Probes: for each arc and side state, a transient at the fastest slew for each load
 of the ladder (0.5 to 20 fF) and two at the largest load (100 fF). From them: the least load, the first of
 the ladder where both output transitions reach 40 ps (so that sign-off's 5 % is at least 2 ps); the
-window after each ramp, 4 times the longest settling seen (at least 1 ns); and, where an arc has more
-than one side state, the slowest for each output edge, judged at the fastest slew and the largest load
-only (no landed cell has such an arc yet; a state that is slowest elsewhere on the grid is not looked for). Then the grid: 7 slews x 7 loads, the loads from
-the least to 100 fF in equal ratios. Energy of an output edge is the VDD source's energy over the half
+window after each ramp, 4 times the longest settling seen (at least 1 ns); and a transient of its own for
+each input that switches no output (a code pin such as ebd_pdly2_1's D0), a 0.04 ns ramp up and down with the
+other inputs at 0 V, whose charge over VDD is its capacitance. Then the grid: every side state of every arc, 7 slews x 7 loads, the loads from
+the output's least to 100 fF in equal ratios, one index for all of an output's arcs (design review T2). An arc
+with one side state is one timing group, as before; an arc with more has one group a side state, with `when`
+and `sdf_cond`, and a default group whose delays, transitions and energies are each the greatest over the side
+states, point by point, so the default is the slowest wherever on the grid a side state is slowest (no landed cell
+has such an arc yet; `tests/cases/char/case_pdly2` and the tests in `tests/test_char.py` hold it). Energy of an output edge is the VDD source's energy over the half
 period, less leakage and, on a rising output, the load's C x VDD^2; pin capacitance is the input's
 charge over VDD, the mean over the arc's grid; leakage is each input state's DC power from every source.
 
