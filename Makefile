@@ -2,6 +2,8 @@
 #   make              every view of every cell, built under build/ (the project's main job), the Liberty too
 #   make libs         characterise: signoff extract, then python -m ebbdelay.char, into build/lib/
 #   make check        unit tests, then sign-off (signoff run signoff/ebbdelay.toml -j N)
+#   make skew         the Schmitt margins of the extracted cells at mos_sf and mos_fs, which no sign-off row reads
+#                     (benches/skew.py, design review R4): docs/skew-margins.md
 #   make views-commit refresh the committed views (and lib/) from build/
 #   make cell STAGES=N LENGTH=L SCHMITT=on|off NAME=...   a delay cell from parameters, outside the cell table: every
 #                     view under build/gen/NAME/ (python -m ebbdelay cell); judge it with signoff/gen/ebbdelay.toml
@@ -43,7 +45,7 @@ LIBS := build/lib/ebbdelay_tt_3p3V_25C.lib build/lib/ebbdelay_ss_3p0V_125C.lib
 TT_LIB := build/lib/ebbdelay_tt_3p3V_25C.lib
 CHAR_INPUTS := char/ebbdelay.char.toml char/header.lib signoff/ebbdelay.limits.toml
 
-.PHONY: all views layouts schematics lefs verilogs docs libs extracted views-commit test check signoff venv clean cell
+.PHONY: all views layouts schematics lefs verilogs docs libs extracted views-commit test check signoff venv clean cell skew
 
 all: views
 
@@ -104,6 +106,10 @@ views-commit: views
 # A user's cell needs no view of the library's to be built.
 cell: | $(DONE)
 	$(PY) -m ebbdelay cell --stages "$(STAGES)" --length "$(LENGTH)" --schmitt "$(SCHMITT)" --name "$(NAME)" -j $(JOBS)
+
+# A missing extracted netlist of the run's list (ebd_pdly2_1 until it is drawn) fails the run, naming the file.
+skew: $(EXTRACTED) | $(DONE)
+	$(PY) benches/skew.py --out docs/skew-margins.md -j $(JOBS)
 
 test: | $(DONE)
 	$(PY) -m pytest -q tests

@@ -11,7 +11,9 @@ each sweep from its own operating point, and ngspice writes v(X) of both. What i
     python3.11 benches/hyst.py --cell CELL                  pin A of CELL
     python3.11 benches/hyst.py --cell CELL --node NODE      the inner node NODE of CELL's instance, driven by a
                                                             voltage source on xdut.NODE (ngspice's flattened name),
-                                                            every input port held at 0 V; e.g. --cell ebd_dly2_1
+                                                            every input port held at 0 V (benches/pdly.py and
+                                                            benches/skew.py hold D0 and D1 of ebd_pdly2_1 at VDD
+                                                            through run()'s high); e.g. --cell ebd_dly2_1
                                                             --node trig, the input of the delay cell's trigger
 
 In both modes X is the cell's output, and the cell's ports must be A X VDD VSS. It then prints, each as
@@ -42,8 +44,7 @@ from pathlib import Path
 import spicebench  # benches/, beside this script
 
 CELL = "ebd_stbuf_1"
-PORTS = "A X VDD VSS"
-INPUTS = ("A",)  # the ports held at 0 V while --node sweeps an inner node
+PORTS = "A X VDD VSS"  # the deck's instance; a caller may give another order (ebd_pdly2_1: A D0 D1 X VDD VSS)
 STEP_V = 0.001
 FILES = {"up": "hyst_up.txt", "down": "hyst_down.txt"}
 
@@ -52,18 +53,22 @@ class HystError(Exception):
     """A sweep that gives no window: the message names the sweep and what is wrong."""
 
 
-def deck(vdd, header, netlist, cell=CELL, node=None):
-    """The ngspice deck of both sweeps, at supply vdd (V): of pin A, or with node, of xdut.NODE with A at 0 V."""
+def deck(vdd, header, netlist, cell=CELL, node=None, ports=PORTS, high=()):
+    """The ngspice deck of both sweeps, at supply vdd (V): of pin A, or with node, of xdut.NODE with A at 0 V. ports:
+    the instance's ports in the .subckt's order; every input port (all but X, VDD and VSS) that is not swept is held
+    at 0 V, or at VDD where high names it (ebd_pdly2_1's code 11: D0 and D1)."""
+    held = [port for port in ports.split() if port not in ("X", "VDD", "VSS") and (node is not None or port != "A")]
+    sources = [f"v{port.lower()} {port} 0 {vdd if port in high else 0:g}" for port in held]
     if node is None:
-        title, sources, swept = "A swept", [f"v{port.lower()} {port} 0 0" for port in INPUTS], "va"
+        title, sources, swept = "A swept", ["va A 0 0", *sources], "va"
     else:
-        held = ", ".join(f"{port} held at 0 V" for port in INPUTS)
-        title = f"node xdut.{node} swept ({held})"
-        sources, swept = [f"v{port.lower()} {port} 0 0" for port in INPUTS] + [f"vnode xdut.{node} 0 0"], "vnode"
+        states = ", ".join(f"{port} held at {'VDD' if port in high else '0 V'}" for port in held)
+        title = f"node xdut.{node} swept ({states})"
+        sources, swept = sources + [f"vnode xdut.{node} 0 0"], "vnode"
     return "\n".join([
         f"* hyst: {cell}, {title} 0 -> {vdd:g} V -> 0 in {STEP_V * 1000:g} mV steps",
         f'.include "{header}"', f'.include "{netlist}"',
-        f"xdut {PORTS} {cell}", f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0", *sources,
+        f"xdut {ports} {cell}", f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0", *sources,
         ".control", "set wr_singlescale", "option numdgt=10",
         f"dc {swept} 0 {vdd:g} {STEP_V:g}", f"wrdata {FILES['up']} v(X)",
         f"dc {swept} {vdd:g} 0 {-STEP_V:g}", f"wrdata {FILES['down']} v(X)",
@@ -122,11 +127,11 @@ def figures(up, down, vdd):
             "vh_frac": (vlh - vhl) / vdd, "margin_frac": min(vhl, vdd - vlh) / vdd}
 
 
-def check_ports(netlist, cell=CELL):
+def check_ports(netlist, cell=CELL, expected=PORTS):
     """Refuse a netlist whose .subckt of the cell is missing or has other ports than the deck's instance."""
     ports, _ = spicebench.subckt(netlist, cell, HystError)
-    if ports != PORTS.split():
-        raise HystError(f"{netlist}: .subckt {cell} has ports {' '.join(ports)}, not {PORTS}")
+    if ports != expected.split():
+        raise HystError(f"{netlist}: .subckt {cell} has ports {' '.join(ports)}, not {expected}")
 
 
 def check_node(netlist, cell, node):
@@ -143,15 +148,15 @@ def check_node(netlist, cell, node):
                         f"node of its own, not the cell")
 
 
-def run(vdd, header, netlist, folder, cell=CELL, node=None):
+def run(vdd, header, netlist, folder, cell=CELL, node=None, ports=PORTS, high=()):
     """Write the deck in folder, run ngspice there, and return the figures."""
-    check_ports(netlist, cell)
+    check_ports(netlist, cell, ports)
     if node is not None:
         check_node(netlist, cell, node)
     folder = Path(folder)
     for name in FILES.values():
         (folder / name).unlink(missing_ok=True)
-    (folder / "hyst.sp").write_text(deck(vdd, header, netlist, cell, node))
+    (folder / "hyst.sp").write_text(deck(vdd, header, netlist, cell, node, ports, high))
     spicebench.ngspice(folder, "hyst.sp", "hyst.log", HystError)
     return figures(read_sweep(folder / FILES["up"]), read_sweep(folder / FILES["down"]), vdd)
 
