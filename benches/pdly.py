@@ -1,0 +1,373 @@
+"""Bench pdly of ebbdelay: the two-bit programmable delay ebd_pdly2_1 (X = A, code D1D0 = 00..11): the step that
+each code adds to the delay, and the DC window of the widest code's trigger, read at its own input node
+(sign-off [[bench]] with command; rows pdly_monotonic and pdly_margin).
+
+Sign-off runs it once for each corner and each point of a row's `at`, from the project's root, with SIGNOFF_VDD,
+SIGNOFF_TEMP, SIGNOFF_CORNER (tt or ss), SIGNOFF_DIR, SIGNOFF_HEADER (models, temperature) and SIGNOFF_NETLIST
+(the extracted cell) set. The cell's .subckt must have the ports A D0 D1 X VDD VSS and an inner node trig.
+
+    python3.11 benches/pdly.py                        (as sign-off runs it)
+    python3.11 benches/pdly.py --liberty PATH         the loads from PATH, not from the corner's Liberty
+
+Steps. The two loads are the least and the greatest point of the index_2 that every timing group of pin X of
+ebd_pdly2_1 shares in the corner's committed Liberty, lib/ebbdelay_<SIGNOFF_CORNER>_*.lib (design review T2). For
+each code and each load, one transient in SIGNOFF_DIR (pdly_<code>_<load>fF.sp), the deck of benches/delays.py:
+
+    input A     a straight ramp whose 20-80 % time is 0.2 ns, rising from 0 V to VDD at 0.1 ns and falling back at
+                20.1 ns; D0 and D1 held at 0 V or VDD by the code (D0 the code's low bit)
+    load        the load from X to VSS
+    step        .tran with a maximum step of 5 ps, 40 ns
+    windows     the rising edge's half period is 0 to 20 ns, the falling edge's 20 to 40 ns
+
+Each edge's delay (A rising: X rising; A falling: X falling) is 50 % to 50 %, read as benches/delays.py reads
+it (edge_delay): X must start on its rail and be settled within 2 % of VDD on the other by its half period's end.
+The delays of every run are written to SIGNOFF_DIR/pdly_delays.txt.
+
+Window. With code 11 (D0 and D1 at VDD, A at 0 V), the DC sweeps of benches/hyst.py (1 mV steps, up from 0 V and
+down from VDD, each from its own operating point) of a source on xdut.trig, ngspice's flattened name of the
+trigger's input node (pdly_window.sp: hyst's deck; hyst_up.txt, hyst_down.txt).
+
+It prints, each as "name = number" with 6 significant digits:
+
+    step_min_frac  the least (d[k+1] - d[k]) / d[k+1] over the three code steps 00->01, 01->10, 10->11, both
+                   edges and both loads; negative when a larger code is faster
+    vlh_frac       trig where X first crosses VDD/2 on the way up, over VDD
+    vhl_frac       trig where X first crosses VDD/2 on the way down, over VDD
+    margin_frac    min(vhl, VDD - vlh) / VDD
+
+The last three only when both sweeps cross VDD/2. A sweep whose X never crosses VDD/2 (it stays on one side of it
+from one end of the sweep to the other) is a latch: the bench says so on stderr, prints no window (so the row
+pdly_margin fails for lack of its figure), still prints step_min_frac, and exits 0. A latch is never read as a
+margin and never voids the step figure.
+
+It exits 1, printing no figure, on any other failure: an ngspice error, a wave or sweep file that is missing or
+holds a line that is not its numbers, a run that does not span its time or sweep, an edge that does not start on
+its rail, cross once or settle, a sweep that crosses more than once or starts on the wrong side and then crosses.
+And before any simulation, it refuses: a netlist whose .subckt ebd_pdly2_1 is missing or has other ports than
+A D0 D1 X VDD VSS, or uses no inner node trig (ngspice makes a new node for a source on an unknown name, and the
+sweep would drive nothing: design review T1); no Liberty for the corner, or two; a Liberty without exactly one
+cell ebd_pdly2_1 with one pin X and its timing groups, or whose timing groups of X hold more than one index_2
+(T2); an unknown option, or one without its value.
+"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import delays  # benches/, beside this script
+import hyst
+import spicebench
+
+CELL = "ebd_pdly2_1"
+PORTS = "A D0 D1 X VDD VSS"
+NODE = "trig"
+CODES = ("00", "01", "10", "11")  # D1D0
+WIDEST = ("D0", "D1")  # code 11: the ports held at VDD in the window's sweeps
+ROOT = Path(__file__).resolve().parent.parent
+LIB_DIR = ROOT / "lib"
+DELAYS_FILE = "pdly_delays.txt"
+WINDOW_DECK = "pdly_window.sp"
+
+
+class PdlyError(Exception):
+    """A refused input or a failed run: the message names the file, or the code, load and edge."""
+
+
+# ---- The loads: X's shared index_2 in the corner's Liberty ---------------------------------------------------------
+
+_TOKEN = re.compile(r'\s*("(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+)')
+
+
+class Group:
+    def __init__(self, kind, args):
+        self.kind, self.args, self.attributes, self.groups = kind, args, {}, []
+
+    def find(self, kind, name=None):
+        return [g for g in self.groups if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
+
+
+def read_liberty(path):
+    """The top group of a Liberty file: groups (kind, args, attributes, groups); attributes hold a simple value or
+    the list of a complex attribute's arguments. What can't be read is refused naming the file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise PdlyError(f"{path}: the Liberty can't be read ({error.strerror})") from None
+    text = re.sub(r"\\[ \t]*\n", " ", re.sub(r"/\*.*?\*/", " ", text, flags=re.S)).rstrip()
+    tokens, at = [], 0
+    while at < len(text):
+        found = _TOKEN.match(text, at)
+        if not found:
+            raise PdlyError(f"{path}: can't read Liberty at character {at}")
+        tokens.append(found[1])
+        at = found.end()
+    tokens.reverse()
+
+    def take():
+        if not tokens:
+            raise PdlyError(f"{path}: the Liberty ends inside a group")
+        return tokens.pop()
+
+    def args():
+        found = []
+        while (token := take()) != ")":
+            if token != ",":
+                found.append(token.strip('"'))
+        return found
+
+    def body(group):
+        while (name := take()) != "}":
+            after = take()
+            if after == ":":
+                group.attributes[name] = take().strip('"')
+                if take() != ";":
+                    raise PdlyError(f"{path}: no ';' after {name}")
+            elif after == "(":
+                given, nxt = args(), take()
+                if nxt == "{":
+                    group.groups.append(body(Group(name, given)))
+                elif nxt == ";":
+                    group.attributes[name] = given
+                else:
+                    raise PdlyError(f"{path}: after {name} (...) expected {{ or ;, found {nxt!r}")
+            else:
+                raise PdlyError(f"{path}: after {name!r} expected : or (, found {after!r}")
+        return group
+
+    kind = take()
+    if kind != "library" or take() != "(":
+        raise PdlyError(f"{path}: not a Liberty library group")
+    name = args()
+    if take() != "{":
+        raise PdlyError(f"{path}: no '{{' after library ({', '.join(name)})")
+    top = body(Group(kind, name))
+    if tokens:
+        raise PdlyError(f"{path}: text after the library group")
+    return top
+
+
+def _numbers(text, where):
+    try:
+        return tuple(float(x) for x in text.split(","))
+    except ValueError:
+        raise PdlyError(f"{where}: {text!r} is not a list of numbers") from None
+
+
+def shared_loads(path):
+    """(least, greatest) load (pF) of the index_2 that every table of every timing group of pin X of the cell holds;
+    a table without its own index_2 takes its template's. More than one index_2 is refused (design review T2)."""
+    top = read_liberty(path)
+    cells = top.find("cell", CELL)
+    if len(cells) != 1:
+        raise PdlyError(f"{path}: {len(cells)} cells {CELL}, not 1")
+    pins = cells[0].find("pin", "X")
+    if len(pins) != 1:
+        raise PdlyError(f"{path}: {CELL} has {len(pins)} pins X, not 1")
+    timings = pins[0].find("timing")
+    if not timings:
+        raise PdlyError(f"{path}: pin X of {CELL} has no timing group")
+    templates = {g.args[0]: g for g in top.groups if g.kind.endswith("_template") and g.args}
+    seen = {}  # index_2: where first seen
+    for number, timing in enumerate(timings, 1):
+        label = f"timing {number}" + (f" (when {timing.attributes['when']})" if "when" in timing.attributes else "")
+        tables = [g for g in timing.groups if g.kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+        if not tables:
+            raise PdlyError(f"{path}: {CELL} pin X {label} holds no table")
+        for table in tables:
+            where = f"{path}: {CELL} pin X {label} {table.kind}"
+            given = table.attributes.get("index_2")
+            if given is None and table.args and table.args[0] in templates:
+                given = templates[table.args[0]].attributes.get("index_2")
+            if not given:
+                raise PdlyError(f"{where}: no index_2, of its own or of its template")
+            seen.setdefault(_numbers(",".join(given), where), where)
+    if len(seen) > 1:
+        listed = "; ".join(f"({', '.join(f'{v:g}' for v in index)}) first in {where.split(': ', 1)[1]}"
+                           for index, where in seen.items())
+        raise PdlyError(f"{path}: the timing groups of pin X of {CELL} hold {len(seen)} index_2, not one "
+                        f"(design review T2): {listed}")
+    (index,) = seen
+    if min(index) <= 0:
+        raise PdlyError(f"{path}: {CELL} pin X index_2 holds a load at or below 0: {index}")
+    return min(index), max(index)
+
+
+def corner_liberty(corner, folder=None):
+    """The one lib/ebbdelay_<corner>_*.lib; none or two are refused."""
+    folder = LIB_DIR if folder is None else Path(folder)
+    if not re.fullmatch(r"\w+", corner):
+        raise PdlyError(f"SIGNOFF_CORNER {corner!r} is no corner name")
+    found = sorted(folder.glob(f"ebbdelay_{corner}_*.lib"))
+    if len(found) != 1:
+        raise PdlyError(f"{len(found)} Liberty files ebbdelay_{corner}_*.lib in {folder}, not 1"
+                        + (f": {', '.join(p.name for p in found)}" if found else ""))
+    return found[0]
+
+
+# ---- Steps ----------------------------------------------------------------------------------------------------------
+
+def code_levels(code, vdd):
+    """{port: volts} of a code D1D0."""
+    return {"D0": vdd if code[1] == "1" else 0.0, "D1": vdd if code[0] == "1" else 0.0}
+
+
+def step_deck(code, load_pf, vdd, header, netlist, wave):
+    """One transient of one code and load: A up at T0, down at HALF + T0 (benches/delays.py's ramp); wrdata to wave."""
+    ramp = delays.SLEW_NS / delays.SHARE
+    t0, half, step = delays.T0_NS, delays.HALF_NS, delays.STEP_PS
+    ns = lambda t: f"{t:.9g}n"  # noqa: E731
+    pwl = f"0 0 {ns(t0)} 0 {ns(t0 + ramp)} {vdd:g} {ns(half + t0)} {vdd:g} {ns(half + t0 + ramp)} 0"
+    levels = code_levels(code, vdd)
+    return "\n".join([
+        f"* pdly: {CELL} code D1D0 = {code} (D0 at {levels['D0']:g} V, D1 at {levels['D1']:g} V), A ramps 0 -> "
+        f"{vdd:g} V at {t0:g} ns and back at {half + t0:g} ns, {delays.SLEW_NS:g} ns 20-80 %, "
+        f"{load_pf * 1000:.6g} fF on X",
+        f'.include "{header}"', f'.include "{netlist}"',
+        f"xdut {PORTS} {CELL}", f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0",
+        f"vd0 D0 0 {levels['D0']:g}", f"vd1 D1 0 {levels['D1']:g}", f"va A 0 pwl({pwl})",
+        f"cload X VSS {load_pf * 1000:.6g}f",
+        ".control", "set num_threads=1", "set wr_singlescale", "option numdgt=10",
+        f"tran {step:g}p {ns(2 * half)} 0 {step:g}p", f"wrdata {wave} v(A) v(X)",
+        "quit", ".endc", ".end", ""])
+
+
+def step_figure(found):
+    """step_min_frac from {(load, edge): [delay of code 00, 01, 10, 11]}: the least (d[k+1] - d[k]) / d[k+1]."""
+    steps = [(d[k + 1] - d[k]) / d[k + 1] for d in found.values() for k in range(len(d) - 1)]
+    if not steps:
+        raise PdlyError("no code step to read")
+    return min(steps)
+
+
+def run_steps(vdd, header, netlist, folder, loads):
+    """Every code's transient at each load; {(load pF, edge): [delay (s) of each code]}."""
+    folder = Path(folder)
+    found = {}
+    for load in sorted(set(loads)):
+        for code in CODES:
+            name = f"pdly_{code}_{load * 1000:.6g}fF"
+            label = f"{CELL} code {code}, {load * 1000:.6g} fF"
+            wave = folder / f"{name}.txt"
+            wave.unlink(missing_ok=True)
+            (folder / f"{name}.sp").write_text(step_deck(code, load, vdd, header, netlist, wave.name))
+            spicebench.ngspice(folder, f"{name}.sp", f"{name}.log", PdlyError, f"{label}, both edges: ")
+            try:
+                edges, _ = delays.cell_delay(delays.read_wave(wave, label), vdd, label)
+            except delays.DelayError as error:
+                raise PdlyError(str(error)) from None
+            for edge in delays.EDGES:
+                found.setdefault((load, edge), []).append(edges[edge])
+    lines = [f"# {CELL}: delay (ns), 50 % to 50 %, {delays.SLEW_NS:g} ns input slew, {vdd:g} V, {header}",
+             "# edge    load_fF  " + "  ".join(f"{'code_' + code:>9}" for code in CODES)]
+    lines += [f"{edge:8s} {load * 1000:7.4g}  " + "  ".join(f"{d * 1e9:9.5f}" for d in found[(load, edge)])
+              for edge in delays.EDGES for load in sorted(set(loads))]
+    (folder / DELAYS_FILE).write_text("\n".join(lines) + "\n")
+    return found
+
+
+# ---- Window --------------------------------------------------------------------------------------------------------
+
+def latched(points, vdd, rising, name):
+    """A message when the sweep spans its whole swing and X never crosses VDD/2 (a latch), else None."""
+    start, end = (0.0, vdd) if rising else (vdd, 0.0)
+    tol = hyst.STEP_V * 1.5
+    if abs(points[0][0] - start) > tol or abs(points[-1][0] - end) > tol:
+        return None  # cut short: hyst.crossing refuses it
+    if delays.crossings([a for a, _ in points], [x for _, x in points], vdd / 2):
+        return None
+    side = "high" if points[0][1] >= vdd / 2 else "low"
+    return (f"{name}: X stays {side} from trig = {start:g} V to {end:g} V, never crossing {vdd / 2:g} V: "
+            f"the trigger is latched")
+
+
+def window_figures(up, down, vdd):
+    """(figures, None) of the two sweeps, or (None, message) when either is a latch; anything else wrong raises."""
+    if vdd <= 0:
+        raise PdlyError(f"the supply must be above 0 V, not {vdd:g}")
+    found = [m for m in (latched(up, vdd, True, "up sweep"), latched(down, vdd, False, "down sweep")) if m]
+    if found:
+        return None, "; ".join(found)
+    try:
+        window = hyst.figures(up, down, vdd)
+    except hyst.HystError as error:
+        raise PdlyError(str(error)) from None
+    return {name: window[name] for name in ("vlh_frac", "vhl_frac", "margin_frac")}, None
+
+
+def run_window(vdd, header, netlist, folder):
+    """Code 11's DC sweeps of xdut.trig (hyst's deck); (figures, None) or (None, latch message)."""
+    folder = Path(folder)
+    for name in hyst.FILES.values():
+        (folder / name).unlink(missing_ok=True)
+    (folder / WINDOW_DECK).write_text(hyst.deck(vdd, header, netlist, CELL, NODE, PORTS, WIDEST))
+    spicebench.ngspice(folder, WINDOW_DECK, "pdly_window.log", PdlyError, "code 11 window: ")
+    try:
+        up, down = (hyst.read_sweep(folder / hyst.FILES[s]) for s in ("up", "down"))
+    except hyst.HystError as error:
+        raise PdlyError(f"code 11 window: {error}") from None
+    return window_figures(up, down, vdd)
+
+
+# ---- The bench ------------------------------------------------------------------------------------------------------
+
+def check_netlist(netlist):
+    """Refuse a netlist whose .subckt of the cell is missing, has other ports, or has no inner node trig."""
+    try:
+        hyst.check_ports(netlist, CELL, PORTS)
+        hyst.check_node(netlist, CELL, NODE)
+    except hyst.HystError as error:
+        raise PdlyError(str(error)) from None
+
+
+def measure(vdd, header, netlist, folder, liberty):
+    """(figures, latch message or None). Every refusal comes before the first simulation."""
+    if vdd <= 0:
+        raise PdlyError(f"the supply must be above 0 V, not {vdd:g}")
+    check_netlist(netlist)
+    loads = shared_loads(liberty)
+    steps = run_steps(vdd, header, netlist, folder, loads)
+    window, latch = run_window(vdd, header, netlist, folder)
+    return {"step_min_frac": step_figure(steps), **(window or {})}, latch
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise PdlyError(message)
+
+
+def options(argv):
+    """The --liberty path, or None for the corner's."""
+    parser = _Parser(prog="pdly", allow_abbrev=False, add_help=False)
+    parser.add_argument("--liberty")
+    return parser.parse_args(list(argv)).liberty
+
+
+def main(argv=()):
+    try:
+        liberty = options(argv)
+    except PdlyError as error:
+        print(f"pdly: refused: {error}", file=sys.stderr)
+        return 1
+    try:
+        vdd, header, netlist, folder = (os.environ[name] for name in
+                                        ("SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        if liberty is None:
+            liberty = corner_liberty(os.environ["SIGNOFF_CORNER"])
+        found, latch = measure(float(vdd), header, netlist, folder, liberty)
+    except KeyError as failure:
+        print(f"pdly: {failure.args[0]} is not set; sign-off runs this bench", file=sys.stderr)
+        return 1
+    except (PdlyError, ValueError) as failure:
+        print(f"pdly: refused: {failure}", file=sys.stderr)
+        return 1
+    if latch:
+        print(f"pdly: code 11 window: {latch}; no margin_frac, vlh_frac or vhl_frac printed", file=sys.stderr)
+    for figure, value in found.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -106,6 +106,28 @@ edge; peak I(VSS) 107 and 217 uA. The largest is VSS on A's falling edge, 217 uA
 limit of 400 uA, which no bench reads yet (`ebbdelay:spec:supply_peak`). The same run reads the trigger's margin at
 sf and fs, which no row reads: least 0.246, at fs 3.0 V -40 C.
 
+## Margins at the skew corners
+
+Sign-off holds the Schmitt margins at tt and ss only. `make skew` (`benches/skew.py`) runs the same DC sweeps on
+the extracted cells at the kit's `mos_sf` and `mos_fs`, 3.0, 3.3 and 3.6 V, -40, 25 and 125 C, and writes
+`docs/skew-margins.md`, each point against its row's limit: a point below it is a miss, a sweep that never switches
+back is a latch and fails the run. Run on 2026-12-21 (`--cells ebd_stbuf_1,ebd_dly2_1`, the netlists of this
+commit's layouts): ebd_stbuf_1 least 0.265 and ebd_dly2_1 least 0.246, both at fs 3.0 V -40 C (limit 0.20), no miss.
+Its list also holds `ebd_pdly2_1` (code 11), which is not drawn yet: `make skew` stops naming its missing netlist.
+
+## The programmable delay ebd_pdly2_1 (not drawn yet)
+
+Sized on the schematic ("Sizing study of ebd_pdly2_1", run z): bit k of D1D0 switches 2^k unit copies of M8
+(0.35/2.5 um, gate Dk) and of M5 (0.5/0.7 um, gate Dk's complement) into Wang's trigger; a slow stage MS1P 0.6/1.5,
+MS1N 0.35/3.5 with gate capacitors MCN/MCP 1.0/4.0 on its output. At tt, 0.2 ns input, 4 fF: codes 00 to 11
+2.45, 2.82, 3.19, 3.55 ns (A rising) and 2.79, 3.09, 3.41, 3.77 ns (A falling); least step 0.094 (tt) and 0.088
+(ss) against `pdly_monotonic`'s 0.08; code 11's least margin 0.198 over tt and ss (`pdly_margin`: 0.15) and 0.151
+at sf 3.6 V -40 C. Its layout is not drawn: the stick compiler routes with one Metal1 layer and one poly contact
+a gate, and the code inverters' outputs would cross the trigger's nx and X straps (the study's section "Layout").
+The characteriser already writes its arcs (a `when` and `sdf_cond` group a code, a default that is the greatest
+point by point, one load index for X) and the bench `pdly` (`benches/pdly.py`) is written and tested on a stand-in
+of the schematic (`tests/cases/pdly/`); the cell, its rows and its fault stay on `signoff/pending`.
+
 ## Generating a delay cell
 
 The generator makes a delay cell from the stage count N (1 to 8), the slow stages' channel length L (at least the
@@ -137,10 +159,10 @@ Run as written above on 2026-12-21 at 69a2937 (with `-j 6`), twice:
 ## Liberty
 
 `lib/ebbdelay_tt_3p3V_25C.lib` and `lib/ebbdelay_ss_3p0V_125C.lib`: NLDM, 7 input slews (0.04 to 3.2 ns, 20-80 %)
-x 7 loads (each arc's least load to 100 fF), delay at 50 % of VDD, a straight-ramp driver, ngspice at a 5 ps
+x 7 loads (each output's least load, shared by its arcs, to 100 fF), delay at 50 % of VDD, a straight-ramp driver, ngspice at a 5 ps
 maximum step on the netlists that `signoff extract` writes; tap and fills as area only. Sign-off's `liberty`
 and `arcs` pass at both corners (`.ci/run` on a clean clone at 8e61333, 2026-12-21: liberty 59 of 59 items, arcs
-54 of 54). The header states the characteriser's planned count: 384 transients at most (90 probes, 294 grid points) and 6
+54 of 54). The header states the characteriser's planned count: 384 transients (90 probes, 294 grid points) and 6
 leakage runs for the three logic cells. `ebd_dly2_1`'s index_2 starts at the ladder's first load, 0.5 fF: its small
 output pair gives transitions of 40 ps and more there.
 Read them with `read_liberty` in OpenROAD or OpenSTA, and the LEF beside them. How they are made: "The

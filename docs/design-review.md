@@ -9,8 +9,8 @@ as run by `make check` on 2026-12-20 (SIGNOFF OPEN, every failure on `signoff/pe
 |---|---|---|---|
 | R1 | cutting M7 passes the hysteresis rows | fixed for `ebd_stbuf_1` (issue "Central cell 2") | the window rows `stbuf_upper`, `stbuf_lower`, `stbuf_hysteresis` pass on the intact cell (bench `hyst` on the extracted cell, `.ci/run` on a clean clone at f35d13b: VT+ 0.666 and 0.664 VDD, VT- 0.319 and 0.332 VDD at tt and ss); sign-off's fault `cut_m7_feedback` (`tests/faults/cut_m7_feedback.patch`: M7's source cut from M8 in the cell's sticks, schematic and committed CDL, so LVS still matches) is caught by `spec:stbuf_lower`, VT- 0.455 VDD at tt and 0.467 at ss against the row's 0.40 (same run). The bench's figures: `tests/test_hyst.py` computes them from hand-made sweeps (each of the four rows 2 mV inside and 2 mV past its limit, the margin with VT- and with VDD - VT+ the smaller) and compares its DC sweeps with a slow triangle transient written apart from it, `tests/cases/hyst/triangle.sp`, within 10 mV (0.2 mV apart at tt on the committed schematic) |
 | R2 | fault patches never reach an installed generator | fixed | `tests/test_tree.py` (ebbdelay imported from the working tree; no `ebbdelay` distribution in the venv); Make runs `python -m ebbdelay...` with `PYTHONPATH=.`; sign-off's fault `share_unequal_diffusion` is caught (`faults`: "caught by lvs:ebd_case_break_1"), so the patched compiler is the one that ran |
-| R3 | a D0/D1 swap hides inside Liberty's 5 % | lands with ebd_pdly2_1 | not yet: `ebbdelay:spec:pdly_monotonic`, `todo:fault:swap_d0_d1` |
-| R4 | the widest code latches at corners no check runs | `ebd_stbuf_1`'s part fixed; `ebd_pdly2_1`'s lands with that cell (`pdly_margin`, the sf/fs run); see also second review, case 1 | `stbuf_margin` holds over 3.0-3.6 V and -40-125 C at tt and ss: least 0.284 at ss, 3.0 V, -40 C (bench `hyst`, `.ci/run` at f35d13b). A sweep that never switches back fails the bench, never reads as a margin: `tests/test_hyst.py::test_latched_high_fails_rather_than_reading_a_margin` and `::test_latched_low_fails`. At sf and fs, which no row reads, the schematic's least margin is 0.266 over the same points ("Sizing study of ebd_stbuf_1"); the extracted cell's sf/fs run, and the datasheet that prints it, are not written (`todo:view:datasheet`). Open for the programmable cell: `ebbdelay:spec:pdly_margin` |
+| R3 | a D0/D1 swap hides inside Liberty's 5 % | open: `ebd_pdly2_1` is sized but not drawn (issue "Central cell 4") | its parts that do not need the layout: the bench `pdly` (`benches/pdly.py`) prints `step_min_frac`, the least step over the three code steps, both edges, at the least and greatest load of X's shared index (`tests/test_pdly.py`: the least picked with unequal values in both orders, a swapped 01/10 order giving a negative figure); the schematic's least step is 0.094 at tt and 0.088 at ss ("Sizing study of ebd_pdly2_1", run z). Not yet: the cell, its fault `swap_d0_d1` and both entries (`ebbdelay:spec:pdly_monotonic`, `todo:fault:swap_d0_d1`, `todo:cell:ebd_pdly2_1`) |
+| R4 | the widest code latches at corners no check runs | `ebd_stbuf_1`'s and the cell table's parts fixed; `ebd_pdly2_1`'s open (not drawn) | `stbuf_margin` holds over 3.0-3.6 V and -40-125 C at tt and ss: least 0.284 at ss, 3.0 V, -40 C (bench `hyst`, `.ci/run` at f35d13b). A sweep that never switches back fails the bench, never reads as a margin: `tests/test_hyst.py::test_latched_high_fails_rather_than_reading_a_margin` and `::test_latched_low_fails`. The project's own run at sf and fs: `benches/skew.py` (`make skew`), hyst's DC sweeps on the extracted netlists at `mos_sf` and `mos_fs`, 3.0/3.3/3.6 V, -40/25/125 C, each margin printed against its row's limit, a latch a miss and a non-zero exit (`tests/test_skew.py`: the least with unequal values in both orders, limit - 0.001 a miss and limit + 0.001 met, a latched fixture at `mos_sf`, a missing netlist refused). Its run (`docs/skew-margins.md`): ebd_stbuf_1 least 0.265 and ebd_dly2_1 least 0.246, both at fs 3.0 V -40 C, no miss. The list holds `ebd_pdly2_1` (code 11, D0 and D1 held at VDD), whose netlist does not exist yet, so `make skew` stops naming it; its schematic gives 0.151 at sf 3.6 V -40 C ("Sizing study of ebd_pdly2_1", run z). Open: `ebbdelay:spec:pdly_margin` |
 | R5 | generated cells sit where sign-off never looks | fixed | the cell table's cells are library cells: `ebd_dly2_1` is built into the library's paths and judged by every check (`.ci/run` at 8e61333). A cell outside the table goes under `build/gen/NAME/` (design review T4, the plan's third turn) and `signoff/gen/ebbdelay.toml`, with `[vars] cell` set by `-D cell=NAME`, extracts it (`python -m ebbdelay cell` calls `signoff extract` on it) and judges it with the library's locked specification; run as the README gives it for N 1, L 1.0 um, Schmitt off (`ebd_citest_1`) and N 3, L 1.2 um, Schmitt on (`ebd_try3_1`), 2026-12-21 at 69a2937: SIGNOFF PARTIAL each, every check run passed, `spec` open only on the library's pending rows (README, "Generating a delay cell"). CI builds that cell: `tests/test_cell_command.py` |
 | R6 | views rebuilt over their committed copies | fixed | every view is built under `build/`; `make views-commit` alone writes the committed copies (`cdl/`, `lef/`, `verilog/`, `docs/row-template.md`, `docs/cells.md`, `signoff/ebbdelay.cells.toml`, and the fixture's views in `tests/cases/ebd_case_break_1/`); nine `[[rebuilt]]` pairs (four at the first landing). Run once on 2026-12-20: `lef/ebd_inv_1.lef` with one pin rectangle moved 10 nm, `signoff run ... --only rebuilt` gave FAIL "lef/ebd_inv_1.lef: differs from build/lef/ebd_inv_1.lef"; the file was then restored |
 | R7 | peak supply current has no second check | lands with the supply study | not yet: `todo:study:supply_noise`, `ebbdelay:spec:supply_peak` |
@@ -65,8 +65,8 @@ Rows T3-T5 landed with the generator and `ebd_dly2_1`; T1 and T2 land with `ebd_
 
 | # | finding | where it stands | shown by |
 |---|---|---|---|
-| T1 | the D0/D1 fault caught for the wrong reason | lands with `ebd_pdly2_1` | its part that the generator needs is here: the trigger's input net `trig` is labelled on Metal1 in the top cell (sticks key `labels`; `tests/test_delay.py::test_the_trigger_input_is_labelled_in_the_top_cell`), and `benches/hyst.py --node` refuses a netlist whose `.subckt` lacks the node (`tests/test_hyst.py`, `tests/cases/hyst/no_trig.sp`) |
-| T2 | a load index per code | lands with `ebd_pdly2_1` | not yet: `ebbdelay:spec:pdly_monotonic` |
+| T1 | the D0/D1 fault caught for the wrong reason | the bench's part written; the cell and its fault not built | the trigger's input net `trig` is labelled on Metal1 in the top cell by the generator (sticks key `labels`; `tests/test_delay.py::test_the_trigger_input_is_labelled_in_the_top_cell`), and `ebd_pdly2_1`'s stick file will take the same key. `benches/hyst.py --node` refuses a netlist whose `.subckt` lacks the node (`tests/test_hyst.py`, `tests/cases/hyst/no_trig.sp`); so does `benches/pdly.py` (`tests/test_pdly.py`), which prints `margin_frac` only when both crossings were found and still prints `step_min_frac` after a latch. Not yet: the fault `swap_d0_d1` (`todo:fault:swap_d0_d1`) |
+| T2 | a load index per code | fixed in the characteriser; waits for `ebd_pdly2_1` | `ebbdelay.char` gives all of an output's arcs one index at a corner, the greatest of every side state's least load (`arcs.shared_least`), writes one timing group a side state with `when` and `sdf_cond` and a default group whose every table is the greatest of theirs point by point (`arcs.greatest`, `liberty.arc_groups`); `tests/test_char.py`: the shared index with the greater least load in each order, the default with the greater value in both orders, a side state slowest only at 3.2 ns and 100 fF that the default shows only there, the hand count of planned runs for a cell like `ebd_pdly2_1` (`tests/cases/char/case_pdly2`), and on the committed Liberty every output's groups share one index_2 whose last point is its max_capacitance. The Verilog's specify has a conditional path a side state and an `ifnone` path (`tests/test_views.py`). The bench `pdly` reads its two loads from the corner's Liberty and refuses an X with two index_2 |
 | T3 | the generator's trigger margin is held by nothing | fixed for the cell table | bench `dly2_trigger` (`benches/hyst.py --cell ebd_dly2_1 --node trig`, a DC sweep of the trigger's own input node up and down) and the project's row `dly2_trigger_margin` (`signoff/ebbdelay.benches.toml`, min 0.20 over 3.0-3.6 V and -40-125 C at tt and ss, as `stbuf_margin`): least 0.263 at ss 3.0 V -40 C (`.ci/run` at 8e61333). A sweep that never switches back fails the bench (`tests/test_hyst.py`). A cell outside the table has the same row, `gen_trigger_margin`. sf and fs: 0.246 at fs 3.0 V -40 C ("Sizing study of ebd_dly2_1", the extracted cell; no row reads it; the product-code skew run comes with `ebd_pdly2_1`) |
 | T4 | a user's cell breaks the library's sign-off | fixed | `make cell` outside the table writes only under `build/gen/NAME/`; `tests/test_cell_command.py` builds `ebd_citest_1` (N 1, L 1.0 um, Schmitt off) and shows every file of the library's build paths unchanged and the library's `signoff run --only rebuilt,liberty,lef,lvs` verdict and items unchanged; `make check`'s sign-off then runs with the cell still in `build/gen/`. Library, table, fixture and kit names are refused: `tests/test_delay.py::test_a_parameter_past_its_limit_is_refused_naming_it` (`ebd_inv_1`, `ebd_dly2_1`, `ebd_case_break_1`, `sg13g2_inv_1`). The README names the checks that judge a user's cell and why `routed`, `rebuilt` and `faults` do not |
 | T5 | half the stage counts invert | fixed by construction | the input inverter stands where N is odd, so the inversions are even and X = A for every N (`tests/test_delay.py::test_the_polarity_is_fixed_by_the_input_inverter`); the written function X = A holds in a DC run of the generated schematic at N = 1 and 2, Schmitt on and off (`::test_the_written_function_holds_in_a_dc_run_of_the_schematic`); the command's `ebd_dly2_1` equals the table's by CDL bytes and by layout geometry, layer by layer (`::test_the_command_draws_the_table_cell_as_the_library_build_does`), as KLayout writes GDS timestamps |
