@@ -107,7 +107,7 @@ views-commit: views
 cell: | $(DONE)
 	$(PY) -m ebbdelay cell --stages "$(STAGES)" --length "$(LENGTH)" --schmitt "$(SCHMITT)" --name "$(NAME)" -j $(JOBS)
 
-# A missing extracted netlist of the run's list (ebd_pdly2_1 until it is drawn) fails the run, naming the file.
+# A missing extracted netlist of the run's list fails the run, naming the file.
 skew: $(EXTRACTED) | $(DONE)
 	$(PY) benches/skew.py --out docs/skew-margins.md -j $(JOBS)
 

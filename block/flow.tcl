@@ -43,9 +43,10 @@ foreach inst [[ord::get_db_block] getInsts] {
   }
 }
 
-# Floorplan: a core twice as wide as high (room for the tap ladder's steps in one row pair) at a fixed 60 % of
-# the netlist's cell area, its corner on the two lowest layers' tracks.
-set ebd_target_utilisation 60
+# Floorplan: a core twice as wide as high (room for the tap ladder's steps in one row pair) at a fixed 62 % of
+# the netlist's cell area (62 % since ebd_pdly2_1: at 60 % its larger cells left 64 % after placement, taps in),
+# its corner on the two lowest layers' tracks.
+set ebd_target_utilisation 62
 initialize_floorplan -utilization $ebd_target_utilisation -aspect_ratio 0.5 -core_space $ebd_core_space -site $ebd_site
 source $src/tracks.tcl
 

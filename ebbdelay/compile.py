@@ -109,7 +109,7 @@ class Compiler:
         return {i: [x0 + shift, x1 + shift] for i, (x0, x1) in xs.items()}, plans, device_sites + tie_sites, shift
 
     def compile(self, s):
-        r, t = self.r, self.t
+        t = self.t
         report = [f"cell {s.cell}: compiled from {s.source}",
                   f"row template: height {t.height / 1000:g} um ({t.tracks} tracks), site {t.site_width / 1000:g} um"]
         self._check_devices(s)
@@ -119,8 +119,7 @@ class Compiler:
         tail = (f"; columns from x = {(t.activ_side + shift) / 1000:g} um" if xs else
                 ": a fill, the rails and the NWell, pSD and ThickGateOx bands only" if not ties else "")
         report.append(f"width {width / 1000:g} um ({sites} sites){tail}")
-        self.shapes = defaultdict(db.Region)
-        self.metal = defaultdict(db.Region)
+        self.shapes, self.metal = defaultdict(db.Region), defaultdict(db.Region)
         self.s, self.xs, self.width = s, xs, width
         anchors = defaultdict(list)  # net: [(x, y0, y1, key)] metal stacks that straps may reach
         self.pads = []
@@ -149,8 +148,8 @@ class Compiler:
                 if w > band:
                     raise CompileError(f"{where}: {what} {w / 1000:g} um does not fit the row template's band "
                                        f"({band / 1000:g} um; NW.c1, NW.d1, pSD.i1)")
-            if not (0 < c.contact < t.tracks):
-                raise CompileError(f"{where}: gate contact on track {c.contact}, not between the rails")
+            if not all(0 < k < t.tracks for k in (c.contact, c.contact2 or 1)):
+                raise CompileError(f"{where}: gate contact on track {c.contact}, {c.contact2}: not between the rails")
             if c.net in sticks_mod.SUPPLIES and bool(c.wn) == bool(c.wp) or c.net == "VDD" and c.wp or c.net == "VSS" and c.wn:
                 raise CompileError(f"{where}: a gate on {c.net} holds one device, the one it turns on "
                                    f"({'sg13_hv_nmos' if c.net == 'VDD' else 'sg13_hv_pmos'}), and reaches its rail "
@@ -201,20 +200,20 @@ class Compiler:
                 self.shapes["Activ"].insert(_box(x0 - ext[0], y0, x1 + ext[1], y1))
                 report.append(f"column {i}: {name} sg13_hv_{'nmos' if side == 'n' else 'pmos'} "
                               f"w={w / 1000:g}u l={c.l / 1000:g}u gate {c.net}, x {x0 / 1000:g}..{x1 / 1000:g} um")
-            # GatPoly: one line through both bands, past each Activ by Gat.c, and over the contact.
-            cy = c.contact * t.track
-            half = r.nm("Cnt.a") // 2 + r.nm("Cnt.d")
-            poly = _box(x0, min(min(ys) - r.nm("Gat.c"), cy - half), x1, max(max(ys) + r.nm("Gat.c"), cy + half))
+            # GatPoly: one line through both bands, past each Activ by Gat.c, and over each contact; a jumper's (no
+            # device) only from contact to contact, as narrow as its contacts need.
+            cys, cx, a = [k * t.track for k in (c.contact, c.contact2) if k], snap((x0 + x1) // 2), r.nm("Cnt.a") // 2
+            half, pad = a + r.nm("Cnt.d"), a + r.nm("M1.c1")
+            ys = [y + d for y in ys for d in (-r.nm("Gat.c"), r.nm("Gat.c"))] + [y + d for y in cys for d in (-half, half)]
+            poly = _box(x0 if c.wn or c.wp else cx - half, min(ys), x1 if c.wn or c.wp else cx + half, max(ys))
             self.shapes["GatPoly"].insert(poly)
-            cx = snap((x0 + x1) // 2)
-            a = r.nm("Cnt.a") // 2
-            self.shapes["Cont"].insert(_box(cx - a, cy - a, cx + a, cy + a))
-            pad = a + r.nm("M1.c1")
-            self.metal[c.net].insert(_box(cx - pad, cy - pad, cx + pad, cy + pad))
+            for cy in cys:
+                self.shapes["Cont"].insert(_box(cx - a, cy - a, cx + a, cy + a))
+                self.metal[c.net].insert(_box(cx - pad, cy - pad, cx + pad, cy + pad))
+                anchors[c.net].append((cx, cy - pad, cy + pad, ("gate", i)))
+                self.pads.append((c, cx, cy, pad, poly))
             if c.net in sticks_mod.SUPPLIES:  # a least-width riser from the pad to its rail, through the empty band
-                self.metal[c.net].insert(_box(cx - r.nm("M1.a") // 2, cy, cx + r.nm("M1.a") // 2, t.height * (c.net == "VDD")))
-            anchors[c.net].append((cx, cy - pad, cy + pad, ("gate", i)))
-            self.pads.append((c, cx, cy, pad, poly))
+                self.metal[c.net].insert(_box(cx - r.nm("M1.a") // 2, cys[0], cx + r.nm("M1.a") // 2, t.height * (c.net == "VDD")))
         self._check_gates(s)
         for i, c in ((i, c) for i, c in enumerate(s.columns) if isinstance(c, Node)):
             nx0, nx1 = xs[i]
@@ -261,7 +260,7 @@ class Compiler:
             for what, shape, other, rule in (("contact", db.Region(_box(cx - a, cy - a, cx + a, cy + a)), activ, "Cnt.e"),
                                              ("poly", poly, activ.not_overlapping(poly), "Gat.d")):
                 if not (shape & other).is_empty() or not shape.separation_check(other, self.r.nm(rule)).is_empty():
-                    raise CompileError(f"{s.where(c.index)}: the gate {what} of {c.net} on track {c.contact} comes closer "
+                    raise CompileError(f"{s.where(c.index)}: the gate {what} of {c.net} on track {cy // self.t.track} comes closer "
                                        f"than {rule} {self.r.um(rule):g} um to Activ")
 
     def _tie(self, tie, side0, side1, report):
@@ -321,8 +320,7 @@ class Compiler:
                     chosen.append(min(found, key=lambda one: max(0, one[1] - y, y - one[2])))
             points = [one[0] for one in chosen] + [site * t.site_width for site in sites]
             x0, x1 = min(points) - half, max(points) + half
-            width = 2 * half
-            reach = r.nm("V1.a") // 2 + r.nm("V1.c1")
+            width, reach = 2 * half, r.nm("V1.a") // 2 + r.nm("V1.c1")
             if what == "pin":  # a Via1 lands on the pin at its track crossing (V1.a, V1.c, V1.c1)
                 width = max(width, r.nm("V1.a") + 2 * r.nm("V1.c"))
                 x0, x1 = min(x0, points[-1] - reach), max(x1, points[-1] + reach)
@@ -370,14 +368,13 @@ class Compiler:
         self.shapes["prBoundary"].insert(_box(0, 0, w, h))
 
     def _check_metal(self, s):
-        r, t = self.r, self.t
+        r = self.r
         space, area = r.nm("M1.b"), round(r.um("M1.d") * 1e6)  # M1.d is an area in um2; nm2 here
         nets = sorted(self.metal)
         for net in nets:
             if net not in ("VDD", "VSS") and not s.known(net):
                 raise CompileError(f"{s.at()}: unknown net {net!r}")
-            merged = self.metal[net].merged()
-            self.metal[net] = merged
+            merged = self.metal[net] = self.metal[net].merged()
             if not (notch := merged.space_check(space)).is_empty():  # within one net: a notch (M1.b)
                 where = notch.bbox().center()
                 raise CompileError(f"{s.at()}: Metal1 of {net} has a notch below M1.b {r.um('M1.b'):g} um "

@@ -25,6 +25,9 @@ on a track crossing (x = site * site width, y = track * track pitch).
     name_n = "MN"                          # device names, as in the schematic
     name_p = "MP"
     contact = 4                            # the track of the gate's poly contact
+    contact2 = 9                           # a second poly contact; a gate column with neither wn nor wp and two
+                                           # contacts is a poly jumper: a net from one track to another, under
+                                           # the straps between them
     [[strap]]
     net = "Y"
     track = 5
@@ -69,6 +72,7 @@ class Gate:
     name_n: str
     name_p: str
     contact: int        # track
+    contact2: int = 0   # a second contact's track, 0 = none
 
 
 @dataclasses.dataclass
@@ -151,7 +155,7 @@ def _pair(table, key):
 
 
 COLUMN_KEYS = {"diff": {"kind", "n", "p", "contact_n", "contact_p"},
-               "gate": {"kind", "net", "l", "wn", "wp", "name_n", "name_p", "contact"},
+               "gate": {"kind", "net", "l", "wn", "wp", "name_n", "name_p", "contact", "contact2"},
                "tie": {"kind", "sites"},
                "fill": {"kind", "sites"}}
 
@@ -190,12 +194,12 @@ def _model(doc):
             columns.append(Node(index, line, _pair(entry, "n"), _pair(entry, "p"),
                                 entry.boolean("contact_n", True), entry.boolean("contact_p", True)))
         elif kind == "gate":
-            wn, wp = _length(entry, "wn"), _length(entry, "wp")
-            if not wn and not wp:
-                entry.fail(None, "a gate column needs wn or wp")
+            wn, wp, contact2 = _length(entry, "wn"), _length(entry, "wp"), entry.whole("contact2", 0, least=0)
+            if not wn and not wp and not contact2:
+                entry.fail(None, "a gate column needs wn or wp, or two contacts (a poly jumper)")
             columns.append(Gate(index, line, entry.name("net", required=True), _length(entry, "l", required=True),
                                 wn, wp, entry.name("name_n", f"MN{index}"), entry.name("name_p", f"MP{index}"),
-                                entry.whole("contact", required=True)))
+                                entry.whole("contact", required=True), contact2))
         elif kind == "tie":
             columns.append(Tie(index, line, entry.whole("sites", 2, least=1)))
         else:

@@ -70,8 +70,9 @@ def test_a_tie_drives_a_pin_that_the_chain_cannot(tmp_path):
 
 
 def test_code_and_bias_pins_come_from_block_ports(tmp_path):
-    library = library_with(tmp_path, {"ebd_pdly2_1": 'lef_class = "CORE"\nabout = "t"\ninputs = ["A", "D0", "D1"]\n'
-                                                     'outputs = ["X"]\n[function]\nX = "A"\n'})
+    """The library's own ebd_pdly2_1: every instance's D0 and D1 on the block's ports D0 and D1, never open."""
+    library = library_with(tmp_path, {})
+    assert "ebd_pdly2_1" in [m.name for m in library]
     text = netlist.generate(library)
     assert re.search(r"^module ebd_block \(A, .*\bD0, D1\);", text, re.M)
     assert all(pins["D0"] == "D0" and pins["D1"] == "D1" for master, pins in instances(text).values()

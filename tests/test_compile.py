@@ -380,3 +380,36 @@ def test_gate_poly_at_and_just_past_gat_d(compiler):
     s.columns[5].wp = 1485
     with pytest.raises(compile.CompileError, match=r"column 7: the gate poly of VDD on track 7 comes closer than Gat.d 0.07 um"):
         compiler.compile(s)
+
+
+def test_a_poly_jumper_carries_a_net_between_two_tracks_under_a_strap(compiler, kit_rules, template):
+    """The jumper column (no device, contacts on tracks 2 and 8) draws no Activ, one poly line from contact to
+    contact as wide as its contacts need, and leaves Y's Metal1 in two pieces that only the poly joins."""
+    c = compiled(compiler, STICKS / "jumper.toml")
+    x0, x1 = compiler.place(sticks.load(STICKS / "jumper.toml"))[0][3]
+    assert (c.shapes["Activ"] & db.Region(db.Box(x0, 0, x1, template.height))).is_empty()
+    poly = [p.bbox() for p in (c.shapes["GatPoly"] & db.Region(db.Box(x0, 0, x1, template.height))).merged().each()]
+    half = kit_rules.nm("Cnt.a") // 2 + kit_rules.nm("Cnt.d")
+    assert len(poly) == 1 and poly[0].width() == 2 * half
+    assert (poly[0].bottom, poly[0].top) == (2 * template.track - half, 8 * template.track + half)
+    assert len(list(c.metal["Y"].each())) == 2
+
+
+def test_a_jumper_narrower_than_its_pad_needs_is_refused(compiler):
+    s = sticks.load(STICKS / "jumper.toml")
+    s.columns[3].l = 440
+    with pytest.raises(compile.CompileError, match=r"Metal1 of Y has a notch below M1.b"):
+        compiler.compile(s)
+
+
+def test_a_gate_column_with_no_device_needs_a_second_contact():
+    text = (STICKS / "jumper.toml").read_text().replace("contact2 = 8\n", "")
+    with pytest.raises(sticks.SticksError, match=r"a gate column needs wn or wp, or two contacts \(a poly jumper\)"):
+        sticks.parse(text)
+
+
+def test_a_second_contact_off_the_rails_is_refused(compiler):
+    s = sticks.load(STICKS / "jumper.toml")
+    s.columns[3].contact2 = 12
+    with pytest.raises(compile.CompileError, match=r"column 3: gate contact on track 2, 12: not between the rails"):
+        compiler.compile(s)

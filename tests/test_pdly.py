@@ -298,13 +298,22 @@ def test_each_corner_reads_its_own_committed_liberty(tmp_path):
         pdly.corner_liberty("*")
 
 
-@pytest.mark.parametrize("corner, says", [
-    ("ff", "0 Liberty files ebbdelay_ff_"),
-    ("tt", "ebbdelay_tt_3p3V_25C.lib: 0 cells ebd_pdly2_1, not 1"),  # today's committed Liberty: no such cell yet
-])
-def test_sign_off_s_run_without_a_liberty_for_the_cell_is_refused(tmp_path, monkeypatch, capsys, corner, says):
-    code, printed, err = _bench_as_signoff(tmp_path, monkeypatch, capsys, corner)
-    assert code == 1 and printed == {} and says in err and list(tmp_path.iterdir()) == [], err
+def test_sign_off_s_run_without_a_liberty_for_the_corner_is_refused(tmp_path, monkeypatch, capsys):
+    code, printed, err = _bench_as_signoff(tmp_path, monkeypatch, capsys, "ff")
+    assert code == 1 and printed == {} and "0 Liberty files ebbdelay_ff_" in err and list(tmp_path.iterdir()) == [], err
+
+
+def test_a_liberty_without_the_cell_is_refused(tmp_path):
+    path = tmp_path / "ebbdelay_tt_3p3V_25C.lib"
+    path.write_text(CASE_LIB.read_text().replace("cell (ebd_pdly2_1)", "cell (ebd_other_1)"))
+    with pytest.raises(pdly.PdlyError, match="0 cells ebd_pdly2_1, not 1"):
+        pdly.shared_loads(path)
+
+
+def test_the_committed_liberty_of_each_corner_gives_the_bench_its_two_loads():
+    for corner in ("tt", "ss"):
+        least, greatest = pdly.shared_loads(pdly.corner_liberty(corner))
+        assert 0 < least < greatest == 0.1, (corner, least, greatest)
 
 
 def _bench_as_signoff(tmp_path, monkeypatch, capsys, corner):
@@ -403,3 +412,40 @@ def test_a_real_latch_reads_as_a_latch(tmp_path, monkeypatch):
     folder = _ngspice_folder(tmp_path, monkeypatch)
     found, latch = pdly.run_window(VDD, folder / "header.spice", CASES / "pdly" / "latched.sp", folder)
     assert found is None and "down sweep: X stays high from trig = 3.3 V to 0 V" in latch, latch
+
+
+# ---- Second check: a code step from the committed tt Liberty against the bench, on the extracted cell ----------------
+
+EXTRACTED = ROOT / "build" / "extracted" / "ebd_pdly2_1.spice"
+TT_LIB = ROOT / "lib" / "ebbdelay_tt_3p3V_25C.lib"
+
+
+@pytest.fixture(scope="module")
+def extracted_steps(tmp_path_factory):
+    """The bench's transients of every code on the extracted ebd_pdly2_1 at tt, 3.3 V, 25 C (make extracted first:
+    CI starts from a clean clone), at the least load of X's index in the committed tt Liberty."""
+    subprocess.run(["make", "extracted"], cwd=ROOT, check=True, capture_output=True)
+    least, _ = pdly.shared_loads(TT_LIB)
+    with pytest.MonkeyPatch.context() as patch:
+        folder = _ngspice_folder(tmp_path_factory.mktemp("extracted"), patch)
+        found = pdly.run_steps(VDD, folder / "header.spice", EXTRACTED, folder, (least,))
+    return least, found
+
+
+def _table_entry(when, kind, load_pf):
+    """The committed tt Liberty's entry of ebd_pdly2_1 X's timing group `when`, at 0.2 ns and load_pf."""
+    from ebbdelay.char import liberty
+    pin = liberty.read(TT_LIB).one("cell", "ebd_pdly2_1").one("pin", "X")
+    (timing,) = [t for t in pin.find("timing") if t.attributes.get("when") == when]
+    index_1, index_2, rows = liberty.table(timing.one(kind), kind)
+    return rows[index_1.index(0.2)][index_2.index(load_pf)] * NS
+
+
+@pytest.mark.parametrize("edge, kind", [("rising", "cell_rise"), ("falling", "cell_fall")])
+def test_the_00_to_01_step_from_the_liberty_agrees_with_the_bench_within_5_percent(extracted_steps, edge, kind):
+    """Code 00 is "!D0&!D1", code 01 (D0 high) "D0&!D1"; the step (d01 - d00) / d01 at 0.2 ns and the least load."""
+    least, found = extracted_steps
+    d00, d01 = (_table_entry(when, kind, least) for when in ("!D0&!D1", "D0&!D1"))
+    bench = (found[(least, edge)][1] - found[(least, edge)][0]) / found[(least, edge)][1]
+    table = (d01 - d00) / d01
+    assert bench > 0.08 and abs(table - bench) <= 0.05 * bench, (table, bench, found)

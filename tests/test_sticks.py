@@ -47,7 +47,7 @@ def test_garbled_stick_file_is_refused_naming_file_line_and_key(case, line, key,
 
 
 def test_every_case_file_is_in_the_table():
-    listed = {case for case, *_ in GARBLED} | {"inv2_shared", "short_gate", "two_nets_one_track", "unknown_net"}
+    listed = {case for case, *_ in GARBLED} | {"inv2_shared", "short_gate", "two_nets_one_track", "unknown_net", "jumper"}
     assert {p.stem for p in STICKS.glob("*.toml")} == listed
 
 

@@ -19,9 +19,9 @@ xMD1N d1b D1 VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1 m=1
 xMCN VSS trig VSS VSS sg13_hv_nmos w=1.0u l=4.0u ng=1 m=1
 xMCP VDD trig VDD VDD sg13_hv_pmos w=1.0u l=4.0u ng=1 m=1
 xM5_0 int_p d0b VDD VDD sg13_hv_pmos w=0.5u l=0.7u ng=1 m=1
-xM8_0 int_n D0 VSS VSS sg13_hv_nmos w=0.35u l=2.5u ng=1 m=1
+xM8_0 int_n D0 VSS VSS sg13_hv_nmos w=0.35u l=2.3u ng=1 m=1
 xM5_1a int_p d1b VDD VDD sg13_hv_pmos w=0.5u l=0.7u ng=1 m=1
-xM8_1a int_n D1 VSS VSS sg13_hv_nmos w=0.35u l=2.5u ng=1 m=1
+xM8_1a int_n D1 VSS VSS sg13_hv_nmos w=0.35u l=2.3u ng=1 m=1
 xM5_1b int_p d1b VDD VDD sg13_hv_pmos w=0.5u l=0.7u ng=1 m=1
-xM8_1b int_n D1 VSS VSS sg13_hv_nmos w=0.35u l=2.5u ng=1 m=1
+xM8_1b int_n D1 VSS VSS sg13_hv_nmos w=0.35u l=2.3u ng=1 m=1
 .ends ebd_pdly2_1

@@ -48,6 +48,10 @@ wp = 2.0             # leave out for no PMOS; at most 2.13
 name_n = "MN"        # the schematic's device names
 name_p = "MP"
 contact = 4          # the track of the gate's poly contact (tracks 4 and 5 lie between the bands)
+                     # contact2 = 8: a second contact on the same poly. A gate column with neither wn nor wp
+                     # and two contacts is a poly jumper: it carries its net from one track to the other under
+                     # the straps between them (ebd_pdly2_1's d0b and d1b, whose N and P drains stand apart;
+                     # at least 0.5 um wide where a drain beside it reaches the low contact's track)
 
 [[column]]
 kind = "diff"

@@ -27,7 +27,7 @@ layout + committed CDL ─> signoff extract ─> extracted netlist ─> characte
 | manifest | what a cell is: library cell or test fixture, LEF class, inputs, outputs, functions (parsed when the manifest is read, so a garbled one is refused there, naming file, line and key), and why its devices are sized so (`sizing`, printed in the cell table) | `ebbdelay/cells.py` |
 | generator | a delay cell's manifest, stick model and schematic from (stages, length, Schmitt on or off, name), made in memory for the cell table's cells and for `python -m ebbdelay cell` (section 2) | `ebbdelay/delay.py`, `cells/generated.toml`, `ebbdelay/__main__.py` |
 | sticks | the stick diagram of a cell, read strictly: each refusal names file, line and key | `ebbdelay/sticks.py`, `ebbdelay/tomlfile.py` |
-| compiler | sticks to polygons with klayout.db: diffusion shared on equal nets and broken (Act.b) on unequal ones, contacts, gate pads, straps, pins on track crossings (two Via1 sites a pin), ties at a cell's ends, fills; a gate on VDD or VSS (a tied tuning gate) tied to its rail by a Metal1 riser through the band its column leaves empty; refuses Metal1 closer than M1.b (a notch within one net too) or smaller than M1.d, and a gate contact whose Cont comes within Cnt.e, or whose poly comes within Gat.d, of the Activ it has drawn | `ebbdelay/compile.py` |
+| compiler | sticks to polygons with klayout.db: diffusion shared on equal nets and broken (Act.b) on unequal ones, contacts, gate pads, straps, pins on track crossings (two Via1 sites a pin), ties at a cell's ends, fills; a gate on VDD or VSS (a tied tuning gate) tied to its rail by a Metal1 riser through the band its column leaves empty; a second poly contact (`contact2`), and a gate column with no device as a poly jumper that carries a net from a low track to a high one under the straps between (a node whose N and P diffusion are one net is one Metal1 bar that no strap crosses, so `ebd_pdly2_1`'s code inverters put their two drains on either side of the gate and join them through a jumper); refuses Metal1 closer than M1.b (a notch within one net too) or smaller than M1.d, and a gate contact whose Cont comes within Cnt.e, or whose poly comes within Gat.d, of the Activ it has drawn | `ebbdelay/compile.py` |
 | schematic | each cell's hdl21 module on ihp-hdl21's `sg13_hv_nmos`/`sg13_hv_pmos`, written apart from the layout, netlisted to CDL | `cells/<cell>/schematic.py`, `ebbdelay/circuits/` |
 | views | LEF from the drawn polygons, with each signal pin's antenna data and its on-grid Via1 sites counted; behavioural Verilog from the manifest, with specify delays from the tt Liberty; the cell table and sign-off's cell list from the manifests | `ebbdelay/views/` |
 | characterisation | NLDM Liberty at each corner of the specification from the extracted netlists (section 4) | `ebbdelay/char/`, `char/` |
