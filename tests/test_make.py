@@ -1,13 +1,25 @@
 """Make: every view is a file target, so a second make with nothing changed does nothing, and a changed stick
-file remakes the views. Run in a copy of the project (its own build/), with this project's venv."""
+file remakes the views. Run in a copy of the project (its own build/), with this project's venv. The copy takes
+this tree's built views where they exist, file times kept (make check's tests build them first, in
+tests/test_cell_command.py), so the copy's first make remakes only what is out of date: a whole characterisation
+takes about 8 minutes on 8 cores since ebd_pdly2_1, and the tree's own make views has run it from nothing."""
 
 import os
 import shutil
 import subprocess
+from pathlib import Path
 
 from conftest import ROOT
 
-SKIP = shutil.ignore_patterns("build", ".venv", ".git", "__pycache__", ".pytest_cache")
+VIEWS = {"gds", "reports", "cdl", "lef", "extracted", "lib", "verilog", "docs", "config", "cases"}  # make views' folders
+
+
+def skip(folder, names):
+    """shutil.copytree's ignore: no venv, git or caches; of build/, only the folders that make views writes."""
+    skipped = {".venv", ".git", "__pycache__", ".pytest_cache"} & set(names)
+    if Path(folder) == ROOT / "build":
+        skipped |= set(names) - VIEWS
+    return skipped
 
 
 def make(copy, *args):
@@ -19,7 +31,7 @@ def make(copy, *args):
 
 def test_second_make_does_nothing(tmp_path):
     copy = tmp_path / "ebbdelay"
-    shutil.copytree(ROOT, copy, ignore=SKIP)  # copy2: file times kept, so the venv is not remade
+    shutil.copytree(ROOT, copy, ignore=skip)  # copy2: file times kept, so the venv and the views are not remade
     first = make(copy, "views")
     assert first.returncode == 0, first.stderr
     again = make(copy, "-q", "views")

@@ -137,6 +137,7 @@ def table_of(rising, falling):
     return found
 
 
+# The delays of "Sizing study of ebd_pdly2_1", run y (M8 units at L 2.5), as a hand-made table for the fake ngspice.
 STUDY = table_of([2.449, 2.816, 3.186, 3.553], [2.789, 3.087, 3.407, 3.767])
 
 
@@ -383,8 +384,9 @@ def standin_run(tmp_path_factory):
 def test_the_stand_in_meets_the_sizing_study(standin_run):
     code, figures, err, _ = standin_run
     assert code == 0 and list(figures) == ["step_min_frac", "vlh_frac", "vhl_frac", "margin_frac"], err
-    # The study (schematic, tt, 3.3 V, 25 C, 0.2 ns slew; other steps): least step 0.0938, margin 0.255
-    assert figures["step_min_frac"] == pytest.approx(0.0938, abs=0.005), figures
+    # "Sizing study of ebd_pdly2_1", run z (schematic, tt, 3.3 V, 25 C, 0.2 ns slew, 4 and 100 fF; 5 mV DC steps):
+    # least step 0.101, margin min(0.268, 1 - 0.745) = 0.255
+    assert figures["step_min_frac"] == pytest.approx(0.101, abs=0.005), figures
     assert figures["margin_frac"] == pytest.approx(0.255, abs=0.01), figures
 
 

@@ -58,15 +58,15 @@ open items, `signoff/pending`, which CI prints; no release is cut while that lis
 | `cdl/ lef/ lib/ verilog/` | committed views of the library cells, each generated (its header names the generator); `lib/` holds one Liberty a corner |
 | `benches/` | the benches that sign-off runs: `hyst.py` (the Schmitt buffer's window; with `--node trig`, a generated cell's trigger) and `delays.py` (the fixed delays); `spicebench.py`, what both share (the cell's `.subckt`, the ngspice run, sign-off's environment) |
 | `signoff/` | `ebbdelay.toml` (configuration), `ebbdelay.benches.toml` (views' paths, benches, the project's own rows), `ebbdelay.cells.toml` (generated cell list), `ebbdelay.limits.toml` (locked specification), `pending`; `gen/ebbdelay.toml` judges a cell that `make cell` made |
-| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), the review table, CI times; `docs/studies/` the sizing studies of `ebd_stbuf_1` and `ebd_dly2_1` and the second review's cases |
+| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), the review table, CI times; `docs/studies/` the sizing studies of `ebd_stbuf_1`, `ebd_dly2_1` and `ebd_pdly2_1` and the second review's cases; `docs/skew-margins.md` (generated) the margins at sf and fs |
 | `tests/` | unit tests; `tests/cases/` own inputs, among them the test fixture `ebd_case_break_1` with its views; `tests/faults/` planted bugs for sign-off's faults check |
 
 ## Cells
 
 The cell table, generated from the manifests with sizes from the LEF and devices from the schematics,
 is "Cells of ebbdelay_sg13g2_hv". Built so far: `ebd_inv_1` (Y = !A), the Schmitt buffer `ebd_stbuf_1`
-(X = A), the fixed delay `ebd_dly2_1` (X = A, from the generator), the tap `ebd_tap_1` and the fills `ebd_fill_1`
-and `ebd_fill_2`; every other cell of the brief is a `todo:cell:` row of `signoff/pending`.
+(X = A), the fixed delay `ebd_dly2_1` (X = A, from the generator), the two-bit programmable delay `ebd_pdly2_1`
+(X = A, code D1D0), the tap `ebd_tap_1` and the fills `ebd_fill_1` and `ebd_fill_2`; every other cell of the brief is a `todo:cell:` row of `signoff/pending`.
 Each signal pin offers two on-grid Via1 sites and carries antenna data (`ANTENNAMODEL OXIDE1`) in its LEF.
 
 Area beside the kit: `ebd_inv_1` is 7.26 um2 (sign-off's `lvs` figure `ebd_inv_1.area_um2`), the kit's 1.2 V
@@ -111,22 +111,40 @@ sf and fs, which no row reads: least 0.246, at fs 3.0 V -40 C.
 Sign-off holds the Schmitt margins at tt and ss only. `make skew` (`benches/skew.py`) runs the same DC sweeps on
 the extracted cells at the kit's `mos_sf` and `mos_fs`, 3.0, 3.3 and 3.6 V, -40, 25 and 125 C, and writes
 `docs/skew-margins.md`, each point against its row's limit: a point below it is a miss, a sweep that never switches
-back is a latch and fails the run. Run on 2026-12-21 (`--cells ebd_stbuf_1,ebd_dly2_1`, the netlists of this
-commit's layouts): ebd_stbuf_1 least 0.265 and ebd_dly2_1 least 0.246, both at fs 3.0 V -40 C (limit 0.20), no miss.
-Its list also holds `ebd_pdly2_1` (code 11), which is not drawn yet: `make skew` stops naming its missing netlist.
+back is a latch and fails the run. Run on 2026-12-21 on the extracted cells at 5a96738 (`make skew`, the header of
+`docs/skew-margins.md` names each netlist's hash): least margins ebd_stbuf_1 0.265 and ebd_dly2_1 0.246, both at fs
+3.0 V -40 C (limit 0.20), and ebd_pdly2_1 with code 11 0.151 at sf 3.6 V -40 C (limit 0.15, `pdly_margin`'s); no miss.
 
-## The programmable delay ebd_pdly2_1 (not drawn yet)
+## The programmable delay ebd_pdly2_1
 
-Sized on the schematic ("Sizing study of ebd_pdly2_1", run z): bit k of D1D0 switches 2^k unit copies of M8
-(0.35/2.5 um, gate Dk) and of M5 (0.5/0.7 um, gate Dk's complement) into Wang's trigger; a slow stage MS1P 0.6/1.5,
-MS1N 0.35/3.5 with gate capacitors MCN/MCP 1.0/4.0 on its output. At tt, 0.2 ns input, 4 fF: codes 00 to 11
-2.45, 2.82, 3.19, 3.55 ns (A rising) and 2.79, 3.09, 3.41, 3.77 ns (A falling); least step 0.094 (tt) and 0.088
-(ss) against `pdly_monotonic`'s 0.08; code 11's least margin 0.198 over tt and ss (`pdly_margin`: 0.15) and 0.151
-at sf 3.6 V -40 C. Its layout is not drawn: the stick compiler routes with one Metal1 layer and one poly contact
-a gate, and the code inverters' outputs would cross the trigger's nx and X straps (the study's section "Layout").
-The characteriser already writes its arcs (a `when` and `sdf_cond` group a code, a default that is the greatest
-point by point, one load index for X) and the bench `pdly` (`benches/pdly.py`) is written and tested on a stand-in
-of the schematic (`tests/cases/pdly/`); the cell, its rows and its fault stay on `signoff/pending`.
+`ebd_pdly2_1`: X = A after a delay that the code D1D0 sets: bit k switches 2^k unit copies of M8 (0.35/2.3 um, gate
+Dk) and of M5 (0.5/0.7 um, gate Dk's complement) into Wang's trigger, which a slow stage (MS1P 0.6/1.5, MS1N
+0.35/3.5, gate capacitors MCN/MCP 1.0/4.0 on its output) feeds; each code sets a wider window that the slow ramp
+crosses later ("Sizing study of ebd_pdly2_1"; sizes and why under "Sizing" in the cell table). 62 sites, 29.76 x 5.04
+um, 149.99 um2. Drive D0 and D1 from a static source (a block port or a tie); the routed block drives them from
+its ports D0 and D1.
+
+From the committed Liberty (tt, 3.3 V, 25 C; 0.2 ns input, 7.07 fF, the index_2 point nearest 10 fF; the Verilog's
+specify takes the same entries), A rising / falling:
+
+| code D1D0 | 00 | 01 | 10 | 11 |
+|---|---|---|---|---|
+| delay (ns) | 2.868 / 3.315 | 3.289 / 3.654 | 3.715 / 4.037 | 4.135 / 4.491 |
+
+Inputs: A 4.07 fF, D0 7.47 fF, D1 12.66 fF (tt). X's `max_capacitance` is 100 fF, the last load of its one index;
+there its output transition at the slowest input (3.2 ns) is 1.02 ns at tt and 1.59 ns at ss, inside the inputs'
+3.2 ns `max_transition` (`tests/test_char.py`). The Liberty has one A -> X timing group a code (`when`, `sdf_cond`)
+and a default group that is the greatest of the four, point by point.
+
+Sign-off's bench `pdly` (`benches/pdly.py`) on the extracted cell: the least code step over both edges, at X's least
+(0.5 fF) and greatest (100 fF) load, and code 11's window read at the trigger's own input node `trig`:
+
+| figure | tt, 3.3 V, 25 C | ss, 3.0 V, 125 C | row |
+|---|---|---|---|
+| least step (d[k+1] - d[k]) / d[k+1] | 0.091 | 0.086 | `pdly_monotonic`: at least 0.08 |
+| code 11's least margin over 3.0-3.6 V, -40-125 C | 0.206 at 3.0 V -40 C | 0.174 at 3.0 V -40 C | `pdly_margin`: at least 0.15 |
+
+(`signoff sim signoff/ebbdelay.toml pdly` at 5a96738.) The skews, which no row reads: `docs/skew-margins.md`.
 
 ## Generating a delay cell
 
@@ -162,8 +180,8 @@ Run as written above on 2026-12-21 at 69a2937 (with `-j 6`), twice:
 x 7 loads (each output's least load, shared by its arcs, to 100 fF), delay at 50 % of VDD, a straight-ramp driver, ngspice at a 5 ps
 maximum step on the netlists that `signoff extract` writes; tap and fills as area only. Sign-off's `liberty`
 and `arcs` pass at both corners (`.ci/run` on a clean clone at 8e61333, 2026-12-21: liberty 59 of 59 items, arcs
-54 of 54). The header states the characteriser's planned count: 384 transients (90 probes, 294 grid points) and 6
-leakage runs for the three logic cells. `ebd_dly2_1`'s index_2 starts at the ladder's first load, 0.5 fF: its small
+54 of 54). The header states the characteriser's planned count: 900 transients (214 probes, 686 grid points) and 8
+leakage runs for the four logic cells (`ebd_pdly2_1`'s four side states are each on the grid). `ebd_dly2_1`'s index_2 starts at the ladder's first load, 0.5 fF: its small
 output pair gives transitions of 40 ps and more there.
 Read them with `read_liberty` in OpenROAD or OpenSTA, and the LEF beside them. How they are made: "The
 design of ebbdelay", section 4.

@@ -9,8 +9,8 @@ as run by `make check` on 2026-12-20 (SIGNOFF OPEN, every failure on `signoff/pe
 |---|---|---|---|
 | R1 | cutting M7 passes the hysteresis rows | fixed for `ebd_stbuf_1` (issue "Central cell 2") | the window rows `stbuf_upper`, `stbuf_lower`, `stbuf_hysteresis` pass on the intact cell (bench `hyst` on the extracted cell, `.ci/run` on a clean clone at f35d13b: VT+ 0.666 and 0.664 VDD, VT- 0.319 and 0.332 VDD at tt and ss); sign-off's fault `cut_m7_feedback` (`tests/faults/cut_m7_feedback.patch`: M7's source cut from M8 in the cell's sticks, schematic and committed CDL, so LVS still matches) is caught by `spec:stbuf_lower`, VT- 0.455 VDD at tt and 0.467 at ss against the row's 0.40 (same run). The bench's figures: `tests/test_hyst.py` computes them from hand-made sweeps (each of the four rows 2 mV inside and 2 mV past its limit, the margin with VT- and with VDD - VT+ the smaller) and compares its DC sweeps with a slow triangle transient written apart from it, `tests/cases/hyst/triangle.sp`, within 10 mV (0.2 mV apart at tt on the committed schematic) |
 | R2 | fault patches never reach an installed generator | fixed | `tests/test_tree.py` (ebbdelay imported from the working tree; no `ebbdelay` distribution in the venv); Make runs `python -m ebbdelay...` with `PYTHONPATH=.`; sign-off's fault `share_unequal_diffusion` is caught (`faults`: "caught by lvs:ebd_case_break_1"), so the patched compiler is the one that ran |
-| R3 | a D0/D1 swap hides inside Liberty's 5 % | open: `ebd_pdly2_1` is sized but not drawn (issue "Central cell 4") | its parts that do not need the layout: the bench `pdly` (`benches/pdly.py`) prints `step_min_frac`, the least step over the three code steps, both edges, at the least and greatest load of X's shared index (`tests/test_pdly.py`: the least picked with unequal values in both orders, a swapped 01/10 order giving a negative figure); the schematic's least step is 0.094 at tt and 0.088 at ss ("Sizing study of ebd_pdly2_1", run z). Not yet: the cell, its fault `swap_d0_d1` and both entries (`ebbdelay:spec:pdly_monotonic`, `todo:fault:swap_d0_d1`, `todo:cell:ebd_pdly2_1`) |
-| R4 | the widest code latches at corners no check runs | `ebd_stbuf_1`'s and the cell table's parts fixed; `ebd_pdly2_1`'s open (not drawn) | `stbuf_margin` holds over 3.0-3.6 V and -40-125 C at tt and ss: least 0.284 at ss, 3.0 V, -40 C (bench `hyst`, `.ci/run` at f35d13b). A sweep that never switches back fails the bench, never reads as a margin: `tests/test_hyst.py::test_latched_high_fails_rather_than_reading_a_margin` and `::test_latched_low_fails`. The project's own run at sf and fs: `benches/skew.py` (`make skew`), hyst's DC sweeps on the extracted netlists at `mos_sf` and `mos_fs`, 3.0/3.3/3.6 V, -40/25/125 C, each margin printed against its row's limit, a latch a miss and a non-zero exit (`tests/test_skew.py`: the least with unequal values in both orders, limit - 0.001 a miss and limit + 0.001 met, a latched fixture at `mos_sf`, a missing netlist refused). Its run (`docs/skew-margins.md`): ebd_stbuf_1 least 0.265 and ebd_dly2_1 least 0.246, both at fs 3.0 V -40 C, no miss. The list holds `ebd_pdly2_1` (code 11, D0 and D1 held at VDD), whose netlist does not exist yet, so `make skew` stops naming it; its schematic gives 0.151 at sf 3.6 V -40 C ("Sizing study of ebd_pdly2_1", run z). Open: `ebbdelay:spec:pdly_margin` |
+| R3 | a D0/D1 swap hides inside Liberty's 5 % | fixed (issue "Central cell 4") | `ebd_pdly2_1`'s bench `pdly` prints `step_min_frac`, the least step over the three code steps, both edges, at the least (0.5 fF) and greatest (100 fF) load of X's shared index (`benches/pdly.py`; `tests/test_pdly.py`: the least picked with unequal values in both orders, a swapped 01/10 order giving a negative figure); row `pdly_monotonic` met on the extracted cell, 0.091 at tt and 0.086 at ss (`signoff sim ... pdly` at 5a96738). The fault `swap_d0_d1` (`tests/faults/swap_d0_d1.patch`: D0 and D1 swapped in the sticks, schematic and committed CDL; build `make layouts schematics lefs`, so the Liberty is not remade) in a copy of the tree at 5a96738, its checks run as sign-off's faults run them: `arcs` fails on the 01 and 10 arcs, e.g. "A-X@!D0&D1/fall: the table gives 3983 ps ... ngspice 3608 ps (+10.4%, allowed 180 ps)" and "A-X@D0&!D1/fall ... 3553 ps ... 3927 ps (-9.5%)", and the second entry `swap_d0_d1_steps` fails `spec:pdly_monotonic` at -0.129 (tt); both entries are in `signoff/ebbdelay.toml` |
+| R4 | the widest code latches at corners no check runs | fixed | `stbuf_margin` holds over 3.0-3.6 V and -40-125 C at tt and ss: least 0.284 at ss, 3.0 V, -40 C (bench `hyst`, `.ci/run` at f35d13b); `pdly_margin` (code 11, read at the trigger's input node `trig`) least 0.174 at ss 3.0 V -40 C (bench `pdly`, 5a96738). A sweep that never switches back fails `hyst` and prints no margin in `pdly`, never a margin: `tests/test_hyst.py::test_latched_high_fails_rather_than_reading_a_margin`, `::test_latched_low_fails`, `tests/test_pdly.py::test_a_latched_window_prints_no_margin_but_the_step`, `::test_a_real_latch_reads_as_a_latch`. The project's own run at sf and fs: `benches/skew.py` (`make skew`), hyst's DC sweeps on the extracted netlists at `mos_sf` and `mos_fs`, 3.0/3.3/3.6 V, -40/25/125 C, each margin against its row's limit, a latch a miss and a non-zero exit (`tests/test_skew.py`: the least with unequal values in both orders, limit - 0.001 a miss and limit + 0.001 met, a latched fixture at `mos_sf`, a missing netlist refused). `docs/skew-margins.md` (5a96738): ebd_stbuf_1 0.265 and ebd_dly2_1 0.246 (fs 3.0 V -40 C), ebd_pdly2_1 code 11 0.151 (sf 3.6 V -40 C, limit 0.15); no miss |
 | R5 | generated cells sit where sign-off never looks | fixed | the cell table's cells are library cells: `ebd_dly2_1` is built into the library's paths and judged by every check (`.ci/run` at 8e61333). A cell outside the table goes under `build/gen/NAME/` (design review T4, the plan's third turn) and `signoff/gen/ebbdelay.toml`, with `[vars] cell` set by `-D cell=NAME`, extracts it (`python -m ebbdelay cell` calls `signoff extract` on it) and judges it with the library's locked specification; run as the README gives it for N 1, L 1.0 um, Schmitt off (`ebd_citest_1`) and N 3, L 1.2 um, Schmitt on (`ebd_try3_1`), 2026-12-21 at 69a2937: SIGNOFF PARTIAL each, every check run passed, `spec` open only on the library's pending rows (README, "Generating a delay cell"). CI builds that cell: `tests/test_cell_command.py` |
 | R6 | views rebuilt over their committed copies | fixed | every view is built under `build/`; `make views-commit` alone writes the committed copies (`cdl/`, `lef/`, `verilog/`, `docs/row-template.md`, `docs/cells.md`, `signoff/ebbdelay.cells.toml`, and the fixture's views in `tests/cases/ebd_case_break_1/`); nine `[[rebuilt]]` pairs (four at the first landing). Run once on 2026-12-20: `lef/ebd_inv_1.lef` with one pin rectangle moved 10 nm, `signoff run ... --only rebuilt` gave FAIL "lef/ebd_inv_1.lef: differs from build/lef/ebd_inv_1.lef"; the file was then restored |
 | R7 | peak supply current has no second check | lands with the supply study | not yet: `todo:study:supply_noise`, `ebbdelay:spec:supply_peak` |
@@ -31,10 +31,14 @@ feedback pair M5/M6 swept), run with ngspice 45 on 2026-12-20, printed:
 | 2.8 | 3.242, 0.877 | 0.018 | 1.450, 0.933 | 0.283 |
 | 2.9 | latched (no switch back) | — | no switch | — |
 
-A cell whose true margin is 0.065 reads 0.366 at A and passes the 0.15 limit. Rule for `ebd_pdly2_1`'s bench `pdly`
-(not built yet): vlh and vhl are read at the trigger's own input node, driven directly in the extracted
-netlist with code 11 set; the same bench gives `pdly_margin` and the sf and fs margins of the datasheet. The
-reason of the pending row `ebbdelay:spec:pdly_margin` says so.
+A cell whose true margin is 0.065 reads 0.366 at A and passes the 0.15 limit. Rule for `ebd_pdly2_1`'s bench `pdly`:
+vlh and vhl are read at the trigger's own input node, driven directly in the extracted netlist with code 11 set.
+Done (issue "Central cell 4"): `benches/pdly.py` sweeps `xdut.trig` (labelled in the top cell) with D0 and D1 at VDD
+and A at 0 V; at tt 3.3 V 25 C on the extracted cell VLH 0.745 and VHL 0.267 VDD, margin 0.255, and `pdly_margin`'s
+least over its `at` is 0.174 (ss, 3.0 V, -40 C; `signoff sim ... pdly` at 5a96738). The sweep agrees with a slow
+triangle transient at the same node, written apart from the bench (`tests/cases/pdly/triangle.sp`), within 10 mV on
+the schematic stand-in (`tests/test_pdly.py::test_window_agrees_with_a_slow_triangle_within_10_mv`). The same sweep
+at sf and fs is `benches/skew.py`'s (row R4).
 
 **Case 2: `supply_peak_spread` takes the spread of a maximum over all cells. Held.** With the case's numbers
 (cell P 300 uA, sigma 9 uA; cell Q 200 uA, sigma 30 uA; 30 samples, seed 2; `docs/studies/review2_case2.py`), the
@@ -60,13 +64,13 @@ and spec open on `signoff/pending`).
 
 ## Third turn: review of the generator and programmable-cell issues
 
-Rows T3-T5 landed with the generator and `ebd_dly2_1`; T1 and T2 land with `ebd_pdly2_1` (its issue). ".ci/run at
+Rows T3-T5 landed with the generator and `ebd_dly2_1`; T1 and T2 with `ebd_pdly2_1` (issue "Central cell 4"). ".ci/run at
 8e61333" is one run on a clean clone on 2026-12-21 (HOME unset, `CI=true`).
 
 | # | finding | where it stands | shown by |
 |---|---|---|---|
-| T1 | the D0/D1 fault caught for the wrong reason | the bench's part written; the cell and its fault not built | the trigger's input net `trig` is labelled on Metal1 in the top cell by the generator (sticks key `labels`; `tests/test_delay.py::test_the_trigger_input_is_labelled_in_the_top_cell`), and `ebd_pdly2_1`'s stick file will take the same key. `benches/hyst.py --node` refuses a netlist whose `.subckt` lacks the node (`tests/test_hyst.py`, `tests/cases/hyst/no_trig.sp`); so does `benches/pdly.py` (`tests/test_pdly.py`), which prints `margin_frac` only when both crossings were found and still prints `step_min_frac` after a latch. Not yet: the fault `swap_d0_d1` (`todo:fault:swap_d0_d1`) |
-| T2 | a load index per code | fixed in the characteriser; waits for `ebd_pdly2_1` | `ebbdelay.char` gives all of an output's arcs one index at a corner, the greatest of every side state's least load (`arcs.shared_least`), writes one timing group a side state with `when` and `sdf_cond` and a default group whose every table is the greatest of theirs point by point (`arcs.greatest`, `liberty.arc_groups`); `tests/test_char.py`: the shared index with the greater least load in each order, the default with the greater value in both orders, a side state slowest only at 3.2 ns and 100 fF that the default shows only there, the hand count of planned runs for a cell like `ebd_pdly2_1` (`tests/cases/char/case_pdly2`), and on the committed Liberty every output's groups share one index_2 whose last point is its max_capacitance. The Verilog's specify has a conditional path a side state and an `ifnone` path (`tests/test_views.py`). The bench `pdly` reads its two loads from the corner's Liberty and refuses an X with two index_2 |
+| T1 | the D0/D1 fault caught for the wrong reason | fixed | `trig` is labelled on Metal1 in `ebd_pdly2_1`'s top cell (stick key `labels`, as the generator's cells); `benches/pdly.py` refuses a netlist whose `.subckt` lacks it or has other ports (`tests/test_pdly.py`), prints `margin_frac` only when both crossings were found, and still prints `step_min_frac` after a latch. The fault's build stops short of the Liberty (`make layouts schematics lefs`) and the patch swaps the committed CDL too, so LVS still matches; caught items quoted in row R3 |
+| T2 | a load index per code | fixed | `ebbdelay.char` gives all of an output's arcs one index at a corner, the greatest of every side state's least load (`arcs.shared_least`), writes one timing group a side state with `when` and `sdf_cond` and a default group whose every table is the greatest of theirs point by point (`arcs.greatest`, `liberty.arc_groups`); `tests/test_char.py`: the shared index with the greater least load in each order, the default with the greater value in both orders, a side state slowest only at 3.2 ns and 100 fF that the default shows only there, and on the committed Liberty every output's groups share one index_2 whose last point is its max_capacitance. `ebd_pdly2_1`'s X: index 0.5-100 fF at tt and ss; the Verilog's specify has a conditional path a code and an `ifnone` path (`verilog/ebd_pdly2_1.v`). The bench `pdly` reads its two loads from the corner's committed Liberty and refuses an X with two index_2 |
 | T3 | the generator's trigger margin is held by nothing | fixed for the cell table | bench `dly2_trigger` (`benches/hyst.py --cell ebd_dly2_1 --node trig`, a DC sweep of the trigger's own input node up and down) and the project's row `dly2_trigger_margin` (`signoff/ebbdelay.benches.toml`, min 0.20 over 3.0-3.6 V and -40-125 C at tt and ss, as `stbuf_margin`): least 0.263 at ss 3.0 V -40 C (`.ci/run` at 8e61333). A sweep that never switches back fails the bench (`tests/test_hyst.py`). A cell outside the table has the same row, `gen_trigger_margin`. sf and fs: 0.246 at fs 3.0 V -40 C ("Sizing study of ebd_dly2_1", the extracted cell; no row reads it; the product-code skew run comes with `ebd_pdly2_1`) |
 | T4 | a user's cell breaks the library's sign-off | fixed | `make cell` outside the table writes only under `build/gen/NAME/`; `tests/test_cell_command.py` builds `ebd_citest_1` (N 1, L 1.0 um, Schmitt off) and shows every file of the library's build paths unchanged and the library's `signoff run --only rebuilt,liberty,lef,lvs` verdict and items unchanged; `make check`'s sign-off then runs with the cell still in `build/gen/`. Library, table, fixture and kit names are refused: `tests/test_delay.py::test_a_parameter_past_its_limit_is_refused_naming_it` (`ebd_inv_1`, `ebd_dly2_1`, `ebd_case_break_1`, `sg13g2_inv_1`). The README names the checks that judge a user's cell and why `routed`, `rebuilt` and `faults` do not |
 | T5 | half the stage counts invert | fixed by construction | the input inverter stands where N is odd, so the inversions are even and X = A for every N (`tests/test_delay.py::test_the_polarity_is_fixed_by_the_input_inverter`); the written function X = A holds in a DC run of the generated schematic at N = 1 and 2, Schmitt on and off (`::test_the_written_function_holds_in_a_dc_run_of_the_schematic`); the command's `ebd_dly2_1` equals the table's by CDL bytes and by layout geometry, layer by layer (`::test_the_command_draws_the_table_cell_as_the_library_build_does`), as KLayout writes GDS timestamps |
