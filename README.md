@@ -179,8 +179,8 @@ Run as written above on 2026-12-21 at 69a2937 (with `-j 6`), twice:
 `lib/ebbdelay_tt_3p3V_25C.lib` and `lib/ebbdelay_ss_3p0V_125C.lib`: NLDM, 7 input slews (0.04 to 3.2 ns, 20-80 %)
 x 7 loads (each output's least load, shared by its arcs, to 100 fF), delay at 50 % of VDD, a straight-ramp driver, ngspice at a 5 ps
 maximum step on the netlists that `signoff extract` writes; tap and fills as area only. Sign-off's `liberty`
-and `arcs` pass at both corners (`.ci/run` on a clean clone at 8e61333, 2026-12-21: liberty 59 of 59 items, arcs
-54 of 54). The header states the characteriser's planned count: 900 transients (214 probes, 686 grid points) and 8
+and `arcs` pass at both corners (`.ci/run` on a clean clone at 4bf36d0, 2026-12-21: liberty 70 of 70 items, arcs
+108 of 108, `ebd_pdly2_1`'s four `when` groups and its default among them). The header states the characteriser's planned count: 900 transients (214 probes, 686 grid points) and 8
 leakage runs for the four logic cells (`ebd_pdly2_1`'s four side states are each on the grid). `ebd_dly2_1`'s index_2 starts at the ladder's first load, 0.5 fF: its small
 output pair gives transitions of 40 ps and more there.
 Read them with `read_liberty` in OpenROAD or OpenSTA, and the LEF beside them. How they are made: "The
