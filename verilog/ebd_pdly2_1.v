@@ -10,15 +10,15 @@ module ebd_pdly2_1 (A, D0, D1, X);
   specify
     // ns, from the Liberty ebbdelay_tt_3p3V_25C
     // A -> X: the when !D0&!D1 group's cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 7.07 fF (index_2 point 4)
-    if (D0 == 1'b0 && D1 == 1'b0) (A => X) = (2.86752, 3.31521);
+    if (D0 == 1'b0 && D1 == 1'b0) (A => X) = (2.86842, 3.31608);
     // A -> X: the when !D0&D1 group's cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 7.07 fF (index_2 point 4)
-    if (D0 == 1'b0 && D1 == 1'b1) (A => X) = (3.71452, 4.03713);
+    if (D0 == 1'b0 && D1 == 1'b1) (A => X) = (3.71571, 4.03819);
     // A -> X: the when D0&!D1 group's cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 7.07 fF (index_2 point 4)
-    if (D0 == 1'b1 && D1 == 1'b0) (A => X) = (3.28911, 3.65378);
+    if (D0 == 1'b1 && D1 == 1'b0) (A => X) = (3.29014, 3.65472);
     // A -> X: the when D0&D1 group's cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 7.07 fF (index_2 point 4)
-    if (D0 == 1'b1 && D1 == 1'b1) (A => X) = (4.13521, 4.49145);
+    if (D0 == 1'b1 && D1 == 1'b1) (A => X) = (4.13652, 4.49267);
     // A -> X: the default (no when) group's cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 7.07 fF (index_2 point 4)
-    ifnone (A => X) = (4.13521, 4.49145);
+    ifnone (A => X) = (4.13652, 4.49267);
   endspecify
 endmodule
 `endcelldefine

@@ -129,7 +129,7 @@ specify takes the same entries), A rising / falling:
 
 | code D1D0 | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|
-| delay (ns) | 2.868 / 3.315 | 3.289 / 3.654 | 3.715 / 4.037 | 4.135 / 4.491 |
+| delay (ns) | 2.868 / 3.316 | 3.290 / 3.655 | 3.716 / 4.038 | 4.137 / 4.493 |
 
 Inputs: A 4.07 fF, D0 7.47 fF, D1 12.66 fF (tt). X's `max_capacitance` is 100 fF, the last load of its one index;
 there its output transition at the slowest input (3.2 ns) is 1.02 ns at tt and 1.59 ns at ss, inside the inputs'

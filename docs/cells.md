@@ -11,7 +11,7 @@ stand on (`python -m ebbdelay.views.access`).
 | `ebd_fill_1` | none | fill, 1 site: the rails and the NWell, pSD and ThickGateOx bands, no device | 0.48 x 5.04 | 2.42 | none | no signal pin |
 | `ebd_fill_2` | none | fill, 2 sites: the rails and the NWell, pSD and ThickGateOx bands, no device | 0.96 x 5.04 | 4.84 | none | no signal pin |
 | `ebd_inv_1` | Y = !A | inverter | 1.44 x 5.04 | 7.26 | sg13_hv_nmos 1/0.45, sg13_hv_pmos 2/0.45 | A 2 (1), Y 2 (1) |
-| `ebd_pdly2_1` | X = A | two-bit programmable delay: Wang's trigger with D0 and D1 in place of Vn and Vp, fed by a slow stage; X = A for every code | 29.76 x 5.04 | 149.99 | 2 x sg13_hv_pmos 1/0.45, 2 x sg13_hv_nmos 0.7/0.45, sg13_hv_pmos 0.6/1.5, sg13_hv_nmos 0.35/3.5, sg13_hv_pmos 1/4, sg13_hv_nmos 1/4, 3 x sg13_hv_nmos 0.35/0.45, sg13_hv_pmos 1.4/0.45, sg13_hv_pmos 1.5/0.45, sg13_hv_nmos 1/0.45, 3 x sg13_hv_pmos 0.5/0.7, 3 x sg13_hv_nmos 0.35/2.3, 2 x sg13_hv_pmos 0.35/0.45 | A 2 (2), D0 2 (2), D1 3 (3), X 2 (2) |
+| `ebd_pdly2_1` | X = A | two-bit programmable delay: Wang's trigger with D0 and D1 in place of Vn and Vp, fed by a slow stage; X = A for every code | 29.76 x 5.04 | 149.99 | 2 x sg13_hv_pmos 1/0.45, 2 x sg13_hv_nmos 0.7/0.45, sg13_hv_pmos 0.6/1.5, sg13_hv_nmos 0.35/3.5, sg13_hv_pmos 1/4, sg13_hv_nmos 1/4, 3 x sg13_hv_nmos 0.35/0.45, sg13_hv_pmos 1.4/0.45, sg13_hv_pmos 1.5/0.45, sg13_hv_nmos 1/0.45, 3 x sg13_hv_pmos 0.5/0.7, 3 x sg13_hv_nmos 0.35/2.3, 2 x sg13_hv_pmos 0.35/0.45 | A 2 (2), D0 2 (2), D1 3 (3), X 4 (4) |
 | `ebd_stbuf_1` | X = A | Schmitt buffer: Wang's tunable trigger, tuning gates tied (Vn = VDD, Vp = VSS) | 5.76 x 5.04 | 29.03 | sg13_hv_pmos 0.7/0.45, 2 x sg13_hv_nmos 0.35/0.45, sg13_hv_pmos 1.4/0.45, sg13_hv_nmos 0.7/0.45, sg13_hv_pmos 1/0.5, sg13_hv_pmos 1/0.45, sg13_hv_nmos 0.35/1.2 | A 2 (1), X 3 (3) |
 | `ebd_tap_1` | none | well tap: ntap1 to VDD, ptap1 to VSS; the logic cells are tapless | 0.96 x 5.04 | 4.84 | ntap1, ptap1 | no signal pin |
 
@@ -25,6 +25,6 @@ From each manifest's `sizing`.
 
 `ebd_dly2_1`: Generated from stages 1, length 2.35 um, Schmitt on. One long stage between the input inverter and the trigger gives the most delay per area: it loads only the trigger's input, and a second stage would add a column of the same length and a broken diffusion ("Sizing study of ebd_dly2_1", delay against L). L 2.35 um puts the extracted cell at 1.22 ns (tt) and 1.86 ns (ss), slower edge, 0.2 ns input and 10 fF: tt sits in 1.1-1.25 ns, and ss keeps 7 % below the row's 2.0 ns (ss/tt is 1.52); a trial extraction at L 2.45 um gave 1.93 ns at ss (the bench's transient run by hand, not committed). 19 sites, 45.96 um2, 26.6 ps/um2 at tt. The trigger is scaled down for current: M5, M6, M7 and M8 at the least width, M8 at the least length, so VT- is held by M1 1.0 um against M7/M8; output pair 0.5/0.35. Peak supply current at tt into 10 fF, A rising / falling: VDD 139 / 162 uA, VSS 107 / 217 uA, the largest on VSS as A falls ("Sizing study of ebd_dly2_1", the extracted cell).
 
-`ebd_pdly2_1`: Code D1D0 = 00, 01, 10, 11 switches 0, 1, 2 or 3 unit copies into the trigger's feedback: bit k gates 2^k copies of M8 (0.35/2.3, gate Dk) and of M5 (0.5/0.7, gate Dk's complement from MDkP/MDkN), so each code sets its own window and the slow stage's ramp crosses it later. Units weak by length, never by W below 0.35. Slow stage MS1P 0.6/1.5 and MS1N 0.35/3.5 onto trig, loaded by the gate capacitors MCN and MCP (1.0/4.0 each): a long slow device injects its channel charge into trig as it switches, and trig starts its ramp from past the rail, a dead time that grows with L squared and is the same for every code; the capacitors slow the ramp instead, which the code moves. Trigger M1/M2 1.0/0.35, feedback M6/M7 1.5/1.0 (strong, so that each unit adds about evenly to the window), output M3/M4 1.4/0.7; input inverter MIP/MIN 1.0/0.7 (it drives the slow stage's long gates); L 0.45 where not given. M8 at L 2.3, not the study's first 2.5: with 2.5 the extracted cell's least step at ss was 0.0797, under pdly_monotonic's 0.08 (sign-off's bench pdly, falling edge 00 -> 01 at 100 fF); 2.3 gives 0.086 at ss and 0.091 at tt, code 11's least margin 0.174 (ss 3.0 V -40 C) and 0.151 at sf and fs ("Sizing study of ebd_pdly2_1"; docs/skew-margins.md). Delay at tt, 0.2 ns input, 7.07 fF, A rising / falling (the committed Liberty): code 00 2.868 / 3.315 ns, 01 3.289 / 3.654, 10 3.715 / 4.037, 11 4.135 / 4.491.
+`ebd_pdly2_1`: Code D1D0 = 00, 01, 10, 11 switches 0, 1, 2 or 3 unit copies into the trigger's feedback: bit k gates 2^k copies of M8 (0.35/2.3, gate Dk) and of M5 (0.5/0.7, gate Dk's complement from MDkP/MDkN), so each code sets its own window and the slow stage's ramp crosses it later. Units weak by length, never by W below 0.35. Slow stage MS1P 0.6/1.5 and MS1N 0.35/3.5 onto trig, loaded by the gate capacitors MCN and MCP (1.0/4.0 each): a long slow device injects its channel charge into trig as it switches, and trig starts its ramp from past the rail, a dead time that grows with L squared and is the same for every code; the capacitors slow the ramp instead, which the code moves. Trigger M1/M2 1.0/0.35, feedback M6/M7 1.5/1.0 (strong, so that each unit adds about evenly to the window), output M3/M4 1.4/0.7; input inverter MIP/MIN 1.0/0.7 (it drives the slow stage's long gates); L 0.45 where not given. M8 at L 2.3, not the study's first 2.5: with 2.5 the extracted cell's least step at ss was 0.0797, under pdly_monotonic's 0.08 (sign-off's bench pdly, falling edge 00 -> 01 at 100 fF); 2.3 gives 0.086 at ss and 0.091 at tt, code 11's least margin 0.174 (ss 3.0 V -40 C) and 0.151 at sf and fs ("Sizing study of ebd_pdly2_1"; docs/skew-margins.md). Delay at tt, 0.2 ns input, 7.07 fF, A rising / falling (the committed Liberty): code 00 2.868 / 3.316 ns, 01 3.290 / 3.655, 10 3.716 / 4.038, 11 4.137 / 4.493.
 
 `ebd_stbuf_1`: Input pair M1/M2 0.7/0.35 and output pair M3/M4 1.4/0.7 (L 0.45); feedback pair M6/M7 1.0/0.35 at L 0.45; the tuning devices weak by length, M5 1.0/0.5 and M8 0.35/1.2 (W/L in um). 0.35 um is the least NMOS width that holds a contact off the VSS rail in the 12-track row, so M2, M7 and M8 have it. VT- follows M1, M2, M7 and M8, VT+ follows M1, M2, M5 and M6 ("Subthreshold Modeling of a Tunable CMOS Schmitt Trigger", Section II), so M8's length and M5's width each set one threshold: they centre the window at about 0.67 and 0.33 VDD, which leaves room on all four rows at once. On the extracted cell, sign-off's bench hyst reads VT+ 0.666 and 0.664 VDD, VT- 0.319 and 0.332 VDD (tt, ss), least margin 0.284 (ss, 3.0 V, -40 C). The plan's balanced trigger gave VT+ 0.611 VDD, 0.011 above its row; an M8 of L 0.45 takes the margin to 0.138, one of L 2.0 takes VT- to 0.376 VDD ("Sizing study of ebd_stbuf_1", schematic). Output pair 1.4/0.7, not the inverter's 2/1: M8's poly contact on track 7 keeps Gat.d from M3's Activ only up to Wp 1.49.

@@ -26,6 +26,9 @@ on 2 cores. Each run started from an empty `build/` in a fresh clone beside the 
 | 2026-12-21 | 37d90a6 | `taskset -c 0,1 make check JOBS=2` (`ebbdelay.char -j 2`; `signoff run -j 2`) | 2 | 1020 s | SIGNOFF OPEN |
 | 2026-12-21 | 97e4eb5 | `make libs` alone (`ebbdelay.char`, 390 ngspice runs; the extracted netlists already built) | 8 | 90.4 s | Liberty written |
 | 2026-12-21 | 97e4eb5 | `taskset -c 0,1 make libs JOBS=2` | 2 | 314.5 s | Liberty written |
+| 2026-12-21 | bf12b10 | `.ci/run` with HOME unset, `CI=true` (the characteriser's conditional arcs, the skew run, bench `pdly` on a stand-in; `ebd_pdly2_1` not drawn) | 8 | 906 s | SIGNOFF OPEN, exit 0 |
+| 2026-12-21 | 5a96738 | `make views JOBS=8` after a change of `ebd_pdly2_1` (its layout, extraction and the whole characterisation, `ebbdelay.char -j 8`, 908 ngspice runs) | 8 | 465 s | views written |
+| 2026-12-21 | 4bf36d0 | `.ci/run` with HOME unset, `CI=true` (488 unit tests and 2 listed misses; `signoff run -j 8`, six faults), a second clone's `.ci/run` running beside it for its last 35 minutes | 8 | 4342 s | SIGNOFF FAIL, exit 2: `faults` 5 of 6 (below) |
 
 Contents at 4e437aa: cells `ebd_inv_1`, `ebd_tap_1` and the fixture `ebd_case_break_1`; no characterisation
 yet (no transients). The longest checks were drc and abutment (10 to 15 s each on 8 cores) and the one fault.
@@ -71,3 +74,17 @@ not build again) and a `make cell` with its own characterisation, 128 transients
 a run of the test alone with the views built). On 2 cores at 37d90a6: unit tests 617 s (the test's `make views` holds
 the library's characterisation, 314 s on 2 cores, which `make check` then need not repeat), `faults` 317 s as sign-off
 prints it, 1020 s in all against the 45-minute budget.
+
+Contents at 4bf36d0: the cells of 8e61333 and the programmable delay `ebd_pdly2_1`. Characterisation: 900 transients
+(214 probes, 686 grid points) and 8 DC leakage runs: `ebd_pdly2_1` puts each of its four side states on the grid, and
+its delays of 3-8 ns lengthen its windows: `make views` took 465 s on 8 cores at 5a96738, nearly all of it characterisation, and `make libs JOBS=4` 830 s the run before (M8 units at L 2.5). The
+unit tests took 596 s on 8 cores (`tests/test_make.py` now starts its copy from the tree's built views, so the
+library is characterised once in the tests, by `tests/test_cell_command.py`'s `make views`). Sign-off's checks but
+`faults` took under 90 s each. `faults` took 3597 s: the fault `ramp_full_swing` re-characterises the whole library
+in a copy with the one core that sign-off gives a fault's build, 908 runs, about 55 minutes alone. The run failed on
+`share_unequal_diffusion`: its patched compiler shares every node, `ebd_pdly2_1` comes out 60 sites wide, and its X
+pin at site 61 was past the cell's side, so the fault's build failed, which is no catch. The X pins moved to sites 58
+and 59 (on X's strap in both widths); the fault's patched compiler then compiles every cell (tried on the tree after
+the move). Not run: `taskset -c 0,1 make check`. From the runs above it would exceed the 45-minute budget on 2 cores:
+the tests' characterisation alone is about 60 core-minutes, and `ramp_full_swing`'s one-core re-characterisation
+about 55 minutes whatever the cores.
