@@ -19,7 +19,7 @@ and reads margin_frac = min(VHL, VDD - VLH) / VDD at each. The cells (CELLS, the
                      limit pdly_margin (signoff/ebbdelay.limits.toml)
 
 Each limit is the row's min. A point below its cell's limit is a MISS, printed with its figure and corner; misses are
-listed in the project's pending list by hand and leave the exit at 0. A sweep that never switches back is "latched"
+to be listed in the project's pending list, and leave the exit at 0. A sweep that never switches back is "latched"
 (a miss with no margin, for the point and for the cell's least margin); any other refusal of the bench is "failed".
 The run goes on over every point and exits 1 at the end if a point latched or failed. A missing netlist, a netlist
 whose .subckt has other ports or lacks the swept node, an unknown cell in --cells or a limit row that can't be read
@@ -294,7 +294,7 @@ def report(runs, chosen, everything, extracted, version, argv=()):
            "VDD - VLH) / VDD.",
            "- Limits: the min of sign-off's rows (" + "; ".join(
                f"{e.cell}: {e.row}, `{e.rows}`" for e in everything) + "). A point below its limit is a MISS, "
-           "listed in `signoff/pending` by hand; a sweep that never switches back is latched: a miss with no margin.",
+           "to be listed in `signoff/pending`; a sweep that never switches back is latched: a miss with no margin.",
            ]
     left = [e.cell for e in everything if e not in chosen]
     out.append(f"- Cells run: {', '.join(e.cell for e in chosen)}"

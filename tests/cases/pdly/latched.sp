@@ -1,8 +1,7 @@
 * ebd_pdly2_1 of tests/cases/pdly/ebd_pdly2_1.sp with its N feedback made far too strong: M7 14/0.45 um (not
-* 1.0/0.45 um), M8_0, M8_1a and M8_1b 14/0.45 um each (not 0.35/2.5 um). With code 11, once X is high M7 holds nx low
+* 1.0/0.45 um), M8_0, M8_1a and M8_1b 14/0.45 um each (not 0.35/2.3 um). With code 11, once X is high M7 holds nx low
 * against M1 even at trig = 0 V: the trigger is a latch (design review R4). At tt, 3.3 V, 25 C its operating point
-* at trig = 0 V is already X high, and neither sweep of xdut.trig crosses VDD/2. A test case of tests/test_pdly.py,
-* written by hand.
+* at trig = 0 V is already X high, and neither sweep of xdut.trig crosses VDD/2. A hand-made test case of tests/test_pdly.py.
 .subckt ebd_pdly2_1 A D0 D1 X VDD VSS
 xMIP n0 A VDD VDD sg13_hv_pmos w=1.0u l=0.45u ng=1 m=1
 xMIN n0 A VSS VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 m=1

@@ -1,6 +1,6 @@
 /* A test input of benches/pdly.py (tests/test_pdly.py): a minimal Liberty holding ebd_pdly2_1's pin X, four
    when groups and the default group, all on one index_2 (4 to 100 fF). The bench reads index_2 alone: every
-   value is a placeholder 1, no characterised delay. Written by hand. */
+   value is a placeholder 1, no characterised delay. A hand-made case. */
 library (pdly_case) {
   delay_model : table_lookup;
   time_unit : "1ns";
