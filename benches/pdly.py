@@ -350,23 +350,14 @@ def main(argv=()):
     except PdlyError as error:
         print(f"pdly: refused: {error}", file=sys.stderr)
         return 1
-    try:
-        vdd, header, netlist, folder = (os.environ[name] for name in
-                                        ("SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        if liberty is None:
-            liberty = corner_liberty(os.environ["SIGNOFF_CORNER"])
-        found, latch = measure(float(vdd), header, netlist, folder, liberty)
-    except KeyError as failure:
-        print(f"pdly: {failure.args[0]} is not set; sign-off runs this bench", file=sys.stderr)
-        return 1
-    except (PdlyError, ValueError) as failure:
-        print(f"pdly: refused: {failure}", file=sys.stderr)
-        return 1
-    if latch:
-        print(f"pdly: code 11 window: {latch}; no margin_frac, vlh_frac or vhl_frac printed", file=sys.stderr)
-    for figure, value in found.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
+
+    def run(vdd, header, netlist, folder):
+        found, latch = measure(vdd, header, netlist, folder, liberty or corner_liberty(os.environ["SIGNOFF_CORNER"]))
+        if latch:
+            print(f"pdly: code 11 window: {latch}; no margin_frac, vlh_frac or vhl_frac printed", file=sys.stderr)
+        return found
+
+    return spicebench.main("pdly", run, PdlyError)  # sign-off's environment in, "name = number" lines out
 
 
 if __name__ == "__main__":
