@@ -1,16 +1,3 @@
-# ebbdelay: thick-oxide (3.3 V) cells for IHP SG13G2.
-#   make              every view of every cell, built under build/ (the project's main job), the Liberty too
-#   make libs         characterise: signoff extract, then python -m ebbdelay.char, into build/lib/
-#   make check        unit tests, then sign-off (signoff run signoff/ebbdelay.toml -j N)
-#   make skew         the Schmitt margins of the extracted cells at mos_sf and mos_fs, which no sign-off row reads
-#                     (benches/skew.py, design review R4): docs/skew-margins.md
-#   make views-commit refresh the committed views (and lib/) from build/
-#   make cell STAGES=N LENGTH=L SCHMITT=on|off NAME=...   a delay cell from parameters, outside the cell table: every
-#                     view under build/gen/NAME/ (python -m ebbdelay cell); judge it with signoff/gen/ebbdelay.toml
-# Cells are found from their manifests: cells/<cell>/cell.toml (library cells) and tests/cases/<cell>/cell.toml
-# (test fixtures, whose views stay in their own folder). Python runs from the project's root with a relative
-# PYTHONPATH; the venv holds third-party packages only. Every view is a file target: a second make with
-# nothing changed does nothing.
 SHELL := /bin/bash
 # The kit's ngspice start-up file loads its models from $PDK_ROOT/$PDK; this machine's default PDK is another kit.
 export PDK := ihp-sg13g2
@@ -38,14 +25,20 @@ CDL := $(call lib,cdl,cdl) $(call case,cdl)
 LEF := $(call lib,lef,lef) $(call case,lef) build/lef/ebd_hv_site.lef
 VLOG := $(call lib,verilog,v) $(call case,v)
 DOCS := build/docs/row-template.md build/docs/cells.md build/config/ebbdelay.cells.toml
-# Characterisation: the extracted netlists that sign-off re-simulates, and one Liberty per corner of the
-# specification (names as ebbdelay.char.settings.Corner.library gives them; tests/test_char.py compares).
+# Characterisation: one Liberty fragment a cell and corner, assembled into one Liberty a corner (names as
+# ebbdelay.char.settings gives them; tests/test_char.py compares).
 EXTRACTED := $(call lib,extracted,spice)
+CORNERS := tt ss
+FRAGMENTS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/lib/cells/$(c).$(k).lib))
 LIBS := build/lib/ebbdelay_tt_3p3V_25C.lib build/lib/ebbdelay_ss_3p0V_125C.lib
 TT_LIB := build/lib/ebbdelay_tt_3p3V_25C.lib
-CHAR_INPUTS := char/ebbdelay.char.toml char/header.lib signoff/ebbdelay.limits.toml
+CHAR_INPUTS := char/ebbdelay.char.toml signoff/ebbdelay.limits.toml
+CHAR_SOURCES := $(wildcard ebbdelay/char/*.py) ebbdelay/cells.py ebbdelay/tomlfile.py ebbdelay/kit.py ebbdelay/files.py \
+  ebbdelay/views/catalog.py
+# A cell's manifest: its folder's, or the cell table for a generated cell.
+manifest = $(or $(wildcard cells/$(1)/*.toml cells/$(1)/*.py),$(TABLE))
 
-.PHONY: all views layouts schematics lefs verilogs docs libs extracted views-commit test check signoff venv clean cell skew
+.PHONY: all views layouts schematics lefs verilogs docs libs relib extracted views-commit test check signoff venv clean cell skew
 
 all: views
 
@@ -55,10 +48,14 @@ $(DONE): requirements.txt
 	$(VENV)/bin/pip install --quiet --no-deps -r requirements.txt
 	touch $@
 
+# One rule a cell; the compiler leaves a layout alone where its bytes are unchanged, so nothing after it is remade.
+.SECONDEXPANSION:
 layouts: $(GDS)
-$(GDS) &: $(INPUTS) $(SOURCES) | $(DONE)
-	$(PY) -m ebbdelay.compile $(LIB_DIRS) --out build/gds --reports build/reports
-	$(PY) -m ebbdelay.compile $(CASE_DIRS) --out 'build/cases/{cell}' --reports 'build/cases/{cell}'
+build/gds/%.gds build/reports/%.txt: $$(call manifest,$$*) $(SOURCES) | $(DONE)
+	$(PY) -m ebbdelay.compile cells/$* --out build/gds --reports build/reports
+
+build/cases/%.gds: $$(wildcard tests/cases/$$(notdir $$*)/*.toml tests/cases/$$(notdir $$*)/*.py) $(SOURCES) | $(DONE)
+	$(PY) -m ebbdelay.compile tests/cases/$(notdir $*) --out 'build/cases/{cell}' --reports 'build/cases/{cell}'
 
 schematics: $(CDL)
 $(CDL) &: $(INPUTS) $(SOURCES) | $(DONE)
@@ -76,14 +73,28 @@ $(VLOG) &: $(INPUTS) $(SOURCES) $(TT_LIB) $(CHAR_INPUTS) | $(DONE)
 	$(PY) -m ebbdelay.views.verilog $(LIB_DIRS) --out build/verilog --liberty $(TT_LIB)
 	$(PY) -m ebbdelay.views.verilog $(CASE_DIRS) --out 'build/cases/{cell}'
 
-# signoff extract matches each layout with its committed schematic (cdl/) and writes build/extracted/<cell>.spice.
+# signoff extract matches a layout with its committed schematic (cdl/); the netlist replaces the built one only where
+# it differs, so an unchanged cell is not characterised again.
 extracted: $(EXTRACTED)
-$(EXTRACTED) &: $(call lib,gds,gds) $(CELLS:%=cdl/%.cdl) signoff/ebbdelay.toml signoff/ebbdelay.cells.toml
-	signoff extract signoff/ebbdelay.toml $(CELLS)
+build/extracted/%.spice: build/gds/%.gds cdl/%.cdl signoff/ebbdelay.toml signoff/ebbdelay.cells.toml
+	@mkdir -p build/extracted/new
+	signoff extract signoff/ebbdelay.toml $* --to build/extracted/new
+	cmp -s build/extracted/new/$*.spice $@ && rm build/extracted/new/$*.spice || mv build/extracted/new/$*.spice $@
 
+# Each cell is characterised on its own, with -j workers; the library is assembled from every cell's fragments.
 libs: $(LIBS)
-$(LIBS) &: $(EXTRACTED) $(LEF) $(CHAR_INPUTS) $(INPUTS) $(SOURCES) | $(DONE)
-	$(PY) -m ebbdelay.char --out build/lib --work build/char -j $(JOBS)
+build/lib/cells/%.tt.lib build/lib/cells/%.ss.lib: build/extracted/%.spice build/lef/%.lef $$(call manifest,$$*) \
+    $(CHAR_INPUTS) $(CHAR_SOURCES) | $(DONE)
+	$(PY) -m ebbdelay.char --cells $* --fragments build/lib/cells --work build/char/$* -j $(JOBS)
+
+$(LIBS) &: $(FRAGMENTS) char/header.lib $(CHAR_INPUTS) $(CHAR_SOURCES) | $(DONE)
+	$(PY) -m ebbdelay.char.assemble --fragments build/lib/cells --out build/lib
+
+# One cell characterised again and the library assembled around the other cells' fragments as they stand (make
+# relib CELL=ebd_inv_1): for work on one cell's tables, and the build of sign-off's fault ramp_full_swing.
+relib: | $(DONE)
+	$(PY) -m ebbdelay.char --cells $(CELL) --fragments build/lib/cells --work build/char/$(CELL) -j $(JOBS)
+	$(PY) -m ebbdelay.char.assemble --fragments build/lib/cells --out build/lib
 
 docs: $(DOCS)
 build/docs/row-template.md: $(SOURCES) | $(DONE)

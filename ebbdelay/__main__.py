@@ -20,7 +20,7 @@ import sys
 from pathlib import Path
 
 from . import cells, circuits, delay, layers as layers_mod, row, rules as rules_mod
-from .char import CharError, __main__ as char_main, liberty, settings as char_settings
+from .char import CharError, __main__ as char_main, arcs as char_arcs, liberty, settings as char_settings
 from .compile import Compiler, CompileError, report_text, write_gds
 from .files import write_whole
 from .sticks import SticksError
@@ -55,7 +55,9 @@ def build(p, out, jobs):
         raise CharError(f"signoff extract of {p.name} failed: {(done.stdout + done.stderr).strip()[-400:]}")
     s = char_settings.load()
     s = dataclasses.replace(s, corners=tuple(dataclasses.replace(c, library_prefix=p.name) for c in s.corners))
-    texts = char_main.characterise([m], s, folder / "char", folder, folder, jobs)
+    found = char_main.characterise([m], s, folder / "char", folder, folder, jobs)
+    texts = {corner: liberty.library_text(s, corner, data, planned=char_arcs.plan_text([m], s))
+             for corner, data in found.items()}
     for corner, text in texts.items():
         write_whole(folder / f"{corner.library}.lib", text)
     tt = liberty.parse(texts[s.corner(s.specify_corner)])

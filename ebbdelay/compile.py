@@ -1,16 +1,8 @@
-"""Stick compiler: a Sticks model (ebbdelay.sticks) to klayout.db polygons, every value from the kit's rule
-table (ebbdelay.rules) and the row template (ebbdelay.row), every GDS layer number from the kit's layer
-properties (ebbdelay.layers). Nothing is written for a refused cell.
-
-    python -m ebbdelay.compile cells/ebd_inv_1 ... --out build/gds --reports build/reports
-
-Each argument is a cell's folder (its manifest cell.toml and its stick file sticks.toml). --out and
---reports may hold {cell}, for cells that keep their built views in a folder of their own.
-"""
+"""Stick compiler: a stick model to klayout.db polygons, each value from the kit's rule table and layer
+properties and the row template."""
 
 import argparse
 import dataclasses
-import os
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -23,7 +15,7 @@ from . import layers as layers_mod
 from . import row as row_mod
 from . import rules as rules_mod
 from . import sticks as sticks_mod
-from .files import cell_file, write_whole
+from .files import cell_file, keep_changed, write_whole
 from .rules import snap
 from .sticks import Fill, Gate, Node, SticksError, Tie, neighbour_widths
 
@@ -410,7 +402,8 @@ class Compiler:
 
 
 def write_gds(compiled, path, layers):
-    """Write one cell, its pins on Metal1.pin with labels on Metal1.text. Written whole, then renamed."""
+    """Write one cell, its pins on Metal1.pin with labels on Metal1.text; the file is left alone where it holds the
+    same bytes."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(compiled.cell)
@@ -427,8 +420,10 @@ def write_gds(compiled, path, layers):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.stem + ".partial.gds")  # KLayout writes the file itself: renamed when whole
-    layout.write(str(partial))
-    os.replace(partial, path)
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(partial), options)
+    keep_changed(partial, path)
 
 
 def report_text(compiled):

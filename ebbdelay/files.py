@@ -1,4 +1,5 @@
-"""Outputs are written whole: to a temporary name beside the target, then renamed ("The design of ebbdelay", Errors)."""
+"""Outputs are written whole: to a temporary name beside the target, then renamed ("The design of ebbdelay", Errors),
+and only where their content changed."""
 
 import os
 from pathlib import Path
@@ -9,7 +10,16 @@ def write_whole(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
     partial.write_text(text)
-    os.replace(partial, path)
+    keep_changed(partial, path)
+
+
+def keep_changed(partial, path):
+    """partial renamed to path, unless path holds the same bytes: then it is left alone, its time too, so that Make
+    remakes nothing that depends on it."""
+    if Path(path).is_file() and Path(path).read_bytes() == Path(partial).read_bytes():
+        os.remove(partial)
+    else:
+        os.replace(partial, path)
 
 
 def cell_file(folder, cell, suffix):

@@ -1,13 +1,4 @@
-"""Characterise the library: python -m ebbdelay.char --out build/lib --work build/char [-j N] [--plan]
-
-Two rounds of ngspice runs, each over a pool of -j workers (default: nproc):
-1. probes and leakage: for each cell, corner, arc and side state, a transient at the fastest slew for each load
-   of the ladder, and two at the largest load (fastest and slowest slew); for each input that switches no output,
-   one transient of its own at the fastest slew (its capacitance); a DC run of every input state;
-2. the grid: for each arc, every side state, at every slew and load of its output's index (one index an output
-   and corner, which its arcs share).
-Then one Liberty per corner, <out>/<library>.lib, written whole. --plan prints the planned count and stops.
-"""
+"""Characterise the library: python -m ebbdelay.char (--out FOLDER | --fragments FOLDER) [--cells ...]"""
 
 import argparse
 import math
@@ -20,20 +11,7 @@ from .. import cells
 from ..files import write_whole
 from ..views.catalog import CatalogError, lef_size
 from . import POINTS, CharError, arcs, deck, liberty, run, settings as settings_mod
-
-
-def planned(manifests, settings):
-    """(probes, grid points, leakage runs) over every corner. The probes are round one's transients: the ladder and
-    two more for each side state of each arc, and one run for each input that switches no output; the grid holds
-    every side state of every arc."""
-    probes = grid = 0
-    for manifest in manifests:
-        for arc in arcs.arcs(manifest):
-            probes += len(arc.states) * (len(settings.ladder_ff) + 2)
-            grid += POINTS * POINTS * len(arc.states)
-        probes += len(arcs.inputs_without_arc(manifest))
-    corners = len(settings.corners)
-    return probes * corners, grid * corners, len(manifests) * corners
+from .assemble import fragment_name, fragment_text
 
 
 def netlist_of(manifest, folder):
@@ -78,7 +56,7 @@ def pin_capacitance(figures, vdd, where):
 
 
 class Cell:
-    """One cell at one corner: its jobs and, once run, its figures."""
+    """One cell at one corner: its jobs round by round and, once run, its figures."""
 
     def __init__(self, manifest, corner, netlist, settings):
         self.m, self.corner, self.netlist, self.s = manifest, corner, netlist, settings
@@ -86,49 +64,130 @@ class Cell:
         self.pins = arcs.inputs_without_arc(manifest)  # each gets a run of its own for its capacitance
         self.states = arcs.input_states(manifest)
         self.where = f"{manifest.name} at {corner.name}"
-
-    # Round 1.
-    def probe_points(self):
-        fast, slow, top = self.s.slews_ns[0], self.s.slews_ns[-1], self.s.max_load_ff
-        return [(fast, load) for load in self.s.ladder_ff] + [(fast, top), (slow, top)]
-
-    def round_one(self):
-        jobs = []
-        for arc in self.arcs:
-            for state in arc.states:
-                for slew, load in self.probe_points():
-                    jobs.append(self._transient("probe", arc, state, slew, load, self.s.probe_window_ns))
-        jobs += [self._pin_run(pin) for pin in self.pins]
-        title = f"{self.m.name} leakage at {self.corner.name} ({self.s.library} characterisation)"
-        jobs.append(run.Job(_join(self.m.name, self.corner.name, "leakage"),
-                            deck.leakage(self.m, self.netlist, self.s, self.corner, self.states, title),
-                            tuple(deck.leakage_figures(self.states)), f"{self.where}, leakage"))
-        return jobs
+        self.windows = {}  # job key: window (ns)
 
     def _key(self, kind, arc, state, slew, load):
         return _join(self.m.name, self.corner.name, kind, arc.name, _state_key(state), f"s{slew:g}", f"c{load:g}")
 
-    def _pin_run(self, pin):
-        """The capacitance run of an input with no arc: at the fastest slew, the probes' window."""
-        slew = self.s.slews_ns[0]
-        where = f"{self.where}, capacitance of {pin} (no arc), slew {slew:g} ns"
-        text = deck.pin_charge(self.m, self.netlist, self.s, self.corner, pin, slew, self.s.probe_window_ns,
-                               f"{where} ({self.s.library} characterisation)")
-        return run.Job(_join(self.m.name, self.corner.name, "pin", pin), text, tuple(deck.PIN_FIGURES), where)
-
-    def _transient(self, kind, arc, state, slew, load, window):
+    def _transient(self, kind, arc, state, slew, load, window, step_ps):
         where = (f"{self.where}, {kind} {arc.input} -> {arc.output}{_state_text(state)}, slew {slew:g} ns, "
                  f"load {load:g} fF")
-        title = f"{where} ({self.s.library} characterisation)"
-        return run.Job(self._key(kind, arc, state, slew, load),
-                       deck.transient(self.m, self.netlist, self.s, self.corner, arc, state, slew, load, window, title),
+        key = self._key(kind, arc, state, slew, load)
+        self.windows[key] = window
+        return run.Job(key, deck.transient(self.m, self.netlist, self.s, self.corner, arc, state, slew, load, window,
+                                           step_ps, f"{where} ({self.s.library} characterisation)"),
                        tuple(deck.TRANSIENT_FIGURES), where)
+
+    def _figures(self, results, kind, arc, state, slew, load):
+        """A transient's figures, refused unless its output settled in both half periods."""
+        key = self._key(kind, arc, state, slew, load)
+        figures = results[key]
+        self._settled(arc, figures, f"{self.where}, {kind} {arc.input} -> {arc.output}{_state_text(state)}, slew "
+                                    f"{slew:g} ns, load {load:g} fF", self.windows[key])
+        return figures
+
+    def _settling(self, figures, slew):
+        """The later of the two edges' settling (ns): from the ramp's end until the output is within settled_pct of
+        its rail."""
+        return max(figures["e1"], figures["e2"]) * 1e9 - deck.T0_NS - deck.ramp(self.s, slew)
 
     def edges(self, arc, figures):
         """{"rise": (delay ps, transition ps), "fall": ...} of the output, from a transient's figures."""
         first, second = ("rise", "fall") if arc.rises_first() else ("fall", "rise")
         return {first: (figures["d1"] * 1e12, figures["s1"] * 1e12),
                 second: (figures["d2"] * 1e12, figures["s2"] * 1e12)}
+
+    def _shorter_edge(self, arc, figures):
+        return min(transition for _, transition in self.edges(arc, figures).values())
+
+    def round_one(self):
+        """Scouts at the largest load, fastest and slowest slew, at the ceiling step: they set the ladder's window,
+        and the grid's at the slowest slew. Then leakage."""
+        fast, slow, top = self.s.slews_ns[0], self.s.slews_ns[-1], self.s.max_load_ff
+        jobs = [self._transient("scout", arc, state, slew, top, self.s.probe_window_ns, self.s.step_ceiling_ps)
+                for arc in self.arcs for state in arc.states for slew in (fast, slow)]
+        title = f"{self.m.name} leakage at {self.corner.name} ({self.s.library} characterisation)"
+        jobs.append(run.Job(_join(self.m.name, self.corner.name, "leakage"),
+                            deck.leakage(self.m, self.netlist, self.s, self.corner, self.states, title),
+                            tuple(deck.leakage_figures(self.states)), f"{self.where}, leakage"))
+        return jobs
+
+    def round_two(self, results):
+        """The ladder's first load at the fastest slew, its window from the scout there; the inputs with no arc."""
+        self.leak = self.leakage(results)
+        fast, top = self.s.slews_ns[0], self.s.max_load_ff
+        jobs, self.probe_windows = [], {}
+        for arc in self.arcs:
+            for state in arc.states:
+                scout = self._figures(results, "scout", arc, state, fast, top)
+                self._figures(results, "scout", arc, state, self.s.slews_ns[-1], top)
+                window = arcs.window([self._settling(scout, fast)], self.s.settle_factor, self.s.min_window_ns)
+                self.probe_windows[arc.name, state] = window
+                jobs.append(self._probe(arc, state, self.s.ladder_ff[0]))
+        pin_window = max(self.probe_windows.values(), default=self.s.probe_window_ns)
+        return jobs + [self._pin_run(pin, pin_window) for pin in self.pins]
+
+    def _probe(self, arc, state, load):
+        fast = self.s.slews_ns[0]
+        return self._transient("probe", arc, state, fast, load, self.probe_windows[arc.name, state],
+                               arcs.step(self.s, fast * 1000))
+
+    def round_three(self, results):
+        """The rest of the ladder, for a side state whose output edges at the first load are shorter than
+        least_transition_ps."""
+        jobs = []
+        for arc in self.arcs:
+            for state in arc.states:
+                figures = self._figures(results, "probe", arc, state, self.s.slews_ns[0], self.s.ladder_ff[0])
+                if self._shorter_edge(arc, figures) < self.s.least_transition_ps:
+                    jobs += [self._probe(arc, state, load) for load in self.s.ladder_ff[1:]]
+        return jobs
+
+    def _pin_run(self, pin, window):
+        """The capacitance run of an input with no arc, at the fastest slew."""
+        slew = self.s.slews_ns[0]
+        where = f"{self.where}, capacitance of {pin} (no arc), slew {slew:g} ns"
+        text = deck.pin_charge(self.m, self.netlist, self.s, self.corner, pin, slew, window,
+                               arcs.step(self.s, slew * 1000), f"{where} ({self.s.library} characterisation)")
+        return run.Job(_join(self.m.name, self.corner.name, "pin", pin), text, tuple(deck.PIN_FIGURES), where)
+
+    def round_four(self, results):
+        """Each output's index from the ladders, then the grid: every side state of every arc, each point with its
+        own window (the settling that the ladder and scouts give at its load, or at the slowest slew, whichever is
+        later) and step (from its slew and the ladder's shorter output edge at its load)."""
+        self.pin_caps = {pin: pin_capacitance(results[_join(self.m.name, self.corner.name, "pin", pin)],
+                                              self.corner.vdd, f"{self.where}, capacitance of {pin}")
+                         for pin in self.pins}
+        fast, slow, top = self.s.slews_ns[0], self.s.slews_ns[-1], self.s.max_load_ff
+        curves, ladders = {}, {}
+        for arc in self.arcs:
+            for state in arc.states:
+                settling, shorter, ladder = [], [], []
+                for load in (x for x in self.s.ladder_ff if self._key("probe", arc, state, fast, x) in results):
+                    figures = self._figures(results, "probe", arc, state, fast, load)
+                    e = self.edges(arc, figures)
+                    ladder.append((load, e["rise"][1], e["fall"][1]))
+                    settling.append((load, self._settling(figures, fast)))
+                    shorter.append((load, self._shorter_edge(arc, figures)))
+                scout, slow_scout = (results[self._key("scout", arc, state, slew, top)] for slew in (fast, slow))
+                settling.append((top, self._settling(scout, fast)))
+                shorter.append((top, self._shorter_edge(arc, scout)))
+                curves[arc.name, state] = settling, shorter, self._settling(slow_scout, slow)
+                where = f"{self.where}, {arc.input} -> {arc.output}{_state_text(state)}"
+                ladders.setdefault(arc.output, []).append((where, ladder))
+        self.index = {output: arcs.loads(arcs.shared_least(found, self.s.least_transition_ps), self.s.max_load_ff)
+                      for output, found in ladders.items()}
+        jobs = []
+        for arc in self.arcs:
+            for state in arc.states:
+                settling, shorter, slowest = curves[arc.name, state]
+                for slew in self.s.slews_ns:
+                    for load in self.index[arc.output]:
+                        window = arcs.window([arcs.interpolate(settling, load), slowest], self.s.settle_factor,
+                                             self.s.min_window_ns)
+                        step = arcs.step(self.s, slew * 1000, arcs.interpolate(shorter, load))
+                        jobs.append(self._transient("grid", arc, state, slew, load, window, step))
+        return jobs
 
     def leakage(self, results):
         figures = results[_join(self.m.name, self.corner.name, "leakage")]
@@ -141,57 +200,23 @@ class Cell:
             found.append((arcs.when(state), power * 1e12))
         return found
 
-    def round_two(self, results):
-        """Picks from the probes (window, each output's index), the capacitance of the inputs with no arc, then the
-        grid's jobs: every side state of every arc."""
-        self.leak = self.leakage(results)
-        self.pin_caps = {pin: pin_capacitance(results[_join(self.m.name, self.corner.name, "pin", pin)],
-                                              self.corner.vdd, f"{self.where}, capacitance of {pin}")
-                         for pin in self.pins}
-        settles = []
-        for arc in self.arcs:
-            for state in arc.states:
-                for slew, load in self.probe_points():
-                    figures = results[self._key("probe", arc, state, slew, load)]
-                    h = deck.half_period(self.s, slew, self.s.probe_window_ns)
-                    ramp_end = deck.T0_NS + deck.ramp(self.s, slew)
-                    settles += [figures["e1"] * 1e9 - ramp_end, figures["e2"] * 1e9 - h - ramp_end]
-        self.window = arcs.window(settles, self.s.settle_factor, self.s.min_window_ns)
-        fast = self.s.slews_ns[0]
-        ladders = {}
-        for arc in self.arcs:
-            for state in arc.states:
-                ladder = []
-                for load in self.s.ladder_ff:
-                    e = self.edges(arc, results[self._key("probe", arc, state, fast, load)])
-                    ladder.append((load, e["rise"][1], e["fall"][1]))
-                where = f"{self.where}, {arc.input} -> {arc.output}{_state_text(state)}"
-                ladders.setdefault(arc.output, []).append((where, ladder))
-        self.index = {output: arcs.loads(arcs.shared_least(found, self.s.least_transition_ps), self.s.max_load_ff)
-                      for output, found in ladders.items()}
-        return [self._transient("grid", arc, state, slew, load, self.window)
-                for arc in self.arcs for state in arc.states
-                for slew in self.s.slews_ns for load in self.index[arc.output]]
-
     def state_tables(self, results, arc, state, leak_w, caps):
         """{table: rows} of one side state of an arc from the grid's results; the input's charges go into caps."""
         vdd, index = self.corner.vdd, self.index[arc.output]
         found = {kind: [[None] * POINTS for _ in range(POINTS)] for kind in liberty.TABLES + liberty.ENERGIES}
         rises_in = 1 if arc.rises_first() else 2
         for i, slew in enumerate(self.s.slews_ns):
-            h = deck.half_period(self.s, slew, self.window)
             for j, load in enumerate(index):
-                figures = results[self._key("grid", arc, state, slew, load)]
-                self._settled(arc, figures, f"{self.where}, grid {arc.input} -> {arc.output}{_state_text(state)}, "
-                                            f"slew {slew:g} ns, load {load:g} fF")
+                figures = self._figures(results, "grid", arc, state, slew, load)
+                h = deck.half_period(self.s, slew, self.windows[self._key("grid", arc, state, slew, load)])
                 caps[arc.input][0].append(-figures["a1"] / vdd)
                 caps[arc.input][1].append(figures["a2"] / vdd)
                 edges = self.edges(arc, figures)
                 for edge in ("rise", "fall"):
                     half = rises_in if edge == "rise" else 3 - rises_in
                     energy = -vdd * figures[f"q{half}"] - leak_w * h * 1e-9
-                    if edge == "rise":
-                        energy -= load * 1e-15 * vdd * vdd
+                    if edge == "rise":  # the load's charge as far as the run took it
+                        energy -= load * 1e-15 * vdd * figures[f"v{half}"]
                     delay, slew_out = edges[edge]
                     found[f"cell_{edge}"][i][j] = delay / 1000
                     found[f"{edge}_transition"][i][j] = slew_out / 1000
@@ -199,7 +224,7 @@ class Cell:
         return found
 
     def data(self, results, area):
-        """The cell's Liberty data from the grid's results (and the inputs with no arc, from round one)."""
+        """The cell's Liberty data from the grid's results (and the inputs with no arc)."""
         leak_w = statistics.fmean(p for _, p in self.leak) * 1e-12
         caps = {arc.input: ([], []) for arc in self.arcs}
         groups = []
@@ -214,14 +239,14 @@ class Cell:
         return liberty.CellData(self.m.name, area, dict(self.m.functions), list(self.m.inputs), self.leak,
                                 capacitance, groups, pin_notes=notes)
 
-    def _settled(self, arc, figures, where):
+    def _settled(self, arc, figures, where, window):
         vdd, share = self.corner.vdd, self.s.settled_pct / 100
         first_high = arc.rises_first()
         for half, high in ((1, first_high), (2, not first_high)):
             value = figures[f"v{half}"]
             if abs(value - (vdd if high else 0.0)) > share * vdd:
                 raise CharError(f"{where}: the output is {value:.3g} V at the end of half period {half}, not settled "
-                                f"within {self.s.settled_pct:g} % of its rail (window {self.window:.3g} ns)")
+                                f"within {self.s.settled_pct:g} % of its rail (window {window:.3g} ns)")
 
 
 def area_of(manifest, lef_dir):
@@ -232,40 +257,35 @@ def area_of(manifest, lef_dir):
     return round(width * height, 6)
 
 
-def plan_text(logic, s):
-    """The planned count, as the characteriser prints it and the Liberty header states it."""
-    probes, grid, leak = planned(logic, s)
-    return (f"{probes + grid} transients ({probes} probes, {grid} grid points) and {leak} leakage runs: "
-            f"{len(logic)} logic cells at {len(s.corners)} corners")
-
-
-def characterise(library, s, work, extracted, lef, jobs, ngspice="ngspice", header=liberty.HEADER):
-    """{corner: Liberty text} of the manifests' cells at every corner of the settings (physical cells as such)."""
+def characterise(library, s, work, extracted, lef, jobs, ngspice="ngspice"):
+    """{corner: [liberty.CellData]} of the manifests' cells at every corner of the settings (physical cells as
+    such)."""
     logic = [m for m in library if m.outputs]
-    physical = [m for m in library if not m.outputs]
-    plan = plan_text(logic, s)
-    print(f"ebbdelay.char: planned {plan}, {jobs} workers")
-    liberty.header_template(header)
+    print(f"ebbdelay.char: planned {arcs.plan_text(logic, s)}, {jobs} workers")
     areas = {m.name: area_of(m, lef) for m in library}
     todo = [Cell(m, c, netlist_of(m, extracted), s) for c in s.corners for m in logic]
     folders = run.prepare(work, max(1, jobs))
-    first = run.run([job for cell in todo for job in cell.round_one()], folders, ngspice)
-    second = run.run([job for cell in todo for job in cell.round_two(first)], folders, ngspice)
-    print(f"ebbdelay.char: ran {len(first) + len(second)} ngspice runs "
-          f"({len(second)} grid points, {len(first) - len(todo)} probes, {len(todo)} leakage)")
-    texts = {}
-    for corner in s.corners:
-        data = [cell.data(second, areas[cell.m.name]) for cell in todo if cell.corner is corner]
-        for m in physical:
-            kind = "tap" if "WELLTAP" in m.lef_class else "fill"
-            data.append(liberty.CellData(m.name, areas[m.name], {}, [], [], {}, [], physical=kind))
-        texts[corner] = liberty.library_text(s, corner, data, header, planned=plan)
-    return texts
+    results = run.run([job for cell in todo for job in cell.round_one()], folders, ngspice)
+    for step in (Cell.round_two, Cell.round_three, Cell.round_four):
+        results |= run.run([job for cell in todo for job in step(cell, results)], folders, ngspice)
+    leakage = sum(1 for key in results if key.endswith(".leakage"))
+    print(f"ebbdelay.char: ran {len(results) - leakage} transients and {leakage} leakage runs")
+    found = {corner: [] for corner in s.corners}
+    for cell in todo:
+        found[cell.corner].append(cell.data(results, areas[cell.m.name]))
+    for m in (m for m in library if not m.outputs):
+        kind = "tap" if "WELLTAP" in m.lef_class else "fill"
+        for corner in s.corners:
+            found[corner].append(liberty.CellData(m.name, areas[m.name], {}, [], [], {}, [], physical=kind))
+    return found
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default="build/lib")
+    parser = argparse.ArgumentParser(description="characterise the library's cells")
+    parser.add_argument("--cells", nargs="+", help="these cells alone (default: every library cell)")
+    where = parser.add_mutually_exclusive_group(required=True)
+    where.add_argument("--out", help="write one whole Liberty a corner into this folder")
+    where.add_argument("--fragments", help="write one fragment a cell and corner into this folder")
     parser.add_argument("--work", default="build/char")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--lef", default="build/lef")
@@ -279,16 +299,31 @@ def main(argv=None):
     try:
         s = settings_mod.load(args.settings, args.limits)
         library, _ = cells.find()
+        chosen = library
+        if args.cells:
+            names = {m.name: m for m in library}
+            if unknown := [name for name in args.cells if name not in names]:
+                raise CharError(f"{unknown[0]} is no library cell")
+            chosen = [names[name] for name in args.cells]
         if args.plan:
-            print(f"ebbdelay.char: planned {plan_text([m for m in library if m.outputs], s)}")
+            print(f"ebbdelay.char: planned {arcs.plan_text([m for m in chosen if m.outputs], s)}")
             return 0
-        texts = characterise(library, s, args.work, args.extracted, args.lef, args.jobs, args.ngspice, args.header)
+        plan = arcs.plan_text([m for m in library if m.outputs], s)
+        if args.out:
+            header = liberty.header_template(args.header)
+        found = characterise(chosen, s, args.work, args.extracted, args.lef, args.jobs, args.ngspice)
+        if args.out:
+            written = {Path(args.out) / f"{corner.library}.lib": liberty.library_text(s, corner, data, header, plan)
+                       for corner, data in found.items()}
+        else:
+            written = {Path(args.fragments) / fragment_name(cell.name, corner): fragment_text(cell, s, corner)
+                       for corner, data in found.items() for cell in data}
     except (CharError, cells.ManifestError) as error:
         print(f"ebbdelay.char: {error}", file=sys.stderr)
         return 1
-    for corner, text in texts.items():
-        write_whole(Path(args.out) / f"{corner.library}.lib", text)
-        print(f"ebbdelay.char: wrote {Path(args.out) / f'{corner.library}.lib'}")
+    for path, text in written.items():
+        write_whole(path, text)
+        print(f"ebbdelay.char: wrote {path}")
     return 0
 
 

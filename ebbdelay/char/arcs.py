@@ -123,3 +123,45 @@ def window(settles_ns, factor, least_ns):
     if not settles_ns or any(not math.isfinite(s) for s in settles_ns):
         raise CharError(f"the probes' settling times {settles_ns!r} are not all numbers")
     return max(least_ns, factor * max(max(s, 0.0) for s in settles_ns))
+
+
+def interpolate(points, x):
+    """y at x on the straight lines through [(x, y)], given in any order; the end value past either end."""
+    points = sorted(points)
+    if not points or any(not math.isfinite(v) for p in points for v in p):
+        raise CharError(f"can't interpolate in {points!r}")
+    if x <= points[0][0]:
+        return points[0][1]
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x <= x1:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0) if x1 > x0 else max(y0, y1)
+    return points[-1][1]
+
+
+def step(settings, *edges_ps):
+    """ngspice's largest step (ps) for a transient: the settings' fraction of the shortest edge it measures, held
+    between the floor and the ceiling. An edge that is not a number above zero is refused."""
+    if not edges_ps or any(not (math.isfinite(e) and e > 0) for e in edges_ps):
+        raise CharError(f"the edges {edges_ps!r} are not all numbers above zero")
+    return min(settings.step_ceiling_ps, max(settings.step_floor_ps, settings.step_fraction * min(edges_ps)))
+
+
+def planned(manifests, settings):
+    """(probes, grid points, leakage runs) over every corner, at most. The probes are the two scouts and the ladder of
+    each side state of each arc (its loads past the first run only where the first gives output edges too short), and
+    one run for each input that switches no output; the grid holds every side state of every arc."""
+    probes = grid = 0
+    for manifest in manifests:
+        for arc in arcs(manifest):
+            probes += len(arc.states) * (len(settings.ladder_ff) + 2)
+            grid += POINTS * POINTS * len(arc.states)
+        probes += len(inputs_without_arc(manifest))
+    corners = len(settings.corners)
+    return probes * corners, grid * corners, len(manifests) * corners
+
+
+def plan_text(logic, s):
+    """The planned count, as the characteriser prints it and the Liberty header states it."""
+    probes, grid, leak = planned(logic, s)
+    return (f"at most {probes + grid} transients ({probes} probes, {grid} grid points) and {leak} leakage runs: "
+            f"{len(logic)} logic cells at {len(s.corners)} corners")

@@ -1,22 +1,4 @@
-"""ngspice decks of the characteriser, and the reading of what they print.
-
-A transient deck drives one arc at one grid point (input slew, load) through two half periods of length H:
-the input ramps up at T0 and down at H + T0, each ramp a straight line whose 20-80 % time is the slew; the
-other inputs hold the side state. It prints, each as "ebd NAME VALUE" (s, C, V):
-
-    d1 d2   delay, input's 50 % to output's 50 %, on the input's rising (1) and falling (2) edge
-    s1 s2   the output's 20-80 % transition on those edges
-    e1 e2   the time of the output's last threshold on each edge (its settling, for the probes)
-    q1 q2   charge through the VDD source over each half period (ngspice's sign: negative when VDD delivers)
-    a1 a2   charge through the input's source over each half period
-    v1 v2   the output at each half period's end (settled or refused)
-
-A pin deck ramps an input that switches no output up at T0 and down at H + T0 in the same way, every other input
-at 0 V and no load, and prints a1 a2 only: the pin's capacitance is its charge over the swing, as from a1 a2 above.
-
-The leakage deck solves the operating point of every input state and prints the currents of VDD and of each
-input's source ("ebd iN_vdd", "ebd iN_<pin>").
-"""
+"""The characteriser's ngspice decks, and the reading of what they print."""
 
 import math
 import re
@@ -48,49 +30,70 @@ def ramp(settings, slew_ns):
 
 
 def half_period(settings, slew_ns, window_ns):
-    """H (ns): the ramp's start, the whole ramp, the window."""
+    """H (ns), one edge's run: the ramp's start, the whole ramp, the window."""
     return T0_NS + ramp(settings, slew_ns) + window_ns
 
 
 def stop(h):
-    """The run's stop time (ns): the second half period's end and the tail, up to a whole 10 ps. ngspice 45 stopped
-    with "Timestep too small" at the stop time itself in one deck of a generated cell (stop 20.3483 ns), where stops
-    of 20.348, 20.3484 and 20.35 ns ran; every time that a measure reads lies before the stop, so the longer tail
-    changes no figure's definition. A run that fails so all the same still stops characterisation."""
-    return math.ceil(round((2 * h + T0_NS) * 100, 6)) / 100
+    """A run's stop time (ns): H and a tail of T0, up to a whole 10 ps."""
+    return math.ceil(round((h + T0_NS) * 100, 6)) / 100
 
 
-def _driver(pin, vdd, whole, h):
-    """The input's source: up at T0 and down at H + T0, each ramp whole ns long."""
-    return (f"v{pin} {pin} 0 pwl(0 0 {_ns(T0_NS)} 0 {_ns(T0_NS + whole)} {vdd:g} {_ns(h + T0_NS)} {vdd:g} "
-            f"{_ns(h + T0_NS + whole)} 0)")
+STOP_TRIES = 3
+TRAN = re.compile(r"^tran (\S+) (\S+)n 0 (\S+)p$", re.M)
+STOPPED = re.compile(r"timestep too small; time = (\S+),", re.I)
 
 
-def transient(manifest, netlist, settings, corner, arc, state, slew_ns, load_ff, window_ns, title):
-    """The deck of one transient: arc at side state, input slew slew_ns, load load_ff on the arc's output."""
+def retried(text, output):
+    """The deck again with its largest step 2 % smaller, where ngspice stopped with "Timestep too small" at the stop
+    time itself; else None. ngspice 45 does so on some decks at every stop time tried for one largest step, and runs
+    them at a step 2 % smaller (the stop time moved instead did not help); every figure is read before the stop."""
+    found, tran = STOPPED.search(output), TRAN.search(text)
+    if not (found and tran):
+        return None
+    printed = found[1].lower()
+    mantissa, _, exponent = printed.partition("e")
+    decimals = len(mantissa.partition(".")[2])
+    if abs(float(printed) - float(tran[2]) * 1e-9) > 0.5 * 10 ** (int(exponent or 0) - decimals):
+        return None
+    return TRAN.sub(f"tran {tran[1]} {tran[2]}n 0 {float(tran[3]) * 0.98:.4g}p", text)
+
+
+def _tran(h, step_ps):
+    return f"tran 1p {_ns(stop(h))} 0 {step_ps:.4g}p"
+
+
+def _ramps(pin, vdd, whole):
+    """The input's source, up from 0 V at T0, and the control line that turns it into the same ramp down."""
+    up, down = (f"0 {a:g} {_ns(T0_NS)} {a:g} {_ns(T0_NS + whole)} {b:g}" for a, b in ((0, vdd), (vdd, 0)))
+    return f"v{pin} {pin} 0 pwl({up})", f"alter @v{pin}[pwl] = [ {down} ]"
+
+
+def transient(manifest, netlist, settings, corner, arc, state, slew_ns, load_ff, window_ns, step_ps, title):
+    """One grid point of an arc at a side state: the input's rising edge (figures ending in 1), then in a run of its
+    own from the operating point, its falling edge (2); ngspice's largest step step_ps."""
     vdd = corner.vdd
-    whole = ramp(settings, slew_ns)
     h = half_period(settings, slew_ns, window_ns)
     mid, low, high = (vdd * p / 100 for p in (settings.delay_pct, settings.slew_low_pct, settings.slew_high_pct))
     pin, out = arc.input.upper(), arc.output.upper()
-    up = ("rise", "fall") if arc.rises_first() else ("fall", "rise")  # the output's edge in each half
-    lines = _header(title, settings, corner, netlist, manifest) + [_driver(pin, vdd, whole, h)]
+    source, down = _ramps(pin, vdd, ramp(settings, slew_ns))
+    lines = _header(title, settings, corner, netlist, manifest) + [source]
     lines += [f"v{p.upper()} {p.upper()} 0 {vdd if value else 0:g}" for p, value in state]
-    lines += [f"cload {out} 0 {load_ff:g}f", *_control(settings),
-              f"tran 1p {_ns(stop(h))} 0 {settings.max_step_ps:g}p"]
-    for half, (edge_in, edge_out) in enumerate((("rise", up[0]), ("fall", up[1])), 1):
-        td = f" td={_ns(h)}" if half == 2 else ""
+    lines += [f"cload {out} 0 {load_ff:g}f", *_control(settings)]
+    edges = ("rise", "fall") if arc.rises_first() else ("fall", "rise")
+    for edge, (edge_in, edge_out) in enumerate((("rise", edges[0]), ("fall", edges[1])), 1):
         first, last = (low, high) if edge_out == "rise" else (high, low)
-        start, end = (0, h) if half == 1 else (h, 2 * h)
+        near = vdd * (1 - settings.settled_pct / 100) if edge_out == "rise" else vdd * settings.settled_pct / 100
+        lines += [down] if edge == 2 else []
         lines += [
-            f"meas tran d{half} trig v({pin}) val={mid:g}{td} {edge_in}=1 targ v({out}) val={mid:g}{td} {edge_out}=1",
-            f"meas tran s{half} trig v({out}) val={first:g}{td} {edge_out}=1 targ v({out}) val={last:g}{td} "
-            f"{edge_out}=1",
-            f"meas tran e{half} when v({out})={last:g}{td} {edge_out}=1",
-            f"meas tran q{half} integ i(vvdd) from={_ns(start)} to={_ns(end)}",
-            f"meas tran a{half} integ i(v{pin}) from={_ns(start)} to={_ns(end)}",
-            f"meas tran v{half} find v({out}) at={_ns(end)}"]
-    lines += [f"echo \"ebd {name}{half} $&{name}{half}\"" for half in (1, 2) for name in "dseqav"]
+            _tran(h, step_ps),
+            f"meas tran d{edge} trig v({pin}) val={mid:g} {edge_in}=1 targ v({out}) val={mid:g} {edge_out}=1",
+            f"meas tran s{edge} trig v({out}) val={first:g} {edge_out}=1 targ v({out}) val={last:g} {edge_out}=1",
+            f"meas tran e{edge} when v({out})={near:g} {edge_out}=1",
+            f"meas tran q{edge} integ i(vvdd) from=0 to={_ns(h)}",
+            f"meas tran a{edge} integ i(v{pin}) from=0 to={_ns(h)}",
+            f"meas tran v{edge} find v({out}) at={_ns(h)}"]
+        lines += [f"echo \"ebd {name}{edge} $&{name}{edge}\"" for name in "dseqav"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -101,17 +104,19 @@ TRANSIENT_FIGURES = [f"{name}{half}" for half in (1, 2) for name in "dseqav"]
 PIN_FIGURES = ["a1", "a2"]
 
 
-def pin_charge(manifest, netlist, settings, corner, pin, slew_ns, window_ns, title):
-    """The deck of an input that switches no output: pin ramped up and down at slew_ns, the other inputs at 0 V."""
+def pin_charge(manifest, netlist, settings, corner, pin, slew_ns, window_ns, step_ps, title):
+    """An input that switches no output, ramped up and then, in a run of its own, down; the other inputs at 0 V."""
     vdd = corner.vdd
     h = half_period(settings, slew_ns, window_ns)
     name = pin.upper()
-    lines = _header(title, settings, corner, netlist, manifest) + [_driver(name, vdd, ramp(settings, slew_ns), h)]
+    source, down = _ramps(name, vdd, ramp(settings, slew_ns))
+    lines = _header(title, settings, corner, netlist, manifest) + [source]
     lines += [f"v{p.upper()} {p.upper()} 0 0" for p in manifest.inputs if p != pin]
-    lines += [*_control(settings), f"tran 1p {_ns(stop(h))} 0 {settings.max_step_ps:g}p"]
-    for half, (start, end) in enumerate(((0, h), (h, 2 * h)), 1):
-        lines.append(f"meas tran a{half} integ i(v{name}) from={_ns(start)} to={_ns(end)}")
-    lines += [f"echo \"ebd {figure} $&{figure}\"" for figure in PIN_FIGURES]
+    lines += _control(settings)
+    for edge in (1, 2):
+        lines += ([down] if edge == 2 else []) + [_tran(h, step_ps),
+                                                   f"meas tran a{edge} integ i(v{name}) from=0 to={_ns(h)}",
+                                                   f"echo \"ebd a{edge} $&a{edge}\""]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 

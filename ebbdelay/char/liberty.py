@@ -14,7 +14,8 @@ from . import GENERATOR, CharError
 from .arcs import greatest, loads, sdf_cond, when
 
 HEADER = Path("char/header.lib")
-FIELDS = {"library", "corner", "generator", "models", "section", "vdd", "temp", "max_step_ps", "slew_low_pct",
+FIELDS = {"library", "corner", "generator", "models", "section", "vdd", "temp", "step_fraction", "step_floor_ps",
+          "step_ceiling_ps", "settle_factor", "min_window_ns", "settled_pct", "slew_low_pct",
           "slew_high_pct", "delay_pct", "slews", "least_transition_ps", "max_load_ff", "max_slew", "template_loads",
           "cells", "planned"}
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -155,20 +156,26 @@ def _strip_comments(text):
 
 
 def library_text(settings, corner, cells, template_path=HEADER, planned=""):
-    """The whole Liberty of one corner; planned: the characteriser's planned count, for the header."""
-    template = header_template(template_path)
-    body = []
-    for cell in sorted(cells, key=lambda c: c.name):
-        body += cell_text(cell, settings)
+    """The whole Liberty of one corner from [CellData]; planned: the characteriser's planned count, for the header."""
+    bodies = {cell.name: "\n".join(cell_text(cell, settings)) for cell in cells}
+    return assembled(settings, corner, bodies, header_template(template_path), planned)
+
+
+def assembled(settings, corner, bodies, template, planned):
+    """The whole Liberty of one corner from {cell: its cell group's text}, the cells in name order."""
     template_loads = [f / 1000 for f in loads(settings.ladder_ff[0], settings.max_load_ff)]  # each table has its own
     text = template.substitute(
         library=corner.library, corner=corner.name, generator=GENERATOR,
         models=Path(settings.models).name, section=corner.section, vdd=_number(corner.vdd), temp=_number(corner.temp),
-        max_step_ps=_number(settings.max_step_ps), slew_low_pct=_number(settings.slew_low_pct),
+        step_fraction=_number(settings.step_fraction), step_floor_ps=_number(settings.step_floor_ps),
+        step_ceiling_ps=_number(settings.step_ceiling_ps), settle_factor=_number(settings.settle_factor),
+        min_window_ns=_number(settings.min_window_ns), settled_pct=_number(settings.settled_pct),
+        slew_low_pct=_number(settings.slew_low_pct),
         slew_high_pct=_number(settings.slew_high_pct), delay_pct=_number(settings.delay_pct),
         slews=_row(settings.slews_ns), least_transition_ps=_number(settings.least_transition_ps),
         max_load_ff=_number(settings.max_load_ff), max_slew=_number(settings.slews_ns[-1]),
-        template_loads=_row(template_loads), cells="\n".join(body), planned=planned)
+        template_loads=_row(template_loads), cells="\n".join(bodies[name] for name in sorted(bodies)),
+        planned=planned)
     _balanced(text, corner.library)
     return text
 

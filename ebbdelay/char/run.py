@@ -15,7 +15,7 @@ import subprocess
 from pathlib import Path
 
 from . import CharError
-from .deck import read
+from . import deck
 
 
 @dataclasses.dataclass(frozen=True)
@@ -38,19 +38,26 @@ def prepare(work, workers):
 
 
 def _one(job, folder, ngspice):
-    deck = folder / f"{job.key}.sp"
+    deck_path = folder / f"{job.key}.sp"
     log = folder / f"{job.key}.log"
-    deck.write_text(job.deck)
+    text = job.deck
     env = {**os.environ, "HOME": str(folder.resolve())}
-    try:
-        done = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
-    except OSError as error:
-        raise CharError(f"{job.where}: ngspice can't be started ({error.strerror})") from None
-    log.write_text(done.stdout + done.stderr)
+    for _ in range(deck.STOP_TRIES):
+        deck_path.write_text(text)
+        try:
+            done = subprocess.run([ngspice, "-b", deck_path.name], cwd=folder, env=env, capture_output=True, text=True)
+        except OSError as error:
+            raise CharError(f"{job.where}: ngspice can't be started ({error.strerror})") from None
+        output = done.stdout + done.stderr
+        log.write_text(output)
+        later = deck.retried(text, output)
+        if later is None:
+            break
+        text = later
     if done.returncode != 0:
         raise CharError(f"{job.where}: ngspice exited with status {done.returncode}; see {log}")
     try:
-        return read(done.stdout + done.stderr, job.figures, job.where)
+        return deck.read(output, job.figures, job.where)
     except CharError as error:
         raise CharError(f"{error}; see {log}") from None
 

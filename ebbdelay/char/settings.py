@@ -1,8 +1,4 @@
-"""The characterisation's settings: char/ebbdelay.char.toml and the specification's corners.
-
-Every value is checked as it is read: an index list that is not 7 increasing positive numbers, a ladder that
-does not increase, a threshold out of order or a corner the limits file lacks is refused naming the file and line.
-"""
+"""The characterisation's settings (char/ebbdelay.char.toml) and the specification's corners."""
 
 import dataclasses
 from pathlib import Path
@@ -11,8 +7,14 @@ from .. import kit, tomlfile
 from . import POINTS, CharError
 
 SETTINGS = Path("char/ebbdelay.char.toml")
+# ngspice's largest step: at least four steps across the edge it follows, and no coarser than the 100 ps that was
+# measured against the 5 ps rule ("The design of ebbdelay", Characterisation)
+MAX_STEP_FRACTION = 0.25
+MIN_STEP_PS = 0.1
+MAX_STEP_PS = 100
 LIMITS = Path("signoff/ebbdelay.limits.toml")
-KEYS = {"library", "models", "osdi", "delay_pct", "slew_low_pct", "slew_high_pct", "max_step_ps", "slews_ns",
+KEYS = {"library", "models", "osdi", "delay_pct", "slew_low_pct", "slew_high_pct", "step_fraction", "step_floor_ps",
+        "step_ceiling_ps", "slews_ns",
         "max_load_ff", "least_transition_ps", "ladder_ff", "settle_factor", "min_window_ns", "probe_window_ns",
         "settled_pct", "specify_corner", "specify_slew_ns", "specify_load_ff"}
 
@@ -45,7 +47,9 @@ class Settings:
     delay_pct: float
     slew_low_pct: float
     slew_high_pct: float
-    max_step_ps: float
+    step_fraction: float
+    step_floor_ps: float
+    step_ceiling_ps: float
     slews_ns: tuple
     max_load_ff: float
     least_transition_ps: float
@@ -122,6 +126,16 @@ def load(path=SETTINGS, limits=LIMITS):
     specify_slew = _positive(top, "specify_slew_ns")
     if specify_slew not in slews:
         top.fail("specify_slew_ns", f"must be one of slews_ns {slews!r}, not {specify_slew:g}")
+    fraction = _positive(top, "step_fraction")
+    if fraction > MAX_STEP_FRACTION:
+        top.fail("step_fraction", f"must be at most {MAX_STEP_FRACTION:g}, not {fraction:g}")
+    floor, ceiling = _positive(top, "step_floor_ps"), _positive(top, "step_ceiling_ps")
+    if floor < MIN_STEP_PS:
+        top.fail("step_floor_ps", f"must be at least {MIN_STEP_PS:g} ps, not {floor:g}")
+    if ceiling < floor:
+        top.fail("step_ceiling_ps", f"must be at least step_floor_ps ({floor:g}), not {ceiling:g}")
+    if ceiling > MAX_STEP_PS:
+        top.fail("step_ceiling_ps", f"must be at most {MAX_STEP_PS:g} ps, not {ceiling:g}")
     factor = _positive(top, "settle_factor")
     if factor < 1:
         top.fail("settle_factor", f"must be at least 1, not {factor:g}")
@@ -139,7 +153,7 @@ def load(path=SETTINGS, limits=LIMITS):
         top.fail("specify_corner", f"names no corner of {limits} ({', '.join(c.name for c in found)})")
     return Settings(
         library=library, models=kit_path("models"), osdi=kit_path("osdi"), delay_pct=mid, slew_low_pct=low,
-        slew_high_pct=high, max_step_ps=_positive(top, "max_step_ps"), slews_ns=slews, max_load_ff=max_load,
+        slew_high_pct=high, step_fraction=fraction, step_floor_ps=floor, step_ceiling_ps=ceiling, slews_ns=slews, max_load_ff=max_load,
         least_transition_ps=_positive(top, "least_transition_ps"), ladder_ff=ladder, settle_factor=factor,
         min_window_ns=_positive(top, "min_window_ns"), probe_window_ns=_positive(top, "probe_window_ns"),
         settled_pct=settled, specify_corner=specify_corner, specify_slew_ns=specify_slew,
