@@ -1,6 +1,7 @@
 """The characteriser (ebbdelay.char): its settings, picks, decks, runs, Liberty and the Verilog specify taken from it."""
 
 import re
+import types
 from pathlib import Path
 
 import pytest
@@ -8,7 +9,8 @@ import pytest
 from conftest import CASES, ROOT
 from ebbdelay import cells
 from ebbdelay.char import CharError, POINTS, arcs, deck, liberty, run, settings
-from ebbdelay.char.__main__ import Cell, netlist_of, pin_capacitance, planned
+from ebbdelay.char.__main__ import Cell, netlist_of, pin_capacitance
+from ebbdelay.char.arcs import planned
 from ebbdelay.views import verilog
 
 INV = ROOT / "cells" / "ebd_inv_1"
@@ -42,7 +44,8 @@ def _settings_with(tmp_path, old, new):
 def test_settings_read_the_specification_corners(s):
     assert [(c.name, c.section, c.vdd, c.temp) for c in s.corners] == [("tt", "mos_tt", 3.3, 25), ("ss", "mos_ss", 3.0, 125)]
     assert [c.library for c in s.corners] == ["ebbdelay_tt_3p3V_25C", "ebbdelay_ss_3p0V_125C"]
-    assert s.max_step_ps == 5 and s.slew_share == pytest.approx(0.6)
+    assert (s.step_fraction, s.step_floor_ps, s.step_ceiling_ps) == (0.1, 5, 50)
+    assert s.settle_factor == 2.5 and s.slew_share == pytest.approx(0.6)
 
 
 def test_makefile_names_the_libraries_the_characteriser_writes(s):
@@ -61,7 +64,11 @@ def test_makefile_names_the_libraries_the_characteriser_writes(s):
     ("slew_high_pct = 80", "slew_high_pct = 40", "thresholds must lie"),
     ("specify_slew_ns = 0.2", "specify_slew_ns = 0.3", "must be one of slews_ns"),
     ("specify_corner = \"tt\"", "specify_corner = \"ff\"", "names no corner"),
-    ("max_step_ps = 5", "max_step_ps = 0", "must be above 0"),
+    ("step_fraction = 0.1", "step_fraction = 0.26", "key 'step_fraction' must be at most 0.25"),
+    ("step_fraction = 0.1", "step_fraction = 0", "key 'step_fraction' must be above 0"),
+    ("step_floor_ps = 5", "step_floor_ps = 0.09", "key 'step_floor_ps' must be at least 0.1 ps"),
+    ("step_ceiling_ps = 50", "step_ceiling_ps = 4.9", r"key 'step_ceiling_ps' must be at least step_floor_ps \(5\)"),
+    ("step_ceiling_ps = 50", "step_ceiling_ps = 100.5", "key 'step_ceiling_ps' must be at most 100 ps"),
     ("settled_pct = 2", "settled_pct = 20", "must be below slew_low_pct"),
     ("library = \"ebbdelay\"", "library = \"ebbdelay\"\nslews = 3", "key 'slews' is unknown"),
     ("max_load_ff = 100", "max_load_ff = [100", "garbled TOML"),
@@ -69,6 +76,16 @@ def test_makefile_names_the_libraries_the_characteriser_writes(s):
 def test_garbled_settings_fail(tmp_path, old, new, says):
     with pytest.raises(CharError, match=says):
         settings.load(_settings_with(tmp_path, old, new), LIMITS)
+
+
+@pytest.mark.parametrize("old, new, key, value", [
+    ("step_fraction = 0.1", "step_fraction = 0.25", "step_fraction", 0.25),
+    ("step_floor_ps = 5", "step_floor_ps = 0.1", "step_floor_ps", 0.1),
+    ("step_ceiling_ps = 50", "step_ceiling_ps = 5", "step_ceiling_ps", 5),
+    ("step_ceiling_ps = 50", "step_ceiling_ps = 100", "step_ceiling_ps", 100),
+])
+def test_step_settings_at_their_limits_pass(tmp_path, old, new, key, value):
+    assert getattr(settings.load(_settings_with(tmp_path, old, new), LIMITS), key) == value
 
 
 def test_missing_settings_fail(tmp_path):
@@ -196,6 +213,36 @@ def test_window_has_a_floor_and_refuses_nan():
         arcs.window([0.1, float("nan")], 4, 1)
 
 
+@pytest.mark.parametrize("edges", [(200, 300), (300, 200)])
+def test_step_is_a_fraction_of_the_shorter_edge(s, edges):
+    assert arcs.step(s, *edges) == pytest.approx(20)
+
+
+def test_step_is_held_between_the_floor_and_the_ceiling(s):
+    assert arcs.step(s, 40) == 5 and arcs.step(s, 49, 3200) == 5
+    assert arcs.step(s, 3200, 1045) == 50 and arcs.step(s, 501) == 50
+    assert arcs.step(s, 499) == pytest.approx(49.9)
+
+
+@pytest.mark.parametrize("edges", [(0, 100), (100, float("nan")), (-40,), (100, float("inf")), ()])
+def test_step_refuses_an_edge_that_is_no_number_above_zero(s, edges):
+    with pytest.raises(CharError, match="not all numbers above zero"):
+        arcs.step(s, *edges)
+
+
+@pytest.mark.parametrize("points", [[(1, 10), (2, 30), (4, 34)], [(4, 34), (1, 10), (2, 30)]])
+def test_interpolate_inside_at_and_past_the_ends(points):
+    assert arcs.interpolate(points, 1.5) == pytest.approx(20) and arcs.interpolate(points, 3) == pytest.approx(32)
+    assert arcs.interpolate(points, 1) == 10 and arcs.interpolate(points, 4) == 34
+    assert arcs.interpolate(points, 0.5) == 10 and arcs.interpolate(points, 100) == 34
+
+
+@pytest.mark.parametrize("points", [[], [(1, 10), (2, float("nan"))], [(float("nan"), 10)]])
+def test_interpolate_refuses_garbled_points(points):
+    with pytest.raises(CharError, match="can't interpolate"):
+        arcs.interpolate(points, 1)
+
+
 def test_loads_run_from_the_least_to_the_largest():
     found = arcs.loads(8, 100)
     assert len(found) == POINTS and found[0] == 8 and found[-1] == 100
@@ -210,8 +257,8 @@ def test_planned_count_of_the_landed_library(s):
     library, _ = cells.find(ROOT)
     logic = [m for m in library if m.outputs]
     probes, grid, leakage = planned(logic, s)
-    # Hand count for the logic cells. ebd_dly2_1, ebd_inv_1 and ebd_stbuf_1: one arc each, one side state; 13 ladder
-    # loads + 2 probes at the largest load, and 7 x 7 grid points, for each cell at 2 corners: 3 x 2 x 15 = 90 probes,
+    # The count at most. ebd_dly2_1, ebd_inv_1 and ebd_stbuf_1: one arc each, one side state; 13 ladder loads and 2
+    # scouts at the largest load, and 7 x 7 grid points, for each cell at 2 corners: 3 x 2 x 15 = 90 probes,
     # 3 x 2 x 49 = 294 grid points. ebd_pdly2_1: one arc A -> X of 4 side states (D0, D1), 4 x 15 = 60 probes and one
     # capacitance run for each of D0 and D1, 62 a corner, 124 at 2 corners; every side state on the grid, 4 x 49 = 196
     # a corner, 392. Probes 90 + 124 = 214, grid 294 + 392 = 686; one leakage run a cell and corner, 4 x 2 = 8.
@@ -220,64 +267,106 @@ def test_planned_count_of_the_landed_library(s):
     # Bound for the landed library: at the 1 s a transient of the design's budget, 2,400 transients take 20 minutes
     # on 2 cores, within the 45 minutes of make check (design review R8).
     assert probes + grid <= 2400
+    assert arcs.plan_text(logic, s) == ("at most 900 transients (214 probes, 686 grid points) and 8 leakage runs: "
+                                        "4 logic cells at 2 corners")
 
 
 def test_planned_count_of_a_conditional_arc_and_its_code_pins(s):
-    # Hand count for case_pdly2 (inputs A D0 D1, X = A): one arc A -> X of 4 side states, each with 13 ladder loads
-    # + 2 probes at the largest load = 60 probes, and one capacitance run for each of D0 and D1 = 62 a corner, 124 at
+    # case_pdly2 (inputs A D0 D1, X = A): one arc A -> X of 4 side states, each with 13 ladder loads and 2 scouts
+    # at the largest load = 60 probes, and one capacitance run for each of D0 and D1 = 62 a corner, 124 at
     # 2 corners; every side state on the grid, 4 x 49 = 196 a corner, 392; one leakage run a corner, 2.
     assert planned([cells.load(PDLY)], s) == (124, 392, 2)
 
 
 # ---- Decks and their output ---------------------------------------------------------------------------------------
 
-def test_transient_deck_sets_the_5_ps_step_and_one_thread(s):
+def _inverter_deck(s, step_ps=7.5):
     m = cells.load(INV)
     (arc,) = arcs.arcs(m)
-    text = deck.transient(m, Path("/x/ebd_inv_1.spice"), s, s.corners[0], arc, (), 0.2, 10, 1, "t")
-    (tran,) = [line for line in text.splitlines() if line.startswith("tran ")]
-    assert tran.split()[-1] == "5p"
+    return deck.transient(m, Path("/x/ebd_inv_1.spice"), s, s.corners[0], arc, (), 0.2, 10, 1, step_ps, "t")
+
+
+def test_transient_deck_carries_the_step_it_was_given_and_one_thread(s):
+    text = _inverter_deck(s, 7.5)
+    stop = deck.stop(deck.half_period(s, 0.2, 1))
+    assert [line for line in text.splitlines() if line.startswith("tran ")] == [f"tran 1p {stop:g}n 0 7.5p"] * 2
+    assert "tran 1p 1.44n 0 12p" in _inverter_deck(s, 12)
     assert "set num_threads=1" in text and "set rndseed=1" in text and ".lib" in text and "mos_tt" in text
-    # The ramp: 20-80 % in 0.2 ns is a full swing of 0.2 / 0.6 ns.
-    assert f"{deck.T0_NS + 0.2 / 0.6:.6g}n 3.3" in text
 
 
-@pytest.mark.parametrize("h, stop", [(10.1492, 20.35), (10.15, 20.35), (10.145, 20.34), (10.1451, 20.35),
-                                     (10.1449, 20.34)])
-def test_the_run_stops_at_a_whole_10_ps_after_the_second_half_period(h, stop):
-    # 2 h + T0 (0.05 ns) up to a whole 10 ps: 20.3484 -> 20.35 (the deck that stopped ngspice at 20.3483 ns),
-    # 20.35 and 20.34 stay, 20.3402 -> 20.35, 20.3398 -> 20.34.
-    assert deck.stop(h) == pytest.approx(stop, abs=1e-9) and deck.stop(h) >= 2 * h + deck.T0_NS
+def test_transient_deck_runs_the_falling_edge_from_its_own_operating_point(s):
+    # the ramp: 20-80 % in 0.2 ns is a full swing of 0.2 / 0.6 ns
+    end = f"{deck.T0_NS + 0.2 / 0.6:.6g}n"
+    rising, falling = _inverter_deck(s).split(f"alter @vA[pwl] = [ 0 3.3 0.05n 3.3 {end} 0 ]\n")
+    assert f"vA A 0 pwl(0 0 0.05n 0 {end} 3.3)" in rising
+    for run_text, edge, other in ((rising, "1", "2"), (falling, "2", "1")):
+        lines = run_text.splitlines()
+        tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
+        measures = [line.split()[2] for line in lines if line.startswith("meas ")]
+        echoes = [line.split()[2] for line in lines if line.startswith("echo ")]
+        assert measures == [f"{name}{edge}" for name in "dseqav"] and echoes == measures
+        assert all(k > tran for k, line in enumerate(lines) if line.startswith(("meas ", "echo ")))
+        assert f"{other} $&" not in run_text
+
+
+@pytest.mark.parametrize("h, stop", [(1.2, 1.25), (1.2001, 1.26), (1.1999, 1.25), (10.15, 10.2), (10.1449, 10.2),
+                                     (10.1399, 10.19)])
+def test_a_run_stops_at_a_whole_10_ps_after_its_half_period(h, stop):
+    # h + T0 (0.05 ns) up to a whole 10 ps
+    assert deck.stop(h) == pytest.approx(stop, abs=1e-9) and deck.stop(h) > h + deck.T0_NS - 1e-9
 
 
 def test_transient_deck_measures_the_inverter_edges_the_right_way(s):
-    m = cells.load(INV)
-    (arc,) = arcs.arcs(m)
-    text = deck.transient(m, Path("/x/n.spice"), s, s.corners[0], arc, (), 0.2, 10, 1, "t")
-    assert "trig v(A) val=1.65 rise=1 targ v(Y) val=1.65 fall=1" in text
-    assert re.search(r"meas tran s2 trig v\(Y\) val=0.66 td=\S+ rise=1 targ v\(Y\) val=2.64 td=\S+ rise=1", text)
+    text = _inverter_deck(s)
+    h = f"{deck.half_period(s, 0.2, 1):.6g}n"
+    for line in ["meas tran d1 trig v(A) val=1.65 rise=1 targ v(Y) val=1.65 fall=1",
+                 "meas tran s1 trig v(Y) val=2.64 fall=1 targ v(Y) val=0.66 fall=1",
+                 "meas tran e1 when v(Y)=0.066 fall=1",
+                 "meas tran d2 trig v(A) val=1.65 fall=1 targ v(Y) val=1.65 rise=1",
+                 "meas tran s2 trig v(Y) val=0.66 rise=1 targ v(Y) val=2.64 rise=1",
+                 "meas tran e2 when v(Y)=3.234 rise=1",
+                 f"meas tran q2 integ i(vvdd) from=0 to={h}", f"meas tran v2 find v(Y) at={h}"]:
+        assert line in text.splitlines()
 
 
 def test_pin_deck_ramps_the_code_pin_alone(s):
     m = cells.load(PDLY)
-    text = deck.pin_charge(m, Path("/x/case_pdly2.spice"), s, s.corners[0], "D0", 0.04, 40, "t")
+    text = deck.pin_charge(m, Path("/x/case_pdly2.spice"), s, s.corners[0], "D0", 0.04, 40, 5, "t")
     h = deck.half_period(s, 0.04, 40)
-    whole = 0.04 / 0.6
-    assert (f"vD0 D0 0 pwl(0 0 0.05n 0 {deck.T0_NS + whole:.6g}n 3.3 {h + deck.T0_NS:.6g}n 3.3 "
-            f"{h + deck.T0_NS + whole:.6g}n 0)") in text
+    end = f"{deck.T0_NS + 0.04 / 0.6:.6g}n"
+    assert f"vD0 D0 0 pwl(0 0 0.05n 0 {end} 3.3)\n" in text
+    assert f"alter @vD0[pwl] = [ 0 3.3 0.05n 3.3 {end} 0 ]\n" in text
     assert "vA A 0 0\n" in text and "vD1 D1 0 0\n" in text and "cload" not in text and "set num_threads=1" in text
-    assert f"meas tran a1 integ i(vD0) from=0n to={h:.6g}n" in text
-    assert f"meas tran a2 integ i(vD0) from={h:.6g}n to={2 * h:.6g}n" in text
+    assert [line for line in text.splitlines() if line.startswith("tran ")] == [f"tran 1p {deck.stop(h):g}n 0 5p"] * 2
+    assert f"meas tran a1 integ i(vD0) from=0 to={h:.6g}n" in text
+    assert f"meas tran a2 integ i(vD0) from=0 to={h:.6g}n" in text
     assert [line for line in text.splitlines() if line.startswith("echo")] == ['echo "ebd a1 $&a1"',
                                                                             'echo "ebd a2 $&a2"']
 
 
-def test_a_code_pin_has_a_run_of_its_own_in_the_probes(s):
-    jobs = Cell(cells.load(PDLY), s.corners[0], Path("/x/case_pdly2.spice"), s).round_one()
-    pins = {job.key: job for job in jobs if ".pin." in job.key}
+def test_a_code_pin_has_a_run_of_its_own_in_the_second_round(pdly):
+    one, two = pdly.rounds[:2]
+    pins = {job.key: job for job in two if ".pin." in job.key}
     assert sorted(pins) == ["case_pdly2.tt.pin.D0", "case_pdly2.tt.pin.D1"]
     assert pins["case_pdly2.tt.pin.D1"].figures == ("a1", "a2") and "integ i(vD1)" in pins["case_pdly2.tt.pin.D1"].deck
-    assert len(jobs) == 62 + 1  # 60 probes, 2 pin runs, the leakage run
+    assert len(one) == 8 + 1 and len(two) == 4 + 2  # scouts and leakage, then first loads and pin runs
+
+
+STOPPED = "doAnalyses: TRAN:  Timestep too small; time = {}, timestep = 1.25e-22: trouble with node \"y\"\n"
+
+
+@pytest.mark.parametrize("time", ["1.44e-09", "1.4e-09", "1.440000e-09"])
+def test_a_run_stopped_at_its_stop_time_is_retried_at_a_smaller_step(s, time):
+    again = deck.retried(_inverter_deck(s, 50), STOPPED.format(time))
+    assert [line for line in again.splitlines() if line.startswith("tran ")] == ["tran 1p 1.44n 0 49p"] * 2
+    later = deck.retried(again, STOPPED.format(time))
+    assert [line for line in later.splitlines() if line.startswith("tran ")] == ["tran 1p 1.44n 0 48.02p"] * 2
+    assert again.replace("49p", "50p") == _inverter_deck(s, 50)
+
+
+@pytest.mark.parametrize("output", [STOPPED.format("1.2e-09"), STOPPED.format("1.4399e-09"), "ebd d1 1e-10\n", ""])
+def test_a_run_stopped_elsewhere_or_not_at_all_is_not_retried(s, output):
+    assert deck.retried(_inverter_deck(s, 50), output) is None
 
 
 @pytest.mark.parametrize("text, says", [("ebd a1 -1.6e-14\n", "measure a2 failed"),
@@ -375,13 +464,22 @@ def test_pool_uses_one_folder_a_worker(tmp_path):
 
 def test_an_output_that_does_not_settle_fails(s):
     cell = Cell(cells.load(INV), s.corners[0], Path("/x"), s)
-    cell.window = 1.0
     (arc,) = cell.arcs
-    cell._settled(arc, {"v1": 0.01, "v2": 3.29}, "here")            # fell, then rose: settled
-    with pytest.raises(CharError, match="not settled"):
-        cell._settled(arc, {"v1": 0.2, "v2": 3.29}, "here")          # 6 % of 3.3 V above its rail
+    cell._settled(arc, {"v1": 0.01, "v2": 3.29}, "here", 1.0)            # fell, then rose: settled
+    with pytest.raises(CharError, match=r"here: .* half period 1, not settled .*\(window 1 ns\)"):
+        cell._settled(arc, {"v1": 0.2, "v2": 3.29}, "here", 1.0)          # 6 % of 3.3 V above its rail
     with pytest.raises(CharError, match="half period 2, not settled"):
-        cell._settled(arc, {"v1": 0.01, "v2": 3.1}, "here")
+        cell._settled(arc, {"v1": 0.01, "v2": 3.1}, "here", 1.0)
+
+
+def test_a_scout_whose_output_never_settles_stops_the_cell(s):
+    cell = Cell(cells.load(INV), s.corners[0], Path("/x"), s)
+    results = {"ebd_inv_1.tt.leakage": {"i0_vdd": -1e-13, "i0_A": 0, "i1_vdd": -2e-13, "i1_A": 0}}
+    for job in cell.round_one()[:-1]:
+        results[job.key] = {"e1": 1e-9, "e2": 1e-9, "v1": 0.0, "v2": 3.0 if "s3.2" in job.key else 3.3}
+    with pytest.raises(CharError, match=r"^ebd_inv_1 at tt, scout A -> Y, slew 3.2 ns, load 100 fF: the output is 3 V "
+                                        r"at the end of half period 2, not settled within 2 % of its rail"):
+        cell.round_two(results)
 
 
 def test_leakage_must_be_above_zero(s):
@@ -395,46 +493,113 @@ def test_leakage_must_be_above_zero(s):
 
 # ---- A conditional arc through a Cell, on made-up figures (no ngspice) ------------------------------------------
 
-LADDER_SLOPE = {0: 10, 1: 20, 2: 20, 3: 4}  # ps/fF over 20 ps, by side state: least loads 2, 1, 1 and 5 fF
+# output transition (ps) at the fastest slew, base + slope x load, by side state: least loads 2, 1, 0.5 and 5 fF;
+# state 10 is long enough at the ladder's first load and gets no more of it
+LADDER = {0: (20, 10), 1: (20, 20), 2: (45, 10), 3: (20, 4)}
+RISEN = 0.995  # of VDD at a rising output's run end: settled, short of the rail
 
 
-def _run_pdly(s):
-    """case_pdly2 at tt through both rounds and data(), each figure made up: state 10 (D0 high) is the slowest rise only
-    at the slowest slew and largest load (9 ns; 0.5 ns elsewhere); state 00 the slowest rise elsewhere; state 01 the
+@pytest.fixture(scope="module")
+def pdly(s):
+    """case_pdly2 at tt through the four rounds and data(), each figure made up. The output settles 0.1 ns + 10 ps/fF
+    after the fastest ramp and 0.3 ns after the slowest. On the grid, state 10 (D0 high) is the slowest rise only at
+    the slowest slew and largest load (9 ns; 0.5 ns elsewhere), state 00 the slowest rise elsewhere, state 01 the
     slowest fall everywhere; energies grow with the state's number."""
     cell = Cell(cells.load(PDLY), s.corners[0], Path("/x/case_pdly2.spice"), s)
     (arc,) = cell.arcs
-    vdd = cell.corner.vdd
+    vdd, fast, slow, top = cell.corner.vdd, s.slews_ns[0], s.slews_ns[-1], s.max_load_ff
 
-    def figures(k, slew, load, window, rise_ns, fall_ns):
-        h, ramp_end = deck.half_period(s, slew, window), deck.T0_NS + deck.ramp(s, slew)
-        ps = (20 + LADDER_SLOPE[k] * load) * 1e-12
-        return {"d1": rise_ns * 1e-9, "s1": ps, "e1": (ramp_end + 0.1) * 1e-9, "q1": -(k + 1) * 1e-13,
-                "a1": -5e-15 * vdd, "v1": vdd, "d2": fall_ns * 1e-9, "s2": ps, "e2": (h + ramp_end + 0.1) * 1e-9,
-                "q2": -(k + 2) * 1e-13, "a2": 5e-15 * vdd, "v2": 0.0}
+    def figures(k, slew, load, rise_ns=1.0, fall_ns=1.0):
+        base, slope = LADDER[k]
+        ps = (base + slope * load) * 1e-12
+        settled = (deck.T0_NS + deck.ramp(s, slew) + (0.1 + 0.01 * load if slew == fast else 0.3)) * 1e-9
+        return {"d1": rise_ns * 1e-9, "s1": ps, "e1": settled, "q1": -(k + 1) * 1e-13, "a1": -5e-15 * vdd,
+                "v1": RISEN * vdd, "d2": fall_ns * 1e-9, "s2": ps, "e2": settled, "q2": -(k + 2) * 1e-13,
+                "a2": 5e-15 * vdd, "v2": 0.0}
 
-    first = {"case_pdly2.tt.leakage": {f"i{n}_{p}": -1e-12 if p == "vdd" else 0.0
-                                       for n, state in enumerate(cell.states) for p in ["vdd", *dict(state)]},
-             "case_pdly2.tt.pin.D0": {"a1": -2e-15 * vdd, "a2": 2e-15 * vdd},
+    def probe(k, state, load):
+        return {cell._key("probe", arc, state, fast, load): figures(k, fast, load)}
+
+    leakage = {f"i{n}_{p}": -1e-12 if p == "vdd" else 0.0 for n, state in enumerate(cell.states)
+               for p in ["vdd", *dict(state)]}
+    scouts = {"case_pdly2.tt.leakage": leakage}
+    first = {"case_pdly2.tt.pin.D0": {"a1": -2e-15 * vdd, "a2": 2e-15 * vdd},
              "case_pdly2.tt.pin.D1": {"a1": -3e-15 * vdd, "a2": 3e-15 * vdd}}
+    rest, grid = {}, {}
     for k, state in enumerate(arc.states):
-        for slew, load in cell.probe_points():
-            first[cell._key("probe", arc, state, slew, load)] = figures(k, slew, load, s.probe_window_ns, 1, 1)
-    grid = cell.round_two(first)
-    second = {}
+        scouts |= {cell._key("scout", arc, state, slew, top): figures(k, slew, top) for slew in (fast, slow)}
+        first |= probe(k, state, s.ladder_ff[0])
+        if k != 2:
+            for load in s.ladder_ff[1:]:
+                rest |= probe(k, state, load)
+
+    rounds, results = [cell.round_one()], {}
+    for made, later in ((scouts, cell.round_two), (first, cell.round_three), (rest, cell.round_four)):
+        assert sorted(job.key for job in rounds[-1]) == sorted(made)
+        results |= made
+        rounds.append(later(results))
+
     for k, state in enumerate(arc.states):
         for i, slew in enumerate(s.slews_ns):
             for j, load in enumerate(cell.index["X"]):
                 rise = {0: 1 + 0.1 * i + 0.01 * j, 1: 0.9, 2: 9.0 if i == j == POINTS - 1 else 0.5, 3: 0.8}[k]
-                second[cell._key("grid", arc, state, slew, load)] = figures(k, slew, load, cell.window, rise,
-                                                                            1.2 if k == 1 else 1.0)
-    assert sorted(job.key for job in grid) == sorted(second)
-    lib = liberty.parse(liberty.library_text(s, cell.corner, [cell.data(second, 10.0)], HEADER))
-    return cell, lib.one("cell", "case_pdly2")
+                grid[cell._key("grid", arc, state, slew, load)] = figures(k, slew, load, rise, 1.2 if k == 1 else 1.0)
+    assert sorted(job.key for job in rounds[-1]) == sorted(grid)
+    lib = liberty.parse(liberty.library_text(s, cell.corner, [cell.data(results | grid, 10.0)], HEADER))
+    return types.SimpleNamespace(cell=cell, rounds=rounds, lib=lib.one("cell", "case_pdly2"))
 
 
-def test_a_conditional_arc_is_a_group_for_each_side_state_and_a_default(s):
-    _, cell = _run_pdly(s)
+def _steps(job):
+    return {line.split()[-1] for line in job.deck.splitlines() if line.startswith("tran ")}
+
+
+def test_the_rest_of_the_ladder_runs_only_where_the_first_load_is_too_fast(s, pdly):
+    (arc,) = pdly.cell.arcs
+    three = {job.key for job in pdly.rounds[2]}
+    assert len(three) == 3 * (len(s.ladder_ff) - 1)
+    assert not any(pdly.cell._key("probe", arc, arc.states[2], s.slews_ns[0], load) in three for load in s.ladder_ff)
+
+
+def test_scouts_and_probes_take_their_windows_and_steps(s, pdly):
+    cell, (one, two, three, _) = pdly.cell, pdly.rounds
+    scouts, probes = [j for j in one if ".scout." in j.key], [j for j in two + three if ".probe." in j.key]
+    assert len(scouts) == 8 and len(probes) == 4 + 36
+    assert all(cell.windows[j.key] == s.probe_window_ns and _steps(j) == {"50p"} for j in scouts)
+    # the fast scout settles 1.1 ns after its ramp at 100 fF
+    assert all(cell.windows[j.key] == pytest.approx(2.75) and _steps(j) == {"5p"} for j in probes)
+
+
+def test_each_grid_point_has_its_own_window_and_step(s, pdly):
+    cell = pdly.cell
+    (arc,) = cell.arcs
+    grid = {job.key: job for job in pdly.rounds[3]}
+
+    def key(k, slew, load):
+        return cell._key("grid", arc, arc.states[k], slew, load)
+
+    # at 5 fF the slowest scout's 0.3 ns rules, and the floor of 1 ns; at 100 fF the fast scout's 1.1 ns
+    assert cell.windows[key(0, 0.04, 5)] == 1 and cell.windows[key(0, 3.2, 100)] == pytest.approx(2.75)
+    assert _steps(grid[key(3, 0.04, 100)]) == {"5p"}         # 4 ps from the 40 ps slew, up to the floor
+    assert _steps(grid[key(3, 3.2, 100)]) == {"42p"}         # the scout's 420 ps edge
+    assert _steps(grid[key(2, 3.2, 5)]) == {"9.5p"}          # 95 ps between the first load and the scout
+    assert _steps(grid[key(2, 3.2, 100)]) == {"50p"}         # 104.5 ps held at the ceiling
+
+
+def test_a_rising_outputs_energy_leaves_out_the_loads_charge_at_the_runs_end(s, pdly):
+    cell = pdly.cell
+    (arc,) = cell.arcs
+    slew, load = s.slews_ns[0], cell.index["X"][0]
+    h = deck.half_period(s, slew, cell.windows[cell._key("grid", arc, arc.states[0], slew, load)])
+    leak = 3.3e-12 * h * 1e-9  # 1 pA from VDD in every input state
+    power = pdly.lib.one("pin", "X").find("internal_power")[0]
+    rise = 3.3 * 1e-13 - leak - load * 1e-15 * 3.3 * RISEN * 3.3
+    assert liberty.table(power.one("rise_power"), "rise_power")[2][0][0] == pytest.approx(rise * 1e12, rel=1e-5)
+    assert liberty.table(power.one("fall_power"), "fall_power")[2][0][0] == pytest.approx((6.6e-13 - leak) * 1e12,
+                                                                                          rel=1e-5)
+
+
+def test_a_conditional_arc_is_a_group_for_each_side_state_and_a_default(pdly):
+    cell = pdly.lib
     x = cell.one("pin", "X")
     timing, power = x.find("timing"), x.find("internal_power")
     assert [g.attributes.get("when") for g in timing] == ["!D0&!D1", "!D0&D1", "D0&!D1", "D0&D1", None]
@@ -445,8 +610,8 @@ def test_a_conditional_arc_is_a_group_for_each_side_state_and_a_default(s):
     assert all(g.attributes["related_pin"] == "A" for g in timing + power)
 
 
-def test_a_side_state_slowest_at_one_corner_of_the_grid_shows_in_the_default_there(s):
-    _, cell = _run_pdly(s)
+def test_a_side_state_slowest_at_one_corner_of_the_grid_shows_in_the_default_there(pdly):
+    cell = pdly.lib
     x = cell.one("pin", "X")
     (default,) = [g for g in x.find("timing") if "when" not in g.attributes]
     rise = liberty.table(default.one("cell_rise"), "cell_rise")[2]
@@ -461,8 +626,8 @@ def test_a_side_state_slowest_at_one_corner_of_the_grid_shows_in_the_default_the
             assert liberty.table(last.one(table), table)[2] == [[max(v) for v in zip(*r)] for r in zip(*rows)]
 
 
-def test_an_outputs_arcs_share_the_index_of_the_greatest_least_load(s):
-    cell, lib_cell = _run_pdly(s)
+def test_an_outputs_arcs_share_the_index_of_the_greatest_least_load(s, pdly):
+    cell, lib_cell = pdly.cell, pdly.lib
     assert cell.index == {"X": arcs.loads(5, s.max_load_ff)}    # state 11's least load, 5 fF, the greatest
     x = lib_cell.one("pin", "X")
     for group in x.find("timing") + x.find("internal_power"):
@@ -470,8 +635,8 @@ def test_an_outputs_arcs_share_the_index_of_the_greatest_least_load(s):
             assert liberty.table(table, table.kind)[1] == pytest.approx([f / 1000 for f in arcs.loads(5, 100)])
 
 
-def test_code_pins_are_inputs_with_their_own_capacitance_and_no_arc(s):
-    _, cell = _run_pdly(s)
+def test_code_pins_are_inputs_with_their_own_capacitance_and_no_arc(pdly):
+    cell = pdly.lib
     for pin, pf in (("A", 0.005), ("D0", 0.002), ("D1", 0.003)):
         group = cell.one("pin", pin)
         assert group.attributes["direction"] == "input" and group.attributes["max_transition"] == "3.2"
@@ -530,7 +695,9 @@ def test_committed_liberty_index_and_limits(s, name):
     """The least load gives both transitions of at least 40 ps at the fastest slew; max_capacitance is the
     largest load of the index; the header states the step, thresholds and driver."""
     text = (ROOT / "lib" / f"{name}.lib").read_text()
-    assert "maximum step 5 ps" in text and "straight ramp" in text and "generated by ebbdelay.char" in text
+    assert f"largest step: {s.step_fraction:g} of the shorter" in text
+    assert f"held within {s.step_floor_ps:g}-{s.step_ceiling_ps:g} ps" in text
+    assert "straight ramp" in text and "generated by ebbdelay.char" in text
     pin = liberty.parse(text).one("cell", "ebd_inv_1").one("pin", "Y")
     timing = pin.one("timing")
     for kind in ("rise_transition", "fall_transition"):

@@ -1,10 +1,5 @@
-"""Make: every view is a file target, so a second make with nothing changed does nothing, and a changed stick
-file remakes the views. Run in a copy of the project (its own build/), with this project's venv. The copy takes
-this tree's built views where they exist, file times kept (make check's tests build them first, in
-tests/test_cell_command.py), so the copy's first make remakes only what is out of date: a whole characterisation
-takes about 8 minutes on 8 cores since ebd_pdly2_1, and the tree's own make views has run it from nothing."""
-
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -15,7 +10,8 @@ VIEWS = {"gds", "reports", "cdl", "lef", "extracted", "lib", "verilog", "docs", 
 
 
 def skip(folder, names):
-    """shutil.copytree's ignore: no venv, git or caches; of build/, only the folders that make views writes."""
+    """shutil.copytree's ignore: no venv, git or caches; of build/, only the folders that make views writes, so that
+    the copy's first make remakes only what is out of date in this tree (make check's tests build it first)."""
     skipped = {".venv", ".git", "__pycache__", ".pytest_cache"} & set(names)
     if Path(folder) == ROOT / "build":
         skipped |= set(names) - VIEWS
@@ -40,3 +36,23 @@ def test_second_make_does_nothing(tmp_path):
     os.utime(copy / "cells" / "ebd_inv_1" / "sticks.toml")
     assert make(copy, "-q", "views").returncode == 1  # 1: something to remake
     assert "ebbdelay.compile" in make(copy, "-n", "views").stdout
+
+
+def test_an_edit_of_one_cell_characterises_that_cell_alone(tmp_path):
+    copy = tmp_path / "ebbdelay"
+    shutil.copytree(ROOT, copy, ignore=skip)
+    first = make(copy, "views")
+    assert first.returncode == 0, first.stderr
+
+    # ebd_inv_1's PMOS narrower in its sticks and in the committed schematic that extraction matches
+    sticks, schematic = copy / "cells/ebd_inv_1/sticks.toml", copy / "cdl/ebd_inv_1.cdl"
+    sticks.write_text(sticks.read_text().replace("wp = 2.0", "wp = 1.9"))
+    schematic.write_text(schematic.read_text().replace("w='2u'", "w='1.9u'"))
+    done = make(copy, "views")
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    assert re.findall(r"-m ebbdelay\.compile (\S+)", done.stdout) == ["cells/ebd_inv_1"]
+    assert re.findall(r"signoff extract \S+ (\S+)", done.stdout) == ["ebd_inv_1"]
+    assert re.findall(r"-m ebbdelay\.char --cells (\S+)", done.stdout) == ["ebd_inv_1"]
+    planned = re.findall(r"ebbdelay\.char: planned (.*), \d+ workers", done.stdout)
+    assert planned == ["at most 128 transients (30 probes, 98 grid points) and 2 leakage runs: 1 logic cells at 2 corners"]
+    assert "ebbdelay.char.assemble" in done.stdout

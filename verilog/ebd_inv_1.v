@@ -8,7 +8,7 @@ module ebd_inv_1 (A, Y);
   specify
     // ns, from the Liberty ebbdelay_tt_3p3V_25C
     // A -> Y: cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 12.2 fF (index_2 point 2)
-    (A => Y) = (0.134008, 0.0973579);
+    (A => Y) = (0.13401, 0.0973522);
   endspecify
 endmodule
 `endcelldefine

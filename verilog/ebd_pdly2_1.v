@@ -10,15 +10,15 @@ module ebd_pdly2_1 (A, D0, D1, X);
   specify
     // ns, from the Liberty ebbdelay_tt_3p3V_25C
     // A -> X: the when !D0&!D1 group's cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 7.07 fF (index_2 point 4)
-    if (D0 == 1'b0 && D1 == 1'b0) (A => X) = (2.86842, 3.31608);
+    if (D0 == 1'b0 && D1 == 1'b0) (A => X) = (2.86853, 3.31739);
     // A -> X: the when !D0&D1 group's cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 7.07 fF (index_2 point 4)
-    if (D0 == 1'b0 && D1 == 1'b1) (A => X) = (3.71571, 4.03819);
+    if (D0 == 1'b0 && D1 == 1'b1) (A => X) = (3.71544, 4.03784);
     // A -> X: the when D0&!D1 group's cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 7.07 fF (index_2 point 4)
-    if (D0 == 1'b1 && D1 == 1'b0) (A => X) = (3.29014, 3.65472);
+    if (D0 == 1'b1 && D1 == 1'b0) (A => X) = (3.28999, 3.65449);
     // A -> X: the when D0&D1 group's cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 7.07 fF (index_2 point 4)
-    if (D0 == 1'b1 && D1 == 1'b1) (A => X) = (4.13652, 4.49267);
+    if (D0 == 1'b1 && D1 == 1'b1) (A => X) = (4.13616, 4.49202);
     // A -> X: the default (no when) group's cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 7.07 fF (index_2 point 4)
-    ifnone (A => X) = (4.13652, 4.49267);
+    ifnone (A => X) = (4.13616, 4.49202);
   endspecify
 endmodule
 `endcelldefine

@@ -35,7 +35,7 @@ def read_fragment(path, cell, corner):
     if not match or match.groups() != (cell, corner.name, corner.library, GENERATOR):
         raise CharError(f"{path}: its first line is not that of {cell}'s fragment at {corner.name}: {first[:120]!r}")
     group = liberty.parse(f"library (fragment) {{\n{body}}}\n", str(path))
-    if [c.args for c in group.groups] != [[cell]] or group.attributes:
+    if [(g.kind, g.args) for g in group.groups] != [("cell", [cell])] or group.attributes:
         raise CharError(f"{path}: holds {', '.join(g.kind + str(g.args) for g in group.groups) or 'nothing'}, not "
                         f"the one cell group of {cell}")
     return body.rstrip("\n")

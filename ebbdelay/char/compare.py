@@ -3,7 +3,6 @@
 import argparse
 import dataclasses
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -31,7 +30,9 @@ class Point:
 
     @property
     def off_pct(self):
-        return 100 * (self.new - self.old) / abs(self.old) if self.old else math.inf
+        if self.old == 0:
+            return 0.0 if self.new == 0 else math.inf
+        return 100 * (self.new - self.old) / abs(self.old)
 
     @property
     def off_ps(self):
@@ -99,11 +100,15 @@ def worst(found, energy):
     return max(chosen, key=lambda p: min(abs(p.off_pct) / DELAY_PCT, abs(p.off_ps) / DELAY_PS))
 
 
+def _off(point):
+    return f"{point.off_pct:+.2f} %" if point.energy else f"{point.off_ps:+.2f} ps, {point.off_pct:+.2f} %"
+
+
 def table_text(rows, reference):
     """The Markdown table: one row a cell and corner, its worst timing and energy points, and every miss."""
     lines = [BEGIN, "",
              f"Each table of each timing and internal_power group, at its four grid corners and the specify point, "
-             f"against the same tables made with a fixed 5 ps step ({reference}). Bounds: delay and transition within "
+             f"against the same tables made with a fixed 5 ps step and the earlier windows ({reference}). Bounds: delay and transition within "
              f"{DELAY_PCT:g} % or {DELAY_PS:g} ps, energy within {ENERGY_PCT:g} %.", "",
              "| corner | cell | points | worst delay or transition | worst energy | outside the bounds |",
              "|---|---|---|---|---|---|"]
@@ -117,21 +122,14 @@ def table_text(rows, reference):
                      f"{energy.off_pct:+.2f} %, {energy.group} {energy.table} at {energy.slew_ns:g} ns, "
                      f"{energy.load_ff:g} fF | {len(outside)} |")
     lines.append("")
-    lines += ([f"Outside the bounds: {', '.join(f'{c} {p.name} ({p.off_ps:+.2f} ps, {p.off_pct:+.2f} %)' for c, p in misses)}."]
+    lines += ([f"Outside the bounds: {', '.join(f'{c} {p.name} ({_off(p)})' for c, p in misses)}."]
               if misses else ["No point lies outside the bounds."])
     return "\n".join(lines + ["", END]), misses
 
 
-def _reference(revision, path):
-    done = subprocess.run(["git", "show", f"{revision}:{path}"], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise CharError(f"{revision}:{path} can't be read: {done.stderr.strip()}")
-    return liberty.parse(done.stdout, f"{revision}:{path}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="compare the built Liberty with a committed one")
-    parser.add_argument("--reference", required=True, help="the commit whose lib/ holds the tables compared with")
+    parser.add_argument("--reference", required=True, help="the folder of the Liberty compared with, one a corner")
     parser.add_argument("--built", default="build/lib")
     parser.add_argument("--document", default="docs/design.md", help="the table replaces the block between markers")
     args = parser.parse_args(argv)
@@ -140,10 +138,10 @@ def main(argv=None):
         rows = []
         for corner in s.corners:
             name = f"{corner.library}.lib"
-            found = points(liberty.read(Path(args.built) / name), _reference(args.reference, f"lib/{name}"),
+            found = points(liberty.read(Path(args.built) / name), liberty.read(Path(args.reference) / name),
                            s.specify_slew_ns, s.specify_load_ff, name)
             rows += [(corner.name, cell, [p for p in found if p.cell == cell]) for cell in sorted({p.cell for p in found})]
-        text, misses = table_text(rows, f"the committed Liberty at {args.reference}")
+        text, misses = table_text(rows, args.reference)
         document = Path(args.document).read_text()
         if document.count(BEGIN) != 1 or document.count(END) != 1:
             raise CharError(f"{args.document}: needs one line {BEGIN!r} and one {END!r}")

@@ -99,40 +99,92 @@ datasheets are not written yet. A cell of the generator outside the cell table h
 
 ## 4. Characterisation
 
-`make libs` runs `signoff extract` (Magic, matched with the committed CDL: the netlist that sign-off's
-`arcs` re-simulates) and then `python -m ebbdelay.char`, which writes one Liberty a corner. The corners are
-the specification's (`signoff/ebbdelay.limits.toml`): tt, 3.3 V, 25 C, and ss, 3.0 V, 125 C, each on
-the kit's `cornerMOShv.lib` section `mos_tt` or `mos_ss`. Everything else is in `char/ebbdelay.char.toml`;
-the Liberty header is `char/header.lib`, and it states the index, step, thresholds and driver.
+`make libs` extracts each cell with `signoff extract` (Magic, matched with the committed CDL: the netlist that
+sign-off's `arcs` re-simulates), characterises it with `python -m ebbdelay.char --cells CELL --fragments
+build/lib/cells`, which writes one Liberty fragment a cell and corner, and assembles the library's Liberty, one file
+a corner, with `python -m ebbdelay.char.assemble`. The corners are the specification's (`signoff/ebbdelay.limits.toml`):
+tt, 3.3 V, 25 C, and ss, 3.0 V, 125 C, each on the kit's `cornerMOShv.lib` section `mos_tt` or `mos_ss`. Everything
+else is in `char/ebbdelay.char.toml`; the Liberty header is `char/header.lib`, and it states the index, the step
+and window rules, the thresholds and the driver.
 
 | part | what | code |
 |---|---|---|
-| settings | the index (7 input slews, 0.04 to 3.2 ns), the load ladder, the 5 ps maximum step, 50 % delay and 20-80 % slew thresholds, the straight-ramp driver; each refused naming its line if garbled | `ebbdelay/char/settings.py` |
-| arcs | each output's arcs from the manifest's function, their sense and sensitising side states (non-unate arcs are refused); the picks: each output's one load index (the greatest of its arcs' side states' least loads), the default group's tables (the greatest over the side states, point by point), the window | `ebbdelay/char/arcs.py` |
-| decks | one transient a grid point covers both input edges: delays, transitions, the VDD charge and the input's charge of each half period, and the output at each half's end; one DC deck solves every input state for leakage | `ebbdelay/char/deck.py` |
-| runs | a pool of `-j` workers (Make passes `nproc`), each in its own folder `build/char/w<k>/`, one ngspice thread a run (`set num_threads=1`, and a fixed seed, `set rndseed=1`, though no deck draws a random number), HOME set to the folder so that no user's `.spiceinit` is read | `ebbdelay/char/run.py` |
-| Liberty | the writer and a reader of Liberty groups (for the Verilog specify and the tests) | `ebbdelay/char/liberty.py` |
+| settings | the index (7 input slews, 0.04 to 3.2 ns), the load ladder, the step and window rules, 50 % delay and 20-80 % slew thresholds, the straight-ramp driver; each refused naming its key if garbled or past its limit | `ebbdelay/char/settings.py` |
+| arcs | each output's arcs from the manifest's function, their sense and sensitising side states (non-unate arcs are refused); the picks: each output's one load index, the default group's tables, each point's window and step, the planned count | `ebbdelay/char/arcs.py` |
+| decks | one deck a grid point: the input's rising edge, then its falling edge in a run of its own from its operating point; each prints the delay, transition, settling, VDD charge and input charge of its edge and the output at its end. One DC deck solves every input state for leakage | `ebbdelay/char/deck.py` |
+| runs | a pool of `-j` workers (Make passes `nproc`), each in its own folder `build/char/<cell>/w<k>/`, one ngspice thread a run (`set num_threads=1`, `set rndseed=1`), HOME set to the folder so that no user's `.spiceinit` is read | `ebbdelay/char/run.py` |
+| Liberty | the writer, the fragments and their assembly, a reader of Liberty groups (for the Verilog specify and the tests) | `ebbdelay/char/liberty.py`, `ebbdelay/char/assemble.py` |
 
-Two rounds of runs. Probes: for each arc and side state, a transient at the fastest slew for each load
-of the ladder (0.5 to 20 fF) and two at the largest load (100 fF). From them: the least load, the first of
-the ladder where both output transitions reach 40 ps (so that sign-off's 5 % is at least 2 ps); the
-window after each ramp, 4 times the longest settling seen (at least 1 ns); and a transient of its own for
-each input that switches no output (a code pin such as ebd_pdly2_1's D0), a 0.04 ns ramp up and down with the
-other inputs at 0 V, whose charge over VDD is its capacitance. Then the grid: every side state of every arc, 7 slews x 7 loads, the loads from
-the output's least to 100 fF in equal ratios, one index for all of an output's arcs (design review T2). An arc
-with one side state is one timing group, as before; an arc with more has one group a side state, with `when`
-and `sdf_cond`, and a default group whose delays, transitions and energies are each the greatest over the side
-states, point by point, so the default is the slowest wherever on the grid a side state is slowest (no landed cell
-has such an arc yet; `tests/cases/char/case_pdly2` and the tests in `tests/test_char.py` hold it). Energy of an output edge is the VDD source's energy over the half
-period, less leakage and, on a rising output, the load's C x VDD^2; pin capacitance is the input's
-charge over VDD, the mean over the arc's grid; leakage is each input state's DC power from every source.
+A cell is characterised in four rounds of runs, each over the pool.
 
-A run that exits non-zero, prints an ngspice error or a failed measure, or leaves an output more than
-2 % of VDD from its rail at a half period's end stops characterisation, naming the cell, corner and
-point and the run's log; a missing extracted netlist, or one whose `.subckt` ports differ from the
-manifest's, stops it too. Nothing is written until every corner is whole. The characteriser prints the
-number of planned transients first, and the Liberty header states it; `tests/test_char.py` counts them by hand
-for the landed library and bounds them (design review R8).
+1. Scouts: for each arc and side state, the largest load (100 fF) at the fastest and slowest slew, with a 40 ns
+   window at the ceiling step, and the DC leakage of every input state.
+2. The ladder's first load (0.5 fF) at the fastest slew, and a run of its own for each input that switches no output
+   (a code pin such as `ebd_pdly2_1`'s D0: a 0.04 ns ramp up and down, the other inputs at 0 V, its charge over VDD
+   is its capacitance).
+3. The rest of the ladder (1 to 20 fF), only for a side state whose output edges at the first load are shorter than
+   40 ps. The least load is the first of the ladder where both output edges reach 40 ps, so that sign-off's 5 % is
+   at least 2 ps; each output has one index, from the greatest least load of its arcs' side states to 100 fF in
+   equal ratios (design review T2).
+4. The grid: every side state of every arc, 7 slews x 7 loads.
+
+Each edge runs from the DC operating point of the state before it, so no edge depends on how far the one before it
+had settled. Its window after the ramp is 2.5 times the output's settling (from the ramp's end until it is within 2 %
+of its rail), read at that load from the ladder and the fast scout by straight lines, or the slow scout's if later,
+and at least 1 ns. ngspice's largest step is 0.1 of the shorter of the input's slew and the output's transition at
+the fastest slew and that load, held within 5 and 50 ps. Both rules are stated in the Liberty header and refused
+past their limits: a fraction above 0.25 (fewer than four steps across the edge), a floor below 0.1 ps, and a
+ceiling below the floor or above 100 ps, the largest step measured against the 5 ps rule. ngspice 45 stops now and
+then with "Timestep too small" at a run's stop time itself; such a deck is run again with its largest step 2 % smaller,
+three tries at most, and any other failure stops characterisation.
+
+An arc with one side state is one timing group; an arc with more has one group a side state, with `when` and
+`sdf_cond`, and a default group whose delays, transitions and energies are each the greatest over the side states,
+point by point, so the default is the slowest wherever on the grid a side state is slowest. Energy of an output edge
+is the VDD source's energy over its run, less leakage and, on a rising output, VDD times the load's charge at the
+run's end; pin capacitance is the input's charge over VDD, the mean over the arc's grid; leakage is each input
+state's DC power from every source.
+
+A run that exits non-zero, prints an ngspice error or a failed measure, or leaves an output more than 2 % of VDD
+from its rail at its end stops characterisation, naming the cell, corner and point and the run's log; a missing
+extracted netlist, or one whose `.subckt` ports differ from the manifest's, stops it too. Nothing is written until
+the cell is whole. The assembler refuses a missing fragment, a fragment of no library cell, and a fragment whose
+first line names another cell or corner or whose text is not that one cell's group, naming the fragment.
+
+**Make.** Layout, extraction and each cell's fragments are targets of their own, and the compiler, the extraction
+rule and every writer leave a file alone where its content is unchanged. An edit of one cell's sticks therefore
+characterises that cell alone (`tests/test_make.py`, which reads the characteriser's planned count: at most 128
+transients for `ebd_inv_1`), where it used to characterise the library (design review V4). `make relib CELL=...`
+characterises one cell again and assembles the library around the other fragments as built; sign-off's fault
+`ramp_full_swing` builds so, on `ebd_inv_1`.
+
+**Cost.** The characteriser prints its planned count, at most 900 transients for the landed library, and the
+Liberty header states it; `tests/test_char.py` counts it by hand. Run times are in "CI times of ebbdelay".
+
+**Accuracy.** The tables of these rules were compared with the tables of the fixed 5 ps step and the longer window
+that the library's Liberty held before (the rebuilt netlists are the same), at each table's four grid corners and
+at the specify point (0.2 ns and the load nearest 10 fF), at tt and ss, by `python -m ebbdelay.char.compare`, which
+wrote the table below. The 5 ps tables are kept in `tests/cases/char/fixed_step/`, and
+`tests/test_char_compare.py` holds the committed Liberty to them at the same points.
+
+<!-- begin: table written by python -m ebbdelay.char.compare -->
+
+Each table of each timing and internal_power group, at its four grid corners and the specify point, against the same tables made with a fixed 5 ps step and the earlier windows (tests/cases/char/fixed_step). Bounds: delay and transition within 1 % or 2 ps, energy within 2 %.
+
+| corner | cell | points | worst delay or transition | worst energy | outside the bounds |
+|---|---|---|---|---|---|
+| tt | ebd_dly2_1 | 30 | +0.45 ps (+0.28 %), A-X fall_transition at 0.2 ns, 7.07 fF | +0.04 %, A-X fall_power at 3.2 ns, 100 fF | 0 |
+| tt | ebd_inv_1 | 30 | +0.88 ps (+0.09 %), A-Y fall_transition at 3.2 ns, 100 fF | +0.09 %, A-Y fall_power at 0.2 ns, 12.2 fF | 0 |
+| tt | ebd_pdly2_1 | 150 | -2.27 ps (-1.40 %), A-X when !D0&!D1 fall_transition at 0.04 ns, 0.5 fF | -0.53 %, A-X when !D0&!D1 fall_power at 0.04 ns, 0.5 fF | 1 |
+| tt | ebd_stbuf_1 | 30 | +1.27 ps (+0.17 %), A-X fall_transition at 3.2 ns, 100 fF | +0.02 %, A-X fall_power at 3.2 ns, 100 fF | 0 |
+| ss | ebd_dly2_1 | 30 | +0.45 ps (+0.19 %), A-X fall_transition at 0.2 ns, 7.07 fF | +0.03 %, A-X rise_power at 3.2 ns, 100 fF | 0 |
+| ss | ebd_inv_1 | 30 | +1.07 ps (+0.09 %), A-Y fall_transition at 3.2 ns, 100 fF | +0.15 %, A-Y rise_power at 0.04 ns, 100 fF | 0 |
+| ss | ebd_pdly2_1 | 150 | -5.23 ps (-2.10 %), A-X when !D0&!D1 fall_transition at 0.04 ns, 0.5 fF | -0.58 %, A-X when !D0&!D1 fall_power at 0.04 ns, 0.5 fF | 5 |
+| ss | ebd_stbuf_1 | 30 | +0.49 ps (+0.25 %), A-X rise_transition at 0.2 ns, 7.07 fF | +0.01 %, A-X fall_power at 3.2 ns, 100 fF | 0 |
+
+Outside the bounds: tt ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 0.04 ns, 0.5 fF (-2.27 ps, -1.40 %), ss ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 0.04 ns, 0.5 fF (-5.23 ps, -2.10 %), ss ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 0.04 ns, 100 fF (-12.82 ps, -1.21 %), ss ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 3.2 ns, 0.5 fF (-4.05 ps, -1.63 %), ss ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 3.2 ns, 100 fF (-12.29 ps, -1.16 %), ss ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 0.2 ns, 7.07 fF (-3.32 ps, -1.10 %).
+
+<!-- end: table written by python -m ebbdelay.char.compare -->
 
 The Verilog models' specify delays come from the tt Liberty: `cell_rise` and `cell_fall` at input slew
 0.2 ns and the index_2 load nearest 10 fF; each path's comment names the entry. Tap and fills are in the
