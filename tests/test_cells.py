@@ -161,13 +161,15 @@ def test_garbled_netlist_and_lef_fail(tmp_path):
 def _commands():
     from ebbdelay import circuits as circuits_mod, compile as compile_mod
     from ebbdelay.block import netlist, settings
-    from ebbdelay.char import __main__ as char_main
+    from ebbdelay.char import __main__ as char_main, assemble
     from ebbdelay.views import lef, verilog
     folder = "cells/case_incomplete_function"
     return {"compile": lambda: compile_mod.main([folder]), "circuits": lambda: circuits_mod.main([folder]),
             "lef": lambda: lef.main([folder]), "verilog": lambda: verilog.main([folder]),
             "catalog": lambda: catalog.main([]), "char": lambda: char_main.main(["--plan", "--settings", str(ROOT / "char" / "ebbdelay.char.toml"),
                                                           "--limits", str(ROOT / "signoff" / "ebbdelay.limits.toml")]),
+            "char assemble": lambda: assemble.main(["--settings", str(ROOT / "char" / "ebbdelay.char.toml"),
+                                                    "--limits", str(ROOT / "signoff" / "ebbdelay.limits.toml")]),
             "block netlist": lambda: netlist.main(["--out", "ebd_block.v"]),
             "block settings": lambda: settings.main(["--out", "settings"])}
 

@@ -1,4 +1,4 @@
-"""Characterise the library: python -m ebbdelay.char (--out FOLDER | --fragments FOLDER) [--cells ...]"""
+"""Characterise the library's cells into Liberty, one whole file a corner or one fragment a cell and corner."""
 
 import argparse
 import math
@@ -283,7 +283,7 @@ def characterise(library, s, work, extracted, lef, jobs, ngspice="ngspice"):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="characterise the library's cells")
     parser.add_argument("--cells", nargs="+", help="these cells alone (default: every library cell)")
-    where = parser.add_mutually_exclusive_group(required=True)
+    where = parser.add_mutually_exclusive_group()
     where.add_argument("--out", help="write one whole Liberty a corner into this folder")
     where.add_argument("--fragments", help="write one fragment a cell and corner into this folder")
     parser.add_argument("--work", default="build/char")
@@ -296,6 +296,8 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--plan", action="store_true", help="print the planned count and stop")
     args = parser.parse_args(argv)
+    if not (args.plan or args.out or args.fragments):
+        parser.error("one of --out, --fragments or --plan is needed")
     try:
         s = settings_mod.load(args.settings, args.limits)
         library, _ = cells.find()

@@ -1,12 +1,5 @@
 """A cell's timing arcs from its manifest, and the characteriser's picks: the least load, the load index an
-output's arcs share, the default of a conditional arc (the greatest of its side states, point by point), the window.
-
-An arc runs from an input to an output whose function it can switch. Its side states are the settings of the
-cell's other inputs under which it does; the output then follows the input (positive_unate) or its inverse
-(negative_unate) in every side state, or the arc is refused (non-unate arcs are not characterised yet). An arc of
-more than one side state is conditional: the Liberty holds one timing group for each side state (when, sdf_cond)
-and a default one. An input that switches no output (a code pin) has no arc.
-"""
+output's arcs share, the default of a conditional arc, each point's window and step, the planned count."""
 
 import dataclasses
 import itertools

@@ -1,10 +1,4 @@
-"""A pool of ngspice runs: one thread each (the decks set num_threads=1), as many at once as workers, each worker
-in its own run folder work/w<k>/. A run's deck and log stay in its worker's folder under the job's key.
-
-ngspice runs with HOME set to the worker's folder, so that no user's .spiceinit is read; the decks load the
-kit's models and compiled PSP model themselves. The first run that fails (an exit status, an ngspice error, a
-failed measure) stops the pool: what is queued is cancelled and CharError names the job's point and its log.
-"""
+"""A pool of ngspice runs, one run folder a worker; the first run that fails stops the pool."""
 
 import concurrent.futures
 import dataclasses

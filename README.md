@@ -11,7 +11,8 @@ in "Adding a cell to ebbdelay"; the findings of the plan's design reviews, with 
 
 ```
 make          # every view of every cell, built under build/ (layouts, schematics, LEF, Liberty, Verilog, cell table, row template)
-make libs     # characterisation alone: signoff extract, then ngspice at tt and ss into build/lib/
+make libs     # characterisation alone: signoff extract, then ngspice at tt and ss, one fragment a cell, into build/lib/
+make relib CELL=ebd_inv_1   # one cell characterised again, the library assembled around the other cells' fragments
 make block    # the routed block under build/block/ (OpenROAD, then KLayout merges its GDS)
 make cell STAGES=N LENGTH=L SCHMITT=on|off NAME=...   # a delay cell from parameters, under build/gen/NAME/ (below)
 make check    # the unit tests, then sign-off: signoff run signoff/ebbdelay.toml -j $(nproc)
@@ -129,9 +130,9 @@ specify takes the same entries), A rising / falling:
 
 | code D1D0 | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|
-| delay (ns) | 2.868 / 3.316 | 3.290 / 3.655 | 3.716 / 4.038 | 4.137 / 4.493 |
+| delay (ns) | 2.869 / 3.317 | 3.290 / 3.654 | 3.715 / 4.038 | 4.136 / 4.492 |
 
-Inputs: A 4.07 fF, D0 7.47 fF, D1 12.66 fF (tt). X's `max_capacitance` is 100 fF, the last load of its one index;
+Inputs: A 4.07 fF, D0 7.46 fF, D1 12.65 fF (tt). X's `max_capacitance` is 100 fF, the last load of its one index;
 there its output transition at the slowest input (3.2 ns) is 1.02 ns at tt and 1.59 ns at ss, inside the inputs'
 3.2 ns `max_transition` (`tests/test_char.py`). The Liberty has one A -> X timing group a code (`when`, `sdf_cond`)
 and a default group that is the greatest of the four, point by point.
@@ -177,12 +178,18 @@ Run as written above on 2026-12-21 at 69a2937 (with `-j 6`), twice:
 ## Liberty
 
 `lib/ebbdelay_tt_3p3V_25C.lib` and `lib/ebbdelay_ss_3p0V_125C.lib`: NLDM, 7 input slews (0.04 to 3.2 ns, 20-80 %)
-x 7 loads (each output's least load, shared by its arcs, to 100 fF), delay at 50 % of VDD, a straight-ramp driver, ngspice at a 5 ps
-maximum step on the netlists that `signoff extract` writes; tap and fills as area only. Sign-off's `liberty`
-and `arcs` pass at both corners (`.ci/run` on a clean clone at 4bf36d0, 2026-12-21: liberty 70 of 70 items, arcs
-108 of 108, `ebd_pdly2_1`'s four `when` groups and its default among them). The header states the characteriser's planned count: 900 transients (214 probes, 686 grid points) and 8
-leakage runs for the four logic cells (`ebd_pdly2_1`'s four side states are each on the grid). `ebd_dly2_1`'s index_2 starts at the ladder's first load, 0.5 fF: its small
-output pair gives transitions of 40 ps and more there.
+x 7 loads (each output's least load, shared by its arcs, to 100 fF), delay at 50 % of VDD, a straight-ramp driver, on
+the netlists that `signoff extract` writes; tap and fills as area only. Each input edge is simulated from the DC
+operating point of the state before it, with ngspice's largest step 0.1 of the shorter of the input's slew and the
+output's transition (5 to 50 ps), for 2.5 times the output's settling at that load. Each cell is characterised into a
+fragment of its own, and the library is assembled from the fragments, so an edit of one cell characterises that cell
+alone. The header states the characteriser's planned count: at most 900 transients (214 probes, 686 grid points) and
+8 leakage runs for the four logic cells (`ebd_pdly2_1`'s four side states are each on the grid); 756 ran, since only
+`ebd_inv_1` needs the load ladder past its first point. `ebd_dly2_1`'s index_2 starts at the ladder's first load,
+0.5 fF: its small output pair gives transitions of 40 ps and more there. Against the tables of the earlier fixed 5 ps
+step, delays and transitions lie within 1 % or 2 ps and energies within 2 % at every table's grid corners and
+specify point, except six points of `ebd_pdly2_1` code 00's fall transition (1.1 to 2.1 %), which are listed in
+`signoff/pending` ("The design of ebbdelay", section 4).
 Read them with `read_liberty` in OpenROAD or OpenSTA, and the LEF beside them. How they are made: "The
 design of ebbdelay", section 4.
 

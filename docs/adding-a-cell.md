@@ -132,9 +132,12 @@ functions, each with its sense and the side states that let it through; where an
 its own timing group (`when`, `sdf_cond`) and a default group takes the greatest of them point by point, and
 the Verilog's specify gets a conditional path for each and an `ifnone` path. An input in no output's function
 (a code pin) is an input with its own capacitance run and no arc. A non-unate arc (an XOR's) is refused, as is a cell of
-more than 7 inputs. The characteriser's first line gives the planned transients; `tests/test_char.py`
-holds a hand count of them for the landed library, which a new cell changes (update the count and the
-reasoning beside it). A cell with no output (a tap, a fill) goes into the Liberty as area only.
+more than 7 inputs. Each cell gets its own Liberty fragment at each corner (`build/lib/cells/`), and `make libs`
+assembles the library from them, so a new cell adds its own characterisation and nothing else. The characteriser's
+first line gives the planned transients; `tests/test_char.py` holds a hand count of them for the landed library,
+which a new cell changes (update the count and the reasoning beside it), and "CI times of ebbdelay" projects the
+whole library from each cell's measured cost. A cell with no output (a tap, a fill) goes into the Liberty as area
+only.
 
 Sign-off reads the committed views (CDL, LEF, Verilog, its cell list) and the built layout. Its check
 `rebuilt` compares each committed view with the one just built from source: a new cell whose views were

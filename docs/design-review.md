@@ -15,7 +15,7 @@ as run by `make check` on 2026-12-20 (SIGNOFF OPEN, every failure on `signoff/pe
 | R6 | views rebuilt over their committed copies | fixed | every view is built under `build/`; `make views-commit` alone writes the committed copies (`cdl/`, `lef/`, `verilog/`, `docs/row-template.md`, `docs/cells.md`, `signoff/ebbdelay.cells.toml`, and the fixture's views in `tests/cases/ebd_case_break_1/`); nine `[[rebuilt]]` pairs (four at the first landing). Run once on 2026-12-20: `lef/ebd_inv_1.lef` with one pin rectangle moved 10 nm, `signoff run ... --only rebuilt` gave FAIL "lef/ebd_inv_1.lef: differs from build/lef/ebd_inv_1.lef"; the file was then restored |
 | R7 | peak supply current has no second check | lands with the supply study | not yet: `todo:study:supply_noise`, `ebbdelay:spec:supply_peak` |
 | R8 | CI timed on 8 cores, machine may have 2 | fixed for the landed library | `docs/ci-times.md` (`make check` on 8 cores and under `taskset -c 0,1`, with characterisation: 95 s and 139 s at e0c852f; `.ci/run` on 8 cores 438 s and `taskset -c 0,1 make check` 566 s at f35d13b, with `ebd_stbuf_1`); `signoff run -j $(nproc)` and `ebbdelay.char -j $(nproc)`, one ngspice thread a run; `tests/test_char.py::test_planned_count_of_the_landed_library` counts the planned transients by hand (256 since `ebd_stbuf_1`: 60 probes and 196 grid points) and bounds them at 2,400 (20 minutes on 2 cores at 1 s each) |
-| R9 | 0.4 s per transient only at a step too coarse for 2 ps | fixed | `char/ebbdelay.char.toml` `max_step_ps = 5`, which `tests/test_char.py::test_transient_deck_sets_the_5_ps_step_and_one_thread` reads from the deck's `tran` line; least load of each table from a ladder so that both transitions reach 40 ps (`test_committed_liberty_index_and_limits`); one transient a grid point for both edges and the energy; sign-off `arcs` 18 of 18 at tt and ss (`make check`, e0c852f); 0.29 core-seconds a run (`taskset -c 0,1 make libs JOBS=2`: 130 ngspice runs in 18.6 s) |
+| R9 | 0.4 s per transient only at a step too coarse for 2 ps | fixed | at first `max_step_ps = 5`; since the issue "Characterisation within budget" the largest step is 0.1 of the shorter of the input's slew and the output's transition, within 5 and 50 ps (`char/ebbdelay.char.toml`), held by the accuracy table of "The design of ebbdelay", section 4, and `tests/test_char_compare.py`; least load of each table from a ladder so that both transitions reach 40 ps (`test_committed_liberty_index_and_limits`); one transient a grid point for both edges and the energy; sign-off `arcs` 18 of 18 at tt and ss (`make check`, e0c852f); 0.29 core-seconds a run (`taskset -c 0,1 make libs JOBS=2`: 130 ngspice runs in 18.6 s) |
 | R10 | the Schmitt-vs-chain row cannot be met on total peak | lands with the supply study | the row `supply_vs_chain` is a stretch row (internal peak), so it gates nothing and has no pending row; `todo:study:supply_noise` |
 
 ## Second review of the plan (cases found by reading; issue "Cases from a second review of the plan")
@@ -74,3 +74,13 @@ Rows T3-T5 landed with the generator and `ebd_dly2_1`; T1 and T2 with `ebd_pdly2
 | T3 | the generator's trigger margin is held by nothing | fixed for the cell table | bench `dly2_trigger` (`benches/hyst.py --cell ebd_dly2_1 --node trig`, a DC sweep of the trigger's own input node up and down) and the project's row `dly2_trigger_margin` (`signoff/ebbdelay.benches.toml`, min 0.20 over 3.0-3.6 V and -40-125 C at tt and ss, as `stbuf_margin`): least 0.263 at ss 3.0 V -40 C (`.ci/run` at 8e61333). A sweep that never switches back fails the bench (`tests/test_hyst.py`). A cell outside the table has the same row, `gen_trigger_margin`. sf and fs: 0.246 at fs 3.0 V -40 C ("Sizing study of ebd_dly2_1", the extracted cell; no row reads it; the product-code skew run comes with `ebd_pdly2_1`) |
 | T4 | a user's cell breaks the library's sign-off | fixed | `make cell` outside the table writes only under `build/gen/NAME/`; `tests/test_cell_command.py` builds `ebd_citest_1` (N 1, L 1.0 um, Schmitt off) and shows every file of the library's build paths unchanged and the library's `signoff run --only rebuilt,liberty,lef,lvs` verdict and items unchanged; `make check`'s sign-off then runs with the cell still in `build/gen/`. Library, table, fixture and kit names are refused: `tests/test_delay.py::test_a_parameter_past_its_limit_is_refused_naming_it` (`ebd_inv_1`, `ebd_dly2_1`, `ebd_case_break_1`, `sg13g2_inv_1`). The README names the checks that judge a user's cell and why `routed`, `rebuilt` and `faults` do not |
 | T5 | half the stage counts invert | fixed by construction | the input inverter stands where N is odd, so the inversions are even and X = A for every N (`tests/test_delay.py::test_the_polarity_is_fixed_by_the_input_inverter`); the written function X = A holds in a DC run of the generated schematic at N = 1 and 2, Schmitt on and off (`::test_the_written_function_holds_in_a_dc_run_of_the_schematic`); the command's `ebd_dly2_1` equals the table's by CDL bytes and by layout geometry, layer by layer (`::test_the_command_draws_the_table_cell_as_the_library_build_does`), as KLayout writes GDS timestamps |
+
+
+## Fourth turn: review of the budget, repair and core-cell issues
+
+Rows V4 and V5 landed with the issue "Characterisation within budget"; the runs are in "CI times of ebbdelay".
+
+| # | finding | where it stands | shown by |
+|---|---|---|---|
+| V4 | an edit of one cell re-characterises the library | fixed | layout (`build/gds/<cell>.gds`), extraction (`build/extracted/<cell>.spice`) and each cell's Liberty fragments (`build/lib/cells/<cell>.<corner>.lib`) are targets of their own; the compiler writes GDS without timestamps, and it, the extraction rule and every writer leave a file alone where its content is unchanged. `tests/test_make.py::test_an_edit_of_one_cell_characterises_that_cell_alone`: `ebd_inv_1`'s PMOS width edited in a built copy, `make views` compiles, extracts and characterises `ebd_inv_1` alone (the characteriser's planned count: at most 128 transients, 1 logic cell) and assembles the library. The assembler refuses a missing, an extra and a garbled fragment, and assembles what one whole run writes, byte for byte (`tests/test_char_assemble.py`) |
+| V5 | the budget issue's baseline was wrong | fixed | the baseline is the project's record: 465 s of `make views` on 8 cores at 5a96738 for 900 transients (4.1 core-seconds each), 596 s of unit tests and 3,597 s of faults in `.ci/run` at 4bf36d0. The savings are the step, the window, the ladder past its first point only where needed, and the fault's build (`ramp_full_swing` re-characterises `ebd_inv_1` alone, `make relib CELL=ebd_inv_1`, 21 s on one core); the tests' `make views` stays the library's one characterisation in CI |

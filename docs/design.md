@@ -186,6 +186,13 @@ Outside the bounds: tt ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 0.04 ns, 
 
 <!-- end: table written by python -m ebbdelay.char.compare -->
 
+The six points outside the bounds are `ebd_pdly2_1` code 00's falling X, and their cause is the edge's start, not
+the step. The earlier deck ran the falling edge after the rising one in the same transient; with code 00 some inner
+node of the switched-off units is still short of its DC value when the falling edge starts. At tt, 0.04 ns and
+0.5 fF, with a 5 ps step throughout, the earlier deck gave a fall transition of 162.67 ps after a 13 ns first half
+and 162.67 ps after a 40 ns one, and the new deck 160.39 ps from the operating point (runs of the two decks by hand
+on the extracted cell, not committed). They are listed in `signoff/pending` as `todo:miss:char_step_*`.
+
 The Verilog models' specify delays come from the tt Liberty: `cell_rise` and `cell_fall` at input slew
 0.2 ns and the index_2 load nearest 10 fF; each path's comment names the entry. Tap and fills are in the
 Liberty as area only (`dont_use`, `dont_touch`; fills `is_filler_cell`), as the kit lists its fills.
