@@ -123,7 +123,7 @@ skew: $(EXTRACTED) | $(DONE)
 	$(PY) benches/skew.py --out docs/skew-margins.md -j $(JOBS)
 
 test: | $(DONE)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q --durations=10 tests
 
 signoff: views block
 	signoff run signoff/ebbdelay.toml -j $(JOBS)
