@@ -49,8 +49,10 @@ def test_settings_read_the_specification_corners(s):
 
 
 def test_makefile_names_the_libraries_the_characteriser_writes(s):
-    names = re.search(r"^LIBS := (.*)$", (ROOT / "Makefile").read_text(), re.M)[1].split()
+    makefile = (ROOT / "Makefile").read_text()
+    names = re.search(r"^LIBS := (.*)$", makefile, re.M)[1].split()
     assert names == [f"build/lib/{c.library}.lib" for c in s.corners]
+    assert re.search(r"^CORNERS := (.*)$", makefile, re.M)[1].split() == [c.name for c in s.corners]
 
 
 @pytest.mark.parametrize("old, new, says", [
