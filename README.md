@@ -179,7 +179,9 @@ Run as written above on 2026-12-21 at 69a2937 (with `-j 6`), twice:
 
 `lib/ebbdelay_tt_3p3V_25C.lib` and `lib/ebbdelay_ss_3p0V_125C.lib`: NLDM, 7 input slews (0.04 to 3.2 ns, 20-80 %)
 x 7 loads (each output's least load, shared by its arcs, to 100 fF), delay at 50 % of VDD, a straight-ramp driver, on
-the netlists that `signoff extract` writes; tap and fills as area only. Each input edge is simulated from the DC
+the netlists that `signoff extract` writes; tap and fills as area only. Sign-off's `liberty` and `arcs` pass at both
+corners (`.ci/run` on a clean clone at 3c7fca0, 2026-12-21: liberty 70 of 70 items, arcs 108 of 108, `ebd_pdly2_1`'s
+four `when` groups and its default among them). Each input edge is simulated from the DC
 operating point of the state before it, with ngspice's largest step 0.1 of the shorter of the input's slew and the
 output's transition (5 to 50 ps), for 2.5 times the output's settling at that load. Each cell is characterised into a
 fragment of its own, and the library is assembled from the fragments, so an edit of one cell characterises that cell

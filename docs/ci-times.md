@@ -1,8 +1,8 @@
 # CI times
 
-Design review R8: each landing that adds cells, corners or index points records `make check` on this
-machine and under `taskset -c 0,1` (the 2-core machine that CI may get), against a budget of 45 minutes
-on 2 cores. Each run started from an empty `build/` in a fresh clone beside the shared folder.
+Each landing that adds cells, corners or index points records `.ci/run` on 8 cores against 20 minutes and
+`taskset -c 0,1 make check` (the 2-core machine that CI may get) against 45 minutes, and projects both to the whole
+library (design review R8). Each run started from an empty `build/` in a fresh clone beside the shared folder.
 
 | date | commit | what ran | cores | wall time | verdict |
 |---|---|---|---|---|---|
@@ -29,6 +29,9 @@ on 2 cores. Each run started from an empty `build/` in a fresh clone beside the 
 | 2026-12-21 | bf12b10 | `.ci/run` with HOME unset, `CI=true` (the characteriser's conditional arcs, the skew run, bench `pdly` on a stand-in; `ebd_pdly2_1` not drawn) | 8 | 906 s | SIGNOFF OPEN, exit 0 |
 | 2026-12-21 | 5a96738 | `make views JOBS=8` after a change of `ebd_pdly2_1` (its layout, extraction and the whole characterisation, `ebbdelay.char -j 8`, 908 ngspice runs) | 8 | 465 s | views written |
 | 2026-12-21 | 4bf36d0 | `.ci/run` with HOME unset, `CI=true` (488 unit tests and 2 listed misses; `signoff run -j 8`, six faults), a second clone's `.ci/run` running beside it for its last 35 minutes | 8 | 4342 s | SIGNOFF FAIL, exit 2: `faults` 5 of 6 (below) |
+| 2026-12-21 | 3c7fca0 | `.ci/run` with HOME unset, `CI=true` (565 unit tests and 8 listed misses; `signoff run -j 8`, six faults) | 8 | 572 s | SIGNOFF FAIL, exit 1: `spec`, three pending rows under which nothing failed (removed at 63ea06c); every other check passed |
+| 2026-12-21 | 3c7fca0 | `taskset -c 2-7 make libs JOBS=6` after the tree's `.ci/run` (the fragments and the Liberty removed; 756 transients and 8 leakage runs), a 2-core `make check` running beside it | 6 | 112.7 s | Liberty written |
+| 2026-12-21 | 63ea06c | `taskset -c 0,1 make check JOBS=2` (venv from PyPI; 565 unit tests and 8 listed misses; `signoff run -j 2`) | 2 | 1176 s | SIGNOFF OPEN |
 
 Contents at 4e437aa: cells `ebd_inv_1`, `ebd_tap_1` and the fixture `ebd_case_break_1`; no characterisation
 yet (no transients). The longest checks were drc and abutment (10 to 15 s each on 8 cores) and the one fault.
@@ -88,3 +91,53 @@ and 59 (on X's strap in both widths); the fault's patched compiler then compiles
 the move). Not run: `taskset -c 0,1 make check`. From the runs above it would exceed the 45-minute budget on 2 cores:
 the tests' characterisation alone is about 60 core-minutes, and `ramp_full_swing`'s one-core re-characterisation
 about 55 minutes whatever the cores.
+
+Contents at 63ea06c (and 3c7fca0): the cells of 4bf36d0, characterised under the rules of "The design of ebbdelay",
+section 4: each edge from its operating point, ngspice's largest step 0.1 of the shorter of the input's slew and the
+output's transition (5 to 50 ps), a window of 2.5 times the output's settling at each point, and the load ladder past
+its first point only where the first gives an edge under 40 ps. The characteriser plans at most 900 transients (214
+probes, 686 grid points) and ran 756, since only `ebd_inv_1` needs the whole ladder. `make libs` took 112.7 s on 6
+workers, 0.89 core-seconds a transient run (wall time x workers / 756), against 4.1 at 5a96738. The unit tests took 283 s
+on 8 cores and 576 s on 2, against 596 s on 8 cores at 4bf36d0. Sign-off's fault `ramp_full_swing` now characterises `ebd_inv_1`
+alone and assembles the library around the other fragments (`make relib CELL=ebd_inv_1`: 21 s on one core, 128
+transients, run by hand in a copy with the patch); `faults` took 102 s on 8 cores and 199 s on 2, against 3,597 s at
+4bf36d0. Several grid points in one ngspice process were not tried: a process that loads the models and solves one
+operating point takes about 0.1 s (`ebd_inv_1`'s leakage run), which is most of an inverter transient (0.15 s) but
+under a tenth of `ebd_pdly2_1`'s (1.24 s), the cell that sets the cost.
+
+Unit tests that took over 30 s (`make test` prints the ten longest) at 63ea06c on 2 cores:
+`tests/test_cell_command.py` (452 s) runs `make views`, the library's one characterisation in CI, which `make
+check` then reuses, and `make cell` of `ebd_citest_1` with its own characterisation (128 transients at most);
+`tests/test_pdly.py`'s set-up of `test_the_stand_in_meets_the_sizing_study` (38 s) runs the sizing study's sweeps on
+the schematic stand-in. `tests/test_make.py::test_an_edit_of_one_cell_characterises_that_cell_alone` took 22 s: it
+characterises `ebd_inv_1` alone in a copy.
+
+Each cell's measured cost (core-seconds of ngspice runs on 8 workers, from a run of the characteriser at 3c7fca0's code
+and settings under a wrapper that timed each ngspice run, apart from make and not committed; its Liberty was
+byte-equal to `make libs`'s) and the projection to the
+whole library of 16 cells, a cell not built yet taken as its nearest built cell:
+
+| cell | taken as | transients | core-seconds |
+|---|---|---|---|
+| `ebd_inv_1` | measured | 128 | 18.6 |
+| `ebd_stbuf_1` | measured | 104 | 30.8 |
+| `ebd_dly2_1` | measured | 104 | 81.4 |
+| `ebd_pdly2_1` | measured | 420 | 518.7 |
+| `ebd_tap_1`, `ebd_fill_1`, `ebd_fill_2` | measured: area only | 0 | 0 |
+| `ebd_buf_1` | `ebd_stbuf_1` | 104 | 30.8 |
+| `ebd_tie_1` | no input: leakage only | 0 | 0 |
+| `ebd_dly1_1`, `ebd_hold_1` | `ebd_dly2_1` each | 208 | 162.8 |
+| `ebd_dly3_1` | `ebd_dly2_1`, twice its windows (2-4 ns) | 104 | 162.8 |
+| `ebd_sttune_1` | `ebd_stbuf_1` with four side states | 416 | 123.2 |
+| `ebd_stnand2_1`, `ebd_stnor2_1` | `ebd_stbuf_1`, two arcs each | 416 | 123.2 |
+| `ebd_pdly3_1` | twice `ebd_pdly2_1` | 840 | 1037.4 |
+| whole library | | 2944 | 2289.7 |
+
+With the 4 % that `make libs` spent past the runs (676 core-seconds of wall time x workers, against the 650 of the
+timed run), the whole
+library's characterisation is about 2,380 core-seconds: 0.81 a transient, about 300 s on 8 cores and 1,190 s on 2.
+Against the runs above, that adds about 215 s to `.ci/run` on 8 cores and 850 s to `make check` on 2. Sign-off's
+simulating checks (`logic`, `arcs`, `spec`) grow with the cells too: taken as twice today's (about 200 s of sign-off on
+8 cores and 480 s on 2), `.ci/run` comes to about 1,000 s (17 minutes) of its 20, and `taskset -c 0,1 make check` to
+about 2,500 s (42 minutes) of its 45. The 2-core figure is close to its budget: `ebd_pdly3_1` alone is 45 % of the
+projected characterisation, so its index or its side states are the first place to cut by count.

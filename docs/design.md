@@ -152,7 +152,9 @@ the cell is whole. The assembler refuses a missing fragment, a fragment of no li
 first line names another cell or corner or whose text is not that one cell's group, naming the fragment.
 
 **Make.** Layout, extraction and each cell's fragments are targets of their own, and the compiler, the extraction
-rule and every writer leave a file alone where its content is unchanged. An edit of one cell's sticks therefore
+rule and every writer leave a file alone where its content is unchanged. Such a file keeps its old time, so its own
+rule runs again at the next make (a second or two a cell) until its content changes, but nothing after it does. An
+edit of one cell's sticks therefore
 characterises that cell alone (`tests/test_make.py`, which reads the characteriser's planned count: at most 128
 transients for `ebd_inv_1`), where it used to characterise the library (design review V4). `make relib CELL=...`
 characterises one cell again and assembles the library around the other fragments as built; sign-off's fault
