@@ -13,6 +13,13 @@ def write_whole(path, text):
     keep_changed(partial, path)
 
 
+def write_all(program, texts):
+    """Each {path: text} written whole, and said so."""
+    for path, text in texts.items():
+        write_whole(path, text)
+        print(f"{program}: wrote {path}")
+
+
 def keep_changed(partial, path):
     """partial renamed to path, unless path holds the same bytes: then it is left alone, its time too, so that Make
     remakes nothing that depends on it."""

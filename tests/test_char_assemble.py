@@ -5,6 +5,7 @@ import pytest
 from conftest import ROOT
 from ebbdelay import cells
 from ebbdelay.char import POINTS, CharError, arcs, liberty, settings
+from ebbdelay.char import __main__ as char_main
 from ebbdelay.char.assemble import assemble, fragment_name, fragment_text, main
 
 SETTINGS = ROOT / "char" / "ebbdelay.char.toml"
@@ -121,3 +122,12 @@ def test_main_names_a_missing_fragment_and_writes_nothing(tmp_path, s, monkeypat
     missing.write_text(kept)
     assert main(["--fragments", str(folder), "--out", str(out)]) == 0
     assert sorted(p.name for p in out.iterdir()) == sorted(f"{c.library}.lib" for c in s.corners)
+
+
+def test_a_whole_run_writes_one_liberty_a_corner(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert char_main.main(["--cells", "ebd_tap_1", "ebd_fill_1", "--out", str(tmp_path), "--lef", "lef",
+                           "--work", str(tmp_path / "work")]) == 0
+    top = liberty.read(tmp_path / "ebbdelay_tt_3p3V_25C.lib")
+    assert [c.args[0] for c in top.find("cell")] == ["ebd_fill_1", "ebd_tap_1"]
+    assert (tmp_path / "ebbdelay_ss_3p0V_125C.lib").is_file()

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from .. import cells
-from ..files import write_whole
+from ..files import write_all
 from ..views.catalog import CatalogError, lef_size
 from . import POINTS, CharError, arcs, deck, liberty, run, settings as settings_mod
 from .assemble import fragment_name, fragment_text
@@ -79,7 +79,7 @@ class Cell:
                        tuple(deck.TRANSIENT_FIGURES), where)
 
     def _figures(self, results, kind, arc, state, slew, load):
-        """A transient's figures, refused unless its output settled in both half periods."""
+        """A transient's figures, refused unless its output settled in both runs."""
         key = self._key(kind, arc, state, slew, load)
         figures = results[key]
         self._settled(arc, figures, f"{self.where}, {kind} {arc.input} -> {arc.output}{_state_text(state)}, slew "
@@ -311,11 +311,11 @@ def main(argv=None):
             print(f"ebbdelay.char: planned {arcs.plan_text([m for m in chosen if m.outputs], s)}")
             return 0
         plan = arcs.plan_text([m for m in library if m.outputs], s)
-        if args.out:
-            header = liberty.header_template(args.header)
+        liberty.header_template(args.header)
         found = characterise(chosen, s, args.work, args.extracted, args.lef, args.jobs, args.ngspice)
         if args.out:
-            written = {Path(args.out) / f"{corner.library}.lib": liberty.library_text(s, corner, data, header, plan)
+            written = {Path(args.out) / f"{corner.library}.lib": liberty.library_text(s, corner, data, args.header,
+                                                                                      plan)
                        for corner, data in found.items()}
         else:
             written = {Path(args.fragments) / fragment_name(cell.name, corner): fragment_text(cell, s, corner)
@@ -323,9 +323,7 @@ def main(argv=None):
     except (CharError, cells.ManifestError) as error:
         print(f"ebbdelay.char: {error}", file=sys.stderr)
         return 1
-    for path, text in written.items():
-        write_whole(path, text)
-        print(f"ebbdelay.char: wrote {path}")
+    write_all("ebbdelay.char", written)
     return 0
 
 
