@@ -108,7 +108,8 @@ def table_text(rows, reference):
     """The Markdown table: one row a cell and corner, its worst timing and energy points, and every miss."""
     lines = [BEGIN, "",
              f"Each table of each timing and internal_power group, at its four grid corners and the specify point, "
-             f"against the same tables made with a fixed 5 ps step and the earlier windows ({reference}). Bounds: delay and transition within "
+             f"against the same tables made with a fixed 5 ps step and the earlier windows ({reference}). "
+             f"Bounds: delay and transition within "
              f"{DELAY_PCT:g} % or {DELAY_PS:g} ps, energy within {ENERGY_PCT:g} %.", "",
              "| corner | cell | points | worst delay or transition | worst energy | outside the bounds |",
              "|---|---|---|---|---|---|"]
@@ -140,7 +141,8 @@ def main(argv=None):
             name = f"{corner.library}.lib"
             found = points(liberty.read(Path(args.built) / name), liberty.read(Path(args.reference) / name),
                            s.specify_slew_ns, s.specify_load_ff, name)
-            rows += [(corner.name, cell, [p for p in found if p.cell == cell]) for cell in sorted({p.cell for p in found})]
+            rows += [(corner.name, cell, [p for p in found if p.cell == cell])
+                     for cell in sorted({p.cell for p in found})]
         text, misses = table_text(rows, args.reference)
         document = Path(args.document).read_text()
         if document.count(BEGIN) != 1 or document.count(END) != 1:

@@ -153,7 +153,8 @@ def load(path=SETTINGS, limits=LIMITS):
         top.fail("specify_corner", f"names no corner of {limits} ({', '.join(c.name for c in found)})")
     return Settings(
         library=library, models=kit_path("models"), osdi=kit_path("osdi"), delay_pct=mid, slew_low_pct=low,
-        slew_high_pct=high, step_fraction=fraction, step_floor_ps=floor, step_ceiling_ps=ceiling, slews_ns=slews, max_load_ff=max_load,
+        slew_high_pct=high, step_fraction=fraction, step_floor_ps=floor, step_ceiling_ps=ceiling, slews_ns=slews,
+        max_load_ff=max_load,
         least_transition_ps=_positive(top, "least_transition_ps"), ladder_ff=ladder, settle_factor=factor,
         min_window_ns=_positive(top, "min_window_ns"), probe_window_ns=_positive(top, "probe_window_ns"),
         settled_pct=settled, specify_corner=specify_corner, specify_slew_ns=specify_slew,
