@@ -32,6 +32,8 @@ library (design review R8). Each run started from an empty `build/` in a fresh c
 | 2026-12-21 | 3c7fca0 | `.ci/run` with HOME unset, `CI=true` (565 unit tests and 8 listed misses; `signoff run -j 8`, six faults) | 8 | 572 s | SIGNOFF FAIL, exit 1: `spec`, three pending rows under which nothing failed (removed at 63ea06c); every other check passed |
 | 2026-12-21 | 3c7fca0 | `taskset -c 2-7 make libs JOBS=6` after the tree's `.ci/run` (the fragments and the Liberty removed; 756 transients and 8 leakage runs), a 2-core `make check` running beside it | 6 | 112.7 s | Liberty written |
 | 2026-12-21 | 63ea06c | `taskset -c 0,1 make check JOBS=2` (venv from PyPI; 565 unit tests and 8 listed misses; `signoff run -j 2`) | 2 | 1176 s | SIGNOFF OPEN |
+| 2026-12-21 | 2a9c1fd | `.ci/run` with HOME unset, `CI=true` (565 unit tests and 8 listed misses; `signoff run -j 8`, six faults) | 8 | 530 s | SIGNOFF OPEN, exit 0 |
+| 2026-12-21 | 16962f1 | `.ci/run` with HOME unset, `CI=true` (566 unit tests and 8 listed misses; `signoff run -j 8`, six faults) | 8 | 514 s | SIGNOFF OPEN, exit 0 |
 
 Contents at 4e437aa: cells `ebd_inv_1`, `ebd_tap_1` and the fixture `ebd_case_break_1`; no characterisation
 yet (no transients). The longest checks were drc and abutment (10 to 15 s each on 8 cores) and the one fault.
@@ -105,6 +107,7 @@ transients, run by hand in a copy with the patch); `faults` took 102 s on 8 core
 operating point takes about 0.1 s (`ebd_inv_1`'s leakage run), which is most of an inverter transient (0.15 s) but
 under a tenth of `ebd_pdly2_1`'s (1.24 s), the cell that sets the cost.
 
+At 16962f1 on 8 cores the unit tests took 250 s, of them 148 s in `tests/test_cell_command.py`; `faults` took 105 s.
 Unit tests that took over 30 s (`make test` prints the ten longest) at 63ea06c on 2 cores:
 `tests/test_cell_command.py` (452 s) runs `make views`, the library's one characterisation in CI, which `make
 check` then reuses, and `make cell` of `ebd_citest_1` with its own characterisation (128 transients at most);
