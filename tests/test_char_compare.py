@@ -105,7 +105,8 @@ def _committed_points(corner):
 
 
 def _listed(corner, point):
-    return (corner, point.group, point.table, point.slew_ns, point.load_ff) in MISSES.values()
+    return point.cell == "ebd_pdly2_1" and (corner, point.group, point.table, point.slew_ns, point.load_ff) in \
+        MISSES.values()
 
 
 @pytest.mark.parametrize("corner", sorted(LIBRARIES))
@@ -115,7 +116,8 @@ def test_committed_liberty_lies_within_the_bounds_of_the_fixed_step(corner):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: ebd_pdly2_1 code 00's falling X starts from its operating point, "
-                                       "1.1 to 2.1 % faster than after a rising edge 13 ns before")
+                                       "1.1 to 2.1 % shorter than in the fixed-step tables, whose falling edge "
+                                       "followed the rising one in the same run")
 @pytest.mark.parametrize("case", sorted(MISSES))
 def test_listed_miss_of_the_fixed_step(case):
     corner, group, table, slew, load = MISSES[case]

@@ -82,7 +82,7 @@ def points(new, old, specify_slew_ns, specify_load_ff, where="Liberty"):
             if specify_slew_ns not in index_1:
                 raise CharError(f"{where}: {name} {group} {kind}: no input slew {specify_slew_ns:g} ns in index_1")
             last_1, last_2 = len(index_1) - 1, len(index_2) - 1
-            nearest = min(range(len(index_2)), key=lambda k: abs(math.log(index_2[k] * 1000 / specify_load_ff)))
+            nearest = liberty.nearest(index_2, specify_load_ff)
             at = [(0, 0), (0, last_2), (last_1, 0), (last_1, last_2), (index_1.index(specify_slew_ns), nearest)]
             for i, j in dict.fromkeys(at):
                 found.append(Point(name, group, kind, index_1[i], round(index_2[j] * 1000, 6), rows[i][j],

@@ -6,6 +6,7 @@ gives that the template lacks, or braces that do not pair is refused, naming the
 """
 
 import dataclasses
+import math
 import re
 import string
 from pathlib import Path
@@ -284,6 +285,11 @@ def numbers(text, where):
         return [float(x) for x in text.replace("\\", " ").split(",")]
     except ValueError:
         raise CharError(f"{where}: {text!r} is not a list of numbers") from None
+
+
+def nearest(index_ff, load_ff):
+    """The position of the index point nearest load_ff by ratio; index_ff in pF, as Liberty holds it."""
+    return min(range(len(index_ff)), key=lambda k: abs(math.log(index_ff[k] * 1000 / load_ff)))
 
 
 def table(group, where):

@@ -12,7 +12,6 @@ refused. Without --liberty (test fixtures) there is no specify block.
 """
 
 import argparse
-import math
 import sys
 
 from .. import cells
@@ -66,7 +65,7 @@ def _entry(timing, manifest, arc, slew_ns, load_ff, where):
         if slew_ns not in index_1:
             raise CharError(f"{where}: {manifest.name} {kind} has no input slew {slew_ns:g} ns in index_1")
         i = index_1.index(slew_ns)
-        j = min(range(len(index_2)), key=lambda k: abs(math.log(index_2[k] * 1000 / load_ff)))
+        j = liberty.nearest(index_2, load_ff)
         picked.append((rows[i][j], i, j, index_2[j]))
     (rise, i, j, load), (fall, _, jf, _) = picked
     if jf != j:
