@@ -52,15 +52,15 @@ $(DONE): requirements.txt
 .SECONDEXPANSION:
 layouts: $(GDS)
 build/gds/%.gds build/reports/%.txt: $$(call manifest,$$*) $(SOURCES) | $(DONE)
-	$(PY) -m ebbdelay.compile cells/$* --out build/gds --reports build/reports
+	$(PY) -m ebbdelay.views.gds cells/$* --out build/gds --reports build/reports
 
 build/cases/%.gds: $$(wildcard tests/cases/$$(notdir $$*)/*.toml tests/cases/$$(notdir $$*)/*.py) $(SOURCES) | $(DONE)
-	$(PY) -m ebbdelay.compile tests/cases/$(notdir $*) --out 'build/cases/{cell}' --reports 'build/cases/{cell}'
+	$(PY) -m ebbdelay.views.gds tests/cases/$(notdir $*) --out 'build/cases/{cell}' --reports 'build/cases/{cell}'
 
 schematics: $(CDL)
 $(CDL) &: $(INPUTS) $(SOURCES) | $(DONE)
-	$(PY) -m ebbdelay.circuits $(LIB_DIRS) --out build/cdl
-	$(PY) -m ebbdelay.circuits $(CASE_DIRS) --out 'build/cases/{cell}'
+	$(PY) -m ebbdelay.views.cdl $(LIB_DIRS) --out build/cdl
+	$(PY) -m ebbdelay.views.cdl $(CASE_DIRS) --out 'build/cases/{cell}'
 
 lefs: $(LEF)
 $(LEF) &: $(GDS) $(INPUTS) $(SOURCES) | $(DONE)
@@ -114,9 +114,9 @@ views-commit: views
 	cp build/docs/row-template.md build/docs/cells.md docs/
 	cp build/config/ebbdelay.cells.toml signoff/
 
-# A user's cell needs no view of the library's to be built.
-cell: | $(DONE)
-	$(PY) -m ebbdelay cell --stages "$(STAGES)" --length "$(LENGTH)" --schmitt "$(SCHMITT)" --name "$(NAME)" -j $(JOBS)
+# A user's cell, under build/gen/NAME/; its sign-off abuts it with the library's layouts.
+cell: $(GDS) | $(DONE)
+	$(PY) -m ebbdelay cell --stages="$(STAGES)" --length="$(LENGTH)" --schmitt="$(SCHMITT)" --name="$(NAME)" -j $(JOBS)
 
 # A missing extracted netlist of the run's list fails the run, naming the file.
 skew: $(EXTRACTED) | $(DONE)

@@ -1,15 +1,4 @@
-"""The generator's command: a delay cell from parameters, with every view ("The design of ebbdelay", Generator).
-
-    python -m ebbdelay cell --stages N --length L --schmitt on|off --name NAME [--out build/gen] [-j N]
-
-(make cell STAGES=N LENGTH=L SCHMITT=on|off NAME=... runs it.) The cell's views go under OUT/NAME/: the layout
-NAME.gds and its compiler report NAME.txt, the schematic NAME.cdl, NAME.lef, the extracted netlist NAME.spice
-(signoff extract on signoff/gen/ebbdelay.toml), one Liberty per corner of the specification (NAME_tt_3p3V_25C.lib,
-NAME_ss_3p0V_125C.lib, from the characteriser's own ngspice runs) and NAME.v with its specify delays from the tt
-Liberty. Nothing goes into the library's build paths. The cell table's cells are the library's and are built by
-make; their names, the fixed cells', the fixtures' and the kit's are refused. Parameters past a limit are refused,
-naming the parameter and the limit, and nothing is written.
-"""
+"""The generator's command: a delay cell from parameters, with every view ("The design of ebbdelay", Generator)."""
 
 import argparse
 import dataclasses
@@ -17,6 +6,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from . import cells, circuits, delay, layers as layers_mod, row, rules as rules_mod
@@ -27,6 +17,7 @@ from .sticks import SticksError
 from .views import lef, verilog
 
 GEN_CONFIG = "signoff/gen/ebbdelay.toml"
+OUT = "build/gen"  # the configuration's views
 
 
 def draw(p, folder):
@@ -36,7 +27,7 @@ def draw(p, folder):
     compiled = compiler.compile(delay.sticks(p, compiler))  # refuses a cell wider than delay.MAX_SITES
     folder = Path(folder)
     m = delay.manifest(p, folder, f"python -m ebbdelay cell (cell {p.name})")
-    cdl = circuits.netlist(m)
+    cdl = circuits.netlist(m, delay.schematic(p))
     folder.mkdir(parents=True, exist_ok=True)
     write_gds(compiled, folder / f"{p.name}.gds", layers_mod.load())
     write_whole(folder / f"{p.name}.txt", report_text(compiled))
@@ -45,26 +36,39 @@ def draw(p, folder):
     return m
 
 
-def build(p, out, jobs):
-    """Every view of the generated cell p under out/<name>/: drawn, extracted, characterised; returns that folder."""
-    folder = Path(out) / p.name
-    m = draw(p, folder)
-    done = subprocess.run(["signoff", "extract", GEN_CONFIG, "-D", f"cell={p.name}", p.name, "--to", str(folder)],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise CharError(f"signoff extract of {p.name} failed: {(done.stdout + done.stderr).strip()[-400:]}")
-    s = char_settings.load()
-    s = dataclasses.replace(s, corners=tuple(dataclasses.replace(c, library_prefix=p.name) for c in s.corners))
-    found = char_main.characterise([m], s, folder / "char", folder, folder, jobs)
-    texts = {corner: liberty.library_text(s, corner, data, planned=char_arcs.plan_text([m], s))
-             for corner, data in found.items()}
-    for corner, text in texts.items():
-        write_whole(folder / f"{corner.library}.lib", text)
-    tt = liberty.parse(texts[s.corner(s.specify_corner)])
-    specify = verilog.delays(m, tt, s.specify_slew_ns, s.specify_load_ff, f"{p.name} at {s.specify_corner}")
-    write_whole(folder / f"{p.name}.v", verilog.module(m, specify, s.corner(s.specify_corner).library))
-    shutil.rmtree(folder / "char", ignore_errors=True)
-    return folder
+def build(p, jobs, out=OUT):
+    """Every view of the generated cell p in out/<name>/: drawn, extracted and characterised in a folder of its own
+    beside it, which replaces out/<name>/ only when whole; a failed run leaves nothing."""
+    made = next((path for path in reversed([Path(out), *Path(out).parents]) if not path.exists()), None)
+    Path(out).mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f".{p.name}.", dir=out))
+    folder.chmod(0o755)
+    try:
+        m = draw(p, folder)
+        done = subprocess.run(["signoff", "extract", GEN_CONFIG, "-D", f"cell={p.name}", "-D", f"views={folder}",
+                               p.name, "--to", str(folder)], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise CharError(f"signoff extract of {p.name} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+        s = char_settings.load()
+        s = dataclasses.replace(s, corners=tuple(dataclasses.replace(c, library_prefix=p.name) for c in s.corners))
+        found = char_main.characterise([m], s, folder / "char", folder, folder, jobs)
+        texts = {corner: liberty.library_text(s, corner, data, planned=char_arcs.plan_text([m], s))
+                 for corner, data in found.items()}
+        for corner, text in texts.items():
+            write_whole(folder / f"{corner.library}.lib", text)
+        tt = liberty.parse(texts[s.corner(s.specify_corner)])
+        specify = verilog.delays(m, tt, s.specify_slew_ns, s.specify_load_ff, f"{p.name} at {s.specify_corner}")
+        write_whole(folder / f"{p.name}.v", verilog.module(m, specify, s.corner(s.specify_corner).library))
+        shutil.rmtree(folder / "char")
+        whole = Path(out) / p.name
+        shutil.rmtree(whole, ignore_errors=True)
+        folder.rename(whole)
+        return whole
+    except BaseException:
+        shutil.rmtree(folder, ignore_errors=True)
+        if made:
+            shutil.rmtree(made, ignore_errors=True)
+        raise
 
 
 def main(argv=None):
@@ -75,12 +79,11 @@ def main(argv=None):
     one.add_argument("--length", type=float, required=True, help="their channel length, um (Gat.a3 or more, 5 nm grid)")
     one.add_argument("--schmitt", required=True, help="on: Wang's trigger at the output; off: an inverter pair")
     one.add_argument("--name", required=True, help="the cell's name (no library, table, fixture or kit cell's)")
-    one.add_argument("--out", default="build/gen")
     one.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     try:
         p = delay.check(args.name, args.stages, args.length, args.schmitt)
-        folder = build(p, args.out, args.jobs)
+        folder = build(p, args.jobs)
     except delay.GeneratorError as error:
         print(f"python -m ebbdelay cell: refused: {error}; nothing was written", file=sys.stderr)
         return 2

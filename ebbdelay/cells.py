@@ -1,25 +1,4 @@
-"""Cell manifests: one cell.toml for each fixed cell, which every view follows, and the cell table of the
-library's generated cells.
-
-A library cell lives in cells/<cell>/, a test fixture in tests/cases/<cell>/; the folder holds the
-manifest cell.toml, the stick diagram sticks.toml and the schematic schematic.py. A generated cell has no
-folder: it is a row of the cell table cells/generated.toml (its parameters), and the generator
-(ebbdelay.delay) makes its manifest, stick model and schematic in memory; "cells/<cell>" names it wherever
-a command takes a cell folder. The manifest says what the cell is:
-
-    cell = "ebd_inv_1"
-    use = "library"          # "library": a cell of ebbdelay_sg13g2_hv; "fixture": a test input, never shipped
-    lef_class = "CORE"       # library: CORE, CORE WELLTAP or CORE SPACER; a fixture is BLOCK (wells tied inside)
-    about = "inverter"       # what it is for, one line
-    sizing = "..."           # optional: why the devices are sized as they are (the cell table prints it)
-    inputs = ["A"]
-    outputs = ["Y"]
-    [function]               # each output's function, in Liberty's form (! & | ^ and parentheses)
-    Y = "!A"
-
-Every cell's supplies are VDD and VSS; its ports are the inputs, the outputs, then VDD and VSS, in that
-order (the schematic's .subckt order, the LEF's and the Verilog's).
-"""
+"""Cell manifests: a fixed cell's cell.toml, which every view follows."""
 
 import dataclasses
 import re
@@ -50,7 +29,7 @@ class Manifest:
     outputs: tuple
     functions: dict
     sizing: str = ""
-    generated: object = None  # a generated cell's parameters (ebbdelay.delay.Params); None for a fixed cell
+    generated: object = None  # a generated cell's parameters; None for a fixed cell
 
     @property
     def fixture(self):
@@ -91,13 +70,8 @@ FUNCTION = re.compile(r"[\w!&|^() ]+")
 
 
 def load(folder):
-    """The manifest of a cell's folder, or of a cell of the table where cells/<cell> has no cell.toml. Everything
-    it can't read is refused naming the file, line and key."""
+    """The manifest of a cell's folder. Everything it can't read is refused naming the file, line and key."""
     folder = Path(folder)
-    if not (folder / "cell.toml").exists() and folder.parent.name == LIBRARY_ROOT.name:
-        table = {m.name: m for m in generated(folder.parent.parent)}
-        if folder.name in table:
-            return table[folder.name]
     doc = tomlfile.read(folder / "cell.toml", ManifestError)
     top = doc.top("manifest")
     name = top.name("cell", required=True)
@@ -136,29 +110,6 @@ def load(folder):
             table.fail(output, f"can't be parsed: {str(error).removeprefix(f'function {text!r}: ')}")
     return Manifest(name, folder, doc.source, use, lef_class, about, tuple(inputs), tuple(outputs), functions,
                     " ".join(top.string("sizing", "").split()))
-
-
-def generated(root="."):
-    """The manifests of the cell table's cells (none where there is no table), made by the generator."""
-    from . import delay  # the generator reads manifests itself
-    path = Path(root) / LIBRARY_ROOT / TABLE
-    return delay.table(path, root) if path.exists() else []
-
-
-def find(root="."):
-    """(library manifests, fixture manifests), each sorted by name, from every cell.toml under the roots and the
-    cell table."""
-    root = Path(root)
-    found = []
-    for base in (LIBRARY_ROOT, FIXTURE_ROOT):
-        found.append([load(p.parent) for p in (root / base).glob("*/cell.toml")])
-    library, fixtures = found
-    library = sorted(library + generated(root), key=lambda m: m.name)
-    fixtures = sorted(fixtures, key=lambda m: m.name)
-    if misplaced := [m for m in library if m.fixture] + [m for m in fixtures if not m.fixture]:
-        raise ManifestError(f"{misplaced[0].source}: a {misplaced[0].use} cell under the wrong folder "
-                            f"(library cells in {LIBRARY_ROOT}/, fixtures in {FIXTURE_ROOT}/)")
-    return library, fixtures
 
 
 # Functions: ! & ^ | with parentheses, names, 0 and 1; ! before &, & before ^, ^ before | (as Verilog reads them).

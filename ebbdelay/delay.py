@@ -1,33 +1,13 @@
-"""The delay-cell generator: a delay cell X = A from (stages N, channel length L of the slow stages, Schmitt output on
-or off, cell name), as a manifest, a stick model and an hdl21 schematic made in memory, which go through the same
-compiler and view writers as the fixed cells ("The design of ebbdelay", Generator).
-
-The cell, in signal order: a small input inverter where N is odd (MIP/MIN, A -> n0), N inverter stages of channel
-length L (MS1P/MS1N ... MSkP/MSkN, the slow part), then either Wang's Schmitt trigger in the paper's device numbers
-M1..M8 with its tuning gates tied (Schmitt on; "Subthreshold Modeling of a Tunable CMOS Schmitt Trigger", Fig. 1(a)),
-or a plain output inverter pair MO1/MO2 (off). The trigger and the output pair do not invert, so the input
-inverter makes the number of inverting stages even: X = A for every N. The last slow stage's output, the trigger's
-own input, is the net trig, labelled in the top cell so that its name survives extraction.
-
-Layout: the first two inverters face each other across a shared VSS/VDD node ([n0] MI [rails] MS1 [s1]); every later
-inverter and the output block start from rails after a broken diffusion node ([s_k | rails]). The output block is
-ebd_stbuf_1's column order.
-
-The cell table (cells/generated.toml) lists the library's generated cells with their parameters:
-
-    [[cell]]
-    name = "ebd_dly2_1"
-    stages = 1
-    length = 3.0          # um, the slow stages' L
-    schmitt = "on"
-    why = "..."           # why these parameters (the cell table prints it)
-"""
+"""The delay-cell generator: a delay cell X = A from stages, slow-stage length, Schmitt output on or off and a name, as a
+manifest, a stick model and an hdl21 schematic ("The design of ebbdelay", section 2)."""
 
 import dataclasses
+import math
 import re
 from pathlib import Path
 
-from . import cells, rules as rules_mod, sticks as sticks_mod, tomlfile
+from . import cells, kit, rules as rules_mod, sticks as sticks_mod, tomlfile
+from .compile import Compiler, CompileError
 
 MAX_STAGES = 8
 MAX_SITES = 64      # 30.72 um: a cell no wider than this is built
@@ -69,7 +49,6 @@ class Params:
 
 def kit_cells():
     """Names of the kit's cells, from the MACROs of its LEF files under libs.ref; refused if none can be read."""
-    from . import kit
     root = kit.path(KIT_LEFS, "cell LEF files", GeneratorError)
     names = set()
     for lef in sorted(root.glob("*/lef/*.lef")):
@@ -84,6 +63,8 @@ def check(name, stages, length, schmitt, why="", root=".", rules=None, taken=Non
     the library's fixed cells, its table and the test fixtures under root)."""
     if not isinstance(stages, int) or isinstance(stages, bool) or not 1 <= stages <= MAX_STAGES:
         raise GeneratorError(f"stages: {stages!r} is not a whole number from 1 to {MAX_STAGES}")
+    if not isinstance(length, (int, float)) or isinstance(length, bool) or not math.isfinite(length):
+        raise GeneratorError(f"length: {length!r} is not a finite number of um")
     r = rules or rules_mod.load()
     least = r.nm("Gat.a3")
     nm = rules_mod.on_grid(length)
@@ -249,7 +230,6 @@ def sticks(p, compiler=None):
     """The stick model of a generated cell. Pins: A on track 3 and X on track 6, each at two neighbouring site
     crossings near its gate or node (the sites come from the compiler's placement); the first pair, nearest first,
     with which the cell compiles."""
-    from .compile import Compiler, CompileError
     text, a_column, x_column = sticks_text(p)
     source = f"{cells.LIBRARY_ROOT / cells.TABLE} (generated {p.name})"
     compiler = compiler or Compiler()
@@ -284,6 +264,7 @@ def nets(p):
 def schematic(p):
     """The hdl21 module of a generated cell, named as the cell; ports in the manifest's order, devices named as in
     the stick model."""
+    # hdl21 takes seconds to import, and only schematics need it
     import hdl21 as h
     from .circuits import hv_nmos, hv_pmos
     m = h.Module(name=p.name)

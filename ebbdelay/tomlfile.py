@@ -1,13 +1,6 @@
-"""The project's TOML input files (stick files, cell manifests), read strictly.
+"""The project's TOML input files, read strictly: each refusal names the file, the line and the key."""
 
-tomllib gives the values but not where they stand, so this reader also finds the line of every table
-header and key. Each value is taken through a typed getter; a wrong type, an unknown key, a missing key
-or an entry written in a form whose line can't be found (an inline table or array of tables, a
-single-bracket table where [[...]] belongs) is refused with a message "FILE:LINE: CONTEXT: key 'K' ...".
-Accepted forms: top-level keys, [table] and [[array]] headers, one key a line (a value may run on over
-lines, as a list or a multi-line string does).
-"""
-
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -47,6 +40,10 @@ def _index(text):
 
 def _whole(value):
     return isinstance(value, int) and not isinstance(value, bool)
+
+
+def _finite(value):
+    return _whole(value) or (isinstance(value, float) and math.isfinite(value))
 
 
 class Table:
@@ -109,14 +106,14 @@ class Table:
     def numbers(self, key, default=(), required=False):
         """A list of numbers (whole or not) as floats; an empty list is refused."""
         value = self._get(key, default, required, lambda v: isinstance(v, (list, tuple)) and len(v) > 0 and all(
-            _whole(x) or isinstance(x, float) for x in v), "a list of numbers")
+            map(_finite, v)), "a list of finite numbers")
         return [float(x) for x in value]
 
     def boolean(self, key, default=None, required=False):
         return self._get(key, default, required, lambda v: isinstance(v, bool), "true or false")
 
     def number(self, key, default=None, required=False):
-        return self._get(key, default, required, lambda v: _whole(v) or isinstance(v, float), "a number")
+        return self._get(key, default, required, _finite, "a finite number")
 
     def table(self, key, where=None, required=False):
         """A sub-table ([key] or key = {...}) as a Table; None where it is absent and not required."""

@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -36,3 +37,12 @@ def template(kit_rules):
 def compiler(kit_rules):
     from ebbdelay import compile
     return compile.Compiler(kit_rules)
+
+
+@pytest.fixture(scope="session")
+def library_views():
+    """The library's views built in the tree: its one characterisation in the tests, which make check's sign-off
+    then reuses."""
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    done = subprocess.run(["make", "--no-print-directory", "views"], cwd=ROOT, capture_output=True, text=True, env=env)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]

@@ -1,16 +1,14 @@
-"""Pin access: every signal pin of a committed library LEF offers at least two on-grid Via1 sites."""
-
 import pytest
 
 from conftest import CASES, ROOT
-from ebbdelay import cells
+from ebbdelay import cells, resolve
 from ebbdelay.views import access
 
 ACCESS = CASES / "access"
 
 
 def test_every_committed_library_lef_offers_two_sites_a_pin(template, kit_rules):
-    library, _ = cells.find(ROOT)
+    library, _ = resolve.find(ROOT)
     for m in library:
         found = access.survey(ROOT / m.committed("lef"), template, kit_rules)
         assert access.short(found) == [], m.name

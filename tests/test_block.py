@@ -1,6 +1,3 @@
-"""The routed block's generators: the netlist drives every pin of every row cell or refuses by name, the settings
-follow the template, the merge refuses a cell with no layout, and missing or garbled inputs stop each step."""
-
 import re
 import shutil
 
@@ -8,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT
-from ebbdelay import cells
+from ebbdelay import cells, resolve
 from ebbdelay.block import BlockError, merge, netlist, report, settings
 
 BLOCK_CASES = CASES / "block"
@@ -20,7 +17,7 @@ def library_with(tmp_path, extra):
     for name, text in extra.items():
         (tmp_path / "cells" / name).mkdir()
         (tmp_path / "cells" / name / "cell.toml").write_text(f'cell = "{name}"\nuse = "library"\n' + text)
-    return cells.find(tmp_path)[0]
+    return resolve.find(tmp_path)[0]
 
 
 def instances(text):
@@ -41,7 +38,7 @@ def inputs_driven(text, library):
 
 
 def test_every_row_cell_in_the_block_and_every_input_driven():
-    library, _ = cells.find(ROOT)
+    library, _ = resolve.find(ROOT)
     text = netlist.generate(library)
     used = {master for master, _ in instances(text).values()}
     assert {m.name for m in library if m.lef_class == "CORE"} <= used
@@ -113,7 +110,7 @@ def test_tracks_follow_the_technology_lef():
 
 
 def test_committed_block_files_are_the_generators_output(template, kit_rules):
-    library, _ = cells.find(ROOT)
+    library, _ = resolve.find(ROOT)
     made = settings.generate(library, template, kit_rules) | {"ebd_block.v": netlist.generate(library)}
     for name, text in made.items():
         path = ROOT / "block" / (name if name.endswith(".v") else f"settings/{name}")

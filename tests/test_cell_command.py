@@ -1,57 +1,75 @@
-"""make cell with parameters outside the cell table: every view of the new cell under build/gen/NAME/, no file of the
-library's build paths touched, and the library's own sign-off verdict unchanged on the checks that a stray file in
-those paths would fail (rebuilt: an extra or changed view; liberty: a replaced Liberty; lef and lvs: a replaced LEF
-or layout). The library's views are built first (make views, as make check builds them anyway), so that the verdict
-compared is the library's. The cell stays in build/gen/ for the rest of the run: make check's sign-off that follows
-judges the library with it there."""
-
-import hashlib
 import os
+import re
 import shutil
 import subprocess
+import time
+from pathlib import Path
+
+import pytest
 
 from conftest import ROOT
 
 NAME = "ebd_citest_1"
 PARAMETERS = ["STAGES=1", "LENGTH=1.0", "SCHMITT=off", f"NAME={NAME}"]  # not a row of the cell table
-LIBRARY_PATHS = ["build/gds", "build/cdl", "build/lef", "build/lib", "build/verilog", "build/extracted", "build/reports",
-                 "build/docs", "build/config", "build/block/src"]
-CHECKS = "rebuilt,liberty,lef,lvs"
+CHECKS = "lock,drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec,goals"  # the README's second command
+VERDICT = ("SIGNOFF PARTIAL ebbdelay-gen (not signed off): 10 passed; open: spec; not applicable: goals; "
+           "not run: routed, rebuilt, faults")
 
 
-def _snapshot():
-    return {str(path.relative_to(ROOT)): hashlib.sha256(path.read_bytes()).hexdigest()
-            for folder in LIBRARY_PATHS for path in sorted((ROOT / folder).rglob("*")) if path.is_file()}
+def _fresh(folder, names):
+    # the tree as a clone has it: nothing built, no venv, no git
+    return {"build", ".venv", ".git", "__pycache__", ".pytest_cache"} & set(names)
 
 
-def _verdict():
-    """The verdict line, and each check's status, item count and failed items (sign-off prints the checks in the
-    order they end), from sign-off on the library's configuration."""
-    done = subprocess.run(["signoff", "run", "signoff/ebbdelay.toml", "--only", CHECKS, "--out", "build/signoff/cell-test",
-                           "-j", str(len(os.sched_getaffinity(0)))], cwd=ROOT, capture_output=True, text=True)
-    lines = done.stdout.splitlines()
-    assert lines and lines[-1].startswith("SIGNOFF "), done.stdout + done.stderr
-    checks = {}
-    for line in lines[1:-1]:
-        words = line.split()
-        if words[:1] in (["PASS"], ["FAIL"], ["ERROR"], ["OPEN"], ["N/A"]):
-            current = checks.setdefault(words[1], [line.split(",")[0]])  # without the seconds
-        elif words[:1] in (["fail"], ["error"]):
-            current.append(line.strip())
-    assert set(checks) == set(CHECKS.split(",")), done.stdout
-    return lines[-1], checks
+def _built(copy):
+    return sorted(str(path.relative_to(copy / "build")) for path in (copy / "build").rglob("*") if path.is_file())
 
 
-def test_make_cell_outside_the_table_leaves_the_library_alone():
-    # The library's views and the block's generated sources, all that the checks compared read.
-    subprocess.run(["make", "views", "build/block/src/ebd_block.v", "build/block/src/library.tcl"], cwd=ROOT, check=True,
-                   capture_output=True)
-    shutil.rmtree(ROOT / "build" / "gen" / NAME, ignore_errors=True)
-    before, verdict = _snapshot(), _verdict()
-    done = subprocess.run(["make", "cell", *PARAMETERS], cwd=ROOT, capture_output=True, text=True)
+def _run(copy, command):
+    # a command of its own, not a sub-make of the make that may run these tests
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    start = time.monotonic()
+    done = subprocess.run(command, cwd=copy, capture_output=True, text=True, env=env)
+    print(f"{' '.join(command[:3])}: {time.monotonic() - start:.0f} s")
+    return done
+
+
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory):
+    """A copy of the tree with nothing built, where the README's two commands for a user's cell ran: (copy, what
+    make cell built, the verdict's lines)."""
+    copy = tmp_path_factory.mktemp("fresh") / "ebbdelay"
+    shutil.copytree(ROOT, copy, ignore=_fresh, symlinks=True)
+    jobs = str(len(os.sched_getaffinity(0)))
+    done = _run(copy, ["make", "--no-print-directory", f"VENV={ROOT / '.venv'}", "cell", *PARAMETERS, f"JOBS={jobs}"])
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    made = sorted(path.name for path in (ROOT / "build" / "gen" / NAME).iterdir())
-    assert made == sorted(f"{NAME}{suffix}" for suffix in (".cdl", ".gds", ".lef", ".spice", ".txt", ".v",
-                                                            "_ss_3p0V_125C.lib", "_tt_3p3V_25C.lib")), made
-    assert _snapshot() == before
-    assert _verdict() == verdict
+    made = _built(copy)
+    done = _run(copy, ["signoff", "run", "signoff/gen/ebbdelay.toml", "-D", f"cell={NAME}", "--only", CHECKS,
+                       "-j", jobs])
+    return copy, made, done.stdout.splitlines()
+
+
+def test_make_cell_builds_the_cell_and_the_library_layouts_alone(fresh):
+    copy, made, _ = fresh
+    library = sorted(re.findall(r'^name = "(\w+)"', (ROOT / "cells" / "generated.toml").read_text(), re.M)
+                     + [path.parent.name for path in (ROOT / "cells").glob("*/cell.toml")])
+    cases = [path.parent.name for path in (ROOT / "tests" / "cases").glob("*/cell.toml")]
+    expected = ([f"gds/{cell}.gds" for cell in library] + [f"reports/{cell}.txt" for cell in library]
+                + [f"cases/{cell}/{cell}.{suffix}" for cell in cases for suffix in ("gds", "txt")]
+                + [f"gen/{NAME}/{NAME}{suffix}" for suffix in (".cdl", ".gds", ".lef", ".spice", ".txt", ".v",
+                                                             "_ss_3p0V_125C.lib", "_tt_3p3V_25C.lib")])
+    assert made == sorted(expected)
+    up_to_date = subprocess.run(["make", "-q", f"VENV={ROOT / '.venv'}", "layouts"], cwd=copy)
+    assert up_to_date.returncode == 0  # what it built of the library is make layouts' own
+
+
+def test_a_users_cell_is_judged_from_a_fresh_clone(fresh):
+    copy, made, lines = fresh
+    assert lines and lines[-1] == VERDICT, "\n".join(lines[-40:])
+    failed = [line for line in lines if line.lstrip().startswith(("fail ", "error "))]
+    assert failed and all(re.search(r"\[open: [^]]+\]$", line) for line in failed), failed
+    assert sorted({Path(path).parts[0] for path in _built(copy)}) == ["cases", "gds", "gen", "reports", "signoff"]
+
+    # make check's sign-off of the library follows with the cell in build/gen/ (design review T4)
+    shutil.rmtree(ROOT / "build" / "gen" / NAME, ignore_errors=True)
+    shutil.copytree(copy / "build" / "gen" / NAME, ROOT / "build" / "gen" / NAME)

@@ -1,12 +1,11 @@
-"""Cell manifests: every view follows them, and a garbled one is refused naming its file, line and key."""
-
+import ast
 import shutil
 import tomllib
 
 import pytest
 
 from conftest import CASES, ROOT
-from ebbdelay import cells, circuits, compile
+from ebbdelay import cells, circuits, compile, resolve
 from ebbdelay.views import catalog
 
 MANIFESTS = CASES / "manifests"
@@ -49,7 +48,7 @@ def test_missing_manifest_is_named(tmp_path):
 
 
 def test_cells_are_found_from_their_manifests():
-    library, fixtures = cells.find(ROOT)
+    library, fixtures = resolve.find(ROOT)
     table = tomllib.loads((ROOT / "cells" / "generated.toml").read_text())["cell"]
     assert [m.name for m in library] == sorted([p.parent.name for p in (ROOT / "cells").glob("*/cell.toml")]
                                                + [row["name"] for row in table])
@@ -108,11 +107,11 @@ def test_sticks_ports_must_equal_the_manifest(tmp_path):
     (cell / "cell.toml").write_text((cell / "cell.toml").read_text().replace('outputs = ["Y"]', 'outputs = ["Y", "Z"]')
                                     .replace('Y = "!A"', 'Y = "!A"\nZ = "A"'))
     with pytest.raises(compile.CompileError, match=r"sticks.toml: cell ebd_inv_1: ports A Y VDD VSS differ from the manifest's"):
-        compile.load_cell(cell)
+        resolve.sticks(cells.load(cell))
 
 
 def test_signoff_cell_list_follows_the_manifests():
-    library, fixtures = cells.find(ROOT)
+    library, fixtures = resolve.find(ROOT)
     listed = tomllib.loads(catalog.signoff_cells(library, fixtures))
     assert listed["library"]["cells"] == [m.name for m in library]
     assert listed["library"]["tap"] == "ebd_tap_1"
@@ -121,7 +120,7 @@ def test_signoff_cell_list_follows_the_manifests():
 
 def test_a_new_manifest_joins_the_lists(tmp_path):
     # A two-input library cell added by its folder alone appears in sign-off's list and in the cell table order.
-    library, fixtures = cells.find(ROOT)
+    library, fixtures = resolve.find(ROOT)
     extra = _copy(tmp_path, ROOT / "cells" / "ebd_inv_1", "ebd_case_nand_1")
     (extra / "cell.toml").write_text('cell = "ebd_case_nand_1"\nuse = "library"\nlef_class = "CORE"\nabout = "a case"\n'
                                      'inputs = ["A", "B"]\noutputs = ["Y"]\n[function]\nY = "!(A & B)"\n')
@@ -130,7 +129,7 @@ def test_a_new_manifest_joins_the_lists(tmp_path):
 
 
 def test_two_taps_are_refused():
-    library, fixtures = cells.find(ROOT)
+    library, fixtures = resolve.find(ROOT)
     tap = next(m for m in library if m.lef_class == "CORE WELLTAP")
     with pytest.raises(catalog.CatalogError, match="one CORE WELLTAP cell"):
         catalog.signoff_cells([*library, tap], fixtures)
@@ -159,12 +158,11 @@ def test_garbled_netlist_and_lef_fail(tmp_path):
 
 
 def _commands():
-    from ebbdelay import circuits as circuits_mod, compile as compile_mod
     from ebbdelay.block import netlist, settings
     from ebbdelay.char import __main__ as char_main, assemble
-    from ebbdelay.views import lef, verilog
+    from ebbdelay.views import cdl, gds, lef, verilog
     folder = "cells/case_incomplete_function"
-    return {"compile": lambda: compile_mod.main([folder]), "circuits": lambda: circuits_mod.main([folder]),
+    return {"gds": lambda: gds.main([folder]), "cdl": lambda: cdl.main([folder]),
             "lef": lambda: lef.main([folder]), "verilog": lambda: verilog.main([folder]),
             "catalog": lambda: catalog.main([]), "char": lambda: char_main.main(["--plan", "--settings", str(ROOT / "char" / "ebbdelay.char.toml"),
                                                           "--limits", str(ROOT / "signoff" / "ebbdelay.limits.toml")]),
@@ -183,3 +181,15 @@ def test_every_command_that_reads_manifests_refuses_a_garbled_function(command, 
     assert _commands()[command]() == 1
     err = capsys.readouterr().err
     assert "cells/case_incomplete_function/cell.toml:10: " in err and "key 'Y' can't be parsed" in err, err
+
+
+@pytest.mark.parametrize("module", ["cells.py", "compile.py", "circuits/__init__.py"])
+def test_the_manifest_reader_compiler_and_netlister_know_nothing_of_the_generator(module):
+    tree = ast.parse((ROOT / "ebbdelay" / module).read_text())
+    imported = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom):
+            imported |= {node.module or ""} | {alias.name for alias in node.names}
+        elif isinstance(node, ast.Import):
+            imported |= {alias.name for alias in node.names}
+    assert not {name.rsplit(".", 1)[-1] for name in imported} & {"delay", "resolve"}, imported

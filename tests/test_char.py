@@ -1,5 +1,3 @@
-"""The characteriser (ebbdelay.char): its settings, picks, decks, runs, Liberty and the Verilog specify taken from it."""
-
 import re
 import types
 from pathlib import Path
@@ -7,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, ROOT
-from ebbdelay import cells
+from ebbdelay import cells, resolve
 from ebbdelay.char import CharError, POINTS, arcs, deck, liberty, run, settings
 from ebbdelay.char.__main__ import Cell, netlist_of, pin_capacitance
 from ebbdelay.char.arcs import planned
@@ -60,7 +58,7 @@ def test_makefile_names_the_libraries_the_characteriser_writes(s):
     ("slews_ns = [0.04, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2]", "slews_ns = [0.04, 0.2, 0.1, 0.4, 0.8, 1.6, 3.2]", "must increase"),
     ("slews_ns = [0.04, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2]", "slews_ns = [0, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2]", "must increase"),
     ("slews_ns = [0.04, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2]", "slews_ns = [0.04, 0.1, 0.2, 0.4, 0.8, 1.6, \"x\"]",
-     "a list of numbers"),
+     "a list of finite numbers"),
     ("ladder_ff = [0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20]", "ladder_ff = [0.5, 1, 150]", "must end below"),
     ("ladder_ff = [0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20]", "ladder_ff = [1, 0.5]", "must increase"),
     ("slew_high_pct = 80", "slew_high_pct = 40", "thresholds must lie"),
@@ -74,6 +72,12 @@ def test_makefile_names_the_libraries_the_characteriser_writes(s):
     ("settled_pct = 2", "settled_pct = 20", "must be below slew_low_pct"),
     ("library = \"ebbdelay\"", "library = \"ebbdelay\"\nslews = 3", "key 'slews' is unknown"),
     ("max_load_ff = 100", "max_load_ff = [100", "garbled TOML"),
+    ("step_fraction = 0.1", "step_fraction = nan", "key 'step_fraction' must be a finite number, not nan"),
+    ("max_load_ff = 100", "max_load_ff = inf", "key 'max_load_ff' must be a finite number, not inf"),
+    ('models = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib"', 'models = "nokit/models/cornerMOShv.lib"',
+     "key 'models' names nokit/models/cornerMOShv.lib, and there is no file .*nokit/models/cornerMOShv.lib"),
+    ('osdi = "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"', 'osdi = "ihp-sg13g2/libs.tech/ngspice/osdi"',
+     "key 'osdi' names ihp-sg13g2/libs.tech/ngspice/osdi, and there is no file"),
 ])
 def test_garbled_settings_fail(tmp_path, old, new, says):
     with pytest.raises(CharError, match=says):
@@ -256,7 +260,7 @@ def test_loads_run_from_the_least_to_the_largest():
 # ---- The planned count (design review R8) -----------------------------------------------------------------------
 
 def test_planned_count_of_the_landed_library(s):
-    library, _ = cells.find(ROOT)
+    library, _ = resolve.find(ROOT)
     logic = [m for m in library if m.outputs]
     probes, grid, leakage = planned(logic, s)
     # The count at most. ebd_dly2_1, ebd_inv_1 and ebd_stbuf_1: one arc each, one side state; 13 ladder loads and 2
@@ -694,8 +698,8 @@ def test_table_of_the_wrong_shape_fails():
 
 @pytest.mark.parametrize("name", ["ebbdelay_tt_3p3V_25C", "ebbdelay_ss_3p0V_125C"])
 def test_committed_liberty_index_and_limits(s, name):
-    """The least load gives both transitions of at least 40 ps at the fastest slew; max_capacitance is the
-    largest load of the index; the header states the step, thresholds and driver."""
+    """The least load gives both transitions of at least 40 ps at the fastest slew; the inverter drives the index's
+    largest load within the last input slew; the header states the step, thresholds and driver."""
     text = (ROOT / "lib" / f"{name}.lib").read_text()
     assert f"largest step: {s.step_fraction:g} of the shorter" in text
     assert f"held within {s.step_floor_ps:g}-{s.step_ceiling_ps:g} ps" in text
@@ -709,53 +713,100 @@ def test_committed_liberty_index_and_limits(s, name):
     assert float(pin.attributes["max_capacitance"]) == s.max_load_ff / 1000
 
 
-# Listed misses of the bound below (not failing CI; each is a strict xfail of its own): at ss, ebd_dly2_1's
-# output pair (0.5/0.35 um, sized for supply current) gives X a rise_transition of 3.68 ns at 100 fF and 3.2 ns.
-TRANSITION_MISSES = {("ebbdelay_ss_3p0V_125C", "ebd_dly2_1")}
+def _read_at(loads, row, load):
+    """A row of a table at a load, on straight lines between the index points."""
+    for (a, x), (b, y) in zip(zip(loads, row), zip(loads[1:], row[1:])):
+        if a <= load <= b:
+            return x + (load - a) / (b - a) * (y - x)
+    raise AssertionError(f"{load} pF is outside the index {loads}")
 
 
-def _outputs_over_the_bound(s, name, skip=(), only=None):
-    """For every output pin of every cell of the committed Liberty (or cell only): all its timing and internal_power
-    tables share one index_2, whose last point is the pin's max_capacitance (max_load_ff); the list returned holds
-    each output transition there, at the slowest input slew, above the library's input max_transition
-    (slews_ns[-1], 3.2 ns)."""
-    top = liberty.read(ROOT / "lib" / f"{name}.lib")
-    bound = s.slews_ns[-1]
-    assert float(top.attributes["default_max_transition"]) == bound
-    over = []
-    for cell in top.find("cell"):
-        if cell.args[0] in skip or (only and cell.args[0] != only):
-            continue
+def _transitions_at(library, load_of):
+    """{(cell, output): the greatest output transition read at load_of(cell, output, max_capacitance, index_2), over
+    every timing group, both edges and every input slew}, for every output of every cell of a Liberty."""
+    found = {}
+    for cell in library.find("cell"):
         for pin in cell.find("pin"):
-            if pin.attributes["direction"] == "input":
-                assert float(pin.attributes["max_transition"]) == bound
+            if pin.attributes["direction"] != "output":
                 continue
             cap = float(pin.attributes["max_capacitance"])
-            groups = pin.find("timing") + pin.find("internal_power")
-            indexes = {tuple(liberty.table(table, table.kind)[1]) for group in groups for table in group.groups}
-            assert cap == s.max_load_ff / 1000 and len(indexes) == 1 and indexes.pop()[-1] == cap, cell.args[0]
             for group in pin.find("timing"):
                 for kind in ("rise_transition", "fall_transition"):
-                    value = liberty.table(group.one(kind), kind)[2][-1][-1]
-                    if value > bound:
-                        over.append(f"{cell.args[0]} {pin.args[0]} {kind} {group.attributes.get('when', '')} "
-                                    f"{value:g} ns".replace("  ", " "))
-    return over
+                    _, index_2, rows = liberty.table(group.one(kind), kind)
+                    load = load_of(cap, index_2)
+                    key = (cell.args[0], pin.args[0])
+                    found[key] = max([found.get(key, 0.0)] + [_read_at(index_2, row, load) for row in rows])
+    return found
 
 
 @pytest.mark.parametrize("name", ["ebbdelay_tt_3p3V_25C", "ebbdelay_ss_3p0V_125C"])
-def test_every_output_drives_its_max_capacitance_inside_the_tables(s, name):
-    """Every output shares one index whose last point is its max_capacitance, and a cell driving its
-    max_capacitance still drives the next cell inside its tables (the listed misses apart)."""
-    over = _outputs_over_the_bound(s, name, skip={cell for lib, cell in TRANSITION_MISSES if lib == name})
-    assert not over, f"{name}: output transitions over the bound at max_capacitance: {'; '.join(over)}"
+def test_every_output_drives_its_max_capacitance_within_the_last_input_slew(s, name):
+    library = liberty.read(ROOT / "lib" / f"{name}.lib")
+    bound = s.slews_ns[-1]
+    assert float(library.attributes["default_max_transition"]) == bound
+    at_cap = _transitions_at(library, lambda cap, index: cap)
+    assert at_cap and all(value <= bound for value in at_cap.values()), at_cap
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: ebd_dly2_1's X rise_transition at ss, 100 fF and 3.2 ns is "
-                                       "3.68 ns, over the 3.2 ns bound")
-@pytest.mark.parametrize("name, cell", sorted(TRANSITION_MISSES))
-def test_listed_miss_output_transition_at_max_capacitance(s, name, cell):
-    assert not _outputs_over_the_bound(s, name, only=cell)
+def test_every_max_capacitance_is_the_greatest_load_within_the_bound(s):
+    """0.1 fF more than an output's max_capacitance takes a transition past the last input slew at one corner at
+    least, unless it is the index's largest load; both corners' Liberty give each output the same value."""
+    libraries = [liberty.read(ROOT / "lib" / f"{name}.lib") for name in ("ebbdelay_tt_3p3V_25C", "ebbdelay_ss_3p0V_125C")]
+    caps = [{(cell.args[0], pin.args[0]): float(pin.attributes["max_capacitance"]) for cell in library.find("cell")
+             for pin in cell.find("pin") if pin.attributes["direction"] == "output"} for library in libraries]
+    assert caps[0] == caps[1]
+    beyond = [_transitions_at(library, lambda cap, index: min(cap + 1e-4, index[-1])) for library in libraries]
+    for key, cap in caps[0].items():
+        assert cap == s.max_load_ff / 1000 or max(b[key] for b in beyond) > s.slews_ns[-1], key
+
+
+def test_ebd_dly2_1_is_held_below_the_largest_load():
+    # At ss, X's rise_transition at 3.2 ns is 1.604 ns at 41.4 fF and 3.676 ns at 100 fF: 3.2 ns on that line is at
+    # 41.4 + (3.2 - 1.604) / (3.676 - 1.604) * (100 - 41.4) = 86.5 fF.
+    pin = liberty.read(ROOT / "lib" / "ebbdelay_ss_3p0V_125C.lib").one("cell", "ebd_dly2_1").one("pin", "X")
+    assert float(pin.attributes["max_capacitance"]) == pytest.approx(0.0865, abs=0.0002)
+
+
+def _arc(output, loads, rise_rows, fall_rows):
+    tables = {"rise_transition": rise_rows, "fall_transition": fall_rows}
+    return liberty.ArcTables("A", output, "positive_unate", "", loads, tables)
+
+
+def _cell(*arcs):
+    return liberty.CellData("ebd_x_1", 1.0, {}, ["A"], [], {}, list(arcs))
+
+
+LOADS = [0.001, 0.01, 0.1]
+
+
+@pytest.mark.parametrize("last, expected", [(3.2, 0.1), (3.2001, 0.0999)])
+def test_max_capacitance_just_at_and_just_past_the_bound(last, expected):
+    cell = _cell(_arc("X", LOADS, [[0.1, 0.5, last]], [[0.1, 0.2, 0.3]]))
+    assert liberty.max_capacitance([cell], 3.2, 0.1) == {"X": pytest.approx(expected)}
+
+
+def test_max_capacitance_crosses_on_the_straight_line():
+    # 0.5 ns at 10 fF, 5.9 ns at 100 fF: 3.2 ns at 10 + 2.7 / 5.4 * 90 = 55 fF
+    cell = _cell(_arc("X", LOADS, [[0.1, 0.5, 5.9]], [[0.1, 0.2, 0.3]]))
+    assert liberty.max_capacitance([cell], 3.2, 0.1) == {"X": pytest.approx(0.055)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_max_capacitance_takes_the_least_of_edges_slews_and_corners(order):
+    fast = [[0.1, 0.2, 0.3], [0.1, 0.2, 0.3]]
+    slow_rise_late = [[0.1, 0.2, 0.3], [0.1, 0.5, 5.9]]   # 55 fF at the second slew
+    slow_fall = [[0.1, 0.5, 3.2 + 2.7 * 2], [0.1, 0.2, 0.3]]  # 10 + 2.7 / 8.1 * 90 = 40 fF
+    corners = [_cell(_arc("X", LOADS, slow_rise_late, fast)), _cell(_arc("X", LOADS, fast, slow_fall))][::order]
+    assert liberty.max_capacitance(corners, 3.2, 0.1) == {"X": pytest.approx(0.04)}
+    edges = _cell(_arc("X", LOADS, *[slow_rise_late, slow_fall][::order]))
+    assert liberty.max_capacitance([edges], 3.2, 0.1) == {"X": pytest.approx(0.04)}
+
+
+def test_max_capacitance_refuses_an_output_over_the_bound_at_its_least_load():
+    cell = _cell(_arc("X", LOADS, [[0.1, 0.2, 0.3], [3.3, 4.0, 5.0]], [[0.1, 0.2, 0.3]] * 2))
+    with pytest.raises(CharError, match=r"ebd_x_1: X's rise_transition is over 3.2 ns already at its least load, 1 fF "
+                                        r"\(input slew point 2\)"):
+        liberty.max_capacitance([cell], 3.2, 0.1)
 
 
 # ---- Verilog specify: which table entry each delay is, and rise before fall --------------------------------------

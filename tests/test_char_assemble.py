@@ -3,7 +3,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from ebbdelay import cells
+from ebbdelay import cells, resolve
 from ebbdelay.char import POINTS, CharError, arcs, liberty, settings
 from ebbdelay.char import __main__ as char_main
 from ebbdelay.char.assemble import assemble, fragment_name, fragment_text, main
@@ -108,7 +108,7 @@ def test_a_fragment_whose_group_is_no_cell_group_is_refused(tmp_path, s):
 
 def test_main_names_a_missing_fragment_and_writes_nothing(tmp_path, s, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
-    names = [m.name for m in cells.find()[0]]
+    names = [m.name for m in resolve.find()[0]]
     folder = _write(tmp_path / "cells", s, [liberty.CellData(name, 1.0, {}, [], [], {}, [], physical="fill")
                                             for name in names])
     missing = folder / fragment_name(names[-1], s.corners[1])

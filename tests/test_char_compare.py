@@ -115,10 +115,10 @@ def test_committed_liberty_lies_within_the_bounds_of_the_fixed_step(corner):
     assert not outside, outside
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: ebd_pdly2_1 code 00's falling X starts from its operating point, "
-                                       "1.1 to 2.1 % shorter than in the fixed-step tables, whose falling edge "
-                                       "followed the rising one in the same run")
-@pytest.mark.parametrize("case", sorted(MISSES))
+@pytest.mark.parametrize("case", [
+    pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=f"todo:miss:{case}: ebd_pdly2_1 code 00's falling X "
+                                                                   f"starts from its operating point"))
+    for case in sorted(MISSES)])
 def test_listed_miss_of_the_fixed_step(case):
     corner, group, table, slew, load = MISSES[case]
     (point,) = [p for p in _committed_points(corner)

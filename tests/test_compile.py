@@ -1,5 +1,3 @@
-"""The stick compiler: equal nets share diffusion, unequal ones break it, bad descriptions are refused."""
-
 import re
 
 import klayout.db as db
@@ -7,6 +5,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from ebbdelay import compile, layers, sticks
+from ebbdelay.views import gds
 
 STICKS = CASES / "sticks"
 
@@ -89,7 +88,7 @@ def test_refused_cell_writes_nothing(tmp_path, capsys):
     (cell / "cell.toml").write_text('cell = "case_two_nets"\nuse = "library"\nlef_class = "CORE"\nabout = "a case"\n'
                                     'inputs = ["A", "B"]\noutputs = ["Y", "Z"]\n[function]\nY = "!A"\nZ = "!B"\n')
     out = tmp_path / "gds"
-    assert compile.main([str(ROOT / "cells" / "ebd_inv_1"), str(cell), "--out", str(out), "--reports", str(tmp_path)]) == 1
+    assert gds.main([str(ROOT / "cells" / "ebd_inv_1"), str(cell), "--out", str(out), "--reports", str(tmp_path)]) == 1
     assert not out.exists() or not any(out.iterdir())
     assert f"{cell / 'sticks.toml'}:" in capsys.readouterr().err
 

@@ -1,17 +1,15 @@
-"""The delay-cell generator (ebbdelay.delay) and its command (python -m ebbdelay cell): each parameter just past its
-limit is refused naming it; the names of library, table, fixture and kit cells are refused; the function X = A holds
-in a DC run of the generated schematic at N = 1 and 2 in both Schmitt modes; the command draws the table's cell as the
-library's build does (same CDL bytes, same layout by geometry)."""
-
 import os
 import re
+import shutil
 import subprocess
 
 import klayout.db as db
 import pytest
 
 from conftest import ROOT
-from ebbdelay import __main__ as command, cells, circuits, compile as compile_mod, delay, layers
+from ebbdelay import __main__ as command, cells, circuits, delay, layers, resolve
+from ebbdelay.char import CharError
+from ebbdelay.views import gds
 
 @pytest.mark.parametrize("stages, length, schmitt, name, says", [
     (0, 1.0, "on", "ebd_x_1", "stages: 0 is not a whole number from 1 to 8"),
@@ -45,10 +43,55 @@ def test_a_cell_one_site_past_the_width_limit_is_refused():
         delay.sticks(delay.Params("ebd_w_1", 1, 26325, "off"))
 
 
-def test_a_refused_command_writes_nothing(tmp_path, capsys):
-    assert command.main(["cell", "--stages", "1", "--length", "0.44", "--schmitt", "on", "--name", "ebd_x_1",
-                         "--out", str(tmp_path)]) == 2
-    assert "refused: length: 0.44 um is below" in capsys.readouterr().err and not any(tmp_path.iterdir())
+@pytest.mark.parametrize("stages, length, says", [
+    ("1", "0.44", "refused: length: 0.44 um is below"),
+    ("1", "nan", "refused: length: nan is not a finite number of um"),
+    ("1", "inf", "refused: length: inf is not a finite number of um"),
+    ("1", "-inf", "refused: length: -inf is not a finite number of um"),
+    ("nan", "1.0", "argument --stages: invalid int value: 'nan'"),
+    ("inf", "1.0", "argument --stages: invalid int value: 'inf'"),
+])
+def test_a_refused_command_writes_nothing(stages, length, says, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    try:
+        code = command.main(["cell", f"--stages={stages}", f"--length={length}", "--schmitt", "on", "--name", "ebd_x_1"])
+    except SystemExit as stop:  # argparse's own refusal
+        code = stop.code
+    assert code == 2 and says in capsys.readouterr().err and not any(tmp_path.iterdir())
+
+
+def test_a_table_row_of_length_nan_is_refused_naming_its_line(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "generated.toml").write_text(
+        '[[cell]]\nname = "ebd_y_1"\nstages = 1\nlength = nan\nschmitt = "on"\n')
+    with pytest.raises(cells.ManifestError, match=r"generated.toml:4: the cell table, cell 0: key 'length' must be a "
+                                                  r"finite number, not nan"):
+        resolve.find(tmp_path)
+
+
+def test_a_run_that_fails_after_drawing_leaves_nothing(tmp_path, monkeypatch, capsys):
+    # no sign-off configuration here, so the extraction fails after the layout, CDL and LEF are drawn
+    monkeypatch.chdir(tmp_path)
+    assert command.main(["cell", "--stages", "1", "--length", "1.0", "--schmitt", "off", "--name", "ebd_x_1"]) == 1
+    assert "signoff extract of ebd_x_1 failed" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
+
+
+def test_a_run_that_fails_in_characterisation_keeps_the_last_whole_build(tmp_path, monkeypatch, capsys):
+    for folder in ("signoff", "char", "lef"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    monkeypatch.chdir(tmp_path)
+    last = tmp_path / "build" / "gen" / "ebd_x_1"
+    last.mkdir(parents=True)
+    (last / "ebd_x_1.gds").write_text("the last whole build")
+
+    def stop(*args, **kwargs):
+        raise CharError("ngspice failed (a stand-in for the test)")
+    monkeypatch.setattr(command.char_main, "characterise", stop)
+    assert command.main(["cell", "--stages", "1", "--length", "1.0", "--schmitt", "off", "--name", "ebd_x_1"]) == 1
+    assert "ngspice failed" in capsys.readouterr().err
+    assert [path.name for path in (tmp_path / "build" / "gen").iterdir()] == ["ebd_x_1"]
+    assert [path.name for path in last.iterdir()] == ["ebd_x_1.gds"]
 
 
 def test_the_table_refuses_a_row_past_a_limit_naming_its_line(tmp_path):
@@ -56,7 +99,7 @@ def test_the_table_refuses_a_row_past_a_limit_naming_its_line(tmp_path):
     (tmp_path / "cells" / "generated.toml").write_text(
         '[[cell]]\nname = "ebd_y_1"\nstages = 1\nlength = 0.4\nschmitt = "on"\n')
     with pytest.raises(cells.ManifestError, match=r"generated.toml:4: the cell table, cell 0: key 'length' 0.4 um is below"):
-        cells.find(tmp_path)
+        resolve.find(tmp_path)
 
 
 @pytest.mark.parametrize("name, says", [("ebd_fx_1", "is already a test fixture"), ("ebd_lib_1", "is already a library cell"),
@@ -85,7 +128,8 @@ def test_the_written_function_holds_in_a_dc_run_of_the_schematic(stages, schmitt
     p = delay.Params("ebd_x_1", stages, 1000, schmitt)
     m = delay.manifest(p, tmp_path, "test")
     kit = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice"
-    lines = ["* function of a generated cell", f'.lib "{kit}/models/cornerMOShv.lib" mos_tt', circuits.netlist(m),
+    lines = ["* function of a generated cell", f'.lib "{kit}/models/cornerMOShv.lib" mos_tt',
+             circuits.netlist(m, resolve.schematic(m)),
              "xdut A X VDD VSS ebd_x_1", "vvdd VDD 0 3.3", "vvss VSS 0 0", "va A 0 0", ".control",
              f"pre_osdi {kit}/osdi/psp103.osdi", "set num_threads=1"]
     for a in (0, 1):
@@ -108,11 +152,11 @@ def _geometry(path):
 
 
 def test_the_command_draws_the_table_cell_as_the_library_build_does(tmp_path):
-    table = cells.load(ROOT / "cells" / "ebd_dly2_1")
+    table = resolve.manifest(ROOT / "cells" / "ebd_dly2_1")
     assert table.generated is not None
     m = command.draw(table.generated, tmp_path / "command")
     assert (tmp_path / "command" / "ebd_dly2_1.cdl").read_bytes() == (ROOT / "cdl" / "ebd_dly2_1.cdl").read_bytes()
-    assert compile_mod.main([str(ROOT / "cells" / "ebd_dly2_1"), "--out", str(tmp_path / "library"),
+    assert gds.main([str(ROOT / "cells" / "ebd_dly2_1"), "--out", str(tmp_path / "library"),
                              "--reports", str(tmp_path / "library")]) == 0
     ours, theirs = _geometry(tmp_path / "command" / "ebd_dly2_1.gds"), _geometry(tmp_path / "library" / "ebd_dly2_1.gds")
     assert ours.keys() == theirs.keys()
@@ -121,7 +165,7 @@ def test_the_command_draws_the_table_cell_as_the_library_build_does(tmp_path):
 
 
 def test_the_trigger_input_is_labelled_in_the_top_cell(tmp_path):
-    p = cells.load(ROOT / "cells" / "ebd_dly2_1").generated
+    p = resolve.manifest(ROOT / "cells" / "ebd_dly2_1").generated
     command.draw(p, tmp_path)
     layout = db.Layout()
     layout.read(str(tmp_path / "ebd_dly2_1.gds"))

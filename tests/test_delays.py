@@ -378,8 +378,8 @@ def test_hand_estimate_is_within_1_5_of_the_bench(extracted_run):
     assert 1 / 1.5 <= ratio <= 1.5, (ratio, estimate, extracted_run[0])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the falling edge's hand estimate is 1.68 times short of the bench "
-                                       "(benches/delays.py, Hand estimate); kept as found, not tuned")
+@pytest.mark.xfail(strict=True, reason="todo:miss:dly2_fall_hand_estimate: the falling edge's hand estimate is 1.68 "
+                                       "times short of the bench (benches/delays.py, Hand estimate)")
 def test_hand_estimate_of_the_falling_edge_is_within_1_5_of_the_bench(extracted_run):
     # benches/delays.py, "Hand estimate", falling edge: MS1N from trig's kick at +3.91 V down to VT- = 1.003 V.
     c_trig = 1.31 + 1.0 * 0.45 * 4.97 + 0.35 * 0.45 * 4.65 + 0.38
@@ -389,3 +389,40 @@ def test_hand_estimate_of_the_falling_edge_is_within_1_5_of_the_bench(extracted_
     assert estimate == pytest.approx(0.695, abs=0.003)
     ratio = extracted_run[0]["falling"] / estimate
     assert 1 / 1.5 <= ratio <= 1.5, (ratio, estimate, extracted_run[0])
+
+
+# ---- ebd_dly2_1's max_capacitance at ss against a run of its own -------------------------------------------------
+
+MAX_CAP = """* ebd_dly2_1 at ss, 3.0 V, 125 C: X's rise 20-80 % at a 3.2 ns input and the Liberty's max_capacitance
+.lib "{kit}/models/cornerMOShv.lib" mos_ss
+.temp 125
+.include "{netlist}"
+xdut A X VDD VSS ebd_dly2_1
+vvdd VDD 0 3.0
+vvss VSS 0 0
+va A 0 pwl(0 0 1n 0 {end}n 3.0)
+cl X VSS {cap}p
+.control
+pre_osdi {kit}/osdi/psp103.osdi
+set num_threads=1
+tran 5p 40n 0 5p
+meas tran x20 when v(X)=0.6 rise=1
+meas tran x80 when v(X)=2.4 rise=1
+echo "rise_ns = $&x80 $&x20"
+quit
+.endc
+.end
+"""
+
+
+def test_ebd_dly2_1_at_its_max_capacitance_rises_within_the_last_input_slew(tmp_path):
+    subprocess.run(["make", "extracted"], cwd=ROOT, check=True, capture_output=True)
+    pin = liberty.read(LIBERTIES[1]).one("cell", "ebd_dly2_1").one("pin", "X")
+    cap = float(pin.attributes["max_capacitance"])
+    kit = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice"
+    (tmp_path / "cap.sp").write_text(MAX_CAP.format(kit=kit, netlist=EXTRACTED, end=1 + 3.2 / 0.6, cap=cap))
+    done = subprocess.run(["ngspice", "-b", "cap.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = re.findall(r"^rise_ns = (\S+) (\S+)$", done.stdout, re.M)
+    assert done.returncode == 0 and len(found) == 1, done.stdout[-2000:]
+    rise = (float(found[0][0]) - float(found[0][1])) / NS
+    assert rise == pytest.approx(3.2, rel=0.05), (cap, rise)

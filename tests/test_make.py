@@ -11,7 +11,7 @@ VIEWS = {"gds", "reports", "cdl", "lef", "extracted", "lib", "verilog", "docs", 
 
 def skip(folder, names):
     """shutil.copytree's ignore: no venv, git or caches; of build/, only the folders that make views writes, so that
-    the copy's first make remakes only what is out of date in this tree (make check's tests build it first)."""
+    the copy's first make remakes only what is out of date in this tree."""
     skipped = {".venv", ".git", "__pycache__", ".pytest_cache"} & set(names)
     if Path(folder) == ROOT / "build":
         skipped |= set(names) - VIEWS
@@ -25,7 +25,7 @@ def make(copy, *args):
                           capture_output=True, text=True, env=env)
 
 
-def test_second_make_does_nothing(tmp_path):
+def test_second_make_does_nothing(tmp_path, library_views):
     copy = tmp_path / "ebbdelay"
     shutil.copytree(ROOT, copy, ignore=skip)  # copy2: file times kept, so the venv and the views are not remade
     first = make(copy, "views")
@@ -35,10 +35,10 @@ def test_second_make_does_nothing(tmp_path):
     assert make(copy, "views").stdout.strip() == "make: Nothing to be done for 'views'."
     os.utime(copy / "cells" / "ebd_inv_1" / "sticks.toml")
     assert make(copy, "-q", "views").returncode == 1  # 1: something to remake
-    assert "ebbdelay.compile" in make(copy, "-n", "views").stdout
+    assert "ebbdelay.views.gds" in make(copy, "-n", "views").stdout
 
 
-def test_an_edit_of_one_cell_characterises_that_cell_alone(tmp_path):
+def test_an_edit_of_one_cell_characterises_that_cell_alone(tmp_path, library_views):
     copy = tmp_path / "ebbdelay"
     shutil.copytree(ROOT, copy, ignore=skip)
     first = make(copy, "views")
@@ -50,7 +50,7 @@ def test_an_edit_of_one_cell_characterises_that_cell_alone(tmp_path):
     schematic.write_text(schematic.read_text().replace("w='2u'", "w='1.9u'"))
     done = make(copy, "views")
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    assert re.findall(r"-m ebbdelay\.compile (\S+)", done.stdout) == ["cells/ebd_inv_1"]
+    assert re.findall(r"-m ebbdelay\.views\.gds (\S+)", done.stdout) == ["cells/ebd_inv_1"]
     assert re.findall(r"signoff extract \S+ (\S+)", done.stdout) == ["ebd_inv_1"]
     assert re.findall(r"-m ebbdelay\.char --cells (\S+)", done.stdout) == ["ebd_inv_1"]
     planned = re.findall(r"ebbdelay\.char: planned (.*), \d+ workers", done.stdout)

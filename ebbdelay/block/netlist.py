@@ -26,7 +26,7 @@ import re
 import sys
 from pathlib import Path
 
-from .. import cells
+from .. import cells, resolve
 from ..cells import evaluator
 from ..files import write_whole
 from . import TOP, BlockError
@@ -225,7 +225,7 @@ def main(argv=None):
     parser.add_argument("--root", default=".", help="the project's root, which holds cells/")
     args = parser.parse_args(argv)
     try:
-        library, _ = cells.find(args.root)
+        library, _ = resolve.find(args.root)
         text = generate(library)
     except (cells.ManifestError, BlockError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)

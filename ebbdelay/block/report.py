@@ -26,7 +26,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import cells, techlef
+from .. import cells, resolve, techlef
 from ..files import write_whole
 from ..views import catalog
 from . import TOP, BlockError, merge, settings
@@ -439,7 +439,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         runs = [read_run(path) for path in args.run]
-        library, _ = cells.find(args.root)
+        library, _ = resolve.find(args.root)
         widths, vias = tech(args.tech_lef)
         _, layers = settings.routing_layers(args.tech_lef)
         pitch = {name: p for name, _, p, _ in layers}

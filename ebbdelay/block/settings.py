@@ -23,7 +23,7 @@ import math
 import sys
 from pathlib import Path
 
-from .. import cells, row, rules, techlef
+from .. import cells, resolve, row, rules, techlef
 from ..files import write_whole
 from . import TOP, BlockError
 
@@ -167,7 +167,7 @@ def main(argv=None):
     parser.add_argument("--tech-lef", help="the technology LEF (default: the kit's, under $PDK_ROOT)")
     args = parser.parse_args(argv)
     try:
-        library, _ = cells.find(args.root)
+        library, _ = resolve.find(args.root)
         kit_rules = rules.load()
         files = generate(library, row.template(kit_rules), kit_rules, args.tech_lef)
     except (cells.ManifestError, BlockError, row.TemplateError, rules.RuleError) as error:

@@ -7,7 +7,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from .. import cells
+from .. import cells, resolve
 from ..files import write_all
 from ..views.catalog import CatalogError, lef_size
 from . import POINTS, CharError, arcs, deck, liberty, run, settings as settings_mod
@@ -273,6 +273,11 @@ def characterise(library, s, work, extracted, lef, jobs, ngspice="ngspice"):
     found = {corner: [] for corner in s.corners}
     for cell in todo:
         found[cell.corner].append(cell.data(results, areas[cell.m.name]))
+    for m in logic:
+        corners = [data for datas in found.values() for data in datas if data.name == m.name]
+        limit = liberty.max_capacitance(corners, s.slews_ns[-1], s.max_load_ff / 1000)
+        for data in corners:
+            data.max_capacitance.update(limit)
     for m in (m for m in library if not m.outputs):
         kind = "tap" if "WELLTAP" in m.lef_class else "fill"
         for corner in s.corners:
@@ -300,7 +305,7 @@ def main(argv=None):
         parser.error("one of --out, --fragments or --plan is needed")
     try:
         s = settings_mod.load(args.settings, args.limits)
-        library, _ = cells.find()
+        library, _ = resolve.find()
         chosen = library
         if args.cells:
             names = {m.name: m for m in library}

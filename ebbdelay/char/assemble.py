@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from .. import cells
+from .. import cells, resolve
 from ..files import write_all
 from . import CharError, GENERATOR, arcs, liberty, settings as settings_mod
 
@@ -62,7 +62,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         s = settings_mod.load(args.settings, args.limits)
-        library, _ = cells.find()
+        library, _ = resolve.find()
         template = liberty.header_template(args.header)
         plan = arcs.plan_text([m for m in library if m.outputs], s)
         names = [m.name for m in library]

@@ -46,6 +46,34 @@ class CellData:
     arcs: list          # [ArcTables]
     physical: str = ""  # "fill" or "tap": no pins, dont_use
     pin_notes: dict = dataclasses.field(default_factory=dict)  # input: a comment in its pin group
+    max_capacitance: dict = dataclasses.field(default_factory=dict)  # output: pF, where less than max_load_ff
+
+
+def _crossing(loads_pf, row, bound):
+    """The greatest load up to which a row of transitions stays within bound, on straight lines between the index
+    points as a timer reads them; None where the first point is over."""
+    if row[0] > bound:
+        return None
+    for (load, value), (next_load, next_value) in zip(zip(loads_pf, row), zip(loads_pf[1:], row[1:])):
+        if next_value > bound:
+            return load + (bound - value) / (next_value - value) * (next_load - load)
+    return loads_pf[-1]
+
+
+def max_capacitance(cells, bound_ns, max_load_pf):
+    """{output: pF} of one cell from its CellData at each corner: the greatest load at which each of its output's
+    transitions stays within bound_ns at every input slew and corner, rounded down to 0.1 fF."""
+    found = {}
+    for data in cells:
+        for arc in data.arcs:
+            for kind in ("rise_transition", "fall_transition"):
+                for point, row in enumerate(arc.tables[kind], 1):
+                    load = _crossing(arc.loads_pf, row, bound_ns)
+                    if load is None:
+                        raise CharError(f"{data.name}: {arc.output}'s {kind} is over {bound_ns:g} ns already at its "
+                                        f"least load, {arc.loads_pf[0] * 1000:g} fF (input slew point {point})")
+                    found[arc.output] = min(found.get(arc.output, max_load_pf), load)
+    return {output: math.floor(load * 1e4 + 1e-6) / 1e4 for output, load in found.items()}
 
 
 def arc_groups(arc, loads_pf, tables):
@@ -103,7 +131,7 @@ def cell_text(cell, settings):
                   f"      max_transition : {_number(slews[-1])};", "    }"]
     for output, function in cell.functions.items():
         lines += [f"    pin ({output}) {{", "      direction : output;", f"      function : \"{function}\";",
-                  f"      max_capacitance : {_number(settings.max_load_ff / 1000)};"]
+                  f"      max_capacitance : {_number(cell.max_capacitance.get(output, settings.max_load_ff / 1000))};"]
         for arc in (a for a in cell.arcs if a.output == output):
             lines += ["      timing () {"] + ([f"        /* {arc.note} */"] if arc.note else [])
             lines += [f"        related_pin : \"{arc.input}\";", f"        timing_sense : {arc.sense};",

@@ -145,7 +145,10 @@ def load(path=SETTINGS, limits=LIMITS):
 
     def kit_path(key):
         relative = top.string(key, required=True)
-        return kit.path(relative, f"{key} file", CharError)
+        found = kit.path(relative, f"{key} file", CharError)
+        if not found.is_file():
+            top.fail(key, f"names {relative}, and there is no file {found}")
+        return found
 
     found = corners(limits, library)
     specify_corner = top.name("specify_corner", required=True)

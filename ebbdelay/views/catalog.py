@@ -11,7 +11,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from .. import cells
+from .. import cells, resolve
 from ..files import write_whole
 from . import access
 
@@ -106,7 +106,7 @@ def main(argv=None):
     parser.add_argument("--signoff", default="build/config/ebbdelay.cells.toml")
     args = parser.parse_args(argv)
     try:
-        library, fixtures = cells.find()
+        library, fixtures = resolve.find()
         texts = {args.table: table(library), args.signoff: signoff_cells(library, fixtures)}
     except (cells.ManifestError, CatalogError) as error:
         print(f"ebbdelay.views.catalog: {error}", file=sys.stderr)

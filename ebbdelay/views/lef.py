@@ -19,7 +19,7 @@ import sys
 
 import klayout.db as db
 
-from .. import cells, layers as layers_mod, row, rules
+from .. import cells, layers as layers_mod, resolve, row, rules
 from ..files import cell_file, write_whole
 
 GENERATOR = "ebbdelay.views.lef"
@@ -148,7 +148,7 @@ def main(argv=None):
         template = row.template()
         layers = layers_mod.load() if args.cells else None
         done = []
-        for manifest in map(cells.load, args.cells):
+        for manifest in map(resolve.manifest, args.cells):
             gds = cell_file(args.gds, manifest.name, ".gds")
             done.append((cell_file(args.out, manifest.name, ".lef"),
                          cell_lef(gds, manifest, template, layers)))

@@ -14,7 +14,7 @@ refused. Without --liberty (test fixtures) there is no specify block.
 import argparse
 import sys
 
-from .. import cells
+from .. import cells, resolve
 from ..char import CharError, liberty, settings as char_settings
 from ..char.arcs import arcs as cell_arcs, sdf_cond, when
 from ..files import cell_file, write_whole
@@ -102,7 +102,7 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(char_settings.LIMITS))
     args = parser.parse_args(argv)
     try:
-        manifests = [cells.load(folder) for folder in args.cells]
+        manifests = [resolve.manifest(folder) for folder in args.cells]
         texts = {}
         if args.liberty:
             s = char_settings.load(args.settings, args.limits)

@@ -1,0 +1,236 @@
+Design review: the project's table
+==================================
+
+The findings of "ebbdelay — design review of the architecture" (R1–R10 of its first round, and S1–S5, T1–T5 and V3–V5
+of its second to fourth turns) and cases 1 and 2 of the plan's second review (C1, C2) have a row each below, with the
+failing case in short, the fix, and the test, check or run that shows the fix holds. Severity is high where a faulty
+cell, view or Liberty could pass sign-off or ship, medium where a check, build or user command fails or cannot run or
+the CI budget is broken, and low where only cost or documentation is at stake.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - \#
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - R1
+     - With M7 cut, VHL rises to the input inverter's trip point (1.51 V), and hysteresis and margin rows of 0.10
+       and 0.20 still pass (vh_frac 0.155, margin 0.39).
+     - high
+     - The window is held as a datasheet gives it: VT+ at least 0.6 VDD (``stbuf_upper``), VT- at most 0.4 VDD
+       (``stbuf_lower``) and hysteresis at least 0.2 VDD (``stbuf_hysteresis``).
+     - Fault ``cut_m7_feedback``, caught by ``spec:stbuf_lower``, and
+       ``tests/test_hyst.py::test_dc_sweeps_agree_with_a_slow_triangle_within_10_mv``, run f35d13b. Figures in
+       README, Cells.
+   * - R2
+     - With ``ebbdelay`` installed in the venv, a fault's build runs the installed compiler instead of the patched
+       copy, so LVS passes and the fault can be neither caught nor pended.
+     - medium
+     - The venv holds third-party packages only, and Make runs ``python -m ebbdelay...`` from the root with
+       ``PYTHONPATH=.``.
+     - ``tests/test_tree.py::test_imported_from_the_working_tree``,
+       ``tests/test_tree.py::test_not_installed_in_the_venv`` and fault ``share_unequal_diffusion``, caught by
+       ``lvs:ebd_case_break_1``.
+   * - R3
+     - Delays of 1.00, 2.20, 2.30 and 2.40 ns meet a step of 0.10 of d00, yet the swapped 01 arc is off by 4.5 %,
+       inside Liberty's 5 %. At a heavy load the code-independent output delay dilutes a 0.1 ns step below 5 % too.
+     - high
+     - Row ``pdly_monotonic`` holds each code step at 8 % or more of the larger code's delay, on both edges, at the
+       least and greatest load of X's index. The output stage is sized for it.
+     - Faults ``swap_d0_d1`` (caught by ``arcs``) and ``swap_d0_d1_steps`` (caught by ``spec:pdly_monotonic``) and
+       ``tests/test_pdly.py::test_a_swapped_01_10_order_gives_a_negative_figure``, run 5a96738. Figures in README,
+       The programmable delay ebd_pdly2_1.
+   * - R4
+     - A code-11 trigger with 2.2 um P feedback meets its margin at tt and ss but reads 0.014 at sf 3.6 V -40 C,
+       and 2.3 um latches there into a stuck output.
+     - high
+     - ``pdly_margin`` and ``stbuf_margin`` hold over 3.0-3.6 V and -40-125 C at tt and ss. ``make skew`` reads
+       every margin at sf and fs, lists each miss and fails on a latch.
+     - ``tests/test_hyst.py::test_latched_high_fails_rather_than_reading_a_margin``,
+       ``tests/test_pdly.py::test_a_latched_window_prints_no_margin_but_the_step`` and
+       ``tests/test_skew.py::test_a_point_just_past_the_limit_is_a_miss``, runs f35d13b and 5a96738. Figures in
+       Margins at the skew corners.
+   * - R5
+     - ``ebbdelay cell`` writes to ``build/cells/NAME/``, which sign-off never reads, so the user's cell is refused
+       or, worse, the library's ``ebd_dly2_1`` layout is extracted in its place.
+     - high
+     - The cell table's cells are built and judged as library cells. A cell outside the table goes under
+       ``build/gen/NAME/`` and is judged by ``signoff/gen/ebbdelay.toml`` from the library's committed views
+       (``lib/``, ``lef/``, ``cdl/``), with only the library's layouts built.
+     - ``tests/test_cell_command.py::test_a_users_cell_is_judged_from_a_fresh_clone``, runs 8e61333 and 69a2937.
+       Verdicts in README, Generating a delay cell.
+   * - R6
+     - ``make check`` regenerates ``lef/`` and ``lib/`` in place, so a stale committed Liberty is never seen.
+     - high
+     - Every view is built under ``build/``, and only ``make views-commit`` writes the committed copies. Nine
+       ``[[rebuilt]]`` pairs compare the two.
+     - Check ``rebuilt``, shown failing once on ``lef/ebd_inv_1.lef`` with one pin rectangle moved 10 nm
+       (2026-12-20). The design of ebbdelay, section 3.
+   * - R7
+     - A bench whose window misses the output edge reads half the peak and still passes a lone 400 uA bound, and
+       a peak put on the wrong edge goes unseen.
+     - high
+     - Not fixed yet. The supply study will compare the peak with a plain deck, a hand bound and the charge per
+       edge, and check which input edge gives the larger VDD peak.
+     - Pending rows ``todo:study:supply_noise`` and ``ebbdelay:spec:supply_peak``.
+   * - R8
+     - Growth to an ff corner and more drives takes characterisation to about 10,000 transients, and a 45-minute
+       ``make check`` on 8 cores becomes 110-140 minutes on 2, past the 120-minute cap.
+     - medium
+     - Each landing that adds cells, corners or points records ``taskset -c 0,1 make check`` against 45 minutes.
+       Pools are sized by ``nproc``, with one ngspice thread a run.
+     - ``tests/test_char.py::test_planned_count_of_the_landed_library`` (the planned count bounded at 2,400
+       transients) and runs e0c852f and f35d13b in CI times.
+   * - R9
+     - The budget of 0.4 s a transient held only at ngspice's default step, where a 24.9 ps fall at 0.5 fF reads
+       26.9 ps and takes all of sign-off's 2 ps.
+     - medium
+     - The largest step is 0.1 of the shorter of the input's slew and the output's transition, within 5 to 50 ps.
+       Each table's least load gives transitions of 40 ps or more.
+     - ``tests/test_char_compare.py::test_committed_liberty_lies_within_the_bounds_of_the_fixed_step``,
+       ``tests/test_char.py::test_committed_liberty_index_and_limits`` and check ``arcs``, run e0c852f. The design
+       of ebbdelay, section 4, and README, Liberty.
+   * - R10
+     - A Schmitt-on delay peaks at 227 uA and its Schmitt-off chain at 222 uA, because the output pair charging
+       10 fF sets both, so the ratio stays near 1.0 whatever the sizing.
+     - medium
+     - Not fixed yet, and ``supply_vs_chain`` is now a stretch row on the internal peak (supply current less the
+       load capacitor's), which gates nothing.
+     - Pending row ``todo:study:supply_noise``. The stretch row has no pending row of its own.
+   * - C1
+     - ``pdly_margin`` swept at pin A cannot see the trigger nearing latch-up: a trigger whose own margin is 0.065
+       reads 0.366 at A.
+     - high
+     - Bench ``pdly`` sweeps the trigger's own input node ``trig``, labelled in the top cell, with code 11 set.
+     - ``tests/test_pdly.py::test_window_agrees_with_a_slow_triangle_within_10_mv``; run 5a96738. Figures in
+       "Cases of the plan's second review", case 1.
+   * - C2
+     - ``supply_peak_spread`` taken over the maximum of all cells hides one cell's spread (0.031 against 0.142).
+     - medium
+     - Not built yet. The supply bench must print each cell, code and edge's peak as its own figure, each held to
+       0.10.
+     - Pending row ``ebbdelay:spec:supply_peak_spread``. Figures in "Cases of the plan's second review", case 2.
+   * - S1
+     - A chain generator that wires only each cell's first input leaves ``B``, code and bias pins open, and LVS
+       compares open with open, so ``routed`` passes with pins never routed.
+     - high
+     - Every input and bias pin is driven from the chain, a tie or a block port, and a pin the generator cannot
+       drive is refused by cell and pin. The flow stops on a cell input left on no net.
+     - ``tests/test_block.py::test_a_new_two_input_cell_joins_the_chain_with_both_inputs_driven``,
+       ``tests/test_block.py::test_code_and_bias_pins_come_from_block_ports`` and
+       ``tests/test_block.py::test_a_pin_the_generator_cannot_drive_is_refused_by_name``.
+   * - S2
+     - A whole-cell gate sum matches ``ebd_inv_1``'s A but gives both pins of a two-input cell 3.15 um2 (true 1.35
+       and 1.80). Pins under ``ANTENNAMODEL OXIDE2`` read as zero in OpenROAD.
+     - high
+     - Each pin carries its own gate and drain areas from the drawn polygons, under ``ANTENNAMODEL OXIDE1``.
+     - ``tests/test_views.py::test_antenna_areas_by_hand_on_a_cell_whose_inputs_differ`` and the block's
+       ``check_antennas``, run 36e5726. One net's gate area against the LEF in The routed block ebd_block.
+   * - S3
+     - In ``ebd_inv_1`` the second on-grid site of A can only be on x = 0.48 um, the first's track, so one foreign
+       Metal2 wire there blocks both.
+     - medium
+     - Every signal pin offers two on-grid Via1 sites, on two tracks where the cell has room. The cell table names
+       the pins that cannot (``ebd_inv_1`` A and Y), as a three-site cell has one inner track a pin.
+     - ``tests/test_access.py::test_every_committed_library_lef_offers_two_sites_a_pin`` and
+       ``tests/test_access.py::test_a_pin_of_one_site_fails``, block run 36e5726 at 70 % utilisation. Off-grid
+       Via1s in The routed block ebd_block.
+   * - S4
+     - ``tapcell`` puts taps 2 x ``-distance`` apart, so a mend proven at one offset can move the neck to one the
+       block never places. A test of distance equal to the pitch would put taps 79.68 um apart.
+     - high
+     - Each tie carries a pSD strip to the top edge and ``-distance`` is half the pitch. The block holds a ladder
+       of taps at diagonal offsets -4 to +4 sites in an NWell-sharing and a substrate-sharing row pair.
+     - Fault ``drop_tie_psd_strip``, caught by ``routed:drc/KLayout``,
+       ``tests/test_block.py::test_tapcell_distance_is_half_the_template_pitch`` and
+       ``tests/test_compile.py::test_tap_corner_keeps_psd_width_at_every_diagonal_offset``, run 3141276. Row
+       template of ebbdelay_sg13g2_hv.
+   * - S5
+     - ``ebd_case_break_1``, with its broken diffusion, is in ``lef/``, ``cdl/``, ``verilog/`` and the README's
+       cell table, and ``routed`` requires it in the block.
+     - high
+     - The fixture's manifest says ``use = "fixture"`` (LEF CLASS BLOCK), its views stay in
+       ``tests/cases/ebd_case_break_1/``, and sign-off lists it as a cell of its own (``row = false``) with its own
+       tie column.
+     - ``tests/test_cells.py::test_fixture_views_stay_in_its_folder``,
+       ``tests/test_cells.py::test_signoff_cell_list_follows_the_manifests`` and fault
+       ``share_unequal_diffusion``, caught by ``lvs:ebd_case_break_1``, run 15a6cab. README, Liberty.
+   * - T1
+     - The margin sweep drove ``trig`` by a name the layout did not label, so ngspice made a new node, the run was
+       void and ``pdly_monotonic`` caught the swap whatever the steps did. A fault build through ``make views`` also
+       re-characterised the swapped cell, leaving ``arcs`` nothing to catch.
+     - high
+     - ``trig`` is labelled on Metal1 in the top cell, and the bench refuses a netlist without it and prints the
+       margin only when both crossings are found. The fault's build stops short of the Liberty and patches the
+       committed CDL too.
+     - ``tests/test_pdly.py::test_a_netlist_without_trig_or_with_wrong_ports_is_refused`` and faults
+       ``swap_d0_d1`` and ``swap_d0_d1_steps`` (row R3), run 5a96738.
+   * - T2
+     - With the least load chosen per arc, the four ``when`` arcs of ``ebd_pdly2_1`` start their index at different
+       loads, so the default mixes loads and sign-off accepts it anywhere between the fastest and slowest code.
+     - high
+     - All of an output's arcs share one index at a corner, from the greatest least load of its side states. Each
+       table of the default group is the greatest over the side states, point by point.
+     - ``tests/test_char.py::test_an_outputs_arcs_share_the_index_of_the_greatest_least_load``,
+       ``tests/test_char.py::test_default_is_the_greatest_point_by_point`` and
+       ``tests/test_pdly.py::test_a_liberty_with_two_index_2_for_x_is_refused``. The design of ebbdelay, section 4.
+   * - T3
+     - ``ebd_dly2_1``'s trigger, resized for current, falls from a margin near 0.16 at tt to 0.014 at sf 3.6 V
+       -40 C, and only ``stbuf_margin`` and ``pdly_margin`` read a margin.
+     - high
+     - Bench ``dly2_trigger`` sweeps ``trig``, and the project's row ``dly2_trigger_margin`` holds it at 0.20 over
+       3.0-3.6 V and -40-125 C at tt and ss. A cell outside the table has the same row, ``gen_trigger_margin``.
+     - Row ``dly2_trigger_margin`` and
+       ``tests/test_hyst.py::test_a_cell_without_the_node_is_refused_before_ngspice_runs``, run 8e61333. README,
+       Cells, and Sizing study of ebd_dly2_1 for sf and fs.
+   * - T4
+     - ``make cell ... NAME=ebd_dlyx_1`` writes into ``build/cdl``, ``build/lef`` and ``build/lib``, so the
+       library's ``rebuilt`` finds an extra file or a one-cell Liberty, and ``NAME=ebd_inv_1`` overwrites a library
+       layout.
+     - medium
+     - A cell outside the table goes under ``build/gen/NAME/`` and is judged from the library's committed views
+       (``lib/``, ``lef/``, ``cdl/``), with only the library's layouts built. Library, table, fixture and kit names
+       are refused.
+     - ``tests/test_cell_command.py::test_make_cell_builds_the_cell_and_the_library_layouts_alone`` (what
+       ``make cell`` builds in a fresh copy, and ``make -q layouts`` up to date after it), the cell left in
+       ``build/gen/`` for ``make check``'s sign-off of the library, and
+       ``tests/test_delay.py::test_a_parameter_past_its_limit_is_refused_naming_it``. README, Generating a delay
+       cell.
+   * - T5
+     - N long-L inverters and a non-inverting output give X = !A at odd N under a manifest that says X = A, so
+       characterisation stops or ``logic`` fails.
+     - medium
+     - An input inverter stands where N is odd, so X = A for every N. GDS is compared by geometry, since KLayout
+       writes timestamps.
+     - ``tests/test_delay.py::test_the_polarity_is_fixed_by_the_input_inverter``,
+       ``tests/test_delay.py::test_the_written_function_holds_in_a_dc_run_of_the_schematic`` and
+       ``tests/test_delay.py::test_the_command_draws_the_table_cell_as_the_library_build_does``.
+   * - V3
+     - Judging a user's cell read the library's built views (``build/gds``, ``build/lib``), so from a fresh clone
+       the README's second command ended SIGNOFF FAIL. Building them would characterise the library a second time,
+       about 25 minutes more on 2 cores at 16 cells.
+     - medium
+     - The generated cell's sign-off configuration reads the committed Liberty, LEF and CDL, which the library's
+       ``rebuilt`` holds equal to the built ones. ``make cell`` builds the library's layouts and nothing else of
+       the library.
+     - ``tests/test_cell_command.py::test_a_users_cell_is_judged_from_a_fresh_clone`` (a fresh copy runs the
+       README's two commands, checks the verdict and lists what they built).
+   * - V4
+     - Editing ``cells/ebd_inv_1/sticks.toml`` rewrites all seven GDS and re-extracts every cell, which stales
+       every Liberty fragment and runs 900 transients instead of 128.
+     - medium
+     - Layout, extraction and each cell's Liberty fragments are targets of their own, and each output is rewritten
+       only when its content changes. The compiler writes GDS without timestamps.
+     - ``tests/test_make.py::test_an_edit_of_one_cell_characterises_that_cell_alone`` and
+       ``tests/test_char_assemble.py::test_the_assembled_library_is_what_one_whole_run_writes``. The design of
+       ebbdelay, section 4.
+   * - V5
+     - The budget issue's draft quoted 827 s of unit tests from a loaded machine against the record's 596 s, put
+       the 465 s characterisation at 4bf36d0 instead of 5a96738, and counted a saving the tests cannot give.
+     - low
+     - The baseline is the record's (465 s of ``make views`` at 5a96738, 596 s of unit tests and 3,597 s of faults
+       at 4bf36d0). The savings are credited to the step, the window, the ladder and the fault's build.
+     - Runs 5a96738, 4bf36d0 and 63ea06c. CI times.

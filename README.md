@@ -4,8 +4,8 @@ Thick-oxide (3.3 V) delay, hold-fix and programmable-delay cells for IHP SG13G2
 (`ebbdelay_sg13g2_hv`), and the Python 3.11 generator that makes them: `sg13_hv_nmos` and
 `sg13_hv_pmos` devices, drawn from stick diagrams by the project's own compiler on a 12-track
 (5.04 um) row of 0.48 um sites. How the code is built is in "The design of ebbdelay"; how to add a cell
-in "Adding a cell to ebbdelay"; the findings of the plan's design reviews, with what shows each fix, in
-"Design review: the project's table" (all under `docs/`).
+in "Adding a cell to ebbdelay" (both under `docs/`); the findings of the plan's design reviews, with what shows each
+fix, in "Design review: the project's table" (under `doc/`).
 
 ## Set-up
 
@@ -50,16 +50,18 @@ open items, `signoff/pending`, which CI prints; no release is cut while that lis
 | `ebbdelay/rules.py`, `ebbdelay/layers.py`, `ebbdelay/techlef.py`, `ebbdelay/kit.py` | the kit's rule table, layer numbers and technology LEF, read at run time |
 | `ebbdelay/row.py` | the row template, each number with its binding rule |
 | `ebbdelay/cells.py`, `ebbdelay/tomlfile.py` | the manifests, and the strict reader of the project's TOML files |
+| `ebbdelay/resolve.py` | a cell's name to its manifest, stick model and schematic, from its folder or the cell table |
 | `ebbdelay/sticks.py`, `ebbdelay/compile.py` | stick diagrams and their compiler (klayout.db) |
 | `ebbdelay/circuits/` | the devices the schematics share (hdl21 + ihp-hdl21) and the CDL netlister |
-| `ebbdelay/views/` | LEF and Verilog writers; the pin-access survey (`access.py`); the cell table and sign-off's cell list (`catalog.py`) |
+| `ebbdelay/views/` | GDS (`gds.py`), CDL (`cdl.py`), LEF and Verilog writers; the pin-access survey (`access.py`); the cell table and sign-off's cell list (`catalog.py`) |
 | `ebbdelay/char/`, `char/` | the characteriser (ngspice on the extracted netlists), its settings `char/ebbdelay.char.toml` and Liberty header `char/header.lib` |
 | `ebbdelay/block/` | the routed block's netlist, flow settings, GDS merge and report |
 | `block/` | `ebd_block.v` (generated), `flow.tcl` (the OpenROAD flow), `settings/*.tcl` (generated flow settings) |
 | `cdl/ lef/ lib/ verilog/` | committed views of the library cells, each generated (its header names the generator); `lib/` holds one Liberty a corner |
 | `benches/` | the benches that sign-off runs: `hyst.py` (the Schmitt buffer's window; with `--node trig`, a generated cell's trigger) and `delays.py` (the fixed delays); `spicebench.py`, what both share (the cell's `.subckt`, the ngspice run, sign-off's environment) |
 | `signoff/` | `ebbdelay.toml` (configuration), `ebbdelay.benches.toml` (views' paths, benches, the project's own rows), `ebbdelay.cells.toml` (generated cell list), `ebbdelay.limits.toml` (locked specification), `pending`; `gen/ebbdelay.toml` judges a cell that `make cell` made |
-| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), the review table, CI times; `docs/studies/` the sizing studies of `ebd_stbuf_1`, `ebd_dly2_1` and `ebd_pdly2_1` and the second review's cases; `docs/skew-margins.md` (generated) the margins at sf and fs |
+| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), CI times; `docs/studies/` the sizing studies of `ebd_stbuf_1`, `ebd_dly2_1` and `ebd_pdly2_1` and the second review's cases; `docs/skew-margins.md` (generated) the margins at sf and fs |
+| `doc/design_review.rst` | the review table: each finding of the design reviews, its severity, its fix and the test or run that covers it |
 | `tests/` | unit tests; `tests/cases/` own inputs, among them the test fixture `ebd_case_break_1` with its views; `tests/faults/` planted bugs for sign-off's faults check |
 
 ## Cells
@@ -158,17 +160,26 @@ signoff run signoff/gen/ebbdelay.toml -D cell=ebd_mydly_1 --only lock,drc,abutme
 ```
 
 The first writes every view under `build/gen/ebd_mydly_1/`: layout, CDL, LEF, the extracted netlist, a Liberty at
-tt and ss from the characteriser's own ngspice runs, and Verilog with `specify`; nothing goes into the library's
-`build/gds`, `build/cdl`, `build/lef`, `build/lib` or `build/verilog`. Names of library, table, fixture and kit
-cells are refused, and so is a parameter past its limit (exit 2, nothing written). The second judges the cell as
-one more cell of the library under the library's locked specification: DRC, abutment with every library cell in
-every flip, LVS, extraction, LEF, originality, logic, Liberty and its arcs at tt and ss, and the specification's
-rows with two benches on the cell: `gen_delay` (its delay at 0.2 ns and 10 fF, printed, gating nothing: your
-parameters set it) and `gen_trigger` (its trigger's margin at its input node, held at `stbuf_margin`'s 0.20; with the
-Schmitt output off it reads the output pair's switching point). Left out, so the verdict is at best SIGNOFF
+tt and ss from the characteriser's own ngspice runs, and Verilog with `specify`. It builds the views in a folder of
+their own and renames it when whole, so a run that fails leaves nothing. Of the library it builds the layouts alone
+(`build/gds`, `build/reports`, and the test fixture's under `build/cases`), which the second command needs for
+abutment; nothing goes into the library's `build/cdl`, `build/lef`, `build/lib`, `build/extracted` or
+`build/verilog`. Names of library, table, fixture and kit cells are refused, and so is a parameter past its limit or
+a length that is no finite number (exit 2, nothing written). The second command judges the cell as one more cell of
+the library under the library's locked specification: DRC, abutment with every library cell in every flip, LVS,
+extraction, LEF, originality, logic, Liberty and its arcs at tt and ss, and the specification's rows with two
+benches on the cell: `gen_delay` (its delay at 0.2 ns and 10 fF, printed, gating nothing: your parameters set it)
+and `gen_trigger` (its trigger's margin at its input node, held at `stbuf_margin`'s 0.20; with the Schmitt output
+off it reads the output pair's switching point). It reads the library's committed Liberty, LEF and CDL (`lib/`,
+`lef/`, `cdl/`, which the library's own sign-off holds equal to the built ones), so it needs no characterisation of
+the library, and it judges the library's cells again beside yours. Left out, so the verdict is at best SIGNOFF
 PARTIAL: `routed`, `rebuilt` and `faults`, which judge the library's routed block, committed views and planted
 faults, none of which holds the cell. The specification's other rows are the library's and open where its are.
-Run as written above on 2026-12-21 at 69a2937 (with `-j 6`), twice:
+From a fresh clone, both commands as written above gave SIGNOFF PARTIAL, 10 checks passed and `spec` open only on
+the library's pending rows (`ebd_mydly_1`, 2026-12-21, a clone of 43912e3 whose generated-cell configuration read
+the committed Liberty: `make cell` 68 s with `JOBS=4`, `make layouts` 4 s, the second command 175 s with `-j 4` and
+315 s under `taskset -c 6,7` with `-j 2`); `tests/test_cell_command.py` runs both from a fresh copy in CI.
+Earlier runs of the second command in a built tree, at 69a2937 with `-j 6`:
 
 | cell | parameters | verdict | `gen_delay` tt / ss | `gen_trigger_margin`, least | area |
 |---|---|---|---|---|---|

@@ -24,11 +24,11 @@ layout + committed CDL ─> signoff extract ─> extracted netlist ─> characte
 | rules | the kit's rule table, read at run time from `$PDK_ROOT` (keys such as `NW_d1`), in nm on the 5 nm grid | `ebbdelay/rules.py` |
 | layers | GDS numbers by the kit's layer names (`Activ.drawing` 1/0, `Metal1.pin` 8/2), from the kit's KLayout layer properties | `ebbdelay/layers.py` |
 | row template | site 0.48 x 5.04 um (12 tracks of 0.42 um), rails, NWell, pSD and ThickGateOx bands, tap pitch; the NMOS band holds W up to 1.0 um, the PMOS band up to 2.0 um (2.13 um as drawn); each number from its binding rule, refused if short of it | `ebbdelay/row.py`, report "Row template of ebbdelay_sg13g2_hv" |
-| manifest | what a cell is: library cell or test fixture, LEF class, inputs, outputs, functions (parsed when the manifest is read, so a garbled one is refused there, naming file, line and key), and why its devices are sized so (`sizing`, printed in the cell table) | `ebbdelay/cells.py` |
+| manifest | what a cell is: library cell or test fixture, LEF class, inputs, outputs, functions (parsed when the manifest is read, so a garbled one is refused there, naming file, line and key), and why its devices are sized so (`sizing`, printed in the cell table) | `ebbdelay/cells.py`; `ebbdelay/resolve.py` finds a cell by name |
 | generator | a delay cell's manifest, stick model and schematic from (stages, length, Schmitt on or off, name), made in memory for the cell table's cells and for `python -m ebbdelay cell` (section 2) | `ebbdelay/delay.py`, `cells/generated.toml`, `ebbdelay/__main__.py` |
 | sticks | the stick diagram of a cell, read strictly: each refusal names file, line and key | `ebbdelay/sticks.py`, `ebbdelay/tomlfile.py` |
-| compiler | sticks to polygons with klayout.db: diffusion shared on equal nets and broken (Act.b) on unequal ones, contacts, gate pads, straps, pins on track crossings (two Via1 sites a pin), ties at a cell's ends, fills; a gate on VDD or VSS (a tied tuning gate) tied to its rail by a Metal1 riser through the band its column leaves empty; a second poly contact (`contact2`), and a gate column with no device as a poly jumper that carries a net from a low track to a high one under the straps between (a node whose N and P diffusion are one net is one Metal1 bar that no strap crosses, so `ebd_pdly2_1`'s code inverters put their two drains on either side of the gate and join them through a jumper); refuses Metal1 closer than M1.b (a notch within one net too) or smaller than M1.d, and a gate contact whose Cont comes within Cnt.e, or whose poly comes within Gat.d, of the Activ it has drawn | `ebbdelay/compile.py` |
-| schematic | each cell's hdl21 module on ihp-hdl21's `sg13_hv_nmos`/`sg13_hv_pmos`, written apart from the layout, netlisted to CDL | `cells/<cell>/schematic.py`, `ebbdelay/circuits/` |
+| compiler | sticks to polygons with klayout.db: diffusion shared on equal nets and broken (Act.b) on unequal ones, contacts, gate pads, straps, pins on track crossings (two Via1 sites a pin), ties at a cell's ends, fills; a gate on VDD or VSS (a tied tuning gate) tied to its rail by a Metal1 riser through the band its column leaves empty; a second poly contact (`contact2`), and a gate column with no device as a poly jumper that carries a net from a low track to a high one under the straps between (a node whose N and P diffusion are one net is one Metal1 bar that no strap crosses, so `ebd_pdly2_1`'s code inverters put their two drains on either side of the gate and join them through a jumper); refuses Metal1 closer than M1.b (a notch within one net too) or smaller than M1.d, and a gate contact whose Cont comes within Cnt.e, or whose poly comes within Gat.d, of the Activ it has drawn | `ebbdelay/compile.py`; `ebbdelay/views/gds.py` writes the GDS and the compiler's report |
+| schematic | each cell's hdl21 module on ihp-hdl21's `sg13_hv_nmos`/`sg13_hv_pmos`, written apart from the layout, netlisted to CDL | `cells/<cell>/schematic.py`, `ebbdelay/circuits/`; `ebbdelay/views/cdl.py` writes the CDL |
 | views | LEF from the drawn polygons, with each signal pin's antenna data and its on-grid Via1 sites counted; behavioural Verilog from the manifest, with specify delays from the tt Liberty; the cell table and sign-off's cell list from the manifests | `ebbdelay/views/` |
 | characterisation | NLDM Liberty at each corner of the specification from the extracted netlists (section 4) | `ebbdelay/char/`, `char/` |
 
@@ -57,18 +57,27 @@ A on track 3 and X on track 6, at the two neighbouring site crossings nearest th
 compiles. A cell wider than 64 sites is refused.
 
 The library's generated cells are the rows of the cell table, `cells/generated.toml` (name, parameters and why).
-They have no folder: `cells/<cell>` names one to every command, `cells.find` lists it with the fixed cells, and
-the compiler and the netlister take its stick model and schematic from the generator; so every view, the cell
-table, sign-off's cell list, the characteriser and the block treat it as any library cell. A row is checked as the
+They have no folder: `cells/<cell>` names one to every command. One module, `ebbdelay/resolve.py`, turns a cell's
+name into its manifest, stick model and schematic, from the cell's folder or, for a row of the table, from the
+generator, and lists every cell (`resolve.find`). The manifest reader, the compiler and the netlister know nothing of
+the generator, so every view, the cell table, sign-off's cell list, the characteriser and the block treat a table
+cell as any library cell. A row is checked as the
 command checks its parameters, and may not take a fixed cell's, a fixture's or a kit cell's name.
 
 `python -m ebbdelay cell --stages N --length L --schmitt on|off --name NAME` (or `make cell STAGES=N LENGTH=L
 SCHMITT=on|off NAME=...`) makes a cell outside the table: its layout (and compiler report), CDL, LEF, the netlist
 of `signoff extract` on `signoff/gen/ebbdelay.toml`, its own Liberty at tt and ss (the characteriser, library
 name `NAME_tt_3p3V_25C`) and its Verilog, all under `build/gen/NAME/` and never in the library's build paths
-(design review T4: a stray view there fails the library's `rebuilt`). The name may not be a library, table,
-fixture or kit cell's (the kit's from the MACROs of its LEF files under `libs.ref`). Parameters past a limit are
-refused, naming the parameter and the limit, before anything is written; the command then exits 2.
+(design review T4: a stray view there fails the library's `rebuilt`). The views are built in a folder of their own
+beside it (`build/gen/.NAME.*`, passed to the extraction as the configuration's `views`), which replaces
+`build/gen/NAME/` only when every view is written, so a failed run leaves nothing and an earlier whole build stands.
+The name may not be a library, table, fixture or kit cell's (the kit's from the MACROs of its LEF files under
+`libs.ref`). Parameters past a limit, and lengths that are not finite (`nan`, `inf`), are refused, naming the
+parameter and the limit, before anything is written; the command then exits 2. `make cell` first builds the
+library's layouts (`make layouts`), which judging the cell needs for abutment; it builds nothing else of the
+library. The judgement, `signoff/gen/ebbdelay.toml`, reads the library's committed Liberty, LEF and CDL (`lib/`,
+`lef/`, `cdl/`), which the library's own sign-off holds equal to the built ones (`rebuilt`), so the library is not
+characterised a second time (design review V3).
 
 Library cells are row cells: LEF CLASS CORE (the tap CORE WELLTAP, fills CORE SPACER), SITE
 `ebd_hv_site`, tapless but for the tap. A test fixture is no row cell: LEF CLASS BLOCK with no site, its
@@ -242,3 +251,8 @@ A missing `PDK_ROOT`, kit file, manifest, stick file or schematic, a garbled inp
 a rule stops the step with one line that names the file (and the line and key, for the project's TOML
 files); nothing is written for a refused cell. Outputs are written whole: to a temporary name beside the
 target, then renamed. Every limit is a count, never a time.
+
+The project's TOML files take top-level keys, `[table]` and `[[array]]` headers and one key a line (a list or a
+multi-line string may run on over lines), because tomllib gives values without their lines. An inline table, an
+array of tables written inline, a single-bracket table where `[[...]]` belongs, an unknown or missing key, a wrong
+type and a number that is not finite (`nan`, `inf`) are refused as "FILE:LINE: CONTEXT: key 'K' ...".
