@@ -12,8 +12,9 @@ from conftest import ROOT
 NAME = "ebd_citest_1"
 PARAMETERS = ["STAGES=1", "LENGTH=1.0", "SCHMITT=off", f"NAME={NAME}"]  # not a row of the cell table
 CHECKS = "lock,drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec,goals"  # the README's second command
-VERDICT = ("SIGNOFF PARTIAL ebbdelay-gen (not signed off): 10 passed; open: spec; not applicable: goals; "
-           "not run: routed, rebuilt, faults")
+# lock is N/A where the copy stands apart from the locked specification's folder, as the test's copy does
+VERDICT = re.compile(r"SIGNOFF PARTIAL ebbdelay-gen \(not signed off\): (10 passed; open: spec; not applicable: goals|"
+                     r"9 passed; open: spec; not applicable: lock, goals); not run: routed, rebuilt, faults")
 
 
 def _fresh(folder, names):
@@ -23,6 +24,11 @@ def _fresh(folder, names):
 
 def _built(copy):
     return sorted(str(path.relative_to(copy / "build")) for path in (copy / "build").rglob("*") if path.is_file())
+
+
+def _views(made):
+    # what is left once sign-off's own logs are set aside
+    return [path for path in made if Path(path).parts[0] != "signoff"]
 
 
 def _run(copy, command):
@@ -58,14 +64,18 @@ def test_make_cell_builds_the_cell_and_the_library_layouts_alone(fresh):
                 + [f"cases/{cell}/{cell}.{suffix}" for cell in cases for suffix in ("gds", "txt")]
                 + [f"gen/{NAME}/{NAME}{suffix}" for suffix in (".cdl", ".gds", ".lef", ".spice", ".txt", ".v",
                                                              "_ss_3p0V_125C.lib", "_tt_3p3V_25C.lib")])
-    assert made == sorted(expected)
+    assert _views(made) == sorted(expected)
+    logs = {Path(path).parts[1] for path in made if Path(path).parts[0] == "signoff"}
+    assert logs == {f"ebbdelay-gen.extract.{NAME}"}, logs  # the extraction's
     up_to_date = subprocess.run(["make", "-q", f"VENV={ROOT / '.venv'}", "layouts"], cwd=copy)
     assert up_to_date.returncode == 0  # what it built of the library is make layouts' own
 
 
 def test_a_users_cell_is_judged_from_a_fresh_clone(fresh):
     copy, made, lines = fresh
-    assert lines and lines[-1] == VERDICT, "\n".join(lines[-40:])
+    assert lines and VERDICT.fullmatch(lines[-1]), "\n".join(lines[-40:])
+    lock = next(line for line in lines if line.split()[1:2] == ["lock"])
+    assert lock.startswith("PASS ") or (lock.startswith("N/A ") and "nothing was compared" in lock), lock
     failed = [line for line in lines if line.lstrip().startswith(("fail ", "error "))]
     assert failed and all(re.search(r"\[open: [^]]+\]$", line) for line in failed), failed
     assert sorted({Path(path).parts[0] for path in _built(copy)}) == ["cases", "gds", "gen", "reports", "signoff"]

@@ -202,7 +202,11 @@ alone. The header states the characteriser's planned count: at most 900 transien
 0.5 fF: its small output pair gives transitions of 40 ps and more there. Against the tables of the earlier fixed 5 ps
 step, delays and transitions lie within 1 % or 2 ps and energies within 2 % at every table's grid corners and
 specify point, except six points of `ebd_pdly2_1` code 00's fall transition (1.1 to 2.1 %), which are listed in
-`signoff/pending` ("The design of ebbdelay", section 4).
+`signoff/pending` ("The design of ebbdelay", section 4). Each output's `max_capacitance` is the greatest load at
+which its transitions, at every input slew and both corners, stay within the last input slew (3.2 ns), so that a
+timer never reads past index_1 in the next cell: 100 fF for every output but `ebd_dly2_1`'s X, 86.5 fF, where its
+rise at ss and a 3.2 ns input reaches 3.68 ns at 100 fF. A run of the extracted cell at ss with 86.5 fF gives a
+rise of 3.199 ns (`tests/test_delays.py`, 2026-12-21).
 Read them with `read_liberty` in OpenROAD or OpenSTA, and the LEF beside them. How they are made: "The
 design of ebbdelay", section 4.
 

@@ -154,6 +154,13 @@ is the VDD source's energy over its run, less leakage and, on a rising output, V
 run's end; pin capacitance is the input's charge over VDD, the mean over the arc's grid; leakage is each input
 state's DC power from every source.
 
+An output's `max_capacitance` is the greatest load at which each of its transitions stays within the last input slew
+(3.2 ns), at every input slew and at both corners, so that a timer which reads the output's transition into the
+next cell never reads past that cell's index_1. It is read from the tables on straight lines between the index
+points, as a timer reads them, rounded down to 0.1 fF, and is one value for both corners (the least of theirs). An
+output whose transition is past the bound already at its least load stops characterisation, naming cell, output,
+edge and slew.
+
 A run that exits non-zero, prints an ngspice error or a failed measure, or leaves an output more than 2 % of VDD
 from its rail at its end stops characterisation, naming the cell, corner and point and the run's log; a missing
 extracted netlist, or one whose `.subckt` ports differ from the manifest's, stops it too. Nothing is written until
