@@ -247,8 +247,8 @@ tt Liberty, within 5 %, and a hand estimate of the long stage by C dV / I, withi
 
 The benches, the paths of the views and the project's own rows are `signoff/ebbdelay.benches.toml`, which the
 library's configuration and the generated cell's (`signoff/gen/ebbdelay.toml`) both include. The latter is the
-library (its cells, Liberty and benches) plus one cell of the generator, its own Liberty beside the library's at
-each corner, and two benches on it: `gen_delay` (its delay, a stretch row: printed, gating nothing) and
+library (its cells, committed Liberty and benches, and its built layouts) plus one cell of the generator, its own
+Liberty beside the library's at each corner, and two benches on it: `gen_delay` (its delay, a stretch row: printed, gating nothing) and
 `gen_trigger` (its trigger's margin at `trig`, at `stbuf_margin`'s limit). Its file name makes it a variant of
 `ebbdelay`, so the library's open rows hold there too.
 
