@@ -36,6 +36,7 @@ library (design review R8). Each run started from an empty `build/` in a fresh c
 | 2026-12-21 | 16962f1 | `.ci/run` with HOME unset, `CI=true` (566 unit tests and 8 listed misses; `signoff run -j 8`, six faults) | 8 | 514 s | SIGNOFF OPEN, exit 0 |
 | 2026-12-21 | 84ffcd1 | `.ci/run` with HOME unset, `CI=true`, under `taskset -c 2-7` beside a 2-core `make check` (600 unit tests and 7 listed misses, among them the fresh-clone test of a user's cell; `signoff run -j 6`, six faults) | 6 | 736 s | SIGNOFF OPEN, exit 0 |
 | 2026-12-21 | 84ffcd1 | `taskset -c 0,1 make check JOBS=2` (venv from PyPI; 600 unit tests and 7 listed misses; `signoff run -j 2`) | 2 | 1421 s | SIGNOFF OPEN |
+| 2026-12-21 | 47fbc03 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (600 unit tests and 7 listed misses; `signoff run -j 8`, six faults) | 8 | 667 s | SIGNOFF OPEN, exit 0 |
 
 Contents at 4e437aa: cells `ebd_inv_1`, `ebd_tap_1` and the fixture `ebd_case_break_1`; no characterisation
 yet (no transients). The longest checks were drc and abutment (10 to 15 s each on 8 cores) and the one fault.
@@ -151,15 +152,16 @@ Contents at 84ffcd1: the cells of 63ea06c, and the same characterisation (its ta
 `max_capacitance` is now read from them). The new cost is `tests/test_cell_command.py`, which copies the tree with
 nothing built and runs the README's two commands for a user's cell: `make cell` (the library's layouts and the
 cell's own characterisation, 128 transients at most) and the generated cell's sign-off, which judges the library's
-cells again beside the user's (its `arcs`, `logic` and `spec` simulate every library cell). It took 139 s on 6 cores
-and 348 s on 2, against the 148 s and 452 s of the test it replaced, which held the library's `make views` (now a
-session fixture of `tests/test_make.py`: 151 s on 6 cores, 387 s on 2). On 2 cores the unit tests took 882 s,
-against 576 s at 63ea06c, and `make check` 1421 s, against 1176 s.
+cells again beside the user's (its `arcs`, `logic` and `spec` simulate every library cell). It took 120 s on 8 cores
+(47fbc03), 139 s on 6 and 348 s on 2, against the 148 s and 452 s of the test it replaced, which held the library's
+`make views` (now a session fixture of `tests/test_make.py`: 111 s on 8 cores, 387 s on 2). The unit tests took
+372 s on 8 cores, against 250 s at 16962f1, and 882 s on 2, against 576 s at 63ea06c; `.ci/run` took 667 s, against
+514 s, and the 2-core `make check` 1421 s, against 1176 s.
 
 Projection to 16 cells, from the figures above: the generated cell's sign-off grows as the library's simulating
 checks do, taken as twice today's, about 290 s more on 2 cores and 100 s more on 8. On 2 cores `make check` comes to
 about 2,500 + 245 + 290 s, that is about 3,000 s (50 minutes), over its 45. On 8 cores `.ci/run` comes to about
-1,000 + 100 + 100 s, about 1,200 s, at its 20 minutes. Neither projection is within its budget with a margin, so the
+1,000 + 153 + 100 s, about 1,250 s (21 minutes), over its 20. Neither projection is within its budget, so the
 issue that adds cells must first cut by count: `ebd_pdly3_1`'s index or side states (45 % of the projected
 characterisation), or the fresh-clone test's judgement of the library's own cells. The generated cell's
 configuration can't leave those out: the specification's rows need the library's benches on its cells, and
