@@ -216,8 +216,9 @@ the CI budget is broken, and low where only cost or documentation is at stake.
      - The generated cell's sign-off configuration reads the committed Liberty, LEF and CDL, which the library's
        ``rebuilt`` holds equal to the built ones. ``make cell`` builds the library's layouts and nothing else of
        the library.
-     - ``tests/test_cell_command.py::test_a_users_cell_is_judged_from_a_fresh_clone`` (a fresh copy runs the
-       README's two commands, checks the verdict and lists what they built).
+     - ``tests/test_cell_command.py::test_a_users_cell_is_judged_from_a_fresh_clone`` and
+       ``::test_make_cell_builds_the_cell_and_the_library_layouts_alone`` (a fresh copy runs the README's two
+       commands, checks the verdict and lists what they built), in ``.ci/run`` at 47fbc03. Its cost in CI times.
    * - V4
      - Editing ``cells/ebd_inv_1/sticks.toml`` rewrites all seven GDS and re-extracts every cell, which stales
        every Liberty fragment and runs 900 transients instead of 128.
