@@ -33,8 +33,8 @@ FRAGMENTS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/lib/cells/$(c).$(
 LIBS := build/lib/ebbdelay_tt_3p3V_25C.lib build/lib/ebbdelay_ss_3p0V_125C.lib
 TT_LIB := build/lib/ebbdelay_tt_3p3V_25C.lib
 CHAR_INPUTS := char/ebbdelay.char.toml signoff/ebbdelay.limits.toml
-CHAR_SOURCES := $(wildcard ebbdelay/char/*.py) ebbdelay/cells.py ebbdelay/tomlfile.py ebbdelay/kit.py ebbdelay/files.py \
-  ebbdelay/views/catalog.py
+CHAR_SOURCES := $(wildcard ebbdelay/char/*.py) ebbdelay/cells.py ebbdelay/resolve.py ebbdelay/delay.py ebbdelay/tomlfile.py \
+  ebbdelay/kit.py ebbdelay/files.py ebbdelay/views/catalog.py
 # A cell's manifest: its folder's, or the cell table for a generated cell.
 manifest = $(or $(wildcard cells/$(1)/*.toml cells/$(1)/*.py),$(TABLE))
 

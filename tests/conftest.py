@@ -39,10 +39,15 @@ def compiler(kit_rules):
     return compile.Compiler(kit_rules)
 
 
+def own_make_env():
+    """The environment less what would make a make the sub-make of the make that may run these tests."""
+    return {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
+
 @pytest.fixture(scope="session")
 def library_views():
     """The library's views built in the tree: its one characterisation in the tests, which make check's sign-off
     then reuses."""
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    done = subprocess.run(["make", "--no-print-directory", "views"], cwd=ROOT, capture_output=True, text=True, env=env)
+    done = subprocess.run(["make", "--no-print-directory", "views"], cwd=ROOT, capture_output=True, text=True,
+                          env=own_make_env())
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, own_make_env
+from ebbdelay import resolve
 
 NAME = "ebd_citest_1"
 PARAMETERS = ["STAGES=1", "LENGTH=1.0", "SCHMITT=off", f"NAME={NAME}"]  # not a row of the cell table
@@ -32,10 +33,8 @@ def _views(made):
 
 
 def _run(copy, command):
-    # a command of its own, not a sub-make of the make that may run these tests
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     start = time.monotonic()
-    done = subprocess.run(command, cwd=copy, capture_output=True, text=True, env=env)
+    done = subprocess.run(command, cwd=copy, capture_output=True, text=True, env=own_make_env())
     print(f"{' '.join(command[:3])}: {time.monotonic() - start:.0f} s")
     return done
 
@@ -57,17 +56,15 @@ def fresh(tmp_path_factory):
 
 def test_make_cell_builds_the_cell_and_the_library_layouts_alone(fresh):
     copy, made, _ = fresh
-    library = sorted(re.findall(r'^name = "(\w+)"', (ROOT / "cells" / "generated.toml").read_text(), re.M)
-                     + [path.parent.name for path in (ROOT / "cells").glob("*/cell.toml")])
-    cases = [path.parent.name for path in (ROOT / "tests" / "cases").glob("*/cell.toml")]
+    library, fixtures = ([m.name for m in found] for found in resolve.find(ROOT))
     expected = ([f"gds/{cell}.gds" for cell in library] + [f"reports/{cell}.txt" for cell in library]
-                + [f"cases/{cell}/{cell}.{suffix}" for cell in cases for suffix in ("gds", "txt")]
+                + [f"cases/{cell}/{cell}.{suffix}" for cell in fixtures for suffix in ("gds", "txt")]
                 + [f"gen/{NAME}/{NAME}{suffix}" for suffix in (".cdl", ".gds", ".lef", ".spice", ".txt", ".v",
                                                              "_ss_3p0V_125C.lib", "_tt_3p3V_25C.lib")])
     assert _views(made) == sorted(expected)
     logs = {Path(path).parts[1] for path in made if Path(path).parts[0] == "signoff"}
     assert logs == {f"ebbdelay-gen.extract.{NAME}"}, logs  # the extraction's
-    up_to_date = subprocess.run(["make", "-q", f"VENV={ROOT / '.venv'}", "layouts"], cwd=copy)
+    up_to_date = subprocess.run(["make", "-q", f"VENV={ROOT / '.venv'}", "layouts"], cwd=copy, env=own_make_env())
     assert up_to_date.returncode == 0  # what it built of the library is make layouts' own
 
 

@@ -4,7 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from conftest import ROOT
+from conftest import ROOT, own_make_env
 
 VIEWS = {"gds", "reports", "cdl", "lef", "extracted", "lib", "verilog", "docs", "config", "cases"}  # make views' folders
 
@@ -19,10 +19,8 @@ def skip(folder, names):
 
 
 def make(copy, *args):
-    # A make of its own, not a sub-make of the make that may run these tests.
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     return subprocess.run(["make", "--no-print-directory", f"VENV={ROOT / '.venv'}", *args], cwd=copy,
-                          capture_output=True, text=True, env=env)
+                          capture_output=True, text=True, env=own_make_env())
 
 
 def test_second_make_does_nothing(tmp_path, library_views):
