@@ -37,6 +37,7 @@ library (design review R8). Each run started from an empty `build/` in a fresh c
 | 2026-12-21 | 84ffcd1 | `.ci/run` with HOME unset, `CI=true`, under `taskset -c 2-7` beside a 2-core `make check` (600 unit tests and 7 listed misses, among them the fresh-clone test of a user's cell; `signoff run -j 6`, six faults) | 6 | 736 s | SIGNOFF OPEN, exit 0 |
 | 2026-12-21 | 84ffcd1 | `taskset -c 0,1 make check JOBS=2` (venv from PyPI; 600 unit tests and 7 listed misses; `signoff run -j 2`) | 2 | 1421 s | SIGNOFF OPEN |
 | 2026-12-21 | 47fbc03 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (600 unit tests and 7 listed misses; `signoff run -j 8`, six faults) | 8 | 667 s | SIGNOFF OPEN, exit 0 |
+| 2026-12-21 | 05e2219 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (the same tests, one make helper; `signoff run -j 8`, six faults) | 8 | 683 s | SIGNOFF OPEN, exit 0 |
 
 Contents at 4e437aa: cells `ebd_inv_1`, `ebd_tap_1` and the fixture `ebd_case_break_1`; no characterisation
 yet (no transients). The longest checks were drc and abutment (10 to 15 s each on 8 cores) and the one fault.
