@@ -39,7 +39,10 @@ def ngspice(folder, deck, log, error, start=""):
     folder = Path(folder)
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     (folder / log).write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or any(word in line.lower() for line in done.stdout.splitlines() for word in FAILED):
+    # ngspice names an unknown vector of wrdata on stderr alone and exits 0; its stderr also carries warnings such as
+    # a failed gmin step that it recovers from, so only its Error lines count there
+    failed = any(word in line.lower() for line in done.stdout.splitlines() for word in FAILED)
+    if done.returncode != 0 or failed or any(line.lower().startswith("error") for line in done.stderr.splitlines()):
         raise error(f"{start}ngspice failed (exit {done.returncode}); see {folder / log}")
 
 

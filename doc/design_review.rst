@@ -1,7 +1,7 @@
 Design review: the project's table
 ==================================
 
-The findings of "ebbdelay — design review of the architecture" (R1–R10 of its first round, and S1–S5, T1–T5 and V3–V5
+The findings of "ebbdelay — design review of the architecture" (R1–R10 of its first round, and S1–S5, T1–T5 and V1–V5
 of its second to fourth turns) and cases 1 and 2 of the plan's second review (C1, C2) have a row each below, with the
 failing case in short, the fix, and the test, check or run that shows the fix holds. Severity is high where a faulty
 cell, view or Liberty could pass sign-off or ship, medium where a check, build or user command fails or cannot run or
@@ -208,6 +208,26 @@ the CI budget is broken, and low where only cost or documentation is at stake.
      - ``tests/test_delay.py::test_the_polarity_is_fixed_by_the_input_inverter``,
        ``tests/test_delay.py::test_the_written_function_holds_in_a_dc_run_of_the_schematic`` and
        ``tests/test_delay.py::test_the_command_draws_the_table_cell_as_the_library_build_does``.
+   * - V1
+     - The long-L stage of ``ebd_dly2_1`` kicked ``trig`` to -0.89 and 3.91 V on the extracted cell at tt, and a
+       short device on its drain side left the kick in place and drove the stack's inner node to -2.91 V.
+     - high
+     - The generator's slow stage is current-starved, with short switches at the rails and limiters whose gates are
+       tied to the rails, the N limiter in pieces of at most 1.1 um and the P limiter one device of at most 3 um.
+       The form was chosen by a study of excursion, delay per area and charge per edge, and the project's row
+       ``node_excursion`` holds every node of each delay cell within 0.4 V of the rails.
+     - "Slow-stage study of the delay cells" (form ``drain``: 5.8 V past the rails on the schematic).
+       ``signoff sim signoff/ebbdelay.toml excursion`` at COMMIT_A: 0.315 V at tt, ``ebd_dly2_1`` 0.113 V.
+       ``tests/test_excursion.py``.
+   * - V2
+     - A ``todo:miss:`` row covers no sign-off item, so a new row that fails would end SIGNOFF FAIL, and the row
+       that would cover it was not on the locked list.
+     - medium
+     - The locked pending list holds ``ebbdelay:spec:node_excursion`` and the trigger-margin rows of
+       ``ebd_dly1_1`` and ``ebd_dly3_1``. The project's copy drops a row once nothing fails under it.
+     - ``node_excursion`` passes, so its row is not in the project's copy, and ``signoff lock`` passes at
+       COMMIT_A. A miss that sign-off does not judge (the delay per area of ``ebd_dly2_1``) is a strict xfail
+       with its ``todo:miss:`` row, matched by ``tests/test_pending.py``.
    * - V3
      - Judging a user's cell read the library's built views (``build/gds``, ``build/lib``), so from a fresh clone
        the README's second command ended SIGNOFF FAIL. Building them would characterise the library a second time,

@@ -11,17 +11,24 @@ from .compile import Compiler, CompileError
 
 MAX_STAGES = 8
 MAX_SITES = 64      # 30.72 um: a cell no wider than this is built
+LEAST_LENGTH_NM = 500   # a shorter limiter brings its tied gate's contact within M1.b of the next node's Metal1
 SCHMITT = ("on", "off")
 NAME = re.compile(r"[a-z][a-z0-9_]{0,39}")
 KIT_LEFS = "ihp-sg13g2/libs.ref"
 
-# Device sizes, W and L in um. INPUT, SLOW and TRIGGER: "Sizing study of ebd_dly2_1" (its row built as the library's
-# cell); the slow stages take L from the parameters. PAIR, the output pair of a cell with its Schmitt output off,
-# is no study's: no cell of the table has one yet.
+# Device sizes, W and L in um ("Sizing study of ebd_dly2_1" and "Slow-stage study of the delay cells"). A slow stage is
+# current-starved: short switches at the rails take its input, and limiters with their gates tied to the rails sit
+# between the switches and the output: the N limiter at the cell's length, the P limiter at a quarter of it, up to
+# 3 um.
+# PAIR, the output pair of a cell with its Schmitt output off, is no study's: no cell of the table has one yet.
 INPUT = dict(wp=0.35, wn=0.35, l=0.45)
-SLOW = dict(wp=0.6, wn=0.35)
+SLOW = dict(w=0.35, switch=0.45)
+PIECE_NM = 1100   # a longer N limiter piece kicks its far node past VDD as the switch closes
+P_MOST_NM = 3000   # a longer P limiter kicks trig below VSS; split in series, it kicks the node between
 TRIGGER = dict(w1=1.0, w2=0.35, w3=0.5, w4=0.35, l34=0.45, w5=0.35, l5=0.5, w6=0.35, w7=0.35, w8=0.35, l8=0.45)
 PAIR = dict(w1p=0.7, w1n=0.35, w2p=0.7, w2n=0.35, l=0.45)
+# gate contacts tied to VSS and VDD; the risers to the rails must stay clear of the straps on tracks 4, 5 and 8
+LOW, HIGH = 3, 9
 
 
 class GeneratorError(sticks_mod.SticksError):
@@ -42,6 +49,14 @@ class Params:
         return self.length_nm / 1000
 
     @property
+    def pieces(self):
+        """{"n": [L], "p": [L]} in um: the N limiter as equal series pieces of at most PIECE_NM, on the 5 nm grid, and
+        the P limiter as one device of a quarter of the length, from LEAST_LENGTH_NM to P_MOST_NM."""
+        count = -(-self.length_nm // PIECE_NM)
+        p = min(max(self.length_nm // 20 * 5, LEAST_LENGTH_NM), P_MOST_NM)
+        return {"n": [self.length_nm // count // 5 * 5 / 1000] * count, "p": [p / 1000]}
+
+    @property
     def inverter(self):
         """Whether the cell has its input inverter: where N is odd."""
         return self.stages % 2 == 1
@@ -58,20 +73,18 @@ def kit_cells():
     return names
 
 
-def check(name, stages, length, schmitt, why="", root=".", rules=None, taken=None):
+def check(name, stages, length, schmitt, why="", root=".", taken=None):
     """Params, or GeneratorError naming the first parameter past its limit. taken: names already in use (default:
     the library's fixed cells, its table and the test fixtures under root)."""
     if not isinstance(stages, int) or isinstance(stages, bool) or not 1 <= stages <= MAX_STAGES:
         raise GeneratorError(f"stages: {stages!r} is not a whole number from 1 to {MAX_STAGES}")
     if not isinstance(length, (int, float)) or isinstance(length, bool) or not math.isfinite(length):
         raise GeneratorError(f"length: {length!r} is not a finite number of um")
-    r = rules or rules_mod.load()
-    least = r.nm("Gat.a3")
     nm = rules_mod.on_grid(length)
     if nm is None:
         raise GeneratorError(f"length: {length!r} um is off the {rules_mod.GRID_NM} nm drawing grid")
-    if nm < least:
-        raise GeneratorError(f"length: {length:g} um is below the thick-oxide gate length Gat.a3, {least / 1000:g} um")
+    if nm < LEAST_LENGTH_NM:
+        raise GeneratorError(f"length: {length:g} um is below the limiters' least length, {LEAST_LENGTH_NM / 1000:g} um")
     if schmitt not in SCHMITT:
         raise GeneratorError(f"schmitt: {schmitt!r} is neither on nor off")
     if not isinstance(name, str) or not NAME.fullmatch(name):
@@ -105,7 +118,7 @@ def read_table(path):
     doc = tomlfile.read(path, cells.ManifestError)
     top = doc.top("the cell table")
     top.only({"cell"})
-    found, r = [], rules_mod.load()
+    found = []
     taken = _folders(Path(path).parent.parent)
     for entry in doc.array(top, "cell", lambda i, line: f"the cell table, cell {i}"):
         entry.only({"name", "stages", "length", "schmitt", "why"})
@@ -115,7 +128,7 @@ def read_table(path):
         try:
             found.append(check(name, entry.whole("stages", required=True), entry.number("length", required=True),
                                entry.string("schmitt", required=True), " ".join(entry.string("why", "").split()),
-                               rules=r, taken={}))
+                               taken={}))
         except GeneratorError as error:
             key = str(error).split(":", 1)[0]
             entry.fail(key, str(error).split(": ", 1)[1])
@@ -137,27 +150,41 @@ def manifest(p, folder, source):
                           sizing, generated=p)
 
 
-# The cell's inverters in signal order: (gate net, output net, wp, wn, l, P name, N name).
-
-def inverters(p):
+def devices(p):
+    """Every device in signal order: (name, kind, drain, gate, source, w, l), kind "n" or "p"."""
     found = []
     net = "A"
     if p.inverter:
-        found.append((net, "n0", INPUT["wp"], INPUT["wn"], INPUT["l"], "MIP", "MIN"))
+        found += [("MIP", "p", "n0", "A", "VDD", INPUT["wp"], INPUT["l"]),
+                  ("MIN", "n", "n0", "A", "VSS", INPUT["wn"], INPUT["l"])]
         net = "n0"
+    w, ls = SLOW["w"], SLOW["switch"]
     for k in range(1, p.stages + 1):
         out = "trig" if k == p.stages else f"s{k}"
-        found.append((net, out, SLOW["wp"], SLOW["wn"], p.length, f"MS{k}P", f"MS{k}N"))
+        found += [(f"MS{k}P", "p", f"s{k}p0", net, "VDD", w, ls), (f"MS{k}N", "n", f"s{k}n0", net, "VSS", w, ls)]
+        for kind, gate in (("n", "VDD"), ("p", "VSS")):
+            lengths = p.pieces[kind]
+            chain = [f"s{k}{kind}{i}" for i in range(len(lengths))] + [out]
+            found += [(f"ML{k}{kind.upper()}{i + 1}", kind, chain[i + 1], gate, chain[i], w, l)
+                      for i, l in enumerate(lengths)]
         net = out
+    t = TRIGGER
     if p.schmitt == "off":
-        found += [("trig", "nx", PAIR["w1p"], PAIR["w1n"], PAIR["l"], "MO1P", "MO1N"),
-                  ("nx", "X", PAIR["w2p"], PAIR["w2n"], PAIR["l"], "MO2P", "MO2N")]
-    return found
+        return found + [("MO1P", "p", "nx", "trig", "VDD", PAIR["w1p"], PAIR["l"]),
+                        ("MO1N", "n", "nx", "trig", "VSS", PAIR["w1n"], PAIR["l"]),
+                        ("MO2P", "p", "X", "nx", "VDD", PAIR["w2p"], PAIR["l"]),
+                        ("MO2N", "n", "X", "nx", "VSS", PAIR["w2n"], PAIR["l"])]
+    return found + [("M1", "p", "nx", "trig", "VDD", t["w1"], 0.45), ("M2", "n", "nx", "trig", "VSS", t["w2"], 0.45),
+                    ("M3", "p", "X", "nx", "VDD", t["w3"], t["l34"]), ("M4", "n", "X", "nx", "VSS", t["w4"], t["l34"]),
+                    ("M5", "p", "int_p", "VSS", "VDD", t["w5"], t["l5"]), ("M6", "p", "nx", "X", "int_p", t["w6"], 0.45),
+                    ("M7", "n", "nx", "X", "int_n", t["w7"], 0.45), ("M8", "n", "int_n", "VDD", "VSS", t["w8"], t["l8"])]
 
 
-def _diff(n, p, contact_p=True):
-    lines = ["[[column]]", 'kind = "diff"', f"n = {_net(n)}", f"p = {_net(p)}"]
-    return lines + ([] if contact_p else ["contact_p = false"])
+def _diff(n, p, contact_n=True, contact_p=True):
+    lines = ["[[column]]", 'kind = "diff"']
+    lines += [f"n = {_net(n)}"] if n else []
+    lines += [f"p = {_net(p)}"] if p else []
+    return lines + ([] if contact_n else ["contact_n = false"]) + ([] if contact_p else ["contact_p = false"])
 
 
 def _net(net):
@@ -171,59 +198,93 @@ def _gate(net, l, wn=None, wp=None, name_n=None, name_p=None, contact=4):
     return lines + [f"contact = {contact}"]
 
 
+def _join(left, right):
+    """One side of a node between a device whose terminal is left and one whose terminal is right (None: no device)."""
+    if left and right:
+        return left if left == right else [left, right]
+    return left or right
+
+
 def sticks_text(p):
-    """The stick file of a generated cell, as text."""
-    invs = inverters(p)
-    t = TRIGGER
-    columns, straps = [], []  # straps: (net, track, [columns])
-    gate_of, diff_of = {}, {}
+    """The stick file of a generated cell, as text; with the columns of A's gate and of X's node."""
+    t, w = TRIGGER, SLOW["w"]
+    columns, joins = [], {}   # joins: net: (track, [columns])
+    left = (None, None)       # the terminals, N and P, of the last gate column's right side
 
     def add(lines):
         columns.append(lines)
         return len(columns) - 1
 
-    # The first two inverters face each other across shared rails.
-    (g0, o0, wp0, wn0, l0, pp0, nn0), (g1, o1, wp1, wn1, l1, pp1, nn1) = invs[0], invs[1]
-    diff_of[o0] = add(_diff(o0, o0))
-    gate_of[g0] = add(_gate(g0, l0, wn0, wp0, nn0, pp0, contact=3))
-    add(_diff("VSS", "VDD"))
-    gate_of[g1] = add(_gate(g1, l1, wn1, wp1, nn1, pp1, contact=5))
-    diff_of[o1] = len(columns)
-    last = o1
-    for g, o, wp, wn, l, pp, nn in invs[2:]:
-        add(_diff([last, "VSS"], [last, "VDD"]))
-        gate_of[g] = add(_gate(g, l, wn, wp, nn, pp, contact=4))
-        diff_of[o] = len(columns)
-        last = o
+    def join(net, track, column):
+        joins.setdefault(net, (track, []))[1].append(column)
+
+    def node(n, p, **contact):
+        at = add(_diff(_join(left[0], n), _join(left[1], p), **contact))
+        for net in {*left, n, p} - {None, "VDD", "VSS"}:
+            join(net, None, at)
+        return at
+
+    def gate(net, l, right, contact, **devices):
+        nonlocal left
+        at = add(_gate(net, l, contact=contact, **devices))
+        if net not in ("VDD", "VSS"):
+            join(net, None, at)
+        left = right
+        return at
+
+    net, track, a_column = "A", 3, None
+    if p.inverter:
+        node("n0", "n0")
+        a_column = gate("A", INPUT["l"], ("VSS", "VDD"), 3, wn=INPUT["wn"], wp=INPUT["wp"], name_n="MIN", name_p="MIP")
+        net, track = "n0", 5
+    joins[net] = (track, joins.get(net, (0, []))[1])
+    # each slow stage: the switches, the N limiters, the P limiter; its output joins both ends to the next gate
+    for k in range(1, p.stages + 1):
+        out = "trig" if k == p.stages else f"s{k}"
+        joins[out], joins[f"s{k}p0"] = (4, []), (8, [])
+        node("VSS", "VDD")
+        switch = gate(net, SLOW["switch"], (f"s{k}n0", f"s{k}p0"), joins[net][0], wn=w, wp=w, name_n=f"MS{k}N",
+                      name_p=f"MS{k}P")
+        a_column = switch if net == "A" else a_column
+        pieces = p.pieces
+        for i, l in enumerate(pieces["n"]):
+            node(f"s{k}n{i}", None, contact_n=False)
+            right = f"s{k}n{i + 1}" if i + 1 < len(pieces["n"]) else out
+            gate("VDD", l, (right, None), HIGH, wn=w, name_n=f"ML{k}N{i + 1}")
+        node(None, f"s{k}p0")
+        gate("VSS", pieces["p"][0], (None, out), LOW, wp=w, name_p=f"ML{k}P1")
+        net = out
     if p.schmitt == "on":
-        add(_diff([last, "VSS"], [last, "VDD"]))
-        gate_of["trig"] = add(_gate("trig", 0.45, t["w2"], t["w1"], "M2", "M1", contact=4))
-        diff_of["nx"] = add(_diff("nx", "nx"))
-        fb = add(_gate("X", 0.45, t["w7"], t["w6"], "M7", "M6", contact=6))
+        node("VSS", "VDD")
+        gate("trig", 0.45, ("nx", "nx"), 4, wn=t["w2"], wp=t["w1"], name_n="M2", name_p="M1")
+        nx = node("nx", "nx")
+        fb = gate("X", 0.45, ("int_n", "int_p"), 6, wn=t["w7"], wp=t["w6"], name_n="M7", name_p="M6")
         int_n = add(_diff("int_n", "int_p", contact_p=False))
         add(_gate("VSS", t["l5"], wp=t["w5"], name_p="M5", contact=3))
         int_n2 = add(_diff("int_n", "VDD"))
         add(_gate("VDD", t["l8"], wn=t["w8"], name_n="M8", contact=7))
         add(_diff("VSS", "VDD"))
-        gate_of["nx"] = add(_gate("nx", t["l34"], t["w4"], t["w3"], "M4", "M3", contact=5))
-        diff_of["X"] = add(_diff("X", "X"))
-        straps += [("int_n", 4, [int_n, int_n2]), ("nx", 5, [diff_of["nx"], gate_of["nx"]]),
-                   ("X", 6, [fb, diff_of["X"]])]
+        gate_nx = add(_gate("nx", t["l34"], t["w4"], t["w3"], "M4", "M3", contact=5))
+        x_column = add(_diff("X", "X"))
+        joins.pop("nx", None)
+        straps = [("int_n", 4, [int_n, int_n2]), ("nx", 5, [nx, gate_nx]), ("X", 6, [fb, x_column])]
     else:
-        add(_diff(last, last))
-    # Each inverter's output to the next gate; the trigger's input on track 4, below the nx and X straps.
-    for net in [o for _, o, *_ in invs if o != "X"]:
-        if net in gate_of and net in diff_of:
-            track = 5 if net == o0 else 4
-            straps.append((net, track, sorted([diff_of[net], gate_of[net]])))
+        node("VSS", "VDD")
+        gate("trig", PAIR["l"], ("nx", "nx"), 4, wn=PAIR["w1n"], wp=PAIR["w1p"], name_n="MO1N", name_p="MO1P")
+        node("VSS", "VDD")
+        gate("nx", PAIR["l"], ("X", "X"), 5, wn=PAIR["w2n"], wp=PAIR["w2p"], name_n="MO2N", name_p="MO2P")
+        x_column = add(_diff(*left))
+        joins.pop("nx", None)
+        straps = [("nx", 5, [x_column - 2, x_column - 1])]
+    straps += [(net, track, sorted(span)) for net, (track, span) in joins.items() if len(span) > 1]
     lines = [f"# {p.name}: generated by ebbdelay.delay (stages {p.stages}, length {p.length:g} um, Schmitt {p.schmitt}); "
              f"do not edit", f'cell = "{p.name}"', 'ports = ["A", "X", "VDD", "VSS"]',
              f"nets = [{', '.join(_net(n) for n in nets(p))}]", 'labels = ["trig"]', ""]
     for column in columns:
         lines += column + [""]
     for net, track, span in straps:
-        lines += ["[[strap]]", f'net = "{net}"', f"track = {track}", f"columns = [{span[0]}, {span[-1]}]", ""]
-    return "\n".join(lines), gate_of["A"], diff_of["X"]
+        lines += ["[[strap]]", f'net = "{net}"', f"track = {track}", f"columns = [{', '.join(map(str, span))}]", ""]
+    return "\n".join(lines), a_column, x_column
 
 
 def sticks(p, compiler=None):
@@ -240,7 +301,7 @@ def sticks(p, compiler=None):
 
     def near(column, track):
         centre = sum(xs[column]) / 2 / compiler.t.site_width
-        firsts = sorted(range(1, sites - 1), key=lambda site: abs(site + 0.5 - centre))[:4]
+        firsts = sorted(range(1, sites - 1), key=lambda site: abs(site + 0.5 - centre))[:6]
         return [(track, first) for first in firsts]
 
     tried = []
@@ -257,8 +318,8 @@ def sticks(p, compiler=None):
 
 
 def nets(p):
-    inner = [o for _, o, *_ in inverters(p) if o != "X"]
-    return inner + (["nx", "int_p", "int_n"] if p.schmitt == "on" else [])
+    found = [d for _, _, d, *_ in devices(p)] + [g for _, _, _, g, *_ in devices(p)]
+    return list(dict.fromkeys(net for net in found if net not in ("A", "X", "VDD", "VSS")))
 
 
 def schematic(p):
@@ -268,31 +329,12 @@ def schematic(p):
     import hdl21 as h
     from .circuits import hv_nmos, hv_pmos
     m = h.Module(name=p.name)
-    ports = {"A": h.Input(name="A"), "X": h.Output(name="X"), "VDD": h.Inout(name="VDD"), "VSS": h.Inout(name="VSS")}
-    for name, port in ports.items():
-        m.add(port)
-    net = dict(ports)
+    net = {}
+    for name, port in (("A", h.Input), ("X", h.Output), ("VDD", h.Inout), ("VSS", h.Inout)):
+        net[name] = m.add(port(name=name))
     for name in nets(p):
         net[name] = m.add(h.Signal(name=name))
-    vdd, vss = net["VDD"], net["VSS"]
-
-    def pmos(name, w, l, d, g, s):
-        m.add(hv_pmos(w, l)(d=net[d], g=net[g], s=net[s], b=vdd), name=name)
-
-    def nmos(name, w, l, d, g, s):
-        m.add(hv_nmos(w, l)(d=net[d], g=net[g], s=net[s], b=vss), name=name)
-
-    for g, o, wp, wn, l, pp, nn in inverters(p):
-        pmos(pp, wp, l, o, g, "VDD")
-        nmos(nn, wn, l, o, g, "VSS")
-    if p.schmitt == "on":
-        t = TRIGGER
-        pmos("M1", t["w1"], 0.45, "nx", "trig", "VDD")               # input inverter of the trigger
-        nmos("M2", t["w2"], 0.45, "nx", "trig", "VSS")
-        pmos("M3", t["w3"], t["l34"], "X", "nx", "VDD")              # output inverter
-        nmos("M4", t["w4"], t["l34"], "X", "nx", "VSS")
-        pmos("M5", t["w5"], t["l5"], "int_p", "VSS", "VDD")          # P feedback: M5 (gate Vp = VSS) then M6 (gate X)
-        pmos("M6", t["w6"], 0.45, "nx", "X", "int_p")
-        nmos("M7", t["w7"], 0.45, "nx", "X", "int_n")                # N feedback: M7 (gate X) then M8 (gate Vn = VDD)
-        nmos("M8", t["w8"], t["l8"], "int_n", "VDD", "VSS")
+    for name, kind, d, g, s, w, l in devices(p):
+        device, bulk = (hv_pmos, "VDD") if kind == "p" else (hv_nmos, "VSS")
+        m.add(device(w, l)(d=net[d], g=net[g], s=net[s], b=net[bulk]), name=name)
     return m

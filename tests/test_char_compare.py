@@ -86,7 +86,8 @@ def test_main_refuses_a_built_liberty_it_cannot_read(tmp_path, monkeypatch, caps
 
 
 # The committed Liberty against the tables of the fixed 5 ps step (tests/cases/char/fixed_step, the library's Liberty
-# at e6d8641, on the same extracted netlists). Each listed miss is a strict xfail of its own and a todo:miss: row.
+# at e6d8641 on the same extracted netlists, with ebd_dly2_1's group written again at 5 ps on its current netlist).
+# Each listed miss is a strict xfail of its own and a todo:miss: row.
 FIXED_STEP = CASES / "char" / "fixed_step"
 MISSES = {
     "char_step_tt_pdly2_00_fall_transition_0.04ns_0.5fF": ("tt", "A-X when !D0&!D1", "fall_transition", 0.04, 0.5),

@@ -15,7 +15,7 @@ from ebbdelay.views import gds
     (0, 1.0, "on", "ebd_x_1", "stages: 0 is not a whole number from 1 to 8"),
     (9, 1.0, "on", "ebd_x_1", "stages: 9 is not a whole number from 1 to 8"),
     (True, 1.0, "on", "ebd_x_1", "stages: True is not a whole number"),
-    (1, 0.445, "on", "ebd_x_1", "length: 0.445 um is below the thick-oxide gate length Gat.a3, 0.45 um"),
+    (1, 0.495, "on", "ebd_x_1", "length: 0.495 um is below the limiters' least length, 0.5 um"),
     (1, 0.452, "on", "ebd_x_1", "length: 0.452 um is off the 5 nm drawing grid"),
     (1, 1.0, "On", "ebd_x_1", "schmitt: 'On' is neither on nor off"),
     (1, 1.0, "on", "Ebd_x_1", "name: 'Ebd_x_1' is no legal cell name"),
@@ -31,16 +31,16 @@ def test_a_parameter_past_its_limit_is_refused_naming_it(stages, length, schmitt
         delay.check(name, stages, length, schmitt, root=ROOT)
 
 
-@pytest.mark.parametrize("stages, length, name", [(1, 0.45, "ebd_x_1"), (8, 1.0, "ebd_x_1"), (1, 1.0, "e" * 40)])
+@pytest.mark.parametrize("stages, length, name", [(1, 0.5, "ebd_x_1"), (8, 1.0, "ebd_x_1"), (1, 1.0, "e" * 40)])
 def test_a_parameter_at_its_limit_is_taken(stages, length, name):
     assert delay.check(name, stages, length, "off", root=ROOT).stages == stages
 
 
 def test_a_cell_one_site_past_the_width_limit_is_refused():
-    # Found by placement: N = 1, Schmitt off, L 26.32 um is 64 sites wide (the limit) and 26.325 um is 65.
-    delay.sticks(delay.Params("ebd_w_1", 1, 26320, "off"))
+    # found by placement: N = 1, Schmitt off, L 18.27 um is 64 sites wide (the limit) and 18.275 um is 65
+    delay.sticks(delay.Params("ebd_w_1", 1, 18270, "off"))
     with pytest.raises(delay.GeneratorError, match="would be 65 sites wide, above the generator's 64"):
-        delay.sticks(delay.Params("ebd_w_1", 1, 26325, "off"))
+        delay.sticks(delay.Params("ebd_w_1", 1, 18275, "off"))
 
 
 @pytest.mark.parametrize("stages, length, says", [
@@ -118,8 +118,9 @@ def test_the_table_refuses_a_name_in_use(name, says, tmp_path):
 
 def test_the_polarity_is_fixed_by_the_input_inverter():
     for stages in range(1, 5):
-        invs = delay.inverters(delay.Params("ebd_x_1", stages, 1000, "on"))
-        assert (invs[0][-1] == "MIN") == (stages % 2 == 1) and len(invs) % 2 == 0  # the trigger does not invert
+        names = [d[0] for d in delay.devices(delay.Params("ebd_x_1", stages, 1000, "on"))]
+        inverter = "MIN" in names
+        assert inverter == (stages % 2 == 1) and (stages + inverter) % 2 == 0  # the trigger does not invert
 
 
 @pytest.mark.parametrize("stages", [1, 2])

@@ -366,29 +366,47 @@ def test_bench_agrees_with_the_tt_liberty_within_5_percent(extracted_run):
     assert slower == pytest.approx(max(lib.values()), rel=0.05), (slower, lib)
 
 
+# Hand estimate of ebd_dly2_1 at tt, each stage C * dV / I (fF, V, uA -> ns), from the netlist that signoff extract
+# wrote on 2026-12-21 (sha256 c71236e1...). C on trig: the wires (Cw6, Cw21, Cw22, Cw36, Cw37, Cw40, Cw44..46), the gates
+# of M1 and M2 at W L Cox (Cox 4.97 fF/um2 pmos, 4.65 nmos, from toxo in sg13g2_moshv_parm.lib) and the drains of ML1P1
+# and ML1N3 at cjorbot and cjorsti. The idle limiter follows trig through its channel, so its gate area joins C: the
+# three N limiters while trig rises, the P limiter while it falls. I: the limiter and switch in series, an ngspice
+# operating point at trig = the rail, mid-way and the threshold, averaged by Simpson's rule. dV: from the rail to VT+
+# (1.826 V) or VT- (1.003 V), the bench hyst --cell ebd_dly2_1 --node trig. The other stages as C * (VDD / 2) / I, with
+# C summed the same way (n0 3.18 fF, nx 4.6 fF, X 13.9 fF with the load) and I from each driving device's operating
+# point alone at |VGS| = |VDS| = 3.3 V (MIN, M2, M4 195.8 uA, MIP 82.6 uA, M1 220.2 uA, M3 114.7 uA).
+C_TRIG = 1.559 + 1.0 * 0.45 * 4.97 + 0.35 * 0.45 * 4.65 + (0.81 * 0.119 + 0.043 * 1.38) + (0.86 * 0.119 + 0.025 * 1.38)
+C_N0 = 1.371 + 0.35 * 0.45 * 4.97 + 0.35 * 0.45 * 4.65 + (0.81 * 0.119 + 0.043 * 1.38) + (0.86 * 0.119 + 0.025 * 1.38)
+
+
 def test_hand_estimate_is_within_1_5_of_the_bench(extracted_run):
-    # benches/delays.py, "Hand estimate", rising edge (the long stage's): C * dV / I of each stage, fF, V, uA -> ns.
-    c_trig = 1.31 + 1.0 * 0.45 * 4.97 + 0.35 * 0.45 * 4.65 + 0.38   # wires, gates of M1 and M2, MS1's drains
-    long_stage = c_trig * (1.826 + 0.89) / 23.95                     # MS1P from trig's kick at -0.89 V to VT+
-    others = 13.7 * 1.65 / 195.8 + 4.6 * 1.65 / 195.8 + 13.9 * 1.65 / 114.7   # n0 by MIN, nx by M2, X by M3
-    estimate = long_stage + others
-    assert c_trig == pytest.approx(4.66, abs=0.01) and estimate == pytest.approx(0.882, abs=0.002)
-    # From the rail (0 V, no kick) it would be 0.709 ns, 1.73 times short of the bench: the paragraph says why.
+    c = C_TRIG + 3 * 0.35 * 1.07 * 4.65                              # the N limiters' gates
+    current = (30.13 + 4 * 29.69 + 27.15) / 6                        # trig at 0, 0.913 and 1.826 V
+    estimate = c * 1.826 / current + C_N0 * 1.65 / 195.8 + 4.6 * 1.65 / 195.8 + 13.9 * 1.65 / 114.7
+    assert C_TRIG == pytest.approx(4.82, abs=0.01) and estimate == pytest.approx(0.891, abs=0.002)
     ratio = extracted_run[0]["rising"] / estimate
     assert 1 / 1.5 <= ratio <= 1.5, (ratio, estimate, extracted_run[0])
 
 
-@pytest.mark.xfail(strict=True, reason="todo:miss:dly2_fall_hand_estimate: the falling edge's hand estimate is 1.68 "
-                                       "times short of the bench (benches/delays.py, Hand estimate)")
+@pytest.mark.xfail(strict=True, reason="todo:miss:dly2_fall_hand_estimate: the falling edge's hand estimate is 1.70 "
+                                       "times short of the bench")
 def test_hand_estimate_of_the_falling_edge_is_within_1_5_of_the_bench(extracted_run):
-    # benches/delays.py, "Hand estimate", falling edge: MS1N from trig's kick at +3.91 V down to VT- = 1.003 V.
-    c_trig = 1.31 + 1.0 * 0.45 * 4.97 + 0.35 * 0.45 * 4.65 + 0.38
-    long_stage = c_trig * (3.91 - 1.003) / 50.10
-    others = 13.7 * 1.65 / 82.6 + 4.6 * 1.65 / 220.2 + 13.9 * 1.65 / 195.8   # n0 by MIP, nx by M1, X by M4
-    estimate = long_stage + others
-    assert estimate == pytest.approx(0.695, abs=0.003)
+    c = C_TRIG + 0.35 * 0.8 * 4.97                                   # the P limiter's gate
+    current = (34.95 + 4 * 33.97 + 24.01) / 6                        # trig at 3.3, 2.152 and 1.003 V
+    estimate = c * (3.3 - 1.003) / current + C_N0 * 1.65 / 82.6 + 4.6 * 1.65 / 220.2 + 13.9 * 1.65 / 195.8
+    assert estimate == pytest.approx(0.655, abs=0.002)
     ratio = extracted_run[0]["falling"] / estimate
     assert 1 / 1.5 <= ratio <= 1.5, (ratio, estimate, extracted_run[0])
+
+
+@pytest.mark.xfail(strict=True, reason="todo:miss:dly2_delay_per_area: ebd_dly2_1 gives 19.2 ps/um2 at tt, below the "
+                                       "26.6 of its long-L stage")
+def test_dly2_s_delay_per_area_keeps_the_long_l_stage_s():
+    # the slower edge at 0.2 ns and 10 fF in the tt Liberty over the cell's area; 26.6 ps/um2 was the long-L stage's
+    cell = liberty.read(LIBERTIES[0]).one("cell", "ebd_dly2_1")
+    tables = arc_tables(liberty.read(LIBERTIES[0]), "ebd_dly2_1", LIBERTIES[0].name)
+    slower = max(bilinear(*tables[kind], delays.SLEW_NS, delays.LOAD_FF / 1000) for kind in tables)
+    assert slower * 1000 / float(cell.attributes["area"]) >= 26.6
 
 
 # ---- ebd_dly2_1's max_capacitance at ss against a run of its own -------------------------------------------------

@@ -58,9 +58,9 @@ open items, `signoff/pending`, which CI prints; no release is cut while that lis
 | `ebbdelay/block/` | the routed block's netlist, flow settings, GDS merge and report |
 | `block/` | `ebd_block.v` (generated), `flow.tcl` (the OpenROAD flow), `settings/*.tcl` (generated flow settings) |
 | `cdl/ lef/ lib/ verilog/` | committed views of the library cells, each generated (its header names the generator); `lib/` holds one Liberty a corner |
-| `benches/` | the benches that sign-off runs: `hyst.py` (the Schmitt buffer's window; with `--node trig`, a generated cell's trigger) and `delays.py` (the fixed delays); `spicebench.py`, what both share (the cell's `.subckt`, the ngspice run, sign-off's environment) |
+| `benches/` | the benches that sign-off runs: `hyst.py` (the Schmitt buffer's window; with `--node trig`, a generated cell's trigger), `delays.py` (the fixed delays), `pdly.py` (the programmable delay's steps and margin) and `excursion.py` (every node within the rails, and the charge per edge); `spicebench.py`, what they share (the cell's `.subckt`, the ngspice run, sign-off's environment) |
 | `signoff/` | `ebbdelay.toml` (configuration), `ebbdelay.benches.toml` (views' paths, benches, the project's own rows), `ebbdelay.cells.toml` (generated cell list), `ebbdelay.limits.toml` (locked specification), `pending`; `gen/ebbdelay.toml` judges a cell that `make cell` made |
-| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), CI times; `docs/studies/` the sizing studies of `ebd_stbuf_1`, `ebd_dly2_1` and `ebd_pdly2_1` and the second review's cases; `docs/skew-margins.md` (generated) the margins at sf and fs |
+| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), CI times; `docs/studies/` the sizing studies of `ebd_stbuf_1`, `ebd_dly2_1` and `ebd_pdly2_1`, the slow-stage study of the delay cells and the second review's cases; `docs/skew-margins.md` (generated) the margins at sf and fs |
 | `doc/design_review.rst` | the review table: each finding of the design reviews, its severity, its fix and the test or run that covers it |
 | `tests/` | unit tests; `tests/cases/` own inputs, among them the test fixture `ebd_case_break_1` with its views; `tests/faults/` planted bugs for sign-off's faults check |
 
@@ -93,28 +93,55 @@ against 2.1983 V, VT- 1.0526 against 1.0528 V). Area 29.03 um2 (5.76 x 5.04 um, 
 the kit's `sg13g2_stdcell` has no Schmitt cell (its LEF lists none), and its 1.2 V `sg13g2_buf_1`, with no
 hysteresis, is 7.26 um2 (1.92 x 3.78 um).
 
-**The fixed delay `ebd_dly2_1`** is the generator's cell of stages 1, length 2.35 um, Schmitt on: an input
-inverter, one stage of L 2.35 um, and Wang's trigger scaled down for current (the parameters, sizes and why are
-under "Sizing" in the cell table; the study behind them is "Sizing study of ebd_dly2_1"). 19 sites, 9.12 x 5.04 um,
-45.96 um2. From sign-off on the extracted cell (`.ci/run` on a clean clone at 8e61333, 2026-12-21):
+**The fixed delay `ebd_dly2_1`** is the generator's cell of stages 1, length 3.21 um, Schmitt on: an input
+inverter, one current-starved stage, and Wang's trigger scaled down for current. The stage's switches (0.35/0.45 um,
+gate n0) sit at the rails, and its limiters, with their gates tied to the rails, sit between the switches and `trig`:
+three N limiters of 0.35/1.07 um in series and one P limiter of 0.35/0.8 um. The parameters, sizes and why are under
+"Sizing" in the cell table; the studies behind them are "Slow-stage study of the delay cells" and "Sizing study of
+ebd_dly2_1" (the trigger). 25 sites, 12.0 x 5.04 um, 60.48 um2. From sign-off on the extracted cell (`signoff run` at
+COMMIT_A, 2026-12-21):
 
 | figure | tt, 3.3 V, 25 C | ss, 3.0 V, 125 C | row |
 |---|---|---|---|
-| delay, 50 % to 50 %, slower edge, 0.2 ns input, 10 fF (bench `delays`, `dly2_ns`) | 1.224 ns | 1.865 ns | `dly2_delay`: 1.0-2.0 ns |
+| delay, 50 % to 50 %, slower edge, 0.2 ns input, 10 fF (bench `delays`, `dly2_ns`) | 1.158 ns | 1.860 ns | `dly2_delay`: 1.0-2.0 ns |
 | the trigger's least margin at its input node `trig`, 3.0-3.6 V, -40-125 C (bench `dly2_trigger`) | 0.263 over tt and ss, at ss 3.0 V -40 C | | `dly2_trigger_margin` (the project's own): at least 0.20 |
+| the greatest excursion of any node past a rail, both edges (bench `excursion`, `dly2_v`) | 0.113 V | 0.101 V | `node_excursion` (the project's own): at most 0.4 V |
 
-Its supply current on the extracted cell at tt, 0.2 ns input, 10 fF ("Sizing study of ebd_dly2_1", section "The
-extracted cell", a run of its own, not sign-off's): peak I(VDD) 139 uA on A's rising edge and 162 uA on its falling
-edge; peak I(VSS) 107 and 217 uA. The largest is VSS on A's falling edge, 217 uA, against the locked `supply_peak`
-limit of 400 uA, which no bench reads yet (`ebbdelay:spec:supply_peak`). The same run reads the trigger's margin at
-sf and fs, which no row reads: least 0.246, at fs 3.0 V -40 C.
+Its peak current from VDD at tt, 0.2 ns input and 10 fF, is 137 uA on A's rising edge and 154 uA on its falling
+edge ("Slow-stage study of the delay cells", section "The extracted cell", a run of its own). The locked
+`supply_peak` limit is 400 uA, which no bench reads yet (`ebbdelay:spec:supply_peak`).
+
+## Node excursion and charge per edge
+
+Every node of each delay cell must stay within 0.4 V of the rails (the project's row `node_excursion`), because a
+diffusion driven further forward-biases its junction and injects charge into the substrate beside the users' LNAs.
+The bench `excursion` runs the `delays` transient (0.2 ns input, 10 fF, both edges) on each extracted cell and each
+code of `ebd_pdly2_1`, writes every net of the cell's `.subckt`, and prints the greatest excursion past either rail
+and the charge drawn from VDD over each edge's 20 ns half period (the load's charge included on X's rise). The
+figures below are from `signoff sim signoff/ebbdelay.toml excursion` at COMMIT_A. "Before" is the long-L stage that
+`ebd_dly2_1` had up to b650b3b, from the same bench run by hand on that commit's extracted netlist (sha256 a94f5248).
+`ebd_stbuf_1` and `ebd_pdly2_1` did not change.
+
+| cell | excursion tt / ss (V) | worst node at tt | charge, A rise / fall, tt (fC) | charge, A rise / fall, ss (fC) |
+|---|---|---|---|---|
+| `ebd_dly2_1` before (long-L stage) | 0.889 / 0.836 | `trig`, below VSS on A's rise | 98.4 / 88.5 | 86.5 / 79.8 |
+| `ebd_dly2_1` | 0.113 / 0.101 | `s1p0`, above VDD on A's fall | 88.6 / 96.4 | 77.7 / 86.4 |
+| `ebd_stbuf_1` | 0.063 / 0.075 | `X`, above VDD on A's fall | 79.2 / 49.2 | 66.8 / 41.2 |
+| `ebd_pdly2_1` code 00 | 0.315 / 0.283 | `trig`, below VSS on A's rise | 209.1 / 217.7 | 179.9 / 188.2 |
+| `ebd_pdly2_1` code 01 | 0.315 / 0.282 | `trig` | 264.5 / 246.5 | 225.0 / 210.8 |
+| `ebd_pdly2_1` code 10 | 0.315 / 0.282 | `trig` | 321.3 / 304.1 | 268.2 / 257.6 |
+| `ebd_pdly2_1` code 11 | 0.315 / 0.282 | `trig` | 396.1 / 372.1 | 324.4 / 310.7 |
+
+`ebd_pdly2_1` keeps the row with 0.085 V to spare, so its slow stage was left as it is. The bench's worst node agrees
+with a `.meas` deck written apart from it within 20 mV on the extracted `ebd_dly2_1`, and its charge grows by the
+load's 20 fF x 3.3 V on X's rise alone, to within 3 % (`tests/test_excursion.py`).
 
 ## Margins at the skew corners
 
 Sign-off holds the Schmitt margins at tt and ss only. `make skew` (`benches/skew.py`) runs the same DC sweeps on
 the extracted cells at the kit's `mos_sf` and `mos_fs`, 3.0, 3.3 and 3.6 V, -40, 25 and 125 C, and writes
 `docs/skew-margins.md`, each point against its row's limit: a point below it is a miss, a sweep that never switches
-back is a latch and fails the run. Run on 2026-12-21 on the extracted cells at 5a96738 (`make skew`, the header of
+back is a latch and fails the run. Run on 2026-12-21 on the extracted cells at COMMIT_A (`make skew`, the header of
 `docs/skew-margins.md` names each netlist's hash): least margins ebd_stbuf_1 0.265 and ebd_dly2_1 0.246, both at fs
 3.0 V -40 C (limit 0.20), and ebd_pdly2_1 with code 11 0.151 at sf 3.6 V -40 C (limit 0.15, `pdly_margin`'s); no miss.
 
@@ -151,8 +178,10 @@ Sign-off's bench `pdly` (`benches/pdly.py`) on the extracted cell: the least cod
 
 ## Generating a delay cell
 
-The generator makes a delay cell from the stage count N (1 to 8), the slow stages' channel length L (at least the
-kit's Gat.a3, 0.45 um, on the 5 nm grid), Schmitt output on or off, and a name of your own. X = A for every N.
+The generator makes a delay cell from the stage count N (1 to 8), the length L of each slow stage's N limiter (at
+least 0.5 um, on the 5 nm grid), Schmitt output on or off, and a name of your own. X = A for every N. Each slow stage
+is current-starved: switches at the rails, then an N limiter of L drawn in equal series pieces of at most 1.1 um and a
+P limiter of L / 4 (0.5 to 3 um), their gates tied to the rails ("Slow-stage study of the delay cells").
 
 ```
 make cell STAGES=1 LENGTH=1.0 SCHMITT=off NAME=ebd_mydly_1        # or: python -m ebbdelay cell --stages 1 ...
@@ -167,10 +196,11 @@ abutment; nothing goes into the library's `build/cdl`, `build/lef`, `build/lib`,
 `build/verilog`. Names of library, table, fixture and kit cells are refused, and so is a parameter past its limit or
 a length that is no finite number (exit 2, nothing written). The second command judges the cell as one more cell of
 the library under the library's locked specification: DRC, abutment with every library cell in every flip, LVS,
-extraction, LEF, originality, logic, Liberty and its arcs at tt and ss, and the specification's rows with two
-benches on the cell: `gen_delay` (its delay at 0.2 ns and 10 fF, printed, gating nothing: your parameters set it)
-and `gen_trigger` (its trigger's margin at its input node, held at `stbuf_margin`'s 0.20; with the Schmitt output
-off it reads the output pair's switching point). It reads the library's committed Liberty, LEF and CDL (`lib/`,
+extraction, LEF, originality, logic, Liberty and its arcs at tt and ss, and the specification's rows with three
+benches on the cell: `gen_delay` (its delay at 0.2 ns and 10 fF, printed, gating nothing: your parameters set it),
+`gen_trigger` (its trigger's margin at its input node, held at `stbuf_margin`'s 0.20; with the Schmitt output off it
+reads the output pair's switching point) and `gen_excursion` (every node within 0.4 V of the rails, as
+`node_excursion` holds the library's delay cells). It reads the library's committed Liberty, LEF and CDL (`lib/`,
 `lef/`, `cdl/`, which the library's own sign-off holds equal to the built ones), so it needs no characterisation of
 the library, and it judges the library's cells again beside yours. Left out, so the verdict is at best SIGNOFF
 PARTIAL: `routed`, `rebuilt` and `faults`, which judge the library's routed block, committed views and planted
@@ -232,22 +262,22 @@ The buffer's delay grows with the input's slew far more than an inverter's (1.39
 least load, tt): it switches when the input reaches VT+ (0.67 VDD) or VT- (0.32 VDD), which a slow ramp reaches
 well after its 50 % point, from which the delay is measured.
 
-`ebd_dly2_1` beside the kit's 1.2 V `sg13g2_dlygate4sd3_1` (read the same way; ours as committed at 8e61333, the
-kit's `sg13g2_stdcell_typ_1p20V_25C.lib`; areas from each Liberty, which agree with the LEFs: 9.12 x 5.04 and
+`ebd_dly2_1` beside the kit's 1.2 V `sg13g2_dlygate4sd3_1` (read the same way; ours as committed at COMMIT_A, the
+kit's `sg13g2_stdcell_typ_1p20V_25C.lib`; areas from each Liberty, which agree with the LEFs: 12.0 x 5.04 and
 4.32 x 3.78 um):
 
 | cell, corner | rise / fall delay (ps) | rise / fall transition (ps) | input cap (fF) | leakage (pW) | area (um2) | slower edge / area (ps/um2) |
 |---|---|---|---|---|---|---|
-| `ebd_dly2_1`, tt 3.3 V 25 C | 1223.4 / 1164.6 | 308.3 / 197.2 | 2.60 | 0.99 | 45.96 | 26.6 |
-| `ebd_dly2_1`, ss 3.0 V 125 C | 1864.1 / 1856.4 | 496.7 / 296.0 | 2.53 | 111.6 | 45.96 | 40.6 |
+| `ebd_dly2_1`, tt 3.3 V 25 C | 1158.5 / 1116.9 | 308.4 / 204.3 | 2.66 | 1.05 | 60.48 | 19.2 |
+| `ebd_dly2_1`, ss 3.0 V 125 C | 1859.3 / 1774.7 | 497.0 / 305.2 | 2.60 | 126.1 | 60.48 | 30.7 |
 | `sg13g2_dlygate4sd3_1`, typ 1.2 V 25 C | 454.6 / 479.8 | 61.7 / 58.9 | 1.50 | 399.9 | 16.33 | 29.4 |
 
-At this point the kit's gate gives 29.4 ps/um2 on its slower edge (27.8 on its rise), not the 26 ps/um2 that the
-brief quotes (which point that figure was read at is not known here); `ebd_dly2_1` gives 26.6 at tt, below the
-kit's 29.4 at the same point. The public thick-oxide proposal for this kit is quoted at about 7 ps/um2. A longer L
-buys delay per area in the same 19 sites, but ss comes close to the row's 2.0 ns: a trial extraction at L 2.45 um
-(2026-12-21, the bench's transient run by hand on it, not committed) gave 1.27 ns at tt (27.6 ps/um2) and 1.93 ns
-at ss. The ss limit, about 1.5 times tt on a long-L chain, caps tt near 1.3 ns.
+The kit's gate gives 29.4 ps/um2 on its slower edge at this point (27.8 on its rise). `ebd_dly2_1` gives 19.2 at
+tt, down from 26.6 with the long-L stage it had up to b650b3b (19 sites), which drove `trig` 0.89 V past the rails.
+The current-starved stage needs a gate column for each limiter, because the N and P limiters' gates are tied to
+different rails, so the cell grew to 25 sites for about the same delay. The fall is listed as a miss in
+`signoff/pending` (`todo:miss:dly2_delay_per_area`). A longer L buys delay per area, but ss comes close to the row's
+2.0 ns: ss is about 1.6 times tt in this stage ("Slow-stage study of the delay cells", table of lengths).
 
 The interpolation was checked once against a transient at that very point (0.2 ns, 10 fF; the
 characteriser's deck, run apart from `make` at e0c852f): rise / fall delay 122.9 / 87.0 ps at tt and

@@ -162,8 +162,8 @@ generator makes its manifest, stick model and schematic from it ("The design of 
 ```
 [[cell]]
 name = "ebd_dly2_1"
-stages = 1            # long-L inverter stages, 1 to 8
-length = 2.35         # their L, um: at least Gat.a3 (0.45), on the 5 nm grid
+stages = 1            # slow stages, 1 to 8
+length = 1.07         # the N limiters' L, um: at least 0.5, on the 5 nm grid
 schmitt = "on"        # "on": Wang's trigger at the output; "off": an inverter pair
 why = "..."           # why these parameters: the cell table prints it under "Sizing"
 ```

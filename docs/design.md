@@ -45,16 +45,23 @@ and VSS: the order of the schematic's `.subckt`, of the LEF's pins and of the Ve
 netlister refuses a schematic whose ports differ from the manifest's, and the compiler a stick file whose
 cell name or ports differ.
 
-**Generated cells.** A delay cell is made by the generator from four parameters: the number N of long-L
-inverter stages (1 to 8), their channel length L (at least the kit's Gat.a3, 0.45 um, on the 5 nm grid), Schmitt
-output on or off, and the cell's name. In signal order it holds an input inverter (MIP/MIN, where N is odd), the N
-stages (MS1P/MS1N ...), then Wang's trigger with its tuning gates tied (M1..M8 in the paper's numbers; on) or an
-inverter pair (MO1, MO2; off). The trigger and the pair do not invert, so the input inverter makes the inversions
-even and X = A for every N. The last stage's output, the trigger's input, is the net `trig`, labelled on Metal1 in
-the top cell (the stick key `labels`), so that its name survives extraction and a bench can drive it. The first
-two inverters share their rails' diffusion; every later one and the output block start after a broken node. Pins:
-A on track 3 and X on track 6, at the two neighbouring site crossings nearest the gate or node with which the cell
-compiles. A cell wider than 64 sites is refused.
+**Generated cells.** A delay cell is made by the generator from four parameters: the number N of slow stages (1 to
+8), the length L of each stage's N limiter (at least 0.5 um, on the 5 nm grid), Schmitt output on or off, and the
+cell's name. In signal order it holds an input inverter (MIP/MIN, where N is odd), the N stages, then Wang's trigger
+with its tuning gates tied (M1..M8 in the paper's numbers; on) or an inverter pair (MO1, MO2; off). A stage k is
+current-starved: switches MSkN and MSkP (0.35/0.45 um, gate the stage's input) at the rails, and limiters with their
+gates tied to the rails between the switches and the stage's output. The N limiter MLkN1, MLkN2, ... is L in equal
+series pieces of at most 1.1 um, and the P limiter MLkP1 is one device of L / 4, from 0.5 to 3 um. No long gate sees a
+fast edge, so no node of the stage is kicked past the rails ("Slow-stage study of the delay cells"). The trigger and
+the pair do not invert, so the input inverter makes the inversions even and X = A for every N. The last stage's
+output, the trigger's input, is the net `trig`, labelled on Metal1 in the top cell (the stick key `labels`), so that
+its name survives extraction and a bench can drive it. In the row, the input inverter and the first stage share
+their rails' diffusion. Each stage then places the switch column, the N limiter's columns (gate VDD, no P device,
+uncontacted diffusion between the pieces) and the P limiter's column (gate VSS, no N device). The stage's output joins
+the N limiter's far end and the P limiter's on track 4, and the P switch's drain reaches the P limiter over the N
+limiters on track 8. The tied gates' contacts sit on track 9 (VDD) and track 3 (VSS), so their risers to the rails
+pass no strap. Pins: A on track 3 and X on track 6, at the two neighbouring site crossings nearest the gate or node
+with which the cell compiles. A cell wider than 64 sites is refused.
 
 The library's generated cells are the rows of the cell table, `cells/generated.toml` (name, parameters and why).
 They have no folder: `cells/<cell>` names one to every command. One module, `ebbdelay/resolve.py`, turns a cell's
@@ -242,14 +249,26 @@ runs one transient a cell on its extracted netlist: A a straight ramp of 0.2 ns 
 period for each edge, a 5 ps maximum step; each edge's delay from A's to X's VDD/2 crossing, the slower edge in
 ns. It prints the figure of each cell that exists (today `dly2_ns`); a run whose output never crosses, crosses
 twice or does not settle within 2 % of its rail is refused. Its second checks: the same delays from the committed
-tt Liberty, within 5 %, and a hand estimate of the long stage by C dV / I, within a factor of 1.5
-(`tests/test_delays.py`; the estimate is written in the bench's header).
+tt Liberty, within 5 %, and a hand estimate of each stage by C dV / I, within a factor of 1.5 (`tests/test_delays.py`,
+where the estimate is written out; the falling edge's is a listed miss).
+
+Bench `excursion` (`benches/excursion.py`, the project's row `node_excursion`) runs the same transient on each
+extracted delay cell (`ebd_dly2_1`, `ebd_stbuf_1`, and `ebd_pdly2_1` at each code, its code pins held at a rail), with
+every net of the cell's `.subckt` written out. Its figure `excursion_v` is the greatest of max(v) - VDD and -min(v)
+over every node, both edges and every case, held to 0.4 V. It also prints each case's own excursion and the charge
+that the VDD source delivers over each edge's half period, which no row holds yet. It refuses a netlist without the
+cell or without an inner net, an element line whose nets it cannot tell, a wave short of 40 ns or with a line of the
+wrong count. `spicebench.ngspice` fails a run on ngspice's Error lines on stderr too (an unknown vector of `wrdata` is
+reported there alone, with exit 0). Its second checks (`tests/test_excursion.py`): the worst node of the extracted
+`ebd_dly2_1` against a `.meas` deck, within 20 mV, and the charge of a two-inverter chain at 10 and 30 fF, whose
+difference on X's rise must be 20 fF x 3.3 V within 3 % and on its fall nothing.
 
 The benches, the paths of the views and the project's own rows are `signoff/ebbdelay.benches.toml`, which the
 library's configuration and the generated cell's (`signoff/gen/ebbdelay.toml`) both include. The latter is the
 library (its cells, committed Liberty and benches, and its built layouts) plus one cell of the generator, its own
-Liberty beside the library's at each corner, and two benches on it: `gen_delay` (its delay, a stretch row: printed, gating nothing) and
-`gen_trigger` (its trigger's margin at `trig`, at `stbuf_margin`'s limit). Its file name makes it a variant of
+Liberty beside the library's at each corner, and three benches on it: `gen_delay` (its delay, a stretch row:
+printed, gating nothing), `gen_trigger` (its trigger's margin at `trig`, at `stbuf_margin`'s limit) and
+`gen_excursion` (`excursion --cell`, held to `node_excursion`'s 0.4 V). Its file name makes it a variant of
 `ebbdelay`, so the library's open rows hold there too.
 
 ## 6. Errors
