@@ -50,23 +50,7 @@ def deck(cell, vdd, header, netlist, wave):
 
 def read_wave(path, cell):
     """[(t, A, X)] of a file that wrdata wrote (singlescale): three numbers a line."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise DelayError(f"{cell}: {path}: the wave can't be read ({error.strerror})") from None
-    points = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            t, a, x = map(float, words)
-        except ValueError:
-            raise DelayError(f"{cell}: {path}:{number}: not three numbers (time, A, X): {line.strip()!r}") from None
-        points.append((t, a, x))
-    if len(points) < 2:
-        raise DelayError(f"{cell}: {path}: the wave holds {len(points)} point(s)")
-    return points
+    return spicebench.read_columns(path, 3, DelayError, f"{cell}: ", "wave", "three numbers (time, A, X)")
 
 
 def crossings(times, values, level):

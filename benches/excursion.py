@@ -83,24 +83,8 @@ def deck(cell, ports, inner, high, vdd, header, netlist, wave):
 
 def read_wave(path, case, count):
     """[(t, node voltages..., i(vvdd))] of a wrdata file (singlescale) of count numbers a line, spanning 0-40 ns."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ExcursionError(f"{case}: {path}: the wave can't be read ({error.strerror})") from None
-    points = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            if len(words) != count:
-                raise ValueError
-            points.append(tuple(map(float, words)))
-        except ValueError:
-            raise ExcursionError(f"{case}: {path}:{number}: not {count} numbers (time, {count - 2} nets, i(vvdd)): "
-                                 f"{line.strip()!r}") from None
-    if len(points) < 2:
-        raise ExcursionError(f"{case}: {path}: the wave holds {len(points)} point(s)")
+    names = f"{count} numbers (time, {count - 2} nets, i(vvdd))"
+    points = spicebench.read_columns(path, count, ExcursionError, f"{case}: ", "wave", names)
     first, last = points[0][0], points[-1][0]
     if first > 1e-15 or last < 2 * HALF * (1 - 1e-6):
         raise ExcursionError(f"{case}: {path}: the wave runs from {first * 1e9:g} to {last * 1e9:g} ns, "

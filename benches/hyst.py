@@ -1,40 +1,4 @@
-"""Bench hyst of ebbdelay: the DC window of a Schmitt trigger, read at pin A of ebd_stbuf_1 or at the trigger's own
-input node inside a cell (sign-off [[bench]] with command).
-
-Sign-off runs it once for each corner and each point of a row's `at`, from the project's root, with
-SIGNOFF_VDD, SIGNOFF_DIR, SIGNOFF_HEADER (models, temperature) and SIGNOFF_NETLIST (the extracted cell) set.
-It writes a deck in SIGNOFF_DIR that solves a sweep from 0 V to VDD and from VDD back to 0 V in 1 mV steps,
-each sweep from its own operating point, and ngspice writes v(X) of both. What is swept:
-
-    python3.11 benches/hyst.py                              pin A of ebd_stbuf_1 (as sign-off runs it for the
-                                                            rows stbuf_*)
-    python3.11 benches/hyst.py --cell CELL                  pin A of CELL
-    python3.11 benches/hyst.py --cell CELL --node NODE      the inner node NODE of CELL's instance, driven by a
-                                                            voltage source on xdut.NODE (ngspice's flattened name),
-                                                            every input port held at 0 V (benches/pdly.py and
-                                                            benches/skew.py hold D0 and D1 of ebd_pdly2_1 at VDD
-                                                            through run()'s high); e.g. --cell ebd_dly2_1
-                                                            --node trig, the input of the delay cell's trigger
-
-In both modes X is the cell's output, and the cell's ports must be A X VDD VSS. It then prints, each as
-"name = number", with "the sweep" meaning A or NODE:
-
-    vlh          the sweep where X first crosses VDD/2 on the way up (V)
-    vhl          the sweep where X first crosses VDD/2 on the way down (V)
-    vlh_frac     vlh / VDD
-    vhl_frac     vhl / VDD
-    vh_frac      (vlh - vhl) / VDD
-    margin_frac  min(vhl, VDD - vlh) / VDD
-
-Each crossing is interpolated on a straight line between the two sweep points around it. A sweep whose X
-does not start on the rail it must start on, never crosses, crosses more than once, or does not span the
-whole swing is refused, and the bench exits 1: a sweep that never switches back is a latch, never a margin.
-So is an ngspice error, a sweep file that is missing or holds a line that is no pair of numbers, a netlist
-with no .subckt of the cell in the ports A X VDD VSS (the deck's instance would wire it wrongly), and an
-unknown option or an option without its value. With --node, so is a netlist whose .subckt of the cell uses no
-node of that name, or has it as a port: ngspice makes a new node for a source on a name that the instance does
-not hold, and the sweep would drive nothing (design review T1).
-"""
+"""Bench hyst of ebbdelay: the DC window of a Schmitt input, swept up and down, read where X crosses VDD/2."""
 
 import argparse
 import re
@@ -77,23 +41,7 @@ def deck(vdd, header, netlist, cell=CELL, node=None, ports=PORTS, high=()):
 
 def read_sweep(path):
     """[(A, X)] of a file that wrdata wrote: one pair of numbers a line."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise HystError(f"{path}: the sweep can't be read ({error.strerror})") from None
-    points = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            a, x = map(float, words)
-        except ValueError:
-            raise HystError(f"{path}:{number}: not a pair of numbers: {line.strip()!r}") from None
-        points.append((a, x))
-    if len(points) < 2:
-        raise HystError(f"{path}: the sweep holds {len(points)} point(s)")
-    return points
+    return spicebench.read_columns(path, 2, HystError, "", "sweep", "a pair of numbers")
 
 
 def crossing(points, vdd, rising, name):

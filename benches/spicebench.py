@@ -1,7 +1,4 @@
-"""What the project's command benches (benches/hyst.py, benches/delays.py) share: finding a cell's .subckt in the
-netlist that sign-off gives, running ngspice on a deck and refusing a failed run, and the bench's main: sign-off's
-environment in, "name = number" lines out. Each bench passes its own error class and the start of its messages.
-"""
+"""What the project's command benches share: the cell's .subckt, the ngspice run, the wave reader and the main."""
 
 import os
 import re
@@ -44,6 +41,28 @@ def ngspice(folder, deck, log, error, start=""):
     failed = any(word in line.lower() for line in done.stdout.splitlines() for word in FAILED)
     if done.returncode != 0 or failed or any(line.lower().startswith("error") for line in done.stderr.splitlines()):
         raise error(f"{start}ngspice failed (exit {done.returncode}); see {folder / log}")
+
+
+def read_columns(path, count, error, start, what, names):
+    """[tuple of count numbers] of a file that wrdata wrote, a line each; error names the file and the line."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as failure:
+        raise error(f"{start}{path}: the {what} can't be read ({failure.strerror})") from None
+    points = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if len(words) != count:
+                raise ValueError
+            points.append(tuple(map(float, words)))
+        except ValueError:
+            raise error(f"{start}{path}:{number}: not {names}: {line.strip()!r}") from None
+    if len(points) < 2:
+        raise error(f"{start}{path}: the {what} holds {len(points)} point(s)")
+    return points
 
 
 def main(name, measure, error):

@@ -217,7 +217,7 @@ the CI budget is broken, and low where only cost or documentation is at stake.
        The form was chosen by a study of excursion, delay per area and charge per edge, and the project's row
        ``node_excursion`` holds every node of each delay cell within 0.4 V of the rails.
      - "Slow-stage study of the delay cells" (form ``drain``: 5.8 V past the rails on the schematic).
-       ``signoff sim signoff/ebbdelay.toml excursion`` at COMMIT_A: 0.315 V at tt, ``ebd_dly2_1`` 0.113 V.
+       ``signoff sim signoff/ebbdelay.toml excursion`` at 9882283: 0.315 V at tt, ``ebd_dly2_1`` 0.113 V.
        ``tests/test_excursion.py``.
    * - V2
      - A ``todo:miss:`` row covers no sign-off item, so a new row that fails would end SIGNOFF FAIL, and the row
@@ -226,7 +226,7 @@ the CI budget is broken, and low where only cost or documentation is at stake.
      - The locked pending list holds ``ebbdelay:spec:node_excursion`` and the trigger-margin rows of
        ``ebd_dly1_1`` and ``ebd_dly3_1``. The project's copy drops a row once nothing fails under it.
      - ``node_excursion`` passes, so its row is not in the project's copy, and ``signoff lock`` passes at
-       COMMIT_A. A miss that sign-off does not judge (the delay per area of ``ebd_dly2_1``) is a strict xfail
+       9882283. A miss that sign-off does not judge (the delay per area of ``ebd_dly2_1``) is a strict xfail
        with its ``todo:miss:`` row, matched by ``tests/test_pending.py``.
    * - V3
      - Judging a user's cell read the library's built views (``build/gds``, ``build/lib``), so from a fresh clone

@@ -165,26 +165,35 @@ def test_without_signoff_the_bench_exits_1():
 
 # ---- One ngspice run, the inverter chain at tt, 3.3 V, 25 C ------------------------------------------------------
 
-# The chain measured apart from the bench: a pulse source in place of the bench's pwl (the same 0.2 ns 20-80 % slew,
+# A node measured apart from the bench: a pulse source in place of the bench's pwl (the same 0.2 ns 20-80 % slew,
 # other start times), a 2 ps step in place of 5 ps, and ngspice's own max and min measures.
-MEAS = """* ebd_chain_1 of tests/cases/excursion/chain.sp, mid's extremes by .meas
+MEAS = """* {cell}, {node}'s extremes by .meas
 .include "header.spice"
-.include "chain.sp"
-xdut A X VDD VSS ebd_chain_1
+.include "{netlist}"
+xdut A X VDD VSS {cell}
 vvdd VDD 0 3.3
 vvss VSS 0 0
 va A 0 pulse(0 3.3 0.5n 0.333333333n 0.333333333n 19.666666667n 40n)
 cl X VSS 10f
 .control
 set num_threads=1
-tran 2p 41n 0 2p
-meas tran top max v(xdut.mid)
-meas tran bottom min v(xdut.mid)
-echo "mid_v = $&top $&bottom"
+tran 2p 40.5n 0 2p
+meas tran top max v(xdut.{node})
+meas tran bottom min v(xdut.{node})
+echo "node_v = $&top $&bottom"
 quit
 .endc
 .end
 """
+
+
+def _measured(folder, cell, netlist, node):
+    """(greatest, least) of the node by the .meas deck, V."""
+    (folder / "meas.sp").write_text(MEAS.format(cell=cell, netlist=netlist, node=node))
+    done = subprocess.run(["ngspice", "-b", "meas.sp"], cwd=folder, capture_output=True, text=True)
+    found = re.findall(r"^node_v = (\S+) (\S+)$", done.stdout, re.M)
+    assert done.returncode == 0 and len(found) == 1, done.stdout[-2000:]
+    return float(found[0][0]), float(found[0][1])
 
 
 def test_bench_agrees_with_a_meas_deck_within_20_mv(tmp_path, monkeypatch):
@@ -194,13 +203,7 @@ def test_bench_agrees_with_a_meas_deck_within_20_mv(tmp_path, monkeypatch):
     top = VDD + max(volts for volts, *_, rail in mid if rail == "VDD")
     bottom = -max(volts for volts, *_, rail in mid if rail == "VSS")
     assert len(mid) == 4 and charges["rise"] > VDD * 10 and charges["fall"] > 0, (found, charges)
-
-    (folder / "chain.sp").write_text(CHAIN.read_text())
-    (folder / "meas.sp").write_text(MEAS)
-    done = subprocess.run(["ngspice", "-b", "meas.sp"], cwd=folder, capture_output=True, text=True)
-    meas = re.findall(r"^mid_v = (\S+) (\S+)$", done.stdout, re.M)
-    assert done.returncode == 0 and len(meas) == 1, done.stdout[-2000:]
-    assert top == pytest.approx(float(meas[0][0]), abs=0.02) and bottom == pytest.approx(float(meas[0][1]), abs=0.02)
+    assert (top, bottom) == pytest.approx(_measured(folder, "ebd_chain_1", CHAIN, "mid"), abs=0.02)
 
 
 def test_an_unknown_probe_fails_the_run(tmp_path, monkeypatch):
@@ -233,28 +236,6 @@ def test_a_generated_cell_runs_alone(tmp_path, monkeypatch, capsys):
 
 EXTRACTED = ROOT / "build" / "extracted" / "ebd_dly2_1.spice"
 
-# the worst node measured apart from the bench: a pulse source, a 2 ps step and ngspice's own max and min
-MEAS_NODE = """* ebd_dly2_1 as extracted, {node}'s extremes by .meas
-.include "header.spice"
-.include "{netlist}"
-xdut A X VDD VSS ebd_dly2_1
-vvdd VDD 0 3.3
-vvss VSS 0 0
-va A 0 pulse(0 3.3 0.5n 0.333333333n 0.333333333n 19.666666667n 40n)
-cl X VSS 10f
-.control
-set num_threads=1
-tran 2p 40.5n 0 2p
-meas tran top max v(xdut.{node})
-meas tran bottom min v(xdut.{node})
-echo "node_top = $&top"
-echo "node_bottom = $&bottom"
-quit
-.endc
-.end
-"""
-
-
 @pytest.fixture(scope="module")
 def extracted_folder(tmp_path_factory):
     subprocess.run(["make", "extracted"], cwd=ROOT, check=True, capture_output=True)
@@ -267,11 +248,8 @@ def test_the_worst_node_agrees_with_a_meas_deck_within_20_mv(extracted_folder, m
     monkeypatch.setenv("SPICE_USERINIT_DIR", env["SPICE_USERINIT_DIR"])
     found, _ = excursion.run_case("dly2", "ebd_dly2_1", (), VDD, folder / "header.spice", EXTRACTED, folder)
     volts, node, _, rail = found[0]
-    (folder / "node.sp").write_text(MEAS_NODE.format(node=node, netlist=EXTRACTED))
-    done = subprocess.run(["ngspice", "-b", "node.sp"], cwd=folder, capture_output=True, text=True)
-    meas = {k: float(v) for k, v in re.findall(r"^node_(top|bottom) = (\S+)$", done.stdout, re.M)}
-    assert set(meas) == {"top", "bottom"}, done.stdout[-2000:]
-    assert volts == pytest.approx(meas["top"] - VDD if rail == "VDD" else -meas["bottom"], abs=0.02), (node, meas)
+    top, bottom = _measured(folder, "ebd_dly2_1", EXTRACTED, node)
+    assert volts == pytest.approx(top - VDD if rail == "VDD" else -bottom, abs=0.02), (node, top, bottom)
 
 
 def test_more_load_draws_its_capacitance_times_vdd_on_the_rising_edge_alone(tmp_path, monkeypatch):

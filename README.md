@@ -99,7 +99,7 @@ gate n0) sit at the rails, and its limiters, with their gates tied to the rails,
 three N limiters of 0.35/1.07 um in series and one P limiter of 0.35/0.8 um. The parameters, sizes and why are under
 "Sizing" in the cell table; the studies behind them are "Slow-stage study of the delay cells" and "Sizing study of
 ebd_dly2_1" (the trigger). 25 sites, 12.0 x 5.04 um, 60.48 um2. From sign-off on the extracted cell (`signoff run` at
-COMMIT_A, 2026-12-21):
+9882283, 2026-12-21):
 
 | figure | tt, 3.3 V, 25 C | ss, 3.0 V, 125 C | row |
 |---|---|---|---|
@@ -118,7 +118,7 @@ diffusion driven further forward-biases its junction and injects charge into the
 The bench `excursion` runs the `delays` transient (0.2 ns input, 10 fF, both edges) on each extracted cell and each
 code of `ebd_pdly2_1`, writes every net of the cell's `.subckt`, and prints the greatest excursion past either rail
 and the charge drawn from VDD over each edge's 20 ns half period (the load's charge included on X's rise). The
-figures below are from `signoff sim signoff/ebbdelay.toml excursion` at COMMIT_A. "Before" is the long-L stage that
+figures below are from `signoff sim signoff/ebbdelay.toml excursion` at 9882283. "Before" is the long-L stage that
 `ebd_dly2_1` had up to b650b3b, from the same bench run by hand on that commit's extracted netlist (sha256 a94f5248).
 `ebd_stbuf_1` and `ebd_pdly2_1` did not change.
 
@@ -141,7 +141,7 @@ load's 20 fF x 3.3 V on X's rise alone, to within 3 % (`tests/test_excursion.py`
 Sign-off holds the Schmitt margins at tt and ss only. `make skew` (`benches/skew.py`) runs the same DC sweeps on
 the extracted cells at the kit's `mos_sf` and `mos_fs`, 3.0, 3.3 and 3.6 V, -40, 25 and 125 C, and writes
 `docs/skew-margins.md`, each point against its row's limit: a point below it is a miss, a sweep that never switches
-back is a latch and fails the run. Run on 2026-12-21 on the extracted cells at COMMIT_A (`make skew`, the header of
+back is a latch and fails the run. Run on 2026-12-21 on the extracted cells at 9882283 (`make skew`, the header of
 `docs/skew-margins.md` names each netlist's hash): least margins ebd_stbuf_1 0.265 and ebd_dly2_1 0.246, both at fs
 3.0 V -40 C (limit 0.20), and ebd_pdly2_1 with code 11 0.151 at sf 3.6 V -40 C (limit 0.15, `pdly_margin`'s); no miss.
 
@@ -209,12 +209,12 @@ From a fresh clone, both commands as written above gave SIGNOFF PARTIAL, 10 chec
 the library's pending rows (`ebd_mydly_1`, 2026-12-21, a clone of 43912e3 whose generated-cell configuration read
 the committed Liberty: `make cell` 68 s with `JOBS=4`, `make layouts` 4 s, the second command 175 s with `-j 4` and
 315 s under `taskset -c 6,7` with `-j 2`); `tests/test_cell_command.py` runs both from a fresh copy in CI.
-Earlier runs of the second command in a built tree, at 69a2937 with `-j 6`:
+The second command in a built tree (a clean clone of 9882283 after `.ci/run`, `-j 6` on 6 cores):
 
-| cell | parameters | verdict | `gen_delay` tt / ss | `gen_trigger_margin`, least | area |
-|---|---|---|---|---|---|
-| `ebd_citest_1` (the cell `tests/test_cell_command.py` builds) | N 1, L 1.0 um, Schmitt off | SIGNOFF PARTIAL: 10 passed, `spec` open only on the library's pending rows, `goals` N/A; not run: routed, rebuilt, faults | 0.580 / 0.877 ns | 0.448 (the output pair's switching point) | 29.03 um2 |
-| `ebd_try3_1` | N 3, L 1.2 um, Schmitt on | the same | 1.449 / 2.286 ns | 0.263, at ss 3.0 V -40 C | 60.48 um2 |
+| cell | parameters | verdict | `gen_delay` tt / ss | `gen_node_excursion` tt / ss | `gen_trigger_margin`, least | area |
+|---|---|---|---|---|---|---|
+| `ebd_citest_1` (the cell `tests/test_cell_command.py` builds) | N 1, L 1.0 um, Schmitt off | SIGNOFF PARTIAL: 10 passed, `spec` open only on the library's pending rows, `goals` N/A; not run: routed, rebuilt, faults | 0.621 / 1.000 ns | 0.103 / 0.102 V | 0.448 (the output pair's switching point), at tt 3.0 V -40 C | 36.29 um2 |
+| `ebd_try3_1` | N 3, L 1.2 um, Schmitt on | the same | 1.304 / 2.106 ns | 0.103 / 0.102 V | 0.263, at ss 3.0 V -40 C | 89.51 um2 |
 
 ## Liberty
 
@@ -262,7 +262,7 @@ The buffer's delay grows with the input's slew far more than an inverter's (1.39
 least load, tt): it switches when the input reaches VT+ (0.67 VDD) or VT- (0.32 VDD), which a slow ramp reaches
 well after its 50 % point, from which the delay is measured.
 
-`ebd_dly2_1` beside the kit's 1.2 V `sg13g2_dlygate4sd3_1` (read the same way; ours as committed at COMMIT_A, the
+`ebd_dly2_1` beside the kit's 1.2 V `sg13g2_dlygate4sd3_1` (read the same way; ours as committed at 9882283, the
 kit's `sg13g2_stdcell_typ_1p20V_25C.lib`; areas from each Liberty, which agree with the LEFs: 12.0 x 5.04 and
 4.32 x 3.78 um):
 

@@ -38,6 +38,8 @@ library (design review R8). Each run started from an empty `build/` in a fresh c
 | 2026-12-21 | 84ffcd1 | `taskset -c 0,1 make check JOBS=2` (venv from PyPI; 600 unit tests and 7 listed misses; `signoff run -j 2`) | 2 | 1421 s | SIGNOFF OPEN |
 | 2026-12-21 | 47fbc03 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (600 unit tests and 7 listed misses; `signoff run -j 8`, six faults) | 8 | 667 s | SIGNOFF OPEN, exit 0 |
 | 2026-12-21 | 05e2219 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (the same tests, one make helper; `signoff run -j 8`, six faults) | 8 | 683 s | SIGNOFF OPEN, exit 0 |
+| 2026-12-21 | 9882283 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (644 unit tests and 8 listed misses; `signoff run -j 8`, six faults; bench `excursion` new, and `gen_excursion` in the fresh-clone test) | 8 | 738 s | SIGNOFF OPEN, exit 0 |
+| 2026-12-21 | 9882283 | `taskset -c 0,1 make check JOBS=2` (venv from PyPI; the same tests; `signoff run -j 2`), alone on the machine | 2 | 1600 s | SIGNOFF OPEN |
 
 Contents at 4e437aa: cells `ebd_inv_1`, `ebd_tap_1` and the fixture `ebd_case_break_1`; no characterisation
 yet (no transients). The longest checks were drc and abutment (10 to 15 s each on 8 cores) and the one fault.
@@ -167,4 +169,19 @@ issue that adds cells must first cut by count: `ebd_pdly3_1`'s index or side sta
 characterisation), or the fresh-clone test's judgement of the library's own cells. The generated cell's
 configuration can't leave those out: the specification's rows need the library's benches on its cells, and
 abutment needs every row cell.
+
+Contents at 9882283: the same cells, with `ebd_dly2_1` redrawn (its slow stage current-starved, 25 sites), and the
+bench `excursion`, which runs 6 transients of 40 ns at each corner (`ebd_dly2_1`, `ebd_stbuf_1` and the four codes
+of `ebd_pdly2_1`), in the library's sign-off and again in the generated cell's, which also runs `gen_excursion` on
+the user's cell. At tt the bench took 21 s of wall time on 2 cores. The unit tests took 415 s on 8 cores, against
+372 s at 47fbc03, and 1005 s on 2, against 882 s at 84ffcd1. Their longest parts on 2 cores were the library's
+`make views` (427 s, against 387 s) and the fresh-clone test (406 s, against 348 s). `.ci/run` took 738 s, against
+683 s at 05e2219, and the 2-core `make check` 1600 s, against 1421 s.
+
+Projection to 16 cells, again: the runs above add 55 s on 8 cores and 179 s on 2 to the last projection's bases, and
+the bench `excursion` grows with the delay cells and their codes, which the doubling of sign-off's simulating checks
+already counts. On 2 cores `make check` comes to about 3,000 + 179 s, about 3,180 s (53 minutes), over its 45. On 8
+cores `.ci/run` comes to about 1,250 + 55 s, about 1,300 s (22 minutes), over its 20. Both measured runs are within
+budget and both projections are over it, as at 84ffcd1, so the issue that adds the fixed delays must first cut by
+count, as that record says.
 
