@@ -30,22 +30,27 @@ def ports(cell):
     return PORTS.get(cell, DEFAULT_PORTS).split()
 
 
-def deck(cell, vdd, header, netlist, wave):
-    """The ngspice deck of one cell's transient at supply vdd (V): A up at T0, down at HALF + T0; wrdata to wave."""
+def transient(title, instance, sources, load_ff, probes, vdd, header, netlist, wave):
+    """The benches' transient at supply vdd (V): A up at T0, down at HALF + T0, load_ff on X; wrdata of probes."""
     ramp = SLEW_NS / SHARE
-    nets = [port if port in ("A", "X", "VDD", "VSS") else "VSS" for port in ports(cell)]
     ns = lambda t: f"{t:.9g}n"  # noqa: E731
     pwl = (f"0 0 {ns(T0_NS)} 0 {ns(T0_NS + ramp)} {vdd:g} {ns(HALF_NS + T0_NS)} {vdd:g} "
            f"{ns(HALF_NS + T0_NS + ramp)} 0")
     return "\n".join([
-        f"* delays: {cell}, A ramps 0 -> {vdd:g} V at {T0_NS:g} ns and back at {HALF_NS + T0_NS:g} ns, "
-        f"{SLEW_NS:g} ns 20-80 %, {LOAD_FF:g} fF on X",
-        f'.include "{header}"', f'.include "{netlist}"',
-        f"xdut {' '.join(nets)} {cell}", f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0", f"va A 0 pwl({pwl})",
-        f"cload X VSS {LOAD_FF:g}f",
+        f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
+        instance, f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0", *sources, f"va A 0 pwl({pwl})",
+        f"cload X VSS {load_ff:.6g}f",
         ".control", "set num_threads=1", "set wr_singlescale", "option numdgt=10",
-        f"tran {STEP_PS:g}p {ns(2 * HALF_NS)} 0 {STEP_PS:g}p", f"wrdata {wave} v(A) v(X)",
+        f"tran {STEP_PS:g}p {ns(2 * HALF_NS)} 0 {STEP_PS:g}p", f"wrdata {wave} {probes}",
         "quit", ".endc", ".end", ""])
+
+
+def deck(cell, vdd, header, netlist, wave):
+    """One cell's transient, every input but A held at 0 V; wrdata of A and X to wave."""
+    nets = [port if port in ("A", "X", "VDD", "VSS") else "VSS" for port in ports(cell)]
+    title = (f"delays: {cell}, A ramps 0 -> {vdd:g} V at {T0_NS:g} ns and back at {HALF_NS + T0_NS:g} ns, "
+             f"{SLEW_NS:g} ns 20-80 %, {LOAD_FF:g} fF on X")
+    return transient(title, f"xdut {' '.join(nets)} {cell}", [], LOAD_FF, "v(A) v(X)", vdd, header, netlist, wave)
 
 
 def read_wave(path, cell):

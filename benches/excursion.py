@@ -63,22 +63,14 @@ def cell_nets(netlist, cell):
 
 
 def deck(cell, ports, inner, high, vdd, header, netlist, wave):
-    """One case's transient (benches/delays.py's ramp and load); wrdata of time, every net and i(vvdd) to wave."""
-    ramp = delays.SLEW_NS / delays.SHARE
-    t0, half, step = delays.T0_NS, delays.HALF_NS, delays.STEP_PS
-    ns = lambda t: f"{t:.9g}n"  # noqa: E731
-    pwl = f"0 0 {ns(t0)} 0 {ns(t0 + ramp)} {vdd:g} {ns(half + t0)} {vdd:g} {ns(half + t0 + ramp)} 0"
+    """One case's transient (benches/delays.py's); wrdata of every net and i(vvdd) to wave."""
     held = [f"vhold_{port} {port} 0 {vdd if port in high else 0:g}" for port in ports if port.upper() not in WIRED]
     probes = [f"v({port})" for port in ports] + [f"v(xdut.{net})" for net in inner] + ["i(vvdd)"]
-    return "\n".join([
-        f"* excursion: {cell}, held high: {' '.join(high) or 'none'}, A ramps 0 -> {vdd:g} V at {t0:g} ns and "
-        f"back at {half + t0:g} ns, {delays.SLEW_NS:g} ns 20-80 %, {delays.LOAD_FF:g} fF on X",
-        f'.include "{header}"', f'.include "{netlist}"',
-        f"xdut {' '.join(ports)} {cell}", f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0", *held, f"va A 0 pwl({pwl})",
-        f"cload X VSS {delays.LOAD_FF:g}f",
-        ".control", "set num_threads=1", "set wr_singlescale", "option numdgt=10",
-        f"tran {step:g}p {ns(2 * half)} 0 {step:g}p", f"wrdata {wave} {' '.join(probes)}",
-        "quit", ".endc", ".end", ""])
+    title = (f"excursion: {cell}, held high: {' '.join(high) or 'none'}, A ramps 0 -> {vdd:g} V at {delays.T0_NS:g} "
+             f"ns and back at {delays.HALF_NS + delays.T0_NS:g} ns, {delays.SLEW_NS:g} ns 20-80 %, "
+             f"{delays.LOAD_FF:g} fF on X")
+    return delays.transient(title, f"xdut {' '.join(ports)} {cell}", held, delays.LOAD_FF, " ".join(probes), vdd,
+                            header, netlist, wave)
 
 
 def read_wave(path, case, count):

@@ -1,54 +1,4 @@
-"""Bench pdly of ebbdelay: the two-bit programmable delay ebd_pdly2_1 (X = A, code D1D0 = 00..11): the step that
-each code adds to the delay, and the DC window of the widest code's trigger, read at its own input node
-(sign-off [[bench]] with command; rows pdly_monotonic and pdly_margin).
-
-Sign-off runs it once for each corner and each point of a row's `at`, from the project's root, with SIGNOFF_VDD,
-SIGNOFF_TEMP, SIGNOFF_CORNER (tt or ss), SIGNOFF_DIR, SIGNOFF_HEADER (models, temperature) and SIGNOFF_NETLIST
-(the extracted cell) set. The cell's .subckt must have the ports A D0 D1 X VDD VSS and an inner node trig.
-
-    python3.11 benches/pdly.py                        (as sign-off runs it)
-    python3.11 benches/pdly.py --liberty PATH         the loads from PATH, not from the corner's Liberty
-
-Steps. The two loads are the least and the greatest point of the index_2 that every timing group of pin X of
-ebd_pdly2_1 shares in the corner's committed Liberty, lib/ebbdelay_<SIGNOFF_CORNER>_*.lib (design review T2). For
-each code and each load, one transient in SIGNOFF_DIR (pdly_<code>_<load>fF.sp), the deck of benches/delays.py:
-
-    input A     a straight ramp whose 20-80 % time is 0.2 ns, rising from 0 V to VDD at 0.1 ns and falling back at
-                20.1 ns; D0 and D1 held at 0 V or VDD by the code (D0 the code's low bit)
-    load        the load from X to VSS
-    step        .tran with a maximum step of 5 ps, 40 ns
-    windows     the rising edge's half period is 0 to 20 ns, the falling edge's 20 to 40 ns
-
-Each edge's delay (A rising: X rising; A falling: X falling) is 50 % to 50 %, read as benches/delays.py reads
-it (edge_delay): X must start on its rail and be settled within 2 % of VDD on the other by its half period's end.
-The delays of every run are written to SIGNOFF_DIR/pdly_delays.txt.
-
-Window. With code 11 (D0 and D1 at VDD, A at 0 V), the DC sweeps of benches/hyst.py (1 mV steps, up from 0 V and
-down from VDD, each from its own operating point) of a source on xdut.trig, ngspice's flattened name of the
-trigger's input node (pdly_window.sp: hyst's deck; hyst_up.txt, hyst_down.txt).
-
-It prints, each as "name = number" with 6 significant digits:
-
-    step_min_frac  the least (d[k+1] - d[k]) / d[k+1] over the three code steps 00->01, 01->10, 10->11, both
-                   edges and both loads; negative when a larger code is faster
-    vlh_frac       trig where X first crosses VDD/2 on the way up, over VDD
-    vhl_frac       trig where X first crosses VDD/2 on the way down, over VDD
-    margin_frac    min(vhl, VDD - vlh) / VDD
-
-The last three only when both sweeps cross VDD/2. A sweep whose X never crosses VDD/2 (it stays on one side of it
-from one end of the sweep to the other) is a latch: the bench says so on stderr, prints no window (so the row
-pdly_margin fails for lack of its figure), still prints step_min_frac, and exits 0. A latch is never read as a
-margin and never voids the step figure.
-
-It exits 1, printing no figure, on any other failure: an ngspice error, a wave or sweep file that is missing or
-holds a line that is not its numbers, a run that does not span its time or sweep, an edge that does not start on
-its rail, cross once or settle, a sweep that crosses more than once or starts on the wrong side and then crosses.
-And before any simulation, it refuses: a netlist whose .subckt ebd_pdly2_1 is missing or has other ports than
-A D0 D1 X VDD VSS, or uses no inner node trig (ngspice makes a new node for a source on an unknown name, and the
-sweep would drive nothing: design review T1); no Liberty for the corner, or two; a Liberty without exactly one
-cell ebd_pdly2_1 with one pin X and its timing groups, or whose timing groups of X hold more than one index_2
-(T2); an unknown option, or one without its value.
-"""
+"""Bench pdly of ebbdelay: the code steps of ebd_pdly2_1 and the DC window of its widest code's trigger."""
 
 import argparse
 import os
@@ -214,23 +164,14 @@ def code_levels(code, vdd):
 
 
 def step_deck(code, load_pf, vdd, header, netlist, wave):
-    """One transient of one code and load: A up at T0, down at HALF + T0 (benches/delays.py's ramp); wrdata to wave."""
-    ramp = delays.SLEW_NS / delays.SHARE
-    t0, half, step = delays.T0_NS, delays.HALF_NS, delays.STEP_PS
-    ns = lambda t: f"{t:.9g}n"  # noqa: E731
-    pwl = f"0 0 {ns(t0)} 0 {ns(t0 + ramp)} {vdd:g} {ns(half + t0)} {vdd:g} {ns(half + t0 + ramp)} 0"
+    """One transient of one code and load: benches/delays.py's; wrdata of A and X to wave."""
     levels = code_levels(code, vdd)
-    return "\n".join([
-        f"* pdly: {CELL} code D1D0 = {code} (D0 at {levels['D0']:g} V, D1 at {levels['D1']:g} V), A ramps 0 -> "
-        f"{vdd:g} V at {t0:g} ns and back at {half + t0:g} ns, {delays.SLEW_NS:g} ns 20-80 %, "
-        f"{load_pf * 1000:.6g} fF on X",
-        f'.include "{header}"', f'.include "{netlist}"',
-        f"xdut {PORTS} {CELL}", f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0",
-        f"vd0 D0 0 {levels['D0']:g}", f"vd1 D1 0 {levels['D1']:g}", f"va A 0 pwl({pwl})",
-        f"cload X VSS {load_pf * 1000:.6g}f",
-        ".control", "set num_threads=1", "set wr_singlescale", "option numdgt=10",
-        f"tran {step:g}p {ns(2 * half)} 0 {step:g}p", f"wrdata {wave} v(A) v(X)",
-        "quit", ".endc", ".end", ""])
+    title = (f"pdly: {CELL} code D1D0 = {code} (D0 at {levels['D0']:g} V, D1 at {levels['D1']:g} V), A ramps 0 -> "
+             f"{vdd:g} V at {delays.T0_NS:g} ns and back at {delays.HALF_NS + delays.T0_NS:g} ns, "
+             f"{delays.SLEW_NS:g} ns 20-80 %, {load_pf * 1000:.6g} fF on X")
+    sources = [f"vd0 D0 0 {levels['D0']:g}", f"vd1 D1 0 {levels['D1']:g}"]
+    return delays.transient(title, f"xdut {PORTS} {CELL}", sources, load_pf * 1000, "v(A) v(X)", vdd, header, netlist,
+                            wave)
 
 
 def step_figure(found):

@@ -40,11 +40,9 @@ def input_inverter(l=0.45):
 
 
 def trigger():
-    t = delay.TRIGGER
-    return [mos("M1", "p", "nx", "trig", "VDD", t["w1"], 0.45), mos("M2", "n", "nx", "trig", "VSS", t["w2"], 0.45),
-            mos("M3", "p", "X", "nx", "VDD", t["w3"], t["l34"]), mos("M4", "n", "X", "nx", "VSS", t["w4"], t["l34"]),
-            mos("M5", "p", "int_p", "VSS", "VDD", t["w5"], t["l5"]), mos("M6", "p", "nx", "X", "int_p", t["w6"], 0.45),
-            mos("M7", "n", "nx", "X", "int_n", t["w7"], 0.45), mos("M8", "n", "int_n", "VDD", "VSS", t["w8"], t["l8"])]
+    """The trigger of ebd_dly2_1, M1..M8, as the generator draws it."""
+    p = delay.Params("ebd_study_1", 1, 1000, "on")
+    return [mos(*device) for device in delay.devices(p) if re.fullmatch(r"M\d", device[0])]
 
 
 # slow stages from n0 to trig, each with its stick sketch: columns between the input inverter's rail node and the

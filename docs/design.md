@@ -263,6 +263,14 @@ reported there alone, with exit 0). Its second checks (`tests/test_excursion.py`
 `ebd_dly2_1` against a `.meas` deck, within 20 mV, and the charge of a two-inverter chain at 10 and 30 fF, whose
 difference on X's rise must be 20 fF x 3.3 V within 3 % and on its fall nothing.
 
+Bench `pdly` (`benches/pdly.py`, rows `pdly_monotonic` and `pdly_margin`) runs the same transient on the extracted
+`ebd_pdly2_1` for each code at two loads, the least and the greatest point of the index_2 that every timing group of
+X shares in the corner's committed Liberty. Its figure `step_min_frac` is the least (d[k+1] - d[k]) / d[k+1] over
+the three code steps, both edges and both loads. With code 11 it sweeps `xdut.trig` as `hyst` does and prints
+`vlh_frac`, `vhl_frac` and `margin_frac`. A sweep that never switches back is a latch: the bench prints no window, so
+`pdly_margin` fails for lack of its figure, and still prints the step. It refuses, before any run, a netlist whose
+`.subckt` has other ports or no node `trig`, and a corner without exactly one Liberty whose X shares one index_2.
+
 The benches, the paths of the views and the project's own rows are `signoff/ebbdelay.benches.toml`, which the
 library's configuration and the generated cell's (`signoff/gen/ebbdelay.toml`) both include. The latter is the
 library (its cells, committed Liberty and benches, and its built layouts) plus one cell of the generator, its own
