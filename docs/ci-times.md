@@ -41,6 +41,7 @@ library (design review R8). Each run started from an empty `build/` in a fresh c
 | 2026-12-21 | 9882283 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (644 unit tests and 8 listed misses; `signoff run -j 8`, six faults; bench `excursion` new, and `gen_excursion` in the fresh-clone test) | 8 | 738 s | SIGNOFF OPEN, exit 0 |
 | 2026-12-21 | 9882283 | `taskset -c 0,1 make check JOBS=2` (venv from PyPI; the same tests; `signoff run -j 2`), alone on the machine | 2 | 1600 s | SIGNOFF OPEN |
 | 2026-12-21 | 4ecc6b5 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (the benches' shared wave reader; the same tests and checks) | 8 | 689 s | SIGNOFF OPEN, exit 0 |
+| 2026-12-21 | 8dc2990 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (one transient deck for three benches; the same tests and checks; unit tests 501 s against 408 s at 4ecc6b5, with nothing else running) | 8 | 813 s | SIGNOFF OPEN, exit 0 |
 
 Contents at 4e437aa: cells `ebd_inv_1`, `ebd_tap_1` and the fixture `ebd_case_break_1`; no characterisation
 yet (no transients). The longest checks were drc and abutment (10 to 15 s each on 8 cores) and the one fault.
