@@ -38,7 +38,8 @@ CHAR_SOURCES := $(wildcard ebbdelay/char/*.py) ebbdelay/cells.py ebbdelay/resolv
 # A cell's manifest: its folder's, or the cell table for a generated cell.
 manifest = $(or $(wildcard cells/$(1)/*.toml cells/$(1)/*.py),$(TABLE))
 
-.PHONY: all views layouts schematics lefs verilogs docs libs relib extracted views-commit test check signoff venv clean cell skew
+.PHONY: all views layouts schematics lefs verilogs docs libs relib extracted views-commit test check signoff venv clean cell skew \
+  datasheets kit-gates
 
 all: views
 
@@ -103,7 +104,23 @@ build/docs/row-template.md: $(SOURCES) | $(DONE)
 build/docs/cells.md build/config/ebbdelay.cells.toml &: $(LEF) $(CDL) $(INPUTS) $(SOURCES) | $(DONE)
 	$(PY) -m ebbdelay.views.catalog --table build/docs/cells.md --signoff build/config/ebbdelay.cells.toml
 
-views: layouts schematics lefs libs verilogs docs
+# The kit's 1.2 V delay gates, extracted from the kit's layout for the datasheets' comparison (never committed).
+KIT_GATES := sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
+KIT_NETLISTS := $(KIT_GATES:%=build/kit/%.spice)
+kit-gates: $(KIT_NETLISTS)
+$(KIT_NETLISTS) &: signoff/kit/sg13g2_delays.toml
+	signoff extract signoff/kit/sg13g2_delays.toml --to build/kit
+
+# One page a cell of bench supply's cases (benches/excursion.py's table), from its extracted netlist, Liberty, LEF and
+# the skew run's report; the kit's gates beside it.
+SHEET_CELLS := $(sort $(shell sed -n 's/^    "[^"]*": [^"]*"\(ebd_[a-z0-9_]*\)".*/\1/p' benches/excursion.py))
+SHEETS := $(SHEET_CELLS:%=build/datasheets/%.md) $(SHEET_CELLS:%=build/datasheets/%.pdf)
+datasheets: $(SHEETS)
+$(SHEETS) &: $(SHEET_CELLS:%=build/extracted/%.spice) $(LIBS) $(LEF) docs/skew-margins.md $(KIT_NETLISTS) \
+    $(wildcard benches/*.py) $(SOURCES) $(CHAR_INPUTS) | $(DONE)
+	$(PY) -m ebbdelay.datasheet -j $(JOBS)
+
+views: layouts schematics lefs libs verilogs docs datasheets
 
 views-commit: views
 	cp $(LIBS) lib/
@@ -113,9 +130,16 @@ views-commit: views
 	$(foreach c,$(CASES),cp build/cases/$(c)/$(c).cdl build/cases/$(c)/$(c).lef build/cases/$(c)/$(c).v tests/cases/$(c)/;)
 	cp build/docs/row-template.md build/docs/cells.md docs/
 	cp build/config/ebbdelay.cells.toml signoff/
+	mkdir -p docs/datasheets
+	cp $(SHEET_CELLS:%=build/datasheets/%.md) docs/datasheets/
 
-# A user's cell, under build/gen/NAME/; its sign-off abuts it with the library's layouts.
-cell: $(GDS) | $(DONE)
+# A user's cell and its page, under build/gen/NAME/; its sign-off abuts it with the library's layouts. With no
+# parameters, the default cell.
+STAGES ?= 1
+LENGTH ?= 1.0
+SCHMITT ?= on
+NAME ?= ebd_mydly_1
+cell: $(GDS) $(KIT_NETLISTS) | $(DONE)
 	$(PY) -m ebbdelay cell --stages="$(STAGES)" --length="$(LENGTH)" --schmitt="$(SCHMITT)" --name="$(NAME)" -j $(JOBS)
 
 # A missing extracted netlist of the run's list fails the run, naming the file.

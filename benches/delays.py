@@ -30,8 +30,9 @@ def ports(cell):
     return PORTS.get(cell, DEFAULT_PORTS).split()
 
 
-def transient(title, instance, sources, load_ff, probes, vdd, header, netlist, wave):
-    """The benches' transient at supply vdd (V): A up at T0, down at HALF + T0, load_ff on X; wrdata of probes."""
+def transient(title, instance, sources, load_ff, probes, vdd, header, netlist, wave, step_ps=STEP_PS, load_at="X"):
+    """The benches' transient at supply vdd (V): A up at T0, down at HALF + T0, load_ff from load_at to the VSS rail;
+    wrdata of probes."""
     ramp = SLEW_NS / SHARE
     ns = lambda t: f"{t:.9g}n"  # noqa: E731
     pwl = (f"0 0 {ns(T0_NS)} 0 {ns(T0_NS + ramp)} {vdd:g} {ns(HALF_NS + T0_NS)} {vdd:g} "
@@ -39,9 +40,9 @@ def transient(title, instance, sources, load_ff, probes, vdd, header, netlist, w
     return "\n".join([
         f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
         instance, f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0", *sources, f"va A 0 pwl({pwl})",
-        f"cload X VSS {load_ff:.6g}f",
+        f"cload {load_at} VSS {load_ff:.6g}f",
         ".control", "set num_threads=1", "set wr_singlescale", "option numdgt=10",
-        f"tran {STEP_PS:g}p {ns(2 * HALF_NS)} 0 {STEP_PS:g}p", f"wrdata {wave} {probes}",
+        f"tran {step_ps:.4g}p {ns(2 * HALF_NS)} 0 {step_ps:.4g}p", f"wrdata {wave} {probes}",
         "quit", ".endc", ".end", ""])
 
 

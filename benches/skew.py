@@ -1,39 +1,4 @@
-"""The skew-corner margin run of ebbdelay: each Schmitt trigger's DC window at the process sections that no sign-off
-row reads, mos_sf (slow n, fast p) and mos_fs (fast n, slow p) of the kit's cornerMOShv.lib (design review R4).
-
-Sign-off holds the margin rows (stbuf_margin, dly2_trigger_margin, pdly_margin) at tt and ss only; the window is
-least at the skews. This run takes benches/hyst.py's DC sweeps (up and down in 1 mV steps, each from its own
-operating point) to the extracted netlists, build/extracted/CELL.spice, at every point of
-
-    section   mos_sf, mos_fs
-    vdd       3.0, 3.3, 3.6 V
-    temp      -40, 25, 125 C
-
-and reads margin_frac = min(VHL, VDD - VLH) / VDD at each. The cells (CELLS, then the cell table):
-
-    ebd_stbuf_1      pin A swept; ports A X VDD VSS; limit stbuf_margin (signoff/ebbdelay.limits.toml)
-    each cell of cells/generated.toml with schmitt "on"
-                     inner node trig swept (A at 0 V); ports A X VDD VSS; limit dly2_trigger_margin
-                     (signoff/ebbdelay.benches.toml)
-    ebd_pdly2_1      inner node trig swept, code 11 (D0 and D1 at VDD, A at 0 V); ports A D0 D1 X VDD VSS;
-                     limit pdly_margin (signoff/ebbdelay.limits.toml)
-
-Each limit is the row's min. A point below its cell's limit is a MISS, printed with its figure and corner; misses are
-to be listed in the project's pending list, and leave the exit at 0. A sweep that never switches back is "latched"
-(a miss with no margin, for the point and for the cell's least margin); any other refusal of the bench is "failed".
-The run goes on over every point and exits 1 at the end if a point latched or failed. A missing netlist, a netlist
-whose .subckt has other ports or lacks the swept node, an unknown cell in --cells or a limit row that can't be read
-exits 1 before anything runs, naming the file or the cell.
-
-    python3.11 benches/skew.py [--out docs/skew-margins.md] [--extracted build/extracted] [--work build/skew]
-                               [-j N] [--cells ebd_stbuf_1,ebd_dly2_1]
-
-Run from the project's root. It prints one line a point, then each cell's least margin and where, and writes the
-markdown report --out (one table a cell and a summary). The points run in parallel on -j worker processes (default:
-os.cpu_count()), one ngspice thread each: worker N keeps its start-up file (.spiceinit: num_threads=1 and the kit's
-PSP model) in WORK/workerN/, and each point runs in its own folder, WORK/CELL/SECTION_VDD_TEMP/ (header.spice,
-hyst.sp, hyst.log, the sweeps). The output's order is fixed, whatever order the points finish in.
-"""
+"""The skew-corner margin run of ebbdelay: each Schmitt trigger's DC window at mos_sf and mos_fs."""
 
 import argparse
 import concurrent.futures
@@ -69,6 +34,7 @@ OUT = "docs/skew-margins.md"
 EXTRACTED = "build/extracted"
 WORK = "build/skew"
 PDLY_PORTS = "A D0 D1 X VDD VSS"
+PDLY_CODES = {"00": (), "01": ("D0",), "10": ("D1",), "11": ("D0", "D1")}  # D1D0: the inputs held at VDD
 
 
 class SkewError(Exception):
@@ -84,6 +50,11 @@ class Entry:
     high: tuple          # input ports held at VDD
     rows: str            # the file of the limit's row
     row: str
+    code: str = ""       # D1D0 of a programmable cell
+
+    @property
+    def name(self):
+        return f"{self.cell} code {self.code}" if self.code else self.cell
 
     def hyst_args(self):
         """(cell, node, ports, high), as hyst.deck and hyst.run take them."""
@@ -96,11 +67,13 @@ class Entry:
 
 
 def entries(root="."):
-    """The run's cells in order: ebd_stbuf_1, the cell table's Schmitt-on cells, ebd_pdly2_1."""
+    """The run's cells in order: ebd_stbuf_1, the cell table's Schmitt-on cells, each code of ebd_pdly2_1 (held to
+    pdly_margin's limit, which sign-off reads on code 11)."""
     table = [p.name for p in delay.read_table(Path(root) / TABLE) if p.schmitt == "on"]
     return [Entry("ebd_stbuf_1", None, hyst.PORTS, (), LIMITS, "stbuf_margin"),
             *(Entry(name, "trig", hyst.PORTS, (), BENCHES, "dly2_trigger_margin") for name in table),
-            Entry("ebd_pdly2_1", "trig", PDLY_PORTS, ("D0", "D1"), LIMITS, "pdly_margin")]
+            *(Entry("ebd_pdly2_1", "trig", PDLY_PORTS, high, LIMITS, "pdly_margin", code)
+              for code, high in PDLY_CODES.items())]
 
 
 def limit(root, rows, row):
@@ -121,7 +94,7 @@ def select(everything, names):
     if names is None:
         return list(everything)
     wanted = [name.strip() for name in names.split(",") if name.strip()]
-    known = [entry.cell for entry in everything]
+    known = list(dict.fromkeys(entry.cell for entry in everything))
     unknown = [name for name in wanted if name not in known]
     if unknown or not wanted:
         raise SkewError(f"--cells: {', '.join(unknown) or repr(names)} not in the run's list ({', '.join(known)})")
@@ -248,7 +221,7 @@ def verdict(outcome, limit_value):
 def line(outcome, limit_value):
     """The printed line of a point: cell, corner, vdd, temp, VLH, VHL, margin_frac; MISS with the limit."""
     t = outcome.task
-    start = f"{t.entry.cell:<12} {t.section}  {t.vdd:.1f} V  {t.temp:>4g} C"
+    start = f"{t.entry.name:<20} {t.section}  {t.vdd:.1f} V  {t.temp:>4g} C"
     if outcome.status != "ok":
         tail = " MISS" if outcome.status == "latched" else ""
         return f"{start}  {outcome.status}{tail}: {outcome.message}"
@@ -279,7 +252,8 @@ def digest(path):
 
 def report(runs, chosen, everything, extracted, version, argv=()):
     """The markdown report. runs: [(entry, limit, [Outcome])]; argv: the run's options, as given."""
-    netlists = ", ".join(f"{e.cell} {digest(Path(extracted) / f'{e.cell}.spice')}" for e in chosen)
+    cells_run = list(dict.fromkeys(e.cell for e in chosen))
+    netlists = ", ".join(f"{cell} {digest(Path(extracted) / f'{cell}.spice')}" for cell in cells_run)
     out = ["# Margins at the skew corners", "",
            "Generated by `benches/skew.py` (`make skew`); do not edit. This run: `benches/skew.py"
            + "".join(f" {word}" for word in argv) + "`.", "",
@@ -292,21 +266,22 @@ def report(runs, chosen, everything, extracted, version, argv=()):
            "- Bench: `benches/hyst.py`'s DC sweeps of the swept pin or node, 0 to VDD and back in 1 mV steps, each "
            "from its own operating point; VLH and VHL are where X crosses VDD/2 up and down, margin = min(VHL, "
            "VDD - VLH) / VDD.",
-           "- Limits: the min of sign-off's rows (" + "; ".join(
-               f"{e.cell}: {e.row}, `{e.rows}`" for e in everything) + "). A point below its limit is a MISS, "
-           "to be listed in `signoff/pending`; a sweep that never switches back is latched: a miss with no margin.",
+           "- Limits: the min of sign-off's rows (" + "; ".join(dict.fromkeys(
+               f"{e.cell}: {e.row}, `{e.rows}`" for e in everything)) + "); sign-off reads pdly_margin on code 11 "
+           "alone. A point below its limit is a MISS, to be listed in `signoff/pending`; a sweep that never switches "
+           "back is latched: a miss with no margin.",
            ]
-    left = [e.cell for e in everything if e not in chosen]
-    out.append(f"- Cells run: {', '.join(e.cell for e in chosen)}"
+    left = list(dict.fromkeys(e.cell for e in everything if e.cell not in cells_run))
+    out.append(f"- Cells run: {', '.join(cells_run)}"
                + (f"; not run (`--cells`): {', '.join(left)}." if left else "."))
     out += ["", "## Summary", "", "| cell | swept | least margin | where | limit | verdict |", "|---|---|---|---|---|---|"]
     for entry, limit_value, outcomes in runs:
         worst = least(outcomes)
         where = worst.where() + (f" ({worst.side()})" if worst.status == "ok" else "")
-        out.append(f"| {entry.cell} | {entry.swept()} | {figure(worst)} | {where} | {limit_value:.2f} ({entry.row}) "
+        out.append(f"| {entry.name} | {entry.swept()} | {figure(worst)} | {where} | {limit_value:.2f} ({entry.row}) "
                    f"| {verdict(worst, limit_value)} |")
     for entry, limit_value, outcomes in runs:
-        out += ["", f"## {entry.cell}", "",
+        out += ["", f"## {entry.name}", "",
                 f"Swept: {entry.swept()}; instance `xdut {entry.ports} {entry.cell}`; limit {limit_value:.2f} "
                 f"({entry.row}).", "",
                 "| section | VDD (V) | temp (C) | VLH (V) | VHL (V) | margin | set by | verdict |",
@@ -352,8 +327,8 @@ def main(argv=(), root=".", sections=SECTIONS, vdds=VDDS, temps=TEMPS):
         folder = models()
         limits = [limit(root, entry.rows, entry.row) for entry in chosen]
         extracted = Path(found.extracted)
-        missing = [extracted / f"{entry.cell}.spice" for entry in chosen
-                   if not (extracted / f"{entry.cell}.spice").is_file()]
+        missing = [extracted / f"{cell}.spice" for cell in dict.fromkeys(entry.cell for entry in chosen)
+                   if not (extracted / f"{cell}.spice").is_file()]
         if missing:
             raise SkewError("; ".join(f"{path}: no such netlist (make extracted writes it)" for path in missing))
         for entry in chosen:
@@ -366,21 +341,21 @@ def main(argv=(), root=".", sections=SECTIONS, vdds=VDDS, temps=TEMPS):
         return 1
     work = Path(found.work).resolve()
     tasks = [Task(entry, section, vdd, temp, str((extracted / f"{entry.cell}.spice").resolve()),
-                  str(work / entry.cell / point_name(section, vdd, temp)))
+                  str(work / entry.name.replace(" ", "_") / point_name(section, vdd, temp)))
              for entry in chosen for section in sections for vdd in vdds for temp in temps]
-    per_cell = {entry.cell: [] for entry in chosen}
-    limit_of = {entry.cell: value for entry, value in zip(chosen, limits)}
-    print(f"{'cell':<12} corner  vdd    temp    figures")
+    per_entry = {entry.name: [] for entry in chosen}
+    limit_of = {entry.name: value for entry, value in zip(chosen, limits)}
+    print(f"{'cell':<20} corner  vdd    temp    figures")
     for outcome in run_points(tasks, found.jobs, work, folder):
-        per_cell[outcome.task.entry.cell].append(outcome)
-        print(line(outcome, limit_of[outcome.task.entry.cell]), flush=True)
-    runs = [(entry, limit_of[entry.cell], per_cell[entry.cell]) for entry in chosen]
+        per_entry[outcome.task.entry.name].append(outcome)
+        print(line(outcome, limit_of[outcome.task.entry.name]), flush=True)
+    runs = [(entry, limit_of[entry.name], per_entry[entry.name]) for entry in chosen]
     print()
     misses, broken = [], []
     for entry, limit_value, outcomes in runs:
         worst = least(outcomes)
         side = f" ({worst.side()})" if worst.status == "ok" else ""
-        print(f"{entry.cell}: least margin {figure(worst)} at {worst.where()}{side}; limit {limit_value:.2f} "
+        print(f"{entry.name}: least margin {figure(worst)} at {worst.where()}{side}; limit {limit_value:.2f} "
               f"({entry.row}): {verdict(worst, limit_value)}")
         misses += [o for o in outcomes if verdict(o, limit_value) == "MISS"]
         broken += [o for o in outcomes if o.status != "ok"]
@@ -389,7 +364,7 @@ def main(argv=(), root=".", sections=SECTIONS, vdds=VDDS, temps=TEMPS):
     out.write_text(report(runs, chosen, everything, found.extracted, ngspice_version(), argv))
     print(f"skew: wrote {out}")
     for o in misses:
-        print(f"MISS {o.task.entry.cell} {o.where()}: {figure(o)} (limit {limit_of[o.task.entry.cell]:.2f})")
+        print(f"MISS {o.task.entry.name} {o.where()}: {figure(o)} (limit {limit_of[o.task.entry.name]:.2f})")
     if broken:
         print(f"skew: {len(broken)} point(s) latched or failed: exit 1", file=sys.stderr)
         return 1

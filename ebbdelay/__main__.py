@@ -12,6 +12,8 @@ from pathlib import Path
 from . import cells, circuits, delay, layers as layers_mod, row, rules as rules_mod
 from .char import CharError, __main__ as char_main, arcs as char_arcs, liberty, settings as char_settings
 from .compile import Compiler, CompileError, report_text, write_gds
+from .datasheet import __main__ as datasheet
+from .datasheet.runs import DatasheetError
 from .files import write_whole
 from .sticks import SticksError
 from .views import lef, verilog
@@ -61,6 +63,7 @@ def build(p, jobs, out=OUT):
         write_whole(folder / f"{p.name}.v", verilog.module(m, specify, s.corner(s.specify_corner).library))
         shutil.rmtree(folder / "char")
         whole = Path(out) / p.name
+        datasheet.generated_page(m, folder, whole, command(p), jobs)
         shutil.rmtree(whole, ignore_errors=True)
         folder.rename(whole)
         return whole
@@ -69,6 +72,11 @@ def build(p, jobs, out=OUT):
         if made:
             shutil.rmtree(made, ignore_errors=True)
         raise
+
+
+def command(p):
+    return (f"python -m ebbdelay cell --stages {p.stages} --length {p.length:g} --schmitt {p.schmitt} "
+            f"--name {p.name}")
 
 
 def main(argv=None):
@@ -88,10 +96,11 @@ def main(argv=None):
         print(f"python -m ebbdelay cell: refused: {error}; nothing was written", file=sys.stderr)
         return 2
     except (CharError, CompileError, SticksError, cells.ManifestError, circuits.SchematicError, lef.LefError,
-            rules_mod.RuleError, row.TemplateError, layers_mod.LayerError) as error:
+            rules_mod.RuleError, row.TemplateError, layers_mod.LayerError, DatasheetError) as error:
         print(f"python -m ebbdelay cell: {error}", file=sys.stderr)
         return 1
-    print(f"python -m ebbdelay cell: wrote {p.name}'s views under {folder}/; judge it with: "
+    print(f"python -m ebbdelay cell: wrote {p.name}'s views and its page ({p.name}.pdf, {p.name}.md) under {folder}/; "
+          f"judge it with: "
           f"signoff run {GEN_CONFIG} -D cell={p.name}")
     return 0
 

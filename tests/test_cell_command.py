@@ -10,8 +10,7 @@ import pytest
 from conftest import ROOT, own_make_env
 from ebbdelay import resolve
 
-NAME = "ebd_citest_1"
-PARAMETERS = ["STAGES=1", "LENGTH=1.0", "SCHMITT=off", f"NAME={NAME}"]  # not a row of the cell table
+NAME = "ebd_mydly_1"  # make cell's default cell, no row of the cell table
 CHECKS = "lock,drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec,goals"  # the README's second command
 # lock is N/A where the copy stands apart from the locked specification's folder, as the test's copy does
 VERDICT = re.compile(r"SIGNOFF PARTIAL ebbdelay-gen \(not signed off\): (10 passed; open: spec; not applicable: goals|"
@@ -46,7 +45,7 @@ def fresh(tmp_path_factory):
     copy = tmp_path_factory.mktemp("fresh") / "ebbdelay"
     shutil.copytree(ROOT, copy, ignore=_fresh, symlinks=True)
     jobs = str(len(os.sched_getaffinity(0)))
-    done = _run(copy, ["make", "--no-print-directory", f"VENV={ROOT / '.venv'}", "cell", *PARAMETERS, f"JOBS={jobs}"])
+    done = _run(copy, ["make", "--no-print-directory", f"VENV={ROOT / '.venv'}", "cell", f"JOBS={jobs}"])
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     made = _built(copy)
     done = _run(copy, ["signoff", "run", "signoff/gen/ebbdelay.toml", "-D", f"cell={NAME}", "--only", CHECKS,
@@ -59,11 +58,21 @@ def test_make_cell_builds_the_cell_and_the_library_layouts_alone(fresh):
     library, fixtures = ([m.name for m in found] for found in resolve.find(ROOT))
     expected = ([f"gds/{cell}.gds" for cell in library] + [f"reports/{cell}.txt" for cell in library]
                 + [f"cases/{cell}/{cell}.{suffix}" for cell in fixtures for suffix in ("gds", "txt")]
-                + [f"gen/{NAME}/{NAME}{suffix}" for suffix in (".cdl", ".gds", ".lef", ".spice", ".txt", ".v",
-                                                             "_ss_3p0V_125C.lib", "_tt_3p3V_25C.lib")])
+                + [f"gen/{NAME}/{NAME}{suffix}" for suffix in (".cdl", ".gds", ".lef", ".md", ".pdf", ".spice", ".txt",
+                                                             ".v", "_ss_3p0V_125C.lib", "_tt_3p3V_25C.lib")]
+                + [f"kit/sg13g2_dlygate4sd{k}_1.spice" for k in (1, 2, 3)])
     assert _views(made) == sorted(expected)
     logs = {Path(path).parts[1] for path in made if Path(path).parts[0] == "signoff"}
-    assert logs == {f"ebbdelay-gen.extract.{NAME}"}, logs  # the extraction's
+    assert logs == {f"ebbdelay-gen.extract.{NAME}", "sg13g2-delays.extract"}, logs  # the extractions'
+
+
+def test_make_cell_writes_the_cell_s_page(fresh):
+    copy, _, _ = fresh
+    from ebbdelay.datasheet import sheet
+    assert sheet.pages(copy / "build" / "gen" / NAME / f"{NAME}.pdf") == 1
+    text = (copy / "build" / "gen" / NAME / f"{NAME}.md").read_text()
+    assert text.startswith(f"# {NAME}\n") and f"`build/gen/{NAME}/{NAME}.spice`" in text and ".ebd_" not in text
+    assert re.search(r"^\| sg13g2_dlygate4sd[123]_1 \| tt, 1\.2 V, 25 C \|", text, re.M)
     up_to_date = subprocess.run(["make", "-q", f"VENV={ROOT / '.venv'}", "layouts"], cwd=copy, env=own_make_env())
     assert up_to_date.returncode == 0  # what it built of the library is make layouts' own
 
@@ -75,7 +84,7 @@ def test_a_users_cell_is_judged_from_a_fresh_clone(fresh):
     assert lock.startswith("PASS ") or (lock.startswith("N/A ") and "nothing was compared" in lock), lock
     failed = [line for line in lines if line.lstrip().startswith(("fail ", "error "))]
     assert failed and all(re.search(r"\[open: [^]]+\]$", line) for line in failed), failed
-    assert sorted({Path(path).parts[0] for path in _built(copy)}) == ["cases", "gds", "gen", "reports", "signoff"]
+    assert sorted({Path(path).parts[0] for path in _built(copy)}) == ["cases", "gds", "gen", "kit", "reports", "signoff"]
 
     # make check's sign-off of the library follows with the cell in build/gen/ (design review T4)
     shutil.rmtree(ROOT / "build" / "gen" / NAME, ignore_errors=True)

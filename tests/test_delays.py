@@ -278,9 +278,9 @@ def test_bench_agrees_with_a_meas_deck_within_1_percent(tmp_path, monkeypatch):
 
 # ---- The extracted ebd_dly2_1 at tt, 3.3 V, 25 C: the committed Liberty's second check and the hand estimate ------
 
-import bisect  # noqa: E402
 
 from ebbdelay.char import liberty  # noqa: E402
+from ebbdelay.char.liberty import bilinear  # noqa: E402
 
 LIBERTIES = [ROOT / "lib" / "ebbdelay_tt_3p3V_25C.lib", ROOT / "lib" / "ebbdelay_ss_3p0V_125C.lib"]
 EXTRACTED = ROOT / "build" / "extracted" / "ebd_dly2_1.spice"
@@ -314,17 +314,6 @@ def arc_tables(library, cell, where, output="X", related="A"):
     return tables
 
 
-def bilinear(index_1, index_2, rows, x, y):
-    """rows[i][j] (at index_1[i], index_2[j]) read at (x, y), on straight lines between the grid points around it."""
-    assert index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1], (x, y, "outside the table")
-    i = min(bisect.bisect_right(index_1, x) - 1, len(index_1) - 2)
-    j = min(bisect.bisect_right(index_2, y) - 1, len(index_2) - 2)
-    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
-            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
-
-
 def test_bilinear_on_a_hand_made_table():
     index_1, index_2, rows = [0.1, 0.2], [0.01, 0.03], [[1.0, 2.0], [3.0, 5.0]]
     # (0.15, 0.015): a half along index_1, a quarter along index_2:
@@ -336,7 +325,7 @@ def test_bilinear_on_a_hand_made_table():
     grid_1, grid_2 = [0.1, 0.2, 0.4], [1.0, 2.0, 4.0]
     plane = [[10 * x + y for y in grid_2] for x in grid_1]
     assert bilinear(grid_1, grid_2, plane, 0.3, 3.0) == pytest.approx(6.0, abs=1e-12)
-    with pytest.raises(AssertionError, match="outside the table"):
+    with pytest.raises(liberty.CharError, match="outside the table"):
         bilinear(index_1, index_2, rows, 0.3, 0.02)
 
 

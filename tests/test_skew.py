@@ -19,8 +19,9 @@ def library():
     return tuple(skew.entries(ROOT))
 
 
-def entry(cell=STBUF):
-    return next(e for e in library() if e.cell == cell)
+def entry(cell=STBUF, code="11"):
+    """The cell's entry; of ebd_pdly2_1, the code's (the widest by default)."""
+    return next(e for e in library() if e.cell == cell and e.code in ("", code))
 
 
 def outcome(margin, section="mos_sf", vdd=3.3, temp=25, status="ok", cell=STBUF):
@@ -44,10 +45,15 @@ def test_the_run_s_cells_come_from_the_table(tmp_path):
     (tmp_path / "cells" / "generated.toml").write_text(
         '[[cell]]\nname = "ebd_dlya_1"\nstages = 2\nlength = 1.0\nschmitt = "off"\n\n'
         '[[cell]]\nname = "ebd_dlyb_1"\nstages = 1\nlength = 1.0\nschmitt = "on"\n')
-    found = [(e.cell, e.node, e.row) for e in skew.entries(tmp_path)]
+    found = [(e.name, e.node, e.row) for e in skew.entries(tmp_path)]
     assert found == [(STBUF, None, "stbuf_margin"), ("ebd_dlyb_1", "trig", "dly2_trigger_margin"),
-                     (PDLY, "trig", "pdly_margin")]
-    assert [e.cell for e in library()] == [STBUF, TABLE_CELL, PDLY]  # the library's table today
+                     *((f"{PDLY} code {code}", "trig", "pdly_margin") for code in ("00", "01", "10", "11"))]
+    assert [e.cell for e in library()] == [STBUF, TABLE_CELL, *[PDLY] * 4]  # the library's table today
+
+
+def test_each_code_holds_its_bits_at_vdd():
+    assert [(e.code, e.high) for e in library() if e.cell == PDLY] == [
+        ("00", ()), ("01", ("D0",)), ("10", ("D1",)), ("11", ("D0", "D1"))]
 
 
 @pytest.mark.parametrize("margins", [(0.30, 0.25, 0.27), (0.25, 0.30, 0.27), (0.27, 0.30, 0.25)])
@@ -59,7 +65,7 @@ def test_least_margin_is_the_least_point_in_any_order(margins):
 
 def test_limits_are_the_rows_min():
     assert [(e.cell, skew.limit(ROOT, e.rows, e.row)) for e in library()] == [
-        (STBUF, 0.20), (TABLE_CELL, 0.20), (PDLY, 0.15)]
+        (STBUF, 0.20), (TABLE_CELL, 0.20), *[(PDLY, 0.15)] * 4]
 
 
 @pytest.mark.parametrize("cell", [STBUF, TABLE_CELL, PDLY])
@@ -121,7 +127,7 @@ def test_a_latched_sweep_reads_latched_and_exits_1(tmp_path, capsys):
     code, out, err = run(tmp_path, capsys, "--extracted", str(CASES / "skew" / "latched"), "--cells", STBUF, "-j", "1",
                          **ONE_POINT)
     assert code == 1 and "latched or failed: exit 1" in err
-    assert "ebd_stbuf_1  mos_sf  3.3 V    25 C  latched MISS: down sweep: X never crosses" in out
+    assert re.search(r"^ebd_stbuf_1 +mos_sf  3.3 V    25 C  latched MISS: down sweep: X never crosses", out, re.M)
     assert "ebd_stbuf_1: least margin latched at mos_sf 3.3 V 25 C" in out
     summary = (tmp_path / "skew.md").read_text()
     assert "| ebd_stbuf_1 | pin A | latched | mos_sf 3.3 V 25 C | 0.20 (stbuf_margin) | MISS |" in summary
@@ -133,7 +139,7 @@ def test_one_point_on_the_committed_schematic(tmp_path, capsys):
     code, out, err = run(tmp_path, capsys, "--extracted", str(tmp_path / "extracted"), "--cells", STBUF, "-j", "1",
                          **ONE_POINT)
     assert code == 0, err
-    found = re.search(r"^ebd_stbuf_1  mos_sf  3.3 V    25 C  VLH (\S+) V  VHL (\S+) V  margin_frac (\S+)$", out, re.M)
+    found = re.search(r"^ebd_stbuf_1 +mos_sf  3.3 V    25 C  VLH (\S+) V  VHL (\S+) V  margin_frac (\S+)$", out, re.M)
     vlh, vhl, margin = map(float, found.groups())
     assert vlh - vhl > 0.2 * 3.3 and margin == pytest.approx(min(vhl, 3.3 - vlh) / 3.3, abs=0.001) and margin > 0.2
     point = tmp_path / "work" / "ebd_stbuf_1" / "mos_sf_3p3V_25C"

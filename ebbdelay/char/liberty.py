@@ -5,6 +5,7 @@ The header template is Liberty text with $names (Python's string.Template): an u
 gives that the template lacks, or braces that do not pair is refused, naming the template.
 """
 
+import bisect
 import dataclasses
 import math
 import re
@@ -328,3 +329,16 @@ def table(group, where):
     if len(rows) != len(index_1) or any(len(r) != len(index_2) for r in rows):
         raise CharError(f"{where}: {len(rows)} rows for {len(index_1)} slews and {len(index_2)} loads")
     return index_1, index_2, rows
+
+
+def bilinear(index_1, index_2, rows, x, y, where="table"):
+    """rows[i][j] (at index_1[i], index_2[j]) read at (x, y) on straight lines between the grid points around it, as
+    a timer reads a table; a point outside the index is refused."""
+    if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
+        raise CharError(f"{where}: ({x:g}, {y:g}) lies outside the table")
+    i = min(bisect.bisect_right(index_1, x) - 1, len(index_1) - 2)
+    j = min(bisect.bisect_right(index_2, y) - 1, len(index_2) - 2)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])

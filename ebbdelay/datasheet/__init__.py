@@ -1,0 +1,1 @@
+"""One-page datasheets of the delay cells."""

@@ -10,11 +10,13 @@ fix, in "Design review: the project's table" (under `doc/`).
 ## Set-up
 
 ```
-make          # every view of every cell, built under build/ (layouts, schematics, LEF, Liberty, Verilog, cell table, row template)
+make cell     # the main job: a delay cell and its datasheet, under build/gen/ebd_mydly_1/ (the default below)
+make          # every view of every cell, built under build/ (layouts, schematics, LEF, Liberty, Verilog, datasheets, cell table, row template)
 make libs     # characterisation alone: signoff extract, then ngspice at tt and ss, one fragment a cell, into build/lib/
 make relib CELL=ebd_inv_1   # one cell characterised again, the library assembled around the other cells' fragments
+make datasheets             # the delay cells' one-page datasheets, build/datasheets/CELL.pdf and .md (below)
 make block    # the routed block under build/block/ (OpenROAD, then KLayout merges its GDS)
-make cell STAGES=N LENGTH=L SCHMITT=on|off NAME=...   # a delay cell from parameters, under build/gen/NAME/ (below)
+make cell STAGES=N LENGTH=L SCHMITT=on|off NAME=...   # a delay cell of your own, under build/gen/NAME/ (below)
 make check    # the unit tests, then sign-off: signoff run signoff/ebbdelay.toml -j $(nproc)
 ```
 
@@ -22,8 +24,8 @@ make check    # the unit tests, then sign-off: signoff run signoff/ebbdelay.toml
 use; the project itself is never installed: Make runs `python -m ebbdelay...` from this folder with
 `PYTHONPATH=.`. Every view is a file target, so a second `make` with nothing changed does nothing.
 `make views-commit` refreshes the committed views (`cdl/`, `lef/`, `lib/`, `verilog/`, `docs/cells.md`,
-`docs/row-template.md`, `signoff/ebbdelay.cells.toml`, and each test fixture's in its own folder) from
-`build/`. `.ci/run` installs everything it uses and runs `make check`.
+`docs/row-template.md`, `docs/datasheets/`, `signoff/ebbdelay.cells.toml`, and each test fixture's in its own folder)
+from `build/`. `.ci/run` installs everything it uses and runs `make check`.
 
 The machine needs the kit under `$PDK_ROOT` (`ihp-sg13g2`), KLayout, Magic, Netgen, ngspice and OpenROAD, and the
 sign-off command **`signoff`**, a tool this project needs and does not ship. Sign-off is its last line:
@@ -58,9 +60,10 @@ open items, `signoff/pending`, which CI prints; no release is cut while that lis
 | `ebbdelay/block/` | the routed block's netlist, flow settings, GDS merge and report |
 | `block/` | `ebd_block.v` (generated), `flow.tcl` (the OpenROAD flow), `settings/*.tcl` (generated flow settings) |
 | `cdl/ lef/ lib/ verilog/` | committed views of the library cells, each generated (its header names the generator); `lib/` holds one Liberty a corner |
-| `benches/` | the benches that sign-off runs: `hyst.py` (the Schmitt buffer's window; with `--node trig`, a generated cell's trigger), `delays.py` (the fixed delays), `pdly.py` (the programmable delay's steps and margin) and `excursion.py` (every node within the rails, and the charge per edge); `spicebench.py`, what they share (the cell's `.subckt`, the ngspice run, sign-off's environment) |
-| `signoff/` | `ebbdelay.toml` (configuration), `ebbdelay.benches.toml` (views' paths, benches, the project's own rows), `ebbdelay.cells.toml` (generated cell list), `ebbdelay.limits.toml` (locked specification), `pending`; `gen/ebbdelay.toml` judges a cell that `make cell` made |
-| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), CI times; `docs/studies/` the sizing studies of `ebd_stbuf_1`, `ebd_dly2_1` and `ebd_pdly2_1`, the slow-stage study of the delay cells and the second review's cases; `docs/skew-margins.md` (generated) the margins at sf and fs |
+| `benches/` | the benches that sign-off runs: `hyst.py` (the Schmitt buffer's window; with `--node trig`, a generated cell's trigger), `delays.py` (the fixed delays), `pdly.py` (the programmable delay's steps and margin), `excursion.py` (every node within the rails) and `supply.py` (each rail's peak current and the charge per edge); `spicebench.py`, what they share (the cell's `.subckt`, the ngspice run, sign-off's environment); `skew.py`, the margins at sf and fs |
+| `ebbdelay/datasheet/` | the datasheets (`python -m ebbdelay.datasheet`): the benches' code run on the extracted cells and the kit's gates, the page as Markdown and PDF |
+| `signoff/` | `ebbdelay.toml` (configuration), `ebbdelay.benches.toml` (views' paths, benches, the project's own rows), `ebbdelay.cells.toml` (generated cell list), `ebbdelay.limits.toml` (locked specification), `pending`; `gen/ebbdelay.toml` judges a cell that `make cell` made; `kit/sg13g2_delays.toml` names the kit's 1.2 V delay gates for `signoff extract` alone |
+| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), CI times; `docs/datasheets/` the delay cells' datasheets (generated, the Markdown twins of the PDF pages); `docs/studies/` the sizing studies of `ebd_stbuf_1`, `ebd_dly2_1` and `ebd_pdly2_1`, the slow-stage study of the delay cells and the second review's cases; `docs/skew-margins.md` (generated) the margins at sf and fs |
 | `doc/design_review.rst` | the review table: each finding of the design reviews, its severity, its fix and the test or run that covers it |
 | `tests/` | unit tests; `tests/cases/` own inputs, among them the test fixture `ebd_case_break_1` with its views; `tests/faults/` planted bugs for sign-off's faults check |
 
