@@ -156,13 +156,7 @@ def run(vdd, header, netlist, folder, cases=CASES):
 
 
 def main(argv=None):
-    """With --cell CELL: that one cell alone, A X VDD VSS (a generated cell outside the table)."""
-    argv = sys.argv[1:] if argv is None else argv
-    if argv and (len(argv) != 2 or argv[0] != "--cell"):
-        print(f"excursion: takes no argument, or --cell CELL, not {' '.join(argv)!r}", file=sys.stderr)
-        return 1
-    cases = {argv[1]: (argv[1], ())} if argv else CASES
-    return spicebench.main("excursion", lambda *where: run(*where, cases=cases), ExcursionError)
+    return spicebench.cases_main("excursion", run, CASES, ExcursionError, argv)
 
 
 if __name__ == "__main__":

@@ -159,10 +159,10 @@ class Outcome:
         return "VHL" if f["vhl"] <= self.task.vdd - f["vlh"] else "VDD - VLH"
 
 
-_WORKER = {}
+WORKER = {}
 
 
-def _start(counter, work, folder):
+def start_worker(counter, work, folder):
     """A worker's set-up: its own folder and start-up file, which every ngspice it runs reads."""
     with counter.get_lock():
         counter.value += 1
@@ -172,7 +172,7 @@ def _start(counter, work, folder):
     (own / ".spiceinit").write_text(spiceinit(folder))
     os.environ["SPICE_USERINIT_DIR"] = str(own)
     os.environ["PDK"] = KIT  # the kit's start-up file, if ngspice reads it, loads from $PDK_ROOT/$PDK
-    _WORKER["models"] = folder
+    WORKER["models"] = folder
 
 
 def measure(task):
@@ -180,7 +180,7 @@ def measure(task):
     try:
         folder = Path(task.folder)
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "header.spice").write_text(header(task.section, task.vdd, task.temp, _WORKER["models"]))
+        (folder / "header.spice").write_text(header(task.section, task.vdd, task.temp, WORKER["models"]))
         figures = hyst.run(task.vdd, folder / "header.spice", task.netlist, folder, *task.entry.hyst_args())
     except hyst.HystError as error:
         return Outcome(task, "latched" if "latched" in str(error) else "failed", message=str(error))
@@ -194,7 +194,7 @@ def run_points(tasks, jobs, work, folder):
     earlier one are done."""
     context = multiprocessing.get_context("fork")
     counter = context.Value("i", 0)
-    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=_start,
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=start_worker,
                                                 initargs=(counter, str(work), str(folder))) as pool:
         yield from pool.map(measure, tasks)
 
@@ -274,7 +274,8 @@ def report(runs, chosen, everything, extracted, version, argv=()):
     left = list(dict.fromkeys(e.cell for e in everything if e.cell not in cells_run))
     out.append(f"- Cells run: {', '.join(cells_run)}"
                + (f"; not run (`--cells`): {', '.join(left)}." if left else "."))
-    out += ["", "## Summary", "", "| cell | swept | least margin | where | limit | verdict |", "|---|---|---|---|---|---|"]
+    out += ["", "## Summary", "", "| cell | swept | least margin | where | limit | verdict |",
+            "|---|---|---|---|---|---|"]
     for entry, limit_value, outcomes in runs:
         worst = least(outcomes)
         where = worst.where() + (f" ({worst.side()})" if worst.status == "ok" else "")

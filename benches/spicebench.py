@@ -80,3 +80,14 @@ def main(name, measure, error):
     for figure, value in found.items():
         print(f"{figure} = {value:.6g}")
     return 0
+
+
+def cases_main(name, run, cases, error, argv=None):
+    """The main of a bench over cases {case: (cell, inputs held at VDD)}; with --cell CELL, that one cell alone, A X
+    VDD VSS (a generated cell outside the table)."""
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and (len(argv) != 2 or argv[0] != "--cell"):
+        print(f"{name}: takes no argument, or --cell CELL, not {' '.join(argv)!r}", file=sys.stderr)
+        return 1
+    chosen = {argv[1]: (argv[1], ())} if argv else cases
+    return main(name, lambda *where: run(*where, cases=chosen), error)

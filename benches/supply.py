@@ -124,11 +124,10 @@ def edge_figures(points, vdd, start, case, edge):
             "charge": integral(times, column["vdd"]), "charge_internal": integral(times, internal["vdd"])}
 
 
-def step_for(points, vdd, case):
-    """The largest step that follows the edge, by the characteriser's rule, from a run's two output transitions."""
-    edges = [transition(points, vdd, start, case, edge) for edge, start in EDGES]
+def step_rule(case):
+    """The characteriser's settings, whose step rule the measured run follows."""
     try:
-        return arcs.step(char_settings.load(), delays.SLEW_NS * 1000, *edges)
+        return char_settings.load()
     except CharError as error:
         raise SupplyError(f"{case}: the step rule: {error}") from None
 
@@ -150,12 +149,13 @@ def run_case(case, cell, high, vdd, header, netlist, folder, step_ps=None):
     if stray:
         raise SupplyError(f"{case}: {cell} has no port {' '.join(stray)} to hold at VDD")
     if step_ps is None:
+        rule = step_rule(case)
+        probe = simulate(case, cell, high, ports, vdd, header, netlist, folder, rule.step_ceiling_ps, "_probe")
+        edges = [transition(probe, vdd, start, case, edge) for edge, start in EDGES]
         try:
-            ceiling = char_settings.load().step_ceiling_ps
+            step_ps = arcs.step(rule, delays.SLEW_NS * 1000, *edges)
         except CharError as error:
-            raise SupplyError(f"{case}: the step rule: {error}") from None
-        probe = simulate(case, cell, high, ports, vdd, header, netlist, folder, ceiling, "_probe")
-        step_ps = step_for(probe, vdd, case)
+            raise SupplyError(f"{case}: X's transitions {edges!r} ps give no step: {error}") from None
     points = simulate(case, cell, high, ports, vdd, header, netlist, folder, step_ps, "")
     return step_ps, {edge: edge_figures(points, vdd, start, case, edge) for edge, start in EDGES}, points
 
@@ -212,13 +212,7 @@ def run(vdd, header, netlist, folder, cases=CASES):
 
 
 def main(argv=None):
-    """With --cell CELL: that one cell alone, A X VDD VSS (a generated cell outside the table)."""
-    argv = sys.argv[1:] if argv is None else argv
-    if argv and (len(argv) != 2 or argv[0] != "--cell"):
-        print(f"supply: takes no argument, or --cell CELL, not {' '.join(argv)!r}", file=sys.stderr)
-        return 1
-    cases = {argv[1]: (argv[1], ())} if argv else CASES
-    return spicebench.main("supply", lambda *where: run(*where, cases=cases), SupplyError)
+    return spicebench.cases_main("supply", run, CASES, SupplyError, argv)
 
 
 if __name__ == "__main__":

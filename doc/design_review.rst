@@ -1,8 +1,8 @@
 Design review: the project's table
 ==================================
 
-The findings of "ebbdelay — design review of the architecture" (R1–R10 of its first round, and S1–S5, T1–T5 and V1–V5
-of its second to fourth turns) and cases 1 and 2 of the plan's second review (C1, C2) have a row each below, with the
+The findings of "ebbdelay — design review of the architecture" (R1–R10 of its first round, S1–S5, T1–T5 and V1–V5
+of its second to fourth turns, and W1, W2 and W4 of its fifth) and cases 1 and 2 of the plan's second review (C1, C2) have a row each below, with the
 failing case in short, the fix, and the test, check or run that shows the fix holds. Severity is high where a faulty
 cell, view or Liberty could pass sign-off or ship, medium where a check, build or user command fails or cannot run or
 the CI budget is broken, and low where only cost or documentation is at stake.
@@ -255,3 +255,35 @@ the CI budget is broken, and low where only cost or documentation is at stake.
      - The baseline is the record's (465 s of ``make views`` at 5a96738, 596 s of unit tests and 3,597 s of faults
        at 4bf36d0). The savings are credited to the step, the window, the ladder and the fault's build.
      - Runs 5a96738, 4bf36d0 and 63ea06c. CI times.
+   * - W1
+     - A ``supply`` bench built on the ``delays`` deck, whose load sits on the cell side of ``vvss``, reads a copy of
+       the VDD current at VSS: ``ebd_dly2_1`` 137/154 uA into VSS against 95/209 uA at its pin, and ``ebd_inv_1``'s
+       VSS peak on the wrong edge. A cell whose pin peaks near 540 uA would pass the 400 uA row.
+     - high
+     - Bench ``supply`` senses each rail with a 0 V source between the rail and the cell's own pin; the load and A's
+       source return outside both, and the load's current comes from a sense source of its own, so the internal
+       current subtracts exactly C dV/dt.
+     - ``tests/test_supply.py::test_the_inverter_peaks_from_vdd_on_a_s_fall_and_into_vss_on_its_rise``,
+       ``::test_a_swapped_edge_or_rail_fails_the_inverter_s_check``,
+       ``::test_the_inverter_s_check_catches_the_load_inside_the_vss_sense`` (a deliberate test bug puts the load
+       back inside the VSS sense; the check fails) and
+       ``::test_each_peak_and_charge_agrees_with_a_meas_deck_within_2_percent``. ``make check`` at ce684c1:
+       ``supply_peak`` met, 277.1 uA.
+   * - W2
+     - Thirty mismatch samples of every case and chain, in both the library's and the generated cell's
+       configuration, add about 1,185 s to the 2-core ``make check``.
+     - medium
+     - Bench ``supply`` is not in the configuration both include: the library's runs it on the library's delay
+       cells and the generated cell's on the user's cell alone, each at the step that follows the edge. The chains
+       of the supply-noise study are not built yet (``todo:study:supply_noise``).
+     - ``signoff/ebbdelay.toml`` and ``signoff/gen/ebbdelay.toml``; ``make check`` at ce684c1 (``spec`` 136 s on
+       8 cores with the 30 samples). CI times.
+   * - W4
+     - A datasheet's Markdown twin that names the commit it was built at never equals its rebuild at the next
+       commit, and a copy without ``.git`` can name no commit.
+     - medium
+     - Each figure names its run by command and the sha256 of the netlist and settings it read; only the PDF,
+       which is not committed, adds the commit.
+     - ``rebuilt`` of ``docs/datasheets/*.md`` in ``make check`` at ce684c1, and
+       ``tests/test_datasheet.py::test_each_library_page_is_one_page_with_the_kit_s_gate`` (no commit in the
+       Markdown).

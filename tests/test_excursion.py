@@ -221,14 +221,20 @@ def test_arguments_other_than_cell_fail(argv, capsys):
     assert "takes no argument, or --cell CELL" in capsys.readouterr().err
 
 
-def test_a_generated_cell_runs_alone(tmp_path, monkeypatch, capsys):
+def generated_cell_names(bench, tmp_path, monkeypatch, capsys):
+    """The figures' names that a bench's main prints with --cell ebd_gen_1, in sign-off's environment, on the
+    hand-written chain under that name."""
     folder = _ngspice_folder(tmp_path, monkeypatch)
     (folder / "gen.spice").write_text(CHAIN.read_text().replace("ebd_chain_1", "ebd_gen_1"))
     for name, value in (("SIGNOFF_VDD", str(VDD)), ("SIGNOFF_HEADER", str(folder / "header.spice")),
                         ("SIGNOFF_NETLIST", str(folder / "gen.spice")), ("SIGNOFF_DIR", str(folder))):
         monkeypatch.setenv(name, value)
-    assert excursion.main(["--cell", "ebd_gen_1"]) == 0
-    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert bench.main(["--cell", "ebd_gen_1"]) == 0
+    return [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+
+
+def test_a_generated_cell_runs_alone(tmp_path, monkeypatch, capsys):
+    names = generated_cell_names(excursion, tmp_path, monkeypatch, capsys)
     assert names == ["excursion_v", "ebd_gen_1_v", "ebd_gen_1_q_rise_fc", "ebd_gen_1_q_fall_fc"]
 
 

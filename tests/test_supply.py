@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, own_make_env
+from test_excursion import generated_cell_names
 from test_hyst import _ngspice_folder
 
 spec = importlib.util.spec_from_file_location("supply", ROOT / "benches" / "supply.py")
@@ -184,13 +185,7 @@ def test_arguments_other_than_cell_fail(argv, capsys):
 
 
 def test_a_generated_cell_runs_alone(tmp_path, monkeypatch, capsys):
-    folder = _ngspice_folder(tmp_path, monkeypatch)
-    (folder / "gen.spice").write_text(CHAIN.read_text().replace("ebd_chain_1", "ebd_gen_1"))
-    for name, value in (("SIGNOFF_VDD", str(VDD)), ("SIGNOFF_HEADER", str(folder / "header.spice")),
-                        ("SIGNOFF_NETLIST", str(folder / "gen.spice")), ("SIGNOFF_DIR", str(folder))):
-        monkeypatch.setenv(name, value)
-    assert supply.main(["--cell", "ebd_gen_1"]) == 0
-    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    names = generated_cell_names(supply, tmp_path, monkeypatch, capsys)
     assert names[:4] == ["ipeak_ua", "ipeak_int_ua", "q_fc", "ebd_gen_1_step_ps"] and len(names) == 20
 
 
@@ -301,8 +296,8 @@ def test_the_kit_s_sd3_delay_agrees_with_its_typical_liberty_within_5_percent(ex
     (tmp_path / "lv.spice").write_text(f'.lib "{kit}/libs.tech/ngspice/models/cornerMOSlv.lib" mos_tt\n.temp 25\n'
                                        f'.param vdd=1.2\n')
     gate = "sg13g2_dlygate4sd3_1"
-    _, _, points = supply.run_case("sd3", gate, (), 1.2, tmp_path / "lv.spice", ROOT / "build" / "kit" / f"{gate}.spice",
-                                   tmp_path)
+    netlist = ROOT / "build" / "kit" / f"{gate}.spice"
+    _, _, points = supply.run_case("sd3", gate, (), 1.2, tmp_path / "lv.spice", netlist, tmp_path)
     delays, _ = supply.delays.cell_delay([p[:3] for p in points], 1.2, gate)
     cell = liberty.read(f"{kit}/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib").one("cell", gate)
     timing = cell.one("pin", "X").one("timing")

@@ -13,6 +13,7 @@ from ..cells import ManifestError
 from ..char import CharError, settings as char_settings
 from ..delay import GeneratorError
 from ..files import write_whole
+from ..rules import RuleError
 from . import runs, sheet as sheet_mod
 from .runs import DatasheetError
 
@@ -21,6 +22,11 @@ OUT = Path("build/datasheets")
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 SKEW = Path("docs/skew-margins.md")
 CHAR_COMMAND = "python -m ebbdelay.char"
+
+
+def skew_cells():
+    """The cells that the skew run takes (a cell with no trigger has no skew margins)."""
+    return {entry.cell for entry in runs.skew.entries(".")}
 
 
 def library_cells():
@@ -109,8 +115,9 @@ def kit_lines(kit_runs):
     found = []
     for (gate, corner), run in kit_runs.items():
         edges = run["edges"]
-        peaks = "; ".join(f"A's {edge}: VDD {f['peak']['vdd'][0] * 1e6:.1f} uA, VSS {f['peak']['vss'][0] * 1e6:.1f} uA, "
-                          f"{f['charge'] * 1e15:.1f} fC" for edge, f in edges.items())
+        peaks = "; ".join(f"A's {edge}: VDD {f['peak']['vdd'][0] * 1e6:.1f} uA, "
+                          f"VSS {f['peak']['vss'][0] * 1e6:.1f} uA, {f['charge'] * 1e15:.1f} fC"
+                          for edge, f in edges.items())
         found.append(f"{gate} {corner}: delay {run['delays_ns']['rising'] * 1000:.1f} / "
                      f"{run['delays_ns']['falling'] * 1000:.1f} ps, area {run['area_um2']:.2f} um2; {peaks}")
     return found
@@ -155,10 +162,10 @@ def main(argv=None):
         unknown = [cell for cell in args.cells if cell not in known]
         if unknown:
             raise DatasheetError(f"{', '.join(unknown)}: no delay cell of bench supply ({', '.join(known)})")
-        settings = char_settings.load()
+        settings, skewed = char_settings.load(), skew_cells()
         sheets = [prepare(resolve.manifest(Path("cells") / cell), Path("build/extracted") / f"{cell}.spice",
                           {c.name: Path("build/lib") / f"{c.library}.lib" for c in settings.corners},
-                          Path("build/lef") / f"{cell}.lef", GENERATOR, SKEW)
+                          Path("build/lef") / f"{cell}.lef", GENERATOR, SKEW if cell in skewed else None)
                   for cell in args.cells or known]
         kit_runs = simulate(sheets, Path(args.kit), Path(args.out) / "work", args.jobs)
         for line in kit_lines(kit_runs):
@@ -166,7 +173,7 @@ def main(argv=None):
         for s in sheets:
             write(s, args.out, GENERATOR)
             print(f"{GENERATOR}: wrote {Path(args.out) / s.manifest.name}.md and .pdf")
-    except (DatasheetError, CharError, ManifestError, GeneratorError) as error:
+    except (DatasheetError, CharError, ManifestError, GeneratorError, RuleError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,10 +1,9 @@
-"""The datasheets' simulations: the benches' own code on extracted netlists, a pool of workers, one ngspice thread each."""
+"""The datasheets' simulations: the benches' own code on extracted netlists, one ngspice thread a worker."""
 
 import concurrent.futures
 import dataclasses
 import hashlib
 import multiprocessing
-import os
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ if str(ROOT / "benches") not in sys.path:
 import delays  # noqa: E402
 import excursion  # noqa: E402
 import hyst  # noqa: E402
+import skew  # noqa: E402
 import supply  # noqa: E402
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice"
@@ -89,28 +89,12 @@ def header(corner, folder):
                       f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""])
 
 
-_WORKER = {}
-
-
-def _start(counter, work, folder):
-    """A worker's own folder and ngspice start-up file: one thread, the kit's PSP model."""
-    with counter.get_lock():
-        counter.value += 1
-        number = counter.value
-    own = Path(work) / f"worker{number}"
-    own.mkdir(parents=True, exist_ok=True)
-    (own / ".spiceinit").write_text(f"set num_threads=1\nosdi {Path(folder) / PSP}\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(own)
-    os.environ["PDK"] = "ihp-sg13g2"
-    _WORKER["models"] = folder
-
-
 def perform(task):
     """One task's figures; a bench's refusal is raised again naming the task."""
     folder = Path(task.folder)
     folder.mkdir(parents=True, exist_ok=True)
     head = folder / "header.spice"
-    head.write_text(header(task.corner, _WORKER["models"]))
+    head.write_text(header(task.corner, skew.WORKER["models"]))
     where = (task.corner.vdd, head, task.netlist, folder)
     try:
         if task.bench == "supply":
@@ -132,8 +116,9 @@ def run(tasks, jobs, work):
     folder = models_folder()
     context = multiprocessing.get_context("fork")
     counter = context.Value("i", 0)
-    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks))), mp_context=context,
-                                                initializer=_start, initargs=(counter, str(work), str(folder))) as pool:
+    workers = max(1, min(jobs, len(tasks)))
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=skew.start_worker,
+                                                initargs=(counter, str(work), str(folder))) as pool:
         return list(pool.map(perform, tasks))
 
 

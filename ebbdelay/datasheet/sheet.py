@@ -144,7 +144,8 @@ def read_skew(path, cases, cell, netlist):
                 if section not in least or value < least[section][0]:
                     least[section] = (value, f"{vdd} V, {temp} C ({side})")
         if set(least) != set(SKEW_SECTIONS):
-            raise DatasheetError(f"{path}: {heading} has no rows for {', '.join(sorted(set(SKEW_SECTIONS) - set(least)))}")
+            missing = ", ".join(sorted(set(SKEW_SECTIONS) - set(least)))
+            raise DatasheetError(f"{path}: {heading} has no rows for {missing}")
         found[case] = least
     return found, (command[1] if command else "benches/skew.py")
 
@@ -199,8 +200,8 @@ def tables(sheet):
     for pin in m.outputs:
         pins.rows.append([pin, "output", m.functions[pin], *["" for _ in sheet.corners]])
     width, height, um2 = area(sheet)
-    pins.after = (f"Area {width:.2f} x {height:.2f} um, {um2:.2f} um2 (`{sheet.show(sheet.lef)}`). Capacitance and leakage from "
-                  f"the Liberty; " + run_line(sheet, "", sheet.char_command).removeprefix("Run: ").rstrip(".")
+    pins.after = (f"Area {width:.2f} x {height:.2f} um, {um2:.2f} um2 (`{sheet.show(sheet.lef)}`). Capacitance and "
+                  f"leakage from the Liberty; " + run_line(sheet, "", sheet.char_command).removeprefix("Run: ").rstrip(".")
                   + ".")
     found.append(("Pins", pins))
 
@@ -212,7 +213,8 @@ def tables(sheet):
         for case, _, high in sheet.cases:
             t = timing(sheet, corner.name, high)
             timed.rows.append([corner.about(), *code_cell(case), ps(t["cell_rise"]), ps(t["cell_fall"]),
-                               ps(t["rise_transition"]), ps(t["fall_transition"]), f"{leakage(sheet, corner.name):.3g}"])
+                               ps(t["rise_transition"]), ps(t["fall_transition"]),
+                               f"{leakage(sheet, corner.name):.3g}"])
     timed.after = "Leakage is the cell's mean over its input states."
     found.append(("Delay, transition and leakage", timed))
 

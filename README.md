@@ -110,9 +110,8 @@ ebd_dly2_1" (the trigger). 25 sites, 12.0 x 5.04 um, 60.48 um2. From sign-off on
 | the trigger's least margin at its input node `trig`, 3.0-3.6 V, -40-125 C (bench `dly2_trigger`) | 0.263 over tt and ss, at ss 3.0 V -40 C | | `dly2_trigger_margin` (the project's own): at least 0.20 |
 | the greatest excursion of any node past a rail, both edges (bench `excursion`, `dly2_v`) | 0.113 V | 0.101 V | `node_excursion` (the project's own): at most 0.4 V |
 
-Its peak current from VDD at tt, 0.2 ns input and 10 fF, is 137 uA on A's rising edge and 154 uA on its falling
-edge ("Slow-stage study of the delay cells", section "The extracted cell", a run of its own). The locked
-`supply_peak` limit is 400 uA, which no bench reads yet (`ebbdelay:spec:supply_peak`).
+Its peak currents, from the bench `supply` at tt with 0.2 ns input and 10 fF, are 137 / 153 uA from VDD and
+95 / 208 uA into VSS on A's rise / fall (below, "Supply current and the datasheets").
 
 ## Node excursion and charge per edge
 
@@ -138,6 +137,61 @@ figures below are from `signoff sim signoff/ebbdelay.toml excursion` at 9882283.
 `ebd_pdly2_1` keeps the row with 0.085 V to spare, so its slow stage was left as it is. The bench's worst node agrees
 with a `.meas` deck written apart from it within 20 mV on the extracted `ebd_dly2_1`, and its charge grows by the
 load's 20 fF x 3.3 V on X's rise alone, to within 3 % (`tests/test_excursion.py`).
+
+## Supply current and the datasheets
+
+The front ends beside these cells see each edge's current at the cell's own supply pins, so the bench `supply`
+(`benches/supply.py`) senses it there. It runs the `delays` stimulus (A a 0.2 ns 20-80 % ramp, 10 fF on X, a 20 ns
+half period for each edge) with a 0 V source between each rail and the cell's pin, and the load and A's source
+returning to the rails outside both sources. The largest step follows the edge as the characteriser's does: a first
+run at its 50 ps ceiling gives X's two transitions, and the measured run takes 0.1 of the shorter of them and the input
+slew (5 to 50 ps). For each case (cell, code, corner) and each edge of A it prints the peak current from VDD and into
+VSS with its time after A's mid-swing, the charge from VDD over the half period, and the internal part of each: I(VDD)
+less the load's current on X's rise, I(VSS) less it on X's fall, the load's current read from a sense source of its
+own. `ipeak_ua`, the greatest peak over cases, edges and both rails, is held by the specification's `supply_peak` (at
+most 400 uA); over 30 mismatch samples at tt its sigma/mean is held by `supply_peak_spread` (at most 0.10). Sign-off
+runs it on `ebd_dly2_1`, `ebd_stbuf_1` and each code of `ebd_pdly2_1`, and the generated cell's configuration on the
+user's cell alone. At ce684c1 (`make check`, SIGNOFF OPEN): `ipeak_ua` 277.1 uA (`ebd_pdly2_1` code 10, A's fall,
+into VSS, tt), its sigma/mean 0.0066 over the 30 samples; both rows met.
+
+The peaks and charges below are from `python -m ebbdelay.datasheet` (`make datasheets`) at ce684c1, which runs the
+bench's code on the extracted cells and on the kit's 1.2 V delay gates (extracted from the kit's layout by `signoff
+extract signoff/kit/sg13g2_delays.toml`, simulated with `cornerMOSlv.lib`), A rise / A fall:
+
+| cell | corner | I(VDD) peak (uA) | I(VSS) peak (uA) | charge from VDD (fC) | delay, slower edge (ps) | area (um2) |
+|---|---|---|---|---|---|---|
+| `ebd_dly2_1` | tt, 3.3 V, 25 C | 136.7 / 153.3 | 94.7 / 208.2 | 88.6 / 96.5 | 1158.5 | 60.48 |
+| `ebd_stbuf_1` | tt | 254.6 / 146.3 | 172.4 / 276.4 | 79.2 / 49.2 | 357.0 | 29.03 |
+| `ebd_pdly2_1` code 00 | tt | 200.8 / 137.4 | 172.7 / 231.7 | 209.2 / 217.8 | 3334.9 | 149.99 |
+| `ebd_pdly2_1` code 11 | tt | 252.0 / 193.8 | 195.3 / 272.9 | 396.1 / 372.1 | 4520.7 | 149.99 |
+| `ebd_dly2_1` | ss, 3.0 V, 125 C | 77.0 / 88.7 | 59.3 / 121.7 | 77.8 / 86.4 | 1859.3 | 60.48 |
+| `ebd_stbuf_1` | ss | 150.8 / 80.9 | 100.2 / 164.1 | 66.8 / 41.2 | 497.4 | 29.03 |
+| `ebd_pdly2_1` code 11 | ss | 144.4 / 104.4 | 127.6 / 158.5 | 324.4 / 310.7 | 7167.3 | 149.99 |
+KITROWS
+
+The cells' delays are their Liberty's at 0.2 ns and 10 fF; the kit gates' are the bench's, and agree with the kit's
+typical Liberty within 5 % on `sg13g2_dlygate4sd3_1` (`tests/test_supply.py`). At 3.3 V the delay cells' charge
+per edge is three to fourteen times the kit gates' at 1.2 V, for two to ten times their delay: the charge grows with
+the supply and with the slow stage's and the code units' gate area, while the peaks stay within about 1.6 times
+`sg13g2_dlygate4sd3_1`'s.
+
+Second checks (`tests/test_supply.py`): on `ebd_inv_1` the VDD peak falls on A's fall and the VSS peak on A's rise,
+and the check fails on a swapped edge or rail and on a copy of the bench whose load returns inside the VSS sense
+source (the deck of `delays`, design review W1); every peak and both charges of `ebd_inv_1`, `ebd_dly2_1` and
+`ebd_stbuf_1` at tt agree with a `.meas` deck written apart from the bench (a pulse source, 5 ps step) within 2 %;
+the internal charge of X's rise is the total less 10 fF x 3.3 V within 0.1 fC.
+
+**The datasheet** of each delay cell and the Schmitt buffer is one page: `build/datasheets/CELL.pdf`, with its
+Markdown twin committed as `docs/datasheets/CELL.md` (sign-off's `rebuilt` holds the two equal). It gives the
+function and pins with their capacitance, the area (LEF), delay and transition at 0.2 ns and 10 fF at tt and ss and
+the leakage (Liberty), the bench `supply`'s peaks for each edge and rail with their times and its charge per edge,
+total and internal, the greatest node excursion (bench `excursion`), the trigger's VT+, VT- and margin (bench `hyst`,
+at the trigger's input node `trig` where the cell has one), the least margins at sf and fs from "Margins at the skew
+corners" (every code of `ebd_pdly2_1`), and beside them the kit's delay gate nearest in delay at tt with its delay,
+peaks, charge, area and delay per area. A plot shows A, X, I(VDD) and I(VSS) over both edges at tt, for the case with
+the greatest peak. Each table names the run that made it by its command and the sha256 of the netlist and settings it
+read; only the PDF names the commit. `make cell` writes the same page for a user's cell,
+`build/gen/NAME/NAME.pdf` and `.md`, with that cell's own Liberty and netlist (no skew run).
 
 ## Margins at the skew corners
 
@@ -187,23 +241,25 @@ is current-starved: switches at the rails, then an N limiter of L drawn in equal
 P limiter of L / 4 (0.5 to 3 um), their gates tied to the rails ("Slow-stage study of the delay cells").
 
 ```
-make cell STAGES=1 LENGTH=1.0 SCHMITT=off NAME=ebd_mydly_1        # or: python -m ebbdelay cell --stages 1 ...
+make cell     # the default: STAGES=1 LENGTH=1.0 SCHMITT=on NAME=ebd_mydly_1; or: python -m ebbdelay cell --stages 1 ...
 signoff run signoff/gen/ebbdelay.toml -D cell=ebd_mydly_1 --only lock,drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec,goals
 ```
 
 The first writes every view under `build/gen/ebd_mydly_1/`: layout, CDL, LEF, the extracted netlist, a Liberty at
-tt and ss from the characteriser's own ngspice runs, and Verilog with `specify`. It builds the views in a folder of
-their own and renames it when whole, so a run that fails leaves nothing. Of the library it builds the layouts alone
-(`build/gds`, `build/reports`, and the test fixture's under `build/cases`), which the second command needs for
-abutment; nothing goes into the library's `build/cdl`, `build/lef`, `build/lib`, `build/extracted` or
-`build/verilog`. Names of library, table, fixture and kit cells are refused, and so is a parameter past its limit or
+tt and ss from the characteriser's own ngspice runs, Verilog with `specify`, and the cell's datasheet
+(`ebd_mydly_1.pdf` and `ebd_mydly_1.md`, as the library's, beside the kit's nearest 1.2 V delay gate). It builds the
+views in a folder of their own and renames it when whole, so a run that fails leaves nothing. Of the library it
+builds the layouts alone (`build/gds`, `build/reports`, and the test fixture's under `build/cases`), which the second
+command needs for abutment, and it extracts the kit's three delay gates into `build/kit/` for the page; nothing goes
+into the library's `build/cdl`, `build/lef`, `build/lib`, `build/extracted` or `build/verilog`. Names of library, table, fixture and kit cells are refused, and so is a parameter past its limit or
 a length that is no finite number (exit 2, nothing written). The second command judges the cell as one more cell of
 the library under the library's locked specification: DRC, abutment with every library cell in every flip, LVS,
 extraction, LEF, originality, logic, Liberty and its arcs at tt and ss, and the specification's rows with three
 benches on the cell: `gen_delay` (its delay at 0.2 ns and 10 fF, printed, gating nothing: your parameters set it),
 `gen_trigger` (its trigger's margin at its input node, held at `stbuf_margin`'s 0.20; with the Schmitt output off it
-reads the output pair's switching point) and `gen_excursion` (every node within 0.4 V of the rails, as
-`node_excursion` holds the library's delay cells). It reads the library's committed Liberty, LEF and CDL (`lib/`,
+reads the output pair's switching point), `gen_excursion` (every node within 0.4 V of the rails, as
+`node_excursion` holds the library's delay cells) and `supply` (its peak currents, held by the specification's
+`supply_peak` and, over 30 mismatch samples of the cell alone, `supply_peak_spread`). It reads the library's committed Liberty, LEF and CDL (`lib/`,
 `lef/`, `cdl/`, which the library's own sign-off holds equal to the built ones), so it needs no characterisation of
 the library, and it judges the library's cells again beside yours. Left out, so the verdict is at best SIGNOFF
 PARTIAL: `routed`, `rebuilt` and `faults`, which judge the library's routed block, committed views and planted

@@ -121,8 +121,10 @@ are there too for ties.
 ## 4. Build, commit the views, sign off
 
 ```
-make                 # compiles every cell, writes build/gds, build/cdl, build/lef, build/lib, build/verilog, build/docs
-make views-commit    # copies the views that are committed: cdl/, lef/, lib/, verilog/, docs/, signoff/ebbdelay.cells.toml
+make                 # compiles every cell, writes build/gds, build/cdl, build/lef, build/lib, build/verilog, build/docs,
+                     # build/datasheets
+make views-commit    # copies the views that are committed: cdl/, lef/, lib/, verilog/, docs/, docs/datasheets/,
+                     # signoff/ebbdelay.cells.toml
 make check           # unit tests, then signoff run signoff/ebbdelay.toml
 ```
 
@@ -172,6 +174,10 @@ why = "..."           # why these parameters: the cell table prints it under "Si
 Commit its views with `make views-commit` (its CDL first: extraction matches the layout against it). A Schmitt-on
 cell gets its trigger's own margin row, as `ebd_dly2_1` has `dly2_trigger` and `dly2_trigger_margin` in
 `signoff/ebbdelay.benches.toml`; a fixed delay of the specification gets its figure in `benches/delays.py`
-(`FIGURES`) and its name in the bench's `cell` list. Try parameters first with `make cell ... NAME=...`, which
+(`FIGURES`) and its name in the bench's `cell` list. A delay cell also gets a case in `benches/excursion.py`
+(`CASES`, which bench `supply` shares) and its name in the `cell` lists of the benches `excursion` and `supply`;
+the case gives it a datasheet (`make datasheets`). The datasheet reads the cell's skew margins from
+`docs/skew-margins.md` and refuses a report of another netlist, so run `make skew` after any change to a delay
+cell's layout, before `make`. Try parameters first with `make cell ... NAME=...`, which
 writes under `build/gen/NAME/` only, and judge the trial with `signoff/gen/ebbdelay.toml` (README, "Generating a
 delay cell").

@@ -108,10 +108,27 @@ sign-off's `[[rebuilt]]` compares each committed copy with the one just built, s
 | cell table | `build/docs/cells.md` | `docs/` |
 | sign-off's cell list | `build/config/ebbdelay.cells.toml` | `signoff/` |
 | a fixture's views | `build/cases/<cell>/` | `tests/cases/<cell>/` |
+| datasheet of a delay cell (PDF, Markdown) | `build/datasheets/<cell>.pdf`, `.md` | `docs/datasheets/<cell>.md` |
 
-Each generated file's first line names its generator (the Liberty's header comment does). The
-datasheets are not written yet. A cell of the generator outside the cell table has all of these under
-`build/gen/<cell>/` (section 2).
+Each generated file's first line names its generator (the Liberty's header comment does; a datasheet's Markdown
+names it below its title). A cell of the generator outside the cell table has all of these under
+`build/gen/<cell>/` (section 2), its datasheet too.
+
+**Datasheets.** `python -m ebbdelay.datasheet` (`make datasheets`) writes one page for each cell of bench `supply`'s
+cases. It reads the cell's manifest, its extracted netlist, its Liberty at both corners (pin capacitance, leakage, and
+delay and transition read at 0.2 ns and 10 fF on straight lines between grid points, `liberty.bilinear`), its LEF
+(area) and the skew run's report (section 5), and runs the benches' own code (`supply`, `excursion`, `hyst`) at tt and
+ss in a pool of workers, one ngspice thread each, under `build/datasheets/work/`. The kit's `sg13g2_dlygate4sd1_1`,
+`sd2_1` and `sd3_1` are extracted from the kit's layout by `signoff extract signoff/kit/sg13g2_delays.toml` into
+`build/kit/` and run through bench `supply`'s code with `cornerMOSlv.lib` at tt (1.2 V, 25 C) and ss (1.08 V, 125
+C); the page sets the one nearest in delay at tt beside the cell. Each table names the run that made its figures by
+command and the sha256 of the netlist and the characterisation settings (`char/ebbdelay.char.toml`, whose step rule
+the bench follows); the Markdown names no commit, so that the committed twin equals its rebuild on any later commit
+and in a copy without `.git` (design review W4), and the PDF adds the commit where there is one. The page refuses a
+cell whose extracted netlist, Liberty or LEF is missing, a Liberty without the cell, and a skew report that read
+another netlist than the one at hand (`make skew` then writes it again). The PDF is one page: its body text shrinks
+until it fits above the plot, and the writer counts the pages it wrote. `python -m ebbdelay cell` writes the
+generated cell's page into its views' folder before that folder is renamed, so a page that fails leaves no cell.
 
 ## 4. Characterisation
 
@@ -276,8 +293,34 @@ library's configuration and the generated cell's (`signoff/gen/ebbdelay.toml`) b
 library (its cells, committed Liberty and benches, and its built layouts) plus one cell of the generator, its own
 Liberty beside the library's at each corner, and three benches on it: `gen_delay` (its delay, a stretch row:
 printed, gating nothing), `gen_trigger` (its trigger's margin at `trig`, at `stbuf_margin`'s limit) and
-`gen_excursion` (`excursion --cell`, held to `node_excursion`'s 0.4 V). Its file name makes it a variant of
-`ebbdelay`, so the library's open rows hold there too.
+`gen_excursion` (`excursion --cell`, held to `node_excursion`'s 0.4 V). The bench `supply` is not in the shared file:
+the library's configuration runs it on the library's delay cells, and the generated cell's runs `supply --cell` on
+that cell alone, so that the specification's `supply_peak` and `supply_peak_spread` hold it as they hold the
+library's cells and its 30 mismatch samples never take the library's cells again (design review W2). Its file name
+makes it a variant of `ebbdelay`, so the library's open rows hold there too.
+
+Bench `supply` (`benches/supply.py`, rows `supply_peak` and `supply_peak_spread`) runs the `delays` transient on each
+extracted delay cell and code (bench `excursion`'s cases) with 0 V sense sources `vsvdd` and `vsvss` between the
+rails and the cell's own VDD and VSS pins; the load and A's source return to the rails outside both, and the load has
+a sense source of its own, `vsload`, so its current is ngspice's own C dV/dt (design review W1). The largest step
+follows the edge by the characteriser's rule (`arcs.step` on `char/ebbdelay.char.toml`): a first run at the ceiling
+gives X's 20-80 % transitions, and the measured run takes 0.1 of the shorter of them and the input slew. For each A
+edge, over its half period, it reads each rail's peak and its time after A's mid-swing, the internal current (I(VDD)
+less I(load) where X rises, I(VSS) plus I(load) where it falls) and its peak, and the charge from VDD, total and
+internal. It prints `ipeak_ua` (the greatest peak over cases, edges and rails), `ipeak_int_ua`, `q_fc`, and each
+case's step and figures under names that say the case, A's edge and the rail (`dly2_fall_vss_ua`). The output is the
+port X, or Y on an inverter; other inputs are held at 0 V or at VDD as the case says. It refuses, before any run, a
+netlist without the cell or with other ports, and fails a case, naming it, on an ngspice error, a wave of the wrong
+count or short of 40 ns, an X that does not move from rail to rail, or an A that crosses mid-swing more than once.
+
+The skew run (`benches/skew.py`, `make skew`) takes `hyst`'s DC sweeps to the extracted netlists at the kit's
+`mos_sf` and `mos_fs`, 3.0, 3.3 and 3.6 V, -40, 25 and 125 C: `ebd_stbuf_1` at pin A, each Schmitt-on cell of the
+cell table at `trig`, and each code of `ebd_pdly2_1` at `trig` (held to `pdly_margin`'s limit, which sign-off reads on
+code 11). A point below its row's limit is a miss, printed and written to `docs/skew-margins.md` (exit 0, to be listed
+in `signoff/pending`); a sweep that never switches back is latched, a miss with no margin. A latched or failed point
+makes the run exit 1 once every point has run; a missing netlist, a netlist without the swept node, an unknown cell in
+`--cells` or an unreadable limit row stops it before any run. The points run on `-j` worker processes, each with its
+own ngspice start-up file, each point in a folder of its own under `build/skew/`.
 
 ## 6. Errors
 
