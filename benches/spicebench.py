@@ -82,12 +82,15 @@ def main(name, measure, error):
     return 0
 
 
-def cases_main(name, run, cases, error, argv=None):
-    """The main of a bench over cases {case: (cell, inputs held at VDD)}; with --cell CELL, that one cell alone, A X
-    VDD VSS (a generated cell outside the table)."""
+def cases_main(name, run, cases, error, argv=None, options=("--cell",)):
+    """The main of a bench over cases {case: (cell, inputs held at VDD)}: with --cell CELL, that one cell alone, A X
+    VDD VSS (a generated cell outside the table); any other of options passes its value to run by its name."""
     argv = sys.argv[1:] if argv is None else argv
-    if argv and (len(argv) != 2 or argv[0] != "--cell"):
-        print(f"{name}: takes no argument, or --cell CELL, not {' '.join(argv)!r}", file=sys.stderr)
+    given = dict(zip(argv[::2], argv[1::2]))
+    if len(argv) % 2 or len(given) != len(argv) // 2 or set(given) - set(options):
+        takes = ", ".join(f"{option} {option[2:].upper()}" for option in options)
+        print(f"{name}: takes no argument, or {takes}, each once, not {' '.join(argv)!r}", file=sys.stderr)
         return 1
-    chosen = {argv[1]: (argv[1], ())} if argv else cases
-    return main(name, lambda *where: run(*where, cases=chosen), error)
+    chosen = {given["--cell"]: (given["--cell"], ())} if "--cell" in given else cases
+    extra = {option[2:]: value for option, value in given.items() if option != "--cell"}
+    return main(name, lambda *where: run(*where, cases=chosen, **extra), error)

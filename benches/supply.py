@@ -1,5 +1,7 @@
 """Bench supply of ebbdelay: each rail's peak current and the charge per edge, sensed at the cell's own supply pins."""
 
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +12,7 @@ import spicebench
 ROOT = Path(__file__).resolve().parent.parent
 if not any(Path(entry or ".").resolve() == ROOT for entry in sys.path):
     sys.path.insert(0, str(ROOT))  # the characteriser's step rule, from this working tree
-from ebbdelay.char import CharError, arcs, settings as char_settings  # noqa: E402
+from ebbdelay.char import CharError, arcs, liberty, settings as char_settings  # noqa: E402
 
 CASES = excursion.CASES
 OUTPUTS = ("X", "Y")  # the output port, by the first of these names that the .subckt has
@@ -20,6 +22,7 @@ EDGES = (("rise", 0.0), ("fall", HALF))  # A's edge, its half period's start (s)
 COLUMNS = ("t", "a", "x", "vdd", "vss", "load")
 PROBES = "v(A) v(X) i(vsvdd) i(vsvss) i(vsload)"
 REPORT = "supply_peaks.txt"
+LIB = ROOT / "lib"  # the committed Liberty, which sign-off's rebuilt holds equal to the built one
 
 
 class SupplyError(Exception):
@@ -78,19 +81,6 @@ def window(points, start):
     return [p for p in points if start - 1e-15 <= p[0] <= start + HALF + 1e-15]
 
 
-def transition(points, vdd, start, case, edge):
-    """X's 20-80 % time (ps) in the half period from start, as the characteriser's slew thresholds."""
-    part = window(points, start)
-    times, x = [p[0] for p in part], [p[2] for p in part]
-    found = {}
-    for share in (0.2, 0.8):
-        crossed = delays.crossings(times, x, share * vdd)
-        if not crossed:
-            raise SupplyError(f"{case}, A's {edge}: X never crosses {share * vdd:g} V")
-        found[share] = crossed[0]
-    return abs(found[0.8] - found[0.2]) * 1e12
-
-
 def integral(times, values):
     return sum((v0 + v1) / 2 * (t1 - t0) for t0, v0, t1, v1 in zip(times, values, times[1:], values[1:]))
 
@@ -124,42 +114,46 @@ def edge_figures(points, vdd, start, case, edge):
             "charge": integral(times, column["vdd"]), "charge_internal": integral(times, internal["vdd"])}
 
 
-def step_rule(case):
-    """The characteriser's settings, whose step rule the measured run follows."""
+def liberty_file(folder, corner, cell):
+    """The Liberty in folder of the corner (a name such as ebbdelay_tt_3p3V_25C.lib) that holds the cell."""
+    found = [path for path in sorted(Path(folder).glob(f"*_{corner}_*.lib"))
+             if re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", path.read_text())]
+    if len(found) != 1:
+        raise SupplyError(f"{cell}: {len(found)} Liberty files of corner {corner} in {folder} hold it, not 1")
+    return found[0]
+
+
+def liberty_step(path, cell):
+    """The largest step that follows the edge, by the characteriser's rule: a fraction of the shorter of the input
+    slew and X's transitions at this bench's point, read from the cell's A -> X tables (every side state's)."""
     try:
-        return char_settings.load()
+        group = liberty.read(path).one("cell", cell, str(path))
+        output = next((name for name in OUTPUTS if group.find("pin", name)), OUTPUTS[0])
+        edges = [liberty.bilinear(*liberty.table(timing.one(kind, where=str(path)), f"{path} {cell} {kind}"),
+                                  delays.SLEW_NS, delays.LOAD_FF / 1000, f"{path} {cell} {kind}") * 1000
+                 for timing in group.one("pin", output, str(path)).find("timing")
+                 if timing.attributes.get("related_pin") == "A"
+                 for kind in ("rise_transition", "fall_transition")]
+        if not edges:
+            raise CharError(f"{path}: {cell} has no A -> {output} timing")
+        return arcs.step(char_settings.load(), delays.SLEW_NS * 1000, *edges)
     except CharError as error:
-        raise SupplyError(f"{case}: the step rule: {error}") from None
+        raise SupplyError(f"{cell}: the step rule: {error}") from None
 
 
-def simulate(case, cell, high, ports, vdd, header, netlist, folder, step_ps, suffix):
-    folder = Path(folder)
-    wave, sp, log = (folder / f"supply_{case}{suffix}{ext}" for ext in (".txt", ".sp", ".log"))
-    wave.unlink(missing_ok=True)
-    sp.write_text(deck(cell, ports, high, vdd, header, netlist, wave.name, step_ps))
-    spicebench.ngspice(folder, sp.name, log.name, SupplyError, f"{case} ({cell}): ")
-    return read_wave(wave, case)
-
-
-def run_case(case, cell, high, vdd, header, netlist, folder, step_ps=None):
-    """(step ps, {edge: edge figures}, wave) of one case. Without step_ps, a first run at the characteriser's ceiling
-    gives X's transitions, and the step follows them."""
+def run_case(case, cell, high, vdd, header, netlist, folder, step_ps):
+    """(step ps, {edge: edge figures}, wave) of one case at the largest step step_ps."""
     ports = cell_ports(netlist, cell, case)
     stray = [port for port in high if port not in ports]
     if stray:
         raise SupplyError(f"{case}: {cell} has no port {' '.join(stray)} to hold at VDD")
-    if step_ps is None:
-        rule = step_rule(case)
-        probe = simulate(case, cell, high, ports, vdd, header, netlist, folder, rule.step_ceiling_ps, "_probe")
-        edges = [transition(probe, vdd, start, case, edge) for edge, start in EDGES]
-        try:
-            step_ps = arcs.step(rule, delays.SLEW_NS * 1000, *edges)
-        except CharError as error:
-            raise SupplyError(f"{case}: X's transitions {edges!r} ps give no step: {error}") from None
-    points = simulate(case, cell, high, ports, vdd, header, netlist, folder, step_ps, "")
+    folder = Path(folder)
+    wave, sp, log = (folder / f"supply_{case}{ext}" for ext in (".txt", ".sp", ".log"))
+    wave.unlink(missing_ok=True)
+    sp.write_text(deck(cell, ports, high, vdd, header, netlist, wave.name, step_ps))
+    spicebench.ngspice(folder, sp.name, log.name, SupplyError, f"{case} ({cell}): ")
+    points = read_wave(wave, case)
     return step_ps, {edge: edge_figures(points, vdd, start, case, edge) for edge, start in EDGES}, points
-
-
 def case_figures(case, step_ps, edges):
     """The printed figures of one case: each edge and rail's peak (uA) and its time after A's mid-swing (ns), the
     internal peak, and the charge from VDD (fC), total and internal."""
@@ -196,11 +190,16 @@ def report(results, cases):
     return "\n".join(lines) + "\n"
 
 
-def run(vdd, header, netlist, folder, cases=CASES):
-    """Every case's runs; the printed figures. A bad netlist is refused before the first simulation."""
+def run(vdd, header, netlist, folder, cases=CASES, lib=LIB):
+    """Every case's run, each at the step that its cell's Liberty of this corner gives; the printed figures. A bad
+    netlist or a missing Liberty is refused before the first simulation."""
     for case, (cell, _) in cases.items():
         cell_ports(netlist, cell, case)
-    done = {case: run_case(case, cell, high, vdd, header, netlist, folder)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise SupplyError("SIGNOFF_CORNER is not set: the step needs the corner's Liberty")
+    steps = {cell: liberty_step(liberty_file(lib, corner, cell), cell) for cell, _ in cases.values()}
+    done = {case: run_case(case, cell, high, vdd, header, netlist, folder, steps[cell])
             for case, (cell, high) in cases.items()}
     results = {case: edges for case, (_, edges, _) in done.items()}
     (Path(folder) / REPORT).write_text(report(results, cases))
@@ -212,7 +211,8 @@ def run(vdd, header, netlist, folder, cases=CASES):
 
 
 def main(argv=None):
-    return spicebench.cases_main("supply", run, CASES, SupplyError, argv)
+    """With --lib DIR: the Liberty files in DIR (a generated cell's own, under build/gen/NAME/)."""
+    return spicebench.cases_main("supply", run, CASES, SupplyError, argv, options=("--cell", "--lib"))
 
 
 if __name__ == "__main__":

@@ -221,16 +221,17 @@ def test_arguments_other_than_cell_fail(argv, capsys):
     assert "takes no argument, or --cell CELL" in capsys.readouterr().err
 
 
-def generated_cell_names(bench, tmp_path, monkeypatch, capsys):
-    """The figures' names that a bench's main prints with --cell ebd_gen_1, in sign-off's environment, on the
-    hand-written chain under that name."""
+def generated_cell_names(bench, tmp_path, monkeypatch, capsys, *argv, names=True):
+    """The figures' names (or, without names, the lines) that a bench's main prints with --cell ebd_gen_1 and argv,
+    in sign-off's environment, on the hand-written chain under that name."""
     folder = _ngspice_folder(tmp_path, monkeypatch)
     (folder / "gen.spice").write_text(CHAIN.read_text().replace("ebd_chain_1", "ebd_gen_1"))
     for name, value in (("SIGNOFF_VDD", str(VDD)), ("SIGNOFF_HEADER", str(folder / "header.spice")),
                         ("SIGNOFF_NETLIST", str(folder / "gen.spice")), ("SIGNOFF_DIR", str(folder))):
         monkeypatch.setenv(name, value)
-    assert bench.main(["--cell", "ebd_gen_1"]) == 0
-    return [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert bench.main(["--cell", "ebd_gen_1", *argv]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    return [line.split(" = ")[0] for line in lines] if names else lines
 
 
 def test_a_generated_cell_runs_alone(tmp_path, monkeypatch, capsys):

@@ -184,9 +184,62 @@ def test_arguments_other_than_cell_fail(argv, capsys):
     assert "takes no argument, or --cell CELL" in capsys.readouterr().err
 
 
-def test_a_generated_cell_runs_alone(tmp_path, monkeypatch, capsys):
-    names = generated_cell_names(supply, tmp_path, monkeypatch, capsys)
+def liberty_text(cell, rise_ns, fall_ns, output="X"):
+    """A Liberty of one cell whose A -> output transitions are rise_ns and fall_ns everywhere."""
+    def table(kind, value):
+        return (f'{kind} (t) {{ index_1 ("0.1, 0.4"); index_2 ("0.001, 0.1"); '
+                f'values ("{value}, {value}", "{value}, {value}"); }}')
+    return (f'library (l_tt_3p3V_25C) {{ cell ({cell}) {{ pin ({output}) {{ direction : output; timing () {{ '
+            f'related_pin : "A"; {table("rise_transition", rise_ns)} {table("fall_transition", fall_ns)} }} }} }} }}\n')
+
+
+def test_a_generated_cell_runs_alone_at_its_own_liberty_s_step(tmp_path, monkeypatch, capsys):
+    (tmp_path / "gen").mkdir()
+    (tmp_path / "gen" / "ebd_gen_1_tt_3p3V_25C.lib").write_text(liberty_text("ebd_gen_1", 0.3, 0.15))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    out = generated_cell_names(supply, tmp_path, monkeypatch, capsys, "--lib", str(tmp_path / "gen"), names=False)
+    names = [line.split(" = ")[0] for line in out]
     assert names[:4] == ["ipeak_ua", "ipeak_int_ua", "q_fc", "ebd_gen_1_step_ps"] and len(names) == 20
+    assert "ebd_gen_1_step_ps = 15" in out  # 0.1 of X's 150 ps fall, the shortest edge
+
+
+@pytest.mark.parametrize("rise, fall, step", [(0.3, 0.15, 15.0), (0.15, 0.3, 15.0), (0.3, 0.25, 20.0),
+                                              (0.06, 0.08, 6.0), (0.01, 0.02, 5.0)])
+def test_the_step_follows_the_shortest_edge_within_the_floor(tmp_path, rise, fall, step):
+    # 0.1 of the shortest of the 200 ps input slew and X's two transitions, at least the 5 ps floor
+    (tmp_path / "c.lib").write_text(liberty_text("ebd_c_1", rise, fall))
+    assert supply.liberty_step(tmp_path / "c.lib", "ebd_c_1") == pytest.approx(step)
+
+
+def test_an_inverter_s_step_reads_its_y():
+    step = supply.liberty_step(ROOT / "lib" / "ebbdelay_tt_3p3V_25C.lib", "ebd_inv_1")
+    assert 5.0 <= step < 10.0  # its transitions at 10 fF are under 100 ps
+
+
+@pytest.mark.parametrize("files, says", [
+    ({}, "0 Liberty files of corner tt in .* hold it, not 1"),
+    ({"a_tt_1.lib": "ebd_c_1", "b_tt_2.lib": "ebd_c_1"}, "2 Liberty files of corner tt"),
+    ({"a_ss_1.lib": "ebd_c_1", "b_tt_2.lib": "ebd_d_1"}, "0 Liberty files of corner tt"),
+])
+def test_the_corner_s_liberty_is_one_file(tmp_path, files, says):
+    for name, cell in files.items():
+        (tmp_path / name).write_text(liberty_text(cell, 0.3, 0.3))
+    with pytest.raises(supply.SupplyError, match=f"^ebd_c_1: {says}"):
+        supply.liberty_file(tmp_path, "tt", "ebd_c_1")
+
+
+def test_a_liberty_without_the_arc_fails(tmp_path):
+    (tmp_path / "c.lib").write_text("library (l) { cell (ebd_c_1) { pin (X) { direction : output; } } }\n")
+    with pytest.raises(supply.SupplyError, match="ebd_c_1: the step rule: .*has no A -> X timing"):
+        supply.liberty_step(tmp_path / "c.lib", "ebd_c_1")
+
+
+def test_a_run_without_its_corner_fails_before_any_run(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    (tmp_path / "n.spice").write_text(CHAIN.read_text().replace("ebd_chain_1", "ebd_gen_1"))
+    with pytest.raises(supply.SupplyError, match="SIGNOFF_CORNER is not set"):
+        supply.run(VDD, tmp_path / "h", tmp_path / "n.spice", tmp_path, cases={"g": ("ebd_gen_1", ())})
+    assert not list(tmp_path.glob("*.sp"))
 
 
 # ---- The extracted cells at tt, 3.3 V, 25 C ----------------------------------------------------------------------
@@ -200,11 +253,18 @@ def extracted(tmp_path_factory):
         yield _ngspice_folder(tmp_path_factory.mktemp("supply"), patch), dict(os.environ)
 
 
-def bench(extracted, monkeypatch, cell, case=None):
-    folder, env = extracted
-    monkeypatch.setenv("SPICE_USERINIT_DIR", env["SPICE_USERINIT_DIR"])
-    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-    return supply.run_case(case or cell, cell, (), VDD, folder / "header.spice", netlist, folder)
+_RUNS = {}
+
+
+def bench(extracted, monkeypatch, cell):
+    """The bench's run of the extracted cell (once a cell: the tests only read it)."""
+    if cell not in _RUNS:
+        folder, env = extracted
+        monkeypatch.setenv("SPICE_USERINIT_DIR", env["SPICE_USERINIT_DIR"])
+        netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+        step = supply.liberty_step(ROOT / "lib" / "ebbdelay_tt_3p3V_25C.lib", cell)
+        _RUNS[cell] = supply.run_case(cell, cell, (), VDD, folder / "header.spice", netlist, folder, step)
+    return _RUNS[cell]
 
 
 def inverter_edges_and_rails(edges):
@@ -297,9 +357,11 @@ def test_the_kit_s_sd3_delay_agrees_with_its_typical_liberty_within_5_percent(ex
                                        f'.param vdd=1.2\n')
     gate = "sg13g2_dlygate4sd3_1"
     netlist = ROOT / "build" / "kit" / f"{gate}.spice"
-    _, _, points = supply.run_case("sd3", gate, (), 1.2, tmp_path / "lv.spice", netlist, tmp_path)
+    typical = f"{kit}/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    step = supply.liberty_step(typical, gate)
+    _, _, points = supply.run_case("sd3", gate, (), 1.2, tmp_path / "lv.spice", netlist, tmp_path, step)
     delays, _ = supply.delays.cell_delay([p[:3] for p in points], 1.2, gate)
-    cell = liberty.read(f"{kit}/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib").one("cell", gate)
+    cell = liberty.read(typical).one("cell", gate)
     timing = cell.one("pin", "X").one("timing")
     for edge, kind in (("rising", "cell_rise"), ("falling", "cell_fall")):
         table = liberty.table(timing.one(kind), kind)
@@ -311,7 +373,7 @@ def _inverter_in_a_copy(tmp_path, extracted, patch=None):
     """{(A's edge, rail): peak uA} of ebd_inv_1 from bench supply run as sign-off runs it, in a copy of the project's
     benches and settings, with patch applied there."""
     copy = tmp_path / "copy"
-    for part in ("benches", "char", "ebbdelay", "signoff"):
+    for part in ("benches", "char", "ebbdelay", "lib", "signoff"):
         shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
     if patch:
         done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
@@ -320,6 +382,7 @@ def _inverter_in_a_copy(tmp_path, extracted, patch=None):
     run = tmp_path / "run"
     run.mkdir()
     signoff = {"SIGNOFF_VDD": str(VDD), "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_DIR": str(run),
+               "SIGNOFF_CORNER": "tt",
                "SIGNOFF_NETLIST": str(ROOT / "build" / "extracted" / "ebd_inv_1.spice")}
     done = subprocess.run(["python3.11", "benches/supply.py", "--cell", "ebd_inv_1"], cwd=copy, capture_output=True,
                           text=True, env={**env, **signoff})

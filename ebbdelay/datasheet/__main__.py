@@ -75,17 +75,19 @@ def tasks(sheets, kit_netlists, work):
     for s in sheets:
         node = runs.trigger_node(s.netlist, s.manifest.name)
         for corner in s.corners:
+            step = runs.step(s.liberties[corner.name], s.manifest.name)
             for case, _, high in s.cases:
                 folder = Path(work) / s.manifest.name / corner.name / case
                 for bench in ("supply", "excursion", "hyst"):
                     task = runs.Task(bench, s.manifest.name, case, high, corner, str(s.netlist.resolve()),
-                                     str(folder / bench), node if bench == "hyst" else None,
+                                     str(folder / bench), step, node if bench == "hyst" else None,
                                      keep_wave=bench == "supply" and corner.name == "tt")
                     found.append(((s, bench, case, corner.name), task))
     for gate, netlist in kit_netlists.items():
         for corner in runs.KIT_CORNERS:
+            liberty = kit.path(corner.liberty, "stdcell Liberty", DatasheetError)
             task = runs.Task("supply", gate, gate, (), corner, str(Path(netlist).resolve()),
-                             str(Path(work) / gate / corner.name))
+                             str(Path(work) / gate / corner.name), runs.step(liberty, gate))
             found.append(((None, "supply", gate, corner.name), task))
     return found
 

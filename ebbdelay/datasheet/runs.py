@@ -39,6 +39,7 @@ class Corner:
     vdd: float
     temp: float
     models: str  # under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice
+    liberty: str = ""  # the kit's Liberty of this corner, under $PDK_ROOT
 
     def about(self):
         volts = f"{self.vdd:.1f}" if round(self.vdd, 1) == self.vdd else f"{self.vdd:g}"
@@ -46,7 +47,9 @@ class Corner:
 
 
 # the kit's own corners of sg13g2_stdcell's typical and slow Liberty
-KIT_CORNERS = (Corner("tt", "mos_tt", 1.2, 25, LV), Corner("ss", "mos_ss", 1.08, 125, LV))
+KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{}.lib"
+KIT_CORNERS = (Corner("tt", "mos_tt", 1.2, 25, LV, KIT_LIBERTY.format("typ_1p20V_25C")),
+               Corner("ss", "mos_ss", 1.08, 125, LV, KIT_LIBERTY.format("slow_1p08V_125C")))
 
 
 def library_corners():
@@ -67,6 +70,7 @@ class Task:
     corner: Corner
     netlist: str        # absolute
     folder: str
+    step_ps: float = None  # supply: the largest step
     node: str = None    # hyst: the swept inner node, or None for pin A
     keep_wave: bool = False
 
@@ -98,7 +102,7 @@ def perform(task):
     where = (task.corner.vdd, head, task.netlist, folder)
     try:
         if task.bench == "supply":
-            step, edges, points = supply.run_case(task.case, task.cell, task.high, *where)
+            step, edges, points = supply.run_case(task.case, task.cell, task.high, *where, task.step_ps)
             each, slower = delays.cell_delay([p[:3] for p in points], task.corner.vdd, task.cell)
             return {"step_ps": step, "edges": edges, "delays_ns": {e: d * 1e9 for e, d in each.items()},
                     "delay_ns": slower, "wave": points if task.keep_wave else None}
@@ -120,6 +124,14 @@ def run(tasks, jobs, work):
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=skew.start_worker,
                                                 initargs=(counter, str(work), str(folder))) as pool:
         return list(pool.map(perform, tasks))
+
+
+def step(liberty, cell):
+    """Bench supply's largest step for the cell, from its Liberty of the corner."""
+    try:
+        return supply.liberty_step(liberty, cell)
+    except supply.SupplyError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def trigger_node(netlist, cell):

@@ -161,19 +161,23 @@ extract signoff/kit/sg13g2_delays.toml`, simulated with `cornerMOSlv.lib`), A ri
 | cell | corner | I(VDD) peak (uA) | I(VSS) peak (uA) | charge from VDD (fC) | delay, slower edge (ps) | area (um2) |
 |---|---|---|---|---|---|---|
 | `ebd_dly2_1` | tt, 3.3 V, 25 C | 136.7 / 153.3 | 94.7 / 208.2 | 88.6 / 96.5 | 1158.5 | 60.48 |
-| `ebd_stbuf_1` | tt | 254.6 / 146.3 | 172.4 / 276.4 | 79.2 / 49.2 | 357.0 | 29.03 |
+| `ebd_stbuf_1` | tt | 254.5 / 146.2 | 172.9 / 276.6 | 79.2 / 49.2 | 357.0 | 29.03 |
 | `ebd_pdly2_1` code 00 | tt | 200.8 / 137.4 | 172.7 / 231.7 | 209.2 / 217.8 | 3334.9 | 149.99 |
 | `ebd_pdly2_1` code 11 | tt | 252.0 / 193.8 | 195.3 / 272.9 | 396.1 / 372.1 | 4520.7 | 149.99 |
 | `ebd_dly2_1` | ss, 3.0 V, 125 C | 77.0 / 88.7 | 59.3 / 121.7 | 77.8 / 86.4 | 1859.3 | 60.48 |
-| `ebd_stbuf_1` | ss | 150.8 / 80.9 | 100.2 / 164.1 | 66.8 / 41.2 | 497.4 | 29.03 |
+| `ebd_stbuf_1` | ss | 150.8 / 80.9 | 100.3 / 164.2 | 66.8 / 41.2 | 497.4 | 29.03 |
 | `ebd_pdly2_1` code 11 | ss | 144.4 / 104.4 | 127.6 / 158.5 | 324.4 / 310.7 | 7167.3 | 149.99 |
-KITROWS
+| `sg13g2_dlygate4sd1_1` | tt, 1.2 V, 25 C | 199.4 / 110.4 | 111.5 / 235.6 | 21.3 / 11.7 | 232.5 | 14.52 |
+| `sg13g2_dlygate4sd2_1` | tt | 197.3 / 86.7 | 83.2 / 201.4 | 23.2 / 13.6 | 294.6 | 14.52 |
+| `sg13g2_dlygate4sd3_1` | tt | 164.6 / 51.4 | 72.3 / 158.0 | 28.4 / 19.0 | 477.4 | 16.33 |
+| `sg13g2_dlygate4sd3_1` | ss, 1.08 V, 125 C | 89.0 / 27.3 | 50.4 / 87.8 | 25.2 / 16.7 | 724.3 | 16.33 |
 
 The cells' delays are their Liberty's at 0.2 ns and 10 fF; the kit gates' are the bench's, and agree with the kit's
-typical Liberty within 5 % on `sg13g2_dlygate4sd3_1` (`tests/test_supply.py`). At 3.3 V the delay cells' charge
-per edge is three to fourteen times the kit gates' at 1.2 V, for two to ten times their delay: the charge grows with
-the supply and with the slow stage's and the code units' gate area, while the peaks stay within about 1.6 times
-`sg13g2_dlygate4sd3_1`'s.
+typical Liberty within 5 % on `sg13g2_dlygate4sd3_1` (`tests/test_supply.py`). Against the kit's gate nearest in
+delay at tt (`sd2_1` for `ebd_stbuf_1`, `sd3_1` for the others), each cell draws 3.1 to 19.6 times its charge per
+edge for 1.2 to 9.5 times its delay, and its greatest peak is 1.3 to 1.7 times the gate's (`ebd_dly2_1` 208.2
+against 164.6 uA, `ebd_stbuf_1` 276.6 against 201.4 uA, `ebd_pdly2_1` 277.1 against 164.6 uA). The charge grows with
+the supply, 2.75 times the kit's, and with the gate area of the slow stage and of `ebd_pdly2_1`'s code units.
 
 Second checks (`tests/test_supply.py`): on `ebd_inv_1` the VDD peak falls on A's fall and the VSS peak on A's rise,
 and the check fails on a swapped edge or rail and on a copy of the bench whose load returns inside the VSS sense

@@ -76,6 +76,6 @@ The kit's 1.2 V delay gate nearest in delay at tt (slower edge 1158.5 ps here) a
 | cell | corner | delay rise / fall (ps) | greatest peak (uA) | on | charge rise / fall (fC) | area (um2) | slower edge / area (ps/um2) |
 |---|---|---|---|---|---|---|---|
 | ebd_dly2_1 | tt, 3.3 V, 25 C | 1158.5 / 1116.9 | 208.2 | A's fall, VSS | 88.6 / 96.5 | 60.48 | 19.2 |
-| sg13g2_dlygate4sd3_1 | tt, 1.2 V, 25 C | 456.4 / 477.4 | 164.7 | A's rise, VDD | 28.4 / 19.0 | 16.33 | 29.2 |
+| sg13g2_dlygate4sd3_1 | tt, 1.2 V, 25 C | 456.3 / 477.4 | 164.6 | A's rise, VDD | 28.4 / 19.0 | 16.33 | 29.2 |
 
 Run: bench supply's code (`benches/supply.py`) in `python -m ebbdelay.datasheet`, netlist `build/kit/sg13g2_dlygate4sd3_1.spice` (`signoff extract signoff/kit/sg13g2_delays.toml`, sha256 feb9835301a9), settings `char/ebbdelay.char.toml` (sha256 cfed73c7bfa8), models cornerMOSlv.lib section mos_tt.

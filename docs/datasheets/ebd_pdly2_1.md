@@ -114,6 +114,6 @@ The kit's 1.2 V delay gate nearest in delay at tt (slower edge 4520.7 ps here) a
 | ebd_pdly2_1 code 01 | tt, 3.3 V, 25 C | 3311.7 / 3673.9 | 250.5 | A's fall, VSS | 264.5 / 246.5 | 149.99 | 24.5 |
 | ebd_pdly2_1 code 10 | tt, 3.3 V, 25 C | 3740.7 / 4061.2 | 277.1 | A's fall, VSS | 321.3 / 304.1 | 149.99 | 27.1 |
 | ebd_pdly2_1 code 11 | tt, 3.3 V, 25 C | 4164.9 / 4520.7 | 272.9 | A's fall, VSS | 396.1 / 372.1 | 149.99 | 30.1 |
-| sg13g2_dlygate4sd3_1 | tt, 1.2 V, 25 C | 456.4 / 477.4 | 164.7 | A's rise, VDD | 28.4 / 19.0 | 16.33 | 29.2 |
+| sg13g2_dlygate4sd3_1 | tt, 1.2 V, 25 C | 456.3 / 477.4 | 164.6 | A's rise, VDD | 28.4 / 19.0 | 16.33 | 29.2 |
 
 Run: bench supply's code (`benches/supply.py`) in `python -m ebbdelay.datasheet`, netlist `build/kit/sg13g2_dlygate4sd3_1.spice` (`signoff extract signoff/kit/sg13g2_delays.toml`, sha256 feb9835301a9), settings `char/ebbdelay.char.toml` (sha256 cfed73c7bfa8), models cornerMOSlv.lib section mos_tt.

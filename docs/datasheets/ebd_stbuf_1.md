@@ -30,12 +30,12 @@ Bench `supply`: A a 0.2 ns ramp (20-80 %), 10 fF on X, 0 V sense sources between
 
 | corner | A edge | VDD peak (uA) | at (ns) | internal (uA) | VSS peak (uA) | at (ns) | internal (uA) | charge from VDD (fC) | internal (fC) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 3.3 V, 25 C | rise | 254.6 | 0.312 | 168.9 | 172.4 | 0.229 | 172.4 | 79.2 | 46.2 |
-| tt, 3.3 V, 25 C | fall | 146.3 | 0.243 | 146.3 | 276.4 | 0.367 | 143.4 | 49.2 | 49.2 |
-| ss, 3.0 V, 125 C | rise | 150.8 | 0.374 | 98.0 | 100.2 | 0.275 | 100.2 | 66.8 | 36.8 |
-| ss, 3.0 V, 125 C | fall | 80.9 | 0.335 | 80.9 | 164.1 | 0.512 | 79.1 | 41.2 | 41.2 |
+| tt, 3.3 V, 25 C | rise | 254.5 | 0.305 | 169.3 | 172.9 | 0.226 | 172.9 | 79.2 | 46.2 |
+| tt, 3.3 V, 25 C | fall | 146.2 | 0.239 | 146.2 | 276.6 | 0.357 | 143.3 | 49.2 | 49.2 |
+| ss, 3.0 V, 125 C | rise | 150.8 | 0.372 | 98.1 | 100.3 | 0.274 | 100.3 | 66.8 | 36.8 |
+| ss, 3.0 V, 125 C | fall | 80.9 | 0.333 | 80.9 | 164.2 | 0.509 | 79.1 | 41.2 | 41.2 |
 
-Greatest peak 276.4 uA, into VSS on A's fall, tt, 3.3 V, 25 C (the specification's supply_peak: at most 400 uA). Largest step (ps), in the table's order: 13.8, 19.8. Run: bench supply's code (`benches/supply.py`) in `python -m ebbdelay.datasheet`, netlist `build/extracted/ebd_stbuf_1.spice` (sha256 7674391ccfde), settings `char/ebbdelay.char.toml` (sha256 cfed73c7bfa8).
+Greatest peak 276.6 uA, into VSS on A's fall, tt, 3.3 V, 25 C (the specification's supply_peak: at most 400 uA). Largest step (ps), in the table's order: 13.1, 19.6. Run: bench supply's code (`benches/supply.py`) in `python -m ebbdelay.datasheet`, netlist `build/extracted/ebd_stbuf_1.spice` (sha256 7674391ccfde), settings `char/ebbdelay.char.toml` (sha256 cfed73c7bfa8).
 
 ## Node excursion
 
@@ -75,7 +75,7 @@ The kit's 1.2 V delay gate nearest in delay at tt (slower edge 357.0 ps here) am
 
 | cell | corner | delay rise / fall (ps) | greatest peak (uA) | on | charge rise / fall (fC) | area (um2) | slower edge / area (ps/um2) |
 |---|---|---|---|---|---|---|---|
-| ebd_stbuf_1 | tt, 3.3 V, 25 C | 357.0 / 354.2 | 276.4 | A's fall, VSS | 79.2 / 49.2 | 29.03 | 12.3 |
-| sg13g2_dlygate4sd2_1 | tt, 1.2 V, 25 C | 262.5 / 294.6 | 201.3 | A's fall, VSS | 23.2 / 13.6 | 14.52 | 20.3 |
+| ebd_stbuf_1 | tt, 3.3 V, 25 C | 357.0 / 354.2 | 276.6 | A's fall, VSS | 79.2 / 49.2 | 29.03 | 12.3 |
+| sg13g2_dlygate4sd2_1 | tt, 1.2 V, 25 C | 262.5 / 294.6 | 201.4 | A's fall, VSS | 23.2 / 13.6 | 14.52 | 20.3 |
 
 Run: bench supply's code (`benches/supply.py`) in `python -m ebbdelay.datasheet`, netlist `build/kit/sg13g2_dlygate4sd2_1.spice` (`signoff extract signoff/kit/sg13g2_delays.toml`, sha256 b1180d2a0061), settings `char/ebbdelay.char.toml` (sha256 cfed73c7bfa8), models cornerMOSlv.lib section mos_tt.
