@@ -143,9 +143,9 @@ load's 20 fF x 3.3 V on X's rise alone, to within 3 % (`tests/test_excursion.py`
 The front ends beside these cells see each edge's current at the cell's own supply pins, so the bench `supply`
 (`benches/supply.py`) senses it there. It runs the `delays` stimulus (A a 0.2 ns 20-80 % ramp, 10 fF on X, a 20 ns
 half period for each edge) with a 0 V source between each rail and the cell's pin, and the load and A's source
-returning to the rails outside both sources. The largest step follows the edge as the characteriser's does: a first
-run at its 50 ps ceiling gives X's two transitions, and the measured run takes 0.1 of the shorter of them and the input
-slew (5 to 50 ps). For each case (cell, code, corner) and each edge of A it prints the peak current from VDD and into
+returning to the rails outside both sources. The largest step follows the edge as the characteriser's does: 0.1 of
+the shortest of the input slew and X's two transitions at that point in the cell's Liberty of the corner (5 to
+50 ps). For each case (cell, code, corner) and each edge of A it prints the peak current from VDD and into
 VSS with its time after A's mid-swing, the charge from VDD over the half period, and the internal part of each: I(VDD)
 less the load's current on X's rise, I(VSS) less it on X's fall, the load's current read from a sense source of its
 own. `ipeak_ua`, the greatest peak over cases, edges and both rails, is held by the specification's `supply_peak` (at
@@ -202,9 +202,12 @@ read; only the PDF names the commit. `make cell` writes the same page for a user
 Sign-off holds the Schmitt margins at tt and ss only. `make skew` (`benches/skew.py`) runs the same DC sweeps on
 the extracted cells at the kit's `mos_sf` and `mos_fs`, 3.0, 3.3 and 3.6 V, -40, 25 and 125 C, and writes
 `docs/skew-margins.md`, each point against its row's limit: a point below it is a miss, a sweep that never switches
-back is a latch and fails the run. Run on 2026-12-21 on the extracted cells at 9882283 (`make skew`, the header of
-`docs/skew-margins.md` names each netlist's hash): least margins ebd_stbuf_1 0.265 and ebd_dly2_1 0.246, both at fs
-3.0 V -40 C (limit 0.20), and ebd_pdly2_1 with code 11 0.151 at sf 3.6 V -40 C (limit 0.15, `pdly_margin`'s); no miss.
+back is a latch and fails the run. It takes every code of `ebd_pdly2_1`, each held to `pdly_margin`'s 0.15, which
+sign-off reads on code 11 alone; the datasheets print each code's least margin at sf and at fs. Run at ce684c1 on the
+extracted cells of 9882283, whose netlists are unchanged (`make skew`, the header of `docs/skew-margins.md` names each
+netlist's hash): least margins ebd_stbuf_1 0.265 and ebd_dly2_1 0.246, both at fs 3.0 V -40 C (limit 0.20), and
+ebd_pdly2_1 codes 00, 01, 10 and 11 0.457, 0.358, 0.260 and 0.151 (the first two at fs 3.0 V -40 C, the others at sf
+3.6 V -40 C; limit 0.15); no miss.
 
 ## The programmable delay ebd_pdly2_1
 
@@ -271,13 +274,14 @@ faults, none of which holds the cell. The specification's other rows are the lib
 From a fresh clone, both commands as written above gave SIGNOFF PARTIAL, 10 checks passed and `spec` open only on
 the library's pending rows (`ebd_mydly_1`, 2026-12-21, a clone of 43912e3 whose generated-cell configuration read
 the committed Liberty: `make cell` 68 s with `JOBS=4`, `make layouts` 4 s, the second command 175 s with `-j 4` and
-315 s under `taskset -c 6,7` with `-j 2`); `tests/test_cell_command.py` runs both from a fresh copy in CI.
-The second command in a built tree (a clean clone of 9882283 after `.ci/run`, `-j 6` on 6 cores):
+315 s under `taskset -c 6,7` with `-j 2`); `tests/test_cell_command.py` runs both from a fresh copy in CI, the first
+with no parameters. The second command in a built tree (`ebd_mydly_1`: at c19936a, `-j 6` on 6 cores; `ebd_try3_1`:
+a clean clone of 9882283 after `.ci/run`, before bench `supply`):
 
-| cell | parameters | verdict | `gen_delay` tt / ss | `gen_node_excursion` tt / ss | `gen_trigger_margin`, least | area |
-|---|---|---|---|---|---|---|
-| `ebd_citest_1` (the cell `tests/test_cell_command.py` builds) | N 1, L 1.0 um, Schmitt off | SIGNOFF PARTIAL: 10 passed, `spec` open only on the library's pending rows, `goals` N/A; not run: routed, rebuilt, faults | 0.621 / 1.000 ns | 0.103 / 0.102 V | 0.448 (the output pair's switching point), at tt 3.0 V -40 C | 36.29 um2 |
-| `ebd_try3_1` | N 3, L 1.2 um, Schmitt on | the same | 1.304 / 2.106 ns | 0.103 / 0.102 V | 0.263, at ss 3.0 V -40 C | 89.51 um2 |
+| cell | parameters | verdict | `gen_delay` tt / ss | `gen_node_excursion` tt / ss | `gen_trigger_margin`, least | `supply_peak`, spread | area |
+|---|---|---|---|---|---|---|---|
+| `ebd_mydly_1` (`make cell`'s default, which `tests/test_cell_command.py` builds) | N 1, L 1.0 um, Schmitt on | SIGNOFF PARTIAL: 10 passed, `spec` open only on the library's pending rows, `goals` N/A; not run: routed, rebuilt, faults | 0.816 / 1.304 ns | 0.101 / 0.100 V | 0.263, at ss 3.0 V -40 C | 221.9 uA (tt), sigma/mean 0.0087 | 45.96 um2 |
+| `ebd_try3_1` | N 3, L 1.2 um, Schmitt on | the same | 1.304 / 2.106 ns | 0.103 / 0.102 V | 0.263, at ss 3.0 V -40 C | not run | 89.51 um2 |
 
 ## Liberty
 

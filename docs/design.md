@@ -303,8 +303,10 @@ Bench `supply` (`benches/supply.py`, rows `supply_peak` and `supply_peak_spread`
 extracted delay cell and code (bench `excursion`'s cases) with 0 V sense sources `vsvdd` and `vsvss` between the
 rails and the cell's own VDD and VSS pins; the load and A's source return to the rails outside both, and the load has
 a sense source of its own, `vsload`, so its current is ngspice's own C dV/dt (design review W1). The largest step
-follows the edge by the characteriser's rule (`arcs.step` on `char/ebbdelay.char.toml`): a first run at the ceiling
-gives X's 20-80 % transitions, and the measured run takes 0.1 of the shorter of them and the input slew. For each A
+follows the edge by the characteriser's rule (`arcs.step` on `char/ebbdelay.char.toml`): 0.1 of the shortest of the
+input slew and X's rise and fall transitions at 0.2 ns and 10 fF in every A -> X table of the cell's Liberty of the
+corner (the committed `lib/`, or with `--lib DIR` a generated cell's own), held within 5 and 50 ps, so each case is one
+run. A corner with no Liberty, or with more than one file that holds the cell, is refused before any run. For each A
 edge, over its half period, it reads each rail's peak and its time after A's mid-swing, the internal current (I(VDD)
 less I(load) where X rises, I(VSS) plus I(load) where it falls) and its peak, and the charge from VDD, total and
 internal. It prints `ipeak_ua` (the greatest peak over cases, edges and rails), `ipeak_int_ua`, `q_fc`, and each
