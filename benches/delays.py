@@ -1,7 +1,6 @@
 """Bench delays of ebbdelay: the fixed delays and the hold buffer, 50 % to 50 %, the slower edge."""
 
 import sys
-from pathlib import Path
 
 import spicebench  # benches/, beside this script
 
@@ -128,11 +127,8 @@ def check_ports(netlist, cell):
 def run_cell(cell, vdd, header, netlist, folder):
     """Write one cell's deck in folder, run ngspice there, and return ({edge: delay (s)}, slower delay (ns))."""
     check_ports(netlist, cell)
-    folder = Path(folder)
-    wave, sp, log = (folder / f"delays_{cell}{suffix}" for suffix in (".txt", ".sp", ".log"))
-    wave.unlink(missing_ok=True)
-    sp.write_text(deck(cell, vdd, header, netlist, wave.name))
-    spicebench.ngspice(folder, sp.name, log.name, DelayError, f"{cell}, both edges: ")
+    wave = spicebench.run_deck(folder, f"delays_{cell}", lambda name: deck(cell, vdd, header, netlist, name),
+                               DelayError, f"{cell}, both edges: ")
     return cell_delay(read_wave(wave, cell), vdd, cell)
 
 

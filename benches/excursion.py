@@ -114,11 +114,9 @@ def run_case(case, cell, high, vdd, header, netlist, folder):
     stray = [port for port in high if port not in ports]
     if stray:
         raise ExcursionError(f"{case}: {cell} has no port {' '.join(stray)} to hold at VDD")
-    folder = Path(folder)
-    wave, sp, log = (folder / f"excursion_{case}{suffix}" for suffix in (".txt", ".sp", ".log"))
-    wave.unlink(missing_ok=True)
-    sp.write_text(deck(cell, ports, inner, high, vdd, header, netlist, wave.name))
-    spicebench.ngspice(folder, sp.name, log.name, ExcursionError, f"{case} ({cell}): ")
+    wave = spicebench.run_deck(folder, f"excursion_{case}",
+                               lambda name: deck(cell, ports, inner, high, vdd, header, netlist, name),
+                               ExcursionError, f"{case} ({cell}): ")
     points = read_wave(wave, case, len(ports) + len(inner) + 2)
     charges = {name: charge(points, start, start + HALF) for _, name, start in EDGES}
     return excursions(points, ports + inner, vdd), charges

@@ -190,10 +190,8 @@ def run_steps(vdd, header, netlist, folder, loads):
         for code in CODES:
             name = f"pdly_{code}_{load * 1000:.6g}fF"
             label = f"{CELL} code {code}, {load * 1000:.6g} fF"
-            wave = folder / f"{name}.txt"
-            wave.unlink(missing_ok=True)
-            (folder / f"{name}.sp").write_text(step_deck(code, load, vdd, header, netlist, wave.name))
-            spicebench.ngspice(folder, f"{name}.sp", f"{name}.log", PdlyError, f"{label}, both edges: ")
+            wave = spicebench.run_deck(folder, name, lambda file: step_deck(code, load, vdd, header, netlist, file),
+                                       PdlyError, f"{label}, both edges: ")
             try:
                 edges, _ = delays.cell_delay(delays.read_wave(wave, label), vdd, label)
             except delays.DelayError as error:

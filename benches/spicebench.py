@@ -43,6 +43,17 @@ def ngspice(folder, deck, log, error, start=""):
         raise error(f"{start}ngspice failed (exit {done.returncode}); see {folder / log}")
 
 
+def run_deck(folder, stem, deck, error, start=""):
+    """Write deck(the wave's file name) as folder/stem.sp, run it there, and return its wave, folder/stem.txt (any
+    earlier one removed first)."""
+    folder = Path(folder)
+    wave = folder / f"{stem}.txt"
+    wave.unlink(missing_ok=True)
+    (folder / f"{stem}.sp").write_text(deck(wave.name))
+    ngspice(folder, f"{stem}.sp", f"{stem}.log", error, start)
+    return wave
+
+
 def read_columns(path, count, error, start, what, names):
     """[tuple of count numbers] of a file that wrdata wrote, a line each; error names the file and the line."""
     try:

@@ -147,11 +147,9 @@ def run_case(case, cell, high, vdd, header, netlist, folder, step_ps):
     stray = [port for port in high if port not in ports]
     if stray:
         raise SupplyError(f"{case}: {cell} has no port {' '.join(stray)} to hold at VDD")
-    folder = Path(folder)
-    wave, sp, log = (folder / f"supply_{case}{ext}" for ext in (".txt", ".sp", ".log"))
-    wave.unlink(missing_ok=True)
-    sp.write_text(deck(cell, ports, high, vdd, header, netlist, wave.name, step_ps))
-    spicebench.ngspice(folder, sp.name, log.name, SupplyError, f"{case} ({cell}): ")
+    wave = spicebench.run_deck(folder, f"supply_{case}",
+                               lambda name: deck(cell, ports, high, vdd, header, netlist, name, step_ps),
+                               SupplyError, f"{case} ({cell}): ")
     points = read_wave(wave, case)
     return step_ps, {edge: edge_figures(points, vdd, start, case, edge) for edge, start in EDGES}, points
 def case_figures(case, step_ps, edges):
