@@ -112,12 +112,15 @@ $(KIT_NETLISTS) &: signoff/kit/sg13g2_delays.toml
 	signoff extract signoff/kit/sg13g2_delays.toml --to build/kit
 
 # One page a cell of bench supply's cases (benches/excursion.py's table), from its extracted netlist, Liberty, LEF and
-# the skew run's report; the kit's gates beside it.
+# the skew run's report; the kit's gates beside it. A page reads the assembled Liberty but follows its own cell's
+# fragments, so an edit of another cell remakes no page.
 SHEET_CELLS := $(sort $(shell sed -n 's/^    "[^"]*": [^"]*"\(ebd_[a-z0-9_]*\)".*/\1/p' benches/excursion.py))
 SHEETS := $(SHEET_CELLS:%=build/datasheets/%.md) $(SHEET_CELLS:%=build/datasheets/%.pdf)
 datasheets: $(SHEETS)
-$(SHEETS) &: $(SHEET_CELLS:%=build/extracted/%.spice) $(LIBS) $(LEF) docs/skew-margins.md $(KIT_NETLISTS) \
-    $(wildcard benches/*.py) $(SOURCES) $(CHAR_INPUTS) | $(DONE)
+SHEET_INPUTS := $(foreach c,$(SHEET_CELLS),build/extracted/$(c).spice build/lef/$(c).lef \
+  $(foreach k,$(CORNERS),build/lib/cells/$(c).$(k).lib))
+$(SHEETS) &: $(SHEET_INPUTS) docs/skew-margins.md $(KIT_NETLISTS) $(wildcard benches/*.py) $(SOURCES) $(CHAR_INPUTS) \
+    | $(LIBS) $(DONE)
 	$(PY) -m ebbdelay.datasheet -j $(JOBS)
 
 views: layouts schematics lefs libs verilogs docs datasheets

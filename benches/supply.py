@@ -127,7 +127,7 @@ def liberty_step(path, cell):
     """The largest step that follows the edge, by the characteriser's rule: a fraction of the shorter of the input
     slew and X's transitions at this bench's point, read from the cell's A -> X tables (every side state's)."""
     try:
-        group = liberty.read(path).one("cell", cell, str(path))
+        group = liberty.read_cell(path, cell)
         output = next((name for name in OUTPUTS if group.find("pin", name)), OUTPUTS[0])
         edges = [liberty.bilinear(*liberty.table(timing.one(kind, where=str(path)), f"{path} {cell} {kind}"),
                                   delays.SLEW_NS, delays.LOAD_FF / 1000, f"{path} {cell} {kind}") * 1000

@@ -6,7 +6,8 @@ from pathlib import Path
 
 from conftest import ROOT, own_make_env
 
-VIEWS = {"gds", "reports", "cdl", "lef", "extracted", "lib", "verilog", "docs", "config", "cases"}  # make views' folders
+VIEWS = {"gds", "reports", "cdl", "lef", "extracted", "lib", "verilog", "docs", "config", "cases", "kit",
+         "datasheets"}  # make views' folders
 
 
 def skip(folder, names):

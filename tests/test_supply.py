@@ -361,7 +361,7 @@ def test_the_kit_s_sd3_delay_agrees_with_its_typical_liberty_within_5_percent(ex
     step = supply.liberty_step(typical, gate)
     _, _, points = supply.run_case("sd3", gate, (), 1.2, tmp_path / "lv.spice", netlist, tmp_path, step)
     delays, _ = supply.delays.cell_delay([p[:3] for p in points], 1.2, gate)
-    cell = liberty.read(typical).one("cell", gate)
+    cell = liberty.read_cell(typical, gate)
     timing = cell.one("pin", "X").one("timing")
     for edge, kind in (("rising", "cell_rise"), ("falling", "cell_fall")):
         table = liberty.table(timing.one(kind), kind)
@@ -398,3 +398,21 @@ def test_the_inverter_s_check_catches_the_load_inside_the_vss_sense(extracted, t
     planted = _inverter_in_a_copy(tmp_path / "planted", extracted, CASES / "supply" / "load_inside_vss_sense.patch")
     with pytest.raises(AssertionError, match=r"\('fall', 'fall'\)"):
         inverter_edges_and_rails(planted)
+
+
+# ---- One cell's group of a Liberty ----------------------------------------------------------------------------------
+
+def test_one_cell_s_group_equals_the_whole_library_s():
+    path = ROOT / "lib" / "ebbdelay_tt_3p3V_25C.lib"
+    for cell in ("ebd_dly2_1", "ebd_pdly2_1"):
+        assert liberty.read_cell(path, cell) == liberty.read(path).one("cell", cell)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("library (l) { cell (ebd_c_10) { area : 1; } }\n", "0 cell groups named ebd_c_1, not 1"),
+    ("library (l) { cell (ebd_c_1) { area : 1; \n", "the cell group ebd_c_1 is not closed"),
+])
+def test_a_missing_or_open_cell_group_fails(tmp_path, text, says):
+    (tmp_path / "c.lib").write_text(text)
+    with pytest.raises(liberty.CharError, match=says):
+        liberty.read_cell(tmp_path / "c.lib", "ebd_c_1")

@@ -309,6 +309,25 @@ def read(path):
     return parse(text, str(path))
 
 
+def read_cell(path, cell):
+    """The cell's group of a Liberty file, parsed alone: a kit's whole library is megabytes, which the parser takes
+    tens of seconds to read."""
+    try:
+        text = _strip_comments(Path(path).read_text())
+    except OSError as error:
+        raise CharError(f"{path}: can't be read ({error.strerror})") from None
+    found = re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*{{', text)
+    if not found:
+        raise CharError(f"{path}: 0 cell groups named {cell}, not 1")
+    depth = 1
+    for brace in re.finditer(r"[{}]", text[found.end():]):
+        depth += 1 if brace[0] == "{" else -1
+        if depth == 0:
+            group = text[found.start():found.end() + brace.end()]
+            return parse(f"library (cell) {{ {group} }}", str(path)).one("cell", cell, str(path))
+    raise CharError(f"{path}: the cell group {cell} is not closed")
+
+
 def numbers(text, where):
     try:
         return [float(x) for x in text.replace("\\", " ").split(",")]

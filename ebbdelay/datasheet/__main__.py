@@ -12,7 +12,6 @@ from .. import kit, resolve
 from ..cells import ManifestError
 from ..char import CharError, settings as char_settings
 from ..delay import GeneratorError
-from ..files import write_whole
 from ..rules import RuleError
 from . import runs, sheet as sheet_mod
 from .runs import DatasheetError
@@ -133,7 +132,11 @@ def commit():
 def write(s, folder, generator):
     """CELL.md and CELL.pdf in folder."""
     name = s.manifest.name
-    write_whole(Path(folder) / f"{name}.md", sheet_mod.markdown(s, generator))
+    # written whatever it held before, so that it is never older than the PDF beside it (one make target)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    partial = Path(folder) / f"{name}.md.partial"
+    partial.write_text(sheet_mod.markdown(s, generator))
+    partial.replace(Path(folder) / f"{name}.md")
     sheet_mod.pdf(s, Path(folder) / f"{name}.pdf", generator, commit())
     count = sheet_mod.pages(Path(folder) / f"{name}.pdf")
     if count != 1:
