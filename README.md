@@ -151,10 +151,10 @@ less the load's current on X's rise, I(VSS) less it on X's fall, the load's curr
 own. `ipeak_ua`, the greatest peak over cases, edges and both rails, is held by the specification's `supply_peak` (at
 most 400 uA); over 30 mismatch samples at tt its sigma/mean is held by `supply_peak_spread` (at most 0.10). Sign-off
 runs it on `ebd_dly2_1`, `ebd_stbuf_1` and each code of `ebd_pdly2_1`, and the generated cell's configuration on the
-user's cell alone. At ce684c1 (`make check`, SIGNOFF OPEN): `ipeak_ua` 277.1 uA (`ebd_pdly2_1` code 10, A's fall,
-into VSS, tt), its sigma/mean 0.0066 over the 30 samples; both rows met.
+user's cell alone. `signoff sim signoff/ebbdelay.toml supply` at c19936a: `ipeak_ua` 277.1 uA (`ebd_pdly2_1` code
+10, A's fall, into VSS, tt), its sigma/mean 0.0067 over the 30 samples; both rows met, as in `make check` at ab694a5.
 
-The peaks and charges below are from `python -m ebbdelay.datasheet` (`make datasheets`) at ce684c1, which runs the
+The peaks and charges below are from `python -m ebbdelay.datasheet` (`make datasheets`) at a3d7165, which runs the
 bench's code on the extracted cells and on the kit's 1.2 V delay gates (extracted from the kit's layout by `signoff
 extract signoff/kit/sg13g2_delays.toml`, simulated with `cornerMOSlv.lib`), A rise / A fall:
 
