@@ -301,17 +301,25 @@ vsupply VDD 0 3.3
 vpin_vdd VDD vdd_pin 0
 vpin_vss vss_pin 0 0
 va A 0 pulse(0 3.3 0.5n 0.333333333n 0.333333333n 19.666666667n 40n)
-cl out 0 10f
+vload out loaded 0
+cl loaded 0 10f
 .control
 set num_threads=1
 tran 5p 40.5n 0 5p
+let inner_vdd = i(vpin_vdd) - i(vload)
+let inner_vss = i(vpin_vss) + i(vload)
 meas tran vdd_rise max i(vpin_vdd) from=0.5n to=20.5n
 meas tran vdd_fall max i(vpin_vdd) from=20.5n to=40.5n
 meas tran vss_rise max i(vpin_vss) from=0.5n to=20.5n
 meas tran vss_fall max i(vpin_vss) from=20.5n to=40.5n
 meas tran q_rise integ i(vpin_vdd) from=0.5n to=20.5n
 meas tran q_fall integ i(vpin_vdd) from=20.5n to=40.5n
+meas tran int_vdd_rise max inner_vdd from=0.5n to=20.5n
+meas tran int_vdd_fall max inner_vdd from=20.5n to=40.5n
+meas tran int_vss_rise max inner_vss from=0.5n to=20.5n
+meas tran int_vss_fall max inner_vss from=20.5n to=40.5n
 echo "meas = $&vdd_rise $&vdd_fall $&vss_rise $&vss_fall $&q_rise $&q_fall"
+echo "inner = $&int_vdd_rise $&int_vdd_fall $&int_vss_rise $&int_vss_fall"
 quit
 .endc
 .end
@@ -322,11 +330,13 @@ def measured(folder, cell):
     netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     (folder / "meas.sp").write_text(MEAS.format(cell=cell, netlist=netlist, ports="A out vdd_pin vss_pin"))
     done = subprocess.run(["ngspice", "-b", "meas.sp"], cwd=folder, capture_output=True, text=True)
-    found = re.findall(r"^meas = (.+)$", done.stdout, re.M)
-    assert done.returncode == 0 and len(found) == 1, done.stdout[-2000:]
-    values = list(map(float, found[0].split()))
-    return {("rise", "vdd"): values[0], ("fall", "vdd"): values[1], ("rise", "vss"): values[2],
-            ("fall", "vss"): values[3], ("rise", "q"): values[4], ("fall", "q"): values[5]}
+    found = re.findall(r"^meas = (.+)$", done.stdout, re.M) + re.findall(r"^inner = (.+)$", done.stdout, re.M)
+    assert done.returncode == 0 and len(found) == 2, done.stdout[-2000:]
+    values = list(map(float, " ".join(found).split()))
+    keys = [(edge, what) for what in ("vdd", "vss") for edge in ("rise", "fall")]
+    keys += [("rise", "q"), ("fall", "q")] + [(edge, f"int_{rail}") for rail in ("vdd", "vss")
+                                             for edge in ("rise", "fall")]
+    return dict(zip(keys, values))
 
 
 @pytest.mark.parametrize("cell", ["ebd_inv_1", "ebd_dly2_1", "ebd_stbuf_1"])
@@ -338,6 +348,11 @@ def test_each_peak_and_charge_agrees_with_a_meas_deck_within_2_percent(extracted
         for rail in supply.RAILS:
             assert edges[edge]["peak"][rail][0] == pytest.approx(meas[edge, rail], rel=0.02), (edge, rail, step, meas)
         assert edges[edge]["charge"] == pytest.approx(meas[edge, "q"], rel=0.02), (edge, step, meas)
+        # the internal peak of the rail that carries the load's current on this edge
+        rail = "vdd" if edges[edge]["rises"] else "vss"
+        inner = edges[edge]["internal"][rail][0]
+        assert inner == pytest.approx(meas[edge, f"int_{rail}"], rel=0.02), (edge, rail, step, meas)
+        assert inner < 0.95 * edges[edge]["peak"][rail][0], (edge, rail, edges[edge])
 
 
 def test_x_s_rise_takes_its_load_s_charge_out_of_the_total(extracted, monkeypatch):

@@ -181,8 +181,9 @@ the supply, 2.75 times the kit's, and with the gate area of the slow stage and o
 
 Second checks (`tests/test_supply.py`): on `ebd_inv_1` the VDD peak falls on A's fall and the VSS peak on A's rise,
 and the check fails on a swapped edge or rail and on a copy of the bench whose load returns inside the VSS sense
-source (the deck of `delays`, design review W1); every peak and both charges of `ebd_inv_1`, `ebd_dly2_1` and
-`ebd_stbuf_1` at tt agree with a `.meas` deck written apart from the bench (a pulse source, 5 ps step) within 2 %;
+source (the deck of `delays`, design review W1); every peak, both charges and the internal peak of the rail that
+carries the load's current on each edge of `ebd_inv_1`, `ebd_dly2_1` and `ebd_stbuf_1` at tt agree with a `.meas`
+deck written apart from the bench (a pulse source, a 5 ps step, the load's own sense source) within 2 %;
 the internal charge of X's rise is the total less 10 fF x 3.3 V within 0.1 fC.
 
 **The datasheet** of each delay cell and the Schmitt buffer is one page: `build/datasheets/CELL.pdf`, with its
