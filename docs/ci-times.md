@@ -42,6 +42,12 @@ library (design review R8). Each run started from an empty `build/` in a fresh c
 | 2026-12-21 | 9882283 | `taskset -c 0,1 make check JOBS=2` (venv from PyPI; the same tests; `signoff run -j 2`), alone on the machine | 2 | 1600 s | SIGNOFF OPEN |
 | 2026-12-21 | 4ecc6b5 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (the benches' shared wave reader; the same tests and checks) | 8 | 689 s | SIGNOFF OPEN, exit 0 |
 | 2026-12-21 | 8dc2990 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (one transient deck for three benches; the same tests and checks; unit tests 501 s against 408 s at 4ecc6b5, with nothing else running) | 8 | 813 s | SIGNOFF OPEN, exit 0 |
+| 2026-12-21 | ce684c1 | `.ci/run` with HOME unset, `CI=true`, under `taskset -c 2-7` beside a 2-core `make check` (721 unit tests and 8 listed misses; bench `supply` new, with the 30 samples of `supply_peak_spread`, each case a probe run and a measured run; the datasheets in `make views`; `signoff run -j 6`, six faults) | 6 | 688 s | SIGNOFF OPEN, exit 0 |
+| 2026-12-21 | ce684c1 | `taskset -c 0,1 make check JOBS=2` beside it | 2 | 1442 s | SIGNOFF OPEN |
+| 2026-12-21 | ab694a5 | `.ci/run` with HOME unset, `CI=true`, under `taskset -c 2-7` beside a 2-core `make check` (732 unit tests; bench `supply`'s step from the Liberty, one run a case; each datasheet run parsed the kit's whole 1.7 MB Liberty) | 6 | 1110 s | SIGNOFF OPEN, exit 0 |
+| 2026-12-21 | ab694a5 | `taskset -c 0,1 make check JOBS=2` beside it | 2 | 1657 s | SIGNOFF OPEN |
+| 2026-12-21 | 3cb1545 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (735 unit tests and 8 listed misses; `signoff run -j 8`, six faults) | 8 | 354 s | SIGNOFF OPEN, exit 0 |
+| 2026-12-21 | 3cb1545 | `taskset -c 0,1 make check JOBS=2` (venv from PyPI; the same tests), alone on the machine | 2 | 845 s | SIGNOFF OPEN |
 
 Contents at 4e437aa: cells `ebd_inv_1`, `ebd_tap_1` and the fixture `ebd_case_break_1`; no characterisation
 yet (no transients). The longest checks were drc and abutment (10 to 15 s each on 8 cores) and the one fault.
@@ -187,3 +193,26 @@ cores `.ci/run` comes to about 1,250 + 55 s, about 1,300 s (22 minutes), over it
 budget and both projections are over it, as at 84ffcd1, so the issue that adds the fixed delays must first cut by
 count, as that record says.
 
+Contents at 3cb1545: the same cells, and three new costs. Bench `supply` runs one 40 ns transient a case (the four
+cases of `ebd_pdly2_1`, `ebd_dly2_1` and `ebd_stbuf_1`) at a step read from the cell's Liberty, at ss, at tt and in
+the 30 mismatch samples of `supply_peak_spread` at tt: 32 runs of 6 cases, 173 core-seconds (`signoff sim
+signoff/ebbdelay.toml supply` at c19936a, 36 s on 6 cores), against about 270 core-seconds when each case also ran a
+probe at the characteriser's ceiling step (ce684c1). The generated cell's configuration runs it on the user's cell
+alone, 32 runs of one case. The datasheets (`make datasheets`, in `make views`) run `supply`, `excursion` and `hyst` at
+tt and ss on each case and `supply` on the kit's three gates at two corners: 66 core-seconds, 15 s on 6 workers, once
+the kit's Liberty was read one cell at a time (each run had parsed all 1.7 MB of it, about 90 s of one core, which
+made the ab694a5 runs slow: the tests made the library's pages three times, in the tree's `make views` and in the two
+copies of `tests/test_make.py`, which did not copy the pages, and `make cell`'s page once). Sign-off's `spec` took 64 s on 8 cores and 234 s on 2; the unit tests 203 s and
+496 s; the two longest, the library's `make views` and the fresh-clone test, 69 and 57 s on 8 cores and 211 and 211 s
+on 2. These runs were much faster than the records above at 9882283 (738 and 1600 s), with no change that accounts
+for it in this landing: the machine ran nothing else, and the runs of ce684c1 and ab694a5 ran two clones side by
+side.
+
+Projection to 16 cells: bench `supply` and the datasheets grow with the delay cases, from 6 today to 17 (`ebd_dly1_1`,
+`ebd_dly3_1`, `ebd_hold_1` and the eight codes of `ebd_pdly3_1`): 173 x 17 / 6 = 490 and 66 x 17 / 6 = 187
+core-seconds, 438 more, about 220 s on 2 cores and 55 s on 8. With the growth that the record at 9882283 projected
+for the other parts (1,580 s on 2 cores, 562 s on 8, from costs measured on the slower runs, so an upper bound here),
+`taskset -c 0,1 make check` comes to about 845 + 1,580 + 220 = 2,645 s (44 minutes) of its 45, and `.ci/run` on 8
+cores to about 354 + 562 + 55 = 971 s (16 minutes) of its 20. Both are within budget; the 2-core one by one minute,
+so the issue that adds `ebd_pdly3_1` must still cut its index or side states first, as that record says. The cut
+made here was by count: one ngspice run a case in bench `supply`, not two.
