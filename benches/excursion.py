@@ -111,9 +111,7 @@ def charge(points, start, end):
 def run_case(case, cell, high, vdd, header, netlist, folder):
     """One case's transient in folder: its excursions (greatest first) and {rise, fall: charge (fC)}."""
     ports, inner = cell_nets(netlist, cell)
-    stray = [port for port in high if port not in ports]
-    if stray:
-        raise ExcursionError(f"{case}: {cell} has no port {' '.join(stray)} to hold at VDD")
+    spicebench.check_held(ports, high, case, cell, ExcursionError)
     wave = spicebench.run_deck(folder, f"excursion_{case}",
                                lambda name: deck(cell, ports, inner, high, vdd, header, netlist, name),
                                ExcursionError, f"{case} ({cell}): ")

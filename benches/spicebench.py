@@ -43,6 +43,13 @@ def ngspice(folder, deck, log, error, start=""):
         raise error(f"{start}ngspice failed (exit {done.returncode}); see {folder / log}")
 
 
+def check_held(ports, high, case, cell, error):
+    """Refuse inputs to hold at VDD that are no ports of the cell."""
+    stray = [port for port in high if port not in ports]
+    if stray:
+        raise error(f"{case}: {cell} has no port {' '.join(stray)} to hold at VDD")
+
+
 def run_deck(folder, stem, deck, error, start=""):
     """Write deck(the wave's file name) as folder/stem.sp, run it there, and return its wave, folder/stem.txt (any
     earlier one removed first)."""

@@ -144,9 +144,7 @@ def liberty_step(path, cell):
 def run_case(case, cell, high, vdd, header, netlist, folder, step_ps):
     """(step ps, {edge: edge figures}, wave) of one case at the largest step step_ps."""
     ports = cell_ports(netlist, cell, case)
-    stray = [port for port in high if port not in ports]
-    if stray:
-        raise SupplyError(f"{case}: {cell} has no port {' '.join(stray)} to hold at VDD")
+    spicebench.check_held(ports, high, case, cell, SupplyError)
     wave = spicebench.run_deck(folder, f"supply_{case}",
                                lambda name: deck(cell, ports, high, vdd, header, netlist, name, step_ps),
                                SupplyError, f"{case} ({cell}): ")

@@ -172,6 +172,12 @@ def test_a_garbled_or_cut_wave_fails_naming_the_case(tmp_path, text, says):
         supply.read_wave(tmp_path / "w.txt", "pdly2_11")
 
 
+def test_an_input_held_high_that_the_cell_lacks_fails(tmp_path):
+    with pytest.raises(supply.SupplyError, match="^chain: ebd_chain_1 has no port D5 to hold at VDD"):
+        supply.run_case("chain", "ebd_chain_1", ("D5",), VDD, tmp_path / "h", CHAIN, tmp_path, step_ps=20.0)
+    assert not list(tmp_path.glob("*.sp"))
+
+
 def test_an_ngspice_error_fails_naming_the_case(tmp_path, monkeypatch):
     folder = _ngspice_folder(tmp_path, monkeypatch)
     with pytest.raises(supply.SupplyError, match=r"^chain \(ebd_chain_1\): ngspice failed"):

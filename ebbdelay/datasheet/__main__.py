@@ -93,8 +93,14 @@ def tasks(sheets, kit_netlists, work):
 
 def simulate(sheets, kit_folder, work, jobs):
     """Each sheet's runs and the kit's gates', filled into the sheets."""
-    kit_netlists = {gate: needed(Path(kit_folder) / f"{gate}.spice",
-                                 f"extracted netlist of the kit's {gate} (make kit-gates)") for gate in runs.KIT_GATES}
+    kit_netlists = {gate: Path(kit_folder) / f"{gate}.spice" for gate in runs.KIT_GATES}
+    if not all(path.is_file() for path in kit_netlists.values()):
+        done = subprocess.run(["signoff", "extract", runs.KIT_CONFIG, "--to", str(kit_folder)], capture_output=True,
+                              text=True)
+        if done.returncode != 0:
+            raise DatasheetError(f"signoff extract {runs.KIT_CONFIG} failed: {(done.stdout + done.stderr)[-400:]}")
+    for gate, path in kit_netlists.items():
+        needed(path, f"extracted netlist of the kit's {gate} (signoff extract {runs.KIT_CONFIG})")
     areas = {gate: kit_area(gate) for gate in runs.KIT_GATES}
     work = Path(work).resolve()
     planned = tasks(sheets, kit_netlists, work)
