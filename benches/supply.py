@@ -129,8 +129,7 @@ def liberty_step(path, cell):
     try:
         group = liberty.read_cell(path, cell)
         output = next((name for name in OUTPUTS if group.find("pin", name)), OUTPUTS[0])
-        edges = [liberty.bilinear(*liberty.table(timing.one(kind, where=str(path)), f"{path} {cell} {kind}"),
-                                  delays.SLEW_NS, delays.LOAD_FF / 1000, f"{path} {cell} {kind}") * 1000
+        edges = [liberty.read_at(timing, kind, delays.SLEW_NS, delays.LOAD_FF / 1000, f"{path} {cell}") * 1000
                  for timing in group.one("pin", output, str(path)).find("timing")
                  if timing.attributes.get("related_pin") == "A"
                  for kind in ("rise_transition", "fall_transition")]

@@ -3,10 +3,11 @@ library's pages as make views builds them."""
 
 import itertools
 import re
+import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, own_make_env
 from ebbdelay import resolve
 from ebbdelay.datasheet import __main__ as datasheet, runs, sheet as sheet_mod
 from ebbdelay.datasheet.runs import DatasheetError
@@ -40,6 +41,14 @@ def test_a_cell_with_no_liberty_is_refused(tmp_path):
 def test_an_unknown_cell_is_refused(capsys):
     assert datasheet.main(["ebd_inv_1"]) == 1
     assert "ebd_inv_1: no delay cell of bench supply" in capsys.readouterr().err
+
+
+def test_make_s_pages_are_the_datasheet_s():
+    # the Makefile reads bench supply's cases with sed: a reformatted table must not drop a page
+    done = subprocess.run(["make", "-pnq", "datasheets"], cwd=ROOT, capture_output=True, text=True,
+                          env=own_make_env())
+    found = re.search(r"^SHEET_CELLS := (.*)$", done.stdout, re.M)
+    assert found and sorted(found[1].split()) == sorted(datasheet.library_cells()), done.stdout[-500:]
 
 
 def test_the_library_s_pages_are_bench_supply_s_cells():

@@ -385,8 +385,7 @@ def test_the_kit_s_sd3_delay_agrees_with_its_typical_liberty_within_5_percent(ex
     cell = liberty.read_cell(typical, gate)
     timing = cell.one("pin", "X").one("timing")
     for edge, kind in (("rising", "cell_rise"), ("falling", "cell_fall")):
-        table = liberty.table(timing.one(kind), kind)
-        expected = liberty.bilinear(*table, 0.2, 0.010)
+        expected = liberty.read_at(timing, kind, 0.2, 0.010, gate)
         assert delays[edge] * 1e9 == pytest.approx(expected, rel=0.05), (edge, delays, expected)
 
 

@@ -309,6 +309,13 @@ def read(path):
     return parse(text, str(path))
 
 
+def read_at(group, kind, slew_ns, load_pf, where=""):
+    """The group's table kind (cell_rise, fall_transition, ...) read at an input slew and a load, in the Liberty's
+    units (ns)."""
+    index_1, index_2, rows = table(group.one(kind, where=where), f"{where} {kind}")
+    return bilinear(index_1, index_2, rows, slew_ns, load_pf, f"{where} {kind}")
+
+
 def read_cell(path, cell):
     """The cell's group of a Liberty file, parsed alone: a kit's whole library is megabytes, which the parser takes
     tens of seconds to read."""

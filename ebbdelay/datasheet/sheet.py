@@ -15,7 +15,6 @@ SLEW_NS = supply.delays.SLEW_NS
 LOAD_FF = supply.delays.LOAD_FF
 SETTINGS = Path("char/ebbdelay.char.toml")
 SKEW_SECTIONS = ("mos_sf", "mos_fs")
-EDGE_WORDS = {"rise": "rise", "fall": "fall"}
 
 
 def short(path):
@@ -84,8 +83,7 @@ def timing_group(cell_group, manifest, high, where):
 
 def at_point(group, kind, where):
     """A table of the group read at the datasheet's point (ps)."""
-    index_1, index_2, rows = liberty.table(group.one(kind, where=where), f"{where} {kind}")
-    return liberty.bilinear(index_1, index_2, rows, SLEW_NS, LOAD_FF / 1000, f"{where} {kind}") * 1000
+    return liberty.read_at(group, kind, SLEW_NS, LOAD_FF / 1000, where) * 1000
 
 
 def timing(sheet, corner, high):
