@@ -49,6 +49,7 @@ library (design review R8). Each run started from an empty `build/` in a fresh c
 | 2026-12-21 | 3cb1545 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (735 unit tests and 8 listed misses; `signoff run -j 8`, six faults) | 8 | 354 s | SIGNOFF OPEN, exit 0 |
 | 2026-12-21 | 3cb1545 | `taskset -c 0,1 make check JOBS=2` (venv from PyPI; the same tests), alone on the machine | 2 | 845 s | SIGNOFF OPEN |
 | 2026-12-21 | 33e47b8 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (736 unit tests and 8 listed misses; `signoff run -j 8`, six faults) | 8 | 377 s | SIGNOFF OPEN, exit 0 |
+| 2026-12-21 | e05e081 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (737 unit tests and 8 listed misses; `signoff run -j 8`, six faults) | 8 | 358 s | SIGNOFF OPEN, exit 0 |
 
 Contents at 4e437aa: cells `ebd_inv_1`, `ebd_tap_1` and the fixture `ebd_case_break_1`; no characterisation
 yet (no transients). The longest checks were drc and abutment (10 to 15 s each on 8 cores) and the one fault.
