@@ -169,7 +169,7 @@ BLOCK ?= build/block
 BLOCK_SRC := $(BLOCK)/src
 BLOCK_SETTINGS := $(addprefix $(BLOCK_SRC)/,library.tcl tracks.tcl tapcell.tcl pdn.tcl fills.tcl)
 BLOCK_RUNS = $(BLOCK)/report.txt $(filter-out $(BLOCK)/report.txt,$(wildcard build/block-2core/report.txt))
-MANIFESTS := $(wildcard cells/*/cell.toml)
+MANIFESTS := $(wildcard cells/*/cell.toml) $(TABLE)
 
 .PHONY: block block-2core block-commit
 

@@ -8,7 +8,9 @@ import spicebench
 
 # case: (cell, inputs held at VDD); every other input but A is held at 0 V
 CASES = {
+    "dly1": ("ebd_dly1_1", ()),
     "dly2": ("ebd_dly2_1", ()),
+    "dly3": ("ebd_dly3_1", ()),
     "stbuf": ("ebd_stbuf_1", ()),
     "pdly2_00": ("ebd_pdly2_1", ()),
     "pdly2_01": ("ebd_pdly2_1", ("D0",)),

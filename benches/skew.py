@@ -67,11 +67,13 @@ class Entry:
 
 
 def entries(root="."):
-    """The run's cells in order: ebd_stbuf_1, the cell table's Schmitt-on cells, each code of ebd_pdly2_1 (held to
-    pdly_margin's limit, which sign-off reads on code 11)."""
+    """The run's cells in order: ebd_stbuf_1, the cell table's Schmitt-on cells (each held to its own trigger row,
+    dly3_trigger_margin for ebd_dly3_1), each code of ebd_pdly2_1 (held to pdly_margin's limit, which sign-off reads
+    on code 11)."""
     table = [p.name for p in delay.read_table(Path(root) / TABLE) if p.schmitt == "on"]
     return [Entry("ebd_stbuf_1", None, hyst.PORTS, (), LIMITS, "stbuf_margin"),
-            *(Entry(name, "trig", hyst.PORTS, (), BENCHES, "dly2_trigger_margin") for name in table),
+            *(Entry(name, "trig", hyst.PORTS, (), BENCHES, f"{name[4:].rsplit('_', 1)[0]}_trigger_margin")
+              for name in table),
             *(Entry("ebd_pdly2_1", "trig", PDLY_PORTS, high, LIMITS, "pdly_margin", code)
               for code, high in PDLY_CODES.items())]
 
@@ -116,11 +118,6 @@ def header(section, vdd, temp, folder):
     """header.spice of a point: the hv models at section, the temperature, the supply."""
     return "\n".join([f"* skew: cornerMOShv.lib section {section} ({ABOUT.get(section, '')}), {vdd:g} V, {temp:g} C",
                       f'.lib "{Path(folder) / LIBRARY}" {section}', f".temp {temp:g}", f".param vdd={vdd:g}", ""])
-
-
-def spiceinit(folder):
-    """A worker's ngspice start-up file: one thread, the kit's PSP model."""
-    return f"set num_threads=1\nosdi {Path(folder) / PSP}\n"
 
 
 def point_name(section, vdd, temp):
@@ -169,7 +166,7 @@ def start_worker(counter, work, folder):
         number = counter.value
     own = Path(work) / f"worker{number}"
     own.mkdir(parents=True, exist_ok=True)
-    (own / ".spiceinit").write_text(spiceinit(folder))
+    (own / ".spiceinit").write_text(f"set num_threads=1\nosdi {Path(folder) / PSP}\n")
     os.environ["SPICE_USERINIT_DIR"] = str(own)
     os.environ["PDK"] = KIT  # the kit's start-up file, if ngspice reads it, loads from $PDK_ROOT/$PDK
     WORKER["models"] = folder
@@ -246,7 +243,6 @@ def ngspice_version():
 
 
 def digest(path):
-    """The first 12 hex digits of the file's sha256."""
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
 
 

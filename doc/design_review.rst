@@ -2,7 +2,7 @@ Design review: the project's table
 ==================================
 
 The findings of "ebbdelay — design review of the architecture" (R1–R10 of its first round, S1–S5, T1–T5 and V1–V5
-of its second to fourth turns, and W1, W2 and W4 of its fifth) and cases 1 and 2 of the plan's second review (C1, C2) have a row each below, with the
+of its second to fourth turns, and W1, W2 and W4 of its fifth), cases 1 and 2 of the plan's second review (C1, C2) and the fixed-delay ladder (L1) have a row each below, with the
 failing case in short, the fix, and the test, check or run that shows the fix holds. Severity is high where a faulty
 cell, view or Liberty could pass sign-off or ship, medium where a check, build or user command fails or cannot run or
 the CI budget is broken, and low where only cost or documentation is at stake.
@@ -287,3 +287,17 @@ the CI budget is broken, and low where only cost or documentation is at stake.
      - ``rebuilt`` of ``docs/datasheets/*.md`` in ``make check`` at ce684c1, and
        ``tests/test_datasheet.py::test_each_library_page_is_one_page_with_the_kit_s_gate`` (no commit in the
        Markdown).
+   * - L1
+     - The ladder held one fixed delay, ``ebd_dly2_1``, so ``dly1_delay``, ``dly3_delay`` and ``dly_ordering``
+       could not be measured. The generator's fastest Schmitt-on cell is 1.247 ns at ss, past ``dly1_delay``'s
+       1.0 ns.
+     - medium
+     - ``ebd_dly1_1`` (one stage, 0.5 um, inverter-pair output) and ``ebd_dly3_1`` (one stage, 7.0 um, trigger) are
+       rows of the cell table, chosen by "Sizing study of the fixed delays". Bench ``delays`` prints ``dly1_ns``,
+       ``dly3_ns`` and ``ratio_min``, and ``ebd_dly3_1``'s trigger has its own margin row. Each cell's delay per
+       area below the kit's ``sg13g2_dlygate4sd3_1`` is a listed miss.
+     - ``signoff run`` on a clean clone of @@RUN@@: ``dly1_delay`` 0.589 / 0.947 ns, ``dly3_delay`` 2.361 /
+       3.764 ns (tt / ss), ``dly_ordering`` 1.963, ``dly3_trigger_margin`` 0.263, ``node_excursion`` 0.315 V.
+       ``tests/test_delays.py::test_dly3_s_bench_agrees_with_the_tt_liberty_within_1_percent``,
+       ``::test_ratio_min_by_hand_from_the_tt_liberty``, ``::test_a_delay_just_past_each_limit`` and
+       ``::test_ordering_just_past_1_5``.

@@ -52,7 +52,8 @@ def test_cells_are_found_from_their_manifests():
     table = tomllib.loads((ROOT / "cells" / "generated.toml").read_text())["cell"]
     assert [m.name for m in library] == sorted([p.parent.name for p in (ROOT / "cells").glob("*/cell.toml")]
                                                + [row["name"] for row in table])
-    assert [m.name for m in library if m.generated] == [row["name"] for row in table] == ["ebd_dly2_1"]
+    assert [m.name for m in library if m.generated] == [row["name"] for row in table] == [
+        "ebd_dly1_1", "ebd_dly2_1", "ebd_dly3_1"]
     assert [m.name for m in fixtures] == ["ebd_case_break_1"]
     assert all(not m.fixture and m.lef_class.startswith("CORE") for m in library)
     assert all(m.fixture and m.lef_class == "BLOCK" for m in fixtures)

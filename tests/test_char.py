@@ -263,18 +263,20 @@ def test_planned_count_of_the_landed_library(s):
     library, _ = resolve.find(ROOT)
     logic = [m for m in library if m.outputs]
     probes, grid, leakage = planned(logic, s)
-    # The count at most. ebd_dly2_1, ebd_inv_1 and ebd_stbuf_1: one arc each, one side state; 13 ladder loads and 2
-    # scouts at the largest load, and 7 x 7 grid points, for each cell at 2 corners: 3 x 2 x 15 = 90 probes,
-    # 3 x 2 x 49 = 294 grid points. ebd_pdly2_1: one arc A -> X of 4 side states (D0, D1), 4 x 15 = 60 probes and one
-    # capacitance run for each of D0 and D1, 62 a corner, 124 at 2 corners; every side state on the grid, 4 x 49 = 196
-    # a corner, 392. Probes 90 + 124 = 214, grid 294 + 392 = 686; one leakage run a cell and corner, 4 x 2 = 8.
-    assert [m.name for m in logic] == ["ebd_dly2_1", "ebd_inv_1", "ebd_pdly2_1", "ebd_stbuf_1"]
-    assert (probes, grid, leakage) == (214, 686, 8)
+    # The count at most. The three fixed delays, ebd_inv_1 and ebd_stbuf_1: one arc each, one side state; 13 ladder
+    # loads and 2 scouts at the largest load, and 7 x 7 grid points, for each cell at 2 corners: 5 x 2 x 15 = 150
+    # probes, 5 x 2 x 49 = 490 grid points. ebd_pdly2_1: one arc A -> X of 4 side states (D0, D1), 4 x 15 = 60 probes
+    # and one capacitance run for each of D0 and D1, 62 a corner, 124 at 2 corners; every side state on the grid,
+    # 4 x 49 = 196 a corner, 392. Probes 150 + 124 = 274, grid 490 + 392 = 882; one leakage run a cell and corner,
+    # 6 x 2 = 12.
+    assert [m.name for m in logic] == ["ebd_dly1_1", "ebd_dly2_1", "ebd_dly3_1", "ebd_inv_1", "ebd_pdly2_1",
+                                       "ebd_stbuf_1"]
+    assert (probes, grid, leakage) == (274, 882, 12)
     # Bound for the landed library: at the 1 s a transient of the design's budget, 2,400 transients take 20 minutes
     # on 2 cores, within the 45 minutes of make check (design review R8).
     assert probes + grid <= 2400
-    assert arcs.plan_text(logic, s) == ("at most 900 transients (214 probes, 686 grid points) and 8 leakage runs: "
-                                        "4 logic cells at 2 corners")
+    assert arcs.plan_text(logic, s) == ("at most 1156 transients (274 probes, 882 grid points) and 12 leakage runs: "
+                                        "6 logic cells at 2 corners")
 
 
 def test_planned_count_of_a_conditional_arc_and_its_code_pins(s):

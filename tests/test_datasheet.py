@@ -1,6 +1,3 @@
-"""The datasheets (python -m ebbdelay.datasheet): their refusals, their picks, the skew report's reading, and the
-library's pages as make views builds them."""
-
 import itertools
 import re
 import subprocess
@@ -8,10 +5,11 @@ import subprocess
 import pytest
 
 from conftest import ROOT, own_make_env
-from ebbdelay import resolve
+from ebbdelay import delay, resolve
 from ebbdelay.datasheet import __main__ as datasheet, runs, sheet as sheet_mod
 from ebbdelay.datasheet.runs import DatasheetError
 
+PAIR_CELLS = {p.name for p in delay.read_table(ROOT / "cells" / "generated.toml") if p.schmitt == "off"}
 LIBERTY = {"tt": ROOT / "lib" / "ebbdelay_tt_3p3V_25C.lib", "ss": ROOT / "lib" / "ebbdelay_ss_3p0V_125C.lib"}
 DLY2 = "ebd_dly2_1"
 
@@ -52,7 +50,7 @@ def test_make_s_pages_are_the_datasheet_s():
 
 
 def test_the_library_s_pages_are_bench_supply_s_cells():
-    assert datasheet.library_cells() == ["ebd_dly2_1", "ebd_stbuf_1", "ebd_pdly2_1"]
+    assert datasheet.library_cells() == ["ebd_dly1_1", "ebd_dly2_1", "ebd_dly3_1", "ebd_stbuf_1", "ebd_pdly2_1"]
     cases = datasheet.cases_of(manifest("ebd_pdly2_1"))
     assert [(case, code) for case, code, _ in cases] == [("pdly2_00", "00"), ("pdly2_01", "01"), ("pdly2_10", "10"),
                                                          ("pdly2_11", "11")]
@@ -160,6 +158,9 @@ def test_each_library_page_is_one_page_with_the_kit_s_gate(library_views, cell):
     text = (ROOT / "build" / "datasheets" / f"{cell}.md").read_text()
     assert re.search(r"^\| sg13g2_dlygate4sd[123]_1 \| tt, 1\.2 V, 25 C \|", text, re.M)
     assert "commit" not in text and str(ROOT) not in text
+    pair = cell in PAIR_CELLS
+    window = "Output pair's switching point" if pair else "Trigger window"
     for heading in ("Pins", "Delay, transition and leakage", "Supply current and charge per edge", "Node excursion",
-                    "Trigger window", "Margins at the skew corners", "Beside the kit's nearest delay gate"):
+                    window, *([] if pair else ["Margins at the skew corners"]), "Beside the kit's nearest delay gate"):
         assert f"\n## {heading}\n" in text
+    assert ("An inverter pair has no hysteresis" in text) is pair

@@ -1,11 +1,9 @@
-"""Bench delays (benches/delays.py): its figures from hand-made waves, its refusals, and one ngspice run of its deck
-on a hand-written delay cell (tests/cases/delays/dly_cell.sp) against a .meas deck written apart from the bench."""
-
 import importlib.util
 import os
 import re
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -75,8 +73,36 @@ def test_ratio_min_waits_for_all_three_delays():
         "hold_ns", "dly1_ns", "dly2_ns", "dly3_ns", "ratio_min"]
 
 
-def test_today_s_table_is_dly2_alone():
-    assert delays.FIGURES == {"ebd_dly2_1": "dly2_ns"} and delays.ports("ebd_dly2_1") == ["A", "X", "VDD", "VSS"]
+def test_the_table_holds_the_three_fixed_delays():
+    assert delays.FIGURES == {"ebd_dly1_1": "dly1_ns", "ebd_dly2_1": "dly2_ns", "ebd_dly3_1": "dly3_ns"}
+    assert all(delays.ports(cell) == ["A", "X", "VDD", "VSS"] for cell in delays.FIGURES)
+
+
+# Each row on figures from hand-made waves: just inside its limit passes, just past it fails.
+LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "ebbdelay.limits.toml").read_text())["spec"]}
+
+
+def holds(row, value):
+    limit = LIMITS[row]
+    return limit.get("min", -np.inf) <= value <= limit.get("max", np.inf)
+
+
+@pytest.mark.parametrize("row, inside, past", [
+    ("dly1_delay", 0.5005, 0.4995), ("dly1_delay", 0.9995, 1.0005),
+    ("dly3_delay", 2.0005, 1.9995), ("dly3_delay", 3.9995, 4.0005),
+])
+def test_a_delay_just_past_each_limit(row, inside, past):
+    figure = LIMITS[row]["figure"].split(".")[1]
+    for value, verdict in ((inside, True), (past, False)):
+        printed = delays.figures({figure: delays.cell_delay(wave(value, value / 2), VDD, "c")[1]})
+        assert printed[figure] == pytest.approx(value, abs=1e-6) and holds(row, printed[figure]) is verdict
+
+
+@pytest.mark.parametrize("dly1, dly2, dly3", [(0.6, 0.9005, 1.8), (0.6, 1.2, 1.7995), (0.6, 0.8995, 1.8)])
+def test_ordering_just_past_1_5(dly1, dly2, dly3):
+    ratio = delays.figures({"dly1_ns": dly1, "dly2_ns": dly2, "dly3_ns": dly3})["ratio_min"]
+    assert ratio == pytest.approx(min(dly2 / dly1, dly3 / dly2), abs=1e-12)
+    assert holds("dly_ordering", ratio) is (min(dly2 / dly1, dly3 / dly2) >= 1.5)
 
 
 def test_deck_holds_the_slew_load_step_and_half_periods():
@@ -255,18 +281,33 @@ quit
 """
 
 
-def test_bench_agrees_with_a_meas_deck_within_1_percent(tmp_path, monkeypatch):
-    folder = _ngspice_folder(tmp_path, monkeypatch)
-    netlist = CASES / "delays" / "dly_cell.sp"
+def run_bench(folder, cells):
+    """The bench as sign-off runs it, on the hand-written cell under each name of cells: (exit code, printed, stderr)."""
+    netlist = folder / "cells.spice"
+    text = (CASES / "delays" / "dly_cell.sp").read_text()
+    netlist.write_text("".join(text.replace("ebd_dly2_1", cell) for cell in cells))
     env = dict(os.environ, SIGNOFF_VDD="3.3", SIGNOFF_HEADER=str(folder / "header.spice"),
                SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder))
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "delays.py")], cwd=ROOT, env=env,
                           capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    printed = re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)
-    assert [name for name, _ in printed] == ["dly2_ns"] and done.stdout.count("\n") == 1, done.stdout
-    bench = float(printed[0][1])
-    assert len(printed[0][1].replace(".", "").lstrip("0")) <= 6  # 6 significant digits
+    return done.returncode, re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M), done.stderr
+
+
+def test_a_netlist_without_one_of_the_cells_fails_naming_it(tmp_path, monkeypatch):
+    code, printed, err = run_bench(_ngspice_folder(tmp_path, monkeypatch), ["ebd_dly1_1", "ebd_dly2_1"])
+    assert code == 1 and printed == [] and "ebd_dly3_1: " in err and "no .subckt ebd_dly3_1" in err, err
+
+
+def test_bench_agrees_with_a_meas_deck_within_1_percent(tmp_path, monkeypatch):
+    folder = _ngspice_folder(tmp_path, monkeypatch)
+    code, printed, err = run_bench(folder, delays.FIGURES)
+    assert code == 0, err
+    assert [name for name, _ in printed] == ["dly1_ns", "dly2_ns", "dly3_ns", "ratio_min"], printed
+    values = dict(printed)
+    assert values["dly1_ns"] == values["dly2_ns"] == values["dly3_ns"] and float(values["ratio_min"]) == 1.0
+    bench = float(values["dly2_ns"])
+    assert len(values["dly2_ns"].replace(".", "").lstrip("0")) <= 6  # 6 significant digits
+    netlist = CASES / "delays" / "dly_cell.sp"
 
     (folder / "cell.sp").write_text(netlist.read_text())
     (folder / "meas.sp").write_text(MEAS)
@@ -281,20 +322,35 @@ def test_bench_agrees_with_a_meas_deck_within_1_percent(tmp_path, monkeypatch):
 
 from ebbdelay.char import liberty  # noqa: E402
 from ebbdelay.char.liberty import bilinear  # noqa: E402
+from ebbdelay import kit  # noqa: E402
+
+KIT_TT = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 LIBERTIES = [ROOT / "lib" / "ebbdelay_tt_3p3V_25C.lib", ROOT / "lib" / "ebbdelay_ss_3p0V_125C.lib"]
 EXTRACTED = ROOT / "build" / "extracted" / "ebd_dly2_1.spice"
 
 
 @pytest.fixture(scope="module")
-def extracted_run(tmp_path_factory):
-    """The bench's run_cell on the extracted ebd_dly2_1 (make extracted first: CI starts from a clean clone):
-    ({edge: delay (ns)}, slower (ns))."""
+def extracted(tmp_path_factory):
+    """The bench's run_cell on an extracted cell (make extracted first: CI starts from a clean clone), each cell
+    once: cell -> ({edge: delay (ns)}, slower (ns))."""
     subprocess.run(["make", "extracted"], cwd=ROOT, check=True)
-    with pytest.MonkeyPatch.context() as patch:
-        folder = _ngspice_folder(tmp_path_factory.mktemp("extracted"), patch)
-        edges, slower = delays.run_cell("ebd_dly2_1", VDD, folder / "header.spice", EXTRACTED, folder)
-    return {edge: value / NS for edge, value in edges.items()}, slower
+    found = {}
+
+    def run(cell):
+        if cell not in found:
+            with pytest.MonkeyPatch.context() as patch:
+                folder = _ngspice_folder(tmp_path_factory.mktemp(cell), patch)
+                edges, slower = delays.run_cell(cell, VDD, folder / "header.spice",
+                                                EXTRACTED.with_name(f"{cell}.spice"), folder)
+            found[cell] = {edge: value / NS for edge, value in edges.items()}, slower
+        return found[cell]
+    return run
+
+
+@pytest.fixture(scope="module")
+def extracted_run(extracted):
+    return extracted("ebd_dly2_1")
 
 
 def arc_tables(library, cell, where, output="X", related="A"):
@@ -342,6 +398,51 @@ def test_a_liberty_without_the_cell_or_the_arc_fails_naming_it():
         arc_tables(bare, "ebd_dly2_1", "bare.lib")
     with pytest.raises(AssertionError, match="bare.lib: 0 cells ebd_dly2_3, not 1"):
         arc_tables(bare, "ebd_dly2_3", "bare.lib")
+
+
+def liberty_delays(cell, path=LIBERTIES[0]):
+    """{edge: delay (ns)} of the cell's A -> X arc at 0.2 ns and 10 fF; the Liberty's rise is X rising, on A rising."""
+    tables = arc_tables(liberty.read(path), cell, path.name)
+    return {edge: bilinear(*tables[kind], delays.SLEW_NS, delays.LOAD_FF / 1000)
+            for edge, kind in (("rising", "cell_rise"), ("falling", "cell_fall"))}
+
+
+def test_dly3_s_bench_agrees_with_the_tt_liberty_within_1_percent(extracted):
+    edges, slower = extracted("ebd_dly3_1")
+    lib = liberty_delays("ebd_dly3_1")
+    for edge in delays.EDGES:
+        assert edges[edge] == pytest.approx(lib[edge], rel=0.01), (edge, edges, lib)
+    assert slower == pytest.approx(max(lib.values()), rel=0.01), (slower, lib)
+
+
+def test_ratio_min_by_hand_from_the_tt_liberty():
+    # slower edges at 0.2 ns and 10 fF: dly1 0.5889, dly2 1.1585, dly3 2.3605 ns; by hand 1.1585 / 0.5889 = 1.967
+    # and 2.3605 / 1.1585 = 2.038, so dly2 over dly1 sets it
+    slower = {figure: max(liberty_delays(cell).values()) for cell, figure in delays.FIGURES.items()}
+    assert slower == pytest.approx({"dly1_ns": 0.5889, "dly2_ns": 1.1585, "dly3_ns": 2.3605}, abs=0.0002)
+    assert delays.figures(slower)["ratio_min"] == pytest.approx(1.967, abs=0.001)
+
+
+def kit_per_area():
+    """sg13g2_dlygate4sd3_1's slower edge over its area at 0.2 ns and 10 fF, from the kit's typical Liberty."""
+    path = kit.path(KIT_TT, "typical Liberty", AssertionError)
+    group = liberty.read_cell(path, "sg13g2_dlygate4sd3_1")
+    arc = next(t for t in group.one("pin", "X").find("timing") if t.attributes.get("related_pin") == "A")
+    slower = max(liberty.read_at(arc, kind, delays.SLEW_NS, delays.LOAD_FF / 1000) for kind in ("cell_rise", "cell_fall"))
+    return slower * 1000 / float(group.attributes["area"])
+
+
+def test_the_kit_s_sd3_gives_29_4_ps_per_um2():
+    assert kit_per_area() == pytest.approx(29.4, abs=0.05)
+
+
+@pytest.mark.parametrize("cell", [
+    pytest.param("ebd_dly1_1", marks=pytest.mark.xfail(strict=True, reason="todo:miss:dly1_delay_per_area: 17.4 ps/um2")),
+    pytest.param("ebd_dly3_1", marks=pytest.mark.xfail(strict=True, reason="todo:miss:dly3_delay_per_area: 26.4 ps/um2")),
+])
+def test_each_fixed_delay_s_delay_per_area_reaches_the_kit_s_sd3(cell):
+    area = float(liberty.read(LIBERTIES[0]).one("cell", cell).attributes["area"])
+    assert max(liberty_delays(cell).values()) * 1000 / area >= kit_per_area()
 
 
 def test_bench_agrees_with_the_tt_liberty_within_5_percent(extracted_run):

@@ -120,11 +120,14 @@ def test_deck_holds_the_code_the_probes_and_the_delays_stimulus():
 
 
 def test_the_case_table():
-    assert list(excursion.CASES) == ["dly2", "stbuf", "pdly2_00", "pdly2_01", "pdly2_10", "pdly2_11"]
+    assert list(excursion.CASES) == ["dly1", "dly2", "dly3", "stbuf", "pdly2_00", "pdly2_01", "pdly2_10", "pdly2_11"]
     assert excursion.CASES["pdly2_10"] == ("ebd_pdly2_1", ("D1",))
 
 
 # ---- Refusals ----------------------------------------------------------------------------------------------------
+
+OTHER_DELAYS = "".join(f".subckt {cell} A X VDD VSS\nC1 A n 1f\n.ends\n" for cell in ("ebd_dly1_1", "ebd_dly3_1"))
+
 
 @pytest.mark.parametrize("text, says", [
     (".subckt ebd_dly2_1 A X VDD VSS\nC1 A X 1f\nR1 X VDD 1k\n.ends\n", "ebd_dly2_1: .* has no inner net"),
@@ -132,7 +135,7 @@ def test_the_case_table():
     (".subckt ebd_dly2_1 A X VDD VSS\nL1 A n 1n\n.ends\n", "ebd_dly2_1: can't tell the nets of the element line 'L1"),
 ])
 def test_a_bad_netlist_fails_before_any_run(tmp_path, text, says):
-    (tmp_path / "cells.spice").write_text(text)
+    (tmp_path / "cells.spice").write_text(OTHER_DELAYS + text)
     with pytest.raises(excursion.ExcursionError, match=says):
         excursion.run(VDD, tmp_path / "none.spice", tmp_path / "cells.spice", tmp_path)
     assert not list(tmp_path.glob("*.sp"))

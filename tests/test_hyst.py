@@ -1,8 +1,3 @@
-"""Bench hyst (benches/hyst.py): its figures from hand-made sweeps, its refusals, a second check of its DC
-sweeps against a slow triangle transient (tests/cases/hyst/triangle.sp) on the committed schematic of ebd_stbuf_1, and
-its --node mode (the trigger's own input inside a cell) on a hand-written delay cell (tests/cases/hyst/trigger_cell.sp)
-against a sweep of that trigger alone."""
-
 import importlib.util
 import os
 import re
@@ -85,9 +80,10 @@ def test_no_supply_fails():
         hyst.figures(sweep(1.0, True), sweep(0.5, False), 0.0)
 
 
-# Each row of the specification on the bench's figures, read from the locked limits file: a window 2 mV inside the
+# Each row on the bench's figures, read from the locked limits and the project's own rows: a window 2 mV inside the
 # limit passes it and one 2 mV past it does not.
-LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "ebbdelay.limits.toml").read_text())["spec"]}
+LIMITS = {row["name"]: row for name in ("ebbdelay.limits.toml", "ebbdelay.benches.toml")
+          for row in tomllib.loads((ROOT / "signoff" / name).read_text())["spec"]}
 
 
 @pytest.mark.parametrize("row, inside, past", [
@@ -96,6 +92,9 @@ LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "ebbdela
     ("stbuf_hysteresis", (2.2, 2.2 - 0.2 * VDD - 0.002), (2.2, 2.2 - 0.2 * VDD + 0.002)),
     ("stbuf_margin", (2.2, 0.2 * VDD + 0.002), (2.2, 0.2 * VDD - 0.002)),       # vhl the smaller
     ("stbuf_margin", (0.8 * VDD - 0.002, 1.2), (0.8 * VDD + 0.002, 1.2)),       # vdd - vlh the smaller
+    ("dly2_trigger_margin", (2.2, 0.2 * VDD + 0.002), (2.2, 0.2 * VDD - 0.002)),
+    ("dly3_trigger_margin", (2.2, 0.2 * VDD + 0.002), (2.2, 0.2 * VDD - 0.002)),
+    ("dly3_trigger_margin", (0.8 * VDD - 0.002, 1.2), (0.8 * VDD + 0.002, 1.2)),
 ])
 def test_a_window_just_past_each_limit(row, inside, past):
     limit = LIMITS[row]

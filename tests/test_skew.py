@@ -1,6 +1,3 @@
-"""The skew-corner margin run (benches/skew.py): its least margin, its limits and misses, latches, its refusals, the
-decks and headers it writes, and one real point on the committed schematic of ebd_stbuf_1 at mos_sf."""
-
 import functools
 import re
 
@@ -10,7 +7,7 @@ import hyst
 import skew
 from conftest import CASES, ROOT
 
-STBUF, TABLE_CELL, PDLY = "ebd_stbuf_1", "ebd_dly2_1", "ebd_pdly2_1"
+STBUF, TABLE_CELL, DLY3, PDLY = "ebd_stbuf_1", "ebd_dly2_1", "ebd_dly3_1", "ebd_pdly2_1"
 
 
 @functools.cache
@@ -46,9 +43,9 @@ def test_the_run_s_cells_come_from_the_table(tmp_path):
         '[[cell]]\nname = "ebd_dlya_1"\nstages = 2\nlength = 1.0\nschmitt = "off"\n\n'
         '[[cell]]\nname = "ebd_dlyb_1"\nstages = 1\nlength = 1.0\nschmitt = "on"\n')
     found = [(e.name, e.node, e.row) for e in skew.entries(tmp_path)]
-    assert found == [(STBUF, None, "stbuf_margin"), ("ebd_dlyb_1", "trig", "dly2_trigger_margin"),
+    assert found == [(STBUF, None, "stbuf_margin"), ("ebd_dlyb_1", "trig", "dlyb_trigger_margin"),
                      *((f"{PDLY} code {code}", "trig", "pdly_margin") for code in ("00", "01", "10", "11"))]
-    assert [e.cell for e in library()] == [STBUF, TABLE_CELL, *[PDLY] * 4]  # the library's table today
+    assert [e.cell for e in library()] == [STBUF, TABLE_CELL, DLY3, *[PDLY] * 4]  # the library's table today
 
 
 def test_each_code_holds_its_bits_at_vdd():
@@ -65,7 +62,7 @@ def test_least_margin_is_the_least_point_in_any_order(margins):
 
 def test_limits_are_the_rows_min():
     assert [(e.cell, skew.limit(ROOT, e.rows, e.row)) for e in library()] == [
-        (STBUF, 0.20), (TABLE_CELL, 0.20), *[(PDLY, 0.15)] * 4]
+        (STBUF, 0.20), (TABLE_CELL, 0.20), (DLY3, 0.20), *[(PDLY, 0.15)] * 4]
 
 
 @pytest.mark.parametrize("cell", [STBUF, TABLE_CELL, PDLY])
@@ -91,16 +88,16 @@ def test_a_missing_netlist_fails_naming_the_file(tmp_path, capsys):
 
 
 def test_the_full_list_fails_on_the_missing_pdly_netlist(tmp_path, capsys):
-    for cell in (STBUF, TABLE_CELL):
+    for cell in (STBUF, TABLE_CELL, DLY3):
         (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} A X VDD VSS\nxm1 X trig VSS VSS n\n.ends\n")
     code, _, err = run(tmp_path, capsys, "--extracted", str(tmp_path))
     assert code == 1 and f"{tmp_path / 'ebd_pdly2_1.spice'}: no such netlist" in err
-    assert "ebd_stbuf_1.spice" not in err and "ebd_dly2_1.spice" not in err
+    assert all(f"{cell}.spice" not in err for cell in (STBUF, TABLE_CELL, DLY3))
 
 
 def test_an_unknown_cell_is_refused(tmp_path, capsys):
     code, out, err = run(tmp_path, capsys, "--cells", "ebd_stbuf_1,ebd_nope_1")
-    assert code == 1 and "--cells: ebd_nope_1 not in the run's list (ebd_stbuf_1, ebd_dly2_1, ebd_pdly2_1)" in err
+    assert code == 1 and "--cells: ebd_nope_1 not in the run's list (ebd_stbuf_1, ebd_dly2_1, ebd_dly3_1, ebd_pdly2_1)" in err
     assert out == "" and not (tmp_path / "work").exists()
 
 

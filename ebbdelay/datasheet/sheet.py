@@ -262,11 +262,13 @@ def tables(sheet):
             window.rows.append([corner.about(), *code_cell(case), f"{h['vlh']:.3f}", f"{h['vhl']:.3f}",
                                 f"{h['vlh_frac']:.3f}", f"{h['vhl_frac']:.3f}", f"{h['margin_frac']:.3f}"])
     node = sheet.runs["hyst", sheet.cases[0][0], sheet.corners[0].name].get("node")
-    window.before = (f"Bench `hyst`: DC sweeps of {'the trigger input node ' + node if node else 'pin A'} from 0 to "
-                     f"VDD and back in 1 mV steps; VT+ and VT- are where X crosses VDD/2, margin = min(VT-, "
-                     f"VDD - VT+) / VDD.")
+    pair = getattr(sheet.manifest.generated, "schmitt", "on") == "off"
+    swept = f"the {'output pair' if pair else 'trigger'} input node {node}" if node else "pin A"
+    window.before = (f"Bench `hyst`: DC sweeps of {swept} from 0 to VDD and back in 1 mV steps; VT+ and VT- are where "
+                     f"X crosses VDD/2, margin = min(VT-, VDD - VT+) / VDD."
+                     + (" An inverter pair has no hysteresis, so VT+ equals VT-." if pair else ""))
     window.after = run_line(sheet, "bench hyst's code (`benches/hyst.py`) in ", sheet.command)
-    found.append(("Trigger window", window))
+    found.append(("Output pair's switching point" if pair else "Trigger window", window))
 
     if sheet.skew:
         skew = Table(["case", *[f"least margin, {s}" for s in SKEW_SECTIONS], *[f"where, {s}" for s in SKEW_SECTIONS]],

@@ -47,7 +47,7 @@ open items, `signoff/pending`, which CI prints; no release is cut while that lis
 | path | what |
 |---|---|
 | `cells/<cell>/` | a library cell: `cell.toml` (the manifest), `sticks.toml` (the stick diagram), `schematic.py` |
-| `cells/generated.toml` | the cell table: the library's generated cells (today `ebd_dly2_1`) and their parameters |
+| `cells/generated.toml` | the cell table: the library's generated cells (the fixed delays `ebd_dly1_1`, `ebd_dly2_1` and `ebd_dly3_1`) and their parameters |
 | `ebbdelay/delay.py`, `ebbdelay/__main__.py` | the delay-cell generator, and its command `python -m ebbdelay cell` |
 | `ebbdelay/rules.py`, `ebbdelay/layers.py`, `ebbdelay/techlef.py`, `ebbdelay/kit.py` | the kit's rule table, layer numbers and technology LEF, read at run time |
 | `ebbdelay/row.py` | the row template, each number with its binding rule |
@@ -63,7 +63,7 @@ open items, `signoff/pending`, which CI prints; no release is cut while that lis
 | `benches/` | the benches that sign-off runs: `hyst.py` (the Schmitt buffer's window; with `--node trig`, a generated cell's trigger), `delays.py` (the fixed delays), `pdly.py` (the programmable delay's steps and margin), `excursion.py` (every node within the rails) and `supply.py` (each rail's peak current and the charge per edge); `spicebench.py`, what they share (the cell's `.subckt`, the ngspice run, sign-off's environment); `skew.py`, the margins at sf and fs |
 | `ebbdelay/datasheet/` | the datasheets (`python -m ebbdelay.datasheet`): the benches' code run on the extracted cells and the kit's gates, the page as Markdown and PDF |
 | `signoff/` | `ebbdelay.toml` (configuration), `ebbdelay.benches.toml` (views' paths, benches, the project's own rows), `ebbdelay.cells.toml` (generated cell list), `ebbdelay.limits.toml` (locked specification), `pending`; `gen/ebbdelay.toml` judges a cell that `make cell` made; `kit/sg13g2_delays.toml` names the kit's 1.2 V delay gates for `signoff extract` alone |
-| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), CI times; `docs/datasheets/` the delay cells' datasheets (generated, the Markdown twins of the PDF pages); `docs/studies/` the sizing studies of `ebd_stbuf_1`, `ebd_dly2_1` and `ebd_pdly2_1`, the slow-stage study of the delay cells and the second review's cases; `docs/skew-margins.md` (generated) the margins at sf and fs |
+| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), CI times; `docs/datasheets/` the delay cells' datasheets (generated, the Markdown twins of the PDF pages); `docs/studies/` the sizing studies of `ebd_stbuf_1`, `ebd_dly2_1`, `ebd_pdly2_1` and the fixed delays, the slow-stage study of the delay cells and the second review's cases; `docs/skew-margins.md` (generated) the margins at sf and fs |
 | `doc/design_review.rst` | the review table: each finding of the design reviews, its severity, its fix and the test or run that covers it |
 | `tests/` | unit tests; `tests/cases/` own inputs, among them the test fixture `ebd_case_break_1` with its views; `tests/faults/` planted bugs for sign-off's faults check |
 
@@ -71,7 +71,7 @@ open items, `signoff/pending`, which CI prints; no release is cut while that lis
 
 The cell table, generated from the manifests with sizes from the LEF and devices from the schematics,
 is "Cells of ebbdelay_sg13g2_hv". Built so far: `ebd_inv_1` (Y = !A), the Schmitt buffer `ebd_stbuf_1`
-(X = A), the fixed delay `ebd_dly2_1` (X = A, from the generator), the two-bit programmable delay `ebd_pdly2_1`
+(X = A), the fixed delays `ebd_dly1_1`, `ebd_dly2_1` and `ebd_dly3_1` (X = A, from the generator), the two-bit programmable delay `ebd_pdly2_1`
 (X = A, code D1D0), the tap `ebd_tap_1` and the fills `ebd_fill_1` and `ebd_fill_2`; every other cell of the brief is a `todo:cell:` row of `signoff/pending`.
 Each signal pin offers two on-grid Via1 sites and carries antenna data (`ANTENNAMODEL OXIDE1`) in its LEF.
 
@@ -96,22 +96,41 @@ against 2.1983 V, VT- 1.0526 against 1.0528 V). Area 29.03 um2 (5.76 x 5.04 um, 
 the kit's `sg13g2_stdcell` has no Schmitt cell (its LEF lists none), and its 1.2 V `sg13g2_buf_1`, with no
 hysteresis, is 7.26 um2 (1.92 x 3.78 um).
 
-**The fixed delay `ebd_dly2_1`** is the generator's cell of stages 1, length 3.21 um, Schmitt on: an input
-inverter, one current-starved stage, and Wang's trigger scaled down for current. The stage's switches (0.35/0.45 um,
-gate n0) sit at the rails, and its limiters, with their gates tied to the rails, sit between the switches and `trig`:
-three N limiters of 0.35/1.07 um in series and one P limiter of 0.35/0.8 um. The parameters, sizes and why are under
-"Sizing" in the cell table; the studies behind them are "Slow-stage study of the delay cells" and "Sizing study of
-ebd_dly2_1" (the trigger). 25 sites, 12.0 x 5.04 um, 60.48 um2. From sign-off on the extracted cell (`signoff run` at
-9882283, 2026-12-21):
+**The fixed delays** are the generator's cells, one row each of the cell table (parameters, sizes and why under
+"Sizing" in "Cells of ebbdelay_sg13g2_hv"). Each has an input inverter and one current-starved stage: switches
+(0.35/0.45 um) at the rails, then an N limiter in series pieces and a P limiter, their gates tied to the rails, between
+the switches and `trig` ("Slow-stage study of the delay cells"). `ebd_dly2_1` and `ebd_dly3_1` end in Wang's trigger
+scaled down for current ("Sizing study of ebd_dly2_1"). `ebd_dly1_1` ends in an inverter pair, because the fastest
+Schmitt-on cell the generator makes is 1.247 ns at ss, past `dly1_delay`'s 1.0 ns ("Sizing study of the fixed
+delays"). The delays are sign-off's bench `delays` on the extracted cells (50 % to 50 %, slower edge, 0.2 ns input,
+10 fF), and `ratio_min`, the least of dly2/dly1 and dly3/dly2, is 1.968 at tt and 1.963 at ss (`dly_ordering`: at
+least 1.5). The kit's 1.2 V delay gates are read the same way from their typical Liberty. The charge from VDD per A
+edge is bench `excursion`'s (the kit's gates: bench `supply`'s code in the datasheets), and the margin is the
+trigger's least at `trig` over 3.0-3.6 V and -40-125 C at tt and ss (`dly2_trigger_margin`, `dly3_trigger_margin`:
+at least 0.20).
 
-| figure | tt, 3.3 V, 25 C | ss, 3.0 V, 125 C | row |
-|---|---|---|---|
-| delay, 50 % to 50 %, slower edge, 0.2 ns input, 10 fF (bench `delays`, `dly2_ns`) | 1.158 ns | 1.860 ns | `dly2_delay`: 1.0-2.0 ns |
-| the trigger's least margin at its input node `trig`, 3.0-3.6 V, -40-125 C (bench `dly2_trigger`) | 0.263 over tt and ss, at ss 3.0 V -40 C | | `dly2_trigger_margin` (the project's own): at least 0.20 |
-| the greatest excursion of any node past a rail, both edges (bench `excursion`, `dly2_v`) | 0.113 V | 0.101 V | `node_excursion` (the project's own): at most 0.4 V |
+| cell | stages, length, output | delay tt / ss (ns) | row | sites, area (um2) | tt delay / area (ps/um2) | charge, A rise / fall, tt (fC) | trigger margin |
+|---|---|---|---|---|---|---|---|
+| `ebd_dly1_1` | 1, 0.5 um, inverter pair | 0.589 / 0.947 | `dly1_delay`: 0.5-1.0 ns | 14, 33.87 | 17.4 | 58.3 / 31.8 | none |
+| `ebd_dly2_1` | 1, 3.21 um, trigger | 1.158 / 1.860 | `dly2_delay`: 1.0-2.0 ns | 25, 60.48 | 19.2 | 88.6 / 96.4 | 0.263 |
+| `ebd_dly3_1` | 1, 7.0 um, trigger | 2.361 / 3.764 | `dly3_delay`: 2.0-4.0 ns | 37, 89.51 | 26.4 | 122.5 / 149.8 | 0.263 |
+| `sg13g2_dlygate4sd1_1` | the kit's, 1.2 V | 0.231 | | 14.52 | 15.9 | 21.3 / 11.7 | |
+| `sg13g2_dlygate4sd2_1` | the kit's, 1.2 V | 0.295 | | 14.52 | 20.3 | 23.2 / 13.6 | |
+| `sg13g2_dlygate4sd3_1` | the kit's, 1.2 V | 0.480 | | 16.33 | 29.4 | 28.4 / 19.0 | |
 
-Its peak currents, from the bench `supply` at tt with 0.2 ns input and 10 fF, are 137 / 153 uA from VDD and
-95 / 208 uA into VSS on A's rise / fall (below, "Supply current and the datasheets").
+The ladder's figures are from `signoff run signoff/ebbdelay.toml` on a clean clone of @@RUN@@ (2026-12-21; `spec`, the
+benches `delays`, `excursion`, `dly2_trigger` and `dly3_trigger`) and the kit's rows from "Sizing study of the fixed
+delays" and the datasheets. Every fixed delay is below the kit's `sg13g2_dlygate4sd3_1` in delay per area, and each is
+listed as a miss in `signoff/pending` (`todo:miss:dly1_delay_per_area`, `dly2_delay_per_area`,
+`dly3_delay_per_area`). The study gives the limits with numbers. Because ss is about 1.6 times tt, a cell's tt delay
+must stay below its row's maximum over 1.6 (0.62 ns for `ebd_dly1_1`, 2.51 ns for `ebd_dly3_1`), so a cell can't grow
+to spread its fixed part. The input inverter and the output stage take 36 % of `ebd_dly3_1`'s width and 68 % of
+`ebd_dly1_1`'s. Each added um of length costs 3.3 sites for 364 ps, 45.9 ps/um2, which bounds any longer cell of this
+form below the 60 ps/um2 aimed at. The P limiter takes a gate column of its own; a split gate column in the stick
+compiler would save an estimated 4 sites of `ebd_dly3_1` (29.6 ps/um2), which is not built. Every node of the three
+cells stays within 0.113 V of the rails (below). At tt `ebd_dly1_1` draws less charge per edge than `ebd_dly2_1`,
+because the inverter pair has no feedback fighting its input pair. `ebd_dly3_1`'s trigger and margin are
+`ebd_dly2_1`'s.
 
 ## Node excursion and charge per edge
 
@@ -120,14 +139,17 @@ diffusion driven further forward-biases its junction and injects charge into the
 The bench `excursion` runs the `delays` transient (0.2 ns input, 10 fF, both edges) on each extracted cell and each
 code of `ebd_pdly2_1`, writes every net of the cell's `.subckt`, and prints the greatest excursion past either rail
 and the charge drawn from VDD over each edge's 20 ns half period (the load's charge included on X's rise). The
-figures below are from `signoff sim signoff/ebbdelay.toml excursion` at 9882283. "Before" is the long-L stage that
+figures below are from `signoff sim signoff/ebbdelay.toml excursion` at 9882283, and those of `ebd_dly1_1` and
+`ebd_dly3_1` from sign-off's run of the same bench on a clean clone of @@RUN@@. "Before" is the long-L stage that
 `ebd_dly2_1` had up to b650b3b, from the same bench run by hand on that commit's extracted netlist (sha256 a94f5248).
 `ebd_stbuf_1` and `ebd_pdly2_1` did not change.
 
 | cell | excursion tt / ss (V) | worst node at tt | charge, A rise / fall, tt (fC) | charge, A rise / fall, ss (fC) |
 |---|---|---|---|---|
 | `ebd_dly2_1` before (long-L stage) | 0.889 / 0.836 | `trig`, below VSS on A's rise | 98.4 / 88.5 | 86.5 / 79.8 |
+| `ebd_dly1_1` | 0.107 / 0.104 | `s1n0`, below VSS on A's rise | 58.3 / 31.8 | 52.0 / 27.8 |
 | `ebd_dly2_1` | 0.113 / 0.101 | `s1p0`, above VDD on A's fall | 88.6 / 96.4 | 77.7 / 86.4 |
+| `ebd_dly3_1` | 0.112 / 0.101 | `trig`, below VSS on A's rise | 122.5 / 149.8 | 104.8 / 134.1 |
 | `ebd_stbuf_1` | 0.063 / 0.075 | `X`, above VDD on A's fall | 79.2 / 49.2 | 66.8 / 41.2 |
 | `ebd_pdly2_1` code 00 | 0.315 / 0.283 | `trig`, below VSS on A's rise | 209.1 / 217.7 | 179.9 / 188.2 |
 | `ebd_pdly2_1` code 01 | 0.315 / 0.282 | `trig` | 264.5 / 246.5 | 225.0 / 210.8 |
@@ -150,21 +172,26 @@ VSS with its time after A's mid-swing, the charge from VDD over the half period,
 less the load's current on X's rise, I(VSS) less it on X's fall, the load's current read from a sense source of its
 own. `ipeak_ua`, the greatest peak over cases, edges and both rails, is held by the specification's `supply_peak` (at
 most 400 uA); over 30 mismatch samples at tt its sigma/mean is held by `supply_peak_spread` (at most 0.10). Sign-off
-runs it on `ebd_dly2_1`, `ebd_stbuf_1` and each code of `ebd_pdly2_1`, and the generated cell's configuration on the
+runs it on the three fixed delays, `ebd_stbuf_1` and each code of `ebd_pdly2_1`, and the generated cell's configuration on the
 user's cell alone. `signoff sim signoff/ebbdelay.toml supply` at c19936a: `ipeak_ua` 277.1 uA (`ebd_pdly2_1` code
 10, A's fall, into VSS, tt), its sigma/mean 0.0067 over the 30 samples; both rows met, as in `make check` at ab694a5.
 
-The peaks and charges below are from `python -m ebbdelay.datasheet` (`make datasheets`) at a3d7165, which runs the
+The peaks and charges below are from `python -m ebbdelay.datasheet` (`make datasheets`) at a3d7165 (`ebd_dly1_1` and
+`ebd_dly3_1` at @@RUN@@), which runs the
 bench's code on the extracted cells and on the kit's 1.2 V delay gates (extracted from the kit's layout by `signoff
 extract signoff/kit/sg13g2_delays.toml`, simulated with `cornerMOSlv.lib`), A rise / A fall:
 
 | cell | corner | I(VDD) peak (uA) | I(VSS) peak (uA) | charge from VDD (fC) | delay, slower edge (ps) | area (um2) |
 |---|---|---|---|---|---|---|
+| `ebd_dly1_1` | tt, 3.3 V, 25 C | 162.5 / 95.4 | 89.5 / 187.3 | 58.3 / 31.8 | 588.9 | 33.87 |
 | `ebd_dly2_1` | tt, 3.3 V, 25 C | 136.7 / 153.3 | 94.7 / 208.2 | 88.6 / 96.5 | 1158.5 | 60.48 |
+| `ebd_dly3_1` | tt, 3.3 V, 25 C | 129.0 / 141.4 | 97.2 / 192.7 | 122.6 / 149.8 | 2360.5 | 89.51 |
 | `ebd_stbuf_1` | tt | 254.5 / 146.2 | 172.9 / 276.6 | 79.2 / 49.2 | 357.0 | 29.03 |
 | `ebd_pdly2_1` code 00 | tt | 200.8 / 137.4 | 172.7 / 231.7 | 209.2 / 217.8 | 3334.9 | 149.99 |
 | `ebd_pdly2_1` code 11 | tt | 252.0 / 193.8 | 195.3 / 272.9 | 396.1 / 372.1 | 4520.7 | 149.99 |
+| `ebd_dly1_1` | ss, 3.0 V, 125 C | 92.7 / 54.2 | 57.6 / 114.0 | 52.0 / 27.8 | 947.3 | 33.87 |
 | `ebd_dly2_1` | ss, 3.0 V, 125 C | 77.0 / 88.7 | 59.3 / 121.7 | 77.8 / 86.4 | 1859.3 | 60.48 |
+| `ebd_dly3_1` | ss | 72.3 / 81.1 | 58.7 / 112.7 | 104.8 / 134.1 | 3809.6 | 89.51 |
 | `ebd_stbuf_1` | ss | 150.8 / 80.9 | 100.3 / 164.2 | 66.8 / 41.2 | 497.4 | 29.03 |
 | `ebd_pdly2_1` code 11 | ss | 144.4 / 104.4 | 127.6 / 158.5 | 324.4 / 310.7 | 7167.3 | 149.99 |
 | `sg13g2_dlygate4sd1_1` | tt, 1.2 V, 25 C | 199.4 / 110.4 | 111.5 / 235.6 | 21.3 / 11.7 | 232.5 | 14.52 |
@@ -174,9 +201,10 @@ extract signoff/kit/sg13g2_delays.toml`, simulated with `cornerMOSlv.lib`), A ri
 
 The cells' delays are their Liberty's at 0.2 ns and 10 fF; the kit gates' are the bench's, and agree with the kit's
 typical Liberty within 5 % on `sg13g2_dlygate4sd3_1` (`tests/test_supply.py`). Against the kit's gate nearest in
-delay at tt (`sd2_1` for `ebd_stbuf_1`, `sd3_1` for the others), each cell draws 3.1 to 19.6 times its charge per
-edge for 1.2 to 9.5 times its delay, and its greatest peak is 1.3 to 1.7 times the gate's (`ebd_dly2_1` 208.2
-against 164.6 uA, `ebd_stbuf_1` 276.6 against 201.4 uA, `ebd_pdly2_1` 277.1 against 164.6 uA). The charge grows with
+delay at tt (`sd2_1` for `ebd_stbuf_1`, `sd3_1` for the others), each cell draws 1.7 to 19.6 times its charge per
+edge for 1.2 to 9.5 times its delay, and its greatest peak is 1.1 to 1.7 times the gate's (`ebd_dly1_1` 187.3,
+`ebd_dly2_1` 208.2 and `ebd_dly3_1` 192.7 against 164.6 uA, `ebd_stbuf_1` 276.6 against 201.4 uA, `ebd_pdly2_1` 277.1
+against 164.6 uA). The charge grows with
 the supply, 2.75 times the kit's, and with the gate area of the slow stage and of `ebd_pdly2_1`'s code units.
 
 Second checks (`tests/test_supply.py`): on `ebd_inv_1` the VDD peak falls on A's fall and the VSS peak on A's rise,
@@ -330,14 +358,18 @@ The buffer's delay grows with the input's slew far more than an inverter's (1.39
 least load, tt): it switches when the input reaches VT+ (0.67 VDD) or VT- (0.32 VDD), which a slow ramp reaches
 well after its 50 % point, from which the delay is measured.
 
-`ebd_dly2_1` beside the kit's 1.2 V `sg13g2_dlygate4sd3_1` (read the same way; ours as committed at 9882283, the
-kit's `sg13g2_stdcell_typ_1p20V_25C.lib`; areas from each Liberty, which agree with the LEFs: 12.0 x 5.04 and
-4.32 x 3.78 um):
+The fixed delays beside the kit's 1.2 V `sg13g2_dlygate4sd3_1` (read the same way; `ebd_dly2_1` as committed at
+9882283, `ebd_dly1_1` and `ebd_dly3_1` at @@RUN@@, the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`; areas from each
+Liberty, which agree with the LEFs):
 
 | cell, corner | rise / fall delay (ps) | rise / fall transition (ps) | input cap (fF) | leakage (pW) | area (um2) | slower edge / area (ps/um2) |
 |---|---|---|---|---|---|---|
+| `ebd_dly1_1`, tt 3.3 V 25 C | 588.9 / 473.2 | 181.7 / 136.7 | 2.64 | 0.83 | 33.87 | 17.4 |
+| `ebd_dly1_1`, ss 3.0 V 125 C | 947.3 / 695.4 | 292.0 / 203.8 | 2.58 | 103 | 33.87 | 28.0 |
 | `ebd_dly2_1`, tt 3.3 V 25 C | 1158.5 / 1116.9 | 308.4 / 204.3 | 2.66 | 1.05 | 60.48 | 19.2 |
 | `ebd_dly2_1`, ss 3.0 V 125 C | 1859.3 / 1774.7 | 497.0 / 305.2 | 2.60 | 126.1 | 60.48 | 30.7 |
+| `ebd_dly3_1`, tt 3.3 V 25 C | 2360.5 / 2343.1 | 319.3 / 224.5 | 2.66 | 1.06 | 89.51 | 26.4 |
+| `ebd_dly3_1`, ss 3.0 V 125 C | 3757.8 / 3809.6 | 514.2 / 333.1 | 2.60 | 126 | 89.51 | 42.6 |
 | `sg13g2_dlygate4sd3_1`, typ 1.2 V 25 C | 454.6 / 479.8 | 61.7 / 58.9 | 1.50 | 399.9 | 16.33 | 29.4 |
 
 The kit's gate gives 29.4 ps/um2 on its slower edge at this point (27.8 on its rise). `ebd_dly2_1` gives 19.2 at

@@ -215,11 +215,15 @@ Each table of each timing and internal_power group, at its four grid corners and
 
 | corner | cell | points | worst delay or transition | worst energy | outside the bounds |
 |---|---|---|---|---|---|
-| tt | ebd_dly2_1 | 30 | +0.45 ps (+0.28 %), A-X fall_transition at 0.2 ns, 7.07 fF | +0.04 %, A-X fall_power at 3.2 ns, 100 fF | 0 |
+| tt | ebd_dly1_1 | 30 | +2.13 ps (+0.16 %), A-X cell_rise at 3.2 ns, 100 fF | +0.67 %, A-X rise_power at 3.2 ns, 100 fF | 0 |
+| tt | ebd_dly2_1 | 30 | +0.84 ps (+0.50 %), A-X fall_transition at 0.2 ns, 7.07 fF | +0.26 %, A-X rise_power at 0.2 ns, 7.07 fF | 0 |
+| tt | ebd_dly3_1 | 30 | +1.12 ps (+0.59 %), A-X fall_transition at 0.2 ns, 7.07 fF | -0.05 %, A-X rise_power at 0.2 ns, 7.07 fF | 0 |
 | tt | ebd_inv_1 | 30 | +0.88 ps (+0.09 %), A-Y fall_transition at 3.2 ns, 100 fF | +0.09 %, A-Y fall_power at 0.2 ns, 12.2 fF | 0 |
 | tt | ebd_pdly2_1 | 150 | -2.27 ps (-1.40 %), A-X when !D0&!D1 fall_transition at 0.04 ns, 0.5 fF | -0.53 %, A-X when !D0&!D1 fall_power at 0.04 ns, 0.5 fF | 1 |
 | tt | ebd_stbuf_1 | 30 | +1.27 ps (+0.17 %), A-X fall_transition at 3.2 ns, 100 fF | +0.02 %, A-X fall_power at 3.2 ns, 100 fF | 0 |
-| ss | ebd_dly2_1 | 30 | +0.45 ps (+0.19 %), A-X fall_transition at 0.2 ns, 7.07 fF | +0.03 %, A-X rise_power at 3.2 ns, 100 fF | 0 |
+| ss | ebd_dly1_1 | 30 | +0.46 ps (+0.29 %), A-X fall_transition at 0.2 ns, 7.07 fF | +0.25 %, A-X fall_power at 3.2 ns, 100 fF | 0 |
+| ss | ebd_dly2_1 | 30 | +0.46 ps (+0.33 %), A-X fall_transition at 3.2 ns, 0.5 fF | +0.08 %, A-X rise_power at 0.2 ns, 7.07 fF | 0 |
+| ss | ebd_dly3_1 | 30 | +0.84 ps (+0.30 %), A-X fall_transition at 0.2 ns, 7.07 fF | -0.03 %, A-X fall_power at 0.2 ns, 7.07 fF | 0 |
 | ss | ebd_inv_1 | 30 | +1.07 ps (+0.09 %), A-Y fall_transition at 3.2 ns, 100 fF | +0.15 %, A-Y rise_power at 0.04 ns, 100 fF | 0 |
 | ss | ebd_pdly2_1 | 150 | -5.23 ps (-2.10 %), A-X when !D0&!D1 fall_transition at 0.04 ns, 0.5 fF | -0.58 %, A-X when !D0&!D1 fall_power at 0.04 ns, 0.5 fF | 5 |
 | ss | ebd_stbuf_1 | 30 | +0.49 ps (+0.25 %), A-X rise_transition at 0.2 ns, 7.07 fF | +0.01 %, A-X fall_power at 3.2 ns, 100 fF | 0 |
@@ -258,19 +262,23 @@ figure code to hand-made sweeps and compares its DC sweeps with a slow triangle 
 it (`tests/cases/hyst/triangle.sp`), within 10 mV. With `--cell CELL --node trig` the same script sweeps a
 generated cell's trigger input node instead of pin A (a source on `xdut.trig`, every input held at 0 V), after
 refusing a netlist whose `.subckt` has no node of that name (ngspice makes a new node for a source on an
-unknown name without an error): bench `dly2_trigger`, held by the project's own row `dly2_trigger_margin` at
-`stbuf_margin`'s limit and `at` (design review T3).
+unknown name without an error): benches `dly2_trigger` and `dly3_trigger`, held by the project's own rows
+`dly2_trigger_margin` and `dly3_trigger_margin` at `stbuf_margin`'s limit and `at` (design review T3). The skew run
+reads each table cell's limit from the row named after it (`dly3_trigger_margin` for `ebd_dly3_1`). `ebd_dly1_1` ends
+in an inverter pair and has no trigger row.
 
 Bench `delays` (`benches/delays.py`, rows `hold_delay`, `dly1_delay`, `dly2_delay`, `dly3_delay`, `dly_ordering`)
 runs one transient a cell on its extracted netlist: A a straight ramp of 0.2 ns (20-80 %), 10 fF on X, a 20 ns half
 period for each edge, a 5 ps maximum step; each edge's delay from A's to X's VDD/2 crossing, the slower edge in
-ns. It prints the figure of each cell that exists (today `dly2_ns`); a run whose output never crosses, crosses
-twice or does not settle within 2 % of its rail is refused. Its second checks: the same delays from the committed
-tt Liberty, within 5 %, and a hand estimate of each stage by C dV / I, within a factor of 1.5 (`tests/test_delays.py`,
-where the estimate is written out; the falling edge's is a listed miss).
+ns. It prints `dly1_ns`, `dly2_ns` and `dly3_ns`, and `ratio_min`, the least of dly2/dly1 and dly3/dly2; a run whose
+output never crosses, crosses twice or does not settle within 2 % of its rail is refused, and so is a netlist without
+one of the cells. Its second checks (`tests/test_delays.py`): `ebd_dly3_1`'s delays from the committed tt Liberty
+within 1 % and `ebd_dly2_1`'s within 5 %, `ratio_min` by hand from the Liberty's three delays, and a hand estimate of
+each stage of `ebd_dly2_1` by C dV / I, within a factor of 1.5 (written out in the test; the falling edge's is a listed
+miss).
 
 Bench `excursion` (`benches/excursion.py`, the project's row `node_excursion`) runs the same transient on each
-extracted delay cell (`ebd_dly2_1`, `ebd_stbuf_1`, and `ebd_pdly2_1` at each code, its code pins held at a rail), with
+extracted delay cell (the three fixed delays, `ebd_stbuf_1`, and `ebd_pdly2_1` at each code, its code pins held at a rail), with
 every net of the cell's `.subckt` written out. Its figure `excursion_v` is the greatest of max(v) - VDD and -min(v)
 over every node, both edges and every case, held to 0.4 V. It also prints each case's own excursion and the charge
 that the VDD source delivers over each edge's half period, which no row holds yet. It refuses a netlist without the
