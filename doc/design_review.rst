@@ -296,7 +296,7 @@ the CI budget is broken, and low where only cost or documentation is at stake.
        rows of the cell table, chosen by "Sizing study of the fixed delays". Bench ``delays`` prints ``dly1_ns``,
        ``dly3_ns`` and ``ratio_min``, and ``ebd_dly3_1``'s trigger has its own margin row. Each cell's delay per
        area below the kit's ``sg13g2_dlygate4sd3_1`` is a listed miss.
-     - ``signoff run`` on a clean clone of @@RUN@@: ``dly1_delay`` 0.589 / 0.947 ns, ``dly3_delay`` 2.361 /
+     - ``.ci/run`` on a clean clone of 539be8e: ``dly1_delay`` 0.589 / 0.947 ns, ``dly3_delay`` 2.361 /
        3.764 ns (tt / ss), ``dly_ordering`` 1.963, ``dly3_trigger_margin`` 0.263, ``node_excursion`` 0.315 V.
        ``tests/test_delays.py::test_dly3_s_bench_agrees_with_the_tt_liberty_within_1_percent``,
        ``::test_ratio_min_by_hand_from_the_tt_liberty``, ``::test_a_delay_just_past_each_limit`` and

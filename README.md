@@ -118,9 +118,9 @@ at least 0.20).
 | `sg13g2_dlygate4sd2_1` | the kit's, 1.2 V | 0.295 | | 14.52 | 20.3 | 23.2 / 13.6 | |
 | `sg13g2_dlygate4sd3_1` | the kit's, 1.2 V | 0.480 | | 16.33 | 29.4 | 28.4 / 19.0 | |
 
-The ladder's figures are from `signoff run signoff/ebbdelay.toml` on a clean clone of @@RUN@@ (2026-12-21; `spec`, the
-benches `delays`, `excursion`, `dly2_trigger` and `dly3_trigger`) and the kit's rows from "Sizing study of the fixed
-delays" and the datasheets. Every fixed delay is below the kit's `sg13g2_dlygate4sd3_1` in delay per area, and each is
+The ladder's figures are from `signoff run signoff/ebbdelay.toml` in `.ci/run` on a clean clone of 539be8e
+(2026-12-21; `spec`, the benches `delays`, `excursion`, `dly2_trigger` and `dly3_trigger`) and the kit's rows from
+"Sizing study of the fixed delays" and the datasheets. Every fixed delay is below the kit's `sg13g2_dlygate4sd3_1` in delay per area, and each is
 listed as a miss in `signoff/pending` (`todo:miss:dly1_delay_per_area`, `dly2_delay_per_area`,
 `dly3_delay_per_area`). The study gives the limits with numbers. Because ss is about 1.6 times tt, a cell's tt delay
 must stay below its row's maximum over 1.6 (0.62 ns for `ebd_dly1_1`, 2.51 ns for `ebd_dly3_1`), so a cell can't grow
@@ -130,7 +130,10 @@ form below the 60 ps/um2 aimed at. The P limiter takes a gate column of its own;
 compiler would save an estimated 4 sites of `ebd_dly3_1` (29.6 ps/um2), which is not built. Every node of the three
 cells stays within 0.113 V of the rails (below). At tt `ebd_dly1_1` draws less charge per edge than `ebd_dly2_1`,
 because the inverter pair has no feedback fighting its input pair. `ebd_dly3_1`'s trigger and margin are
-`ebd_dly2_1`'s.
+`ebd_dly2_1`'s. At ss the bench's 20 ns half period leaves `ebd_dly3_1`'s limiter nodes short of their DC values when
+A falls, so its falling delay reads 3.764 ns, against 3.794 ns with 80 ns half periods (bench `delays`' code run by
+hand at 539be8e) and 3.810 ns in the Liberty, whose edges start from the operating point. Every one of these meets
+`dly3_delay`'s 4.0 ns.
 
 ## Node excursion and charge per edge
 
@@ -140,7 +143,7 @@ The bench `excursion` runs the `delays` transient (0.2 ns input, 10 fF, both edg
 code of `ebd_pdly2_1`, writes every net of the cell's `.subckt`, and prints the greatest excursion past either rail
 and the charge drawn from VDD over each edge's 20 ns half period (the load's charge included on X's rise). The
 figures below are from `signoff sim signoff/ebbdelay.toml excursion` at 9882283, and those of `ebd_dly1_1` and
-`ebd_dly3_1` from sign-off's run of the same bench on a clean clone of @@RUN@@. "Before" is the long-L stage that
+`ebd_dly3_1` from sign-off's run of the same bench on a clean clone of 539be8e. "Before" is the long-L stage that
 `ebd_dly2_1` had up to b650b3b, from the same bench run by hand on that commit's extracted netlist (sha256 a94f5248).
 `ebd_stbuf_1` and `ebd_pdly2_1` did not change.
 
@@ -177,7 +180,7 @@ user's cell alone. `signoff sim signoff/ebbdelay.toml supply` at c19936a: `ipeak
 10, A's fall, into VSS, tt), its sigma/mean 0.0067 over the 30 samples; both rows met, as in `make check` at ab694a5.
 
 The peaks and charges below are from `python -m ebbdelay.datasheet` (`make datasheets`) at a3d7165 (`ebd_dly1_1` and
-`ebd_dly3_1` at @@RUN@@), which runs the
+`ebd_dly3_1` at 539be8e), which runs the
 bench's code on the extracted cells and on the kit's 1.2 V delay gates (extracted from the kit's layout by `signoff
 extract signoff/kit/sg13g2_delays.toml`, simulated with `cornerMOSlv.lib`), A rise / A fall:
 
@@ -359,7 +362,7 @@ least load, tt): it switches when the input reaches VT+ (0.67 VDD) or VT- (0.32 
 well after its 50 % point, from which the delay is measured.
 
 The fixed delays beside the kit's 1.2 V `sg13g2_dlygate4sd3_1` (read the same way; `ebd_dly2_1` as committed at
-9882283, `ebd_dly1_1` and `ebd_dly3_1` at @@RUN@@, the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`; areas from each
+9882283, `ebd_dly1_1` and `ebd_dly3_1` at 539be8e, the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`; areas from each
 Liberty, which agree with the LEFs):
 
 | cell, corner | rise / fall delay (ps) | rise / fall transition (ps) | input cap (fF) | leakage (pW) | area (um2) | slower edge / area (ps/um2) |

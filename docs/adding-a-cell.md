@@ -172,8 +172,8 @@ why = "..."           # why these parameters: the cell table prints it under "Si
 
 `make` then builds, extracts and characterises it as any library cell, and the block takes it into its chain.
 Commit its views with `make views-commit` (its CDL first: extraction matches the layout against it). A Schmitt-on
-cell gets its trigger's own margin row, as `ebd_dly2_1` has `dly2_trigger` and `dly2_trigger_margin` in
-`signoff/ebbdelay.benches.toml`; a fixed delay of the specification gets its figure in `benches/delays.py`
+cell gets its trigger's own margin row, as `ebd_dly3_1` has `dly3_trigger` and `dly3_trigger_margin` in
+`signoff/ebbdelay.benches.toml` (the skew run reads its limit from the row of that name); a fixed delay of the specification gets its figure in `benches/delays.py`
 (`FIGURES`) and its name in the bench's `cell` list. A delay cell also gets a case in `benches/excursion.py`
 (`CASES`, which bench `supply` shares) and its name in the `cell` lists of the benches `excursion` and `supply`;
 the case gives it a datasheet (`make datasheets`). The datasheet reads the cell's skew margins from

@@ -50,6 +50,8 @@ library (design review R8). Each run started from an empty `build/` in a fresh c
 | 2026-12-21 | 3cb1545 | `taskset -c 0,1 make check JOBS=2` (venv from PyPI; the same tests), alone on the machine | 2 | 845 s | SIGNOFF OPEN |
 | 2026-12-21 | 33e47b8 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (736 unit tests and 8 listed misses; `signoff run -j 8`, six faults) | 8 | 377 s | SIGNOFF OPEN, exit 0 |
 | 2026-12-21 | e05e081 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (737 unit tests and 8 listed misses; `signoff run -j 8`, six faults) | 8 | 358 s | SIGNOFF OPEN, exit 0 |
+| 2026-12-21 | 539be8e | `.ci/run` with HOME unset, `CI=true`, alone on the machine (753 unit tests and 10 listed misses; `signoff run -j 8`, six faults; the fixed delays `ebd_dly1_1` and `ebd_dly3_1` new) | 8 | 412 s | SIGNOFF OPEN, exit 0 |
+| 2026-12-21 | 539be8e | `taskset -c 0,1 make check JOBS=2` (venv from PyPI; the same tests), alone on the machine | 2 | 983 s | SIGNOFF OPEN |
 
 Contents at 4e437aa: cells `ebd_inv_1`, `ebd_tap_1` and the fixture `ebd_case_break_1`; no characterisation
 yet (no transients). The longest checks were drc and abutment (10 to 15 s each on 8 cores) and the one fault.
@@ -218,3 +220,24 @@ for the other parts (1,580 s on 2 cores, 562 s on 8, from costs measured on the 
 cores to about 354 + 562 + 55 = 971 s (16 minutes) of its 20. Both are within budget; the 2-core one by one minute,
 so the issue that adds `ebd_pdly3_1` must still cut its index or side states first, as that record says. The cut
 made here was by count: one ngspice run a case in bench `supply`, not two.
+
+Contents at 539be8e: the cells of 3cb1545 and the fixed delays `ebd_dly1_1` (14 sites) and `ebd_dly3_1` (37 sites),
+each a row of the cell table. The characteriser plans at most 1,156 transients (274 probes, 882 grid points) and 12
+leakage runs for the six logic cells. Run alone with 8 workers after the clean clone's `.ci/run`, `ebd_dly1_1` ran 116
+transients in 5.6 s and `ebd_dly3_1` 104 in 11.3 s, at most 45 and 90 core-seconds (wall time x workers), against the
+162.8 core-seconds that the projection at 63ea06c took for each. `ebd_dly2_1` took 7.9 s the same way. Bench
+`delays` runs 3 cells and the benches `excursion` and `supply` 8 cases each, against 1 and 6, and the block holds
+80 of each of the six logic cells. Against 3cb1545, the unit tests took 252 s on 8 cores (203 s before) and
+595 s on 2 (496 s), and their two longest parts were the library's `make views` in the set-up of
+`tests/test_datasheet.py::test_the_committed_skew_report_reads_every_code` (102 s on 8 cores, 289 s on 2) and the
+fresh-clone test (67 s and 214 s). Sign-off's `spec` took 72 s on 8 cores and 267 s on 2 (64 and 234 s before).
+`.ci/run` took 412 s, 58 s more than at 3cb1545, and the 2-core `make check` took 983 s, 138 s more.
+
+Projection to 16 cells: the projection at 3cb1545 gave the two cells about 380 s on 2 cores. That figure is their
+characterisation (2 x 162.8 core-seconds, 169 s), two ninths of the doubled simulating checks (107 s) and of the
+generated cell's sign-off (64 s), and two elevenths of the growth of bench `supply` and the datasheets (40 s). On 8
+cores it gave them about 118 s. They took 138 s and 58 s. With the rest of that projection as it stood,
+`taskset -c 0,1 make check` comes to about 983 + (2,645 - 845 - 380) = 2,403 s (40 minutes) of its 45, and
+`.ci/run` on 8 cores to about 412 + (971 - 354 - 118) = 911 s (15 minutes) of its 20. Both are within budget. The
+issue that adds `ebd_pdly3_1` must still cut its index or side states by count, as the records above say, because
+that cell is most of what remains.
