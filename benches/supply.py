@@ -149,6 +149,8 @@ def run_case(case, cell, high, vdd, header, netlist, folder, step_ps):
                                SupplyError, f"{case} ({cell}): ")
     points = read_wave(wave, case)
     return step_ps, {edge: edge_figures(points, vdd, start, case, edge) for edge, start in EDGES}, points
+
+
 def case_figures(case, step_ps, edges):
     """The printed figures of one case: each edge and rail's peak (uA) and its time after A's mid-swing (ns), the
     internal peak, and the charge from VDD (fC), total and internal."""

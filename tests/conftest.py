@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,15 @@ ROOT = Path(__file__).resolve().parent.parent
 # The benches import benches/spicebench.py, which stands beside them, as when sign-off runs them as scripts.
 sys.path.insert(0, str(ROOT / "benches"))
 CASES = ROOT / "tests" / "cases"
+# the specification's rows and the project's own, by name
+SPEC_ROWS = {row["name"]: row for name in ("ebbdelay.limits.toml", "ebbdelay.benches.toml")
+             for row in tomllib.loads((ROOT / "signoff" / name).read_text())["spec"]}
+
+
+def holds(row, value):
+    """Whether value meets the row's min and max."""
+    limit = SPEC_ROWS[row]
+    return limit.get("min", float("-inf")) <= value <= limit.get("max", float("inf"))
 
 
 @pytest.fixture(scope="session")

@@ -1,14 +1,14 @@
+import functools
 import importlib.util
 import os
 import re
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, SPEC_ROWS, holds
 from test_hyst import _ngspice_folder
 
 spec = importlib.util.spec_from_file_location("delays", ROOT / "benches" / "delays.py")
@@ -79,20 +79,12 @@ def test_the_table_holds_the_three_fixed_delays():
 
 
 # Each row on figures from hand-made waves: just inside its limit passes, just past it fails.
-LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "ebbdelay.limits.toml").read_text())["spec"]}
-
-
-def holds(row, value):
-    limit = LIMITS[row]
-    return limit.get("min", -np.inf) <= value <= limit.get("max", np.inf)
-
-
 @pytest.mark.parametrize("row, inside, past", [
     ("dly1_delay", 0.5005, 0.4995), ("dly1_delay", 0.9995, 1.0005),
     ("dly3_delay", 2.0005, 1.9995), ("dly3_delay", 3.9995, 4.0005),
 ])
 def test_a_delay_just_past_each_limit(row, inside, past):
-    figure = LIMITS[row]["figure"].split(".")[1]
+    figure = SPEC_ROWS[row]["figure"].split(".")[1]
     for value, verdict in ((inside, True), (past, False)):
         printed = delays.figures({figure: delays.cell_delay(wave(value, value / 2), VDD, "c")[1]})
         assert printed[figure] == pytest.approx(value, abs=1e-6) and holds(row, printed[figure]) is verdict
@@ -323,8 +315,7 @@ def test_bench_agrees_with_a_meas_deck_within_1_percent(tmp_path, monkeypatch):
 from ebbdelay.char import liberty  # noqa: E402
 from ebbdelay.char.liberty import bilinear  # noqa: E402
 from ebbdelay import kit  # noqa: E402
-
-KIT_TT = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+from ebbdelay.datasheet.runs import KIT_CORNERS  # noqa: E402
 
 LIBERTIES = [ROOT / "lib" / "ebbdelay_tt_3p3V_25C.lib", ROOT / "lib" / "ebbdelay_ss_3p0V_125C.lib"]
 EXTRACTED = ROOT / "build" / "extracted" / "ebd_dly2_1.spice"
@@ -387,7 +378,7 @@ def test_bilinear_on_a_hand_made_table():
 
 @pytest.mark.parametrize("path", LIBERTIES, ids=lambda p: p.name)
 def test_each_committed_liberty_has_dly2_s_arc(path):
-    tables = arc_tables(liberty.read(path), "ebd_dly2_1", path.name)
+    tables = arc_tables(read_library(path), "ebd_dly2_1", path.name)
     for kind, (index_1, index_2, _) in tables.items():
         assert delays.SLEW_NS in index_1 and index_2[0] <= delays.LOAD_FF / 1000 <= index_2[-1], (path.name, kind)
 
@@ -400,9 +391,12 @@ def test_a_liberty_without_the_cell_or_the_arc_fails_naming_it():
         arc_tables(bare, "ebd_dly2_3", "bare.lib")
 
 
+read_library = functools.cache(liberty.read)
+
+
 def liberty_delays(cell, path=LIBERTIES[0]):
     """{edge: delay (ns)} of the cell's A -> X arc at 0.2 ns and 10 fF; the Liberty's rise is X rising, on A rising."""
-    tables = arc_tables(liberty.read(path), cell, path.name)
+    tables = arc_tables(read_library(path), cell, path.name)
     return {edge: bilinear(*tables[kind], delays.SLEW_NS, delays.LOAD_FF / 1000)
             for edge, kind in (("rising", "cell_rise"), ("falling", "cell_fall"))}
 
@@ -423,9 +417,15 @@ def test_ratio_min_by_hand_from_the_tt_liberty():
     assert delays.figures(slower)["ratio_min"] == pytest.approx(1.967, abs=0.001)
 
 
+def per_area(cell):
+    """The slower edge at 0.2 ns and 10 fF in the tt Liberty over the cell's area (ps/um2)."""
+    area = float(read_library(LIBERTIES[0]).one("cell", cell).attributes["area"])
+    return max(liberty_delays(cell).values()) * 1000 / area
+
+
 def kit_per_area():
     """sg13g2_dlygate4sd3_1's slower edge over its area at 0.2 ns and 10 fF, from the kit's typical Liberty."""
-    path = kit.path(KIT_TT, "typical Liberty", AssertionError)
+    path = kit.path(KIT_CORNERS[0].liberty, "typical Liberty", AssertionError)
     group = liberty.read_cell(path, "sg13g2_dlygate4sd3_1")
     arc = next(t for t in group.one("pin", "X").find("timing") if t.attributes.get("related_pin") == "A")
     slower = max(liberty.read_at(arc, kind, delays.SLEW_NS, delays.LOAD_FF / 1000) for kind in ("cell_rise", "cell_fall"))
@@ -441,16 +441,12 @@ def test_the_kit_s_sd3_gives_29_4_ps_per_um2():
     pytest.param("ebd_dly3_1", marks=pytest.mark.xfail(strict=True, reason="todo:miss:dly3_delay_per_area: 26.4 ps/um2")),
 ])
 def test_each_fixed_delay_s_delay_per_area_reaches_the_kit_s_sd3(cell):
-    area = float(liberty.read(LIBERTIES[0]).one("cell", cell).attributes["area"])
-    assert max(liberty_delays(cell).values()) * 1000 / area >= kit_per_area()
+    assert per_area(cell) >= kit_per_area()
 
 
 def test_bench_agrees_with_the_tt_liberty_within_5_percent(extracted_run):
     edges, slower = extracted_run
-    tables = arc_tables(liberty.read(LIBERTIES[0]), "ebd_dly2_1", LIBERTIES[0].name)
-    # The Liberty's rise is X rising, on A rising (X = A): the bench's rising edge.
-    lib = {edge: bilinear(*tables[kind], delays.SLEW_NS, delays.LOAD_FF / 1000)
-           for edge, kind in (("rising", "cell_rise"), ("falling", "cell_fall"))}
+    lib = liberty_delays("ebd_dly2_1")
     for edge in delays.EDGES:
         assert edges[edge] == pytest.approx(lib[edge], rel=0.05), (edge, edges, lib)
     assert slower == pytest.approx(max(lib.values()), rel=0.05), (slower, lib)
@@ -492,11 +488,8 @@ def test_hand_estimate_of_the_falling_edge_is_within_1_5_of_the_bench(extracted_
 @pytest.mark.xfail(strict=True, reason="todo:miss:dly2_delay_per_area: ebd_dly2_1 gives 19.2 ps/um2 at tt, below the "
                                        "26.6 of its long-L stage")
 def test_dly2_s_delay_per_area_keeps_the_long_l_stage_s():
-    # the slower edge at 0.2 ns and 10 fF in the tt Liberty over the cell's area; 26.6 ps/um2 was the long-L stage's
-    cell = liberty.read(LIBERTIES[0]).one("cell", "ebd_dly2_1")
-    tables = arc_tables(liberty.read(LIBERTIES[0]), "ebd_dly2_1", LIBERTIES[0].name)
-    slower = max(bilinear(*tables[kind], delays.SLEW_NS, delays.LOAD_FF / 1000) for kind in tables)
-    assert slower * 1000 / float(cell.attributes["area"]) >= 26.6
+    # 26.6 ps/um2 was the long-L stage's
+    assert per_area("ebd_dly2_1") >= 26.6
 
 
 # ---- ebd_dly2_1's max_capacitance at ss against a run of its own -------------------------------------------------

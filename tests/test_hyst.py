@@ -3,11 +3,10 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, SPEC_ROWS, holds
 
 spec = importlib.util.spec_from_file_location("hyst", ROOT / "benches" / "hyst.py")
 hyst = importlib.util.module_from_spec(spec)
@@ -80,10 +79,7 @@ def test_no_supply_fails():
         hyst.figures(sweep(1.0, True), sweep(0.5, False), 0.0)
 
 
-# Each row on the bench's figures, read from the locked limits and the project's own rows: a window 2 mV inside the
-# limit passes it and one 2 mV past it does not.
-LIMITS = {row["name"]: row for name in ("ebbdelay.limits.toml", "ebbdelay.benches.toml")
-          for row in tomllib.loads((ROOT / "signoff" / name).read_text())["spec"]}
+# Each row on the bench's figures: a window 2 mV inside the limit passes it and one 2 mV past it does not.
 
 
 @pytest.mark.parametrize("row, inside, past", [
@@ -97,14 +93,9 @@ LIMITS = {row["name"]: row for name in ("ebbdelay.limits.toml", "ebbdelay.benche
     ("dly3_trigger_margin", (0.8 * VDD - 0.002, 1.2), (0.8 * VDD + 0.002, 1.2)),
 ])
 def test_a_window_just_past_each_limit(row, inside, past):
-    limit = LIMITS[row]
-    figure = limit["figure"].split(".")[1]
-
-    def holds(value):
-        return value >= limit["min"] if "min" in limit else value <= limit["max"]
-
-    assert holds(window(*inside)[figure])
-    assert not holds(window(*past)[figure])
+    figure = SPEC_ROWS[row]["figure"].split(".")[1]
+    assert holds(row, window(*inside)[figure])
+    assert not holds(row, window(*past)[figure])
 
 
 @pytest.mark.parametrize("text, says", [

@@ -8,11 +8,10 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, SPEC_ROWS
 from test_delays import wave
 from test_hyst import _ngspice_folder, sweep
 
@@ -24,7 +23,6 @@ VDD = 3.3
 NS = 1e-9
 CASE_LIB = CASES / "pdly" / "pdly_case.lib"  # X's index_2 4 .. 100 fF
 STANDIN = CASES / "pdly" / "ebd_pdly2_1.sp"
-LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "ebbdelay.limits.toml").read_text())["spec"]}
 
 
 # ---- The step figure ------------------------------------------------------------------------------------------------
@@ -193,7 +191,7 @@ def test_a_latched_window_prints_no_margin_but_the_step(tmp_path, monkeypatch, c
     ("pdly_margin", "margin_frac", 0.1499), ("pdly_margin", "margin_frac", 0.1501),
 ])
 def test_a_case_just_past_each_limit_prints_its_number(tmp_path, monkeypatch, capsys, row, figure, value):
-    limit = LIMITS[row]
+    limit = SPEC_ROWS[row]
     assert limit["figure"] == f"pdly.{figure}" and limit["min"] in (0.08, 0.15)
     if figure == "step_min_frac":
         # 01 -> 10 on the rising edge at 100 fF: d10 = 4.0 ns, d01 = 4.0 (1 - value); every other step 0.2 or more
