@@ -5,7 +5,7 @@ import sys
 import spicebench  # benches/, beside this script
 
 # Each cell of the bench and the figure it prints. A new cell is one more entry here (and in the bench's cell list).
-FIGURES = {"ebd_dly1_1": "dly1_ns", "ebd_dly2_1": "dly2_ns", "ebd_dly3_1": "dly3_ns"}
+FIGURES = {"ebd_hold_1": "hold_ns", "ebd_dly1_1": "dly1_ns", "ebd_dly2_1": "dly2_ns", "ebd_dly3_1": "dly3_ns"}
 PORTS = {}  # a cell whose ports are not A X VDD VSS: its .subckt's port order; every input but A is held at 0 V
 DEFAULT_PORTS = "A X VDD VSS"
 ORDER = ("hold_ns", "dly1_ns", "dly2_ns", "dly3_ns")  # the order in which figures print

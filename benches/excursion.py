@@ -8,6 +8,7 @@ import spicebench
 
 # case: (cell, inputs held at VDD); every other input but A is held at 0 V
 CASES = {
+    "hold": ("ebd_hold_1", ()),
     "dly1": ("ebd_dly1_1", ()),
     "dly2": ("ebd_dly2_1", ()),
     "dly3": ("ebd_dly3_1", ()),

@@ -2,7 +2,7 @@ Design review: the project's table
 ==================================
 
 The findings of "ebbdelay — design review of the architecture" (R1–R10 of its first round, S1–S5, T1–T5 and V1–V5
-of its second to fourth turns, and W1, W2 and W4 of its fifth), cases 1 and 2 of the plan's second review (C1, C2) and the fixed-delay ladder (L1) have a row each below, with the
+of its second to fourth turns, and W1, W2 and W4 of its fifth), cases 1 and 2 of the plan's second review (C1, C2), the fixed-delay ladder (L1) and hold repair (H1) have a row each below, with the
 failing case in short, the fix, and the test, check or run that shows the fix holds. Severity is high where a faulty
 cell, view or Liberty could pass sign-off or ship, medium where a check, build or user command fails or cannot run or
 the CI budget is broken, and low where only cost or documentation is at stake.
@@ -298,6 +298,17 @@ the CI budget is broken, and low where only cost or documentation is at stake.
        area below the kit's ``sg13g2_dlygate4sd3_1`` is a listed miss.
      - ``.ci/run`` on a clean clone of 539be8e: ``dly1_delay`` 0.589 / 0.947 ns, ``dly3_delay`` 2.361 /
        3.764 ns (tt / ss), ``dly_ordering`` 1.963, ``dly3_trigger_margin`` 0.263, ``node_excursion`` 0.315 V.
-       ``tests/test_delays.py::test_dly3_s_bench_agrees_with_the_tt_liberty_within_1_percent``,
+       ``tests/test_delays.py::test_bench_agrees_with_the_tt_liberty_within_1_percent``,
        ``::test_ratio_min_by_hand_from_the_tt_liberty``, ``::test_a_delay_just_past_each_limit`` and
        ``::test_ordering_just_past_1_5``.
+   * - H1
+     - Hold repair with every buffer of the library inserts the delay cells: with the delay, programmable-delay
+       and Schmitt cells not ``dont_use``, ``repair_timing -hold`` on the hold test's block inserts one
+       ``ebd_dly3_1`` a path and over-fixes by 0.94 and 1.63 ns.
+     - medium
+     - ``ebd_hold_1`` (input pair at L 1.0 um) leads ``ebd_buf_1`` on self-delay per area by 39 % at 0.2 ns, tt;
+       ``library.tcl`` lists ``ebd_dont_use`` from the manifests' ``dont_use``, and the README says that a user's
+       flow must set it. The hold test reads the inserted masters from the database.
+     - ``tests/test_hold.py``: eight ``ebd_hold_1`` and nothing else, five and three on the two paths, slack
+       0.038 and 0.207 ns; a planted ``ebd_buf_1`` fails the check; the figure OpenROAD ranks by, from the
+       Liberty at every input slew of both corners.

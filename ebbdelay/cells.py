@@ -30,6 +30,7 @@ class Manifest:
     functions: dict
     sizing: str = ""
     generated: object = None  # a generated cell's parameters; None for a fixed cell
+    dont_use: bool = False  # listed in the block's settings, so a flow's resizer and hold repair never insert it
 
     @property
     def fixture(self):
@@ -76,7 +77,7 @@ def load(folder):
     top = doc.top("manifest")
     name = top.name("cell", required=True)
     top = doc.top(f"manifest of {name}")
-    top.only({"cell", "use", "lef_class", "about", "sizing", "inputs", "outputs", "function"})
+    top.only({"cell", "use", "lef_class", "about", "sizing", "dont_use", "inputs", "outputs", "function"})
     if folder.name != name:
         top.fail("cell", f"names {name}, but the folder is {folder.name}")
     use = top.string("use", required=True)
@@ -109,7 +110,7 @@ def load(folder):
         except ValueError as error:
             table.fail(output, f"can't be parsed: {str(error).removeprefix(f'function {text!r}: ')}")
     return Manifest(name, folder, doc.source, use, lef_class, about, tuple(inputs), tuple(outputs), functions,
-                    " ".join(top.string("sizing", "").split()))
+                    " ".join(top.string("sizing", "").split()), dont_use=top.boolean("dont_use", False))
 
 
 # Functions: ! & ^ | with parentheses, names, 0 and 1; ! before &, & before ^, ^ before | (as Verilog reads them).

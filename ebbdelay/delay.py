@@ -147,7 +147,7 @@ def manifest(p, folder, source):
     about = f"delay buffer: {p.stages} stage{'s' * (p.stages > 1)} of L {p.length:g} um, {kind} (generated)"
     sizing = f"Generated from stages {p.stages}, length {p.length:g} um, Schmitt {p.schmitt}. {p.why}".strip()
     return cells.Manifest(p.name, Path(folder), source, "library", "CORE", about, ("A",), ("X",), {"X": "A"},
-                          sizing, generated=p)
+                          sizing, generated=p, dont_use=True)
 
 
 def devices(p):

@@ -11,9 +11,9 @@ from ebbdelay.block import BlockError, merge, netlist, report, settings
 BLOCK_CASES = CASES / "block"
 
 
-def library_with(tmp_path, extra):
-    """The library's manifests in a copy of cells/, plus extra {cell: manifest text}."""
-    shutil.copytree(ROOT / "cells", tmp_path / "cells", ignore=shutil.ignore_patterns("__pycache__"))
+def library_with(tmp_path, extra, without=()):
+    """The library's manifests in a copy of cells/ but the cells without, plus extra {cell: manifest text}."""
+    shutil.copytree(ROOT / "cells", tmp_path / "cells", ignore=shutil.ignore_patterns("__pycache__", *without))
     for name, text in extra.items():
         (tmp_path / "cells" / name).mkdir()
         (tmp_path / "cells" / name / "cell.toml").write_text(f'cell = "{name}"\nuse = "library"\n' + text)
@@ -57,29 +57,38 @@ def test_a_new_two_input_cell_joins_the_chain_with_both_inputs_driven(tmp_path):
 
 
 def test_a_tie_drives_a_pin_that_the_chain_cannot(tmp_path):
-    tie = 'lef_class = "CORE"\nabout = "t"\noutputs = ["HI", "LO"]\n[function]\nHI = "1"\nLO = "0"\n'
     xor = 'lef_class = "CORE"\nabout = "t"\ninputs = ["A", "B"]\noutputs = ["Y"]\n[function]\nY = "A ^ B"\n'
-    library = library_with(tmp_path, {"ebd_tie_1": tie, "ebd_xor2_1": xor})
+    library = library_with(tmp_path, {"ebd_xor2_1": xor})
     found = instances(netlist.generate(library))
     tie_nets = {net for master, pins in found.values() if master == "ebd_tie_1" for net in pins.values() if net}
     xors = [pins for master, pins in found.values() if master == "ebd_xor2_1"]
     assert xors and all(pins["B"] in tie_nets for pins in xors)  # B = 0 lets A through: A ^ 0 = A
 
 
-def test_code_and_bias_pins_come_from_block_ports(tmp_path):
-    """The library's own ebd_pdly2_1: every instance's D0 and D1 on the block's ports D0 and D1, never open."""
-    library = library_with(tmp_path, {})
-    assert "ebd_pdly2_1" in [m.name for m in library]
+def test_code_pins_come_from_ties_in_the_first_instance_and_from_block_ports_after():
+    library, _ = resolve.find(ROOT)
     text = netlist.generate(library)
     assert re.search(r"^module ebd_block \(A, .*\bD0, D1\);", text, re.M)
-    assert all(pins["D0"] == "D0" and pins["D1"] == "D1" for master, pins in instances(text).values()
+    found = instances(text)
+    codes = [(name, pins["D0"], pins["D1"]) for name, (master, pins) in sorted(found.items())
+             if master == "ebd_pdly2_1"]
+    assert codes[0] == ("s007", "g01_ebd_tie_1_HI", "g01_ebd_tie_1_LO")  # code 01
+    assert codes[1:] and all(code[1:] == ("D0", "D1") for code in codes[1:])
+    ties = [(name, pins) for name, (master, pins) in found.items() if master == "ebd_tie_1"]
+    assert ties == [("g01_tie_ebd_tie_1", {"HI": "g01_ebd_tie_1_HI", "LO": "g01_ebd_tie_1_LO"})]
+
+
+def test_without_a_tie_every_code_comes_from_block_ports(tmp_path):
+    found = instances(netlist.generate(library_with(tmp_path, {}, without=("ebd_tie_1",))))
+    assert all(pins["D0"] == "D0" and pins["D1"] == "D1" for master, pins in found.values()
                if master == "ebd_pdly2_1")
+    assert "ebd_tie_1" not in {master for master, _ in found.values()}
 
 
 def test_a_pin_the_generator_cannot_drive_is_refused_by_name(tmp_path):
     xor = 'lef_class = "CORE"\nabout = "t"\ninputs = ["A", "B"]\noutputs = ["Y"]\n[function]\nY = "A ^ B"\n'
-    with pytest.raises(BlockError, match=r"ebd_xor2_1 pin B: can't be driven"):
-        netlist.generate(library_with(tmp_path / "xor", {"ebd_xor2_1": xor}))
+    with pytest.raises(BlockError, match=r"ebd_xor2_1 pin B: can't be driven: neither a tie \(no tie cell"):
+        netlist.generate(library_with(tmp_path / "xor", {"ebd_xor2_1": xor}, without=("ebd_tie_1",)))
     pair = ('lef_class = "CORE"\nabout = "t"\ninputs = ["A", "B"]\noutputs = ["Y", "Z"]\n'
             '[function]\nY = "!A"\nZ = "!B"\n')
     with pytest.raises(BlockError, match=r"ebd_pair_1 pin B: an input of another output's function but not of Y's"):
@@ -100,6 +109,15 @@ def test_tap_and_fill_masters_come_from_the_lef_classes(tmp_path):
     tap, fills = settings.masters(library)
     assert tap == "ebd_tap_1" and "ebd_spare_fill_3" in fills
     assert settings.fills_tcl(fills).splitlines()[-1].startswith("filler_placement {")
+
+
+def test_dont_use_lists_the_delay_and_schmitt_cells_and_every_generated_cell(tmp_path, template):
+    library = library_with(tmp_path, {})
+    line = next(l for l in settings.library_tcl(library, "ebd_tap_1", [], template, settings.routing_layers()[1],
+                                                8).splitlines()
+                if l.startswith("set ebd_dont_use "))
+    assert line == "set ebd_dont_use {ebd_dly1_1 ebd_dly2_1 ebd_dly3_1 ebd_pdly2_1 ebd_stbuf_1}"
+    assert {m.name for m in library if m.generated} <= set(line[18:-1].split())
 
 
 def test_tracks_follow_the_technology_lef():

@@ -13,8 +13,8 @@ from ebbdelay import resolve
 NAME = "ebd_mydly_1"  # make cell's default cell, no row of the cell table
 CHECKS = "lock,drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec,goals"  # the README's second command
 # lock is N/A where the copy stands apart from the locked specification's folder, as the test's copy does
-VERDICT = re.compile(r"SIGNOFF PARTIAL ebbdelay-gen \(not signed off\): (10 passed; open: spec; not applicable: goals|"
-                     r"9 passed; open: spec; not applicable: lock, goals); not run: routed, rebuilt, faults")
+VERDICT = re.compile(r"SIGNOFF PARTIAL ebbdelay-gen \(not signed off\): (11 passed; not applicable: goals|"
+                     r"10 passed; not applicable: lock, goals); not run: routed, rebuilt, faults")
 
 
 def _fresh(folder, names):
@@ -83,7 +83,7 @@ def test_a_users_cell_is_judged_from_a_fresh_clone(fresh):
     lock = next(line for line in lines if line.split()[1:2] == ["lock"])
     assert lock.startswith("PASS ") or (lock.startswith("N/A ") and "nothing was compared" in lock), lock
     failed = [line for line in lines if line.lstrip().startswith(("fail ", "error "))]
-    assert failed and all(re.search(r"\[open: [^]]+\]$", line) for line in failed), failed
+    assert all(re.search(r"\[open: [^]]+\]$", line) for line in failed), failed
     assert sorted({Path(path).parts[0] for path in _built(copy)}) == ["cases", "gds", "gen", "kit", "reports", "signoff"]
 
     # make check's sign-off of the library follows with the cell in build/gen/ (design review T4)

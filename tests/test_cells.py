@@ -22,6 +22,7 @@ GARBLED = [
     ("case_inputs_string", 6, "inputs", "must be a list of names"),
     ("case_multiline_about", 15, "Y", "must be a function of the inputs (A)"),
     ("case_sizing_number", 6, "sizing", "must be a string"),
+    ("case_dont_use_string", 5, "dont_use", "must be true or false"),
     ("case_incomplete_function", 10, "Y", "can't be parsed: expected more at token 4"),
     ("case_open_parenthesis", 10, "Y", "can't be parsed: expected ) at token 4"),
     ("case_two_names", 10, "Y", "can't be parsed: unexpected 'A' at token 2"),

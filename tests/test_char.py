@@ -263,20 +263,20 @@ def test_planned_count_of_the_landed_library(s):
     library, _ = resolve.find(ROOT)
     logic = [m for m in library if m.outputs]
     probes, grid, leakage = planned(logic, s)
-    # The count at most. The three fixed delays, ebd_inv_1 and ebd_stbuf_1: one arc each, one side state; 13 ladder
-    # loads and 2 scouts at the largest load, and 7 x 7 grid points, for each cell at 2 corners: 5 x 2 x 15 = 150
-    # probes, 5 x 2 x 49 = 490 grid points. ebd_pdly2_1: one arc A -> X of 4 side states (D0, D1), 4 x 15 = 60 probes
-    # and one capacitance run for each of D0 and D1, 62 a corner, 124 at 2 corners; every side state on the grid,
-    # 4 x 49 = 196 a corner, 392. Probes 150 + 124 = 274, grid 490 + 392 = 882; one leakage run a cell and corner,
-    # 6 x 2 = 12.
-    assert [m.name for m in logic] == ["ebd_dly1_1", "ebd_dly2_1", "ebd_dly3_1", "ebd_inv_1", "ebd_pdly2_1",
-                                       "ebd_stbuf_1"]
-    assert (probes, grid, leakage) == (274, 882, 12)
+    # The count at most. The three fixed delays, ebd_buf_1, ebd_hold_1, ebd_inv_1 and ebd_stbuf_1: one arc each, one
+    # side state; 13 ladder loads and 2 scouts at the largest load, and 7 x 7 grid points, for each cell at 2 corners:
+    # 7 x 2 x 15 = 210 probes, 7 x 2 x 49 = 686 grid points. ebd_pdly2_1: one arc A -> X of 4 side states (D0, D1),
+    # 4 x 15 = 60 probes and one capacitance run for each of D0 and D1, 62 a corner, 124 at 2 corners; every side
+    # state on the grid, 4 x 49 = 196 a corner, 392. ebd_tie_1: no arc, its leakage alone. Probes 210 + 124 = 334,
+    # grid 686 + 392 = 1078; one leakage run a cell and corner, 9 x 2 = 18.
+    assert [m.name for m in logic] == ["ebd_buf_1", "ebd_dly1_1", "ebd_dly2_1", "ebd_dly3_1", "ebd_hold_1", "ebd_inv_1",
+                                       "ebd_pdly2_1", "ebd_stbuf_1", "ebd_tie_1"]
+    assert (probes, grid, leakage) == (334, 1078, 18)
     # Bound for the landed library: at the 1 s a transient of the design's budget, 2,400 transients take 20 minutes
     # on 2 cores, within the 45 minutes of make check (design review R8).
     assert probes + grid <= 2400
-    assert arcs.plan_text(logic, s) == ("at most 1156 transients (274 probes, 882 grid points) and 12 leakage runs: "
-                                        "6 logic cells at 2 corners")
+    assert arcs.plan_text(logic, s) == ("at most 1412 transients (334 probes, 1078 grid points) and 18 leakage runs: "
+                                        "9 logic cells at 2 corners")
 
 
 def test_planned_count_of_a_conditional_arc_and_its_code_pins(s):
@@ -841,6 +841,19 @@ def test_specify_refuses_a_cell_the_liberty_lacks(s):
     lib = liberty.parse(liberty.library_text(s, s.corners[0], [], HEADER))
     with pytest.raises(CharError, match="0 cell groups named ebd_inv_1"):
         verilog.delays(cells.load(INV), lib, 0.2, 10, "t")
+
+
+def test_a_tie_s_leakage_within_the_solver_s_floor_is_none(s):
+    tie = Cell(cells.load(ROOT / "cells" / "ebd_tie_1"), s.corners[0], Path("/x"), s)
+    key = "ebd_tie_1.tt.leakage"
+    assert tie.leakage({key: {"i0_vdd": 0.99e-15}}) == [("", 0.0)]
+    assert tie.leakage({key: {"i0_vdd": -0.99e-15}}) == [("", 0.0)]
+    assert tie.leakage({key: {"i0_vdd": -2e-15}}) == [("", pytest.approx(6.6e-3))]
+    with pytest.raises(CharError, match="ebd_tie_1 at tt, leakage of : -3.33e-15 W is not above zero"):
+        tie.leakage({key: {"i0_vdd": 1.01e-15}})
+    inv = Cell(cells.load(INV), s.corners[0], Path("/x"), s)
+    with pytest.raises(CharError, match="not above zero"):
+        inv.leakage({"ebd_inv_1.tt.leakage": {"i0_vdd": 1e-18, "i0_A": 0, "i1_vdd": -2e-13, "i1_A": 0}})
 
 
 def test_verilog_refuses_another_corners_liberty(tmp_path):

@@ -50,7 +50,7 @@ def test_make_s_pages_are_the_datasheet_s():
 
 
 def test_the_library_s_pages_are_bench_supply_s_cells():
-    assert datasheet.library_cells() == ["ebd_dly1_1", "ebd_dly2_1", "ebd_dly3_1", "ebd_stbuf_1", "ebd_pdly2_1"]
+    assert datasheet.library_cells() == ["ebd_hold_1", "ebd_dly1_1", "ebd_dly2_1", "ebd_dly3_1", "ebd_stbuf_1", "ebd_pdly2_1"]
     cases = datasheet.cases_of(manifest("ebd_pdly2_1"))
     assert [(case, code) for case, code, _ in cases] == [("pdly2_00", "00"), ("pdly2_01", "01"), ("pdly2_10", "10"),
                                                          ("pdly2_11", "11")]
@@ -158,9 +158,11 @@ def test_each_library_page_is_one_page_with_the_kit_s_gate(library_views, cell):
     text = (ROOT / "build" / "datasheets" / f"{cell}.md").read_text()
     assert re.search(r"^\| sg13g2_dlygate4sd[123]_1 \| tt, 1\.2 V, 25 C \|", text, re.M)
     assert "commit" not in text and str(ROOT) not in text
-    pair = cell in PAIR_CELLS
-    window = "Output pair's switching point" if pair else "Trigger window"
+    pair, plain = cell in PAIR_CELLS, cell == "ebd_hold_1"
+    window = "Output pair's switching point" if pair else "Switching point" if plain else "Trigger window"
     for heading in ("Pins", "Delay, transition and leakage", "Supply current and charge per edge", "Node excursion",
-                    window, *([] if pair else ["Margins at the skew corners"]), "Beside the kit's nearest delay gate"):
+                    window, *([] if pair or plain else ["Margins at the skew corners"]),
+                    "Beside the kit's nearest delay gate"):
         assert f"\n## {heading}\n" in text
     assert ("An inverter pair has no hysteresis" in text) is pair
+    assert ("The cell has no trigger" in text) is plain

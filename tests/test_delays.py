@@ -73,13 +73,15 @@ def test_ratio_min_waits_for_all_three_delays():
         "hold_ns", "dly1_ns", "dly2_ns", "dly3_ns", "ratio_min"]
 
 
-def test_the_table_holds_the_three_fixed_delays():
-    assert delays.FIGURES == {"ebd_dly1_1": "dly1_ns", "ebd_dly2_1": "dly2_ns", "ebd_dly3_1": "dly3_ns"}
+def test_the_table_holds_the_hold_buffer_and_the_three_fixed_delays():
+    assert delays.FIGURES == {"ebd_hold_1": "hold_ns", "ebd_dly1_1": "dly1_ns", "ebd_dly2_1": "dly2_ns",
+                              "ebd_dly3_1": "dly3_ns"}
     assert all(delays.ports(cell) == ["A", "X", "VDD", "VSS"] for cell in delays.FIGURES)
 
 
 # Each row on figures from hand-made waves: just inside its limit passes, just past it fails.
 @pytest.mark.parametrize("row, inside, past", [
+    ("hold_delay", 0.2005, 0.1995), ("hold_delay", 0.5995, 0.6005),
     ("dly1_delay", 0.5005, 0.4995), ("dly1_delay", 0.9995, 1.0005),
     ("dly3_delay", 2.0005, 1.9995), ("dly3_delay", 3.9995, 4.0005),
 ])
@@ -286,7 +288,7 @@ def run_bench(folder, cells):
 
 
 def test_a_netlist_without_one_of_the_cells_fails_naming_it(tmp_path, monkeypatch):
-    code, printed, err = run_bench(_ngspice_folder(tmp_path, monkeypatch), ["ebd_dly1_1", "ebd_dly2_1"])
+    code, printed, err = run_bench(_ngspice_folder(tmp_path, monkeypatch), ["ebd_hold_1", "ebd_dly1_1", "ebd_dly2_1"])
     assert code == 1 and printed == [] and "ebd_dly3_1: " in err and "no .subckt ebd_dly3_1" in err, err
 
 
@@ -294,9 +296,10 @@ def test_bench_agrees_with_a_meas_deck_within_1_percent(tmp_path, monkeypatch):
     folder = _ngspice_folder(tmp_path, monkeypatch)
     code, printed, err = run_bench(folder, delays.FIGURES)
     assert code == 0, err
-    assert [name for name, _ in printed] == ["dly1_ns", "dly2_ns", "dly3_ns", "ratio_min"], printed
+    assert [name for name, _ in printed] == ["hold_ns", "dly1_ns", "dly2_ns", "dly3_ns", "ratio_min"], printed
     values = dict(printed)
-    assert values["dly1_ns"] == values["dly2_ns"] == values["dly3_ns"] and float(values["ratio_min"]) == 1.0
+    assert values["hold_ns"] == values["dly1_ns"] == values["dly2_ns"] == values["dly3_ns"]
+    assert float(values["ratio_min"]) == 1.0
     bench = float(values["dly2_ns"])
     assert len(values["dly2_ns"].replace(".", "").lstrip("0")) <= 6  # 6 significant digits
     netlist = CASES / "delays" / "dly_cell.sp"
@@ -401,9 +404,10 @@ def liberty_delays(cell, path=LIBERTIES[0]):
             for edge, kind in (("rising", "cell_rise"), ("falling", "cell_fall"))}
 
 
-def test_dly3_s_bench_agrees_with_the_tt_liberty_within_1_percent(extracted):
-    edges, slower = extracted("ebd_dly3_1")
-    lib = liberty_delays("ebd_dly3_1")
+@pytest.mark.parametrize("cell", ["ebd_hold_1", "ebd_dly3_1"])
+def test_bench_agrees_with_the_tt_liberty_within_1_percent(extracted, cell):
+    edges, slower = extracted(cell)
+    lib = liberty_delays(cell)
     for edge in delays.EDGES:
         assert edges[edge] == pytest.approx(lib[edge], rel=0.01), (edge, edges, lib)
     assert slower == pytest.approx(max(lib.values()), rel=0.01), (slower, lib)
@@ -413,7 +417,8 @@ def test_ratio_min_by_hand_from_the_tt_liberty():
     # slower edges at 0.2 ns and 10 fF: dly1 0.5889, dly2 1.1585, dly3 2.3605 ns; by hand 1.1585 / 0.5889 = 1.967
     # and 2.3605 / 1.1585 = 2.038, so dly2 over dly1 sets it
     slower = {figure: max(liberty_delays(cell).values()) for cell, figure in delays.FIGURES.items()}
-    assert slower == pytest.approx({"dly1_ns": 0.5889, "dly2_ns": 1.1585, "dly3_ns": 2.3605}, abs=0.0002)
+    assert slower == pytest.approx({"hold_ns": 0.3652, "dly1_ns": 0.5889, "dly2_ns": 1.1585, "dly3_ns": 2.3605},
+                                   abs=0.0002)
     assert delays.figures(slower)["ratio_min"] == pytest.approx(1.967, abs=0.001)
 
 

@@ -120,13 +120,14 @@ def test_deck_holds_the_code_the_probes_and_the_delays_stimulus():
 
 
 def test_the_case_table():
-    assert list(excursion.CASES) == ["dly1", "dly2", "dly3", "stbuf", "pdly2_00", "pdly2_01", "pdly2_10", "pdly2_11"]
+    assert list(excursion.CASES) == ["hold", "dly1", "dly2", "dly3", "stbuf", "pdly2_00", "pdly2_01", "pdly2_10",
+                                     "pdly2_11"]
     assert excursion.CASES["pdly2_10"] == ("ebd_pdly2_1", ("D1",))
 
 
 # ---- Refusals ----------------------------------------------------------------------------------------------------
 
-OTHER_DELAYS = "".join(f".subckt {cell} A X VDD VSS\nC1 A n 1f\n.ends\n" for cell in ("ebd_dly1_1", "ebd_dly3_1"))
+OTHER_DELAYS = "".join(f".subckt {cell} A X VDD VSS\nC1 A n 1f\n.ends\n" for cell in ("ebd_hold_1", "ebd_dly1_1", "ebd_dly3_1"))
 
 
 @pytest.mark.parametrize("text, says", [

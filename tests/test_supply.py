@@ -148,14 +148,14 @@ def test_an_inverter_s_y_is_the_deck_s_x():
 
 
 def test_a_missing_netlist_fails_naming_the_case(tmp_path):
-    with pytest.raises(supply.SupplyError, match=r"^dly1: .*none.spice: the netlist can't be read"):
+    with pytest.raises(supply.SupplyError, match=r"^hold: .*none.spice: the netlist can't be read"):
         supply.run(VDD, tmp_path / "h.spice", tmp_path / "none.spice", tmp_path)
     assert not list(tmp_path.glob("*.sp"))
 
 
 def test_a_netlist_without_the_cell_fails_before_any_run(tmp_path):
     (tmp_path / "cells.spice").write_text("".join(f".subckt {cell} A X VDD VSS\nC1 A X 1f\n.ends\n"
-                                                  for cell in ("ebd_dly1_1", "ebd_dly2_1", "ebd_dly3_1")))
+                                                  for cell in ("ebd_hold_1", "ebd_dly1_1", "ebd_dly2_1", "ebd_dly3_1")))
     with pytest.raises(supply.SupplyError, match="stbuf: .*no .subckt ebd_stbuf_1"):
         supply.run(VDD, tmp_path / "h.spice", tmp_path / "cells.spice", tmp_path)
     assert not list(tmp_path.glob("*.sp"))

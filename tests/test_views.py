@@ -75,6 +75,11 @@ def test_verilog_of_an_unknown_cell_says_one_line(tmp_path, capsys):
     assert not any(tmp_path.iterdir())
 
 
+def test_verilog_writes_constants_as_one_bit():
+    assert verilog.expression("1") == "1'b1" and verilog.expression("0") == "1'b0"
+    assert verilog.expression("!(D1 & A) | 0") == "~(D1 & A) | 1'b0"
+
+
 def test_verilog_refuses_a_garbled_function():
     with pytest.raises(ValueError, match="holds characters"):
         verilog.expression("A + B")

@@ -14,6 +14,11 @@ from . import POINTS, CharError, arcs, deck, liberty, run, settings as settings_
 from .assemble import fragment_name, fragment_text
 
 
+# A cell with no input (a tie) has no off device across its supply: its DC supply current is ngspice's floor (a few
+# aA either way), which is written as no leakage. The least leakage of a cell with an input is 0.17 pA (ebd_inv_1, tt).
+FLOOR_A = 1e-15
+
+
 def netlist_of(manifest, folder):
     """The extracted netlist's path, refused if missing or if its .subckt has other ports or order."""
     path = Path(folder) / f"{manifest.name}.spice"
@@ -195,7 +200,9 @@ class Cell:
         for number, state in enumerate(self.states):
             power = -self.corner.vdd * figures[f"i{number}_vdd"]
             power += sum(-(self.corner.vdd if v else 0.0) * figures[f"i{number}_{p}"] for p, v in state)
-            if not power > 0:
+            if not self.m.inputs and abs(power) < self.corner.vdd * FLOOR_A:
+                power = 0.0
+            elif not power > 0:
                 raise CharError(f"{self.where}, leakage of {arcs.when(state)}: {power:.3g} W is not above zero")
             found.append((arcs.when(state), power * 1e12))
         return found

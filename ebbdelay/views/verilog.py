@@ -1,17 +1,7 @@
-"""Behavioural Verilog of each cell, from its manifest: the ports in their order and each output's function;
-with --liberty, a specify block of each arc's delays, read from that Liberty (the specify corner's: tt).
-
-    python -m ebbdelay.views.verilog cells/ebd_inv_1 ... --out build/verilog [--liberty LIB]   # --out may hold {cell}
-
-Each path delay (rise, fall) is the Liberty's cell_rise and cell_fall entry at the input slew specify_slew_ns and
-the load of index_2 nearest specify_load_ff (by ratio), both in char/ebbdelay.char.toml; a comment names the
-entry. A conditional arc (more than one side state) is one state-dependent path for each side state,
-if (D0 == 1'b0 && D1 == 1'b0) (A => X) = (...), from the timing group of that when, and ifnone (A => X) = (...)
-from the default group (no when). A cell with outputs that the Liberty lacks, or an arc or side state it lacks, is
-refused. Without --liberty (test fixtures) there is no specify block.
-"""
+"""Behavioural Verilog of each cell from its manifest, with a specify block read from the tt Liberty."""
 
 import argparse
+import re
 import sys
 
 from .. import cells, resolve
@@ -26,7 +16,7 @@ def expression(function):
     """A Liberty-style function (!, &, |, ^, parentheses, 0 and 1) as a Verilog expression."""
     if not cells.FUNCTION.fullmatch(function):
         raise ValueError(f"function {function!r} holds characters other than names and ! & | ^ ( )")
-    return function.replace("!", "~")
+    return re.sub(r"\b([01])\b", r"1'b\1", function.replace("!", "~"))
 
 
 def delays(manifest, library, slew_ns, load_ff, where):

@@ -58,21 +58,23 @@ open items, `signoff/pending`, which CI prints; no release is cut while that lis
 | `ebbdelay/views/` | GDS (`gds.py`), CDL (`cdl.py`), LEF and Verilog writers; the pin-access survey (`access.py`); the cell table and sign-off's cell list (`catalog.py`) |
 | `ebbdelay/char/`, `char/` | the characteriser (ngspice on the extracted netlists), its settings `char/ebbdelay.char.toml` and Liberty header `char/header.lib` |
 | `ebbdelay/block/` | the routed block's netlist, flow settings, GDS merge and report |
-| `block/` | `ebd_block.v` (generated), `flow.tcl` (the OpenROAD flow), `settings/*.tcl` (generated flow settings) |
+| `block/` | `ebd_block.v` (generated), `flow.tcl` (the OpenROAD flow), `settings/*.tcl` (generated flow settings), `hold.tcl` (hold repair on a small block) and `instances.py` (lists a database's instances, run by OpenROAD's Python) |
 | `cdl/ lef/ lib/ verilog/` | committed views of the library cells, each generated (its header names the generator); `lib/` holds one Liberty a corner |
 | `benches/` | the benches that sign-off runs: `hyst.py` (the Schmitt buffer's window; with `--node trig`, a generated cell's trigger), `delays.py` (the fixed delays), `pdly.py` (the programmable delay's steps and margin), `excursion.py` (every node within the rails) and `supply.py` (each rail's peak current and the charge per edge); `spicebench.py`, what they share (the cell's `.subckt`, the ngspice run, sign-off's environment); `skew.py`, the margins at sf and fs |
 | `ebbdelay/datasheet/` | the datasheets (`python -m ebbdelay.datasheet`): the benches' code run on the extracted cells and the kit's gates, the page as Markdown and PDF |
 | `signoff/` | `ebbdelay.toml` (configuration), `ebbdelay.benches.toml` (views' paths, benches, the project's own rows), `ebbdelay.cells.toml` (generated cell list), `ebbdelay.limits.toml` (locked specification), `pending`; `gen/ebbdelay.toml` judges a cell that `make cell` made; `kit/sg13g2_delays.toml` names the kit's 1.2 V delay gates for `signoff extract` alone |
-| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), CI times; `docs/datasheets/` the delay cells' datasheets (generated, the Markdown twins of the PDF pages); `docs/studies/` the sizing studies of `ebd_stbuf_1`, `ebd_dly2_1`, `ebd_pdly2_1` and the fixed delays, the slow-stage study of the delay cells and the second review's cases; `docs/skew-margins.md` (generated) the margins at sf and fs |
+| `docs/` | the design, adding a cell, the cell table and the row template (both generated), the routed block's report (generated), CI times; `docs/datasheets/` the delay cells' datasheets (generated, the Markdown twins of the PDF pages); `docs/studies/` the sizing studies of `ebd_stbuf_1`, `ebd_dly2_1`, `ebd_pdly2_1`, `ebd_hold_1` and the fixed delays, the slow-stage study of the delay cells and the second review's cases; `docs/skew-margins.md` (generated) the margins at sf and fs |
 | `doc/design_review.rst` | the review table: each finding of the design reviews, its severity, its fix and the test or run that covers it |
 | `tests/` | unit tests; `tests/cases/` own inputs, among them the test fixture `ebd_case_break_1` with its views; `tests/faults/` planted bugs for sign-off's faults check |
 
 ## Cells
 
 The cell table, generated from the manifests with sizes from the LEF and devices from the schematics,
-is "Cells of ebbdelay_sg13g2_hv". Built so far: `ebd_inv_1` (Y = !A), the Schmitt buffer `ebd_stbuf_1`
-(X = A), the fixed delays `ebd_dly1_1`, `ebd_dly2_1` and `ebd_dly3_1` (X = A, from the generator), the two-bit programmable delay `ebd_pdly2_1`
-(X = A, code D1D0), the tap `ebd_tap_1` and the fills `ebd_fill_1` and `ebd_fill_2`; every other cell of the brief is a `todo:cell:` row of `signoff/pending`.
+is "Cells of ebbdelay_sg13g2_hv". Built so far: `ebd_inv_1` (Y = !A), the buffer `ebd_buf_1` and the hold-fix
+buffer `ebd_hold_1` (X = A), the tie `ebd_tie_1` (HI = 1, LO = 0), the Schmitt buffer `ebd_stbuf_1` (X = A), the fixed
+delays `ebd_dly1_1`, `ebd_dly2_1` and `ebd_dly3_1` (X = A, from the generator), the two-bit programmable delay
+`ebd_pdly2_1` (X = A, code D1D0), the tap `ebd_tap_1` and the fills `ebd_fill_1` and `ebd_fill_2`; every other cell of
+the brief is a `todo:cell:` row of `signoff/pending`.
 Each signal pin offers two on-grid Via1 sites and carries antenna data (`ANTENNAMODEL OXIDE1`) in its LEF.
 
 Area beside the kit: `ebd_inv_1` is 7.26 um2 (sign-off's `lvs` figure `ebd_inv_1.area_um2`), the kit's 1.2 V
@@ -134,6 +136,49 @@ because the inverter pair has no feedback fighting its input pair. `ebd_dly3_1`'
 A falls, so its falling delay reads 3.764 ns, against 3.794 ns with 80 ns half periods (bench `delays`' code run by
 hand at 539be8e) and 3.810 ns in the Liberty, whose edges start from the operating point. Every one of these meets
 `dly3_delay`'s 4.0 ns.
+
+## The buffer, the hold-fix buffer and the tie
+
+**`ebd_buf_1`** is two inverters on one shared rail node, 5 sites: an input pair of 0.7/0.35 um for a small input
+capacitance and an output pair of 2.0/1.0 um, `ebd_inv_1`'s, so X drives what `ebd_inv_1`'s Y drives. Beside the
+kit's 1.2 V `sg13g2_buf_1` (each Liberty's tables read at input slew 0.2 ns and 10 fF; ours from `make views` on the
+tree committed with this section, the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`):
+
+| cell, corner | rise / fall delay (ps) | rise / fall transition (ps) | input cap (fF) | leakage (pW) | area (um2) |
+|---|---|---|---|---|---|
+| `ebd_buf_1`, tt 3.3 V 25 C | 203.2 / 229.2 | 80.2 / 69.5 | 3.05 | 0.79 | 12.10 |
+| `ebd_buf_1`, ss 3.0 V 125 C | 281.5 / 315.2 | 123.2 / 103.3 | 2.97 | 95.4 | 12.10 |
+| `ebd_hold_1`, tt 3.3 V 25 C | 319.3 / 365.2 | 143.2 / 127.7 | 5.83 | 0.40 | 14.52 |
+| `ebd_hold_1`, ss 3.0 V 125 C | 475.5 / 533.6 | 227.8 / 192.3 | 5.66 | 50.3 | 14.52 |
+| `sg13g2_buf_1`, typ 1.2 V 25 C | 135.8 / 133.6 | 55.8 / 45.8 | 2.26 | 110.3 | 7.26 |
+
+**`ebd_hold_1`** is the buffer that OpenROAD's `repair_timing -hold` picks. OpenROAD ranks the buffers it may use by
+the lesser of the rise and fall delays driving their own input capacitance, over area, and takes a smaller buffer
+within 5 % of the best. The hold cell's input pair is 0.7/0.35 um at L 1.0 um and its output pair 1.0/0.5 um, 6 sites:
+the long input gate both slows its node and adds input capacitance, and each raises that figure ("Sizing study of
+ebd_hold_1" weighs the length and the output pair against the delay at ss, n1's excursion and the supply peak). From
+the committed
+Liberty (`tests/test_hold.py`), at an input slew of 0.2 ns, tt: `ebd_hold_1` 0.283 ns on 14.52 um2, 19.5 ps/um2;
+`ebd_buf_1` 0.170 ns on 12.10 um2, 14.0 ps/um2, so the hold cell leads by 39 %, where OpenROAD's margin is 5 %. It
+leads at every input slew of the tables at both corners (by 39 to 70 %). With the delay, programmable-delay and
+Schmitt cells `dont_use` (below), these two are the only buffers. Sign-off's bench `delays` reads `hold_delay` (0.2 to
+0.6 ns) as 0.367 ns at tt and 0.536 ns at ss (`signoff run signoff/ebbdelay.toml` on this tree). Every node stays
+within 0.287 V of the rails (bench `excursion`, ss), and its supply peak is 192 uA (bench `supply`, ss).
+
+Hold repair is shown on a small block, because the library has no flip-flop: two paths of two `ebd_inv_1` from
+input ports to output ports, with `set_output_delay -min` of -1.5 and -0.8 ns, the committed tt Liberty and LEF, the
+block's `library.tcl` and a placed core (`block/hold.tcl`, "The design of ebbdelay", section 5). `repair_timing -hold`
+finds 1.363 and 0.663 ns of violation and inserts eight `ebd_hold_1` and nothing else: five on the first path and
+three on the second, leaving 0.038 and 0.207 ns of hold slack after legalisation, each less than one hold cell's
+0.283 ns. `tests/test_hold.py` reads the inserted masters from the database and fails on any other master, a
+remaining violation or an over-fix of a whole hold cell; it also plants an `ebd_buf_1` in a copy of the database and
+expects the check to fail.
+
+**`ebd_tie_1`** gives HI = 1 and LO = 0 (`function : "1"` and `"0"` in the Liberty, `1'b1` and `1'b0` in the Verilog),
+each through a device, so no gate of a user's block ties straight to a rail: MN0, diode-connected, holds its node
+near VSS; that node turns on MP1, which drives HI; HI turns on MN1, which drives LO. No device of the tie has a voltage
+across it when it is off, so its DC supply current is at ngspice's floor and the Liberty gives no leakage ("The design
+of ebbdelay", section 4). In the routed block, `ebd_pdly2_1`'s first instance takes its code, 01, from a tie.
 
 ## Node excursion and charge per edge
 
@@ -417,3 +462,9 @@ source block/settings/fills.tcl     ;# filler_placement {ebd_fill_1 ebd_fill_2}
 
 `tracks.tcl` replaces the stock flow's track script, which puts Metal2 on a 0.42 um pitch. `block/flow.tcl`
 is the project's own flow and shows the order.
+
+A flow that reads the Liberty must run `set_dont_use $ebd_dont_use` after sourcing `library.tcl`. The list holds the
+fixed and programmable delays and the Schmitt buffer (every cell whose manifest says `dont_use = true`): they give the
+most delay per area, so without it `repair_timing` takes them for buffers: with the list emptied, hold repair on the
+block of the hold test (above) inserts one `ebd_dly3_1` on each path and leaves 0.936 and 1.631 ns of hold slack
+(`block/hold.tcl` on the committed views, run by hand). Instantiate those cells by name where you want their delay.

@@ -12,6 +12,7 @@ use = "library"         # or "fixture" (a test input, in tests/cases/<cell>/, ne
 lef_class = "CORE"      # library: CORE, CORE WELLTAP (the tap) or CORE SPACER (fills); a fixture: BLOCK
 about = "inverter"      # one line for the cell table
 sizing = "..."          # optional: why the devices are sized so; the cell table prints it under "Sizing"
+dont_use = false        # optional: true keeps a flow's resizer and hold repair from inserting it (a delay cell)
 inputs = ["A"]
 outputs = ["Y"]
 

@@ -7,17 +7,20 @@ stand on (`python -m ebbdelay.views.access`).
 
 | cell | function | what it is | size (um) | area (um2) | devices | pin access: Via1 sites (Metal2 tracks) |
 |---|---|---|---|---|---|---|
+| `ebd_buf_1` | X = A | buffer | 2.4 x 5.04 | 12.10 | sg13_hv_nmos 0.35/0.45, sg13_hv_pmos 0.7/0.45, sg13_hv_nmos 1/0.45, sg13_hv_pmos 2/0.45 | A 2 (1), X 2 (1) |
 | `ebd_dly1_1` | X = A | delay buffer: 1 stage of L 0.5 um, inverter-pair output (generated) | 6.72 x 5.04 | 33.87 | 2 x sg13_hv_pmos 0.35/0.45, 4 x sg13_hv_nmos 0.35/0.45, sg13_hv_nmos 0.35/0.5, sg13_hv_pmos 0.35/0.5, 2 x sg13_hv_pmos 0.7/0.45 | A 2 (2), X 2 (2) |
 | `ebd_dly2_1` | X = A | delay buffer: 1 stage of L 3.21 um, Schmitt output (generated) | 12 x 5.04 | 60.48 | 3 x sg13_hv_pmos 0.35/0.45, 6 x sg13_hv_nmos 0.35/0.45, 3 x sg13_hv_nmos 0.35/1.07, sg13_hv_pmos 0.35/0.8, sg13_hv_pmos 1/0.45, sg13_hv_pmos 0.5/0.45, sg13_hv_pmos 0.35/0.5 | A 2 (2), X 2 (2) |
 | `ebd_dly3_1` | X = A | delay buffer: 1 stage of L 7 um, Schmitt output (generated) | 17.76 x 5.04 | 89.51 | 3 x sg13_hv_pmos 0.35/0.45, 6 x sg13_hv_nmos 0.35/0.45, 7 x sg13_hv_nmos 0.35/1, sg13_hv_pmos 0.35/1.75, sg13_hv_pmos 1/0.45, sg13_hv_pmos 0.5/0.45, sg13_hv_pmos 0.35/0.5 | A 2 (2), X 2 (2) |
 | `ebd_fill_1` | none | fill, 1 site: the rails and the NWell, pSD and ThickGateOx bands, no device | 0.48 x 5.04 | 2.42 | none | no signal pin |
 | `ebd_fill_2` | none | fill, 2 sites: the rails and the NWell, pSD and ThickGateOx bands, no device | 0.96 x 5.04 | 4.84 | none | no signal pin |
+| `ebd_hold_1` | X = A | hold-fix buffer: the buffer that OpenROAD's repair_timing -hold picks | 2.88 x 5.04 | 14.52 | sg13_hv_nmos 0.35/1, sg13_hv_pmos 0.7/1, sg13_hv_nmos 0.5/0.45, sg13_hv_pmos 1/0.45 | A 2 (1), X 2 (2) |
 | `ebd_inv_1` | Y = !A | inverter | 1.44 x 5.04 | 7.26 | sg13_hv_nmos 1/0.45, sg13_hv_pmos 2/0.45 | A 2 (1), Y 2 (1) |
 | `ebd_pdly2_1` | X = A | two-bit programmable delay: Wang's trigger with D0 and D1 in place of Vn and Vp, fed by a slow stage; X = A for every code | 29.76 x 5.04 | 149.99 | 2 x sg13_hv_pmos 1/0.45, 2 x sg13_hv_nmos 0.7/0.45, sg13_hv_pmos 0.6/1.5, sg13_hv_nmos 0.35/3.5, sg13_hv_pmos 1/4, sg13_hv_nmos 1/4, 3 x sg13_hv_nmos 0.35/0.45, sg13_hv_pmos 1.4/0.45, sg13_hv_pmos 1.5/0.45, sg13_hv_nmos 1/0.45, 3 x sg13_hv_pmos 0.5/0.7, 3 x sg13_hv_nmos 0.35/2.3, 2 x sg13_hv_pmos 0.35/0.45 | A 2 (2), D0 2 (2), D1 3 (3), X 4 (4) |
 | `ebd_stbuf_1` | X = A | Schmitt buffer: Wang's tunable trigger, tuning gates tied (Vn = VDD, Vp = VSS) | 5.76 x 5.04 | 29.03 | sg13_hv_pmos 0.7/0.45, 2 x sg13_hv_nmos 0.35/0.45, sg13_hv_pmos 1.4/0.45, sg13_hv_nmos 0.7/0.45, sg13_hv_pmos 1/0.5, sg13_hv_pmos 1/0.45, sg13_hv_nmos 0.35/1.2 | A 2 (1), X 3 (3) |
 | `ebd_tap_1` | none | well tap: ntap1 to VDD, ptap1 to VSS; the logic cells are tapless | 0.96 x 5.04 | 4.84 | ntap1, ptap1 | no signal pin |
+| `ebd_tie_1` | HI = 1, LO = 0 | constants: HI = 1 and LO = 0, each through a device | 2.4 x 5.04 | 12.10 | sg13_hv_nmos 0.35/0.45, sg13_hv_pmos 0.7/0.45, sg13_hv_nmos 0.7/0.45 | HI 3 (3), LO 2 (1) |
 
-Pins whose sites share one Metal2 track: `ebd_inv_1` A, `ebd_inv_1` Y, `ebd_stbuf_1` A.
+Pins whose sites share one Metal2 track: `ebd_buf_1` A, `ebd_buf_1` X, `ebd_hold_1` A, `ebd_inv_1` A, `ebd_inv_1` Y, `ebd_stbuf_1` A, `ebd_tie_1` LO.
 Each has one inner Metal2 track free of other nets' metal beside its gate or node: a three-site cell has two
 inner tracks, one a pin; in a wider cell a neighbouring node's contact stack can take the other.
 
@@ -25,12 +28,18 @@ inner tracks, one a pin; in a wider cell a neighbouring node's contact stack can
 
 From each manifest's `sizing`.
 
+`ebd_buf_1`: Input inverter MP0/MN0 0.7/0.35 (the least NMOS width, and a small input capacitance), output inverter MP1/MN1 2.0/1.0 as ebd_inv_1's, so X drives what ebd_inv_1's Y drives; L 0.45 (W in um). The two inverters share their rail node, 5 sites.
+
 `ebd_dly1_1`: Generated from stages 1, length 0.5 um, Schmitt off. The generator's fastest cell, with the inverter-pair output: its fastest Schmitt-on cell (length 0.5 um) is 1.247 ns at ss, past the row's 1.0 ns, since trig's rise through the P switch and the 0.5 um P limiter must reach the trigger's VT+ (0.55 VDD) across M1's 1.0 um gate ("Sizing study of the fixed delays"). Extracted: 0.589 ns (tt) and 0.947 ns (ss), slower edge, 0.2 ns input and 10 fF; 14 sites, 33.87 um2, 17.4 ps/um2 at tt.
 
 `ebd_dly2_1`: Generated from stages 1, length 3.21 um, Schmitt on. One current-starved stage between the input inverter and the trigger: switches at the rails, then three N limiters of 1.07 um in series and one P limiter of 0.8 um, their gates tied to the rails, so no long gate sees a fast edge and every node stays within 0.4 V of the rails ("Slow-stage study of the delay cells"). The long-L inverter it replaces kicked trig 0.89 V past the rails. Length 3.21 um puts the extracted cell at 1.158 ns (tt) and 1.860 ns (ss), slower edge, 0.2 ns input and 10 fF, so ss keeps 7 % below the row's 2.0 ns (ss/tt is 1.61). 25 sites, 60.48 um2, 19.2 ps/um2 at tt. The trigger is scaled down for current ("Sizing study of ebd_dly2_1"): M5, M6, M7 and M8 at the least width, M8 at the least length, so VT- is held by M1 1.0 um against M7/M8; output pair 0.5/0.35.
 
 `ebd_dly3_1`: Generated from stages 1, length 7 um, Schmitt on. One slow stage as ebd_dly2_1's, the N limiter in seven pieces of 1.0 um and the P limiter 1.75 um: a second stage adds its switches and halves each limiter, and loses delay per area ("Sizing study of the fixed delays"). Extracted: 2.361 ns (tt) and 3.764 ns (ss), slower edge, 0.2 ns input and 10 fF, so ss keeps 6 % below the row's 4.0 ns (ss/tt is 1.59). 37 sites, 89.45 um2, 26.4 ps/um2 at tt.
 
+`ebd_hold_1`: Input inverter MP0/MN0 0.7/0.35 at L 1.0, output inverter MP1/MN1 1.0/0.5 at L 0.45 (W in um), 6 sites. The long input gate slows n1 and adds input capacitance, and both raise the self-delay (a buffer driving its own input) per area by which hold repair ranks buffers: 39 % above ebd_buf_1's at 0.2 ns and tt, from the Liberty. L 1.0 is the longest that keeps the extracted cell within hold_delay at ss (L 1.2 is a site wider and 0.565 ns at ss on the schematic). An output pair as ebd_inv_1's would cut n1's excursion from 0.28 to 0.16 V at ss but draw 290 uA from VDD against 184 ("Sizing study of ebd_hold_1", schematic). Extracted: 0.367 ns (tt) and 0.536 ns (ss), slower edge, 0.2 ns input and 10 fF.
+
 `ebd_pdly2_1`: Code D1D0 = 00, 01, 10, 11 switches 0, 1, 2 or 3 unit copies into the trigger's feedback: bit k gates 2^k copies of M8 (0.35/2.3, gate Dk) and of M5 (0.5/0.7, gate Dk's complement from MDkP/MDkN), so each code sets its own window and the slow stage's ramp crosses it later. Units weak by length, never by W below 0.35. Slow stage MS1P 0.6/1.5 and MS1N 0.35/3.5 onto trig, loaded by the gate capacitors MCN and MCP (1.0/4.0 each): a long slow device injects its channel charge into trig as it switches, and trig starts its ramp from past the rail, a dead time that grows with L squared and is the same for every code; the capacitors slow the ramp instead, which the code moves. Trigger M1/M2 1.0/0.35, feedback M6/M7 1.5/1.0 (strong, so that each unit adds about evenly to the window), output M3/M4 1.4/0.7; input inverter MIP/MIN 1.0/0.7 (it drives the slow stage's long gates); L 0.45 where not given. M8 at L 2.3, not the study's first 2.5: with 2.5 the extracted cell's least step at ss was 0.0797, under pdly_monotonic's 0.08 (sign-off's bench pdly, falling edge 00 -> 01 at 100 fF); 2.3 gives 0.086 at ss and 0.091 at tt, code 11's least margin 0.174 (ss 3.0 V -40 C) and 0.151 at sf and fs ("Sizing study of ebd_pdly2_1"; docs/skew-margins.md). Delay at tt, 0.2 ns input, 7.07 fF, A rising / falling (the committed Liberty): code 00 2.868 / 3.316 ns, 01 3.290 / 3.655, 10 3.716 / 4.038, 11 4.137 / 4.493.
 
 `ebd_stbuf_1`: Input pair M1/M2 0.7/0.35 and output pair M3/M4 1.4/0.7 (L 0.45); feedback pair M6/M7 1.0/0.35 at L 0.45; the tuning devices weak by length, M5 1.0/0.5 and M8 0.35/1.2 (W/L in um). 0.35 um is the least NMOS width that holds a contact off the VSS rail in the 12-track row, so M2, M7 and M8 have it. VT- follows M1, M2, M7 and M8, VT+ follows M1, M2, M5 and M6 ("Subthreshold Modeling of a Tunable CMOS Schmitt Trigger", Section II), so M8's length and M5's width each set one threshold: they centre the window at about 0.67 and 0.33 VDD, which leaves room on all four rows at once. On the extracted cell, sign-off's bench hyst reads VT+ 0.666 and 0.664 VDD, VT- 0.319 and 0.332 VDD (tt, ss), least margin 0.284 (ss, 3.0 V, -40 C). The plan's balanced trigger gave VT+ 0.611 VDD, 0.011 above its row; an M8 of L 0.45 takes the margin to 0.138, one of L 2.0 takes VT- to 0.376 VDD ("Sizing study of ebd_stbuf_1", schematic). Output pair 1.4/0.7, not the inverter's 2/1: M8's poly contact on track 7 keeps Gat.d from M3's Activ only up to Wp 1.49.
+
+`ebd_tie_1`: MN0 0.35 (diode-connected, holds nd near VSS), MP1 0.7 (gate nd, drives HI), MN1 0.7 (gate HI, drives LO); L 0.45 (W in um). A user's gate tied straight to a rail takes the rail's ESD events and noise on its oxide; through the tie it sees a drain. 5 sites.

@@ -130,6 +130,12 @@ another netlist than the one at hand (`make skew` then writes it again). The PDF
 until it fits above the plot, and the writer counts the pages it wrote. `python -m ebbdelay cell` writes the
 generated cell's page into its views' folder before that folder is renamed, so a page that fails leaves no cell.
 
+**Verilog.** Each path delay of the specify block is the tt Liberty's cell_rise and cell_fall at the input slew
+`specify_slew_ns` and the load of index_2 nearest `specify_load_ff` (by ratio), both in `char/ebbdelay.char.toml`; a
+comment names the entry. A conditional arc is one state-dependent path for each side state, such as
+`if (D0 == 1'b0 && D1 == 1'b0) (A => X) = (...)`, and `ifnone` from the group without `when`. A constant output is
+`1'b1` or `1'b0`. A cell with an output, arc or side state that the Liberty lacks is refused.
+
 ## 4. Characterisation
 
 `make libs` extracts each cell with `signoff extract` (Magic, matched with the committed CDL: the netlist that
@@ -176,7 +182,10 @@ An arc with one side state is one timing group; an arc with more has one group a
 point by point, so the default is the slowest wherever on the grid a side state is slowest. Energy of an output edge
 is the VDD source's energy over its run, less leakage and, on a rising output, VDD times the load's charge at the
 run's end; pin capacitance is the input's charge over VDD, the mean over the arc's grid; leakage is each input
-state's DC power from every source.
+state's DC power from every source. A cell with no input (`ebd_tie_1`) has no off device across its supply, and its DC
+current sits at ngspice's floor, a few aA either way: within 1 fA it is written as no leakage; the least leakage of a
+cell with an input is 0.17 pA (`ebd_inv_1` at tt). A negative power past that, or any power not above zero in a cell
+with an input, is refused.
 
 An output's `max_capacitance` is the greatest load at which each of its transitions stays within the last input slew
 (3.2 ns), at every input slew and at both corners, so that a timer which reads the output's transition into the
@@ -200,7 +209,7 @@ transients for `ebd_inv_1`), where it used to characterise the library (design r
 characterises one cell again and assembles the library around the other fragments as built; sign-off's fault
 `ramp_full_swing` builds so, on `ebd_inv_1`.
 
-**Cost.** The characteriser prints its planned count, at most 900 transients for the landed library, and the
+**Cost.** The characteriser prints its planned count, at most 1412 transients for the landed library, and the
 Liberty header states it; `tests/test_char.py` counts it by hand. Run times are in "CI times of ebbdelay".
 
 **Accuracy.** The tables of these rules were compared with the tables of the fixed 5 ps step and the longer window
@@ -215,15 +224,19 @@ Each table of each timing and internal_power group, at its four grid corners and
 
 | corner | cell | points | worst delay or transition | worst energy | outside the bounds |
 |---|---|---|---|---|---|
+| tt | ebd_buf_1 | 30 | +1.12 ps (+0.24 %), A-X fall_transition at 3.2 ns, 100 fF | +0.13 %, A-X rise_power at 3.2 ns, 100 fF | 0 |
 | tt | ebd_dly1_1 | 30 | +2.13 ps (+0.16 %), A-X cell_rise at 3.2 ns, 100 fF | +0.67 %, A-X rise_power at 3.2 ns, 100 fF | 0 |
 | tt | ebd_dly2_1 | 30 | +0.84 ps (+0.50 %), A-X fall_transition at 0.2 ns, 7.07 fF | +0.26 %, A-X rise_power at 0.2 ns, 7.07 fF | 0 |
 | tt | ebd_dly3_1 | 30 | +1.12 ps (+0.59 %), A-X fall_transition at 0.2 ns, 7.07 fF | -0.05 %, A-X rise_power at 0.2 ns, 7.07 fF | 0 |
+| tt | ebd_hold_1 | 30 | +0.97 ps (+0.11 %), A-X fall_transition at 3.2 ns, 100 fF | +0.26 %, A-X rise_power at 0.2 ns, 7.07 fF | 0 |
 | tt | ebd_inv_1 | 30 | +0.88 ps (+0.09 %), A-Y fall_transition at 3.2 ns, 100 fF | +0.09 %, A-Y fall_power at 0.2 ns, 12.2 fF | 0 |
 | tt | ebd_pdly2_1 | 150 | -2.27 ps (-1.40 %), A-X when !D0&!D1 fall_transition at 0.04 ns, 0.5 fF | -0.53 %, A-X when !D0&!D1 fall_power at 0.04 ns, 0.5 fF | 1 |
 | tt | ebd_stbuf_1 | 30 | +1.27 ps (+0.17 %), A-X fall_transition at 3.2 ns, 100 fF | +0.02 %, A-X fall_power at 3.2 ns, 100 fF | 0 |
+| ss | ebd_buf_1 | 30 | +0.94 ps (+0.14 %), A-X fall_transition at 3.2 ns, 100 fF | +0.08 %, A-X rise_power at 3.2 ns, 100 fF | 0 |
 | ss | ebd_dly1_1 | 30 | +0.46 ps (+0.29 %), A-X fall_transition at 0.2 ns, 7.07 fF | +0.25 %, A-X fall_power at 3.2 ns, 100 fF | 0 |
 | ss | ebd_dly2_1 | 30 | +0.46 ps (+0.33 %), A-X fall_transition at 3.2 ns, 0.5 fF | +0.08 %, A-X rise_power at 0.2 ns, 7.07 fF | 0 |
 | ss | ebd_dly3_1 | 30 | +0.84 ps (+0.30 %), A-X fall_transition at 0.2 ns, 7.07 fF | -0.03 %, A-X fall_power at 0.2 ns, 7.07 fF | 0 |
+| ss | ebd_hold_1 | 30 | +0.42 ps (+0.24 %), A-X rise_transition at 0.2 ns, 7.07 fF | +0.14 %, A-X rise_power at 3.2 ns, 100 fF | 0 |
 | ss | ebd_inv_1 | 30 | +1.07 ps (+0.09 %), A-Y fall_transition at 3.2 ns, 100 fF | +0.15 %, A-Y rise_power at 0.04 ns, 100 fF | 0 |
 | ss | ebd_pdly2_1 | 150 | -5.23 ps (-2.10 %), A-X when !D0&!D1 fall_transition at 0.04 ns, 0.5 fF | -0.58 %, A-X when !D0&!D1 fall_power at 0.04 ns, 0.5 fF | 5 |
 | ss | ebd_stbuf_1 | 30 | +0.49 ps (+0.25 %), A-X rise_transition at 0.2 ns, 7.07 fF | +0.01 %, A-X fall_power at 3.2 ns, 100 fF | 0 |
@@ -331,6 +344,28 @@ in `signoff/pending`); a sweep that never switches back is latched, a miss with 
 makes the run exit 1 once every point has run; a missing netlist, a netlist without the swept node, an unknown cell in
 `--cells` or an unreadable limit row stops it before any run. The points run on `-j` worker processes, each with its
 own ngspice start-up file, each point in a folder of its own under `build/skew/`.
+
+**The routed block.** `python -m ebbdelay.block.netlist` writes `ebd_block`, 480 stages through the library's CORE
+cells that have an input and an output (the chain cells, in name order, a tap port after every 24 stages), so a new
+manifest joins the chain with no edit. A chain cell's first input takes the chain's net and its first output drives
+the next stage. Each other input of that output's function is tied, to a constant of a tie cell that lets the first
+input through, or driven from the chain's net where that lets it through. Each input of no function (a code pin such
+as D0) is driven from a block port of its name, but in the first instance of its cell, which takes its code from ties
+(1, 0, 1, ... in pin order: `ebd_pdly2_1` s007 runs at code 01). A tie cell is placed in each group that uses one. A
+pin that none of these can drive is refused, naming the cell and the pin, because LVS passes a pin left open in both
+netlists. `python -m ebbdelay.block.settings` writes the flow settings; `library.tcl` lists the cells whose manifest
+says `dont_use = true` (the delay, programmable-delay and Schmitt cells; every generated cell) as `ebd_dont_use`.
+
+**Hold repair.** `block/hold.tcl` runs OpenROAD on `tests/cases/hold/`: two paths of two `ebd_inv_1` from input ports
+to output ports, an SDC whose `set_output_delay -min` of -1.5 and -0.8 ns makes hold violations of about 1.36 and 0.66
+ns, the committed tt Liberty and LEF, the block's `library.tcl` (with `set_dont_use $ebd_dont_use`) and `tracks.tcl`,
+a placed core (`global_placement`, `detailed_placement`, wire RC of Metal2 from the technology LEF), then
+`repair_timing -hold`. It writes each output's hold slack before and after, and the database. `ebbdelay.block.hold`
+reads the database through OpenROAD's Python (`block/instances.py`), walks back from each output port to an input
+port, and fails on any inserted master other than `ebd_hold_1`, on an instance removed, on no insertion, on a negative
+slack, and on a slack of one `ebd_hold_1` self-delay or more (over-fixed). OpenROAD ranks buffers by the lesser of
+the rise and fall delays driving their own input capacitance, over area, and takes a smaller buffer within 5 % of the
+best; `tests/test_hold.py` computes that figure from the Liberty tables at every input slew of both corners.
 
 ## 6. Errors
 

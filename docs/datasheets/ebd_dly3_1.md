@@ -67,7 +67,7 @@ The skew run: the same sweeps at the kit's mos_sf (slow n, fast p) and mos_fs (f
 |---|---|---|---|---|
 | ebd_dly3_1 | 0.307 | 0.246 | 3.0 V, -40 C (VHL) | 3.0 V, -40 C (VHL) |
 
-Run: `benches/skew.py --out docs/skew-margins.md -j 2` (`docs/skew-margins.md`), netlist `build/extracted/ebd_dly3_1.spice` (sha256 462b71a0fd65), models cornerMOShv.lib.
+Run: `benches/skew.py --out docs/skew-margins.md -j 8` (`docs/skew-margins.md`), netlist `build/extracted/ebd_dly3_1.spice` (sha256 462b71a0fd65), models cornerMOShv.lib.
 
 ## Beside the kit's nearest delay gate
 

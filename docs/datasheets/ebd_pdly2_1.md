@@ -102,7 +102,7 @@ The skew run: the same sweeps at the kit's mos_sf (slow n, fast p) and mos_fs (f
 | code 10 | 0.260 | 0.265 | 3.6 V, -40 C (VDD - VLH) | 3.0 V, -40 C (VHL) |
 | code 11 | 0.151 | 0.161 | 3.6 V, -40 C (VDD - VLH) | 3.0 V, -40 C (VHL) |
 
-Run: `benches/skew.py --out docs/skew-margins.md -j 2` (`docs/skew-margins.md`), netlist `build/extracted/ebd_pdly2_1.spice` (sha256 55f4c811045a), models cornerMOShv.lib.
+Run: `benches/skew.py --out docs/skew-margins.md -j 8` (`docs/skew-margins.md`), netlist `build/extracted/ebd_pdly2_1.spice` (sha256 55f4c811045a), models cornerMOShv.lib.
 
 ## Beside the kit's nearest delay gate
 

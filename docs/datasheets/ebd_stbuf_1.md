@@ -67,7 +67,7 @@ The skew run: the same sweeps at the kit's mos_sf (slow n, fast p) and mos_fs (f
 |---|---|---|---|---|
 | ebd_stbuf_1 | 0.272 | 0.265 | 3.6 V, -40 C (VDD - VLH) | 3.0 V, -40 C (VHL) |
 
-Run: `benches/skew.py --out docs/skew-margins.md -j 2` (`docs/skew-margins.md`), netlist `build/extracted/ebd_stbuf_1.spice` (sha256 7674391ccfde), models cornerMOShv.lib.
+Run: `benches/skew.py --out docs/skew-margins.md -j 8` (`docs/skew-margins.md`), netlist `build/extracted/ebd_stbuf_1.spice` (sha256 7674391ccfde), models cornerMOShv.lib.
 
 ## Beside the kit's nearest delay gate
 
