@@ -309,6 +309,8 @@ the CI budget is broken, and low where only cost or documentation is at stake.
      - ``ebd_hold_1`` (input pair at L 1.0 um) leads ``ebd_buf_1`` on self-delay per area by 39 % at 0.2 ns, tt;
        ``library.tcl`` lists ``ebd_dont_use`` from the manifests' ``dont_use``, and the README says that a user's
        flow must set it. The hold test reads the inserted masters from the database.
-     - ``tests/test_hold.py``: eight ``ebd_hold_1`` and nothing else, five and three on the two paths, slack
+     - ``.ci/run`` on a clean clone of 2a486af: SIGNOFF PASS, ``hold_delay`` 0.367 / 0.536 ns (tt / ss).
+       ``tests/test_hold.py``: eight ``ebd_hold_1`` and nothing else, five and three on the two paths, slack
        0.038 and 0.207 ns; a planted ``ebd_buf_1`` fails the check; the figure OpenROAD ranks by, from the
-       Liberty at every input slew of both corners.
+       Liberty at every input slew of both corners. The run with the list emptied is ``block/hold.tcl`` by hand on
+       the views committed at 2a486af.

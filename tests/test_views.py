@@ -162,3 +162,19 @@ def test_specify_refuses_a_liberty_that_lacks_a_side_state_or_the_default(droppe
     m = cells.load(PDLY)
     with pytest.raises(CharError, match=says):
         verilog.delays(m, _tiny_liberty(GROUPS[:dropped] + GROUPS[dropped + 1:]), 0.2, 10, "tiny")
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "lib").glob("*.lib")), ids=lambda p: p.name)
+def test_the_tie_s_functions_and_pin_directions_in_every_view(path):
+    tie = liberty.read_cell(path, "ebd_tie_1")
+    pins = {pin.args[0]: pin.attributes for pin in tie.find("pin")}
+    assert pins == {"HI": {"direction": "output", "function": "1", "max_capacitance": pins["HI"]["max_capacitance"]},
+                    "LO": {"direction": "output", "function": "0", "max_capacitance": pins["LO"]["max_capacitance"]}}
+    assert 'function : "1";' in path.read_text() and 'function : "0";' in path.read_text()
+    assert not tie.find("timing") and tie.attributes["cell_leakage_power"] == "0"
+    text = (ROOT / "lef" / "ebd_tie_1.lef").read_text()
+    for pin in ("HI", "LO"):
+        assert f"  PIN {pin}\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;" in text
+    model = (ROOT / "verilog" / "ebd_tie_1.v").read_text()
+    assert "module ebd_tie_1 (HI, LO);" in model and "output HI;\n  output LO;" in model
+    assert "assign HI = 1'b1;\n  assign LO = 1'b0;" in model and "input" not in model

@@ -141,8 +141,8 @@ hand at 539be8e) and 3.810 ns in the Liberty, whose edges start from the operati
 
 **`ebd_buf_1`** is two inverters on one shared rail node, 5 sites: an input pair of 0.7/0.35 um for a small input
 capacitance and an output pair of 2.0/1.0 um, `ebd_inv_1`'s, so X drives what `ebd_inv_1`'s Y drives. Beside the
-kit's 1.2 V `sg13g2_buf_1` (each Liberty's tables read at input slew 0.2 ns and 10 fF; ours from `make views` on the
-tree committed with this section, the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`):
+kit's 1.2 V `sg13g2_buf_1` (each Liberty's tables read at input slew 0.2 ns and 10 fF; ours as committed at 2a486af,
+the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`):
 
 | cell, corner | rise / fall delay (ps) | rise / fall transition (ps) | input cap (fF) | leakage (pW) | area (um2) |
 |---|---|---|---|---|---|
@@ -162,15 +162,17 @@ Liberty (`tests/test_hold.py`), at an input slew of 0.2 ns, tt: `ebd_hold_1` 0.2
 `ebd_buf_1` 0.170 ns on 12.10 um2, 14.0 ps/um2, so the hold cell leads by 39 %, where OpenROAD's margin is 5 %. It
 leads at every input slew of the tables at both corners (by 39 to 70 %). With the delay, programmable-delay and
 Schmitt cells `dont_use` (below), these two are the only buffers. Sign-off's bench `delays` reads `hold_delay` (0.2 to
-0.6 ns) as 0.367 ns at tt and 0.536 ns at ss (`signoff run signoff/ebbdelay.toml` on this tree). Every node stays
-within 0.287 V of the rails (bench `excursion`, ss), and its supply peak is 192 uA (bench `supply`, ss).
+0.6 ns) as 0.367 ns at tt and 0.536 ns at ss (`.ci/run` on a clean clone of 2a486af, which ends SIGNOFF PASS). Every
+node stays within 0.287 V of the rails (bench `excursion`, ss; node n1, on A's rise), and its greatest supply peak is
+192 uA (bench `supply`, tt, into VSS on A's fall) against `supply_peak`'s 400 uA.
 
 Hold repair is shown on a small block, because the library has no flip-flop: two paths of two `ebd_inv_1` from
 input ports to output ports, with `set_output_delay -min` of -1.5 and -0.8 ns, the committed tt Liberty and LEF, the
 block's `library.tcl` and a placed core (`block/hold.tcl`, "The design of ebbdelay", section 5). `repair_timing -hold`
 finds 1.363 and 0.663 ns of violation and inserts eight `ebd_hold_1` and nothing else: five on the first path and
 three on the second, leaving 0.038 and 0.207 ns of hold slack after legalisation, each less than one hold cell's
-0.283 ns. `tests/test_hold.py` reads the inserted masters from the database and fails on any other master, a
+0.283 ns (the flow on the views committed at 2a486af, run by hand; `tests/test_hold.py` runs the same in `make
+check`). `tests/test_hold.py` reads the inserted masters from the database and fails on any other master, a
 remaining violation or an over-fix of a whole hold cell; it also plants an `ebd_buf_1` in a copy of the database and
 expects the check to fail.
 
@@ -187,14 +189,16 @@ diffusion driven further forward-biases its junction and injects charge into the
 The bench `excursion` runs the `delays` transient (0.2 ns input, 10 fF, both edges) on each extracted cell and each
 code of `ebd_pdly2_1`, writes every net of the cell's `.subckt`, and prints the greatest excursion past either rail
 and the charge drawn from VDD over each edge's 20 ns half period (the load's charge included on X's rise). The
-figures below are from `signoff sim signoff/ebbdelay.toml excursion` at 9882283, and those of `ebd_dly1_1` and
-`ebd_dly3_1` from sign-off's run of the same bench on a clean clone of 539be8e. "Before" is the long-L stage that
+figures below are from `signoff sim signoff/ebbdelay.toml excursion` at 9882283, those of `ebd_dly1_1` and
+`ebd_dly3_1` from sign-off's run of the same bench on a clean clone of 539be8e, and those of `ebd_hold_1` from its run
+on a clean clone of 2a486af. "Before" is the long-L stage that
 `ebd_dly2_1` had up to b650b3b, from the same bench run by hand on that commit's extracted netlist (sha256 a94f5248).
 `ebd_stbuf_1` and `ebd_pdly2_1` did not change.
 
 | cell | excursion tt / ss (V) | worst node at tt | charge, A rise / fall, tt (fC) | charge, A rise / fall, ss (fC) |
 |---|---|---|---|---|
 | `ebd_dly2_1` before (long-L stage) | 0.889 / 0.836 | `trig`, below VSS on A's rise | 98.4 / 88.5 | 86.5 / 79.8 |
+| `ebd_hold_1` | 0.235 / 0.286 | `n1`, above VDD on A's rise | 36.1 / 24.4 | 33.0 / 21.7 |
 | `ebd_dly1_1` | 0.107 / 0.104 | `s1n0`, below VSS on A's rise | 58.3 / 31.8 | 52.0 / 27.8 |
 | `ebd_dly2_1` | 0.113 / 0.101 | `s1p0`, above VDD on A's fall | 88.6 / 96.4 | 77.7 / 86.4 |
 | `ebd_dly3_1` | 0.112 / 0.101 | `trig`, below VSS on A's rise | 122.5 / 149.8 | 104.8 / 134.1 |
@@ -220,23 +224,25 @@ VSS with its time after A's mid-swing, the charge from VDD over the half period,
 less the load's current on X's rise, I(VSS) less it on X's fall, the load's current read from a sense source of its
 own. `ipeak_ua`, the greatest peak over cases, edges and both rails, is held by the specification's `supply_peak` (at
 most 400 uA); over 30 mismatch samples at tt its sigma/mean is held by `supply_peak_spread` (at most 0.10). Sign-off
-runs it on the three fixed delays, `ebd_stbuf_1` and each code of `ebd_pdly2_1`, and the generated cell's configuration on the
+runs it on `ebd_hold_1`, the three fixed delays, `ebd_stbuf_1` and each code of `ebd_pdly2_1`, and the generated cell's configuration on the
 user's cell alone. `signoff sim signoff/ebbdelay.toml supply` at c19936a: `ipeak_ua` 277.1 uA (`ebd_pdly2_1` code
 10, A's fall, into VSS, tt), its sigma/mean 0.0067 over the 30 samples; both rows met, as in `make check` at ab694a5.
 
 The peaks and charges below are from `python -m ebbdelay.datasheet` (`make datasheets`) at a3d7165 (`ebd_dly1_1` and
-`ebd_dly3_1` at 539be8e), which runs the
+`ebd_dly3_1` at 539be8e, `ebd_hold_1` at 2a486af), which runs the
 bench's code on the extracted cells and on the kit's 1.2 V delay gates (extracted from the kit's layout by `signoff
 extract signoff/kit/sg13g2_delays.toml`, simulated with `cornerMOSlv.lib`), A rise / A fall:
 
 | cell | corner | I(VDD) peak (uA) | I(VSS) peak (uA) | charge from VDD (fC) | delay, slower edge (ps) | area (um2) |
 |---|---|---|---|---|---|---|
+| `ebd_hold_1` | tt, 3.3 V, 25 C | 177.9 / 61.1 | 80.3 / 192.1 | 36.1 / 24.4 | 365.2 | 14.52 |
 | `ebd_dly1_1` | tt, 3.3 V, 25 C | 162.5 / 95.4 | 89.5 / 187.3 | 58.3 / 31.8 | 588.9 | 33.87 |
 | `ebd_dly2_1` | tt, 3.3 V, 25 C | 136.7 / 153.3 | 94.7 / 208.2 | 88.6 / 96.5 | 1158.5 | 60.48 |
 | `ebd_dly3_1` | tt, 3.3 V, 25 C | 129.0 / 141.4 | 97.2 / 192.7 | 122.6 / 149.8 | 2360.5 | 89.51 |
 | `ebd_stbuf_1` | tt | 254.5 / 146.2 | 172.9 / 276.6 | 79.2 / 49.2 | 357.0 | 29.03 |
 | `ebd_pdly2_1` code 00 | tt | 200.8 / 137.4 | 172.7 / 231.7 | 209.2 / 217.8 | 3334.9 | 149.99 |
 | `ebd_pdly2_1` code 11 | tt | 252.0 / 193.8 | 195.3 / 272.9 | 396.1 / 372.1 | 4520.7 | 149.99 |
+| `ebd_hold_1` | ss, 3.0 V, 125 C | 102.5 / 43.5 | 48.0 / 116.4 | 33.0 / 21.7 | 533.6 | 14.52 |
 | `ebd_dly1_1` | ss, 3.0 V, 125 C | 92.7 / 54.2 | 57.6 / 114.0 | 52.0 / 27.8 | 947.3 | 33.87 |
 | `ebd_dly2_1` | ss, 3.0 V, 125 C | 77.0 / 88.7 | 59.3 / 121.7 | 77.8 / 86.4 | 1859.3 | 60.48 |
 | `ebd_dly3_1` | ss | 72.3 / 81.1 | 58.7 / 112.7 | 104.8 / 134.1 | 3809.6 | 89.51 |
@@ -249,8 +255,9 @@ extract signoff/kit/sg13g2_delays.toml`, simulated with `cornerMOSlv.lib`), A ri
 
 The cells' delays are their Liberty's at 0.2 ns and 10 fF; the kit gates' are the bench's, and agree with the kit's
 typical Liberty within 5 % on `sg13g2_dlygate4sd3_1` (`tests/test_supply.py`). Against the kit's gate nearest in
-delay at tt (`sd2_1` for `ebd_stbuf_1`, `sd3_1` for the others), each cell draws 1.7 to 19.6 times its charge per
-edge for 1.2 to 9.5 times its delay, and its greatest peak is 1.1 to 1.7 times the gate's (`ebd_dly1_1` 187.3,
+delay at tt (`sd2_1` for `ebd_stbuf_1` and `ebd_hold_1`, `sd3_1` for the others), each cell draws 1.6 to 19.6 times
+its charge per edge for 1.2 to 9.5 times its delay, and its greatest peak is 0.95 to 1.7 times the gate's
+(`ebd_hold_1` 192.1 against 201.4 uA, `ebd_dly1_1` 187.3,
 `ebd_dly2_1` 208.2 and `ebd_dly3_1` 192.7 against 164.6 uA, `ebd_stbuf_1` 276.6 against 201.4 uA, `ebd_pdly2_1` 277.1
 against 164.6 uA). The charge grows with
 the supply, 2.75 times the kit's, and with the gate area of the slow stage and of `ebd_pdly2_1`'s code units.
@@ -267,7 +274,8 @@ Markdown twin committed as `docs/datasheets/CELL.md` (sign-off's `rebuilt` holds
 function and pins with their capacitance, the area (LEF), delay and transition at 0.2 ns and 10 fF at tt and ss and
 the leakage (Liberty), the bench `supply`'s peaks for each edge and rail with their times and its charge per edge,
 total and internal, the greatest node excursion (bench `excursion`), the trigger's VT+, VT- and margin (bench `hyst`,
-at the trigger's input node `trig` where the cell has one), the least margins at sf and fs from "Margins at the skew
+at the trigger's input node `trig` where the cell has one; a cell without a trigger, such as `ebd_hold_1`, gets its
+switching point), the least margins at sf and fs from "Margins at the skew
 corners" (every code of `ebd_pdly2_1`), and beside them the kit's delay gate nearest in delay at tt with its delay,
 peaks, charge, area and delay per area. A plot shows A, X, I(VDD) and I(VSS) over both edges at tt, for the case with
 the greatest peak. Each table names the run that made it by its command and the sha256 of the netlist and settings it
@@ -352,7 +360,9 @@ From a fresh clone, both commands as written above gave SIGNOFF PARTIAL, 10 chec
 the library's pending rows (`ebd_mydly_1`, 2026-12-21, a clone of 43912e3 whose generated-cell configuration read
 the committed Liberty: `make cell` 68 s with `JOBS=4`, `make layouts` 4 s, the second command 175 s with `-j 4` and
 315 s under `taskset -c 6,7` with `-j 2`); `tests/test_cell_command.py` runs both from a fresh copy in CI, the first
-with no parameters. The second command in a built tree (`ebd_mydly_1`: at c19936a, `-j 6` on 6 cores; `ebd_try3_1`:
+with no parameters. Since `ebd_hold_1` met `hold_delay`, `spec` passes there too, and the test now holds the verdict
+to SIGNOFF PARTIAL with nothing open: 11 checks passed, or 10 with `lock` N/A where no lock stands beside the copy
+(passed in `.ci/run` on a clean clone of 2a486af). The second command in a built tree (`ebd_mydly_1`: at c19936a, `-j 6` on 6 cores; `ebd_try3_1`:
 a clean clone of 9882283 after `.ci/run`, before bench `supply`):
 
 | cell | parameters | verdict | `gen_delay` tt / ss | `gen_node_excursion` tt / ss | `gen_trigger_margin`, least | `supply_peak`, spread | area |
@@ -370,9 +380,10 @@ four `when` groups and its default among them). Each input edge is simulated fro
 operating point of the state before it, with ngspice's largest step 0.1 of the shorter of the input's slew and the
 output's transition (5 to 50 ps), for 2.5 times the output's settling at that load. Each cell is characterised into a
 fragment of its own, and the library is assembled from the fragments, so an edit of one cell characterises that cell
-alone. The header states the characteriser's planned count: at most 900 transients (214 probes, 686 grid points) and
-8 leakage runs for the four logic cells (`ebd_pdly2_1`'s four side states are each on the grid); 756 ran, since only
-`ebd_inv_1` needs the load ladder past its first point. `ebd_dly2_1`'s index_2 starts at the ladder's first load,
+alone. The header states the characteriser's planned count: at most 1,412 transients (334 probes, 1,078 grid points)
+and 18 leakage runs for the nine logic cells (`ebd_pdly2_1`'s four side states are each on the grid; `ebd_tie_1` has
+leakage runs alone); 1,196 ran on a clean clone of 2a486af (the decks under `build/char/`), since the load ladder past
+its first point runs only where an output needs it. `ebd_dly2_1`'s index_2 starts at the ladder's first load,
 0.5 fF: its small output pair gives transitions of 40 ps and more there. Against the tables of the earlier fixed 5 ps
 step, delays and transitions lie within 1 % or 2 ps and energies within 2 % at every table's grid corners and
 specify point, except six points of `ebd_pdly2_1` code 00's fall transition (1.1 to 2.1 %), which are listed in
@@ -467,4 +478,4 @@ A flow that reads the Liberty must run `set_dont_use $ebd_dont_use` after sourci
 fixed and programmable delays and the Schmitt buffer (every cell whose manifest says `dont_use = true`): they give the
 most delay per area, so without it `repair_timing` takes them for buffers: with the list emptied, hold repair on the
 block of the hold test (above) inserts one `ebd_dly3_1` on each path and leaves 0.936 and 1.631 ns of hold slack
-(`block/hold.tcl` on the committed views, run by hand). Instantiate those cells by name where you want their delay.
+(`block/hold.tcl` on the views committed at 2a486af, run by hand). Instantiate those cells by name where you want their delay.

@@ -52,6 +52,8 @@ library (design review R8). Each run started from an empty `build/` in a fresh c
 | 2026-12-21 | e05e081 | `.ci/run` with HOME unset, `CI=true`, alone on the machine (737 unit tests and 8 listed misses; `signoff run -j 8`, six faults) | 8 | 358 s | SIGNOFF OPEN, exit 0 |
 | 2026-12-21 | 539be8e | `.ci/run` with HOME unset, `CI=true`, alone on the machine (753 unit tests and 10 listed misses; `signoff run -j 8`, six faults; the fixed delays `ebd_dly1_1` and `ebd_dly3_1` new) | 8 | 412 s | SIGNOFF OPEN, exit 0 |
 | 2026-12-21 | 539be8e | `taskset -c 0,1 make check JOBS=2` (venv from PyPI; the same tests), alone on the machine | 2 | 983 s | SIGNOFF OPEN |
+| 2026-12-21 | 2a486af | `.ci/run` with HOME unset, `CI=true`, alone on the machine (784 unit tests and 10 listed misses, the hold test among them; `signoff run -j 8`, six faults; `ebd_buf_1`, `ebd_hold_1` and `ebd_tie_1` new) | 8 | 411 s | SIGNOFF PASS, exit 0 |
+| 2026-12-21 | 2a486af | `taskset -c 0,1 make check JOBS=2` (venv from PyPI; the same tests), alone on the machine | 2 | 955 s | SIGNOFF PASS |
 
 Contents at 4e437aa: cells `ebd_inv_1`, `ebd_tap_1` and the fixture `ebd_case_break_1`; no characterisation
 yet (no transients). The longest checks were drc and abutment (10 to 15 s each on 8 cores) and the one fault.
@@ -241,3 +243,20 @@ cores it gave them about 118 s. They took 138 s and 58 s. With the rest of that 
 `.ci/run` on 8 cores to about 412 + (971 - 354 - 118) = 911 s (15 minutes) of its 20. Both are within budget. The
 issue that adds `ebd_pdly3_1` must still cut its index or side states by count, as the records above say, because
 that cell is most of what remains.
+
+Contents at 2a486af: the cells of 539be8e and `ebd_buf_1` (5 sites), `ebd_hold_1` (6 sites) and `ebd_tie_1` (5
+sites). The characteriser plans at most 1,412 transients (334 probes, 1,078 grid points) and 18 leakage runs for the
+nine logic cells; on the clean clone 1,196 ran (the decks under `build/char/`): 116 for `ebd_buf_1`, 104 for
+`ebd_hold_1` and none for `ebd_tie_1`, which has its two leakage runs alone. Bench `delays` runs 4 cells and the
+benches `excursion` and `supply` 9 cases each, against 3 and 8. The block holds 60 of each of the eight chain cells
+and one tie, against 80 of each of six, so it has fewer of the largest cells than before. The hold test runs the OpenROAD
+flow once and OpenROAD's Python three times, about 3 s in all (in the working tree). Against 539be8e, the unit tests took 246 s on 8 cores (252 s before) and 580 s
+on 2 (595 s), and sign-off's `spec` 75 s and 251 s (72 and 267 s). `.ci/run` took 411 s and the 2-core `make check`
+955 s, 1 s and 28 s less than at 539be8e: within the runs' spread, the three cells cost no time that shows.
+
+Projection to 16 cells: the projection at 539be8e allowed for these three cells and found 2,403 s on 2 cores and
+911 s on 8. Keeping the whole of its allowance for what is not built (`ebd_sttune_1`, `ebd_stnand2_1`, `ebd_stnor2_1`
+and `ebd_pdly3_1`), and so counting the three cells twice, `taskset -c 0,1 make check` comes to at most 955 +
+(2,403 - 983) = 2,375 s (40 minutes) of its 45, and `.ci/run` on 8 cores to at most 411 + (911 - 412) = 910 s (15
+minutes) of its 20. Both are within budget. The issue that adds `ebd_pdly3_1` must still cut its index or side states
+by count, as the records above say.

@@ -24,7 +24,7 @@ layout + committed CDL ─> signoff extract ─> extracted netlist ─> characte
 | rules | the kit's rule table, read at run time from `$PDK_ROOT` (keys such as `NW_d1`), in nm on the 5 nm grid | `ebbdelay/rules.py` |
 | layers | GDS numbers by the kit's layer names (`Activ.drawing` 1/0, `Metal1.pin` 8/2), from the kit's KLayout layer properties | `ebbdelay/layers.py` |
 | row template | site 0.48 x 5.04 um (12 tracks of 0.42 um), rails, NWell, pSD and ThickGateOx bands, tap pitch; the NMOS band holds W up to 1.0 um, the PMOS band up to 2.0 um (2.13 um as drawn); each number from its binding rule, refused if short of it | `ebbdelay/row.py`, report "Row template of ebbdelay_sg13g2_hv" |
-| manifest | what a cell is: library cell or test fixture, LEF class, inputs, outputs, functions (parsed when the manifest is read, so a garbled one is refused there, naming file, line and key), and why its devices are sized so (`sizing`, printed in the cell table) | `ebbdelay/cells.py`; `ebbdelay/resolve.py` finds a cell by name |
+| manifest | what a cell is: library cell or test fixture, LEF class, inputs, outputs, functions (parsed when the manifest is read, so a garbled one is refused there, naming file, line and key), why its devices are sized so (`sizing`, printed in the cell table), and whether a flow's resizer may insert it (`dont_use`, true for the delay, programmable-delay and Schmitt cells and every generated cell) | `ebbdelay/cells.py`; `ebbdelay/resolve.py` finds a cell by name |
 | generator | a delay cell's manifest, stick model and schematic from (stages, length, Schmitt on or off, name), made in memory for the cell table's cells and for `python -m ebbdelay cell` (section 2) | `ebbdelay/delay.py`, `cells/generated.toml`, `ebbdelay/__main__.py` |
 | sticks | the stick diagram of a cell, read strictly: each refusal names file, line and key | `ebbdelay/sticks.py`, `ebbdelay/tomlfile.py` |
 | compiler | sticks to polygons with klayout.db: diffusion shared on equal nets and broken (Act.b) on unequal ones, contacts, gate pads, straps, pins on track crossings (two Via1 sites a pin), ties at a cell's ends, fills; a gate on VDD or VSS (a tied tuning gate) tied to its rail by a Metal1 riser through the band its column leaves empty; a second poly contact (`contact2`), and a gate column with no device as a poly jumper that carries a net from a low track to a high one under the straps between (a node whose N and P diffusion are one net is one Metal1 bar that no strap crosses, so `ebd_pdly2_1`'s code inverters put their two drains on either side of the gate and join them through a jumper); refuses Metal1 closer than M1.b (a notch within one net too) or smaller than M1.d, and a gate contact whose Cont comes within Cnt.e, or whose poly comes within Gat.d, of the Activ it has drawn | `ebbdelay/compile.py`; `ebbdelay/views/gds.py` writes the GDS and the compiler's report |
