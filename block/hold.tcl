@@ -1,7 +1,5 @@
-# Hold repair on a small block of ebbdelay cells: OpenROAD's repair_timing -hold with the library's settings.
-#
-#   EBD_SRC=build/block/src EBD_LEF=lef EBD_LIB=lib/ebbdelay_tt_3p3V_25C.lib EBD_CASE=tests/cases/hold \
-#     EBD_OUT=build/hold openroad -no_init -exit block/hold.tcl
+# EBD_SRC=block/settings EBD_LEF=lef EBD_LIB=lib/ebbdelay_tt_3p3V_25C.lib EBD_CASE=tests/cases/hold \
+#   EBD_OUT=build/hold openroad -no_init -exit block/hold.tcl
 
 foreach name {EBD_SRC EBD_LEF EBD_LIB EBD_CASE EBD_OUT PDK_ROOT} {
   if {![info exists ::env($name)] || $::env($name) eq ""} { error "block/hold.tcl: the environment variable $name is not set" }

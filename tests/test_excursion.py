@@ -1,6 +1,3 @@
-"""Bench excursion (benches/excursion.py): its figures from hand-made waves, its refusals, and one ngspice run of its
-deck on a hand-written inverter chain (tests/cases/excursion/chain.sp) against a .meas deck written apart from it."""
-
 import importlib.util
 import os
 import re

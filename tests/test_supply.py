@@ -1,6 +1,3 @@
-"""Bench supply (benches/supply.py): its figures from hand-made waves, its refusals, and its runs on the extracted
-cells against a .meas deck written apart from it, by hand and against the kit's Liberty."""
-
 import importlib.util
 import itertools
 import os

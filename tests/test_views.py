@@ -1,5 +1,3 @@
-"""LEF and Verilog writers: pins from the drawn polygons and the manifests, and refusals on missing input."""
-
 import klayout.db as db
 import pytest
 

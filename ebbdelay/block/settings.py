@@ -1,22 +1,4 @@
-"""Flow-settings Tcl for OpenROAD, from the project's numbers: the row template, the kit's technology LEF and
-the cell manifests. A user's own flow can source each file as it is; block/flow.tcl sources them all.
-
-    python -m ebbdelay.block.settings --out build/block/src [--root .] [--tech-lef FILE]
-
-    library.tcl  the library's cells for a flow: LEF list, site, tap and fill masters, core space (variables ebd_*)
-    tracks.tcl   make_tracks for every routing layer, from the technology LEF's own PITCH and OFFSET
-    tapcell.tcl  tapcell with the CORE WELLTAP cell, -distance half the template's tap pitch
-    pdn.tcl      global connections VDD/VSS, Metal1 follow-pins of the template's rail width, Metal4 straps
-    fills.tcl    filler_placement with the CORE SPACER cells
-
-Tracks: a layer's preferred direction takes its own PITCH and OFFSET; the other direction takes those of the
-routing layer below it (the lowest layer: the one above), so every via lands on a crossing of two layers'
-tracks. On the kit's LEF that puts Metal1 on y = j * 0.42 and Metal2 on x = k * 0.48, the cells' pin grid.
-
-Taps: tapcell puts a row's taps 2 * distance apart and staggers the next row by distance (a checkerboard),
-so -distance is half the template's tap pitch: tap_pitch_sites * site_width / 2 (19.92 um for 83 sites of
-0.48 um), never the pitch itself.
-"""
+"""Flow-settings Tcl for OpenROAD, from the row template, the kit's technology LEF and the cell manifests."""
 
 import argparse
 import math
