@@ -6,7 +6,7 @@ foreach name {EBD_SRC EBD_LEF EBD_LIB EBD_CASE EBD_OUT PDK_ROOT} {
 }
 set out $::env(EBD_OUT)
 file mkdir $out
-file delete -force $out/hold.odb $out/hold.txt
+file delete -force $out/placed.odb $out/hold.odb $out/hold.txt
 source $::env(EBD_SRC)/library.tcl
 
 read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
@@ -36,9 +36,7 @@ proc endpoint_slacks {when} {
     puts $report "$when [get_name $port] [get_property $port slack_min]"
   }
 }
-foreach inst [[ord::get_db_block] getInsts] {
-  puts $report "placed [$inst getName] [[$inst getMaster] getName]"
-}
+write_db $out/placed.odb
 endpoint_slacks before
 repair_timing -hold
 detailed_placement

@@ -16,4 +16,4 @@ for inst in block.getInsts():
         pins.append(f"{direction}:{iterm.getMTerm().getName()}={net.getName() if net else '-'}")
     print("inst", inst.getName(), inst.getMaster().getName(), *pins)
 for bterm in block.getBTerms():
-    print("port", bterm.getName(), bterm.getNet().getName())
+    print("port", bterm.getName(), bterm.getNet().getName(), bterm.getIoType().lower())

@@ -165,4 +165,4 @@ def test_each_library_page_is_one_page_with_the_kit_s_gate(library_views, cell):
                     "Beside the kit's nearest delay gate"):
         assert f"\n## {heading}\n" in text
     assert ("An inverter pair has no hysteresis" in text) is pair
-    assert ("The cell has no trigger" in text) is plain
+    assert ("The sweeps read no hysteresis" in text) is plain

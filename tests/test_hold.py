@@ -64,15 +64,16 @@ def test_self_delay_per_area_by_hand_at_tt():
 
 @pytest.fixture(scope="module")
 def repaired(tmp_path_factory):
-    """The flow on the committed settings, LEF and tt Liberty: (report, database)."""
+    """The flow on the committed settings, LEF and tt Liberty: (report, placed core's database, repaired database)."""
     out = tmp_path_factory.mktemp("hold")
     return hold.run(ROOT / "block" / "settings", ROOT / "lef", LIBERTIES["tt"], CASE, out)
 
 
 def test_hold_repair_inserts_the_hold_cell_alone_and_closes_both_violations(repaired):
-    report, db = repaired
-    placed, before, after = hold.read_report(report)
-    assert set(placed.values()) == {"ebd_inv_1"}
+    report, placed_db, db = repaired
+    before, after = hold.read_report(report)
+    placed, _ = hold.instances(placed_db)
+    assert {master for master, *_ in placed.values()} == {"ebd_inv_1"}
     assert before == {"y": pytest.approx(-1.36, abs=0.05), "z": pytest.approx(-0.66, abs=0.05)}
     found, ports = hold.instances(db)
     paths = hold.check(placed, found, ports, after, self_delay("tt", "ebd_hold_1")[0])
@@ -92,13 +93,14 @@ odb.write_db(db, sys.argv[1])
 
 
 def test_the_master_check_fails_on_a_database_that_holds_another_master(repaired, tmp_path):
-    report, db = repaired
+    report, placed_db, db = repaired
     copy = tmp_path / "planted.odb"
     shutil.copy(db, copy)
     (tmp_path / "plant.py").write_text(PLANT)
     subprocess.run(["openroad", "-python", "-exit", str(tmp_path / "plant.py"), str(copy)], check=True,
                    capture_output=True)
-    placed, _, after = hold.read_report(report)
+    _, after = hold.read_report(report)
+    placed, _ = hold.instances(placed_db)
     found, ports = hold.instances(copy)
     with pytest.raises(hold.HoldError, match=r"inserted planted \(ebd_buf_1\), not only ebd_hold_1"):
         hold.check(placed, found, ports, after, 1.0)
@@ -107,7 +109,7 @@ def test_the_master_check_fails_on_a_database_that_holds_another_master(repaired
 # ---- the check on hand-made lists --------------------------------------------------------------------------------
 
 PLACED = {"u1": "ebd_inv_1", "u2": "ebd_inv_1"}
-PORTS = {"a": "a", "b": "b", "y": "y", "z": "z"}
+PORTS = {"a": ("a", "input"), "b": ("b", "input"), "y": ("y", "output"), "z": ("z", "output")}
 
 
 def found_with(master="ebd_hold_1"):
@@ -148,13 +150,19 @@ def test_a_path_that_never_reaches_an_input_port_fails():
         hold.check(PLACED, loop, PORTS, {"y": 0.1, "z": 0.1}, 0.3)
 
 
+def test_a_walk_stops_at_an_input_port_never_at_another_output():
+    # z's path runs through net y, an output port's net: the walk must go on to input port b
+    through = found_with() | {"u2": ("ebd_inv_1", {"A": "y"}, {"Y": "n2"})}
+    assert hold.check(PLACED, through, PORTS, {"y": 0.1, "z": 0.1}, 0.3) == {"y": ["h1"], "z": ["h3", "h2", "h1"]}
+
+
 @pytest.mark.parametrize("text, says", [
-    ("", "no 'placed' line"),
-    ("placed u1 ebd_inv_1\nbefore y -1\n", "no 'after' line"),
-    ("placed u1 ebd_inv_1\nbefore y -1\nafter y x\n", "slack 'x' is not a number"),
-    ("placed u1 ebd_inv_1\nbefore y -1\nafter y 0.1\nslack y 0\n", "not 'placed INSTANCE MASTER'"),
-    ("placed u1 ebd_inv_1\nbefore y -1\nafter z 0.1\n", "the ports before"),
-    ("placed u1 ebd_inv_1\nplaced u1 ebd_inv_1\nbefore y -1\nafter y 0\n", "placed u1 twice"),
+    ("", "no 'before' line"),
+    ("before y -1\n", "no 'after' line"),
+    ("before y -1\nafter y x\n", "slack 'x' is not a number"),
+    ("before y -1\nafter y 0.1\nplaced u1 ebd_inv_1\n", "not 'before|after PORT SLACK'"),
+    ("before y -1\nafter z 0.1\n", "the ports before"),
+    ("before y -1\nbefore y -1\nafter y 0\n", "before y twice"),
 ])
 def test_a_garbled_report_fails(tmp_path, text, says):
     (tmp_path / "hold.txt").write_text(text)
@@ -170,7 +178,8 @@ def test_a_missing_report_or_database_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text, says", [
-    ("inst u1 ebd_inv_1 A=a\nport a a\n", "can't read 'inst u1 ebd_inv_1 A=a'"),
+    ("inst u1 ebd_inv_1 A=a\nport a a input\n", "can't read 'inst u1 ebd_inv_1 A=a'"),
+    ("inst u1 ebd_inv_1 in:A=a out:Y=y\nport a a\n", "can't read 'port a a'"),
     ("inst u1 ebd_inv_1 in:A=a out:Y=y\n", "1 instances and 0 ports"),
 ])
 def test_a_garbled_instance_list_fails(text, says):

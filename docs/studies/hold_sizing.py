@@ -91,13 +91,17 @@ def measure(point):
         shutil.rmtree(work)
 
 
+def past_rail(result, corner):
+    found = result[3][corner.name]
+    return max(found["n1max"] - corner.vdd, -found["n1min"])
+
+
 def row(result, buffer_figure):
     (label, length, wp0, (wn1, wp1)), area, count, found = result
     tt, ss = found["tt"], found["ss"]
     self_tt = min(tt["dsr"], tt["dsf"]) * 1e9
     figure = self_tt * 1000 / area
-    beyond = [max(f["n1max"] - corner.vdd, -f["n1min"]) for f, corner in ((tt, runs.library_corners()[0]),
-                                                                          (ss, runs.library_corners()[1]))]
+    beyond = [past_rail(result, corner) for corner in runs.library_corners()]
     cells = [label, f"{length:g}", f"{wp0:g} / 0.35", f"{wp1:g} / {wn1:g}", str(count), f"{area:.2f}",
              f"{tt['d10r'] * 1e9:.3f} / {tt['d10f'] * 1e9:.3f}", f"{ss['d10r'] * 1e9:.3f} / {ss['d10f'] * 1e9:.3f}",
              f"{self_tt:.3f}", f"{figure:.1f}", f"{figure / buffer_figure:.2f}" if buffer_figure else "1",
@@ -126,27 +130,28 @@ def main():
     print(buffer_row)
     for result in results:
         print(row(result, buffer_figure)[0])
-    chosen = next(r for r in results if r[0] == ("hold form", 1.0, 0.7, (0.5, 1.0)))
-    longer = next(r for r in results if r[0] == ("hold form", 1.2, 0.7, (0.5, 1.0)))
-    strong = next(r for r in results if r[0] == ("output as ebd_inv_1's", 0.8, 0.7, (1.0, 2.0)))
-    ss = lambda r: max(r[3]["ss"]["d10r"], r[3]["ss"]["d10f"]) * 1e9  # noqa: E731
-    peak = lambda r: -r[3]["tt"]["ipeak"] * 1e6  # noqa: E731
-    over = lambda r: max(r[3]["ss"]["n1max"] - 3.0, -r[3]["ss"]["n1min"])  # noqa: E731
+    by_point = {r[0]: r for r in results}
+    chosen, longer = by_point["hold form", 1.0, 0.7, (0.5, 1.0)], by_point["hold form", 1.2, 0.7, (0.5, 1.0)]
+    strong = by_point["output as ebd_inv_1's", 0.8, 0.7, (1.0, 2.0)]
+    narrow = by_point["hold form, MP0 0.35", 1.0, 0.35, (0.5, 1.0)]
+    ss_corner = runs.library_corners()[1]
+
+    def slower_ss(r):
+        return max(r[3]["ss"]["d10r"], r[3]["ss"]["d10f"]) * 1e9
+
+    def peak(r):
+        return -r[3]["tt"]["ipeak"] * 1e6
+
     print(f"""
 The long input gate raises both the delay and the input capacitance, so the self-delay per area grows with its
 length, but the area steps up a site at a time and n1's excursion grows with the gate's channel charge. The cell is
-the hold form at L 1.0 um: its slower edge at ss is {ss(chosen):.3f} ns on the schematic, which the extracted cell's
-wiring takes to about 9 % more, within `hold_delay`'s 0.6 ns. At L 1.2 um it is {ss(longer):.3f} ns, past the row once
+the hold form at L 1.0 um: its slower edge at ss is {slower_ss(chosen):.3f} ns on the schematic, which the extracted cell's
+wiring takes to about 9 % more, within `hold_delay`'s 0.6 ns. At L 1.2 um it is {slower_ss(longer):.3f} ns, past the row once
 extracted, and a site wider. An output pair as `ebd_inv_1`'s at L 0.8 um has the same area, a little more self-delay
-per area and less excursion ({over(strong):.3f} V at ss against {over(chosen):.3f}), but its peak from VDD is
+per area and less excursion ({past_rail(strong, ss_corner):.3f} V at ss against {past_rail(chosen, ss_corner):.3f}), but its peak from VDD is
 {peak(strong):.0f} uA against {peak(chosen):.0f}: the smaller output pair is kept, because a small supply current on
 each edge is what the library is for, and a hold buffer drives short nets. Narrowing MP0 to 0.35 um saves nothing in
-area and slows the falling edge to {r_fall(results):.3f} ns at ss.""")
-
-
-def r_fall(results):
-    narrow = next(r for r in results if r[0] == ("hold form, MP0 0.35", 1.0, 0.35, (0.5, 1.0)))
-    return narrow[3]["ss"]["d10f"] * 1e9
+area and slows the falling edge to {narrow[3]["ss"]["d10f"] * 1e9:.3f} ns at ss.""")
 
 
 if __name__ == "__main__":

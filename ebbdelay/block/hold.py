@@ -26,44 +26,43 @@ def _openroad(args, env, where):
 
 
 def run(src, lef, lib, case, out):
-    """Run the flow into out; (report path, database path)."""
+    """Run the flow into out; (report path, the placed core's database, the repaired database)."""
     env = dict(os.environ, EBD_SRC=str(src), EBD_LEF=str(lef), EBD_LIB=str(lib), EBD_CASE=str(case), EBD_OUT=str(out))
     log = _openroad(["-no_init", "-exit", str(FLOW)], env, f"{FLOW.name}")
     Path(out, "hold.log").write_text(log)
-    return Path(out) / "hold.txt", Path(out) / "hold.odb"
+    return Path(out) / "hold.txt", Path(out) / "placed.odb", Path(out) / "hold.odb"
 
 
 def read_report(path):
-    """(placed {instance: master}, before {port: slack ns}, after {port: slack ns}) of the flow's report."""
+    """(before {port: slack ns}, after {port: slack ns}) of the flow's report."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise HoldError(f"{path}: can't be read ({error.strerror})") from None
-    found = {"placed": {}, "before": {}, "after": {}}
+    found = {"before": {}, "after": {}}
     for number, line in enumerate(lines, 1):
         words = line.split()
         if len(words) != 3 or words[0] not in found:
-            raise HoldError(f"{path}:{number}: not 'placed INSTANCE MASTER' or 'before|after PORT SLACK': {line!r}")
-        kind, name, value = words
-        if name in found[kind]:
-            raise HoldError(f"{path}:{number}: {kind} {name} twice")
-        if kind != "placed":
-            try:
-                value = float(value)
-            except ValueError:
-                raise HoldError(f"{path}:{number}: slack {value!r} is not a number") from None
-        found[kind][name] = value
+            raise HoldError(f"{path}:{number}: not 'before|after PORT SLACK': {line!r}")
+        kind, port, value = words
+        if port in found[kind]:
+            raise HoldError(f"{path}:{number}: {kind} {port} twice")
+        try:
+            found[kind][port] = float(value)
+        except ValueError:
+            raise HoldError(f"{path}:{number}: slack {value!r} is not a number") from None
     for kind, entries in found.items():
         if not entries:
             raise HoldError(f"{path}: no '{kind}' line")
     if set(found["before"]) != set(found["after"]):
         raise HoldError(f"{path}: the ports before ({' '.join(sorted(found['before']))}) are not those after "
                         f"({' '.join(sorted(found['after']))})")
-    return found["placed"], found["before"], found["after"]
+    return found["before"], found["after"]
 
 
 def parse_instances(text, where):
-    """({instance: (master, {pin: net}, {output pin: net})}, {port: net}) from block/instances.py's lines."""
+    """({instance: (master, {input pin: net}, {output pin: net})}, {port: (net, direction)}) from block/instances.py's
+    lines."""
     instances, ports = {}, {}
     pin = re.compile(r"(in|out):(\w+)=(\S+)")
     for line in text.splitlines():
@@ -72,8 +71,8 @@ def parse_instances(text, where):
             found = [pin.fullmatch(w).groups() for w in words[3:]]
             instances[words[1]] = (words[2], {p: n for d, p, n in found if d == "in"},
                                    {p: n for d, p, n in found if d == "out"})
-        elif words[:1] == ["port"] and len(words) == 3:
-            ports[words[1]] = words[2]
+        elif words[:1] == ["port"] and len(words) == 4 and words[3] in ("input", "output"):
+            ports[words[1]] = (words[2], words[3])
         elif words[:1] in (["inst"], ["port"]):
             raise HoldError(f"{where}: can't read {line!r}")
     if not instances or not ports:
@@ -92,8 +91,8 @@ def inserted_on(port, found, ports, placed):
     """The inserted instances on the path into an output port, walking back from it through each driver's one
     input to an input port."""
     drivers = {net: name for name, (_, _, outputs) in found.items() for net in outputs.values()}
-    inputs = set(ports.values()) - {ports[port]}
-    on, seen, net = [], set(), ports[port]
+    inputs = {net for net, direction in ports.values() if direction == "input"}
+    on, seen, net = [], set(), ports[port][0]
     while net not in inputs:
         name = drivers.get(net)
         if name is None or name in seen:
@@ -109,7 +108,8 @@ def inserted_on(port, found, ports, placed):
 
 def check(placed, found, ports, after, delay_ns, allowed=HOLD_CELL):
     """{output port: its inserted instances} of a repair that inserted only allowed, left every output's hold
-    slack at zero or more and below delay_ns (one allowed cell's delay); else HoldError."""
+    slack at zero or more and below delay_ns (one allowed cell's delay); else HoldError. placed and found are the
+    instances of the databases before and after the repair."""
     if gone := sorted(set(placed) - set(found)):
         raise HoldError(f"the repair removed {', '.join(gone)}")
     others = sorted(f"{name} ({master})" for name, (master, *_) in found.items()

@@ -116,9 +116,7 @@ def generate(library, stages=STAGES, group=GROUP):
     tie_of = ties(library)
     plans = {m.name: plan_cell(m, tie_of) for m in chain} | {m.name: plan_cell_load(m) for m in loads}
     by_name = {m.name: m for m in library}
-    coded = {m.name: tied_code(m, plans[m.name], tie_of) for m in chain}
-    coded = {name: plan for name, plan in coded.items() if plan}
-    coded_once = set()
+    coded = {m.name: code for m in chain if (code := tied_code(m, plans[m.name], tie_of))}
     groups = stages // group
     width = len(str(groups))
     taps = [f"T{g + 1:0{width}d}" for g in range(groups)]
@@ -155,10 +153,7 @@ def generate(library, stages=STAGES, group=GROUP):
             out = taps[g] if k == group - 1 else chain_net(stage, stages)
             if out != taps[g]:
                 wires.append(out)
-            plan = plans[m.name]
-            if m.name in coded and m.name not in coded_once:
-                coded_once.add(m.name)
-                plan = plan | coded[m.name]
+            plan = plans[m.name] | coded.pop(m.name, {})  # the first instance only
             group_body.append(_instance(m, f"s{stage:0{sw}d}", plan, net, out, tie_of, tie_nets, used_ties))
             net = out
         for name in tie_cells:
@@ -177,7 +172,7 @@ def generate(library, stages=STAGES, group=GROUP):
 def tied_code(m, plan, tie_of):
     """The code inputs (inputs driven from block ports) of a chain cell's first instance, from ties: 1, 0, 1, ...
     in pin order, so the block shows a code from ties beside the codes from its ports. Empty without both ties."""
-    pins = [pin for pin in m.inputs if plan.get(pin, ("",))[0] == "port"]
+    pins = [pin for pin in m.inputs if plan[pin][0] == "port"]
     if not pins or not {0, 1} <= set(tie_of):
         return {}
     return {pin: ("tie", 1 - k % 2) for k, pin in enumerate(pins)}

@@ -263,16 +263,17 @@ def tables(sheet):
                                 f"{h['vlh_frac']:.3f}", f"{h['vhl_frac']:.3f}", f"{h['margin_frac']:.3f}"])
     node = sheet.runs["hyst", sheet.cases[0][0], sheet.corners[0].name].get("node")
     pair = getattr(sheet.manifest.generated, "schmitt", "on") == "off"
-    # a sweep in 1 mV steps that reads one threshold both ways: a buffer without a trigger
-    plain = not pair and all(abs(sheet.runs["hyst", case, corner.name]["vlh"] - sheet.runs["hyst", case, corner.name]["vhl"])
-                             < 0.5e-3 for case, _, _ in sheet.cases for corner in sheet.corners)
+    # sweeps in 1 mV steps that read one threshold both ways
+    sweeps = [sheet.runs["hyst", case, corner.name] for case, _, _ in sheet.cases for corner in sheet.corners]
+    plain = not pair and all(abs(h["vlh"] - h["vhl"]) < 0.5e-3 for h in sweeps)
     swept = f"the {'output pair' if pair else 'trigger'} input node {node}" if node else "pin A"
     window.before = (f"Bench `hyst`: DC sweeps of {swept} from 0 to VDD and back in 1 mV steps; VT+ and VT- are where "
                      f"X crosses VDD/2, margin = min(VT-, VDD - VT+) / VDD."
                      + (" An inverter pair has no hysteresis, so VT+ equals VT-." if pair else "")
-                     + (" The cell has no trigger, so VT+ equals VT-." if plain else ""))
+                     + (" The sweeps read no hysteresis: VT+ equals VT-." if plain else ""))
     window.after = run_line(sheet, "bench hyst's code (`benches/hyst.py`) in ", sheet.command)
-    found.append(("Output pair's switching point" if pair else "Switching point" if plain else "Trigger window", window))
+    title = "Output pair's switching point" if pair else "Switching point" if plain else "Trigger window"
+    found.append((title, window))
 
     if sheet.skew:
         skew = Table(["case", *[f"least margin, {s}" for s in SKEW_SECTIONS], *[f"where, {s}" for s in SKEW_SECTIONS]],

@@ -360,9 +360,9 @@ says `dont_use = true` (the delay, programmable-delay and Schmitt cells; every g
 to output ports, an SDC whose `set_output_delay -min` of -1.5 and -0.8 ns makes hold violations of about 1.36 and 0.66
 ns, the committed tt Liberty and LEF, the block's `library.tcl` (with `set_dont_use $ebd_dont_use`) and `tracks.tcl`,
 a placed core (`global_placement`, `detailed_placement`, wire RC of Metal2 from the technology LEF), then
-`repair_timing -hold`. It writes each output's hold slack before and after, and the database. `ebbdelay.block.hold`
-reads the database through OpenROAD's Python (`block/instances.py`), walks back from each output port to an input
-port, and fails on any inserted master other than `ebd_hold_1`, on an instance removed, on no insertion, on a negative
+`repair_timing -hold`. It writes each output's hold slack before and after, and the database of the placed core and
+of the repaired one. `ebbdelay.block.hold` reads both databases through OpenROAD's Python (`block/instances.py`), walks
+back from each output port to an input port, and fails on any inserted master other than `ebd_hold_1`, on an instance removed, on no insertion, on a negative
 slack, and on a slack of one `ebd_hold_1` self-delay or more (over-fixed). OpenROAD ranks buffers by the lesser of
 the rise and fall delays driving their own input capacitance, over area, and takes a smaller buffer within 5 % of the
 best; `tests/test_hold.py` computes that figure from the Liberty tables at every input slew of both corners.

@@ -50,7 +50,7 @@ Run: bench excursion's code (`benches/excursion.py`) in `python -m ebbdelay.data
 
 ## Switching point
 
-Bench `hyst`: DC sweeps of pin A from 0 to VDD and back in 1 mV steps; VT+ and VT- are where X crosses VDD/2, margin = min(VT-, VDD - VT+) / VDD. The cell has no trigger, so VT+ equals VT-.
+Bench `hyst`: DC sweeps of pin A from 0 to VDD and back in 1 mV steps; VT+ and VT- are where X crosses VDD/2, margin = min(VT-, VDD - VT+) / VDD. The sweeps read no hysteresis: VT+ equals VT-.
 
 | corner | VT+ (V) | VT- (V) | VT+ / VDD | VT- / VDD | margin |
 |---|---|---|---|---|---|
