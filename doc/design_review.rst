@@ -2,7 +2,7 @@ Design review: the project's table
 ==================================
 
 The findings of "ebbdelay — design review of the architecture" (R1–R10 of its first round, S1–S5, T1–T5 and V1–V5
-of its second to fourth turns, and W1, W2 and W4 of its fifth), cases 1 and 2 of the plan's second review (C1, C2), the fixed-delay ladder (L1) and hold repair (H1) have a row each below, with the
+of its second to fourth turns, and W1, W2 and W4 of its fifth), cases 1 and 2 of the plan's second review (C1, C2), the fixed-delay ladder (L1), hold repair (H1) and the light-load index (I1) have a row each below, with the
 failing case in short, the fix, and the test, check or run that shows the fix holds. Severity is high where a faulty
 cell, view or Liberty could pass sign-off or ship, medium where a check, build or user command fails or cannot run or
 the CI budget is broken, and low where only cost or documentation is at stake.
@@ -88,8 +88,8 @@ the CI budget is broken, and low where only cost or documentation is at stake.
      - The budget of 0.4 s a transient held only at ngspice's default step, where a 24.9 ps fall at 0.5 fF reads
        26.9 ps and takes all of sign-off's 2 ps.
      - medium
-     - The largest step is 0.1 of the shorter of the input's slew and the output's transition, within 5 to 50 ps.
-       Each table's least load gives transitions of 40 ps or more.
+     - The largest step is 0.1 of the shorter of the input's slew and the output's transition, within 1 to 50 ps.
+       Each table's least load is the ladder's first, 0.5 fF (row I1).
      - ``tests/test_char_compare.py::test_committed_liberty_lies_within_the_bounds_of_the_fixed_step``,
        ``tests/test_char.py::test_committed_liberty_index_and_limits`` and check ``arcs``, run e0c852f. The design
        of ebbdelay, section 4, and README, Liberty.
@@ -172,9 +172,9 @@ the CI budget is broken, and low where only cost or documentation is at stake.
      - With the least load chosen per arc, the four ``when`` arcs of ``ebd_pdly2_1`` start their index at different
        loads, so the default mixes loads and sign-off accepts it anywhere between the fastest and slowest code.
      - high
-     - All of an output's arcs share one index at a corner, from the greatest least load of its side states. Each
-       table of the default group is the greatest over the side states, point by point.
-     - ``tests/test_char.py::test_an_outputs_arcs_share_the_index_of_the_greatest_least_load``,
+     - All of an output's arcs share one index at a corner, from the ladder's first load. Each table of the default
+       group is the greatest over the side states, point by point.
+     - ``tests/test_char.py::test_an_outputs_arcs_share_one_index_from_the_ladders_first_load``,
        ``tests/test_char.py::test_default_is_the_greatest_point_by_point`` and
        ``tests/test_pdly.py::test_a_liberty_with_two_index_2_for_x_is_refused``. The design of ebbdelay, section 4.
    * - T3
@@ -314,3 +314,9 @@ the CI budget is broken, and low where only cost or documentation is at stake.
        0.038 and 0.207 ns; a planted ``ebd_buf_1`` fails the check; the figure OpenROAD ranks by, from the
        Liberty at every input slew of both corners. The run with the list emptied is ``block/hold.tcl`` by hand on
        the views committed at 2a486af.
+   * - I1
+     - ``ebd_inv_1``'s tt index started at 8 fF, above every library input, so OpenSTA read it driving one input
+       6 ps (14 %) slow.
+     - high
+     - Every index starts at 0.5 fF; the largest step's floor is 1 ps.
+     - ``tests/test_light_load.py``.

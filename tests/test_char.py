@@ -42,7 +42,7 @@ def _settings_with(tmp_path, old, new):
 def test_settings_read_the_specification_corners(s):
     assert [(c.name, c.section, c.vdd, c.temp) for c in s.corners] == [("tt", "mos_tt", 3.3, 25), ("ss", "mos_ss", 3.0, 125)]
     assert [c.library for c in s.corners] == ["ebbdelay_tt_3p3V_25C", "ebbdelay_ss_3p0V_125C"]
-    assert (s.step_fraction, s.step_floor_ps, s.step_ceiling_ps) == (0.1, 5, 50)
+    assert (s.step_fraction, s.step_floor_ps, s.step_ceiling_ps) == (0.1, 1, 50)
     assert s.settle_factor == 2.5 and s.slew_share == pytest.approx(0.6)
 
 
@@ -66,8 +66,8 @@ def test_makefile_names_the_libraries_the_characteriser_writes(s):
     ("specify_corner = \"tt\"", "specify_corner = \"ff\"", "names no corner"),
     ("step_fraction = 0.1", "step_fraction = 0.26", "key 'step_fraction' must be at most 0.25"),
     ("step_fraction = 0.1", "step_fraction = 0", "key 'step_fraction' must be above 0"),
-    ("step_floor_ps = 5", "step_floor_ps = 0.09", "key 'step_floor_ps' must be at least 0.1 ps"),
-    ("step_ceiling_ps = 50", "step_ceiling_ps = 4.9", r"key 'step_ceiling_ps' must be at least step_floor_ps \(5\)"),
+    ("step_floor_ps = 1", "step_floor_ps = 0.09", "key 'step_floor_ps' must be at least 0.1 ps"),
+    ("step_ceiling_ps = 50", "step_ceiling_ps = 0.9", r"key 'step_ceiling_ps' must be at least step_floor_ps \(1\)"),
     ("step_ceiling_ps = 50", "step_ceiling_ps = 100.5", "key 'step_ceiling_ps' must be at most 100 ps"),
     ("settled_pct = 2", "settled_pct = 20", "must be below slew_low_pct"),
     ("library = \"ebbdelay\"", "library = \"ebbdelay\"\nslews = 3", "key 'slews' is unknown"),
@@ -86,8 +86,8 @@ def test_garbled_settings_fail(tmp_path, old, new, says):
 
 @pytest.mark.parametrize("old, new, key, value", [
     ("step_fraction = 0.1", "step_fraction = 0.25", "step_fraction", 0.25),
-    ("step_floor_ps = 5", "step_floor_ps = 0.1", "step_floor_ps", 0.1),
-    ("step_ceiling_ps = 50", "step_ceiling_ps = 5", "step_ceiling_ps", 5),
+    ("step_floor_ps = 1", "step_floor_ps = 0.1", "step_floor_ps", 0.1),
+    ("step_ceiling_ps = 50", "step_ceiling_ps = 1", "step_ceiling_ps", 1),
     ("step_ceiling_ps = 50", "step_ceiling_ps = 100", "step_ceiling_ps", 100),
 ])
 def test_step_settings_at_their_limits_pass(tmp_path, old, new, key, value):
@@ -159,37 +159,6 @@ def test_when_text():
 
 # ---- The picks: unequal values in both orders -------------------------------------------------------------------
 
-@pytest.mark.parametrize("ladder", [
-    [(0.5, 20, 30), (1, 35, 39.9), (2, 41, 40), (3, 60, 55)],   # fall the smaller at 1 fF
-    [(3, 55, 60), (2, 40, 41), (1, 39.9, 35), (0.5, 30, 20)],   # rise the smaller, the ladder given top first
-])
-def test_least_load_is_the_first_with_both_transitions_long_enough(ladder):
-    assert arcs.least_load(ladder, 40, "test") == 2
-
-
-def test_least_load_just_short_of_the_limit_moves_up():
-    assert arcs.least_load([(1, 39.99, 80), (2, 80, 80)], 40, "test") == 2
-    assert arcs.least_load([(1, 80, 39.99), (2, 80, 80)], 40, "test") == 2
-    assert arcs.least_load([(1, 40.0, 40.0), (2, 80, 80)], 40, "test") == 1
-
-
-def test_least_load_beyond_the_ladder_fails():
-    with pytest.raises(CharError, match="extend ladder_ff"):
-        arcs.least_load([(1, 10, 12), (20, 30, 39)], 40, "ebd_x at tt")
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_the_shared_index_starts_at_the_greatest_least_load(order):
-    # Least loads 2 fF (state 00) and 3 fF (state 11), the greater given second and then first.
-    ladders = [("00", [(1, 30, 30), (2, 41, 40), (3, 60, 55)]), ("11", [(1, 20, 20), (2, 39, 45), (3, 50, 50)])]
-    assert arcs.shared_least(ladders[::-1] if order else ladders, 40) == 3
-
-
-def test_the_shared_index_refuses_a_ladder_that_never_gets_there():
-    with pytest.raises(CharError, match="ebd_x at tt, A -> X \\(D0\\).*extend ladder_ff"):
-        arcs.shared_least([("ok", [(1, 50, 50)]), ("ebd_x at tt, A -> X (D0)", [(1, 10, 10), (2, 20, 20)])], 40)
-
-
 @pytest.mark.parametrize("order", [0, 1])
 def test_default_is_the_greatest_point_by_point(order):
     # State 00 is the greater at (0, 0), state 11 at (1, 1); equal at (0, 1); each greater on one side of (1, 0).
@@ -225,7 +194,7 @@ def test_step_is_a_fraction_of_the_shorter_edge(s, edges):
 
 
 def test_step_is_held_between_the_floor_and_the_ceiling(s):
-    assert arcs.step(s, 40) == 5 and arcs.step(s, 49, 3200) == 5
+    assert arcs.step(s, 40) == pytest.approx(4) and arcs.step(s, 9, 3200) == 1 and arcs.step(s, 11) == pytest.approx(1.1)
     assert arcs.step(s, 3200, 1045) == 50 and arcs.step(s, 501) == 50
     assert arcs.step(s, 499) == pytest.approx(49.9)
 
@@ -501,7 +470,7 @@ def test_leakage_must_be_above_zero(s):
 
 # ---- A conditional arc through a Cell, on made-up figures (no ngspice) ------------------------------------------
 
-# output transition (ps) at the fastest slew, base + slope x load, by side state: least loads 2, 1, 0.5 and 5 fF;
+# output transition (ps) at the fastest slew, base + slope x load, by side state: 40 ps at 2, 1, 0.5 and 5 fF;
 # state 10 is long enough at the ladder's first load and gets no more of it
 LADDER = {0: (20, 10), 1: (20, 20), 2: (45, 10), 3: (20, 4)}
 RISEN = 0.995  # of VDD at a rising output's run end: settled, short of the rail
@@ -574,7 +543,7 @@ def test_scouts_and_probes_take_their_windows_and_steps(s, pdly):
     assert len(scouts) == 8 and len(probes) == 4 + 36
     assert all(cell.windows[j.key] == s.probe_window_ns and _steps(j) == {"50p"} for j in scouts)
     # the fast scout settles 1.1 ns after its ramp at 100 fF
-    assert all(cell.windows[j.key] == pytest.approx(2.75) and _steps(j) == {"5p"} for j in probes)
+    assert all(cell.windows[j.key] == pytest.approx(2.75) and _steps(j) == {"4p"} for j in probes)
 
 
 def test_each_grid_point_has_its_own_window_and_step(s, pdly):
@@ -585,11 +554,12 @@ def test_each_grid_point_has_its_own_window_and_step(s, pdly):
     def key(k, slew, load):
         return cell._key("grid", arc, arc.states[k], slew, load)
 
-    # at 5 fF the slowest scout's 0.3 ns rules, and the floor of 1 ns; at 100 fF the fast scout's 1.1 ns
-    assert cell.windows[key(0, 0.04, 5)] == 1 and cell.windows[key(0, 3.2, 100)] == pytest.approx(2.75)
-    assert _steps(grid[key(3, 0.04, 100)]) == {"5p"}         # 4 ps from the 40 ps slew, up to the floor
+    # at 0.5 fF the slowest scout's 0.3 ns rules, and the floor of 1 ns; at 100 fF the fast scout's 1.1 ns
+    assert cell.windows[key(0, 0.04, 0.5)] == 1 and cell.windows[key(0, 3.2, 100)] == pytest.approx(2.75)
+    assert _steps(grid[key(3, 0.04, 0.5)]) == {"2.2p"}       # the 22 ps edge at the first load
+    assert _steps(grid[key(3, 0.04, 100)]) == {"4p"}         # the 40 ps slew
     assert _steps(grid[key(3, 3.2, 100)]) == {"42p"}         # the scout's 420 ps edge
-    assert _steps(grid[key(2, 3.2, 5)]) == {"9.5p"}          # 95 ps between the first load and the scout
+    assert _steps(grid[key(2, 3.2, 7.07)]) == {"11.57p"}     # 115.7 ps between the first load and the scout
     assert _steps(grid[key(2, 3.2, 100)]) == {"50p"}         # 104.5 ps held at the ceiling
 
 
@@ -634,13 +604,13 @@ def test_a_side_state_slowest_at_one_corner_of_the_grid_shows_in_the_default_the
             assert liberty.table(last.one(table), table)[2] == [[max(v) for v in zip(*r)] for r in zip(*rows)]
 
 
-def test_an_outputs_arcs_share_the_index_of_the_greatest_least_load(s, pdly):
+def test_an_outputs_arcs_share_one_index_from_the_ladders_first_load(s, pdly):
     cell, lib_cell = pdly.cell, pdly.lib
-    assert cell.index == {"X": arcs.loads(5, s.max_load_ff)}    # state 11's least load, 5 fF, the greatest
+    assert cell.index == {"X": arcs.loads(0.5, s.max_load_ff)}    # though state 11 reaches 40 ps only at 5 fF
     x = lib_cell.one("pin", "X")
     for group in x.find("timing") + x.find("internal_power"):
         for table in group.groups:
-            assert liberty.table(table, table.kind)[1] == pytest.approx([f / 1000 for f in arcs.loads(5, 100)])
+            assert liberty.table(table, table.kind)[1] == pytest.approx([f / 1000 for f in arcs.loads(0.5, 100)])
 
 
 def test_code_pins_are_inputs_with_their_own_capacitance_and_no_arc(pdly):
@@ -700,8 +670,8 @@ def test_table_of_the_wrong_shape_fails():
 
 @pytest.mark.parametrize("name", ["ebbdelay_tt_3p3V_25C", "ebbdelay_ss_3p0V_125C"])
 def test_committed_liberty_index_and_limits(s, name):
-    """The least load gives both transitions of at least 40 ps at the fastest slew; the inverter drives the index's
-    largest load within the last input slew; the header states the step, thresholds and driver."""
+    """The inverter's index runs from the ladder's first load to the largest, which it drives within the last input
+    slew; the header states the step, thresholds and driver."""
     text = (ROOT / "lib" / f"{name}.lib").read_text()
     assert f"largest step: {s.step_fraction:g} of the shorter" in text
     assert f"held within {s.step_floor_ps:g}-{s.step_ceiling_ps:g} ps" in text
@@ -709,9 +679,9 @@ def test_committed_liberty_index_and_limits(s, name):
     pin = liberty.parse(text).one("cell", "ebd_inv_1").one("pin", "Y")
     timing = pin.one("timing")
     for kind in ("rise_transition", "fall_transition"):
-        index_1, index_2, rows = liberty.table(timing.one(kind), kind)
-        assert index_1 == list(s.slews_ns) and index_2[-1] == s.max_load_ff / 1000
-        assert rows[0][0] >= s.least_transition_ps / 1000
+        index_1, index_2, _ = liberty.table(timing.one(kind), kind)
+        assert index_1 == list(s.slews_ns) and index_2[0] == s.ladder_ff[0] / 1000
+        assert index_2[-1] == s.max_load_ff / 1000
     assert float(pin.attributes["max_capacitance"]) == s.max_load_ff / 1000
 
 

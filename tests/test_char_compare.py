@@ -85,8 +85,8 @@ def test_main_refuses_a_built_liberty_it_cannot_read(tmp_path, monkeypatch, caps
     assert not document.exists()
 
 
-# The committed Liberty against the tables of the fixed 5 ps step (tests/cases/char/fixed_step, the library's Liberty
-# at e6d8641 on the same extracted netlists, with ebd_dly2_1's group written again at 5 ps on its current netlist).
+# The committed Liberty against the tables of the fixed 5 ps step (tests/cases/char/fixed_step: the groups that its
+# header names were written again at 5 ps, the others are the library's Liberty at e6d8641 on the same netlists).
 # Each listed miss is a strict xfail of its own and a todo:miss: row.
 FIXED_STEP = CASES / "char" / "fixed_step"
 MISSES = {

@@ -414,12 +414,12 @@ def test_bench_agrees_with_the_tt_liberty_within_1_percent(extracted, cell):
 
 
 def test_ratio_min_by_hand_from_the_tt_liberty():
-    # slower edges at 0.2 ns and 10 fF: dly1 0.5889, dly2 1.1585, dly3 2.3605 ns; by hand 1.1585 / 0.5889 = 1.967
+    # slower edges at 0.2 ns and 10 fF: dly1 0.5888, dly2 1.1585, dly3 2.3605 ns; by hand 1.1585 / 0.5888 = 1.968
     # and 2.3605 / 1.1585 = 2.038, so dly2 over dly1 sets it
     slower = {figure: max(liberty_delays(cell).values()) for cell, figure in delays.FIGURES.items()}
-    assert slower == pytest.approx({"hold_ns": 0.3652, "dly1_ns": 0.5889, "dly2_ns": 1.1585, "dly3_ns": 2.3605},
+    assert slower == pytest.approx({"hold_ns": 0.3652, "dly1_ns": 0.5888, "dly2_ns": 1.1585, "dly3_ns": 2.3605},
                                    abs=0.0002)
-    assert delays.figures(slower)["ratio_min"] == pytest.approx(1.967, abs=0.001)
+    assert delays.figures(slower)["ratio_min"] == pytest.approx(1.968, abs=0.001)
 
 
 def per_area(cell):

@@ -1,3 +1,4 @@
+import bisect
 import os
 import re
 import subprocess
@@ -146,19 +147,8 @@ def extracted():
     subprocess.run(["make", "extracted"], cwd=ROOT, check=True, capture_output=True)
 
 
-CASES = [
-    pytest.param(2.64, "fall", marks=pytest.mark.xfail(strict=True, reason="todo:miss:light_load_inv_tt_2.64fF_fall: "
-                                                                        "+6.3 ps, below the index")),
-    pytest.param(2.64, "rise", marks=pytest.mark.xfail(strict=True, reason="todo:miss:light_load_inv_tt_2.64fF_rise: "
-                                                                        "+5.9 ps, below the index")),
-    pytest.param(3.05, "fall", marks=pytest.mark.xfail(strict=True, reason="todo:miss:light_load_inv_tt_3.05fF_fall: "
-                                                                        "+5.4 ps, below the index")),
-    pytest.param(3.05, "rise", marks=pytest.mark.xfail(strict=True, reason="todo:miss:light_load_inv_tt_3.05fF_rise: "
-                                                                        "+5.1 ps, below the index")),
-]
-
-
-@pytest.mark.parametrize("load_ff, edge", CASES)
+@pytest.mark.parametrize("load_ff", LOADS_FF)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_inverter_driving_one_library_input_agrees_with_the_tt_liberty_as_opensta_reads_it(tmp_path, extracted,
                                                                                           load_ff, edge):
     spice = simulated(tmp_path, load_ff)[edge]
@@ -166,12 +156,7 @@ def test_inverter_driving_one_library_input_agrees_with_the_tt_liberty_as_openst
     assert within(table, spice), (edge, load_ff, table, spice)
 
 
-@pytest.mark.parametrize("corner", [
-    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason="todo:miss:index_from_least_input_tt: ebd_inv_1 "
-                                                                   "from 8 fF, ebd_buf_1 from 3 fF")),
-    pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason="todo:miss:index_from_least_input_ss: ebd_inv_1 "
-                                                                   "from 5 fF")),
-])
+@pytest.mark.parametrize("corner", sorted(LIBERTIES))
 def test_every_output_s_index_starts_at_or_below_the_least_library_input(corner):
     assert above_least_input(liberty.read(LIBERTIES[corner])) == []
 
@@ -186,16 +171,16 @@ def test_the_allowance_is_5_percent_or_2_ps_just_past_each(table, spice, inside)
     assert within(table, spice) is inside
 
 
-def test_the_sta_reference_and_the_hand_line_below_the_table_agree(tmp_path):
-    # OpenSTA reads past index_2's first point on the line through the first two; by hand from the committed tt
-    # Liberty's first two loads at 0.2 ns, the same line at 3.05 fF
+def test_opensta_reads_the_committed_tables_on_the_straight_line_between_their_points(tmp_path):
+    # by hand from the committed tt Liberty at 0.2 ns (an index_1 point): the line through the two loads around
+    # 3.05 fF, or through the first two where it lies below index_2
     lib = liberty.read(LIBERTIES["tt"])
     timing = lib.one("cell", "ebd_inv_1").one("pin", "Y").one("timing")
     sta = opensta(tmp_path, LIBERTIES["tt"], 3.05)
     for edge in ("rise", "fall"):
         index_1, index_2, rows = liberty.table(timing.one(f"cell_{edge}"), edge)
-        row = rows[index_1.index(SLEW_NS)]
-        line = row[0] + (row[1] - row[0]) * (0.00305 - index_2[0]) / (index_2[1] - index_2[0])
+        row, j = rows[index_1.index(SLEW_NS)], max(0, bisect.bisect_right(index_2, 0.00305) - 1)
+        line = row[j] + (row[j + 1] - row[j]) * (0.00305 - index_2[j]) / (index_2[j + 1] - index_2[j])
         assert sta[edge] == pytest.approx(line * 1000, abs=0.01), (edge, sta, line)
 
 

@@ -7,8 +7,8 @@ module ebd_buf_1 (A, X);
   assign X = A;
   specify
     // ns, from the Liberty ebbdelay_tt_3p3V_25C
-    // A -> X: cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 9.65 fF (index_2 point 3)
-    (A => X) = (0.201725, 0.227861);
+    // A -> X: cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 7.07 fF (index_2 point 4)
+    (A => X) = (0.190079, 0.216967);
   endspecify
 endmodule
 `endcelldefine

@@ -7,8 +7,8 @@ module ebd_dly1_1 (A, X);
   assign X = A;
   specify
     // ns, from the Liberty ebbdelay_tt_3p3V_25C
-    // A -> X: cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 12.2 fF (index_2 point 4)
-    (A => X) = (0.613945, 0.493251);
+    // A -> X: cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 7.07 fF (index_2 point 4)
+    (A => X) = (0.555654, 0.446689);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module ebd_dly3_1 (A, X);
   specify
     // ns, from the Liberty ebbdelay_tt_3p3V_25C
     // A -> X: cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 7.07 fF (index_2 point 4)
-    (A => X) = (2.31199, 2.3018);
+    (A => X) = (2.31198, 2.30178);
   endspecify
 endmodule
 `endcelldefine

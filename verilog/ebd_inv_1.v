@@ -7,8 +7,8 @@ module ebd_inv_1 (A, Y);
   assign Y = ~A;
   specify
     // ns, from the Liberty ebbdelay_tt_3p3V_25C
-    // A -> Y: cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 12.2 fF (index_2 point 2)
-    (A => Y) = (0.13401, 0.0973522);
+    // A -> Y: cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 7.07 fF (index_2 point 4)
+    (A => Y) = (0.106894, 0.0719792);
   endspecify
 endmodule
 `endcelldefine

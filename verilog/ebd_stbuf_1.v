@@ -8,7 +8,7 @@ module ebd_stbuf_1 (A, X);
   specify
     // ns, from the Liberty ebbdelay_tt_3p3V_25C
     // A -> X: cell_rise, cell_fall at input slew 0.2 ns (index_1 point 3), load 7.07 fF (index_2 point 4)
-    (A => X) = (0.335766, 0.335701);
+    (A => X) = (0.335765, 0.3357);
   endspecify
 endmodule
 `endcelldefine

@@ -157,31 +157,26 @@ class Cell:
         return run.Job(_join(self.m.name, self.corner.name, "pin", pin), text, tuple(deck.PIN_FIGURES), where)
 
     def round_four(self, results):
-        """Each output's index from the ladders, then the grid: every side state of every arc, each point with its
+        """Each output's index from the ladder's first load, then the grid: every side state of every arc, each point with its
         own window (the settling that the ladder and scouts give at its load, or at the slowest slew, whichever is
         later) and step (from its slew and the ladder's shorter output edge at its load)."""
         self.pin_caps = {pin: pin_capacitance(results[_join(self.m.name, self.corner.name, "pin", pin)],
                                               self.corner.vdd, f"{self.where}, capacitance of {pin}")
                          for pin in self.pins}
         fast, slow, top = self.s.slews_ns[0], self.s.slews_ns[-1], self.s.max_load_ff
-        curves, ladders = {}, {}
+        curves = {}
         for arc in self.arcs:
             for state in arc.states:
-                settling, shorter, ladder = [], [], []
+                settling, shorter = [], []
                 for load in (x for x in self.s.ladder_ff if self._key("probe", arc, state, fast, x) in results):
                     figures = self._figures(results, "probe", arc, state, fast, load)
-                    e = self.edges(arc, figures)
-                    ladder.append((load, e["rise"][1], e["fall"][1]))
                     settling.append((load, self._settling(figures, fast)))
                     shorter.append((load, self._shorter_edge(arc, figures)))
                 scout, slow_scout = (results[self._key("scout", arc, state, slew, top)] for slew in (fast, slow))
                 settling.append((top, self._settling(scout, fast)))
                 shorter.append((top, self._shorter_edge(arc, scout)))
                 curves[arc.name, state] = settling, shorter, self._settling(slow_scout, slow)
-                where = f"{self.where}, {arc.input} -> {arc.output}{_state_text(state)}"
-                ladders.setdefault(arc.output, []).append((where, ladder))
-        self.index = {output: arcs.loads(arcs.shared_least(found, self.s.least_transition_ps), self.s.max_load_ff)
-                      for output, found in ladders.items()}
+        self.index = {arc.output: arcs.loads(self.s.ladder_ff[0], top) for arc in self.arcs}
         jobs = []
         for arc in self.arcs:
             for state in arc.states:

@@ -1,5 +1,5 @@
-"""A cell's timing arcs from its manifest, and the characteriser's picks: the least load, the load index an
-output's arcs share, the default of a conditional arc, each point's window and step, the planned count."""
+"""A cell's timing arcs from its manifest, and the characteriser's picks: the load index, the default of a conditional
+arc, each point's window and step, the planned count."""
 
 import dataclasses
 import itertools
@@ -73,17 +73,6 @@ def input_states(manifest):
     return [tuple(zip(manifest.inputs, values)) for values in itertools.product((0, 1), repeat=len(manifest.inputs))]
 
 
-def least_load(ladder, least_ps, where):
-    """The least load (fF) of [(load_ff, rise_transition_ps, fall_transition_ps)], given in any order, at which both
-    output transitions are at least least_ps. A ladder that never gets there is refused."""
-    for load, rise, fall in sorted(ladder):
-        if min(rise, fall) >= least_ps:
-            return load
-    top = max(ladder)
-    raise CharError(f"{where}: output transitions reach only {min(top[1], top[2]):.1f} ps at the ladder's top "
-                    f"({top[0]:g} fF); the least load needs {least_ps:g} ps: extend ladder_ff")
-
-
 def loads(least_ff, max_ff):
     """POINTS loads (fF) from the least to the largest in equal ratios, inner points rounded to 3 digits."""
     if not 0 < least_ff < max_ff:
@@ -91,14 +80,6 @@ def loads(least_ff, max_ff):
     ratio = (max_ff / least_ff) ** (1 / (POINTS - 1))
     inner = [float(f"{least_ff * ratio ** k:.3g}") for k in range(1, POINTS - 1)]
     return [least_ff, *inner, max_ff]
-
-
-def shared_least(ladders, least_ps):
-    """The least load (fF) of the one index that an output's arcs share at a corner: the greatest of the least loads
-    of every arc's every side state, from [(where, ladder)] (ladders as least_load takes them), in any order."""
-    if not ladders:
-        raise CharError("no ladder to pick the least load from")
-    return max(least_load(ladder, least_ps, where) for where, ladder in ladders)
 
 
 def greatest(tables):

@@ -17,8 +17,8 @@ from .arcs import greatest, loads, sdf_cond, when
 
 HEADER = Path("char/header.lib")
 FIELDS = {"library", "corner", "generator", "models", "section", "vdd", "temp", "step_fraction", "step_floor_ps",
-          "step_ceiling_ps", "settle_factor", "min_window_ns", "settled_pct", "slew_low_pct",
-          "slew_high_pct", "delay_pct", "slews", "least_transition_ps", "max_load_ff", "max_slew", "template_loads",
+          "step_ceiling_ps", "settle_factor", "min_window_ns", "settled_pct", "slew_low_pct", "slew_high_pct",
+          "delay_pct", "slews", "least_transition_ps", "least_load_ff", "max_load_ff", "max_slew", "template_loads",
           "cells", "planned"}
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ENERGIES = ("rise_power", "fall_power")
@@ -203,7 +203,8 @@ def assembled(settings, corner, bodies, template, planned):
         slew_low_pct=_number(settings.slew_low_pct),
         slew_high_pct=_number(settings.slew_high_pct), delay_pct=_number(settings.delay_pct),
         slews=_row(settings.slews_ns), least_transition_ps=_number(settings.least_transition_ps),
-        max_load_ff=_number(settings.max_load_ff), max_slew=_number(settings.slews_ns[-1]),
+        least_load_ff=_number(settings.ladder_ff[0]), max_load_ff=_number(settings.max_load_ff),
+        max_slew=_number(settings.slews_ns[-1]),
         template_loads=_row(template_loads), cells="\n".join(bodies[name] for name in sorted(bodies)),
         planned=planned)
     _balanced(text, corner.library)

@@ -23,9 +23,9 @@ step_ceiling_ps = 5
 # index_1: the input's transition (ns), 7 points.
 slews_ns = [0.04, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2]
 
-# index_2: 7 loads from each arc's least load to max_load_ff, in equal ratios (rounded to 3 digits). The least load
-# is the first of the ladder at which both output transitions, at the fastest input slew, are at least
-# least_transition_ps (so that 5 % of a transition is at least 2 ps).
+# index_2: 7 loads in equal ratios (rounded to 3 digits) from the ladder's first load, below every input of the
+# library, to max_load_ff. The rest of the ladder runs only where an output edge at the first load is shorter than
+# least_transition_ps, and gives the small loads their steps and windows.
 max_load_ff = 100
 least_transition_ps = 40
 ladder_ff = [0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20]

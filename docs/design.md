@@ -162,18 +162,22 @@ A cell is characterised in four rounds of runs, each over the pool.
    (a code pin such as `ebd_pdly2_1`'s D0: a 0.04 ns ramp up and down, the other inputs at 0 V, its charge over VDD
    is its capacitance).
 3. The rest of the ladder (1 to 20 fF), only for a side state whose output edges at the first load are shorter than
-   40 ps. The least load is the first of the ladder where both output edges reach 40 ps, so that sign-off's 5 % is
-   at least 2 ps; each output has one index, from the greatest least load of its arcs' side states to 100 fF in
-   equal ratios (design review T2).
+   40 ps: their edges and settling give the grid's small loads their steps and windows.
 4. The grid: every side state of every arc, 7 slews x 7 loads.
+
+Each output has one index, shared by all its arcs' side states (design review T2): from the ladder's first load to
+100 fF in equal ratios. The first load, 0.5 fF, lies below every input of the library (the least is `ebd_dly1_1`'s
+A, 2.58 fF at ss), so a timer reads an output that drives one input inside its table, where the delay is not a
+straight line in load (design review I1).
 
 Each edge runs from the DC operating point of the state before it, so no edge depends on how far the one before it
 had settled. Its window after the ramp is 2.5 times the output's settling (from the ramp's end until it is within 2 %
 of its rail), read at that load from the ladder and the fast scout by straight lines, or the slow scout's if later,
 and at least 1 ns. ngspice's largest step is 0.1 of the shorter of the input's slew and the output's transition at
-the fastest slew and that load, held within 5 and 50 ps. Both rules are stated in the Liberty header and refused
-past their limits: a fraction above 0.25 (fewer than four steps across the edge), a floor below 0.1 ps, and a
-ceiling below the floor or above 100 ps, the largest step measured against the 5 ps rule. ngspice 45 stops now and
+the fastest slew and that load, held within 1 and 50 ps. The floor lets the fastest edge, `ebd_inv_1`'s fall of
+about 15 ps at 0.5 fF and a 0.04 ns input, take a tenth of its own length. Both rules are stated in the Liberty
+header and refused past their limits: a fraction above 0.25 (fewer than four steps across the edge), a floor below
+0.1 ps, and a ceiling below the floor or above 100 ps, the largest step measured against the 5 ps rule. ngspice 45 stops now and
 then with "Timestep too small" at a run's stop time itself; such a deck is run again with its largest step 2 % smaller,
 three tries at most, and any other failure stops characterisation.
 
@@ -224,24 +228,24 @@ Each table of each timing and internal_power group, at its four grid corners and
 
 | corner | cell | points | worst delay or transition | worst energy | outside the bounds |
 |---|---|---|---|---|---|
-| tt | ebd_buf_1 | 30 | +1.12 ps (+0.24 %), A-X fall_transition at 3.2 ns, 100 fF | +0.13 %, A-X rise_power at 3.2 ns, 100 fF | 0 |
+| tt | ebd_buf_1 | 30 | +1.12 ps (+0.24 %), A-X fall_transition at 3.2 ns, 100 fF | -0.26 %, A-X rise_power at 0.04 ns, 0.5 fF | 0 |
 | tt | ebd_dly1_1 | 30 | +2.13 ps (+0.16 %), A-X cell_rise at 3.2 ns, 100 fF | +0.67 %, A-X rise_power at 3.2 ns, 100 fF | 0 |
 | tt | ebd_dly2_1 | 30 | +0.84 ps (+0.50 %), A-X fall_transition at 0.2 ns, 7.07 fF | +0.26 %, A-X rise_power at 0.2 ns, 7.07 fF | 0 |
-| tt | ebd_dly3_1 | 30 | +1.12 ps (+0.59 %), A-X fall_transition at 0.2 ns, 7.07 fF | -0.05 %, A-X rise_power at 0.2 ns, 7.07 fF | 0 |
-| tt | ebd_hold_1 | 30 | +0.97 ps (+0.11 %), A-X fall_transition at 3.2 ns, 100 fF | +0.26 %, A-X rise_power at 0.2 ns, 7.07 fF | 0 |
-| tt | ebd_inv_1 | 30 | +0.88 ps (+0.09 %), A-Y fall_transition at 3.2 ns, 100 fF | +0.09 %, A-Y fall_power at 0.2 ns, 12.2 fF | 0 |
-| tt | ebd_pdly2_1 | 150 | -2.27 ps (-1.40 %), A-X when !D0&!D1 fall_transition at 0.04 ns, 0.5 fF | -0.53 %, A-X when !D0&!D1 fall_power at 0.04 ns, 0.5 fF | 1 |
-| tt | ebd_stbuf_1 | 30 | +1.27 ps (+0.17 %), A-X fall_transition at 3.2 ns, 100 fF | +0.02 %, A-X fall_power at 3.2 ns, 100 fF | 0 |
-| ss | ebd_buf_1 | 30 | +0.94 ps (+0.14 %), A-X fall_transition at 3.2 ns, 100 fF | +0.08 %, A-X rise_power at 3.2 ns, 100 fF | 0 |
-| ss | ebd_dly1_1 | 30 | +0.46 ps (+0.29 %), A-X fall_transition at 0.2 ns, 7.07 fF | +0.25 %, A-X fall_power at 3.2 ns, 100 fF | 0 |
-| ss | ebd_dly2_1 | 30 | +0.46 ps (+0.33 %), A-X fall_transition at 3.2 ns, 0.5 fF | +0.08 %, A-X rise_power at 0.2 ns, 7.07 fF | 0 |
+| tt | ebd_dly3_1 | 30 | +1.08 ps (+0.57 %), A-X fall_transition at 0.2 ns, 7.07 fF | -0.05 %, A-X rise_power at 0.2 ns, 7.07 fF | 0 |
+| tt | ebd_hold_1 | 30 | +0.23 ps (+0.22 %), A-X fall_transition at 0.2 ns, 7.07 fF | -0.73 %, A-X rise_power at 0.04 ns, 0.5 fF | 0 |
+| tt | ebd_inv_1 | 30 | -0.55 ps (-3.51 %), A-Y fall_transition at 0.04 ns, 0.5 fF | -1.47 %, A-Y fall_power at 0.04 ns, 100 fF | 0 |
+| tt | ebd_pdly2_1 | 150 | -2.34 ps (-1.44 %), A-X when !D0&!D1 fall_transition at 0.04 ns, 0.5 fF | -0.54 %, A-X when !D0&!D1 fall_power at 0.04 ns, 0.5 fF | 1 |
+| tt | ebd_stbuf_1 | 30 | +1.27 ps (+0.17 %), A-X fall_transition at 3.2 ns, 100 fF | -0.09 %, A-X rise_power at 0.04 ns, 0.5 fF | 0 |
+| ss | ebd_buf_1 | 30 | +0.94 ps (+0.14 %), A-X fall_transition at 3.2 ns, 100 fF | +0.12 %, A-X rise_power at 0.04 ns, 0.5 fF | 0 |
+| ss | ebd_dly1_1 | 30 | +0.46 ps (+0.30 %), A-X fall_transition at 0.2 ns, 7.07 fF | +0.25 %, A-X fall_power at 3.2 ns, 100 fF | 0 |
+| ss | ebd_dly2_1 | 30 | +0.69 ps (+0.50 %), A-X fall_transition at 3.2 ns, 0.5 fF | +0.08 %, A-X rise_power at 0.2 ns, 7.07 fF | 0 |
 | ss | ebd_dly3_1 | 30 | +0.84 ps (+0.30 %), A-X fall_transition at 0.2 ns, 7.07 fF | -0.03 %, A-X fall_power at 0.2 ns, 7.07 fF | 0 |
-| ss | ebd_hold_1 | 30 | +0.42 ps (+0.24 %), A-X rise_transition at 0.2 ns, 7.07 fF | +0.14 %, A-X rise_power at 3.2 ns, 100 fF | 0 |
-| ss | ebd_inv_1 | 30 | +1.07 ps (+0.09 %), A-Y fall_transition at 3.2 ns, 100 fF | +0.15 %, A-Y rise_power at 0.04 ns, 100 fF | 0 |
-| ss | ebd_pdly2_1 | 150 | -5.23 ps (-2.10 %), A-X when !D0&!D1 fall_transition at 0.04 ns, 0.5 fF | -0.58 %, A-X when !D0&!D1 fall_power at 0.04 ns, 0.5 fF | 5 |
-| ss | ebd_stbuf_1 | 30 | +0.49 ps (+0.25 %), A-X rise_transition at 0.2 ns, 7.07 fF | +0.01 %, A-X fall_power at 3.2 ns, 100 fF | 0 |
+| ss | ebd_hold_1 | 30 | +0.42 ps (+0.24 %), A-X rise_transition at 0.2 ns, 7.07 fF | +0.20 %, A-X rise_power at 0.04 ns, 0.5 fF | 0 |
+| ss | ebd_inv_1 | 30 | -0.42 ps (-2.38 %), A-Y fall_transition at 0.04 ns, 0.5 fF | -1.82 %, A-Y fall_power at 0.04 ns, 0.5 fF | 0 |
+| ss | ebd_pdly2_1 | 150 | -5.27 ps (-2.11 %), A-X when !D0&!D1 fall_transition at 0.04 ns, 0.5 fF | -0.58 %, A-X when !D0&!D1 fall_power at 0.04 ns, 0.5 fF | 5 |
+| ss | ebd_stbuf_1 | 30 | +0.49 ps (+0.25 %), A-X rise_transition at 0.2 ns, 7.07 fF | -0.03 %, A-X rise_power at 0.04 ns, 0.5 fF | 0 |
 
-Outside the bounds: tt ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 0.04 ns, 0.5 fF (-2.27 ps, -1.40 %), ss ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 0.04 ns, 0.5 fF (-5.23 ps, -2.10 %), ss ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 0.04 ns, 100 fF (-12.82 ps, -1.21 %), ss ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 3.2 ns, 0.5 fF (-4.05 ps, -1.63 %), ss ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 3.2 ns, 100 fF (-12.29 ps, -1.16 %), ss ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 0.2 ns, 7.07 fF (-3.32 ps, -1.10 %).
+Outside the bounds: tt ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 0.04 ns, 0.5 fF (-2.34 ps, -1.44 %), ss ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 0.04 ns, 0.5 fF (-5.27 ps, -2.11 %), ss ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 0.04 ns, 100 fF (-12.83 ps, -1.21 %), ss ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 3.2 ns, 0.5 fF (-4.05 ps, -1.63 %), ss ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 3.2 ns, 100 fF (-12.29 ps, -1.16 %), ss ebd_pdly2_1 A-X when !D0&!D1 fall_transition at 0.2 ns, 7.07 fF (-3.32 ps, -1.10 %).
 
 <!-- end: table written by python -m ebbdelay.char.compare -->
 
