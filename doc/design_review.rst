@@ -319,4 +319,4 @@ the CI budget is broken, and low where only cost or documentation is at stake.
        6 ps (14 %) slow.
      - high
      - Every index starts at 0.5 fF; the largest step's floor is 1 ps.
-     - ``tests/test_light_load.py``.
+     - ``tests/test_light_load.py``, run f9251cb.

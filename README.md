@@ -27,7 +27,7 @@ use; the project itself is never installed: Make runs `python -m ebbdelay...` fr
 `docs/row-template.md`, `docs/datasheets/`, `signoff/ebbdelay.cells.toml`, and each test fixture's in its own folder)
 from `build/`. `.ci/run` installs everything it uses and runs `make check`.
 
-The machine needs the kit under `$PDK_ROOT` (`ihp-sg13g2`), KLayout, Magic, Netgen, ngspice and OpenROAD, and the
+The machine needs the kit under `$PDK_ROOT` (`ihp-sg13g2`), KLayout, Magic, Netgen, ngspice, OpenROAD and OpenSTA (`sta`), and the
 sign-off command **`signoff`**, a tool this project needs and does not ship. Sign-off is its last line:
 only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the list of
 open items, `signoff/pending`, which CI prints; no release is cut while that list holds a row.
@@ -141,13 +141,13 @@ hand at 539be8e) and 3.810 ns in the Liberty, whose edges start from the operati
 
 **`ebd_buf_1`** is two inverters on one shared rail node, 5 sites: an input pair of 0.7/0.35 um for a small input
 capacitance and an output pair of 2.0/1.0 um, `ebd_inv_1`'s, so X drives what `ebd_inv_1`'s Y drives. Beside the
-kit's 1.2 V `sg13g2_buf_1` (each Liberty's tables read at input slew 0.2 ns and 10 fF; ours as committed at 2a486af,
+kit's 1.2 V `sg13g2_buf_1` (each Liberty's tables read at input slew 0.2 ns and 10 fF; ours as committed at f9251cb,
 the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`):
 
 | cell, corner | rise / fall delay (ps) | rise / fall transition (ps) | input cap (fF) | leakage (pW) | area (um2) |
 |---|---|---|---|---|---|
-| `ebd_buf_1`, tt 3.3 V 25 C | 203.2 / 229.2 | 80.2 / 69.5 | 3.05 | 0.79 | 12.10 |
-| `ebd_buf_1`, ss 3.0 V 125 C | 281.5 / 315.2 | 123.2 / 103.3 | 2.97 | 95.4 | 12.10 |
+| `ebd_buf_1`, tt 3.3 V 25 C | 202.8 / 228.4 | 80.7 / 69.2 | 3.05 | 0.79 | 12.10 |
+| `ebd_buf_1`, ss 3.0 V 125 C | 281.5 / 315.2 | 123.2 / 103.3 | 2.96 | 95.4 | 12.10 |
 | `ebd_hold_1`, tt 3.3 V 25 C | 319.3 / 365.2 | 143.2 / 127.7 | 5.83 | 0.40 | 14.52 |
 | `ebd_hold_1`, ss 3.0 V 125 C | 475.5 / 533.6 | 227.8 / 192.3 | 5.66 | 50.3 | 14.52 |
 | `sg13g2_buf_1`, typ 1.2 V 25 C | 135.8 / 133.6 | 55.8 / 45.8 | 2.26 | 110.3 | 7.26 |
@@ -160,7 +160,7 @@ ebd_hold_1" weighs the length and the output pair against the delay at ss, n1's 
 the committed
 Liberty (`tests/test_hold.py`), at an input slew of 0.2 ns, tt: `ebd_hold_1` 0.283 ns on 14.52 um2, 19.5 ps/um2;
 `ebd_buf_1` 0.170 ns on 12.10 um2, 14.0 ps/um2, so the hold cell leads by 39 %, where OpenROAD's margin is 5 %. It
-leads at every input slew of the tables at both corners (by 39 to 70 %). With the delay, programmable-delay and
+leads at every input slew of the tables at both corners (by 38 to 70 %). With the delay, programmable-delay and
 Schmitt cells `dont_use` (below), these two are the only buffers. Sign-off's bench `delays` reads `hold_delay` (0.2 to
 0.6 ns) as 0.367 ns at tt and 0.536 ns at ss (`.ci/run` on a clean clone of 2a486af, which ends SIGNOFF PASS). Every
 node stays within 0.287 V of the rails (bench `excursion`, ss; node n1, on A's rise), and its greatest supply peak is
@@ -373,61 +373,64 @@ a clean clone of 9882283 after `.ci/run`, before bench `supply`):
 ## Liberty
 
 `lib/ebbdelay_tt_3p3V_25C.lib` and `lib/ebbdelay_ss_3p0V_125C.lib`: NLDM, 7 input slews (0.04 to 3.2 ns, 20-80 %)
-x 7 loads (each output's least load, shared by its arcs, to 100 fF), delay at 50 % of VDD, a straight-ramp driver, on
+x 7 loads (0.5 to 100 fF, one index an output), delay at 50 % of VDD, a straight-ramp driver, on
 the netlists that `signoff extract` writes; tap and fills as area only. Sign-off's `liberty` and `arcs` pass at both
-corners (`.ci/run` on a clean clone at 3c7fca0, 2026-12-21: liberty 70 of 70 items, arcs 108 of 108, `ebd_pdly2_1`'s
-four `when` groups and its default among them). Each input edge is simulated from the DC
+corners (`.ci/run` on a clean clone of f9251cb, 2026-12-22: liberty 124 of 124 items, arcs 180 of 180,
+`ebd_pdly2_1`'s four `when` groups and its default among them). Each input edge is simulated from the DC
 operating point of the state before it, with ngspice's largest step 0.1 of the shorter of the input's slew and the
-output's transition (5 to 50 ps), for 2.5 times the output's settling at that load. Each cell is characterised into a
+output's transition (1 to 50 ps), for 2.5 times the output's settling at that load. Each cell is characterised into a
 fragment of its own, and the library is assembled from the fragments, so an edit of one cell characterises that cell
 alone. The header states the characteriser's planned count: at most 1,412 transients (334 probes, 1,078 grid points)
 and 18 leakage runs for the nine logic cells (`ebd_pdly2_1`'s four side states are each on the grid; `ebd_tie_1` has
-leakage runs alone); 1,196 ran on a clean clone of 2a486af (the decks under `build/char/`), since the load ladder past
-its first point runs only where an output needs it. `ebd_dly2_1`'s index_2 starts at the ladder's first load,
-0.5 fF: its small output pair gives transitions of 40 ps and more there. Against the tables of the earlier fixed 5 ps
+leakage runs alone); 1,196 ran on a clean clone of f9251cb (the decks under `build/char/`), since the load ladder past
+its first point runs only where an output needs it. Every output's index_2 starts at the ladder's first load,
+0.5 fF, below the library's least input capacitance (`ebd_dly1_1`'s A, 2.58 fF at ss), so a timer reads a cell that
+drives one library input inside its table. `tests/test_light_load.py` holds `ebd_inv_1` at tt, a 0.2 ns input and
+2.64 or 3.05 fF, to 5 % or 2 ps of ngspice on the extracted cell as OpenSTA reads the tt Liberty; its two readings,
+run by hand on the Liberty committed at f9251cb, differ by 0.11 to 0.19 ps. Against the tables of a fixed 5 ps
 step, delays and transitions lie within 1 % or 2 ps and energies within 2 % at every table's grid corners and
 specify point, except six points of `ebd_pdly2_1` code 00's fall transition (1.1 to 2.1 %), which are listed in
 `signoff/pending` ("The design of ebbdelay", section 4). Each output's `max_capacitance` is the greatest load at
 which its transitions, at every input slew and both corners, stay within the last input slew (3.2 ns), so that a
-timer never reads past index_1 in the next cell: 100 fF for every output but `ebd_dly2_1`'s X, 86.5 fF, where its
-rise at ss and a 3.2 ns input reaches 3.68 ns at 100 fF. A run of the extracted cell at ss with 86.5 fF gives a
-rise of 3.199 ns (`tests/test_delays.py`, 2026-12-21).
+timer never reads past index_1 in the next cell: 100 fF for every output but the X of `ebd_dly2_1` (86.5 fF, where
+its rise at ss and a 3.2 ns input reaches 3.68 ns at 100 fF) and of `ebd_dly3_1` (86.3 fF). A run of the extracted
+`ebd_dly2_1` at ss with 86.5 fF gives a rise of 3.199 ns (`tests/test_delays.py`, 2026-12-21).
 Read them with `read_liberty` in OpenROAD or OpenSTA, and the LEF beside them. How they are made: "The
 design of ebbdelay", section 4.
 
 `ebd_inv_1` beside the kit's `sg13g2_inv_1` (each Liberty's tables read at input slew 0.2 ns and 10 fF by
-bilinear interpolation; ours as committed at 95bb9b6, the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`):
+bilinear interpolation; ours as committed at f9251cb, the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`):
 
 | cell, corner | rise / fall delay (ps) | rise / fall transition (ps) | input cap (fF) | leakage (pW) |
 |---|---|---|---|---|
-| `ebd_inv_1`, tt 3.3 V 25 C | 122.6 / 86.7 | 95.4 / 83.7 | 5.88 | 0.55 |
-| `ebd_inv_1`, ss 3.0 V 125 C | 155.6 / 122.5 | 128.6 / 100.2 | 5.63 | 66.6 |
+| `ebd_inv_1`, tt 3.3 V 25 C | 121.4 / 85.5 | 95.1 / 82.9 | 5.88 | 0.55 |
+| `ebd_inv_1`, ss 3.0 V 125 C | 154.4 / 121.1 | 129.6 / 100.3 | 5.63 | 66.6 |
 | `sg13g2_inv_1`, typ 1.2 V 25 C | 99.0 / 96.0 | 80.3 / 69.4 | 2.87 | 63.0 |
 
 `ebd_stbuf_1` beside the kit's `sg13g2_buf_1`, which has no hysteresis (read the same way; ours as committed at
-79d7376, unchanged at f35d13b):
+f9251cb):
 
 | cell, corner | rise / fall delay (ps) | rise / fall transition (ps) | input cap (fF) | leakage (pW) |
 |---|---|---|---|---|
-| `ebd_stbuf_1`, tt 3.3 V 25 C | 357.0 / 354.2 | 151.3 / 131.1 | 2.88 | 0.92 |
-| `ebd_stbuf_1`, ss 3.0 V 125 C | 476.0 / 497.4 | 231.8 / 195.1 | 2.80 | 112.8 |
+| `ebd_stbuf_1`, tt 3.3 V 25 C | 357.0 / 354.2 | 151.5 / 131.4 | 2.88 | 0.92 |
+| `ebd_stbuf_1`, ss 3.0 V 125 C | 476.0 / 497.3 | 232.3 / 195.6 | 2.80 | 112.8 |
 | `sg13g2_buf_1`, typ 1.2 V 25 C | 135.8 / 133.6 | 55.8 / 45.8 | 2.26 | 110.3 |
 
 The buffer's delay grows with the input's slew far more than an inverter's (1.39 ns rising at 3.2 ns and the
 least load, tt): it switches when the input reaches VT+ (0.67 VDD) or VT- (0.32 VDD), which a slow ramp reaches
 well after its 50 % point, from which the delay is measured.
 
-The fixed delays beside the kit's 1.2 V `sg13g2_dlygate4sd3_1` (read the same way; `ebd_dly2_1` as committed at
-9882283, `ebd_dly1_1` and `ebd_dly3_1` at 539be8e, the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`; areas from each
+The fixed delays beside the kit's 1.2 V `sg13g2_dlygate4sd3_1` (read the same way; ours as committed at f9251cb, the
+kit's `sg13g2_stdcell_typ_1p20V_25C.lib`; areas from each
 Liberty, which agree with the LEFs):
 
 | cell, corner | rise / fall delay (ps) | rise / fall transition (ps) | input cap (fF) | leakage (pW) | area (um2) | slower edge / area (ps/um2) |
 |---|---|---|---|---|---|---|
-| `ebd_dly1_1`, tt 3.3 V 25 C | 588.9 / 473.2 | 181.7 / 136.7 | 2.64 | 0.83 | 33.87 | 17.4 |
+| `ebd_dly1_1`, tt 3.3 V 25 C | 588.8 / 473.0 | 181.9 / 136.9 | 2.64 | 0.83 | 33.87 | 17.4 |
 | `ebd_dly1_1`, ss 3.0 V 125 C | 947.3 / 695.4 | 292.0 / 203.8 | 2.58 | 103 | 33.87 | 28.0 |
 | `ebd_dly2_1`, tt 3.3 V 25 C | 1158.5 / 1116.9 | 308.4 / 204.3 | 2.66 | 1.05 | 60.48 | 19.2 |
 | `ebd_dly2_1`, ss 3.0 V 125 C | 1859.3 / 1774.7 | 497.0 / 305.2 | 2.60 | 126.1 | 60.48 | 30.7 |
-| `ebd_dly3_1`, tt 3.3 V 25 C | 2360.5 / 2343.1 | 319.3 / 224.5 | 2.66 | 1.06 | 89.51 | 26.4 |
+| `ebd_dly3_1`, tt 3.3 V 25 C | 2360.5 / 2343.1 | 319.3 / 224.4 | 2.66 | 1.06 | 89.51 | 26.4 |
 | `ebd_dly3_1`, ss 3.0 V 125 C | 3757.8 / 3809.6 | 514.2 / 333.1 | 2.60 | 126 | 89.51 | 42.6 |
 | `sg13g2_dlygate4sd3_1`, typ 1.2 V 25 C | 454.6 / 479.8 | 61.7 / 58.9 | 1.50 | 399.9 | 16.33 | 29.4 |
 
