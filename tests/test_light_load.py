@@ -16,7 +16,7 @@ LOADS_FF = (2.64, 3.05)
 ALLOWED_PCT, ALLOWED_PS = 5.0, 2.0
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-# Y's edges are separate runs, each from the DC state of A's level before its ramp.
+# Y's edges: two runs, each from the DC state of A before its ramp
 DECK = """* ebd_inv_1 at tt, 3.3 V, 25 C: Y's delays at a {slew} ns input ramp (20-80 %) and {load} fF on Y
 .lib "{kit}/models/cornerMOShv.lib" mos_tt
 .temp 25
@@ -140,7 +140,7 @@ def above_least_input(library):
     return sorted(where for where, load in first_loads(library).items() if load > least)
 
 
-# ---- The committed Liberty ---------------------------------------------------------------------------------------
+# the committed Liberty
 
 @pytest.fixture(scope="module")
 def extracted():
@@ -161,7 +161,7 @@ def test_every_output_s_index_starts_at_or_below_the_least_library_input(corner)
     assert above_least_input(liberty.read(LIBERTIES[corner])) == []
 
 
-# ---- The checks themselves ---------------------------------------------------------------------------------------
+# the checks themselves
 
 @pytest.mark.parametrize("table, spice, inside", [
     (105.0, 100.0, True), (105.01, 100.0, False), (95.0, 100.0, True), (94.99, 100.0, False),
