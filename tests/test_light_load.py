@@ -143,16 +143,20 @@ def above_least_input(library):
 # the committed Liberty
 
 @pytest.fixture(scope="module")
-def extracted():
+def readings(tmp_path_factory):
+    """{load: (ngspice's, OpenSTA's)}, each {Y's edge: delay (ps)}, one run of each a load."""
     subprocess.run(["make", "extracted"], cwd=ROOT, check=True, capture_output=True)
+    found = {}
+    for load_ff in LOADS_FF:
+        folder = tmp_path_factory.mktemp(f"load{load_ff:g}")
+        found[load_ff] = simulated(folder, load_ff), opensta(folder, LIBERTIES["tt"], load_ff)
+    return found
 
 
 @pytest.mark.parametrize("load_ff", LOADS_FF)
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_inverter_driving_one_library_input_agrees_with_the_tt_liberty_as_opensta_reads_it(tmp_path, extracted,
-                                                                                          load_ff, edge):
-    spice = simulated(tmp_path, load_ff)[edge]
-    table = opensta(tmp_path, LIBERTIES["tt"], load_ff)[edge]
+def test_inverter_driving_one_library_input_agrees_with_the_tt_liberty_as_opensta_reads_it(readings, load_ff, edge):
+    spice, table = (reading[edge] for reading in readings[load_ff])
     assert within(table, spice), (edge, load_ff, table, spice)
 
 

@@ -208,7 +208,8 @@ def test_a_generated_cell_runs_alone_at_its_own_liberty_s_step(tmp_path, monkeyp
 
 
 @pytest.mark.parametrize("rise, fall, step", [(0.3, 0.15, 15.0), (0.15, 0.3, 15.0), (0.3, 0.25, 20.0),
-                                              (0.02, 0.03, 2.0), (0.012, 0.02, 1.2), (0.008, 0.02, 1.0)])
+                                              (0.06, 0.08, 6.0), (0.02, 0.03, 2.0), (0.012, 0.02, 1.2),
+                                              (0.008, 0.02, 1.0)])
 def test_the_step_follows_the_shortest_edge_within_the_floor(tmp_path, rise, fall, step):
     # 0.1 of the shortest of the 200 ps input slew and X's two transitions, at least the 1 ps floor
     (tmp_path / "c.lib").write_text(liberty_text("ebd_c_1", rise, fall))

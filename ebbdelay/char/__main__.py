@@ -157,9 +157,9 @@ class Cell:
         return run.Job(_join(self.m.name, self.corner.name, "pin", pin), text, tuple(deck.PIN_FIGURES), where)
 
     def round_four(self, results):
-        """Each output's index from the ladder's first load, then the grid: every side state of every arc, each point with its
-        own window (the settling that the ladder and scouts give at its load, or at the slowest slew, whichever is
-        later) and step (from its slew and the ladder's shorter output edge at its load)."""
+        """Each output's index from the ladder's first load, then the grid: every side state of every arc, each point
+        with its own window (the settling that the ladder and scouts give at its load, or at the slowest slew,
+        whichever is later) and step (from its slew and the ladder's shorter output edge at its load)."""
         self.pin_caps = {pin: pin_capacitance(results[_join(self.m.name, self.corner.name, "pin", pin)],
                                               self.corner.vdd, f"{self.where}, capacitance of {pin}")
                          for pin in self.pins}
