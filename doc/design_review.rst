@@ -2,7 +2,7 @@ Design review: the project's table
 ==================================
 
 The findings of "ebbdelay — design review of the architecture" (R1–R10 of its first round, S1–S5, T1–T5 and V1–V5
-of its second to fourth turns, and W1, W2 and W4 of its fifth), cases 1 and 2 of the plan's second review (C1, C2), the fixed-delay ladder (L1), hold repair (H1) and the light-load index (I1) have a row each below, with the
+of its second to fourth turns, and W1, W2 and W4 of its fifth), cases 1 and 2 of the plan's second review (C1, C2), the fixed-delay ladder (L1), hold repair (H1), the light-load index (I1) and the documents' scope (E1) have a row each below, with the
 failing case in short, the fix, and the test, check or run that shows the fix holds. Severity is high where a faulty
 cell, view or Liberty could pass sign-off or ship, medium where a check, build or user command fails or cannot run or
 the CI budget is broken, and low where only cost or documentation is at stake.
@@ -320,3 +320,9 @@ the CI budget is broken, and low where only cost or documentation is at stake.
      - high
      - Every index starts at 0.5 fF; the largest step's floor is 1 ps.
      - ``tests/test_light_load.py``, run f9251cb.
+   * - E1
+     - The README's 0.287 V for ``ebd_hold_1`` held at a 0.2 ns input alone, and it didn't say that the delay cells'
+       trigger acts at ``trig``, not at A.
+     - low
+     - Both stated.
+     - README: the hold, excursion, fixed-delay and generator sections.

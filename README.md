@@ -104,8 +104,9 @@ hysteresis, is 7.26 um2 (1.92 x 3.78 um).
 the switches and `trig` ("Slow-stage study of the delay cells"). `ebd_dly2_1` and `ebd_dly3_1` end in Wang's trigger
 scaled down for current ("Sizing study of ebd_dly2_1"). `ebd_dly1_1` ends in an inverter pair, because the fastest
 Schmitt-on cell the generator makes is 1.247 ns at ss, past `dly1_delay`'s 1.0 ns ("Sizing study of the fixed
-delays"). The delays are sign-off's bench `delays` on the extracted cells (50 % to 50 %, slower edge, 0.2 ns input,
-10 fF), and `ratio_min`, the least of dly2/dly1 and dly3/dly2, is 1.968 at tt and 1.963 at ss (`dly_ordering`: at
+delays"). The trigger acts at `trig`, not at A: on a slow input that carries noise, a fixed delay or a generated cell
+switches more than once per input edge; put `ebd_stbuf_1` ahead of it on such a line. The delays are sign-off's
+bench `delays` on the extracted cells (50 % to 50 %, slower edge, 0.2 ns input, 10 fF), and `ratio_min`, the least of dly2/dly1 and dly3/dly2, is 1.968 at tt and 1.963 at ss (`dly_ordering`: at
 least 1.5). The kit's 1.2 V delay gates are read the same way from their typical Liberty. The charge from VDD per A
 edge is bench `excursion`'s (the kit's gates: bench `supply`'s code in the datasheets), and the margin is the
 trigger's least at `trig` over 3.0-3.6 V and -40-125 C at tt and ss (`dly2_trigger_margin`, `dly3_trigger_margin`:
@@ -162,9 +163,10 @@ Liberty (`tests/test_hold.py`), at an input slew of 0.2 ns, tt: `ebd_hold_1` 0.2
 `ebd_buf_1` 0.170 ns on 12.10 um2, 14.0 ps/um2, so the hold cell leads by 39 %, where OpenROAD's margin is 5 %. It
 leads at every input slew of the tables at both corners (by 38 to 70 %). With the delay, programmable-delay and
 Schmitt cells `dont_use` (below), these two are the only buffers. Sign-off's bench `delays` reads `hold_delay` (0.2 to
-0.6 ns) as 0.367 ns at tt and 0.536 ns at ss (`.ci/run` on a clean clone of 2a486af, which ends SIGNOFF PASS). Every
-node stays within 0.287 V of the rails (bench `excursion`, ss; node n1, on A's rise), and its greatest supply peak is
-192 uA (bench `supply`, tt, into VSS on A's fall) against `supply_peak`'s 400 uA.
+0.6 ns) as 0.367 ns at tt and 0.536 ns at ss (`.ci/run` on a clean clone of 2a486af, which ends SIGNOFF PASS). At the
+bench's 0.2 ns input ramp every node stays within 0.287 V of the rails (bench `excursion`, ss; node n1, on A's rise); a
+faster input edge, such as the output of `ebd_buf_1` or `ebd_inv_1`, drives n1 more than 0.4 V past the rails. Its
+greatest supply peak is 192 uA (bench `supply`, tt, into VSS on A's fall) against `supply_peak`'s 400 uA.
 
 Hold repair is shown on a small block, because the library has no flip-flop: two paths of two `ebd_inv_1` from
 input ports to output ports, with `set_output_delay -min` of -1.5 and -0.8 ns, the committed tt Liberty and LEF, the
@@ -184,8 +186,10 @@ of ebbdelay", section 4). In the routed block, `ebd_pdly2_1`'s first instance ta
 
 ## Node excursion and charge per edge
 
-Every node of each delay cell must stay within 0.4 V of the rails (the project's row `node_excursion`), because a
-diffusion driven further forward-biases its junction and injects charge into the substrate beside the users' LNAs.
+Every node of each delay cell must stay within 0.4 V of the rails at a 0.2 ns input ramp and 10 fF on X (the project's
+row `node_excursion`), because a diffusion driven further forward-biases its junction and injects charge into the
+substrate beside the users' LNAs; with a faster input edge, such as the output of `ebd_buf_1` or `ebd_inv_1`,
+`ebd_hold_1`'s n1 goes more than 0.4 V past the rails.
 The bench `excursion` runs the `delays` transient (0.2 ns input, 10 fF, both edges) on each extracted cell and each
 code of `ebd_pdly2_1`, writes every net of the cell's `.subckt`, and prints the greatest excursion past either rail
 and the charge drawn from VDD over each edge's 20 ns half period (the load's charge included on X's rise). The
@@ -330,7 +334,9 @@ Sign-off's bench `pdly` (`benches/pdly.py`) on the extracted cell: the least cod
 The generator makes a delay cell from the stage count N (1 to 8), the length L of each slow stage's N limiter (at
 least 0.5 um, on the 5 nm grid), Schmitt output on or off, and a name of your own. X = A for every N. Each slow stage
 is current-starved: switches at the rails, then an N limiter of L drawn in equal series pieces of at most 1.1 um and a
-P limiter of L / 4 (0.5 to 3 um), their gates tied to the rails ("Slow-stage study of the delay cells").
+P limiter of L / 4 (0.5 to 3 um), their gates tied to the rails ("Slow-stage study of the delay cells"). The trigger
+acts at `trig`, not at A: on a slow input that carries noise, a fixed delay or a generated cell switches more than once
+per input edge; put `ebd_stbuf_1` ahead of it on such a line.
 
 ```
 make cell     # the default: STAGES=1 LENGTH=1.0 SCHMITT=on NAME=ebd_mydly_1; or: python -m ebbdelay cell --stages 1 ...
