@@ -518,7 +518,7 @@ def pdly(s):
 
     for k, state in enumerate(arc.states):
         for i, slew in enumerate(s.slews_ns):
-            for j, load in enumerate(cell.index["X"]):
+            for j, load in enumerate(s.loads_ff):
                 rise = {0: 1 + 0.1 * i + 0.01 * j, 1: 0.9, 2: 9.0 if i == j == POINTS - 1 else 0.5, 3: 0.8}[k]
                 grid[cell._key("grid", arc, state, slew, load)] = figures(k, slew, load, rise, 1.2 if k == 1 else 1.0)
     assert sorted(job.key for job in rounds[-1]) == sorted(grid)
@@ -566,7 +566,7 @@ def test_each_grid_point_has_its_own_window_and_step(s, pdly):
 def test_a_rising_outputs_energy_leaves_out_the_loads_charge_at_the_runs_end(s, pdly):
     cell = pdly.cell
     (arc,) = cell.arcs
-    slew, load = s.slews_ns[0], cell.index["X"][0]
+    slew, load = s.slews_ns[0], s.loads_ff[0]
     h = deck.half_period(s, slew, cell.windows[cell._key("grid", arc, arc.states[0], slew, load)])
     leak = 3.3e-12 * h * 1e-9  # 1 pA from VDD in every input state
     power = pdly.lib.one("pin", "X").find("internal_power")[0]
@@ -604,10 +604,9 @@ def test_a_side_state_slowest_at_one_corner_of_the_grid_shows_in_the_default_the
             assert liberty.table(last.one(table), table)[2] == [[max(v) for v in zip(*r)] for r in zip(*rows)]
 
 
-def test_an_outputs_arcs_share_one_index_from_the_ladders_first_load(s, pdly):
-    cell, lib_cell = pdly.cell, pdly.lib
-    assert cell.index == {"X": arcs.loads(0.5, s.max_load_ff)}    # though state 11 reaches 40 ps only at 5 fF
-    x = lib_cell.one("pin", "X")
+def test_an_outputs_arcs_share_one_index_from_the_ladders_first_load(pdly):
+    # though state 11 reaches 40 ps only at 5 fF
+    x = pdly.lib.one("pin", "X")
     for group in x.find("timing") + x.find("internal_power"):
         for table in group.groups:
             assert liberty.table(table, table.kind)[1] == pytest.approx([f / 1000 for f in arcs.loads(0.5, 100)])

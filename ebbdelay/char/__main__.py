@@ -157,9 +157,9 @@ class Cell:
         return run.Job(_join(self.m.name, self.corner.name, "pin", pin), text, tuple(deck.PIN_FIGURES), where)
 
     def round_four(self, results):
-        """Each output's index from the ladder's first load, then the grid: every side state of every arc, each point
-        with its own window (the settling that the ladder and scouts give at its load, or at the slowest slew,
-        whichever is later) and step (from its slew and the ladder's shorter output edge at its load)."""
+        """The grid: every side state of every arc, each point with its own window (the settling that the ladder and
+        scouts give at its load, or at the slowest slew, whichever is later) and step (from its slew and the ladder's
+        shorter output edge at its load)."""
         self.pin_caps = {pin: pin_capacitance(results[_join(self.m.name, self.corner.name, "pin", pin)],
                                               self.corner.vdd, f"{self.where}, capacitance of {pin}")
                          for pin in self.pins}
@@ -176,13 +176,12 @@ class Cell:
                 settling.append((top, self._settling(scout, fast)))
                 shorter.append((top, self._shorter_edge(arc, scout)))
                 curves[arc.name, state] = settling, shorter, self._settling(slow_scout, slow)
-        self.index = {arc.output: arcs.loads(self.s.ladder_ff[0], top) for arc in self.arcs}
         jobs = []
         for arc in self.arcs:
             for state in arc.states:
                 settling, shorter, slowest = curves[arc.name, state]
                 for slew in self.s.slews_ns:
-                    for load in self.index[arc.output]:
+                    for load in self.s.loads_ff:
                         window = arcs.window([arcs.interpolate(settling, load), slowest], self.s.settle_factor,
                                              self.s.min_window_ns)
                         step = arcs.step(self.s, slew * 1000, arcs.interpolate(shorter, load))
@@ -204,11 +203,11 @@ class Cell:
 
     def state_tables(self, results, arc, state, leak_w, caps):
         """{table: rows} of one side state of an arc from the grid's results; the input's charges go into caps."""
-        vdd, index = self.corner.vdd, self.index[arc.output]
+        vdd = self.corner.vdd
         found = {kind: [[None] * POINTS for _ in range(POINTS)] for kind in liberty.TABLES + liberty.ENERGIES}
         rises_in = 1 if arc.rises_first() else 2
         for i, slew in enumerate(self.s.slews_ns):
-            for j, load in enumerate(index):
+            for j, load in enumerate(self.s.loads_ff):
                 figures = self._figures(results, "grid", arc, state, slew, load)
                 h = deck.half_period(self.s, slew, self.windows[self._key("grid", arc, state, slew, load)])
                 caps[arc.input][0].append(-figures["a1"] / vdd)
@@ -232,7 +231,7 @@ class Cell:
         groups = []
         for arc in self.arcs:
             tables = {state: self.state_tables(results, arc, state, leak_w, caps) for state in arc.states}
-            groups += liberty.arc_groups(arc, [x / 1000 for x in self.index[arc.output]], tables)
+            groups += liberty.arc_groups(arc, [x / 1000 for x in self.s.loads_ff], tables)
         capacitance = {pin: (statistics.fmean(rise) * 1e12, statistics.fmean(fall) * 1e12)
                        for pin, (rise, fall) in caps.items()}
         capacitance.update(self.pin_caps)

@@ -13,7 +13,7 @@ import string
 from pathlib import Path
 
 from . import GENERATOR, CharError
-from .arcs import greatest, loads, sdf_cond, when
+from .arcs import greatest, sdf_cond, when
 
 HEADER = Path("char/header.lib")
 FIELDS = {"library", "corner", "generator", "models", "section", "vdd", "temp", "step_fraction", "step_floor_ps",
@@ -193,7 +193,7 @@ def library_text(settings, corner, cells, template_path=HEADER, planned=""):
 
 def assembled(settings, corner, bodies, template, planned):
     """The whole Liberty of one corner from {cell: its cell group's text}, the cells in name order."""
-    template_loads = [f / 1000 for f in loads(settings.ladder_ff[0], settings.max_load_ff)]  # each table has its own
+    template_loads = [f / 1000 for f in settings.loads_ff]  # each table has its own
     text = template.substitute(
         library=corner.library, corner=corner.name, generator=GENERATOR,
         models=Path(settings.models).name, section=corner.section, vdd=_number(corner.vdd), temp=_number(corner.temp),

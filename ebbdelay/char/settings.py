@@ -5,6 +5,7 @@ from pathlib import Path
 
 from .. import kit, tomlfile
 from . import POINTS, CharError
+from .arcs import loads
 
 SETTINGS = Path("char/ebbdelay.char.toml")
 # ngspice's largest step: at least four steps across the edge it follows, and no coarser than the 100 ps that was
@@ -63,6 +64,11 @@ class Settings:
     specify_load_ff: float
     corners: tuple
     source: str
+
+    @property
+    def loads_ff(self):
+        """index_2 of every output (fF): from the ladder's first load, below every input of the library."""
+        return loads(self.ladder_ff[0], self.max_load_ff)
 
     @property
     def slew_share(self):
